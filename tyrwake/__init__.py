@@ -1,0 +1,1 @@
+"""tyrwake PLL: bench drivers and measurements."""

@@ -1,0 +1,115 @@
+"""Corner headers, run folders and ngspice runs."""
+
+import os
+import pathlib
+import re
+import subprocess
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "tyrwake.limits.toml"
+PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+MODELS = PDK_ROOT / "asap7" / "models" / "ngspice"
+
+# leaf blocks in the order the top level needs them
+BLOCKS = ["bias", "wincomp", "phasegen", "pfd", "lockwin", "pump", "canceller",
+          "filter", "bandbank", "ring", "buffer", "divider"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        return {c["name"]: c for c in tomllib.load(handle)["corner"]}
+
+
+def corner_header(name, seed=1):
+    """The same lines signoff puts in its header for a corner."""
+    corner = corners()[name]
+    lines = [f"* {name}",
+             f".include {MODELS / ('7nm_' + corner['process'].upper() + '.pm')}",
+             f".option seed={seed}",
+             f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in corner["params"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def block_netlist(blocks=BLOCKS):
+    return "\n".join((ROOT / "ip" / f"{block}.sp").read_text() for block in blocks)
+
+
+def prepare(folder):
+    """Make a run folder with the OSDI model loaded and one solver thread."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+    return folder
+
+
+def run(deck_path, folder, timeout=None):
+    """Run one deck in batch mode and return its output.
+
+    ngspice can stop a transient early and still exit 0, so every deck
+    must echo 'run_complete' after its last analysis; its absence is a
+    failure here.
+    """
+    folder = pathlib.Path(folder)
+    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder,
+                            capture_output=True, text=True, timeout=timeout)
+    output = result.stdout + result.stderr
+    (folder / (pathlib.Path(deck_path).stem + ".log")).write_text(output)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exit {result.returncode} on {deck_path}")
+    fatal = re.search(r"(?im)^.*(error|aborted|timestep too small).*$", output)
+    if fatal and not re.search(r"(?im)^\s*warning", fatal.group(0)):
+        raise SimulationError(f"{deck_path}: {fatal.group(0).strip()}")
+    if "run_complete" not in output:
+        raise SimulationError(f"{deck_path}: the run stopped before its end")
+    return output
+
+
+def figures(output):
+    """Lines of the form 'name = number' in an ngspice log."""
+    found = {}
+    for match in re.finditer(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", output):
+        found[match.group(1)] = float(match.group(2))
+    return found
+
+
+class Context:
+    """Where a bench runs and what it simulates.
+
+    Under signoff the run folder, corner header and cell netlist come from
+    SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST. Outside it they are
+    made here from the corner name and the files in ip/.
+    """
+
+    def __init__(self, bench, corner="tt", blocks=BLOCKS, seed=1):
+        self.bench = bench
+        if os.environ.get("SIGNOFF_DIR"):
+            self.corner = os.environ["SIGNOFF_CORNER"]
+            self.folder = prepare(os.environ["SIGNOFF_DIR"])
+            self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        else:
+            self.corner = corner
+            self.folder = prepare(ROOT / "build" / "run" / bench / corner)
+            self.header = corner_header(corner, seed)
+            self.netlist = block_netlist(blocks)
+            self.vdd = corners()[corner]["vdd"]
+        self.params = corners()[self.corner]["params"]
+
+    def deck(self, name, body, title=None):
+        """Write a deck of header, cells and body; return its path."""
+        path = self.folder / f"{name}.sp"
+        path.write_text(f"{title or 'tyrwake ' + self.bench + ' ' + name}\n"
+                        f"{self.header}\n{self.netlist}\n{body}\n.end\n")
+        return path
+
+    def run(self, name, body, title=None, timeout=None):
+        return run(self.deck(name, body, title), self.folder, timeout)
