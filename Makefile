@@ -4,7 +4,7 @@ N ?= 20
 CANCEL ?= on
 PYTHON ?= python3
 
-.PHONY: test signoff
+.PHONY: test signoff check bands loop spur
 
 bench-%:
 	$(PYTHON) -m tyrwake.block $* --corner $(CORNER)
@@ -14,3 +14,18 @@ test:
 
 signoff:
 	signoff run signoff/tyrwake.toml
+
+# the README's test command: unit tests, then the whole sign-off
+check: test
+	signoff run signoff/tyrwake.toml
+
+# loop benches
+bands:
+	$(PYTHON) -m tyrwake.bands --corner $(CORNER)
+
+loop:
+	mkdir -p doc/plots
+	$(PYTHON) -m tyrwake.loop --corner $(CORNER) --ratio $(N) --plot doc/plots/lock_$(CORNER)_n$(N).png
+
+spur:
+	$(PYTHON) -m tyrwake.spur --corner $(CORNER) --ratio $(N) --cancel $(if $(filter off,$(CANCEL)),off,both)

@@ -1,0 +1,31 @@
+"""Small PNG plots for the datasheet, made from bench runs."""
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import measure  # noqa: E402
+
+
+def lock_transient(edges, path, title, cancel_at=None):
+    """vctrl and the phase error of each reference cycle against time."""
+    t, vctrl = edges.waves["vctrl"]
+    cycles = min(edges.ref.size, edges.fdiv.size) - 1
+    errors = measure.phase_errors_ps(edges.ref[1:], edges.fdiv, cycles=cycles)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
+    top.plot(t * 1e9, vctrl * 1e3, linewidth=0.8)
+    top.set_ylabel("vctrl (mV)")
+    bottom.plot(edges.ref[1:][-cycles:] * 1e9, errors, ".", markersize=3)
+    bottom.axhline(20, color="grey", linewidth=0.6)
+    bottom.axhline(-20, color="grey", linewidth=0.6)
+    bottom.set_ylabel("t(fdiv) - t(ref) (ps)")
+    bottom.set_xlabel("time (ns)")
+    if cancel_at is not None:
+        for axis in (top, bottom):
+            axis.axvline(cancel_at * 1e9, color="tab:red", linewidth=0.6, linestyle="--")
+    top.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
