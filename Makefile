@@ -4,7 +4,7 @@ N ?= 20
 CANCEL ?= on
 PYTHON ?= python3
 
-.PHONY: test signoff check bands loop spur
+.PHONY: test signoff check bands loop spur model
 
 bench-%:
 	$(PYTHON) -m tyrwake.block $* --corner $(CORNER)
@@ -29,3 +29,6 @@ loop:
 
 spur:
 	$(PYTHON) -m tyrwake.spur --corner $(CORNER) --ratio $(N) --cancel $(if $(filter off,$(CANCEL)),off,both)
+
+model:
+	$(PYTHON) -m tyrwake.model --corner $(CORNER) --n $(N)

@@ -209,6 +209,9 @@ def main(argv=None):
     loop = Loop.trimmed(args.n)
     cases = [("phase step 100 ps", 3e-9, lambda lp: phase_step(lp, 100e-12, t_stop=args.t_stop)),
              ("phase step 100 ps", 0.0, lambda lp: phase_step(lp, 100e-12, t_stop=args.t_stop))]
+    for corner, scales in (("ss", (1.15, 1.10)), ("ff", (0.85, 0.90))):
+        cases.append((f"phase step 100 ps, {corner} RC", 3e-9,
+                      lambda lp, k=scales: phase_step(lp.spread(*k), 100e-12, t_stop=args.t_stop)))
     for offset in (0.03, 0.04, 0.05):
         for td in (0.0, 3e-9):
             cases.append((f"wake {offset:.0%} fast", td,

@@ -13,7 +13,7 @@ SETTLE_TOP = spice.ROOT / "model" / "settle_top.sp"
 VCODIV = spice.ROOT / "model" / "vcodiv.sp"
 
 # The filter's C1 node, preset with vctrl so that R carries no current at the start
-C1_NODE = "v(xpll.xfilter.c1)"
+C1_NODE = "v(xpll.xfilter.c1top)"
 
 
 @dataclass

@@ -19,6 +19,8 @@ from .top import REF_PERIOD, LoopSetup
 STEP = 100e-12
 CANCEL_AT = 160e-9
 STOP = 320e-9
+# the behavioural settling run is cheap, so it runs to 100 reference cycles
+SPLIT_STOP = 400e-9
 CHECK_LAG = 20e-12
 CHECK_CYCLES = 10
 
@@ -40,7 +42,8 @@ def settle_single(ctx, cal, icp, ratio):
 def settle_split(ctx, cal, icp, ratio):
     setup = LoopSetup(band=cal.band, icp=icp, ratio=ratio, vctrl=cal.vctrl,
                       ic={lockrun.C1_NODE: cal.vctrl}, cancel_at=CANCEL_AT, stop=STOP,
-                      subckt="tyrwake_settle")
+                      subckt="tyrwake_settle", stop=SPLIT_STOP,
+                      options="reltol=1e-4 chgtol=1e-18")
     target = lockrun.align(ctx, setup, behavioural=True, lag=STEP)
     f_div = cal.f_target / ratio
     phase0 = (-target * f_div) % 1.0

@@ -27,6 +27,7 @@ class LoopSetup:
     max_step: float = 1e-12
     subckt: str = "tyrwake"
     params: str = ""
+    options: str = ""
     probes: list = field(default_factory=lambda: list(PROBES))
     ic: dict = field(default_factory=dict)
     extra: str = ""
@@ -77,6 +78,8 @@ def loop_body(setup, vdd, data_file):
     ic.update(setup.ic)
     lines.append(".ic " + " ".join(f"{node}={value:.6g}" for node, value in ic.items()))
     lines.append(setup.extra)
+    if setup.options:
+        lines.append(f".options {setup.options}")
 
     vectors = " ".join(f"v({probe})" for probe in setup.probes)
     lines += [
