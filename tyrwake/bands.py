@@ -10,39 +10,19 @@ from .measure import band_figures
 CELLS = ["bias", "ring", "bandbank", "buffer", "tapload"]
 LOW, HIGH = 0.3, 0.7                    # vl and vh as shares of vdd
 CODES = range(32)
-STOP = 2.2e-9
+STOP = 1.8e-9
 MAX_STEP = 2e-12
-
-# Used only while a cell is not yet in the netlist, so the bench can run ahead of it.
-STAND_INS = {
-    "bias": """.subckt bias en ibias_pump ibias_ring ibias_comp vdd vss
-Nd sb sb vdd vdd pmos_rvt nfin=2
-Rset sb vss {40k*rscale}
-Np1 ibias_pump sb vdd vdd pmos_rvt nfin=2
-Np2 ibias_ring sb vdd vdd pmos_rvt nfin=2
-Np3 ibias_comp sb vdd vdd pmos_rvt nfin=2
-.ends bias
-""",
-    "tapload": """.subckt tapload tap vdd vss
-Nn1 x tap vss vss nmos_lvt nfin=4
-Np1 x tap vdd vdd pmos_lvt nfin=4
-Nn2 y x vss vss nmos_lvt nfin=1
-Np2 y x vdd vdd pmos_lvt nfin=1
-.ends tapload
-""",
-}
-
 
 def static(name, level):
     return f"v{name} {name}_src 0 {level:.6g}\nr{name} {name}_src {name} 1k\n"
 
 
-def body(vdd, stand_ins):
+def body(vdd):
     lines = ["* supply", f"vdd vdd 0 {vdd:.6g}", ""]
     lines += ["* modes, code and control voltage through source resistors"]
     lines.append(static("bias_en", vdd) + static("ring_en", vdd) + static("vctrl", LOW * vdd))
     lines += [static(f"band{bit}", 0.0) for bit in range(5)]
-    lines += [""] + stand_ins
+    lines.append("")
 
     lines += ["* bias, the unused outputs into diode loads",
               "xbias bias_en ibias_pump ibias_ring ibias_comp vdd 0 bias",
@@ -62,7 +42,11 @@ def body(vdd, stand_ins):
     # start from a snapshot of the running ring, so a few periods suffice
     high = 0.65 * vdd
     lines.append(".ic " + " ".join(f"v(p{k})={high if k < 4 else 0:.3g}" for k in range(4 * 2)))
+    lines.append(f".ic v(xring.rail)={high:.3g} v(xring.vbp)={0.35 * vdd:.3g}")
     lines.append("")
+
+    # KLU halves the run time of this sweep; it is never used for .noise
+    lines.append(".options klu")
 
     lines += [".control", "save v(lane0)", f"let half = {vdd / 2:.6g}"]
     lines.append("foreach code " + " ".join(str(code) for code in CODES))
@@ -74,8 +58,8 @@ def body(vdd, stand_ins):
     lines.append(f"  foreach vc {LOW * vdd:.6g} {HIGH * vdd:.6g}")
     lines.append("    alter vvctrl dc = $vc")
     lines.append(f"    tran {MAX_STEP:.3g} {STOP:.3g} 0 {MAX_STEP:.3g} uic")
-    lines.append("    meas tran period trig v(lane0) val=half rise=3 targ v(lane0) val=half rise=6")
-    lines.append("    let f = 3 / period")
+    lines.append("    meas tran period trig v(lane0) val=half rise=2 targ v(lane0) val=half rise=4")
+    lines.append("    let f = 2 / period")
     lines.append("    echo \"point $code $vc $&f\"")
     lines.append("    destroy all")
     lines.append("  end")
@@ -96,17 +80,14 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args(argv)
 
-    present = [cell for cell in CELLS if (spice.ROOT / "ip" / f"{cell}.sp").exists()]
-    ctx = spice.Context("bands", args.corner, blocks=present)
-    stand_ins = [text for cell, text in STAND_INS.items()
-                 if not re.search(rf"(?im)^\.subckt\s+{cell}\s", ctx.netlist)]
+    ctx = spice.Context("bands", args.corner, blocks=CELLS)
     for cell in CELLS:
-        if cell not in STAND_INS and not re.search(rf"(?im)^\.subckt\s+{cell}\s", ctx.netlist):
+        if not re.search(rf"(?im)^\.subckt\s+{cell}\s", ctx.netlist):
             print(f"error: cell {cell} is missing", file=sys.stderr)
             return 1
 
     try:
-        output = ctx.run("sweep", body(ctx.vdd, stand_ins))
+        output = ctx.run("sweep", body(ctx.vdd))
     except spice.SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -125,8 +106,6 @@ def main(argv=None):
         f_low.append(found[0])
         f_high.append(found_high[0])
 
-    for note in stand_ins:
-        print(f"# stand-in used for {note.split()[1]}")
     print(f"# band  f at vl = {low:.4g} V (GHz)  f at vh = {high:.4g} V (GHz)")
     for code in CODES:
         print(f"# {code:2d}  {f_low[code] / 1e9:.4f}  {f_high[code] / 1e9:.4f}")

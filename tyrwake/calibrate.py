@@ -12,18 +12,22 @@ from . import measure
 from .top import bits
 
 SETTLE = 1.2e-9
+# the loop decks' step, so that calibration and loop agree on the frequency
+MAX_STEP = 4e-12
 STOP = 3.2e-9
 
 
 def oscillator_body(band, vctrl, vdd, data_file, ratio=20, stop=STOP, supply=None):
     """Bias, ring, band banks, buffers, divider and dummies, vctrl from a source."""
     supply = vdd if supply is None else supply
-    lines = [f"vdd vdd 0 {supply:.6g}",
+    lines = [f"vdd vdd 0 pwl(0 0 100p {supply:.6g})",
              f"vvc vctrl_src 0 {vctrl:.6g}",
              "rvc vctrl_src vctrl 1k",
              "cvc vctrl 0 150f",
              f"ven en_src 0 {vdd:.6g}",
-             "ren en_src en 1k"]
+             "ren en_src en 1k",
+             f"vring ring_src 0 pwl(0 0 200p 0 220p {vdd:.6g})",
+             "rring ring_src ring_en 1k"]
     for index, bit in enumerate(bits(band, 5)):
         lines += [f"vb{index} b{index}_src 0 {bit * vdd:.6g}", f"rb{index} b{index}_src b{index} 1k"]
     for index, bit in enumerate(bits(ratio - 16, 4)):
@@ -31,17 +35,18 @@ def oscillator_body(band, vctrl, vdd, data_file, ratio=20, stop=STOP, supply=Non
     lines += ["xbias en ibias_pump ibias_ring ibias_comp vdd 0 bias",
               "nload1 ibias_pump ibias_pump 0 0 nmos_rvt nfin=2",
               "nload2 ibias_comp ibias_comp 0 0 nmos_rvt nfin=2",
-              "xring vctrl en ibias_ring p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring"]
+              "xring vctrl ring_en ibias_ring p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring"]
     for phase in range(8):
         lines.append(f"xbank{phase} p{phase} b0 b1 b2 b3 b4 vdd 0 bandbank")
         lines.append(f"xbuf{phase} p{phase} lane{phase} tap{phase} vdd 0 buffer")
     lines.append("xdivider tap0 n0 n1 n2 n3 fdiv vdd 0 divider")
     for phase in range(1, 8):
         lines.append(f"xdummy{phase} tap{phase} vdd 0 tapload")
-    lines += [".control",
+    lines += [f".ic v(vctrl)={vctrl:.6g}",
+              ".control",
               "set wr_singlescale",
               "set numdgt=12",
-              f"tran 1p {stop:.6g} 0 1p",
+              f"tran 1p {stop:.6g} 0 {MAX_STEP:.6g} uic",
               f"wrdata {data_file} v(lane0) v(fdiv) i(vdd)",
               "echo run_complete",
               ".endc"]

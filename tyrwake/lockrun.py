@@ -6,14 +6,54 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from . import measure, spice
-from .top import REF_PERIOD, LoopSetup, loop_body
+from .top import REF_PERIOD, LoopSetup, bits, loop_body
 
 TOP = spice.ROOT / "ip" / "tyrwake.sp"
 SETTLE_TOP = spice.ROOT / "model" / "settle_top.sp"
 VCODIV = spice.ROOT / "model" / "vcodiv.sp"
 
-# The filter's C1 node, preset with vctrl so that R carries no current at the start
-C1_NODE = "v(xpll.xfilter.c1top)"
+ALIGN_CYCLES = 4.5
+
+
+
+def analog_preset(ctx, icp, vctrl):
+    """Operating point of the bias and the pump, as initial voltages for the loop decks.
+
+    The pump's bias nodes carry 2 pF behind microamp amplifiers and would take
+    over 100 ns to settle from zero, so they start from the operating point of
+    bias and pump alone, with the pump's output held at vctrl.
+    """
+    lines = [f"vdd vdd 0 {ctx.vdd:.6g}", f"ven en 0 {ctx.vdd:.6g}",
+             "xbias en ibias_pump ibias_ring ibias_comp vdd 0 bias",
+             "nring ibias_ring ibias_ring 0 0 nmos_rvt nfin=2",
+             "ncomp ibias_comp ibias_comp 0 0 nmos_rvt nfin=2",
+             "vup up 0 0", f"vupb upb 0 {ctx.vdd:.6g}", "vdn dn 0 0", f"vdnb dnb 0 {ctx.vdd:.6g}",
+             f"vpump pump_en 0 {ctx.vdd:.6g}", f"vout out 0 {vctrl:.6g}"]
+    lines += [f"vicp{index} icp{index} 0 {bit * ctx.vdd:.6g}" for index, bit in enumerate(bits(icp, 6))]
+    lines += ["xpump up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 pump_en out ibias_pump vdd 0 pump",
+              ".control", "op", "print all", "echo run_complete", ".endc"]
+    output = ctx.run("preset_op", "\n".join(lines))
+    preset = {}
+    for name, value in spice.figures(output).items():
+        if name.startswith(("xbias.", "xpump.")):
+            preset[f"v(xpll.{name})"] = value
+    for node in ("ibias_pump", "ibias_ring", "ibias_comp"):
+        preset[f"v(xpll.{node})"] = spice.figures(output)[node]
+    if not any(name.startswith("v(xpll.xpump.") for name in preset):
+        raise RuntimeError("the bias and pump operating point gave no pump node")
+    return preset
+
+
+def preset(vctrl, vdd):
+    """Initial voltages of the supply, the filter and the canceller's held pair.
+
+    The runs start with uic, where every node without an initial voltage
+    starts at zero, the supply too. So vdd is given, or a capacitor hung
+    from it would be lifted by the supply's first step. C1 and the pair on
+    pump_out start at vctrl, or R would carry current at the start and the
+    pair would pull vctrl down when the canceller joins it.
+    """
+    return {"v(vdd)": vdd, "v(xpll.xfilter.c1top)": vctrl, "v(xpll.pump_out)": vctrl}
 
 
 @dataclass
@@ -55,33 +95,41 @@ def simulate(ctx, name, setup, behavioural=False):
 
 
 def align(ctx, setup, behavioural=False, lag=100e-12, name="align"):
-    """Shift the input clock so that ref leads fdiv by `lag` once the pump starts.
+    """Place ref `lag` ahead of fdiv, and start the pump half a cycle before that edge.
 
-    A short run with the pump off finds where the divider's edges fall and
-    where ref falls for a zero clock delay. The circuit starts from the same
-    state whatever the clock's delay, so the divider's edges stay put.
+    A short run with the pump off finds where the edges fall for a zero
+    clock delay. The circuit starts from the same state whatever the
+    clock's delay, so the divider's edges stay put while ref moves. The
+    behavioural divider's phase is a parameter, so there ref stays put.
+    Returns the setup and the time of the aligned reference edge.
     """
     probe = replace(setup, pump_at=None, cancel_at=None, clock_delay=0.0,
-                    stop=4.5 * REF_PERIOD, probes=["ref", "fdiv"])
+                    stop=ALIGN_CYCLES * REF_PERIOD, probes=["ref", "fdiv"])
+    edges = simulate(ctx, name, probe, behavioural)
+    refs = edges.ref[edges.ref > 0.5 * REF_PERIOD]
     if behavioural:
-        return probe_behavioural(ctx, probe, lag, name)
-    edges = simulate(ctx, name, probe)
-    late = edges.fdiv[edges.fdiv > 1.5 * REF_PERIOD]
-    refs = edges.ref[edges.ref > 0.5 * REF_PERIOD]
-    if late.size < 1 or refs.size < 1:
-        raise RuntimeError(f"alignment run: {edges.fdiv.size} fdiv and {edges.ref.size} ref edges")
-    shift = (late[0] - lag - refs[0]) % REF_PERIOD
-    return replace(setup, clock_delay=shift)
+        if refs.size < 1:
+            raise RuntimeError(f"alignment run: {edges.ref.size} ref edges")
+        aligned = refs[0]
+        f_div = setup_frequency(setup) / setup.ratio
+        phase0 = (-(aligned + lag) * f_div) % 1.0
+        setup = replace(setup, params=setup.params + f" phase0={phase0:.9f}")
+    else:
+        late = edges.fdiv[edges.fdiv > 1.5 * REF_PERIOD]
+        if late.size < 1 or refs.size < 1:
+            raise RuntimeError(f"alignment run: {edges.fdiv.size} fdiv and "
+                               f"{edges.ref.size} ref edges")
+        aligned = late[0] - lag
+        setup = replace(setup, clock_delay=(aligned - refs[0]) % REF_PERIOD)
+    return replace(setup, pump_at=max(aligned - REF_PERIOD / 2, 0.0)), aligned
 
 
-def probe_behavioural(ctx, probe, lag, name):
-    """With the behavioural divider the phase is a parameter: place its edges after ref."""
-    edges = simulate(ctx, name, probe, behavioural=True)
-    refs = edges.ref[edges.ref > 0.5 * REF_PERIOD]
-    if refs.size < 1:
-        raise RuntimeError(f"alignment run: {edges.ref.size} ref edges")
-    target = refs[0] + lag
-    return target
+def setup_frequency(setup):
+    for item in setup.params.split():
+        key, _, value = item.partition("=")
+        if key == "f0":
+            return float(value)
+    raise ValueError("the behavioural setup has no f0")
 
 
 def window_cycles(edges, before):

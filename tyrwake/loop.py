@@ -17,10 +17,9 @@ from . import calibrate, lockrun, measure, spice
 from .top import REF_PERIOD, LoopSetup
 
 STEP = 100e-12
-CANCEL_AT = 160e-9
+CANCEL_AFTER = 160e-9
 STOP = 320e-9
-# the behavioural settling run is cheap, so it runs to 100 reference cycles
-SPLIT_STOP = 400e-9
+SPLIT_STOP = STOP
 CHECK_LAG = 20e-12
 CHECK_CYCLES = 10
 
@@ -31,47 +30,42 @@ def report(name, value, note=""):
         print(f"# {name}: {note}")
 
 
+def base_setup(cal, icp, ratio, **fields):
+    return LoopSetup(band=cal.band, icp=icp, ratio=ratio, vctrl=cal.vctrl, ic=dict(cal.preset), **fields)
+
+
 def settle_single(ctx, cal, icp, ratio):
-    setup = LoopSetup(band=cal.band, icp=icp, ratio=ratio, vctrl=cal.vctrl,
-                      ic={lockrun.C1_NODE: cal.vctrl}, cancel_at=CANCEL_AT, stop=STOP)
-    setup = lockrun.align(ctx, setup, lag=STEP)
+    setup, aligned = lockrun.align(ctx, base_setup(cal, icp, ratio), lag=STEP)
+    setup = replace(setup, cancel_at=aligned + CANCEL_AFTER, stop=aligned + STOP)
     edges = lockrun.simulate(ctx, "settle", setup)
-    return setup, edges, edges.out, ratio
+    return setup, aligned, edges, edges.out, ratio
 
 
 def settle_split(ctx, cal, icp, ratio):
-    setup = LoopSetup(band=cal.band, icp=icp, ratio=ratio, vctrl=cal.vctrl,
-                      ic={lockrun.C1_NODE: cal.vctrl}, cancel_at=CANCEL_AT, stop=STOP,
-                      subckt="tyrwake_settle", stop=SPLIT_STOP,
-                      options="reltol=1e-4 chgtol=1e-18")
-    target = lockrun.align(ctx, setup, behavioural=True, lag=STEP)
-    f_div = cal.f_target / ratio
-    phase0 = (-target * f_div) % 1.0
-    setup = replace(setup, subckt="tyrwake_settle",
-                    params=f"f0={cal.f_target:.9g} vc0={cal.vctrl:.6g} kvco={cal.kvco:.6g} "
-                           f"ndiv={ratio} phase0={phase0:.9f}")
+    params = f"f0={cal.f_target:.9g} vc0={cal.vctrl:.6g} kvco={cal.kvco:.6g} ndiv={ratio}"
+    setup = base_setup(cal, icp, ratio, subckt="tyrwake_settle", params=params,
+                       options="chgtol=1e-18")
+    setup, aligned = lockrun.align(ctx, setup, behavioural=True, lag=STEP)
+    setup = replace(setup, cancel_at=aligned + CANCEL_AFTER, stop=aligned + SPLIT_STOP)
     edges = lockrun.simulate(ctx, "settle", setup, behavioural=True)
     # the behavioural oscillator runs at exactly ratio times fdiv
-    return setup, edges, edges.fdiv, 1
+    return setup, aligned, edges, edges.fdiv, 1
 
 
 def transistor_check(ctx, cal, icp, ratio):
     """Ten reference cycles on transistors, started in lock with fdiv 20 ps late."""
-    setup = LoopSetup(band=cal.band, icp=icp, ratio=ratio, vctrl=cal.vctrl,
-                      ic={lockrun.C1_NODE: cal.vctrl}, cancel_at=None)
-    setup = lockrun.align(ctx, setup, lag=CHECK_LAG, name="check_align")
-    first = setup.clock_delay
-    setup = replace(setup, stop=first + (CHECK_CYCLES + 2.5) * REF_PERIOD)
+    setup, aligned = lockrun.align(ctx, base_setup(cal, icp, ratio), lag=CHECK_LAG,
+                                   name="check_align")
+    setup = replace(setup, stop=aligned + (CHECK_CYCLES + 0.75) * lockrun.REF_PERIOD)
     edges = lockrun.simulate(ctx, "check", setup)
 
-    # divider count between fdiv edges
-    counts = []
-    for start, stop in zip(edges.fdiv[:-1], edges.fdiv[1:]):
-        counts.append(np.count_nonzero((edges.out > start) & (edges.out <= stop)))
-    counts = counts[1:]
-    errors = measure.phase_errors_ps(edges.ref, edges.fdiv, cycles=CHECK_CYCLES)
+    # divider count between fdiv edges after the pump starts
+    fdiv = edges.fdiv[edges.fdiv > setup.pump_at]
+    counts = [int(np.count_nonzero((edges.out > start) & (edges.out <= stop)))
+              for start, stop in zip(fdiv[:-1], fdiv[1:])]
+    errors = measure.phase_errors_ps(edges.ref, edges.fdiv, cycles=CHECK_CYCLES + 1)
     t, vctrl = edges.waves["vctrl"]
-    rise = (vctrl[-1] - vctrl[0]) * 1e3
+    rise = (vctrl[-1] - np.interp(aligned, t, vctrl)) * 1e3
     return counts, errors, rise, edges.cpu_s
 
 
@@ -91,20 +85,24 @@ def main(argv=None):
     cal = calibrate.find(ctx, target=target)
     cal.f_target = target
     icp = calibrate.gain_trim(args.ratio, cal.kvco)
+    cal.preset = lockrun.analog_preset(ctx, icp, cal.vctrl)
+    cal.preset.update(lockrun.preset(cal.vctrl, ctx.vdd))
     print(f"# corner {ctx.corner}, N = {args.ratio}, band {cal.band}, vctrl {cal.vctrl:.4f} V, "
           f"Kvco {cal.kvco / 1e9:.3f} GHz/V, icp code {icp}, calibration CPU {cal.cpu_s:.0f} s")
 
     # settling run
     settle = settle_single if args.scheme == "single" else settle_split
-    setup, edges, out, ratio = settle(ctx, cal, icp, args.ratio)
+    setup, aligned, edges, out, ratio = settle(ctx, cal, icp, args.ratio)
+    cancel_at = setup.cancel_at
     run = ("whole transistor deck" if args.scheme == "single"
            else "settling run, behavioural oscillator and divider fitted at this corner")
     errors = measure.phase_errors_ps(edges.ref, edges.fdiv, cycles=10)
-    first = measure.phase_errors_ps(edges.ref[:3], edges.fdiv, cycles=1)[0]
-    window = lockrun.window_cycles(edges, CANCEL_AT)
+    steps = edges.ref[edges.ref > aligned - REF_PERIOD / 4]
+    first = measure.phase_errors_ps(steps[:1], edges.fdiv, cycles=1)[0]
+    window = lockrun.window_cycles(edges, cancel_at)
     print(f"# settling: {run}, CPU {edges.cpu_s:.0f} s, step at start {first:.1f} ps, "
           f"in_window held {window} cycles before the canceller was enabled at "
-          f"{CANCEL_AT * 1e9:.0f} ns, stop {setup.stop * 1e9:.0f} ns")
+          f"{cancel_at * 1e9:.0f} ns, stop {setup.stop * 1e9:.0f} ns")
     print("# last ten phase errors, ps: " + " ".join(f"{e:.1f}" for e in errors))
     report("phase_error_ps", float(np.max(np.abs(errors))), run)
     report("freq_error_ppm", abs(measure.freq_error_ppm(out, edges.ref, ratio)), run)
@@ -112,7 +110,7 @@ def main(argv=None):
     if args.plot:
         from . import plots
         plots.lock_transient(edges, args.plot, f"{ctx.corner}, N = {args.ratio}, {run}",
-                             cancel_at=CANCEL_AT)
+                             cancel_at=cancel_at)
     report("window_cycles", window)
 
     # ten cycles on transistors alone

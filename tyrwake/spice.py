@@ -14,7 +14,7 @@ MODELS = PDK_ROOT / "asap7" / "models" / "ngspice"
 
 # leaf blocks in the order the top level needs them
 BLOCKS = ["bias", "wincomp", "phasegen", "pfd", "lockwin", "pump", "canceller",
-          "filter", "bandbank", "ring", "buffer", "divider"]
+          "filter", "bandbank", "ring", "buffer", "tapload", "divider"]
 
 
 class SimulationError(RuntimeError):

@@ -14,13 +14,10 @@ SETTLE_CYCLES = 8
 MEASURE_CYCLES = 8
 
 
-def run(ctx, cal, icp, ratio, cancel):
-    setup = LoopSetup(band=cal.band, icp=icp, ratio=ratio, vctrl=cal.vctrl,
-                      ic={lockrun.C1_NODE: cal.vctrl},
-                      cancel_at=0.0 if cancel else None)
-    setup = lockrun.align(ctx, setup, lag=0.0, name=f"align_{'on' if cancel else 'off'}")
-    setup = replace(setup, stop=setup.clock_delay
-                    + (SETTLE_CYCLES + MEASURE_CYCLES + 1.5) * REF_PERIOD)
+def run(ctx, setup, aligned, cancel):
+    """One run started in lock; the canceller's request is up from the start when on."""
+    setup = replace(setup, cancel_at=0.0 if cancel else None,
+                    stop=aligned + (SETTLE_CYCLES + MEASURE_CYCLES + 0.75) * REF_PERIOD)
     return lockrun.simulate(ctx, f"lock_{'on' if cancel else 'off'}", setup)
 
 
@@ -34,7 +31,8 @@ def figures(edges, kvco, ratio, vdd):
                                                cycles=MEASURE_CYCLES)
     t_supply, current = edges.waves["supply"]
     inside = t_supply >= start
-    power = -vdd * np.trapezoid(current[inside], t_supply[inside]) / (t_supply[-1] - t_supply[inside][0])
+    span = t_supply[-1] - t_supply[inside][0]
+    power = -vdd * np.trapezoid(current[inside], t_supply[inside]) / span
     errors = measure.phase_errors_ps(edges.ref, edges.fdiv, cycles=MEASURE_CYCLES)
     return {"ripple_mv": ripple * 1e3, "spur_dbc": spur, "crossing_dbc": crossing,
             "power_mw": power * 1e3, "phase_ps": float(np.max(np.abs(errors)))}
@@ -54,9 +52,14 @@ def main(argv=None):
     print(f"# corner {ctx.corner}, N = {args.ratio}, band {cal.band}, vctrl {cal.vctrl:.4f} V, "
           f"Kvco {cal.kvco / 1e9:.3f} GHz/V, icp code {icp}")
 
+    ic = lockrun.analog_preset(ctx, icp, cal.vctrl)
+    ic.update(lockrun.preset(cal.vctrl, ctx.vdd))
+    setup = LoopSetup(band=cal.band, icp=icp, ratio=args.ratio, vctrl=cal.vctrl, ic=ic)
+    setup, aligned = lockrun.align(ctx, setup, lag=0.0)
+
     results = {}
     for mode in (["on", "off"] if args.cancel == "both" else [args.cancel]):
-        edges = run(ctx, cal, icp, args.ratio, mode == "on")
+        edges = run(ctx, setup, aligned, mode == "on")
         results[mode] = figures(edges, cal.kvco, args.ratio, ctx.vdd)
         text = ", ".join(f"{key} {value:.3f}" for key, value in results[mode].items())
         print(f"# canceller {mode}: {text}, CPU {edges.cpu_s:.0f} s")

@@ -3,6 +3,7 @@
 from dataclasses import dataclass, field
 
 REF_PERIOD = 4e-9
+RING_START = 200e-12
 TOP_PORTS = ("clk500 cancel_req bias_en ring_en pump_en preset0 preset1 "
              "band0 band1 band2 band3 band4 icp0 icp1 icp2 icp3 icp4 icp5 n0 n1 n2 n3 "
              "lane0 lane1 lane2 lane3 lane4 lane5 lane6 lane7 "
@@ -24,7 +25,7 @@ class LoopSetup:
     cancel_at: float | None = None      # time of the bench's cancel_req edge, None = bypass
     pump_at: float = 0.0                # pump_en rises here
     stop: float = 100e-9
-    max_step: float = 1e-12
+    max_step: float = 4e-12
     subckt: str = "tyrwake"
     params: str = ""
     options: str = ""
@@ -49,6 +50,9 @@ def step(name, at, vdd, rise=20e-12):
 
 
 def loop_body(setup, vdd, data_file):
+    # The whole deck has no operating point that ngspice finds (dynamic nodes, a ring), so
+    # every run starts with uic from its initial voltages. The supply is up from the start,
+    # because the pump's bias capacitors hang from vdd and a ramp would lift their preset.
     lines = ["* supply", f"vdd vdd 0 {vdd:.6g}", ""]
 
     # 500 MHz input: 20 ps edges behind 200 Ohm
@@ -58,7 +62,7 @@ def loop_body(setup, vdd, data_file):
     lines.append("")
 
     lines.append("* modes and codes")
-    text = static("bias_en", 1, vdd) + static("ring_en", 1, vdd)
+    text = static("bias_en", 1, vdd) + step("ring_en", RING_START, vdd)
     text += step("pump_en", setup.pump_at, vdd)
     text += step("cancel_req", setup.cancel_at, vdd)
     text += static("preset0", 0, vdd) + static("preset1", 0, vdd)
@@ -87,7 +91,7 @@ def loop_body(setup, vdd, data_file):
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
-        f"tran 1p {setup.stop:.6g} 0 {setup.max_step:.6g}",
+        f"tran 1p {setup.stop:.6g} 0 {setup.max_step:.6g} uic",
         f"wrdata {data_file} {vectors} i(vdd)",
         "echo run_complete",
         ".endc",

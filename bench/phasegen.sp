@@ -1,0 +1,111 @@
+tyrwake phasegen bench: ref, slots S1..S4, non-overlap, t_pre and cancel_on retiming
+.include corner.inc
+.include ip/phasegen.sp
+.include ip/pfd.sp
+.include ip/lockwin.sp
+vdd vdd 0 {vdd}
+vmid mid 0 {vdd/2}
+
+* clk500 through an inverter with 20 ps source edges
+vclksrc clksrc 0 pulse({vdd} 0 0.5n 20p 20p 0.98n 2n)
+Nscp clk500 clksrc vdd vdd pmos_rvt nfin=2
+Nscn clk500 clksrc 0 0 nmos_rvt nfin=2
+
+* cancel_req from a logic output, rising and falling at times unrelated to the slots
+vreqsrc reqsrc 0 pwl(0 {vdd} 13.3n {vdd} 13.32n 0 23.7n 0 23.72n {vdd})
+Nsqp cancel_req reqsrc vdd vdd pmos_rvt nfin=1
+Nsqn cancel_req reqsrc 0 0 nmos_rvt nfin=1
+
+xpg clk500 cancel_req ref s1 s1b s2 s2b s3 s3b s4 s4b cancel_on cancel_onb vdd 0 phasegen
+
+* ref loads: pfd and lockwin, with fdiv at ref's frequency
+vdivsrc divsrc 0 pulse({vdd} 0 1.3n 20p 20p 1.98n 4n)
+Nsdp fdiv divsrc vdd vdd pmos_rvt nfin=2
+Nsdn fdiv divsrc 0 0 nmos_rvt nfin=2
+xpfd ref fdiv up upb dn dnb vdd 0 pfd
+xlw ref fdiv up dn in_window vdd 0 lockwin
+
+* canceller switch gates as load
+Nl1n mid s1 0 0 nmos_rvt nfin=4
+Nl1p mid s1b vdd vdd pmos_rvt nfin=4
+Nl2n mid s2 0 0 nmos_rvt nfin=4
+Nl2p mid s2b vdd vdd pmos_rvt nfin=4
+Nl3n mid s3 0 0 nmos_rvt nfin=4
+Nl3p mid s3b vdd vdd pmos_rvt nfin=4
+Nl4n mid s4 0 0 nmos_rvt nfin=4
+Nl4p mid s4b vdd vdd pmos_rvt nfin=4
+Nlcn mid cancel_on 0 0 nmos_rvt nfin=4
+Nlcp mid cancel_onb vdd vdd pmos_rvt nfin=4
+
+.control
+tran 1p 29n uic
+let half = v(vdd)[0]/2
+
+* one reference cycle after start-up, from the opening of S1
+meas tran t1r when v(s1)=$&half td=8n rise=1
+let t1rs = t1r - 30p
+meas tran t1f when v(s1)=$&half td=$&t1rs fall=1
+meas tran t2r when v(s2)=$&half td=$&t1rs rise=1
+meas tran t2f when v(s2)=$&half td=$&t1rs fall=1
+meas tran t3r when v(s3)=$&half td=$&t1rs rise=1
+meas tran t3f when v(s3)=$&half td=$&t1rs fall=1
+meas tran t4r when v(s4)=$&half td=$&t1rs rise=1
+meas tran t4f when v(s4)=$&half td=$&t1rs fall=1
+meas tran t1n when v(s1)=$&half td=$&t1rs rise=2
+meas tran tref when v(ref)=$&half td=$&t1rs rise=1
+meas tran tref2 when v(ref)=$&half td=$&t1rs rise=2
+let w1 = t1f - t1r
+let w2 = t2f - t2r
+let w3 = t3f - t3r
+let w4 = t4f - t4r
+
+* gaps between the slots, true outputs and complements
+let gaps = vector(4)
+let gaps[0] = t2r - t1f
+let gaps[1] = t3r - t2f
+let gaps[2] = t4r - t3f
+let gaps[3] = t1n - t4f
+let t_pre_ps = (tref - t1r)*1e12
+let slot1_ps = w1*1e12
+let slot2_ps = w2*1e12
+let slot3_ps = w3*1e12
+let slot4_ps = w4*1e12
+let nonoverlap_ps = vecmin(gaps)*1e12
+let ref_period_ps = (tref2 - tref)*1e12
+
+* complement skew of each slot at both edges
+meas tran t1bf when v(s1b)=$&half td=$&t1rs fall=1
+meas tran t1br when v(s1b)=$&half td=$&t1rs rise=1
+meas tran t2bf when v(s2b)=$&half td=$&t1rs fall=1
+meas tran t2br when v(s2b)=$&half td=$&t1rs rise=1
+let skews = vector(4)
+let skews[0] = abs(t1bf - t1r)
+let skews[1] = abs(t1br - t1f)
+let skews[2] = abs(t2bf - t2r)
+let skews[3] = abs(t2br - t2f)
+let slot_skew_ps = vecmax(skews)*1e12
+
+* cancel_on changes after the opening of S2 that follows each change of cancel_req
+meas tran tcon when v(cancel_on)=$&half td=13.3n rise=1
+meas tran tconb when v(cancel_onb)=$&half td=13.3n fall=1
+meas tran ts2on when v(s2)=$&half td=13.3n rise=1
+meas tran tcoff when v(cancel_on)=$&half td=23.7n fall=1
+meas tran ts2off when v(s2)=$&half td=23.7n rise=1
+let cancel_on_delay_ps = (tcon - ts2on)*1e12
+let cancel_off_delay_ps = (tcoff - ts2off)*1e12
+let cancel_skew_ps = abs(tconb - tcon)*1e12
+
+echo "t_pre_ps = $&t_pre_ps"
+echo "slot1_ps = $&slot1_ps"
+echo "slot2_ps = $&slot2_ps"
+echo "slot3_ps = $&slot3_ps"
+echo "slot4_ps = $&slot4_ps"
+echo "nonoverlap_ps = $&nonoverlap_ps"
+echo "slot_skew_ps = $&slot_skew_ps"
+echo "ref_period_ps = $&ref_period_ps"
+echo "cancel_on_delay_ps = $&cancel_on_delay_ps"
+echo "cancel_off_delay_ps = $&cancel_off_delay_ps"
+echo "cancel_skew_ps = $&cancel_skew_ps"
+echo run_complete
+.endc
+.end

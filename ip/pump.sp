@@ -1,0 +1,115 @@
+* pump: current-steering charge pump, 6-bit binary trim, Icp*R set by vdd alone
+.subckt pump up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 pump_en out ibias vdd vss
+
+* bias input and enable
+Nbias ibias ibias vss vss nmos_rvt nfin=4 $ takes the 10 uA from the bias block
+Nbiasoff ibias enb vss vss nmos_rvt nfin=2 $ starves every tail when disabled
+Nenp enb pump_en vdd vdd pmos_rvt nfin=1 $ static, minimum
+Nenn enb pump_en vss vss nmos_rvt nfin=1 $ static, minimum
+
+* unit reference, vdd/2 across Rref
+Rset1 vdd vset {200k*rscale}
+Rset2 vset vss {200k*rscale}
+Nta tail_a ibias vss vss nmos_rvt nfin=2 $ 5 uA tail
+Nia1 la x tail_a vss nmos_slvt nfin=2 $ slvt keeps the tail out of triode
+Nia2 pr vset tail_a vss nmos_slvt nfin=2 $ slvt keeps the tail out of triode
+Nla1 la la vdd vdd pmos_lvt nfin=2 $ mirror load, equal to its pair
+Nla2 pr la vdd vdd pmos_lvt nfin=2 $ mirror load, equal to its pair
+Nref1 xm pr vdd vdd pmos_lvt nfin=2 $ stacked pair, the unit for the trim sources
+Nref2 x pr xm vdd pmos_lvt nfin=2 $ stacked pair, the unit for the trim sources
+Rref x vss {174k*rscale}
+Cpr pr vdd {2p*cscale}
+Nproff pr pump_en vdd vdd pmos_lvt nfin=1 $ turns the trim sources off when disabled
+
+* binary trim, half the unit current per weight, stacked like the reference
+Nb0a b0 pr vdd vdd pmos_lvt nfin=1 $ weight 1, half of the reference
+Nb0b d0 pr b0 vdd pmos_lvt nfin=1 $ weight 1, half of the reference
+Nb1a b1 pr vdd vdd pmos_lvt nfin=2 $ weight 2
+Nb1b d1 pr b1 vdd pmos_lvt nfin=2 $ weight 2
+Nb2a b2 pr vdd vdd pmos_lvt nfin=4 $ weight 4
+Nb2b d2 pr b2 vdd pmos_lvt nfin=4 $ weight 4
+Nb3a b3 pr vdd vdd pmos_lvt nfin=8 $ weight 8
+Nb3b d3 pr b3 vdd pmos_lvt nfin=8 $ weight 8
+Nb4a b4 pr vdd vdd pmos_lvt nfin=16 $ weight 16
+Nb4b d4 pr b4 vdd pmos_lvt nfin=16 $ weight 16
+Nb5a b5 pr vdd vdd pmos_lvt nfin=32 $ weight 32
+Nb5b d5 pr b5 vdd pmos_lvt nfin=32 $ weight 32
+Ns0 d0 icp0 ns vss nmos_slvt nfin=1 $ drop under 20 mV at full bit current
+Ns1 d1 icp1 ns vss nmos_slvt nfin=1 $ drop under 20 mV at full bit current
+Ns2 d2 icp2 ns vss nmos_slvt nfin=2 $ drop under 20 mV at full bit current
+Ns3 d3 icp3 ns vss nmos_slvt nfin=4 $ drop under 20 mV at full bit current
+Ns4 d4 icp4 ns vss nmos_slvt nfin=8 $ drop under 20 mV at full bit current
+Ns5 d5 icp5 ns vss nmos_slvt nfin=16 $ drop under 20 mV at full bit current
+
+* trim sum, mirrored to the down sources
+Nsum1 ns ns nsm vss nmos_lvt nfin=16 $ stacked pair stands in for twice the gate length
+Nsum2 nsm ns vss vss nmos_lvt nfin=16 $ stacked pair stands in for twice the gate length
+
+* output sources and steering
+Nup su pg vdd vdd pmos_slvt nfin=24 $ 126 uA at code 63 within the amplifier's output range
+Nsuo su upb out vdd pmos_slvt nfin=16 $ about 90 mV drop at code 63
+Nsud su up dum vdd pmos_slvt nfin=16 $ equal to Nsuo
+Nsdo out dn sd vss nmos_slvt nfin=16 $ about 90 mV drop at code 63
+Nsdd dum dnb sd vss nmos_slvt nfin=16 $ equal to Nsdo
+Ndn1 sd ns sdm vss nmos_lvt nfin=32 $ twice Nsum, so Icp is twice the trim sum
+Ndn2 sdm ns vss vss nmos_lvt nfin=32 $ twice Nsum, so Icp is twice the trim sum
+
+* replica at one eighth, its up source set so that it matches down with rep at out
+Nupr sr pg vdd vdd pmos_slvt nfin=3 $ one eighth of Nup
+Nswpr sr vss rep vdd pmos_slvt nfin=2 $ one eighth of Nsuo, always on
+Nswnr rep vdd dr vss nmos_slvt nfin=2 $ one eighth of Nsdo, always on
+Ndnr1 dr ns drm vss nmos_lvt nfin=4 $ one eighth of Ndn1
+Ndnr2 drm ns vss vss nmos_lvt nfin=4 $ one eighth of Ndn2
+Ntb tail_b ibias vss vss nmos_rvt nfin=2 $ 5 uA tail
+Nib1 lb rep tail_b vss nmos_slvt nfin=8 $ wide slvt pair works down to 0.3 vdd
+Nib2 pg out tail_b vss nmos_slvt nfin=8 $ wide slvt pair works down to 0.3 vdd
+Nlb1 lb lb vdd vdd pmos_lvt nfin=2 $ mirror load
+Nlb2 pg lb vdd vdd pmos_lvt nfin=2 $ mirror load
+Cpg pg vdd {2p*cscale}
+Npgoff pg pump_en vdd vdd pmos_lvt nfin=1 $ turns the up sources off when disabled
+
+* dummy node follower
+Ntc tail_c ibias vss vss nmos_rvt nfin=4 $ 10 uA tail, recovers dum within a ns
+Nic1 lc out tail_c vss nmos_slvt nfin=8 $ same pair as the replica amplifier
+Nic2 dum dum tail_c vss nmos_slvt nfin=8 $ same pair as the replica amplifier
+Nlc1 lc lc vdd vdd pmos_lvt nfin=2 $ mirror load
+Nlc2 dum lc vdd vdd pmos_lvt nfin=2 $ mirror load
+Cdum dum vss {100f*cscale}
+
+* wire load
+Cw_enb enb vss {cwire}
+Cw_vset vset vss {cwire}
+Cw_tail_a tail_a vss {cwire}
+Cw_la la vss {cwire}
+Cw_pr pr vss {cwire}
+Cw_x x vss {cwire}
+Cw_xm xm vss {cwire}
+Cw_b0 b0 vss {cwire}
+Cw_b1 b1 vss {cwire}
+Cw_b2 b2 vss {cwire}
+Cw_b3 b3 vss {cwire}
+Cw_b4 b4 vss {cwire}
+Cw_b5 b5 vss {cwire}
+Cw_d0 d0 vss {cwire}
+Cw_d1 d1 vss {cwire}
+Cw_d2 d2 vss {cwire}
+Cw_d3 d3 vss {cwire}
+Cw_d4 d4 vss {cwire}
+Cw_d5 d5 vss {cwire}
+Cw_ns ns vss {cwire}
+Cw_pg pg vss {cwire}
+Cw_nsm nsm vss {cwire}
+Cw_sdm sdm vss {cwire}
+Cw_drm drm vss {cwire}
+Cw_su su vss {cwire}
+Cw_sd sd vss {cwire}
+Cw_dum dum vss {cwire}
+Cw_sr sr vss {cwire}
+Cw_rep rep vss {cwire}
+Cw_dr dr vss {cwire}
+Cw_tail_b tail_b vss {cwire}
+Cw_lb lb vss {cwire}
+Cw_tail_c tail_c vss {cwire}
+Cw_lc lc vss {cwire}
+Cw_out out vss {cwire}
+.ends pump

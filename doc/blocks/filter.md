@@ -10,9 +10,11 @@ The preset joins both vctrl and the C1 node (c1top) to one of the ladder taps vl
 window comparator, so that start-up, calibration and wake begin with no charge left to move through
 R. Presetting vctrl alone would leave C1 charging through R for about 112 ns. Each tap has its own
 switch type: nMOS to vl (0.3 vdd), pMOS to vh (0.7 vdd) and a transmission gate to vm (0.5 vdd),
-where neither half is strong alone. The switches on c1top are large (40 to 64 fins), because C1
-must settle through them and the tap's own 0.2 to 0.25 kOhm in 20 ns. The switches on vctrl are
-two fins each, since vctrl only carries C2 and any charge they inject at release lands on it.
+where neither half is strong alone. The switches on c1top are large (96 rvt fins to vl, 224 rvt
+fins to vh, 64 and 64 lvt fins to vm), because C1 must settle through them and the tap's own 0.2
+to 0.25 kOhm in 20 ns. We use rvt and lvt rather than slvt there to keep their leakage at 125 C
+low, since they stay on the C1 node in lock. The switches on vctrl are two rvt fins each, since
+vctrl follows the C1 node through R and any charge they inject at release lands on C2.
 
 | preset1 | preset0 | vctrl and c1top |
 |---|---|---|
@@ -48,8 +50,19 @@ All figures are schematic, from `python3 -m tyrwake.block filter --corner CORNER
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| settle_ns, 0 V to vh | 15.8 | | |
-| settle, vh to vl (ns) | 13.5 | | |
-| settle, vl to vm (ns) | 12.7 | | |
-| release_step_mv | -0.014 | | |
-| release_peak_mv | 0.34 | | |
+| settle_ns | 14.3 | 17.5 |  |
+| settle_step0_ns | 14.3 | 16.7 |  |
+| settle_step1_ns | 12.4 | 17.5 |  |
+| settle_step2_ns | 11.7 | 14.0 |  |
+| release_step_mv | -0.025 | 2.029 |  |
+| release_peak_mv | 0.22 | 2.03 |  |
+
+step0 is 0 V to vh, step1 vh to vl and step2 vl to vm. At ss vctrl moves 2.0 mV in the 20 ns
+after release, and it was 2.5 mV with the earlier slvt switches, so the preset switches are not
+the main source. The likely source is the disabled pump's leakage into vctrl through the canceller
+in bypass at 125 C, which has not yet been confirmed by a run without the pump.
+
+The ff run does not complete. ngspice fails to find the operating point (node voltages become
+NaN) with the disabled pump in the bench. The same deck without the pump settles in 11.8 ns at
+ff, but that run is not the bench and is not counted. Not run: the slow-cold and fast-hot
+crossings and the doubled wire load.
