@@ -21,7 +21,8 @@ check: test
 
 # loop benches
 bands:
-	$(PYTHON) -m tyrwake.bands --corner $(CORNER)
+	mkdir -p doc/plots
+	$(PYTHON) -m tyrwake.bands --corner $(CORNER) --plot doc/plots/bands_$(CORNER).png
 
 loop:
 	mkdir -p doc/plots

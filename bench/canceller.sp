@@ -75,6 +75,9 @@ xpump up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 pump_en pump_out ibias vdd 0 p
 xcanceller pump_out vctrl s1 s1b s2 s2b s3 s3b s4 s4b cancel_on cancel_onb vdd 0 canceller
 xfilter vctrl preset0 preset1 vl vm vh vdd 0 filter
 
+* A 1 TOhm shunt on every node lets the operating point converge at ff (-40 C), where
+* the pump's off devices leave nodes with almost no conductance; it leaks under 1 pA.
+.option rshunt=1e12
 .ic v(vctrl)={vdd/2} v(xfilter.c1top)={vdd/2} v(pump_out)={vdd/2}
 
 .control

@@ -40,6 +40,9 @@ xcanceller pump_out vctrl sl slb sl slb sl slb sl slb cancel_on cancel_onb vdd 0
 xpump pin pinb pin pinb pin pin pin pin pin pin pump_en pump_out ibias vdd 0 pump
 
 * both filter nodes start discharged
+* A 1 TOhm shunt on every node lets the operating point converge at ff (-40 C), where
+* the pump's off devices leave nodes with almost no conductance; it leaks under 1 pA.
+.option rshunt=1e12
 .ic v(vctrl)=0 v(xfilter.c1top)=0 v(pump_out)=0
 
 .control

@@ -35,7 +35,8 @@ that it is still pending (each pending item is also a row of ``signoff/pending``
        asserted lock with 1250 ppm error.
      - serious
      - Two-sided window: up sampled at ref + t_win, dn at fdiv + t_win.
-     - Lockwin bench (``make bench-lockwin``) prints both window edges. The logic case is pending.
+     - Lockwin bench (``make bench-lockwin``) prints both window edges: -45 and +48 ps at tt,
+       -70 and +73 ps at ss, -27 and +30 ps at ff. The logic case is pending.
    * - 4
      - A lock point near a window edge with supply ripple or comparator offset tripped loss of
        lock every ripple period and restarted the band search without end.
@@ -60,7 +61,9 @@ that it is still pending (each pending item is also a row of ``signoff/pending``
        23 ps peak-to-peak (limit 20 ps).
      - serious
      - Ks·A·f/(fc·fz) with Ks under 8 GHz/V.
-     - Ring bench prints Ks. The model's supply run is pending.
+     - Ring bench prints Ks. The first-cut ring misses it (10.4 GHz/V at tt, 9.4 at ss, 8.0 at ff,
+       with the bias block in the bench), so the finding is open again for the circuit. The
+       model's supply run is pending.
    * - 8
      - In bypass the filter took the whole pump charge with 100 fF tracking capacitors, leaving
        37° of margin and 3.9 dB of peaking during acquisition.
@@ -82,7 +85,9 @@ that it is still pending (each pending item is also a row of ``signoff/pending``
        error.
      - serious
      - Every capacitor stays near vctrl: no anti-parallel join. See the canceller's switch table.
-     - Canceller bench prints zero_charge_mv and g_c.
+     - The canceller bench is a bench of the sign-off configuration. Two goals there hold g_c
+       between 0.5 and 1.0 and the charge that balanced pulses move with the canceller on within
+       0.5 fC of bypass. Block bench at tt: g_c = 0.983, -2.03 fC on against -2.02 fC in bypass.
    * - 11
      - A write of N while locked, or a wake in a band that no longer reaches the target, drops
        lock and then waits forever with neither lock nor cal_fail.

@@ -78,6 +78,7 @@ def parse(output):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--plot", help="PNG of the band ranges")
     args = parser.parse_args(argv)
 
     ctx = spice.Context("bands", args.corner, blocks=CELLS)
@@ -115,6 +116,9 @@ def main(argv=None):
     except ValueError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    if args.plot:
+        from . import plots
+        plots.band_ranges(f_low, f_high, args.plot, f"bands at {ctx.corner}, schematic")
     print(f"fmin_ghz = {fmin / 1e9:.4f}")
     print(f"fmax_ghz = {fmax / 1e9:.4f}")
     print(f"overlap_pct = {overlap:.2f}")

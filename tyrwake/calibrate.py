@@ -11,10 +11,10 @@ from dataclasses import dataclass
 from . import measure
 from .top import bits
 
-SETTLE = 1.2e-9
+SETTLE = 2.4e-9
 # the loop decks' step, so that calibration and loop agree on the frequency
 MAX_STEP = 4e-12
-STOP = 3.2e-9
+STOP = 4.4e-9
 
 
 def oscillator_body(band, vctrl, vdd, data_file, ratio=20, stop=STOP, supply=None):

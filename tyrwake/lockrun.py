@@ -6,7 +6,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from . import measure, spice
-from .top import REF_PERIOD, LoopSetup, bits, loop_body
+from .top import REF_PERIOD, RING_START, LoopSetup, bits, loop_body
 
 TOP = spice.ROOT / "ip" / "tyrwake.sp"
 SETTLE_TOP = spice.ROOT / "model" / "settle_top.sp"
@@ -97,13 +97,15 @@ def simulate(ctx, name, setup, behavioural=False):
 def align(ctx, setup, behavioural=False, lag=100e-12, name="align"):
     """Place ref `lag` ahead of fdiv, and start the pump half a cycle before that edge.
 
-    A short run with the pump off finds where the edges fall for a zero
-    clock delay. The circuit starts from the same state whatever the
-    clock's delay, so the divider's edges stay put while ref moves. The
-    behavioural divider's phase is a parameter, so there ref stays put.
+    A short run with the pump off finds where the edges fall. The reference
+    stays put and the divider's edges move: the transistor ring is started
+    later by the needed shift, from its stopped state into a divider that
+    has long settled, and the behavioural divider takes a phase parameter.
+    Moving the input clock instead could flip the halving flop's start
+    phase and put ref half a cycle off.
     Returns the setup and the time of the aligned reference edge.
     """
-    probe = replace(setup, pump_at=None, cancel_at=None, clock_delay=0.0,
+    probe = replace(setup, pump_at=None, cancel_at=None, ring_at=RING_START,
                     stop=ALIGN_CYCLES * REF_PERIOD, probes=["ref", "fdiv"])
     edges = simulate(ctx, name, probe, behavioural)
     refs = edges.ref[edges.ref > 0.5 * REF_PERIOD]
@@ -119,8 +121,9 @@ def align(ctx, setup, behavioural=False, lag=100e-12, name="align"):
         if late.size < 1 or refs.size < 1:
             raise RuntimeError(f"alignment run: {edges.fdiv.size} fdiv and "
                                f"{edges.ref.size} ref edges")
-        aligned = late[0] - lag
-        setup = replace(setup, clock_delay=(aligned - refs[0]) % REF_PERIOD)
+        shift = (refs[0] + lag - late[0]) % REF_PERIOD
+        aligned = late[0] + shift - lag
+        setup = replace(setup, ring_at=RING_START + shift)
     return replace(setup, pump_at=max(aligned - REF_PERIOD / 2, 0.0)), aligned
 
 

@@ -43,8 +43,10 @@ def settle_single(ctx, cal, icp, ratio):
 
 def settle_split(ctx, cal, icp, ratio):
     params = f"f0={cal.f_target:.9g} vc0={cal.vctrl:.6g} kvco={cal.kvco:.6g} ndiv={ratio}"
+    # the behavioural stand-in drives no lanes
     setup = base_setup(cal, icp, ratio, subckt="tyrwake_settle", params=params,
-                       options="chgtol=1e-18")
+                       options="chgtol=1e-18",
+                       probes=["ref", "fdiv", "vctrl", "in_window", "cancel_on"])
     setup, aligned = lockrun.align(ctx, setup, behavioural=True, lag=STEP)
     setup = replace(setup, cancel_at=aligned + CANCEL_AFTER, stop=aligned + SPLIT_STOP)
     edges = lockrun.simulate(ctx, "settle", setup, behavioural=True)
@@ -98,7 +100,7 @@ def main(argv=None):
            else "settling run, behavioural oscillator and divider fitted at this corner")
     errors = measure.phase_errors_ps(edges.ref, edges.fdiv, cycles=10)
     steps = edges.ref[edges.ref > aligned - REF_PERIOD / 4]
-    first = measure.phase_errors_ps(steps[:1], edges.fdiv, cycles=1)[0]
+    first = measure.phase_errors_ps(steps[:2], edges.fdiv, cycles=2)[0]
     window = lockrun.window_cycles(edges, cancel_at)
     print(f"# settling: {run}, CPU {edges.cpu_s:.0f} s, step at start {first:.1f} ps, "
           f"in_window held {window} cycles before the canceller was enabled at "
@@ -123,6 +125,8 @@ def main(argv=None):
         report("check_first_ps", check_errors[0])
         report("check_last_ps", check_errors[-1])
         report("check_vctrl_rise_mv", rise)
+        # fdiv late (positive error) must raise vctrl, fdiv early must lower it
+        report("check_sign_ok", 1 if np.sign(rise) == np.sign(np.mean(check_errors)) else 0)
         report("check_cpu_s", cpu)
     return 0
 

@@ -29,3 +29,19 @@ def lock_transient(edges, path, title, cancel_at=None):
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
+
+
+def band_ranges(f_low, f_high, path, title):
+    """Each band's range from vl to vh against its code, with the 4.0 to 5.0 GHz target."""
+    codes = np.arange(len(f_low))
+    low = np.minimum(f_low, f_high) / 1e9
+    high = np.maximum(f_low, f_high) / 1e9
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    axis.axhspan(4.0, 5.0, color="tab:green", alpha=0.15, linewidth=0)
+    axis.vlines(codes, low, high, linewidth=3)
+    axis.set_xlabel("band code")
+    axis.set_ylabel("frequency, vl to vh (GHz)")
+    axis.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)

@@ -10,14 +10,21 @@ import numpy as np
 from . import calibrate, lockrun, measure, spice
 from .top import REF_PERIOD, LoopSetup
 
+BYPASS_CYCLES = 2
 SETTLE_CYCLES = 8
 MEASURE_CYCLES = 8
 
 
 def run(ctx, setup, aligned, cancel):
-    """One run started in lock; the canceller's request is up from the start when on."""
-    setup = replace(setup, cancel_at=0.0 if cancel else None,
-                    stop=aligned + (SETTLE_CYCLES + MEASURE_CYCLES + 0.75) * REF_PERIOD)
+    """One run started in lock in bypass; the canceller is requested two cycles later when on.
+
+    Acquisition belongs to bypass. Before the pump starts the canceller would hold
+    vctrl on its 50 fF alone, where start-up kicks move it and with it the
+    divider's edges, so the alignment would no longer hold.
+    """
+    enable = aligned + BYPASS_CYCLES * REF_PERIOD
+    setup = replace(setup, cancel_at=enable if cancel else None,
+                    stop=enable + (SETTLE_CYCLES + MEASURE_CYCLES + 0.75) * REF_PERIOD)
     return lockrun.simulate(ctx, f"lock_{'on' if cancel else 'off'}", setup)
 
 

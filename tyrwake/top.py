@@ -3,7 +3,8 @@
 from dataclasses import dataclass, field
 
 REF_PERIOD = 4e-9
-RING_START = 200e-12
+# late enough that the divider has settled from its uic start before the ring runs
+RING_START = 1e-9
 TOP_PORTS = ("clk500 cancel_req bias_en ring_en pump_en preset0 preset1 "
              "band0 band1 band2 band3 band4 icp0 icp1 icp2 icp3 icp4 icp5 n0 n1 n2 n3 "
              "lane0 lane1 lane2 lane3 lane4 lane5 lane6 lane7 "
@@ -24,6 +25,7 @@ class LoopSetup:
     clock_delay: float = 0.0
     cancel_at: float | None = None      # time of the bench's cancel_req edge, None = bypass
     pump_at: float = 0.0                # pump_en rises here
+    ring_at: float = RING_START         # ring_en rises here
     stop: float = 100e-9
     max_step: float = 4e-12
     subckt: str = "tyrwake"
@@ -62,7 +64,7 @@ def loop_body(setup, vdd, data_file):
     lines.append("")
 
     lines.append("* modes and codes")
-    text = static("bias_en", 1, vdd) + step("ring_en", RING_START, vdd)
+    text = static("bias_en", 1, vdd) + step("ring_en", setup.ring_at, vdd)
     text += step("pump_en", setup.pump_at, vdd)
     text += step("cancel_req", setup.cancel_at, vdd)
     text += static("preset0", 0, vdd) + static("preset1", 0, vdd)
