@@ -75,7 +75,17 @@ def simulate(ctx, name, setup, behavioural=False):
     data = ctx.folder / f"{name}.dat"
     body = includes(behavioural) + loop_body(setup, ctx.vdd, data.name)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    ctx.run(name, body)
+    try:
+        ctx.run(name, body)
+    except spice.SimulationError as error:
+        # At ff a 4 ps step has stopped the whole deck with a time step too small,
+        # where 2 ps ran; so a failed run is repeated once at half the step.
+        if "too small" not in str(error) and "stopped before its end" not in str(error):
+            raise
+        setup = replace(setup, max_step=setup.max_step / 2)
+        print(f"# {name}: {error}; repeated with a {setup.max_step * 1e12:.1f} ps step")
+        body = includes(behavioural) + loop_body(setup, ctx.vdd, data.name)
+        ctx.run(name, body)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     names = list(setup.probes) + ["supply"]
@@ -92,6 +102,29 @@ def simulate(ctx, name, setup, behavioural=False):
         else:
             edges[probe] = np.array([])
     return Edges(edges["ref"], edges["fdiv"], edges["lane0"], waves, cpu)
+
+
+def retune(ctx, setup, kvco, name="retune"):
+    """Correct the preset vctrl from the whole deck's own divider period.
+
+    The open-loop calibration runs the oscillator without the rest of the
+    PLL, and the whole deck ran some 0.4 % away from it. One run with the
+    pump off measures the divider's period here and moves vctrl (with C1
+    and the held pair) by the frequency error over Kvco.
+    """
+    probe = replace(setup, pump_at=None, cancel_at=None, ring_at=RING_START,
+                    stop=ALIGN_CYCLES * REF_PERIOD, probes=["ref", "fdiv"])
+    edges = simulate(ctx, name, probe)
+    late = edges.fdiv[edges.fdiv > 1.5 * REF_PERIOD]
+    if late.size < 3:
+        raise RuntimeError(f"retune run: {late.size} fdiv edges after start-up")
+    f_out = setup.ratio * (late.size - 1) / (late[-1] - late[0])
+    vctrl = setup.vctrl + (setup.ratio / REF_PERIOD - f_out) / kvco
+    ic = dict(setup.ic)
+    for node in ("v(vctrl)", "v(xpll.xfilter.c1top)", "v(xpll.pump_out)"):
+        ic[node] = vctrl
+    print(f"# {name}: whole deck at {f_out / 1e9:.5f} GHz, vctrl {setup.vctrl:.4f} -> {vctrl:.4f} V")
+    return replace(setup, vctrl=vctrl, ic=ic)
 
 
 def align(ctx, setup, behavioural=False, lag=100e-12, name="align"):

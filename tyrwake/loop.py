@@ -56,8 +56,8 @@ def settle_split(ctx, cal, icp, ratio):
 
 def transistor_check(ctx, cal, icp, ratio):
     """Ten reference cycles on transistors, started in lock with fdiv 20 ps late."""
-    setup, aligned = lockrun.align(ctx, base_setup(cal, icp, ratio), lag=CHECK_LAG,
-                                   name="check_align")
+    setup = lockrun.retune(ctx, base_setup(cal, icp, ratio), cal.kvco, name="check_retune")
+    setup, aligned = lockrun.align(ctx, setup, lag=CHECK_LAG, name="check_align")
     setup = replace(setup, stop=aligned + (CHECK_CYCLES + 0.75) * lockrun.REF_PERIOD)
     edges = lockrun.simulate(ctx, "check", setup)
 

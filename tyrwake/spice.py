@@ -62,6 +62,9 @@ def run(deck_path, folder, timeout=None):
                             capture_output=True, text=True, timeout=timeout)
     output = result.stdout + result.stderr
     (folder / (pathlib.Path(deck_path).stem + ".log")).write_text(output)
+    stalled = re.search(r"(?i)timestep too small[^\n]*", output)
+    if stalled:
+        raise SimulationError(f"{deck_path}: {stalled.group(0).strip()}")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exit {result.returncode} on {deck_path}")
     fatal = re.search(r"(?im)^.*(error|aborted|timestep too small).*$", output)

@@ -11,8 +11,8 @@ from . import calibrate, lockrun, measure, spice
 from .top import REF_PERIOD, LoopSetup
 
 BYPASS_CYCLES = 2
-SETTLE_CYCLES = 8
-MEASURE_CYCLES = 8
+SETTLE_CYCLES = 6
+MEASURE_CYCLES = 4
 
 
 def run(ctx, setup, aligned, cancel):
@@ -62,6 +62,7 @@ def main(argv=None):
     ic = lockrun.analog_preset(ctx, icp, cal.vctrl)
     ic.update(lockrun.preset(cal.vctrl, ctx.vdd))
     setup = LoopSetup(band=cal.band, icp=icp, ratio=args.ratio, vctrl=cal.vctrl, ic=ic)
+    setup = lockrun.retune(ctx, setup, cal.kvco)
     setup, aligned = lockrun.align(ctx, setup, lag=0.0)
 
     results = {}

@@ -22,7 +22,9 @@ class LoopSetup:
     icp: int
     ratio: int = 20
     vctrl: float = 0.35
-    clock_delay: float = 0.0
+    # The input clock starts after the uic start-up transient; at ff an edge inside
+    # it stopped the run with a time step too small.
+    clock_delay: float = 0.5e-9
     cancel_at: float | None = None      # time of the bench's cancel_req edge, None = bypass
     pump_at: float = 0.0                # pump_en rises here
     ring_at: float = RING_START         # ring_en rises here
@@ -57,10 +59,10 @@ def loop_body(setup, vdd, data_file):
     # because the pump's bias capacitors hang from vdd and a ramp would lift their preset.
     lines = ["* supply", f"vdd vdd 0 {vdd:.6g}", ""]
 
-    # 500 MHz input: 20 ps edges behind 200 Ohm
+    # 500 MHz input: 20 ps edges behind 1 kOhm
     lines.append("* reference input")
     lines.append(f"vclk clk500_src 0 pulse(0 {vdd:.6g} {setup.clock_delay:.6g} 20p 20p 980p 2n)")
-    lines.append("rclk clk500_src clk500 200")
+    lines.append("rclk clk500_src clk500 1k")
     lines.append("")
 
     lines.append("* modes and codes")

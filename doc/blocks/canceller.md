@@ -8,10 +8,12 @@ is on. In lock every pump pulse falls inside S1, so it lands on the pair (100 fF
 isolated and carried by B. In S4 the pair and pump_out are joined to vctrl, and vctrl sees one
 small step per cycle.
 
-We chose this arrangement over the one in the architecture's canceller section, which joined C1
-and C2 in anti-parallel in S3. That join discharges the capacitors every cycle, so the filter would
-recharge them (about 17.5 fC a cycle), and the paper's version returns vctrl to its pre-pump
-voltage, which opens the loop. Here no capacitor ever leaves the neighbourhood of vctrl, and
+We chose this arrangement over the one first planned in "tyrwake architecture", section Canceller,
+which joined C1 and C2 in anti-parallel in S3. That join discharges the capacitors every cycle, so
+the filter would recharge them (about 17.5 fC a cycle). The arrangement of "Reference spur
+suppression in the Integer-N frequency synthesizers by reducing periodic ripples amplitude on the
+VCO control voltage" (Section 2.1, equation 8) returns vctrl to its pre-pump voltage, which opens
+the loop. Here no capacitor ever leaves the neighbourhood of vctrl, and
 nothing is reset, so charge is only moved, never lost. The share g_c of the net pump charge that
 reaches C1 and vctrl is therefore close to 1 by construction. What the pair does hold back at the
 end of each S4 is handed over in later cycles. After one S4 the pair keeps about

@@ -3,7 +3,7 @@
 The loop filter is a 16 kOhm resistor in series with C1 = 7 pF, hung from vctrl. It has no shunt
 capacitor of its own. The canceller's three 50 fF capacitors sit on vctrl (or on the pump output,
 joined to vctrl through the canceller's switch) and make up C2 = 0.15 pF, so the loop sees
-R = 16 kOhm, C1 = 7 pF and C2 = 0.15 pF as in the loop budget of the architecture. Both passives
+R = 16 kOhm, C1 = 7 pF and C2 = 0.15 pF as in "tyrwake architecture", section Loop budget. Both passives
 scale with the corner (rscale, cscale).
 
 The preset joins both vctrl and the C1 node (c1top) to one of the ladder taps vl, vm or vh from the
