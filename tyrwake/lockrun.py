@@ -75,14 +75,19 @@ def simulate(ctx, name, setup, behavioural=False):
     data = ctx.folder / f"{name}.dat"
     body = includes(behavioural) + loop_body(setup, ctx.vdd, data.name)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if ctx.step_scale != 1.0:
+        setup = replace(setup, max_step=setup.max_step * ctx.step_scale)
+        body = includes(behavioural) + loop_body(setup, ctx.vdd, data.name)
     try:
         ctx.run(name, body)
     except spice.SimulationError as error:
         # At ff a 4 ps step has stopped the whole deck with a time step too small,
-        # where 2 ps ran; so a failed run is repeated once at half the step.
-        if "too small" not in str(error) and "stopped before its end" not in str(error):
+        # where 2 ps ran. So a stalled run is repeated once at half the step, and
+        # the bench's later runs keep the smaller step.
+        if "too small" not in str(error) or ctx.step_scale != 1.0:
             raise
-        setup = replace(setup, max_step=setup.max_step / 2)
+        ctx.step_scale = 0.5
+        setup = replace(setup, max_step=setup.max_step * ctx.step_scale)
         print(f"# {name}: {error}; repeated with a {setup.max_step * 1e12:.1f} ps step")
         body = includes(behavioural) + loop_body(setup, ctx.vdd, data.name)
         ctx.run(name, body)

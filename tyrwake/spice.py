@@ -106,6 +106,8 @@ class Context:
             self.netlist = block_netlist(blocks)
             self.vdd = corners()[corner]["vdd"]
         self.params = corners()[self.corner]["params"]
+        # shrinks the loop decks' largest step after a stalled run
+        self.step_scale = 1.0
 
     def deck(self, name, body, title=None):
         """Write a deck of header, cells and body; return its path."""
