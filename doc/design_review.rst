@@ -78,7 +78,9 @@ that it is still pending (each pending item is also a row of ``signoff/pending``
      - Compensate the ring's supply and temperature drift and widen the band span until a code
        calibrated at any allowed condition locks at every other. Hold and wake cases that
        calibrate at one extreme and run at the other.
-     - Still open: listed in ``signoff/pending``.
+     - Still open: listed in ``signoff/pending``. The first-cut ring makes it worse (Ks of 8 to
+       10.4 GHz/V, and Kvco of 0.24 GHz/V at ss, where no band reaches 5.0 GHz inside the
+       window).
    * - 10
      - A canceller step that joins two capacitors in anti-parallel leaves both near 0 V, so the
        filter recharges about 17.5 fC every cycle, an 88 mV dip and about 310 ps of static phase

@@ -43,7 +43,13 @@ The loop bench uses the specification's two-run scheme, because the whole transi
 about 8 s of CPU for each nanosecond (4 ps step, tt) and the settling run needs 320 ns. Its second
 run is ten reference cycles on the whole transistor deck, started in lock with fdiv 20 ps late,
 which prints the divider's count (check_count_min and check_count_max, 20 at tt) and whether vctrl
-moved the right way (check_sign_ok). At ss the oscillator cannot reach 5.0 GHz inside the search
+moved the right way (check_sign_ok, 1 at tt).
+
+The whole transistor deck was also run once at tt outside sign-off, with the loop driver's single
+scheme (`python3 -m tyrwake.loop --scheme single`, at an earlier revision of the driver with a
+200 Ω clock source and no retune run, so its step at the start was 41 ps, not 100 ps). It locked
+with the canceller on: 0.83 ps and 47 ppm over the last ten reference cycles, 2820 s of CPU for the
+settling run (`doc/plots/lock_tt_n20_transistors.png`). At ss the oscillator cannot reach 5.0 GHz inside the search
 window, so neither run locks there, and the spur figures at ss come from an unlocked loop.
 
 CPU time of the runs at tt (one core each):
@@ -55,7 +61,7 @@ CPU time of the runs at tt (one core each):
 | loop, settling run | 1214 s |
 | spur, canceller on (whole deck, 59 ns) | 545 s |
 | spur, canceller off (whole deck, 59 ns) | 478 s |
-| whole transistor loop, single run of 320 ns (outside sign-off) | SINGLE_CPU |
+| whole transistor loop, single run of 330 ns (outside sign-off) | 2820 s |
 
 
 ## What it needs
