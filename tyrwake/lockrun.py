@@ -113,7 +113,7 @@ def retune(ctx, setup, kvco, name="retune"):
     """Correct the preset vctrl from the whole deck's own divider period.
 
     The open-loop calibration runs the oscillator without the rest of the
-    PLL, and the whole deck ran some 0.4 % away from it. One run with the
+    PLL, and the whole deck ran some tenths of a percent away from it. One run with the
     pump off measures the divider's period here and moves vctrl (with C1
     and the held pair) by the frequency error over Kvco.
     """

@@ -22,22 +22,26 @@ cycle. The IP is a pre-layout design, hand-written SPICE for ngspice.
 Figures from the sign-off configuration's benches (`signoff run signoff/tyrwake.toml`, the same
 commands as `make bands`, `make loop` and `make spur`), run on the schematic with every block as
 transistors unless the run column says otherwise. A row marked missed or not built stands in
-`signoff/pending` with its reason. ff figures of the loop and spur benches are in the sign-off
-report (`build/signoff/tyrwake/report.json`) and are not copied here.
+`signoff/pending` with its reason.
 
-| Row | Limit | tt | ss | Run |
-|---|---|---|---|---|
-| range_low, lowest frequency | at most 4.0 GHz | 3.046 | 2.427 | bands bench, schematic |
-| range_high, highest frequency | at least 5.0 GHz | 8.439 | 6.755 | bands bench, schematic |
-| band_overlap | at least 15 % | 25.9 | -97.4 (missed) | bands bench, schematic |
-| lock_typical_phase, lock_phase | at most 20 ps | 0.72 | 599 (missed) | loop bench, settling run: transistor reference path, detector, pump, canceller, filter, bias and wincomp, with the behavioural oscillator and divider fitted at the corner |
-| lock_typical_frequency, lock_frequency | at most 100 ppm | 14.3 | 1806 (missed) | same settling run |
-| spur, canceller on | at most -35 dBc | -34.1 (missed) | -39.1, loop not locked | spur bench, whole transistor deck |
-| power, eight lanes loaded | at most 20 mW at tt | 1.46 | 1.24 | spur bench, whole transistor deck |
-| spur_cancel_gain (stretch) | at least 12 dB | -6.9 | -1.6 | spur bench, whole transistor deck |
-| spur_crosscheck (stretch) | at most 3 dB | 0.46 | 23.7 | spur bench, whole transistor deck |
-| canceller g_c (own goal) | 0.5 to 1.0 | 0.983 | 0.987 | canceller block bench (0.972 at ff) |
-| random_jitter, phase_spacing, supply_jitter, bandwidth, peaking, wake, model_agreement, logic and flow rows | | not built | | |
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| range_low, lowest frequency | at most 4.0 GHz | 3.046 | 2.427 | 3.263 | bands bench, schematic |
+| range_high, highest frequency | at least 5.0 GHz | 8.439 | 6.755 | 9.763 | bands bench, schematic |
+| band_overlap | at least 15 % | 25.9 | -97.4 (missed) | 68.3 | bands bench, schematic |
+| lock_typical_phase, lock_phase | at most 20 ps | 0.72 | 599 (missed) | 2.15 | loop bench, settling run: transistor reference path, detector, pump, canceller, filter, bias and wincomp, with the behavioural oscillator and divider fitted at the corner |
+| lock_typical_frequency, lock_frequency | at most 100 ppm | 14.3 | 1806 (missed) | 8.4 | same settling run |
+| spur, canceller on | at most -35 dBc | -34.1 (missed) | -39.1, loop not locked | -48.9 | spur bench, whole transistor deck |
+| power, eight lanes loaded | at most 20 mW at tt | 1.46 | 1.24 | 1.69 | spur bench, whole transistor deck |
+| spur_cancel_gain (stretch) | at least 12 dB | -6.9 | -1.6 | -5.4 | spur bench, whole transistor deck |
+| spur_crosscheck (stretch) | at most 3 dB | 0.46 | 23.7 | 0.70 | spur bench, whole transistor deck |
+| canceller g_c (own goal) | 0.5 to 1.0 | 0.983 | 0.987 | 0.972 | canceller block bench |
+| random_jitter, phase_spacing, supply_jitter, bandwidth, peaking, wake, model_agreement, logic and flow rows | | not built | | | |
+
+The spur with the canceller on is higher than with it off at every corner in these runs, so the
+canceller does not yet earn its place. At tt the loop is still correcting when the spur is taken,
+and at ff, where it is locked to within 10 ps, the canceller's S4 hand-over leaves a larger
+250 MHz component (0.88 mV) than the pump's own ripple in bypass (0.47 mV).
 
 The loop bench uses the specification's two-run scheme, because the whole transistor deck runs at
 about 8 s of CPU for each nanosecond (4 ps step, tt) and the settling run needs 320 ns. Its second

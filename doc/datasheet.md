@@ -18,18 +18,18 @@ figures from the block benches (`make bench-NAME CORNER=...`).
 
 ## Loop
 
-| Figure | tt | ss | Run |
-|---|---|---|---|
-| Phase error, last ten reference cycles after a 100 ps step (ps) | 0.72 | 599 (no lock) | loop bench, settling run with the behavioural oscillator and divider |
-| Frequency error, same cycles (ppm) | 14.3 | 1806 (no lock) | same |
-| Phase error, whole transistor deck (ps) | 0.83 | not run | single transistor run at tt, 41 ps step |
-| Frequency error, whole transistor deck (ppm) | 47 | not run | same |
-| Divider count in the ten-cycle transistor check | 20 | | loop bench, transistor check |
-| Reference spur, canceller on (dBc) | -34.1 | -39.1 (no lock) | spur bench, whole transistor deck, 6 to 10 cycles after the canceller comes on |
-| Reference spur, canceller off (dBc) | -41.0 | -40.7 (no lock) | same |
-| Supply power at 5.0 GHz, eight lanes (mW) | 1.46 | 1.24 | same |
-| Band chosen for 5.0 GHz, pump code | 14, 48 | 8, 63 | loop bench calibration |
-| Kvco at the chosen band (GHz/V) | 0.65 | 0.24 | loop bench calibration |
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Phase error, last ten reference cycles after a 100 ps step (ps) | 0.72 | 599 (no lock) | 2.15 | loop bench, settling run with the behavioural oscillator and divider |
+| Frequency error, same cycles (ppm) | 14.3 | 1806 (no lock) | 8.4 | same |
+| Phase error, whole transistor deck (ps) | 0.83 | not run | not run | single transistor run at tt, 41 ps step |
+| Frequency error, whole transistor deck (ppm) | 47 | not run | not run | same |
+| Divider count in the ten-cycle transistor check | 20 | 20 | see report | loop bench, transistor check |
+| Reference spur, canceller on (dBc) | -34.1 | -39.1 (no lock) | -48.9 | spur bench, whole transistor deck, 6 to 10 cycles after the canceller comes on |
+| Reference spur, canceller off (dBc) | -41.0 | -40.7 (no lock) | -54.3 | same |
+| Supply power at 5.0 GHz, eight lanes (mW) | 1.46 | 1.24 | 1.69 | same |
+| Band chosen for 5.0 GHz, pump code | 14, 48 | 8, 63 | 18, 15 | loop bench calibration |
+| Kvco at the chosen band (GHz/V) | 0.65 | 0.24 | 2.05 | loop bench calibration |
 
 The linear loop calculation (`python3 -m tyrwake.linear`, model) gives 12.6 MHz bandwidth, 64.6°
 of margin and 1.19 dB of peaking at the nominal point, and 10.3 to 15.2 MHz, 62.8 to 66.1° and
