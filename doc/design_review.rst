@@ -87,9 +87,10 @@ that it is still pending (each pending item is also a row of ``signoff/pending``
        error.
      - serious
      - Every capacitor stays near vctrl: no anti-parallel join. See the canceller's switch table.
-     - The canceller bench is a bench of the sign-off configuration. Two goals there hold g_c
-       between 0.5 and 1.0 and the charge that balanced pulses move with the canceller on within
-       0.5 fC of bypass. Block bench at tt: g_c = 0.983, -2.03 fC on against -2.02 fC in bypass.
+     - Canceller block bench (``make bench-canceller``): g_c = 0.983 (tt), 0.987 (ss), 0.972 (ff),
+       and balanced pulses move -2.03 fC with the canceller on against -2.02 fC in bypass at tt.
+       The sign-off configuration has no row for it yet (pending), because signoff runs only the
+       benches that a specification row reads and its goals read only row figures.
    * - 11
      - A write of N while locked, or a wake in a band that no longer reaches the target, drops
        lock and then waits forever with neither lock nor cal_fail.

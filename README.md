@@ -35,7 +35,7 @@ transistors unless the run column says otherwise. A row marked missed or not bui
 | power, eight lanes loaded | at most 20 mW at tt | 1.46 | 1.24 | 1.69 | spur bench, whole transistor deck |
 | spur_cancel_gain (stretch) | at least 12 dB | -6.9 | -1.6 | -5.4 | spur bench, whole transistor deck |
 | spur_crosscheck (stretch) | at most 3 dB | 0.46 | 23.7 | 0.70 | spur bench, whole transistor deck |
-| canceller g_c (own goal) | 0.5 to 1.0 | 0.983 | 0.987 | 0.972 | canceller block bench |
+| canceller g_c (design range) | 0.5 to 1.0 | 0.983 | 0.987 | 0.972 | canceller block bench, `make bench-canceller` |
 | random_jitter, phase_spacing, supply_jitter, bandwidth, peaking, wake, model_agreement, logic and flow rows | | not built | | | |
 
 The spur with the canceller on is higher than with it off at every corner in these runs, so the
