@@ -67,8 +67,16 @@ def transistor_check(ctx, cal, icp, ratio):
               for start, stop in zip(fdiv[:-1], fdiv[1:])]
     errors = measure.phase_errors_ps(edges.ref, edges.fdiv, cycles=CHECK_CYCLES + 1)
     t, vctrl = edges.waves["vctrl"]
-    rise = (vctrl[-1] - np.interp(aligned, t, vctrl)) * 1e3
+    # vctrl steps every cycle, so compare its means over the first and the last whole cycle
+    first = (t >= aligned) & (t < aligned + lockrun.REF_PERIOD)
+    last = (t >= t[-1] - lockrun.REF_PERIOD)
+    rise = (measure_mean(t, vctrl, last) - measure_mean(t, vctrl, first)) * 1e3
     return counts, errors, rise, edges.cpu_s
+
+
+def measure_mean(t, v, mask):
+    """Time average of v over the points in mask."""
+    return float(np.trapezoid(v[mask], t[mask]) / (t[mask][-1] - t[mask][0]))
 
 
 def main(argv=None):

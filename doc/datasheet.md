@@ -24,7 +24,7 @@ figures from the block benches (`make bench-NAME CORNER=...`).
 | Frequency error, same cycles (ppm) | 14.3 | 1806 (no lock) | 8.4 | same |
 | Phase error, whole transistor deck (ps) | 0.83 | not run | not run | single transistor run at tt, 41 ps step |
 | Frequency error, whole transistor deck (ppm) | 47 | not run | not run | same |
-| Divider count in the ten-cycle transistor check | 20 | 20 | see report | loop bench, transistor check |
+| Divider count in the ten-cycle transistor check | 20 | 20 | 20 | loop bench, transistor check |
 | Reference spur, canceller on (dBc) | -34.1 | -39.1 (no lock) | -48.9 | spur bench, whole transistor deck, 6 to 10 cycles after the canceller comes on |
 | Reference spur, canceller off (dBc) | -41.0 | -40.7 (no lock) | -54.3 | same |
 | Supply power at 5.0 GHz, eight lanes (mW) | 1.46 | 1.24 | 1.69 | same |
