@@ -119,6 +119,10 @@ xpll clk500 cancel_req bias_en ring_en pump_en preset0 preset1
 * The pump's bias capacitors would take over 100 ns to settle from anything else.
 .ic v(vdd)={vdd} v(vctrl)={vctrl0} v(xpll.xfilter.c1top)={vctrl0} v(xpll.pump_out)={vctrl0}
 .include preset.ic
+* The reference chain starts at rest, outside S1. From zero volts it would give a rising ref edge
+* at once, which sets the detector's up for the whole first cycle.
+.ic v(xpll.xphasegen.n1)={vdd} v(xpll.xphasegen.rc)={vdd} v(xpll.xphasegen.r1)=0
++ v(xpll.xphasegen.r2)={vdd} v(ref)=0
 
 * charge tolerance of the step control, set by the loop and spur benches for each corner
 .options chgtol=1e-14

@@ -89,14 +89,14 @@ let skews[2] = abs(t2bf - t2r)
 let skews[3] = abs(t2br - t2f)
 let slot_skew_ps = vecmax(skews)*1e12
 
-* cancel_on changes after the opening of S2 that follows each change of cancel_req
+* cancel_on rises at the opening of S2 after cancel_req rises, and falls as soon as cancel_req falls
 meas tran tcon when v(cancel_on)=$&half td=13.3n rise=1
 meas tran tconb when v(cancel_onb)=$&half td=13.3n fall=1
 meas tran ts2on when v(s2)=$&half td=13.3n rise=1
 meas tran tcoff when v(cancel_on)=$&half td=23.7n fall=1
-meas tran ts2off when v(s2)=$&half td=23.7n rise=1
+meas tran treqoff when v(cancel_req)=$&half td=23.7n fall=1
 let cancel_on_delay_ps = (tcon - ts2on)*1e12
-let cancel_off_delay_ps = (tcoff - ts2off)*1e12
+let cancel_off_delay_ps = (tcoff - treqoff)*1e12
 let cancel_skew_ps = abs(tconb - tcon)*1e12
 
 echo "t_pre_ps = $&t_pre_ps"

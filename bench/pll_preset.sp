@@ -1,10 +1,11 @@
-tyrwake PLL preset, operating point of bias, pump, canceller, filter and comparators for the loop decks' initial voltages
+tyrwake PLL preset, operating point of bias, detector, pump, canceller, filter and comparators for the loop decks' initial voltages
 .include corner.inc
 .include ip/bias.sp
 .include ip/pump.sp
 .include ip/canceller.sp
 .include ip/filter.sp
 .include ip/wincomp.sp
+.include ip/pfd.sp
 
 * run settings, set by the loop and spur benches
 .param icp=28
@@ -38,11 +39,11 @@ xcanceller out vctrl slot slotb slot slotb slot slotb slot slotb slot slotb vdd 
 xfilter vctrl preset preset vl vm vh vdd 0 filter
 xwincomp vctrl ref preset preset vl vm vh above below out_high out_low ibias_comp vdd 0 wincomp
 
-* pump idle, enabled or disabled, with its output held at the preset vctrl
-vup up 0 0
-vupb upb 0 {vdd}
-vdn dn 0 0
-vdnb dnb 0 {vdd}
+* pump idle, enabled or disabled, with its output held at the preset vctrl. The detector
+* sits at rest with both inputs low, so that the loop decks start it cleared: from
+* uic its latches can come up with up set, which pumps for a whole first cycle.
+vfdiv fdiv 0 0
+xpfd ref fdiv up upb dn dnb vdd 0 pfd
 vpump pump_en 0 {pump_on*vdd}
 vout out 0 {vctrl0}
 vicp0 icp0 0 {i0*vdd}

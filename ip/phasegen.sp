@@ -148,10 +148,17 @@ Ncn3 cz s2 vss vss nmos_rvt nfin=2 $ stacked evaluate, two fins to match the pre
 Ncp4 cq cy vdd vdd pmos_rvt nfin=1 $ one inverter load
 Ncn4 cq cy cw vss nmos_rvt nfin=2 $ stacked, two fins to match the pull-up
 Ncn5 cw s2 vss vss nmos_rvt nfin=2 $ stacked, two fins to match the pull-up
-Ncop cancel_on cq vdd vdd pmos_rvt nfin=3 $ canceller mode switch gates
-Ncon cancel_on cq vss vss nmos_rvt nfin=3 $ canceller mode switch gates
-Ncobp cancel_onb cancel_on vdd vdd pmos_rvt nfin=3 $ canceller mode switch gates
-Ncobn cancel_onb cancel_on vss vss nmos_rvt nfin=3 $ canceller mode switch gates
+Nchp ch cq vdd vdd pmos_rvt nfin=1 $ one gate pair
+Nchn ch cq vss vss nmos_rvt nfin=1 $ one gate pair
+
+* mode gated by the request itself, so that bypass comes at once when cancel_req falls and
+* whatever state the flop powers up in
+Ncobp1 cancel_onb ch vdd vdd pmos_rvt nfin=3 $ mode line and inverter
+Ncobp2 cancel_onb cancel_req vdd vdd pmos_rvt nfin=3 $ mode line and inverter
+Ncobn1 cancel_onb ch cobx vss nmos_rvt nfin=3 $ stacked, mode line and inverter
+Ncobn2 cobx cancel_req vss vss nmos_rvt nfin=3 $ stacked, mode line and inverter
+Ncop cancel_on cancel_onb vdd vdd pmos_rvt nfin=3 $ canceller mode switch gates
+Ncon cancel_on cancel_onb vss vss nmos_rvt nfin=3 $ canceller mode switch gates
 
 * slot and mode lines to the canceller (about 10 um each) and the ref line to the pfd,
 * lockwin, wincomp and the logic. Without them an output turns over in 1.5 ps at ff and the
@@ -247,5 +254,7 @@ Cw_cz cz vss {cwire}
 Cw_cw cw vss {cwire}
 Cw_cq cq vss {cwire}
 Cw_cancel_on cancel_on vss {cwire}
+Cw_ch ch vss {cwire}
+Cw_cobx cobx vss {cwire}
 Cw_cancel_onb cancel_onb vss {cwire}
 .ends phasegen

@@ -16,8 +16,9 @@ DECK = spice.ROOT / "bench" / "oscillator.sp"
 CELLS = ["bias", "ring", "bandbank", "buffer", "tapload"]
 # the loop decks' step, so that calibration and loop agree on the frequency
 STEP = 4e-12
+# two periods after the skipped one: a third moved band 5 at vl by 0.04 % at tt
 SKIP = 1
-PERIODS = 3
+PERIODS = 2
 # time for the snapshot start, the skipped periods and the measured ones, from a guess of f
 MARGIN = 0.1e-9
 STOP = 2.4e-9

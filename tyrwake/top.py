@@ -91,7 +91,7 @@ def lay_out(ctx):
 
 
 def preset(ctx, icp, vctrl):
-    """Operating points of bias, pump, canceller, filter and comparators for the loop decks.
+    """Operating points of bias, detector, pump, canceller, filter and comparators for the loop decks.
 
     The pump's bias nodes carry 2 pF behind microamp amplifiers and would take
     over 100 ns to settle from zero, and the canceller's capacitors, started
@@ -107,9 +107,11 @@ def preset(ctx, icp, vctrl):
                                                         "op_temp": max(temperature, 25.0)}))
         found = spice.figures(spice.run(deck.name, ctx.folder))
         nodes = {name: value for name, value in found.items()
-                 if name.startswith(("xbias.", "xpump.", "xcanceller.", "xfilter.", "xwincomp."))
+                 if name.startswith(("xbias.", "xpump.", "xcanceller.", "xfilter.", "xwincomp.",
+                                     "xpfd."))
                  or name in
-                 ("ibias_pump", "ibias_ring", "ibias_comp", "vl", "vm", "vh")}
+                 ("ibias_pump", "ibias_ring", "ibias_comp", "vl", "vm", "vh", "up", "upb", "dn",
+                  "dnb")}
         # the deck sets C1 itself, at a preset that the retune may have moved
         nodes.pop("xfilter.c1top", None)
         if not any(name.startswith("xpump.") for name in nodes):
@@ -120,11 +122,11 @@ def preset(ctx, icp, vctrl):
 
 
 # At ff (-40 C) the fastest edges on nets of a fraction of a femtocoulomb step the device model
-# into NaN under ngspice's default charge tolerance of 10 fC, and the whole deck and the settling
-# deck stall with trouble at clk500 within the first 3 ns (1e-16 still stalled the settling deck).
-# A tighter tolerance makes the step follow those nets. It costs about twice the CPU, so only ff
-# takes it.
-CHARGE_TOLERANCE = {"ff": 1e-17}
+# into NaN under ngspice's default charge tolerance of 10 fC, and the decks stall with trouble at
+# clk500. A tighter tolerance makes the step follow those nets. The whole deck runs through at
+# 1e-16, where its CPU grows by about 40 %; the settling deck still stalled there at 115 ns and
+# takes 1e-17. tt and ss keep the default.
+CHARGE_TOLERANCE = {("ff", "whole"): 1e-16, ("ff", "settling"): 1e-17}
 
 
 def write_deck(ctx, name, setup):
@@ -132,7 +134,8 @@ def write_deck(ctx, name, setup):
     template = SETTLE if setup.behavioural else PLL
     path = ctx.folder / f"{name}.sp"
     text = set_params(template.read_text(), setup.params())
-    tolerance = CHARGE_TOLERANCE.get(ctx.corner, 1e-14)
+    kind = "settling" if setup.behavioural else "whole"
+    tolerance = CHARGE_TOLERANCE.get((ctx.corner, kind), 1e-14)
     text, count = re.subn(r"(?m)^\.options chgtol=\S+$", f".options chgtol={tolerance:g}", text)
     if count != 1:
         raise ValueError(f"{template.name} has no single '.options chgtol=' line")

@@ -18,13 +18,18 @@ threshold, crossed from above, is reached sooner. The first cut used the rising 
 into a plain inverter and spread 116 ps over the corners (176 ps at ff, under the floor). This one
 spreads 81 ps.
 
-cancel_req is registered by a TSPC flop clocked on the rising edge of S2, so cancel_on and
-cancel_onb change only at the start of S2.
+cancel_req is registered by a TSPC flop clocked on the rising edge of S2, and the flop's output is
+gated by cancel_req itself in a NAND2 that drives cancel_onb. So cancel_on rises only at the start
+of S2, but falls as soon as cancel_req falls, which gives the logic's loss of lock an immediate
+bypass. The gate also holds the canceller in bypass whatever state the flop powers up in. Without it
+the flop came up set in the loop decks, the canceller ran its first cycle with pump_out isolated and
+dumped the held charge onto vctrl at the first hand-over (failure note "Start-up state of the loop
+decks").
 
 Every slot and mode output carries 2 fF for its line to the canceller and ref carries 5 fF for its
 line to the pfd, lockwin, wincomp and the logic. Without them the last inverter of a slot pair turns
 over in 1.5 ps at ff, overshoots the rails by 45 mV and the transient stops there (failure note
-"Decks stop at ff with trouble with node clk500"). The block has 130 transistors, one resistor and
+"Decks stop at ff with trouble with node clk500"). The block has 134 transistors, one resistor and
 twelve capacitors besides its wires.
 
 ## Ports
@@ -67,8 +72,8 @@ width less S4's, the two slots of the canceller's hand-overs.
 | slot_skew_ps | 25.6 | 44.5 | 14.4 |
 | slot_asymmetry_ps | 29.7 | 43.8 | 21.2 |
 | ref_period_ps | 4000.0 | 4000.0 | 4000.0 |
-| cancel_on_delay_ps (S2 start to cancel_on rising) | 27.9 | 40.8 | 19.4 |
-| cancel_off_delay_ps (S2 start to cancel_on falling) | 38.7 | 55.8 | 27.1 |
+| cancel_on_delay_ps (S2 start to cancel_on rising) | 61.0 | 90.7 | 41.1 |
+| cancel_off_delay_ps (cancel_req falling to cancel_on falling) | 34.6 | 53.9 | 22.9 |
 | CPU, s | 51 | 47 | 45 |
 
 Every run was `python3 -m tyrwake.block phasegen --corner CORNER`. With t_win from the lockwin

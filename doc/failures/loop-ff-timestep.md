@@ -14,8 +14,22 @@ never shortens the step for them, and a Newton step lands in NaN in the device m
 ngspice names the first node of its list (clk500). In the phase generator's own bench a 1e-18
 tolerance cleared the stall from every clock start time tried.
 
-Fix: every output of phasegen carries its real load, and at ff the loop decks run with a charge
-tolerance of 1e-17 (`CHARGE_TOLERANCE` in tyrwake/top.py). At 1e-16 the whole deck ran past the
-0.35 ns where it had stopped, but the settling deck still stalled at 2.98 ns; 1e-17 and 1e-18 ran
-its first 6 ns through, and loading the logic's inputs with an inverter and 2 fF did not help.
-tt and ss keep the default, since the tighter tolerance costs about twice the CPU.
+Fix: every output of phasegen carries its real load, and at ff the loop decks run with a tighter
+charge tolerance (`CHARGE_TOLERANCE` in tyrwake/top.py). The whole deck takes 1e-16 and the settling
+deck 1e-17. At 1e-17 the whole deck cost 3.5 times the CPU of tt, which took the sign-off over its
+budget, so the two decks were tried again at ff after the start-up repairs of the note "Start-up state
+of the loop decks", 30 ns each from the same preset:
+
+| Deck | chgtol, largest step | Result | CPU, s |
+|---|---|---|---|
+| whole | 1e-14, 4 ps | stalled at 4.85 ns in the spur bench's run | |
+| whole | 1e-16, 4 ps | ran through, and the spur bench's 94 ns run too | 360 |
+| whole | 1e-14, 3 ps | ran through | 298 |
+| settling | 1e-14, 4 ps | stalled at 6.82 ns | |
+| settling | 1e-16, 4 ps | ran 30 ns, then stalled at 114.8 ns in the loop bench's run | 80 |
+| settling | 1e-17, 4 ps | ran the loop bench's 243 ns through | 790 for 243 ns |
+
+At the stall at 114.8 ns the fastest nodes were the pfd's dn side and lockwin's ref inverter, turning
+over at 0.08 V/ps, and the stacked nodes of phasegen's delay inverters sat 80 to 210 mV outside the
+rails. tt and ss keep the default, and a largest step over 4 ps stalled the settling deck at tt
+within 0.15 ns even at 1e-17.
