@@ -7,6 +7,8 @@ vdd vdd 0 {vdd}
 
 * a 1 TOhm shunt on every node; without it the ff run at zero offset stops with a step too small
 .option rshunt=1e12
+* node charges here are far below the default chgtol of 10 fC, which leaves the step to tmax alone
+.option chgtol=1e-18
 vmid mid 0 {vdd/2}
 
 * ref and fdiv at 250 MHz through inverters, fdiv shifted by toffps (early negative)

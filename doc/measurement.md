@@ -179,14 +179,14 @@ error or stops before its end fails its bench, and it is never repeated at a sma
 Every bench begins with the open-loop calibration (`tyrwake.calibrate`) and a probe run of the
 whole deck with the pump disabled, which gives the reference edges, the delay from the ring's start
 to its first fdiv edge and the divider's period. Reference edges before the first one that starts
-a run of whole reference periods are dropped, since the halving flop can give a short first cycle. The preset vctrl is then corrected by the
+a run of whole reference periods are dropped, since the halving flop starts from its uic state and
+its first clock edges need not give whole cycles. The preset vctrl is then corrected by the
 frequency error over Kvco, from vctrl's mean in the probe run. In the closed-loop runs the pump is
 enabled from the start and the ring starts so that its first fdiv edge follows the first reference
-edge by the wanted lag. The phase detector therefore sees ref and fdiv in pairs from their first
-edges, as long as the reference starts with a whole period. At tt the phase generator gave a short
-first reference cycle from its uic start (edges at 2.92 and 4.92 ns), which holds the detector's up
-output high for about 2 ns before the first fdiv edge. The settling run shows it as a step of 82 ps
-at the start where 100 ps was set.
+edge by the wanted lag. The phase detector starts cleared, from its operating point with both inputs
+low, and the reference chain starts at rest, so the first edge it sees is the first regular
+reference edge (4.92 ns at tt) and ref and fdiv come in pairs from there (failure note "Start-up
+state of the loop decks").
 
 The loop bench runs the specification's two-run scheme. The settling run (`bench/loop.sp`, 245 ns)
 starts with fdiv 100 ps late, requests the canceller 160 ns after the first reference edge and
@@ -203,30 +203,34 @@ estimates are detrended. The bench prints spur_dbc, crosscheck_db (the two estim
 power_mw (supply current over the same cycles), phase_error_ps (the largest phase error over those
 cycles), spur_off_dbc and cancel_gain_db (off less on).
 
-### Runs at tt
+### Runs at each corner
 
-Both benches were run once at tt, N = 20, schematic, on the blocks as they stood at that time (the
-TSPC divider, four-slot canceller and V-to-I ring in place, the phase generator with its short first
-reference cycle). ss and ff were not run.
+The loop and spur benches were run once at each corner, N = 20, schematic, outside sign-off
+(`python3 -m tyrwake.loop` and `python3 -m tyrwake.spur`), after the start-up repairs. Their CPU
+was taken while other simulations shared the machine.
 
-| Figure | Value | Run |
-|---|---|---|
-| loop.phase_error_ps | 0.93 | settling run, behavioural oscillator and divider |
-| loop.freq_error_ppm | 23.8 | settling run, behavioural oscillator and divider |
-| loop.check_count_error | 0 | transistor check |
-| loop.check_sign_ok | 1 (errors -75 to -15 ps over the counted cycles, -18.5 fC onto C1) | transistor check |
-| spur.spur_dbc | -67.8 | whole deck, canceller on |
-| spur.phase_error_ps | 6.0 | whole deck, canceller on |
-| spur.crosscheck_db | 4.6 | whole deck, canceller on |
-| spur.power_mw | 1.05 | whole deck, canceller on |
-| spur.spur_off_dbc | -38.6 | whole deck, canceller off, 84 to 17 ps off lock |
-| spur.cancel_gain_db | 29.2 | whole deck, off less on |
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| loop.phase_error_ps | 2.02 | 1.91 | 2.91 | settling run, behavioural oscillator and divider |
+| loop.freq_error_ppm | 37.3 | 46.3 | 26.2 | settling run, behavioural oscillator and divider |
+| step at the first reference edge, ps | 100.1 | | 102.9 | settling run |
+| loop.check_count_error | 0 | 0 | 0 | transistor check |
+| check phase errors, first and last, ps | -4.4, 4.5 | -7.5, 6.8 | 32.4, 3.7 | transistor check |
+| loop.check_c1_charge_fc | -1.93 | 2.02 | 0.99 | transistor check |
+| loop.check_sign_ok | 1 | 1 | 1 | transistor check |
+| spur.spur_dbc | -75.2 | -74.5 | -77.8 | whole deck, canceller on |
+| spur.phase_error_ps | 7.2 | 6.8 | 4.7 | whole deck, canceller on |
+| spur.crosscheck_db | 2.0 | 0.2 | 11.4 | whole deck, canceller on |
+| spur.power_mw | 1.05 | 0.93 | 1.21 | whole deck, canceller on |
+| spur.spur_off_dbc | -55.1 | -69.2 | -65.7 | whole deck, canceller off |
+| spur.cancel_gain_db | 20.2 | 5.3 | 12.0 | whole deck, off less on |
 
-The transistor check started 7 ps early, where 20 ps late was set, and the short first reference
-cycle then put it 66 to 75 ps early. The cycles with the canceller off sat 84 to 17 ps off lock for
-the same reason, so their spur, and with it cancel_gain_db, is larger than a settled loop would give.
+The transistor check now starts within 10 ps of lock at tt and ss and within 32 ps at ff, where
+20 ps late was set, and its error stays under 14 ps. The cycles with the canceller off start
+within 15 ps of lock.
 
-CPU time of each run at tt (one core, `getrusage` of the ngspice children):
+CPU time of each run at tt in an earlier run, before the start-up repairs (one core, `getrusage`
+of the ngspice children):
 
 | Run | Simulated | CPU |
 |---|---|---|

@@ -31,23 +31,21 @@ up and dn start a pfd delay after their input edges and the sampling flop needs 
 
 The tt, ss and ff columns come from `python3 -m tyrwake.block lockwin --corner CORNER`, with the static-latch pfd. The crossings ran the same deck with the ss or ff models and passives at 0.665 V, at -40 C (slow-cold) and 125 C (fast-hot).
 
-| Figure | tt | ss |
-|---|---|---|
-| t_win_ps | 135.8 | 188.7 |
-| window_early_ps | -42.2 | -67.2 |
-| window_late_ps | 45.3 | 70.3 |
-| in_window at -1000 ps | 0 | 0 |
-| in_window at -300 ps | 0 | 0 |
-| in_window at 0 | 1 | 1 |
-| in_window at +300 ps | 0 | 0 |
-| in_window at +1000 ps | 0 | 0 |
-| CPU of the run (s) | 264 | 239 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| t_win_ps | 135.7 | 188.7 | 96.9 |
+| window_early_ps | -42.2 | -67.2 | -23.4 |
+| window_late_ps | 48.4 | 70.3 | 26.6 |
+| in_window at -1000 ps | 0 | 0 | 0 |
+| in_window at -300 ps | 0 | 0 | 0 |
+| in_window at 0 | 1 | 1 | 1 |
+| in_window at +300 ps | 0 | 0 | 0 |
+| in_window at +1000 ps | 0 | 0 | 0 |
+| CPU of the run (s) | not taken | not taken | 233 |
 
-At ff the bench stopped in one of its bisection runs with "Timestep too small" at 3.54 ns (node
-ref), the stall of the lockwin ff failure note, which the 1 TOhm node shunt no longer clears now
-that the pfd has static latches. The coarse points and t_win (97.0 ps) come from runs that reached
-their end, but the edges it printed (-17.2 and +26.6 ps) rest on a bisection step whose measurement
-failed and kept an old value, so they are not figures. The cause is not found yet.
+The bench sets a charge tolerance of 1e-18, as the pfd bench does, because every node charge here is
+far below ngspice's default of 10 fC, which leaves the step to its largest value. Without it the ff
+run stopped in one of its bisection runs at 3.54 ns (failure note "lockwin: transient stops at ff").
 
 Not run: slow-cold, fast-hot, the doubled wire load (cwire = 0.3 fF).
 

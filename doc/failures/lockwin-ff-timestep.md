@@ -22,3 +22,9 @@ zero-offset run of the same deck at ff with each option.
 With the pfd rebuilt from static latches, the same bench at ff again stopped in one bisection run
 at 3.54 ns (node ref) despite the shunt, and its edge figures there are void. The cause is still
 not found, and the bench has no other cure yet.
+
+## Charge tolerance
+The bench now also sets `.option chgtol=1e-18`, as the pfd bench does. With it the ff run reaches the
+end of every bisection run (t_win 96.9 ps, window -23.4 to +26.6 ps), and the tt and ss figures moved
+by at most 3 ps, one bisection step (`python3 -m tyrwake.block lockwin --corner CORNER`, schematic).
+
