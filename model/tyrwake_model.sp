@@ -4,7 +4,7 @@
 + band0 band1 band2 band3 band4 icp0 icp1 icp2 icp3 icp4 icp5 n0 n1 n2 n3
 + lane0 lane1 lane2 lane3 lane4 lane5 lane6 lane7
 + ref fdiv vctrl in_window above below out_high out_low cancel_on vdd vss
-+ params: vddn=0.7 vl=0.21 vh=0.49 ks=0 tc=0 tcal=25 phase0=0
++ params: vddn=0.7 vl=0.21 vh=0.49 ks=0 tc=0 tcal=25 phase0=0 approach=0.3
 + icpr_zero=0 icpr_bit0=0.032 icpr_bit1=0.064 icpr_bit2=0.128 icpr_bit3=0.256 icpr_bit4=0.512
 + icpr_bit5=1.024 gc=1 carry=0 share2=0 r=16k cap1=7p cap2=0.15p rpre=300 vinit=0.35
 + tpre=240p treset=60p twin=130p tdiv=100p
@@ -25,6 +25,7 @@
 * oscillator, band bank and divided phase
 Nosc vctrl band0 band1 band2 band3 band4 n0 n1 n2 n3 ring_en bias_en vdd vss fdiv_raw fosc osc
 .model osc tyrwake_osc vl={vl} vh={vh} vddn={vddn} ks={ks} tc={tc} tcal={tcal} phase0={phase0}
++ approach={approach}
 + fl0={fl0} fl1={fl1} fl2={fl2} fl3={fl3} fl4={fl4} fl5={fl5} fl6={fl6} fl7={fl7} fl8={fl8}
 + fl9={fl9} fl10={fl10} fl11={fl11} fl12={fl12} fl13={fl13} fl14={fl14} fl15={fl15} fl16={fl16}
 + fl17={fl17} fl18={fl18} fl19={fl19} fl20={fl20} fl21={fl21} fl22={fl22} fl23={fl23} fl24={fl24}

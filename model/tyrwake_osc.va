@@ -88,6 +88,7 @@ module tyrwake_osc(vctrl, band0, band1, band2, band3, band4, n0, n1, n2, n3, rin
   parameter real fref = 250e6;
   parameter real phase0 = 0;
   parameter real sharpness = 50;
+  parameter real approach = 0.3;
 
   real half, f_low, f_high, f, ratio, rate, drive, phase, frac, ahead;
   integer code, nsel, on;
@@ -150,11 +151,17 @@ module tyrwake_osc(vctrl, band0, band1, band2, band3, band4, n0, n1, n2, n3, rin
     I(excess) <+ 1e-9*ddt(V(excess)) + 1e-18*V(excess) - 1e-9*drive;
     phase = fref*$abstime + V(excess) + phase0;
 
-    // The step shrinks towards each rising sharpness, so the digital bridge places it within 0.2 ps.
+    // The step shrinks towards each rising edge, so the digital bridge places it within 0.2 ps.
+    // ngspice rejects a step whose end asks for a bound under 0.9 of it, so approach = 0.3 costs
+    // about 40 steps and as many rejections per fdiv cycle. approach >= 1 aims each step 0.2 ps
+    // past the edge instead, which places it within about 1 ps while the rate moves little.
     frac = phase - floor(phase);
     ahead = 1e-6;
     if (rate > 1e6) ahead = (1 - frac)/rate;
-    $bound_step(max(0.2e-12, 0.3*ahead));
+    if (approach >= 1)
+      $bound_step(ahead + 0.2e-12);
+    else
+      $bound_step(max(0.2e-12, approach*ahead));
 
     V(fdiv_raw) <+ 0.5 + 0.5*tanh(sharpness*sin(2*`M_PI*phase));
     V(fosc) <+ 1e-9*f;

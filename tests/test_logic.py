@@ -166,3 +166,36 @@ def test_case_tables_are_what_their_names_say():
     x = ripple.bands.lock_point(12, 20)
     assert 0.7 * (0.3 + 0.4 * x) - 0.21 == pytest.approx(0.005, abs=1e-6)
     assert math.isclose(logic.centred(16).lock_point(16, 20), 0.5)
+
+
+# case runner
+
+class FixedTrace:
+    name = "fixed"
+
+    def __init__(self, text):
+        self.text = text
+        self.runs = []
+
+    def run(self, case):
+        self.runs.append(case.name)
+        return logic.parse_trace(self.text)
+
+
+def test_run_cases_keeps_each_cases_cpu():
+    engine = FixedTrace(TRACE)
+    cpu = {}
+    results = logic.run_cases(engine, ["phase_step", "edge_ripple"], cpu)
+    assert engine.runs == ["phase_step", "edge_ripple"]
+    assert set(results) == set(cpu) == {"phase_step", "edge_ripple"}
+    assert all(seconds >= 0 for seconds in cpu.values())
+    # the fixed trace holds no phase step, so that case must fail
+    assert results["phase_step"]
+
+
+def test_run_cases_flags_a_run_without_its_end():
+    unended = "\n".join(line for line in TRACE.splitlines() if not line.startswith("e "))
+    results = logic.run_cases(FixedTrace(unended), ["edge_ripple"])
+    assert "the run stopped before the script's end" in results["edge_ripple"]
+    with pytest.raises(ValueError):
+        logic.run_cases(FixedTrace(TRACE), ["no_such_case"])

@@ -695,8 +695,8 @@ def reset_test(folder, rtl=RTL):
     return int(found.group(1))
 
 
-def run_cases(engine, names=None):
-    """Run each case and return its failures, by name."""
+def run_cases(engine, names=None, cpu=None):
+    """Run each case and return its failures, by name; cpu, if given, gets each run's CPU seconds."""
     known = [make().name for make in CASES]
     unknown = set(names or []) - set(known)
     if unknown:
@@ -706,7 +706,10 @@ def run_cases(engine, names=None):
         case = make()
         if names and case.name not in names:
             continue
+        before = child_cpu()
         trace = engine.run(case)
+        if cpu is not None:
+            cpu[case.name] = child_cpu() - before
         try:
             results[case.name] = case.check(trace)
         except ValueError as error:
@@ -730,20 +733,23 @@ def main(argv=None):
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     else:
         folder = spice.ROOT / "build" / "logic" / args.engine
+    # The decks name their OSDI files from their own run folders, so the path must be absolute.
+    folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     rtl = pathlib.Path(args.rtl)
 
     try:
         unknowns = reset_test(folder, rtl)
         engine = Icarus(folder, rtl) if args.engine == "icarus" else Cosim(folder, rtl)
-        results = run_cases(engine, args.case)
+        cpu = {}
+        results = run_cases(engine, args.case, cpu)
     except (RuntimeError, OSError, ValueError, spice.SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     failures = 0
     for name, found in results.items():
-        print(f"case {name}: {'pass' if not found else 'FAIL'}")
+        print(f"case {name}: {'pass' if not found else 'FAIL'}, {cpu[name]:.1f} s of CPU")
         for line in found:
             print(f"  {line}")
         failures += len(found)

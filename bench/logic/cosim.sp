@@ -20,8 +20,15 @@ Ctrigger trigger_slow 0 1p
 * supply, with a step and a ripple where the case asks
 Bsupply vdd 0 V={vddn} + {supply_step/vddn}*v(trigger_slow) + {0.5*ripple}*sin({2*pi*ripple_hz}*time)
 
-* 500 MHz input with 4 ps edges behind 100 Ohm; a phase step delays it by jump_ns
+* 500 MHz input with 4 ps edges behind 100 Ohm and 2 fF
+* The trapezoid's corners are breakpoints, so the solver lands on every edge. A phase step needs
+* a smooth edge that the trigger can delay by jump_ns, and the solver then finds each edge through
+* the truncation error of Cclock alone, with about twice the steps and many rejected ones.
+.if (jump_ns == 0)
+Vclock clock_src 0 PULSE(0 {vddn} 0 4p 4p 996p 2n)
+.else
 Bclock clock_src 0 V={vddn}*(0.5 + 0.5*tanh(300*sin({2*pi*500e6}*(time - {jump_ns*1e-9/vddn}*v(trigger_slow)))))
+.endif
 Rclock clock_src clk500 100
 Cclock clk500 0 2f
 
@@ -30,7 +37,7 @@ Xpll clk500 cancel_req bias_en ring_en pump_en preset0 preset1
 + band0 band1 band2 band3 band4 icp0 icp1 icp2 icp3 icp4 icp5 n0 n1 n2 n3
 + lane0 lane1 lane2 lane3 lane4 lane5 lane6 lane7
 + ref fdiv vctrl in_window above below out_high out_low cancel_on vdd 0 tyrwake_model
-+ vddn={vddn} vl={0.3*vddn} vh={0.7*vddn} ks={ks} gc={gc}
++ vddn={vddn} vl={0.3*vddn} vh={0.7*vddn} ks={ks} gc={gc} approach=1
 + offset_above={offset_above} offset_below={offset_below}
 + icpr_bit0={0.5*vddn*16/174} icpr_bit1={vddn*16/174} icpr_bit2={2*vddn*16/174}
 + icpr_bit3={4*vddn*16/174} icpr_bit4={8*vddn*16/174} icpr_bit5={16*vddn*16/174}
@@ -105,6 +112,8 @@ Cn1 n1 0 1f
 Cn0 n0 0 1f
 
 .options reltol=1e-4
+* the trace is written by the host, so only the stop condition is kept
+.save v(done)
 .tran 1n {tstop}
 .control
 * The run ends when the host has finished its script; a case that reaches tstop first fails.

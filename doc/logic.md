@@ -160,7 +160,8 @@ error of tyrwake architecture, Loop budget.
 ## Benches
 
 Both benches run from `python3 -m tyrwake.logic`, which prints `reset_unknowns`, `cases` and
-`failures` (rows logic_reset, logic_cases and logic_failures) and the CPU of its simulations. It exits non-zero when a run cannot complete.
+`failures` (rows logic_reset, logic_cases and logic_failures) and the CPU of its simulations,
+in all and for each case. It exits non-zero when a run cannot complete.
 
 The reset test (bench/logic/reset_tb.sv, Icarus) starts with the register inputs unknown, holds
 rst_n low for 8 cycles, drives seeded random comparator and window inputs, and counts the output
@@ -168,9 +169,13 @@ bits (reg_rdata included) that are ever x or z from the first ref edge to 3000 c
 
 The self-checking bench closes the loop around the behavioural model, model/tyrwake_model.sp, with
 the logic in it through d_cosim (bench/logic/cosim.sp, the default `--engine cosim`). The 500 MHz
-input comes from a source with 4 ps edges behind 100 Ω, the logic's controls reach the model
+input is a trapezoid with 4 ps edges behind 100 Ω and 2 fF, the logic's controls reach the model
 through 1 kΩ and 1 fF, and a register host (bench/logic/host.sv) runs each case's script on ref
-and writes a trace of every output change, register access and frequency measurement. The host
+and writes a trace of every output change, register access and frequency measurement. phase_step
+takes a smooth edge of the same speed instead, because its trigger delays the input gradually and
+a trapezoid cannot be delayed that way. The model runs with approach = 1, so the solver aims each
+step just past the next fdiv edge (failure note "logic bench: most of its CPU spent on the
+clock edges"). The host
 can raise a trigger line that starts the case's supply step or reference phase step, and it ends
 the run with a stop condition once its script is done. `--engine icarus` runs the same cases and
 host around a Verilog loop (bench/logic/loop_model.sv) in Icarus alone, for work on the logic.
@@ -202,18 +207,40 @@ fitted to block benches.
 
 | Run | reset_unknowns | cases | failures | Simulation CPU |
 |---|---|---|---|---|
-| `python3 -m tyrwake.logic` (d_cosim with model/tyrwake_model.sp) | 0 | 11 | 0 | 2602 s |
-| the same, first run | 0 | 11 | 1 | 2710 s |
-| `python3 -m tyrwake.logic --engine icarus` | 0 | 11 | 0 | 21 s |
+| `python3 -m tyrwake.logic` (d_cosim with model/tyrwake_model.sp) | 0 | 11 | 0 | 712 s |
+| the same with the smooth clock edge everywhere and approach = 0.3 | 0 | 11 | 0 | 1312 s |
+| `python3 -m tyrwake.logic --engine icarus` | 0 | 11 | 0 | 23 s |
 
-The one failure of the first d_cosim run was the bench's own bound: ratio_written asked lock to
-drop within exactly three cycles of the write, and through the bridges it dropped 1 ps later. The
-bound now allows half a nanosecond more. Its traces, checked again with the new bound, pass.
+The first d_cosim run of all gave one failure, and it was the bench's own bound. ratio_written
+asked lock to drop within exactly three cycles of the write, and through the bridges it dropped
+1 ps later. The bound now allows half a nanosecond more.
 
-The d_cosim cases span 190 µs of loop time (6.5 µs for phase_step to 27 µs for wake_drifted)
-and cost about 14 s of CPU per µs. The model takes 85 to 125 time points per nanosecond, most of
-them within 0.3 ns of each clk500 edge, where its bridges and edge detector force steps down to
-0.01 ps. So the bench takes about 45 minutes of CPU, far over the 10 minutes it should take.
+The d_cosim cases span 191 µs of loop time, and both runs end every case at the same time to
+within 4 ns. The CPU per case, from the two runs of the table (build/logicbench/baseline and
+build/logicbench/final), on a machine shared with other jobs:
+
+| Case | Loop time | CPU before | CPU now |
+|---|---|---|---|
+| cold_n20 | 13.7 µs | 84 s | 49 s |
+| cold_n16 | 21.9 µs | 140 s | 84 s |
+| standby_wake | 13.0 µs | 82 s | 51 s |
+| phase_step | 6.5 µs | 43 s | 42 s |
+| out_of_range | 14.8 µs | 101 s | 57 s |
+| ratio_written | 24.4 µs | 200 s | 85 s |
+| only_band0_n20 | 16.4 µs | 113 s | 53 s |
+| only_band31_n16 | 15.2 µs | 122 s | 49 s |
+| offsets_between | 24.7 µs | 162 s | 82 s |
+| wake_drifted | 26.8 µs | 181 s | 115 s |
+| edge_ripple | 10.5 µs | 84 s | 44 s |
+
+The bench now takes about 3.7 s of CPU per µs of loop time. Nearly all of it is time steps near
+the clock edges. In a 3 µs piece of cold_n20 the model takes 40 steps per ns, 56 % of them within
+10 ps of a clk500 edge: the 4 ps edge itself under the truncation error of the 2 fF load, the
+model's own bridges and gates, which switch 1 ps apart on every clk500 edge, and the regrowth of
+the step after each of them. While the canceller is on, its hold and held nodes settle with a
+20 ps time constant after each slot edge and add about 12 steps each. Every accepted step also
+hands the logic over to Icarus and back, which is about a quarter of the CPU as kernel time.
+phase_step gained nothing, because its smooth edge is found only through the truncation error.
 
 ## What was not run
 

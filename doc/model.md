@@ -89,6 +89,10 @@ bridges place both within 0.2 ps. Without it the phase error carried a 1.5 ps pa
 clock edges. Only the excess of the divided phase over a free run at 250 MHz is integrated, so the
 node stays near zero and the solver's tolerances keep their meaning over long runs.
 
+The oscillator's parameter approach (default 0.3) sets how the step closes in on each fdiv edge. At
+0.3 ngspice rejects about every other step on the way in. The logic bench sets approach = 1, which
+aims each step 0.2 ps past the edge and places it within about 1 ps with a third of the rejections.
+
 ## Fitting
 
 The bench runs five plain decks under model/, each with its parameters at the top, through the
@@ -235,18 +239,84 @@ temperature drift is one point at each other end at vm.
 
 ## Comparison with the transistor loop
 
-`step_sequence(fit, folder, n, step, cycles=60, band=None, code=None, cancel=True, vinit=None)`
-runs the model from vinit on vctrl and C1 (by default the lock voltage of the band) with fdiv
-`step` late at the first reference edge, and returns each cycle's t(fdiv) - t(ref) in ps over the
-first 60 cycles. `agreement_pct(model_ps, transistor_ps)` is the RMS difference of the two
-sequences over those cycles as a share of the transistor sequence's RMS. Both are meant for the
-loop bench, which runs the transistors from the same start. tests/test_model.py checks them.
+The loop bench (`python3 -m tyrwake.loop`, signoff bench loop) compares the model with its own
+settling run, the first run of the specification's two-run scheme. In that run the oscillator
+and divider are behavioural and every other block is transistors. Right after it, the bench fits
+the model for the run's band and trim code, runs the model from the same start, and prints
+agreement_pct and agreement_cpu_s beside the lock figures, with a comment line naming the two
+runs. The ten-cycle transistor check follows.
+
+The fit repeats none of the ring deck, because the bench has already calibrated the transistor
+oscillator at its band, and the settling run's oscillator is exactly that calibration.
+
+| Parameter | Taken from |
+|---|---|
+| band table | the calibration: a line of slope Kvco through N·fref at the preset vctrl, in every band |
+| Icp*R at the run's code | charge-path deck in bypass: charge per cycle over the fdiv offset, times R |
+| g_c, carry, share2, reset delay, t_pre | charge-path deck, as in the model bench |
+| tdiv | 1 ps, since the settling run's divider is behavioural and has no retiming stage |
+| ks, tc | 0, since the settling run holds supply and temperature |
+
+The model then starts with vctrl and C1 at the run's preset, the run's band and code, and fdiv
+late by the settling run's own first phase error. cancel_req rises 160 ns after the first
+reference edge, as in the settling run. agreement_pct is `agreement_pct(model, transistor)` over
+all 60 cycles of the settling run after the step. `python3 -m tyrwake.loop --corner C --settled
+FOLDER` repeats the comparison from a finished settling run (settle.sp and settle.dat in FOLDER)
+without running the loop.
+
+| Corner | agreement_pct (limit 20) | First phase error | agreement_cpu_s | Run |
+|---|---|---|---|---|
+| tt | 19.58 | 100.1 ps | 148 (charge-path deck 146) | whole loop bench |
+| ss | 21.53 | 101.3 ps | 124 (charge-path deck 122) | whole loop bench |
+| ff | 19.96 | 103.0 ps | 102 (charge-path deck 100) | loop bench up to the comparison, no transistor check |
+
+Every row is the model against the schematic transistors of the settling run, with the cells
+and decks of the working tree at the time (including the phase generator's mode line gated by
+cancel_req, and the detector and reference chain started at rest). The whole loop bench took
+1385 s of CPU at tt and 1297 s at ss, and the ff run up to the comparison 1134 s.
+
+Two things that no fitted parameter holds make most of the difference.
+
+1. The settling run's first reference edge is off the grid of the later ones. The first
+   reference period was 4.0098 ns at tt, 3.9830 ns at ss and 4.0123 ns at ff, every later one
+   4.0000 ns within 0.05 ps. The detector sees the first phase error, but the loop then corrects
+   against a reference that has moved by that much. At tt this gives the settling run a first
+   correction of 23.7 ps, while the integral of vctrl over that cycle accounts for 13.9 ps,
+   and from the second cycle on the two agree within 0.1 ps. A model run started from the step
+   on the later grid (90.3 ps at tt) falls within 0.6 ps of the transistors over cycles 1 to 5
+   and gives 16.0 % (a diagnostic run, not the figure). At ss the same run gives 22.9 %.
+2. For small phase errors, and dn pulses above all, the transistor charge path moves more
+   charge than the model's pump, which is linear in the pulse width and symmetric. A fit of
+   the filter's charge per cycle (C1 and C2) against the phase error over cycles 12 to 38,
+   where fdiv leads by 1 to 7 ps, gives 0.049 fC/ps and -0.16 fC at tt, 0.058 fC/ps and
+   -0.27 fC at ss, and 0.058 fC/ps and -0.04 fC at ff, against the model's 0.050, 0.048 and
+   0.053 fC/ps with nothing at zero error. The loop therefore settles with fdiv about 3 ps (tt)
+   to 5 ps (ss) late, and its undershoot is -7.1, -6.9 and -10.0 ps against the model's -12.5,
+   -12.2 and -14.8 ps. The charge-path deck runs with fdiv late by 96 to 129 ps only, so the
+   fit never sees dn pulses or short ones.
+
+We checked the second point with a patched copy of the model's filter, outside the project,
+that adds a constant current for a charge per reference cycle. The charge-path deck in bypass
+at three fdiv offsets (57, 110 and 176 ps at tt) gives 0.0508 fC/ps and -0.179 fC at zero
+offset, close to the loop's own -0.16 fC, and with -0.179 fC a cycle the model's figure at tt
+falls from 19.58 % to 10.84 %. At ss the same three-offset fit of up pulses gives +0.149 fC
+(30.8 % with it), while the loop's own -0.27 fC would give 12.9 %. So at ss the extra charge
+comes with the dn pulses, which the deck cannot make, and a fit of it needs a charge-path run
+with fdiv early.
+
+In diagnostic runs Icp*R 10 % lower or higher moves the figure to 25.0 % or 17.3 % at tt and
+22.5 % or 23.1 % at ss, and g_c = 1 instead of the fitted value moves it by under 0.2 points.
+The fitted gain is not where the figure misses at ss.
+
+Earlier settling runs, in which cancel_on came up high and the detector could start with up
+set, gave 142 %, 40.6 % and 26.6 % (see the failure note on the settling run's first cycle).
 
 ## What was not run
 
 The lock window's delay twin is the design's 130 ps, not measured. The comparator offsets are zero
 in these runs. The logic is not in the model bench's wake run, and the wake's lock count does not
 look at out_high and out_low. The crossings (slow-cold, fast-hot) were not run through the model
-bench. The divider delay is taken modulo the input period, which is all the loop sees. The
-agreement with the transistor loop is for the loop bench to run; no transistor sequence was
-compared here. The bench has not yet run under signoff itself, only through Context outside it.
+bench. The divider delay is taken modulo the input period, which is all the loop sees. The model
+bench has not yet run under signoff itself, only through Context outside it. The loop bench's
+comparison ran outside signoff (`--folder`), at tt and ss as the whole bench and at ff without
+the transistor check. It was not run at the crossings, nor at N other than 20.
