@@ -255,3 +255,46 @@ def test_regular_edges_keeps_a_regular_train_and_drops_a_late_gap():
 
 def test_regular_edges_of_nothing_regular_is_the_last_edge():
     assert model.regular_edges([0.0, 1e-9, 1.5e-9], 4e-9).size == 1
+
+
+# fit from the loop bench's calibration
+
+CHARGE = {"offset": 100e-12, "bypass": 5e-15, "gc": 0.98, "carry": 0.0, "share2": 0.5,
+          "treset": 55e-12, "tpre": 250e-12}
+
+
+def calibration_fit(**changes):
+    values = dict(corner="ss", vdd=0.665, temperature=125.0,
+                  params={"rscale": 1.15, "cscale": 1.1}, band=4, code=36, vctrl=0.27,
+                  f_lock=5e9, kvco=0.855e9, charge=CHARGE)
+    values.update(changes)
+    return model.calibrated_fit(**values)
+
+
+def test_calibrated_fit_is_the_behavioural_oscillator():
+    fit = calibration_fit()
+    assert fit.kvco(4) == pytest.approx(0.855e9)
+    assert fit.v_lock(20, 4) == pytest.approx(0.27)
+    # 10 mV above the lock point runs 8.55 MHz fast
+    assert fit.f_low[4] + fit.kvco(4) * (0.28 - fit.vl) == pytest.approx(5e9 + 8.55e6)
+
+
+def test_calibrated_fit_takes_icpr_from_the_bypass_charge():
+    fit = calibration_fit()
+    # 5 fC in 100 ps is 50 uA, into 16 kOhm times 1.15
+    assert fit.icpr(36) == pytest.approx(0.92)
+    values = fit.params(20, code=36)
+    by_bits = sum(values[f"icpr_bit{bit}"] for bit in range(6) if (36 >> bit) & 1)
+    assert values["icpr_zero"] + by_bits == pytest.approx(0.92)
+    assert fit.loop(20).gain_v == pytest.approx(0.98 * 0.92)
+
+
+def test_calibrated_fit_refuses_bad_input():
+    with pytest.raises(ValueError):
+        calibration_fit(kvco=-0.855e9)
+    with pytest.raises(ValueError):
+        calibration_fit(charge=dict(CHARGE, offset=0.0))
+    with pytest.raises(ValueError):
+        calibration_fit(charge=dict(CHARGE, bypass=-5e-15))
+    with pytest.raises(KeyError):
+        calibration_fit(charge={key: value for key, value in CHARGE.items() if key != "gc"})

@@ -5,15 +5,20 @@ settled. 'split' is the specification's two-run scheme: a settling run
 whose oscillator and divider are behavioural, fitted at the corner, and
 ten reference cycles on transistors alone, started in lock, which show the
 right count and a correction of the right sign. Each figure names its run.
+In the split scheme the model, fitted at the corner, then runs the settling
+run's step from the same start, and agreement_pct compares the two.
 """
 
 import argparse
+import copy
+import re
 import sys
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 
-from . import calibrate, lockrun, measure, spice, top
+from . import calibrate, lockrun, measure, model, spice, top
 from .top import REF_PERIOD, LoopSetup
 
 STEP = 100e-12
@@ -72,15 +77,96 @@ def transistor_check(ctx, setup, found, c1):
     return counts, errors, charge, sign_ok, edges.cpu_s
 
 
+def step_errors(ref, fdiv, aligned):
+    """Phase error (ps) at every reference edge from the first one after the step on."""
+    ref = np.asarray(ref, dtype=float)
+    refs = ref[ref > aligned - REF_PERIOD / 4]
+    if refs.size < 2:
+        raise ValueError(f"{refs.size} reference edges after the step")
+    return measure.phase_errors_ps(refs, fdiv, cycles=refs.size)
+
+
+def compare(ctx, setup, aligned, edges, cancel_after=CANCEL_AFTER):
+    """The model against the settling run on the same step from the same start.
+
+    The model is fitted for the run's band and code from the bench's calibration and the
+    charge-path deck, started at the run's preset vctrl with the run's first phase error, and
+    asked for the canceller the same time after the first reference edge. Returns
+    agreement_pct, the model's and the run's sequences (ps), the fit and the CPU in seconds.
+    """
+    start = model.cpu_seconds()
+    transistor = step_errors(edges.ref, edges.fdiv, aligned)
+
+    work = copy.copy(ctx)
+    work.folder = spice.prepare((ctx.folder / "agree").resolve())
+    fitted = model.fit_step(work, setup.band, setup.icp, setup.vctrl, setup.f0, setup.kvco)
+    modelled = model.step_sequence(fitted, work.folder / "step", n=setup.ratio,
+                                   step=transistor[0] * 1e-12, cycles=transistor.size,
+                                   band=setup.band, code=setup.icp, vinit=setup.vctrl,
+                                   cancel_after=cancel_after)
+    pct = model.agreement_pct(modelled, transistor, cycles=transistor.size)
+    return pct, modelled, transistor, fitted, model.cpu_seconds() - start
+
+
+def report_agreement(ctx, setup, aligned, edges, cancel_after=CANCEL_AFTER):
+    pct, modelled, transistor, fitted, cpu = compare(ctx, setup, aligned, edges, cancel_after)
+    print(f"# agreement: the model fitted at {ctx.corner} against the settling run above, whose "
+          "oscillator and divider are behavioural and every other block transistors, from the "
+          f"same preset codes and vctrl and the same first phase error ({transistor[0]:.1f} ps), "
+          f"canceller asked for {cancel_after * 1e9:.0f} ns after the step, over "
+          f"{transistor.size} cycles")
+    print(f"# agreement fit: band {setup.band}, code {setup.icp}, Kvco "
+          f"{setup.kvco / 1e9:.3f} GHz/V at {setup.vctrl:.4f} V, Icp*R "
+          f"{fitted.icpr(setup.icp):.4f} V, g_c {fitted.gc:.3f}, carry {fitted.carry:.3f}, "
+          f"share in S2 {fitted.share2:.3f}, reset {fitted.treset * 1e12:.1f} ps, "
+          f"t_pre {fitted.tpre * 1e12:.1f} ps, fdiv offset {fitted.offset * 1e12:.1f} ps, "
+          f"charge-path CPU {fitted.cpu['charge']:.0f} s")
+    print("# model phase errors, ps: " + " ".join(f"{e:.1f}" for e in modelled))
+    print("# settling run phase errors, ps: " + " ".join(f"{e:.1f}" for e in transistor))
+    report("agreement_pct", pct, "model against the settling run (behavioural oscillator and "
+           "divider, other blocks transistors), same step and start")
+    report("agreement_cpu_s", cpu)
+    return pct
+
+
+def settled(folder):
+    """Setup, first reference edge and canceller delay of a finished settling run, from its deck."""
+    folder = Path(folder)
+    text = (folder / "settle.sp").read_text()
+    params = {match.group(1): float(match.group(2)) for match in
+              re.finditer(r"(?m)^\.param (\w+)=([-+0-9.eE]+)\s*$", text)}
+    wanted = ("band", "icp", "ratio", "vctrl0", "f0", "kvco", "div_start", "cancel_at")
+    missing = [name for name in wanted if name not in params]
+    if missing:
+        raise ValueError(f"{folder / 'settle.sp'} has no .param {', '.join(missing)}")
+    setup = LoopSetup(band=int(params["band"]), icp=int(params["icp"]),
+                      ratio=int(params["ratio"]), vctrl=params["vctrl0"], f0=params["f0"],
+                      kvco=params["kvco"], behavioural=True)
+    # the divider is started a quarter cycle before the first reference edge
+    aligned = params["div_start"] + REF_PERIOD / 4
+    return setup, aligned, params["cancel_at"] - aligned
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--ratio", type=int, default=20)
     parser.add_argument("--scheme", choices=["single", "split"], default="split")
     parser.add_argument("--plot", help="PNG of the lock transient")
+    parser.add_argument("--settled", help="folder of a finished settling run (settle.sp and "
+                        "settle.dat) to compare with the model, without running the loop")
+    parser.add_argument("--folder", help="run folder outside signoff (build/run/loop/CORNER)")
     args = parser.parse_args(argv)
 
     ctx = spice.Context("loop", args.corner)
+    if args.folder:
+        ctx.folder = spice.prepare(Path(args.folder).resolve())
+    if args.settled:
+        ctx.folder = spice.prepare(Path(args.settled).resolve())
+        setup, aligned, cancel_after = settled(args.settled)
+        edges = lockrun.load(ctx, "settle", setup)
+        report_agreement(ctx, setup, aligned, edges, cancel_after)
+        return 0
     top.lay_out(ctx)
     target = args.ratio / REF_PERIOD
 
@@ -120,8 +206,9 @@ def main(argv=None):
                              cancel_at=cancel_at)
     report("window_cycles", window)
 
-    # ten cycles on transistors alone
+    # the model on the same step, then ten cycles on transistors alone
     if args.scheme == "split":
+        report_agreement(ctx, setup_run, aligned, edges)
         c1 = C1 * ctx.params["cscale"]
         counts, check_errors, charge, sign_ok, cpu = transistor_check(ctx, setup, found, c1)
         print(f"# transistor check: CPU {cpu:.0f} s, count less N {counts.tolist()}, "

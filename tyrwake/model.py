@@ -491,6 +491,53 @@ def fit(ctx):
                offset=charge["offset"], cpu=cpu)
 
 
+# The settling run's behavioural divider has no retiming stage, so a fit against it takes
+# the least delay of the model's digital buffer.
+BEHAVIOURAL_TDIV = 1e-12
+
+
+def fit_step(ctx, band, code, vctrl, f_lock, kvco):
+    """A fit for one band and trim code, for the step response of the loop bench's settling run.
+
+    The oscillator comes from the loop bench's own calibration and only the charge-path deck
+    runs. Ring gain away from the band, the band table, Ks and drift are not measured.
+    """
+    decks = Decks(ctx)
+    before = cpu_seconds()
+    charge = fit_charge(decks, code)
+    cpu = cpu_seconds() - before
+    temperature = float(spice.corners()[ctx.corner]["temp"])
+    return calibrated_fit(ctx.corner, ctx.vdd, temperature, ctx.params, band, code, vctrl,
+                          f_lock, kvco, charge, {"charge": cpu})
+
+
+def calibrated_fit(corner, vdd, temperature, params, band, code, vctrl, f_lock, kvco, charge,
+                   cpu=None):
+    """A Fit whose oscillator is a line of slope kvco through f_lock at vctrl in every band.
+
+    That is the settling run's behavioural oscillator. The pump's Icp*R at the code is the
+    charge-path deck's bypass charge per cycle over the fdiv offset, times R, which is what
+    short pulses deliver, so the pulse efficiency is 1 and the bits share it in binary weight.
+    """
+    if not (kvco > 0 and f_lock > 0 and code > 0):
+        raise ValueError(f"kvco {kvco}, f_lock {f_lock} and code {code} must be positive")
+    if not (charge["offset"] > 0 and charge["bypass"] > 0):
+        raise ValueError(f"the charge path gave offset {charge['offset']} and bypass "
+                         f"charge {charge['bypass']}")
+    vl, vh = LOW * vdd, HIGH * vdd
+    f_low = [f_lock - kvco * (vctrl - vl)] * BANDS
+    f_high = [f_lock + kvco * (vh - vctrl)] * BANDS
+    icpr = charge["bypass"] / charge["offset"] * R_FILTER * params["rscale"]
+    bits = [0.0] + [icpr * (1 << bit) / code for bit in range(6)]
+    return Fit(corner=corner, vdd=vdd, temperature=temperature,
+               rscale=params["rscale"], cscale=params["cscale"],
+               f_low=f_low, f_high=f_high, measured_bands=[band], ks=0.0, tc=0.0, drift={},
+               icpr_bits=bits, icpr_codes={code: icpr}, efficiency=1.0,
+               gc=charge["gc"], carry=charge["carry"], share2=charge["share2"],
+               treset=charge["treset"], tpre=charge["tpre"], tdiv=BEHAVIOURAL_TDIV,
+               offset=charge["offset"], cpu=cpu or {})
+
+
 # runs of the model
 
 def model_line(values):
@@ -598,18 +645,24 @@ def phase_error_sequence(t_ref, t_fdiv):
 
 
 def step_sequence(fit, folder, n=20, step=STEP, cycles=60, band=None, code=None, cancel=True,
-                  vinit=None):
+                  vinit=None, cancel_after=None):
     """The model's phase error (ps) over the first cycles after a phase step.
 
     The loop starts from vinit (by default the band's lock voltage) on vctrl and C1, with
-    fdiv step late at the first reference edge, as the transistor loop deck starts.
+    fdiv step late at the first reference edge, as the transistor loop deck starts. With
+    cancel_after, the loop starts in bypass and cancel_req rises that long after the first
+    reference edge.
     """
     band = fit.band(n) if band is None else band
     code = fit.code(n) if code is None else code
     vinit = fit.v_lock(n, band) if vinit is None else vinit
     t_stop = (cycles + 2) / FREF
+    if cancel_after is not None:
+        cancel_at = first_ref_edge(fit) + cancel_after
+    else:
+        cancel_at = 0.0 if cancel else None
     t_ref, t_fdiv, _, _ = run_model(fit, folder, n, code, band, t_stop, step_phase0(fit, step),
-                                    vinit, cancel_at=0.0 if cancel else None)
+                                    vinit, cancel_at=cancel_at)
     errors = phase_error_sequence(t_ref, t_fdiv)
     if errors.size < cycles:
         raise ValueError(f"the model run gave {errors.size} cycles, fewer than {cycles}")
