@@ -21,69 +21,84 @@ port) is synthesisable SystemVerilog. The IP is a pre-layout design, hand-writte
 
 ## Results
 
-Figures from the sign-off configuration's benches, in a clean-clone run of `.ci/run` at the
-revision before the model's charge-fit fix
+Figures from the sign-off configuration's benches in a clean-clone run of `.ci/run`
 (`signoff run signoff/tyrwake.toml`, the same commands as `make bands`, `make model`,
 `make loop`, `make spur` and `make logic`), on the schematic with every block as transistors
 unless the run column says otherwise. A row marked missed or not built stands in
-`signoff/pending` with its reason. The model bench rows come from later runs of the same
-bench after a fix to the model's charge fit, which in the clean-clone run had paired a reference
-edge at the end of the run with an earlier fdiv edge and failed at tt: at tt from
-`signoff sim signoff/tyrwake.toml model --corner tt`, at ss and ff from `make model CORNER=...`
-(the clean-clone run gave 9.16 to 9.35 MHz at ss and 12.73 to 13.11 MHz at ff before the fix).
+`signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low, lowest frequency | at most 4.0 GHz | 3.167 | 2.871 | 3.576 | bands bench, schematic |
-| range_high, highest frequency | at least 5.0 GHz | 6.647 | 5.757 | 7.798 | bands bench, schematic |
-| band_overlap | at least 15 % | 60.9 | 37.5 | 69.5 | bands bench, schematic |
-| lock_typical_phase, lock_phase | at most 20 ps | 0.62 | 1.23 | 2.62 | loop bench, settling run: transistor phasegen, PFD, lock window, pump, canceller, filter, bias and window comparator, with the behavioural oscillator and divider fitted at the corner |
-| lock_typical_frequency, lock_frequency | at most 100 ppm | 20.3 | 37.5 | 22.7 | same settling run |
+| range_low, lowest frequency | at most 4.0 GHz | 3.168 | 2.871 | 3.576 | bands bench, schematic |
+| range_high, highest frequency | at least 5.0 GHz | 6.647 | 5.751 | 7.802 | bands bench, schematic |
+| band_overlap | at least 15 % | 60.6 | 36.7 | 69.3 | bands bench, schematic |
+| lock_typical_phase, lock_phase | at most 20 ps | 2.00 | 1.65 | 2.86 | loop bench, settling run: transistor phasegen, PFD, lock window, pump, canceller, filter, bias and window comparator, with the behavioural oscillator and divider fitted at the corner |
+| lock_typical_frequency, lock_frequency | at most 100 ppm | 37.7 | 42.4 | 25.2 | same settling run |
 | lock_check_count | 0 | 0 | 0 | 0 | loop bench, ten cycles of the whole transistor deck |
 | lock_check_sign | 1 | 1 | 1 | 1 | same transistor run: charge onto C1 and the falling phase error agree |
-| spur, canceller on | at most -35 dBc | -67.9 | -70.7 | -73.7 | spur bench, whole transistor deck, eight cycles detrended |
-| spur_locked | at most 20 ps | 6.0 | 6.6 | 4.3 | same run, largest phase error over the measured cycles |
+| model_agreement | at most 20 % | 19.62 | 21.83 (missed) | 19.96 | loop bench, the model fitted at the corner against the settling run on the same 100 ps step, over 60 cycles |
+| spur, canceller on | at most -35 dBc | -75.2 | -74.7 | -76.8 | spur bench, whole transistor deck, eight cycles detrended |
+| spur_locked | at most 20 ps | 7.4 | 7.1 | 3.6 | same run, largest phase error over the measured cycles |
 | power, eight lanes loaded | at most 20 mW at tt | 1.05 | 0.93 | 1.21 | same run |
-| spur_cancel_gain (stretch) | at least 12 dB | 29.2 | 23.8 | 27.8 | same run, canceller off for eight cycles before it comes on |
-| spur_crosscheck (stretch) | at most 3 dB | 4.8 (missed) | 1.1 | 7.2 (missed) | same run |
-| bandwidth_low | at least 6 MHz | 11.16 | 9.02 | 12.65 | model bench, model fitted to the blocks at the corner, N = 16 to 20 at the logic's codes |
-| bandwidth_high | at most 18 MHz | 11.36 | 9.20 | 13.04 | same |
-| peaking | at most 2 dB | 1.20 | 1.13 | 1.37 | same |
-| wake_time | at most 1000 ns | 440.5 | 548.5 | 376.4 | model bench, wake with the kept codes |
-| wake_error | at most 100 ppm | 1.22 | 1.20 | 9.11 | same |
+| spur_cancel_gain (stretch) | at least 12 dB | 19.9 | 5.5 (missed) | 15.5 | same run, canceller off for eight cycles before it comes on |
+| spur_crosscheck (stretch) | at most 3 dB | 2.4 | 0.4 | 8.8 (missed) | same run |
+| bandwidth_low | at least 6 MHz | 11.17 | 9.03 | 12.65 | model bench, model fitted to the blocks at the corner, N = 16 to 20 at the logic's codes |
+| bandwidth_high | at most 18 MHz | 11.37 | 9.22 | 13.04 | same |
+| peaking | at most 2 dB | 1.20 | 1.12 | 1.37 | same |
+| wake_time | at most 1000 ns | 444.5 | 544.5 | 384.4 | model bench, wake with the kept codes |
+| wake_error | at most 100 ppm | 1.02 | 0.83 | 9.07 | same |
 | supply_jitter | at most 20 ps | 1.29 | 4.05 | 1.80 | model bench, fitted Ks, linear calculation |
 | logic_failures, logic_cases, logic_reset | 0, at least 5, 0 | 0, 11, 0 | | | logic bench: RTL around the model through d_cosim, and the reset test in Icarus (tt only) |
-| random_jitter, phase_spacing, model_agreement, slack and route rows | | not built | | | |
+| random_jitter, phase_spacing, slack and route rows | | not built | | | |
 
-The canceller now lowers the spur at every corner: the spur bench runs eight cycles in bypass,
-asks for the canceller, lets four cycles pass and takes eight more. The bypass cycles at tt were
-still settling (84 to 17 ps off lock), so the gain printed there is larger than a settled loop
-would give. The canceller's block bench, with balanced pulses and a known net charge, puts the
-250 MHz line on vctrl 54 to 58 dB below bypass at the three corners (`make bench-canceller`).
+The loop decks start at rest: the detector is cleared, the reference chain sits outside S1 and the
+canceller is in bypass while cancel_req is low, so the first edge the detector sees is the first
+regular reference edge. The settling run's step is then the 100 ps that is set (100.1 ps at tt),
+and the ten-cycle transistor check starts within 8 ps of lock at tt and ss and 33 ps at ff, where
+20 ps late is set, with its error under 14 ps. The spur bench runs eight cycles in bypass, asks
+for the canceller, lets four cycles pass and takes eight more. The canceller lowers the spur at
+every corner, by 19.9 dB at tt but only 5.5 dB at ss, where the line with the canceller off is
+already 69 dB down. The canceller's block bench, with balanced pulses and a known net charge, puts
+the 250 MHz line on vctrl 54 to 58 dB below bypass at the three corners (`make bench-canceller`).
 
 The loop bench uses the specification's two-run scheme, because the whole transistor deck costs
 about 10 s of CPU for each nanosecond at tt and the settling run needs 245 ns. Its second run is
 ten reference cycles on the whole transistor deck, which prints the divider's count against N
 (check_count_error) and whether the charge moved onto C1 agrees with the falling phase error
-(check_sign_ok). From its start the phase generator gives a short first reference cycle, so this
-run's error swings to -70 ps at tt before it falls (listed in `signoff/pending`).
+(check_sign_ok). After the settling run the bench fits the model's charge path at the corner
+(the oscillator is the settling run's own, from the bench's calibration) and runs the model on
+the same step. The model's pump moves no charge at zero phase error and the same charge for up and
+dn pulses, while the transistors' charge path moves about -0.2 fC a cycle at zero error and more
+for short dn pulses, so the model undershoots to -12.5 ps where the transistors reach -7.1 ps.
+That misses the 20 % row at ss (model note, section Comparison with the transistor loop).
 
-CPU of each bench at each corner in that run (one core each, seconds):
+Three planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were caught
+in that run. pump_trim_swapped wires icp3 and icp5 to each other's trim source, and the model
+bench's bandwidth_high row fails (26.88 MHz at ff, over 18). bandbank_wrong_node puts the band4
+switch on vss instead of the ring node, and band_overlap fails at every corner (-544 to -858 %).
+logic_search_direction makes the band search step the wrong way, and the logic's cases fail.
+
+CPU of each bench at each corner in that run (one core each, seconds, with eight benches sharing
+the machine):
 
 | Bench | tt | ss | ff | What takes it |
 |---|---|---|---|---|
-| bands, 64 oscillator runs | 330 | 347 | 317 | bands driver runs outside sign-off (the bands command prints no CPU) |
-| model | 324 | 282 | 269 | block fits about 200 to 240, model runs 70 to 85 |
-| loop | 951 | 946 | 2299 | calibration 40 to 45, probe 123 to 346, settling run 444 to 694, transistor check 314 to 1214 |
-| spur | 817 | 779 | 2703 | calibration about 44, probe 113 to 371, one lock run of the whole deck 622 to 2288 |
-| logic | 1082 | | | eleven d_cosim cases (no corner) |
-| fault logic_search_direction | 61 | | | the logic's cases in Icarus, on a clean copy and on the patched one |
+| bands, 64 oscillator runs | 203 | 202 | 224 | wall clock of the bench's runs (the bands command prints no CPU) |
+| model | 307 | 329 | 310 | block fits about 230 to 250, model runs 70 to 80 |
+| loop | 1358 | 1315 | 1825 | calibration 38 to 62, probe 150 to 235, settling run 628 to 822, model comparison 102 to 137, transistor check 388 to 569 |
+| spur | 1014 | 916 | 1455 | calibration about 50, probe 137 to 219, one lock run of the whole deck 730 to 1187 |
+| logic | 737 | | | eleven d_cosim cases (no corner) |
+| fault pump_trim_swapped | 327 | 304 | 333 | the model bench on the patched copy |
+| fault bandbank_wrong_node | 180 | 182 | 205 | the bands bench on the patched copy, wall clock of its runs |
+| fault logic_search_direction | 44 | | | the logic's cases in Icarus on the patched copy (simulation CPU it prints), and the same on a clean copy |
 
-The whole sign-off took 46 minutes on 8 cores and about 3.2 hours of CPU, over the 30 minutes
-and 3 hours it must fit, so a 2-core machine would not finish it inside CI's 120 minutes. The ff
-loop and spur runs take a third of it: at ff the whole deck runs with a charge tolerance of 1e-17,
-which costs about twice the CPU of the default, because the default stalls there (see
-`doc/failures/loop-ff-timestep.md`). This stands in `signoff/pending` as cpu_budget.
+The whole `.ci/run` took 47 minutes on 8 cores and 11,993 s (3.33 hours) of CPU: the spec check
+36 minutes and the faults 11 minutes. Both are over the 30 minutes and 3 hours that the sign-off
+must fit, so cpu_budget stays in `signoff/pending`. The ff whole deck now runs at a charge
+tolerance of 1e-16 and costs about 1.5 times tt, where 1e-17 cost 3.5 times, and the logic bench
+fell from 1082 to 737 s, but the comparison with the model (about 350 s) and the two circuit faults
+(about 1530 s, since a fault reruns its bench at every corner) came in at the same time. The ff
+loop bench alone takes 30 minutes of one core.
 
 ## What it needs
 

@@ -18,25 +18,25 @@ figures from the block benches (`make bench-NAME CORNER=...`).
 
 ## Loop
 
-From the clean-clone sign-off run (schematic), except the model rows, which come from the model
-bench after its charge-fit fix (`make model`, and `signoff sim ... model` at tt).
+From the clean-clone sign-off run (schematic, model rows model).
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Band chosen for 5.0 GHz, pump code | 9, 27 | 4, 36 | 15, 23 | loop bench calibration |
-| Kvco at the chosen band (GHz/V) | 1.151 | 0.855 | 1.341 | loop bench calibration |
-| Phase error, last ten reference cycles after a 100 ps step (ps) | 0.62 | 1.23 | 2.62 | loop bench, settling run with the behavioural oscillator and divider |
-| Frequency error, same cycles (ppm) | 20.3 | 37.5 | 22.7 | same |
+| Band chosen for 5.0 GHz, pump code | 9, 27 | 4, 37 | 15, 23 | loop bench calibration |
+| Kvco at the chosen band (GHz/V) | 1.156 | 0.850 | 1.375 | loop bench calibration |
+| Phase error, last ten reference cycles after a 100 ps step (ps) | 2.00 | 1.65 | 2.86 | loop bench, settling run with the behavioural oscillator and divider |
+| Frequency error, same cycles (ppm) | 37.7 | 42.4 | 25.2 | same |
+| Model against the settling run, normalised RMS difference (%) | 19.62 | 21.83 | 19.96 | loop bench, model fitted at the corner |
 | Divider count less N, ten-cycle transistor check | 0 | 0 | 0 | loop bench, whole transistor deck |
-| Charge onto C1 in the transistor check (fC) | -19.8 | -7.6 | -5.3 | same, with the phase error falling |
-| Reference spur, canceller on (dBc) | -67.9 | -70.7 | -73.7 | spur bench, whole transistor deck, eight cycles detrended |
-| Reference spur, canceller off (dBc) | -38.6 | -46.9 | -45.9 | same run, eight cycles before the canceller is asked for |
-| Largest phase error over the spur's cycles (ps) | 6.0 | 6.6 | 4.3 | same |
+| Phase error at the check's start and end (ps) | -4.4, 4.7 | -7.7, 6.9 | 32.6, 2.6 | same, started with fdiv 20 ps late |
+| Reference spur, canceller on (dBc) | -75.2 | -74.7 | -76.8 | spur bench, whole transistor deck, eight cycles detrended |
+| Reference spur, canceller off (dBc) | -55.3 | -69.2 | -61.3 | same run, eight cycles before the canceller is asked for |
+| Largest phase error over the spur's cycles (ps) | 7.4 | 7.1 | 3.6 | same |
 | Supply power at 5.0 GHz, eight lanes (mW) | 1.05 | 0.93 | 1.21 | same |
-| Closed-loop bandwidth over N = 16 to 20 (MHz) | 11.16 to 11.36 | 9.02 to 9.20 | 12.65 to 13.04 | model bench, model |
-| Peaking (dB) | 1.20 | 1.13 | 1.37 | model bench, model |
-| Wake to lock with the kept codes (ns) | 440.5 | 548.5 | 376.4 | model bench, model |
-| Frequency error at the end of the wake window (ppm) | 1.22 | 1.20 | 9.11 | model bench, model |
+| Closed-loop bandwidth over N = 16 to 20 (MHz) | 11.17 to 11.37 | 9.03 to 9.22 | 12.65 to 13.04 | model bench, model |
+| Peaking (dB) | 1.20 | 1.12 | 1.37 | model bench, model |
+| Wake to lock with the kept codes (ns) | 444.5 | 544.5 | 384.4 | model bench, model |
+| Frequency error at the end of the wake window (ppm) | 1.02 | 0.83 | 9.07 | model bench, model |
 | Jitter for 5 mV peak-to-peak supply ripple at 100 kHz (ps) | 1.29 | 4.05 | 1.80 | model bench, model |
 
 A band kept in standby tolerates 3.9, 2.3 and 4.9 % of ring drift at tt, ss and ff (model bench,
@@ -60,8 +60,8 @@ loads and the full list of figures.
 | phasegen | least gap between slots (ps) | 71.6 | 99.8 | 54.9 |
 | pfd | reset delay (ps), required 40 to 80 | 54.9 | 72.3 | 44.2 |
 | pfd | dead zone (ps) | 0 | 0 | 0 |
-| lockwin | t_win (ps) | 135.8 | 188.7 | 97.0 (one edge run stalled) |
-| lockwin | window edges (ps) | -42.2, +45.3 | -67.2, +70.3 | void |
+| lockwin | t_win (ps) | 135.7 | 188.7 | 96.9 |
+| lockwin | window edges (ps) | -42.2, +48.4 | -67.2, +70.3 | -23.4, +26.6 |
 | divider | wrong counts, N = 16 to 20 at 2.4 and 10 GHz | 0 | 0 | 0 |
 | divider | input edge to fdiv (ps) | 43.3 | 56.8 | 34.3 |
 | wincomp | ladder current idle, presetting (µA) | 28.0, 732 | 23.2, 566 | 34.6, 943 |
