@@ -1,5 +1,5 @@
-tyrwake model fit: phasegen, detector, pump, canceller and filter, with fdiv a delayed copy of ref
-.param tstop=26n tmax=2p cancel=1 rlate=10k code=28
+tyrwake model fit: phasegen, detector, pump, canceller and filter, with ref and fdiv each through a delay, so that fdiv lags, leads or is level
+.param tstop=26n tmax=2p cancel=1 rlate=10k rref=1 code=28
 .param c0={code-2*floor(code/2)} c1={floor(code/2)-2*floor(code/4)}
 .param c2={floor(code/4)-2*floor(code/8)} c3={floor(code/8)-2*floor(code/16)}
 .param c4={floor(code/16)-2*floor(code/32)} c5={floor(code/32)-2*floor(code/64)}
@@ -25,6 +25,17 @@ Nl2p fdiv late_b vdd vdd pmos_rvt nfin=2 $ drives the detector like the divider'
 Nl2n fdiv late_b 0 0 nmos_rvt nfin=2 $ drives the detector like the divider's output
 Cw_late_b late_b 0 {cwire}
 Cw_fdiv fdiv 0 {cwire}
+
+* the detector's ref through the same RC and inverters, so that fdiv can lead as well as lag;
+* the RC's capacitor is there only when its resistor is, so that phasegen's ref keeps its own load
+rref ref refrc {rref}
+cref refrc 0 {rref > 100 ? 8f : 0.01f}
+Nr1p refrc_b refrc vdd vdd pmos_rvt nfin=1 $ restores the RC edge
+Nr1n refrc_b refrc 0 0 nmos_rvt nfin=1 $ restores the RC edge
+Nr2p refp refrc_b vdd vdd pmos_rvt nfin=2 $ drives the detector like phasegen's ref
+Nr2n refp refrc_b 0 0 nmos_rvt nfin=2 $ drives the detector like phasegen's ref
+Cw_refrc_b refrc_b 0 {cwire}
+Cw_refp refp 0 {cwire}
 
 * static controls through 1 kOhm
 vhi hi 0 {vdd}
@@ -62,7 +73,7 @@ Nlc ibias_comp ibias_comp 0 0 nmos_rvt nfin=2 $ comparator input stand-in
 
 * charge path; vmeter only reads the current into the filter
 xphasegen clk500 cancel_req ref s1 s1b s2 s2b s3 s3b s4 s4b cancel_on cancel_onb vdd 0 phasegen
-xpfd ref fdiv up upb dn dnb vdd 0 pfd
+xpfd refp fdiv up upb dn dnb vdd 0 pfd
 xpump up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 pump_en pump_out ibias_pump vdd 0 pump
 xcanceller pump_out vout s1 s1b s2 s2b s3 s3b s4 s4b cancel_on cancel_onb vdd 0 canceller
 vmeter vout vctrl 0
@@ -77,7 +88,7 @@ xfilter vctrl preset0 preset1 vl vm vh vdd 0 filter
 .control
 option method=trap
 tran $&tmax $&tstop 0 $&tmax uic
-wrdata charge.txt v(ref) v(fdiv) v(up) v(dn) v(s1) v(s2) v(s4) i(vmeter)
+wrdata charge.txt v(ref) v(refp) v(fdiv) v(up) v(dn) v(s1) v(s2) v(s4) i(vmeter)
 echo run_complete
 .endc
 .end

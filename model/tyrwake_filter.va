@@ -31,6 +31,8 @@ module tyrwake_filter(up, dn, s1, s2, s4, cancel_on, pump_en, bias_en,
   parameter real cap2 = 0.15e-12;
   parameter real rpre = 300;
   parameter real vinit = 0.35;
+  parameter real dn_scale = 1;
+  parameter real ioffset = 0;
 
   real half, icpr, ipump, on, tap, engaged;
   integer code, preset;
@@ -50,7 +52,8 @@ module tyrwake_filter(up, dn, s1, s2, s4, cancel_on, pump_en, bias_en,
     ipump = 0;
     if ((V(pump_en, vss) > half) && (V(bias_en, vss) > half))
       ipump = icpr/r*(V(up, vss)*tanh(max(V(vdd, vctrl), 0)/0.05)
-                      - V(dn, vss)*tanh(max(V(vctrl, vss), 0)/0.05));
+                      - dn_scale*V(dn, vss)*tanh(max(V(vctrl, vss), 0)/0.05))
+              + (($abstime > 0) ? ioffset : 0);
 
     // Bridge levels: up, dn, s1, s2, s4 and cancel_on swing 0 to 1 V.
     on = (V(cancel_on, vss) > 0.5);

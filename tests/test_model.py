@@ -260,7 +260,8 @@ def test_regular_edges_of_nothing_regular_is_the_last_edge():
 # fit from the loop bench's calibration
 
 CHARGE = {"offset": 100e-12, "bypass": 5e-15, "gc": 0.98, "carry": 0.0, "share2": 0.5,
-          "treset": 55e-12, "tpre": 250e-12}
+          "treset": 55e-12, "tpre": 250e-12, "slope": 5e-15 / 100e-12, "dn_scale": 1.1,
+          "q0": -0.2e-15}
 
 
 def calibration_fit(**changes):
@@ -279,14 +280,17 @@ def test_calibrated_fit_is_the_behavioural_oscillator():
     assert fit.f_low[4] + fit.kvco(4) * (0.28 - fit.vl) == pytest.approx(5e9 + 8.55e6)
 
 
-def test_calibrated_fit_takes_icpr_from_the_bypass_charge():
+def test_calibrated_fit_takes_icpr_from_the_charge_slope():
     fit = calibration_fit()
-    # 5 fC in 100 ps is 50 uA, into 16 kOhm times 1.15
+    # 5 fC for 100 ps of lag is 50 uA, into 16 kOhm times 1.15
     assert fit.icpr(36) == pytest.approx(0.92)
     values = fit.params(20, code=36)
     by_bits = sum(values[f"icpr_bit{bit}"] for bit in range(6) if (36 >> bit) & 1)
     assert values["icpr_zero"] + by_bits == pytest.approx(0.92)
     assert fit.loop(20).gain_v == pytest.approx(0.98 * 0.92)
+    # dn gain and the charge at zero error reach the filter model
+    assert values["dn_scale"] == pytest.approx(1.1)
+    assert values["ioffset"] == pytest.approx(-0.2e-15 * 250e6)
 
 
 def test_calibrated_fit_refuses_bad_input():
@@ -298,3 +302,42 @@ def test_calibrated_fit_refuses_bad_input():
         calibration_fit(charge=dict(CHARGE, bypass=-5e-15))
     with pytest.raises(KeyError):
         calibration_fit(charge={key: value for key, value in CHARGE.items() if key != "gc"})
+    with pytest.raises(KeyError):
+        calibration_fit(charge={key: value for key, value in CHARGE.items() if key != "slope"})
+
+
+# pump gains from three bypass runs
+
+def charge_at(lag, up=50e-6, dn=60e-6, q0=-0.2e-15):
+    """Charge per cycle of a pump with different up and dn gains and a zero-error charge."""
+    return (up * lag if lag > 0 else dn * lag) + q0, lag
+
+
+def test_pump_fit_recovers_gains_and_zero_charge():
+    slope, dn_scale, q0 = model.pump_fit(charge_at(100e-12), charge_at(0.0),
+                                         charge_at(-90e-12))
+    assert slope == pytest.approx(50e-6)
+    assert dn_scale == pytest.approx(1.2)
+    assert q0 == pytest.approx(-0.2e-15)
+
+
+def test_pump_fit_with_the_level_run_a_few_ps_off():
+    # a level run on either side bends one slope by under 1.5 % and keeps the zero charge
+    for level in (4e-12, -4e-12):
+        slope, dn_scale, q0 = model.pump_fit(charge_at(100e-12), charge_at(level),
+                                             charge_at(-90e-12))
+        assert slope == pytest.approx(50e-6, rel=0.015)
+        assert dn_scale == pytest.approx(1.2, rel=0.015)
+        assert q0 == pytest.approx(-0.2e-15, abs=0.01e-15)
+
+
+def test_pump_fit_swapped_runs_are_refused():
+    with pytest.raises(ValueError):
+        model.pump_fit(charge_at(-90e-12), charge_at(3e-12), charge_at(100e-12))
+    with pytest.raises(ValueError):
+        model.pump_fit(charge_at(100e-12), (0.0, float("nan")), charge_at(-90e-12))
+
+
+def test_pump_fit_refuses_a_pump_that_moves_the_wrong_way():
+    with pytest.raises(ValueError):
+        model.pump_fit((-5e-15, 100e-12), (0.0, 0.0), (5e-15, -100e-12))

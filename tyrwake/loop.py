@@ -120,7 +120,8 @@ def report_agreement(ctx, setup, aligned, edges, cancel_after=CANCEL_AFTER):
           f"{fitted.icpr(setup.icp):.4f} V, g_c {fitted.gc:.3f}, carry {fitted.carry:.3f}, "
           f"share in S2 {fitted.share2:.3f}, reset {fitted.treset * 1e12:.1f} ps, "
           f"t_pre {fitted.tpre * 1e12:.1f} ps, fdiv offset {fitted.offset * 1e12:.1f} ps, "
-          f"charge-path CPU {fitted.cpu['charge']:.0f} s")
+          f"charge-path CPU {fitted.cpu['charge']:.0f} s, dn scale {fitted.dn_scale:.3f}, "
+          f"charge at zero error {fitted.ioffset / model.FREF * 1e15:.3f} fC")
     print("# model phase errors, ps: " + " ".join(f"{e:.1f}" for e in modelled))
     print("# settling run phase errors, ps: " + " ".join(f"{e:.1f}" for e in transistor))
     report("agreement_pct", pct, "model against the settling run (behavioural oscillator and "

@@ -202,6 +202,8 @@ class Fit:
     tdiv: float
     offset: float
     cpu: dict
+    dn_scale: float = 1.0
+    ioffset: float = 0.0
 
     @property
     def vl(self):
@@ -274,7 +276,8 @@ class Fit:
                   "r": R_FILTER * self.rscale, "cap1": C1_FILTER * self.cscale,
                   "cap2": C2_FILTER * self.cscale,
                   "vinit": self.v_lock(n) if vinit is None else vinit,
-                  "tpre": self.tpre, "treset": self.treset, "twin": T_WIN, "tdiv": self.tdiv}
+                  "tpre": self.tpre, "treset": self.treset, "twin": T_WIN, "tdiv": self.tdiv,
+                  "dn_scale": self.dn_scale, "ioffset": self.ioffset}
         values.update({f"icpr_bit{bit}": bits[bit + 1] * scale for bit in range(6)})
         values.update({f"fl{band}": f for band, f in enumerate(self.f_low)})
         values.update({f"fh{band}": f for band, f in enumerate(self.f_high)})
@@ -390,14 +393,37 @@ def regular_edges(edges, period, tolerance=0.1):
     return edges[first:]
 
 
+def pump_fit(late, zero, early):
+    """Charge per second of phase error, dn over up gain and the charge at zero error.
+
+    Each argument is (charge per cycle in C, fdiv lag at the detector in s) of one bypass run:
+    fdiv late, the inputs about level, and fdiv early. The up gain is the slope from the level
+    run to the late one and the dn gain the slope from the early run to the level one, so the
+    charge that reset pulses move at zero error does not enter either gain.
+    """
+    (q_late, e_late), (q_zero, e_zero), (q_early, e_early) = late, zero, early
+    for name, value in (("late", e_late), ("level", e_zero), ("early", e_early)):
+        if not math.isfinite(value):
+            raise ValueError(f"the {name} run gave no fdiv lag")
+    if not e_early < e_zero < e_late:
+        raise ValueError(f"fdiv lags of {e_early * 1e12:.1f}, {e_zero * 1e12:.1f} and "
+                         f"{e_late * 1e12:.1f} ps are not early, level and late in that order")
+    up = (q_late - q_zero) / (e_late - e_zero)
+    dn = (q_zero - q_early) / (e_zero - e_early)
+    if not (up > 0 and dn > 0):
+        raise ValueError(f"the charge path gave a gain of {up:.3g} C/s up and {dn:.3g} C/s dn")
+    q0 = q_zero - (up if e_zero > 0 else dn) * e_zero
+    return up, dn / up, q0
+
+
 def fit_charge(decks, code):
-    """Reset delay, pulse efficiency, g_c, carry and hand-over split from the charge path."""
+    """Reset delay, pump gains, g_c, carry and hand-over split from the charge path."""
     start = decks.run("fit_start", code=code)
     lines = [f".ic v({name})={value:.9g}" for name, value in spice.figures(start).items()
              if "#" not in name and not name.startswith("@")]
     (decks.folder / "start.ic").write_text("\n".join(lines) + "\n")
 
-    names = ["ref", "fdiv", "up", "dn", "s1", "s2", "s4", "i"]
+    names = ["ref", "refp", "fdiv", "up", "dn", "s1", "s2", "s4", "i"]
     half = 0.5 * decks.ctx.vdd
     charges, runs = {}, {}
     for cancel in (0, 1):
@@ -416,8 +442,9 @@ def fit_charge(decks, code):
 
     waves, t_ref, t, i = runs[0]
     t_fdiv = measure.crossings(*waves["fdiv"], half, "rise")
+    t_refp = regular_edges(measure.crossings(*waves["refp"], half, "rise"), 1 / FREF)
     # a reference edge near the end of the run may have its fdiv edge after the end
-    offsets = [t_fdiv[np.argmin(abs(t_fdiv - edge))] - edge for edge in t_ref[1:]
+    offsets = [t_fdiv[np.argmin(abs(t_fdiv - edge))] - edge for edge in t_refp[1:]
                if (abs(t_fdiv - edge) < 0.5 / FREF).any()]
     if not offsets:
         raise ValueError("the charge deck gave no fdiv edge near a reference edge")
@@ -441,8 +468,28 @@ def fit_charge(decks, code):
     share2 = burst2 / (burst2 + burst4) if burst2 + burst4 > 0 else 0.0
 
     gc, carry = share_and_carry(charges[1][1:], bypass)
+
+    # bypass runs with the detector's inputs level and with fdiv leading
+    sides = {}
+    for side, values in (("zero", {"rlate": 1, "rref": 1}), ("early", {"rlate": 1, "rref": 10e3})):
+        decks.run("fit_charge", code=code, cancel=0, tstop=15e-9, **values)
+        side_waves = read_table(decks.folder / "charge.txt", names)
+        t_side, i_side = side_waves["i"]
+        refs = regular_edges(measure.crossings(*side_waves["ref"], half, "rise"), 1 / FREF)
+        per_cycle = [np.trapezoid(i_side[(t_side >= a - 0.2e-9) & (t_side < b - 0.2e-9)],
+                                  t_side[(t_side >= a - 0.2e-9) & (t_side < b - 0.2e-9)])
+                     for a, b in zip(refs[:-1], refs[1:])]
+        t_refp = measure.crossings(*side_waves["refp"], half, "rise")
+        t_fd = measure.crossings(*side_waves["fdiv"], half, "rise")
+        lags = [t_fd[np.argmin(abs(t_fd - edge))] - edge for edge in t_refp[1:]
+                if (abs(t_fd - edge) < 0.5 / FREF).any()]
+        if len(per_cycle) < 2 or not lags:
+            raise ValueError(f"the {side} charge run gave {len(per_cycle)} cycles and "
+                             f"{len(lags)} fdiv edges near a reference edge")
+        sides[side] = (float(np.mean(per_cycle[1:])), float(np.mean(lags)))
+    slope, dn_scale, q0 = pump_fit((bypass, offset), sides["zero"], sides["early"])
     return {"offset": offset, "treset": treset, "bypass": bypass, "tpre": tpre, "gc": gc,
-            "carry": carry, "share2": share2}
+            "carry": carry, "share2": share2, "slope": slope, "dn_scale": dn_scale, "q0": q0}
 
 
 def fit_divider(decks):
@@ -481,14 +528,15 @@ def fit(ctx):
     cpu["divider"] = cpu_seconds() - before
 
     static = code_values[codes[20]]
-    efficiency = charge["bypass"] / charge["offset"] * R_FILTER * ctx.params["rscale"] / static
+    efficiency = charge["slope"] * R_FILTER * ctx.params["rscale"] / static
     return Fit(corner=ctx.corner, vdd=ctx.vdd, temperature=temperature,
                rscale=ctx.params["rscale"], cscale=ctx.params["cscale"],
                f_low=f_low, f_high=f_high, measured_bands=measured, ks=ks, tc=tc, drift=drift,
                icpr_bits=bits, icpr_codes=code_values, efficiency=efficiency,
                gc=charge["gc"], carry=charge["carry"], share2=charge["share2"],
                treset=charge["treset"], tpre=charge["tpre"], tdiv=tdiv,
-               offset=charge["offset"], cpu=cpu)
+               offset=charge["offset"], cpu=cpu, dn_scale=charge["dn_scale"],
+               ioffset=charge["q0"] * FREF)
 
 
 # The settling run's behavioural divider has no retiming stage, so a fit against it takes
@@ -527,7 +575,8 @@ def calibrated_fit(corner, vdd, temperature, params, band, code, vctrl, f_lock, 
     vl, vh = LOW * vdd, HIGH * vdd
     f_low = [f_lock - kvco * (vctrl - vl)] * BANDS
     f_high = [f_lock + kvco * (vh - vctrl)] * BANDS
-    icpr = charge["bypass"] / charge["offset"] * R_FILTER * params["rscale"]
+    r = R_FILTER * params["rscale"]
+    icpr = charge["slope"] * r
     bits = [0.0] + [icpr * (1 << bit) / code for bit in range(6)]
     return Fit(corner=corner, vdd=vdd, temperature=temperature,
                rscale=params["rscale"], cscale=params["cscale"],
@@ -535,7 +584,8 @@ def calibrated_fit(corner, vdd, temperature, params, band, code, vctrl, f_lock, 
                icpr_bits=bits, icpr_codes={code: icpr}, efficiency=1.0,
                gc=charge["gc"], carry=charge["carry"], share2=charge["share2"],
                treset=charge["treset"], tpre=charge["tpre"], tdiv=BEHAVIOURAL_TDIV,
-               offset=charge["offset"], cpu=cpu or {})
+               offset=charge["offset"], cpu=cpu or {}, dn_scale=charge["dn_scale"],
+               ioffset=charge["q0"] * FREF)
 
 
 # runs of the model
@@ -893,7 +943,9 @@ def print_fit(fitted):
           + ", codes " + " ".join(f"{code}:{value:.4f}" for code, value in
                                   sorted(fitted.icpr_codes.items())))
     print(f"# pulse efficiency {fitted.efficiency:.3f} at {fitted.offset * 1e12:.1f} ps, "
-          f"g_c {fitted.gc:.3f}, carry {fitted.carry:.3f}, share in S2 {fitted.share2:.3f}")
+          f"dn over up {fitted.dn_scale:.3f}, charge at zero error "
+          f"{fitted.ioffset / FREF * 1e15:.3f} fC, g_c {fitted.gc:.3f}, carry {fitted.carry:.3f}, "
+          f"share in S2 {fitted.share2:.3f}")
     print(f"# reset {fitted.treset * 1e12:.1f} ps, t_pre {fitted.tpre * 1e12:.1f} ps, "
           f"divider delay {fitted.tdiv * 1e12:.1f} ps, transfer delay {fitted.td * 1e9:.2f} ns")
     for name, seconds in fitted.cpu.items():

@@ -104,7 +104,7 @@ with 20 ps edges and loads the blocks with their next stage.
 | fit_ring.sp | bias, ring, eight band banks, buffers and tap loads | lane0's frequency at a sequence of (band, vctrl, supply) points in one transient |
 | fit_pump.sp | bias, pump | static Icp*R (R = 16 kOhm·rscale) of each trim bit and of each code the trim picks |
 | fit_start.sp | bias, PFD, pump, canceller, filter | operating point with the clocks idle, the starting state of the next deck |
-| fit_charge.sp | bias, phasegen, PFD, pump, canceller, filter | fdiv about 100 ps behind ref every cycle, canceller in bypass and then on |
+| fit_charge.sp | bias, phasegen, PFD, pump, canceller, filter | fdiv about 85 ps behind ref every cycle, canceller in bypass and then on; then in bypass with the inputs level and with fdiv about 90 ps ahead |
 | fit_divider.sp | buffer, divider at N = 20 from 5 GHz, PFD load | divider delay, from the tap's edge to fdiv, modulo the input period |
 
 The ring deck first measures bands 0 and 31 at vl and vh and fills the other bands linearly in
@@ -114,10 +114,16 @@ measured values, up to three rounds, and measures any new band. Ks is the change
 band and vh for 10 mV more supply. The drift is the change at the N = 18 band and vm at the other
 end (or, at tt, both ends) of the temperature range.
 
-The charge-path deck gives the figures that the static pump misses. The reset delay is the dn
-pulse's width while fdiv is late. The pulse efficiency is the bypass charge per cycle over the
-static Icp times the measured offset, so the loop is fitted with the charge that short pulses
-really deliver. With the canceller on, the charge reaching the filter grows from cycle to cycle
+The charge-path deck gives the figures that the static pump misses. ref and fdiv each reach the
+detector through an RC and two inverters, so that either can lag, and the offset is taken at the
+detector's inputs. The reset delay is the dn pulse's width while fdiv is late. Three runs in
+bypass give the pump as the loop sees it: fdiv late, the inputs level, and fdiv early. The up gain
+is the slope of the charge per cycle from the level run to the late one, the dn gain the slope
+from the early run to the level one (dn_scale is their ratio), and the charge at zero error is
+what is left at zero offset (ioffset in the filter model, as a current). The pulse efficiency is
+the up gain over the static Icp, so the loop is fitted with the charge that short pulses really
+deliver and the charge that the reset pulses move does not enter the gain. At tt the charge at
+zero error is -0.04 fC a cycle and dn pulses move 4.5 % more charge than up pulses. With the canceller on, the charge reaching the filter grows from cycle to cycle
 towards its final value. The ratio of successive steps is the carry, and the final value over the
 bypass charge is gc. share2 is the charge that arrives in the first half of S2 against that of
 S4. Note that gc also takes in any net charge that the canceller's switches move every cycle,
@@ -252,7 +258,7 @@ oscillator at its band, and the settling run's oscillator is exactly that calibr
 | Parameter | Taken from |
 |---|---|
 | band table | the calibration: a line of slope Kvco through N·fref at the preset vctrl, in every band |
-| Icp*R at the run's code | charge-path deck in bypass: charge per cycle over the fdiv offset, times R |
+| Icp*R at the run's code, dn_scale, ioffset | charge-path deck, the three bypass runs, as in the model bench |
 | g_c, carry, share2, reset delay, t_pre | charge-path deck, as in the model bench |
 | tdiv | 1 ps, since the settling run's divider is behavioural and has no retiming stage |
 | ks, tc | 0, since the settling run holds supply and temperature |
@@ -264,49 +270,27 @@ all 60 cycles of the settling run after the step. `python3 -m tyrwake.loop --cor
 FOLDER` repeats the comparison from a finished settling run (settle.sp and settle.dat in FOLDER)
 without running the loop.
 
-| Corner | agreement_pct (limit 20) | First phase error | agreement_cpu_s | Run |
-|---|---|---|---|---|
-| tt | 19.58 | 100.1 ps | 148 (charge-path deck 146) | whole loop bench |
-| ss | 21.53 | 101.3 ps | 124 (charge-path deck 122) | whole loop bench |
-| ff | 19.96 | 103.0 ps | 102 (charge-path deck 100) | loop bench up to the comparison, no transistor check |
+| Corner | agreement_pct (limit 20), pump fitted from late pulses only | with the three bypass runs |
+|---|---|---|
+| tt | 19.62 | 8.19 |
+| ss | 21.83 | 15.37 |
+| ff | 19.96 | 17.19 |
 
-Every row is the model against the schematic transistors of the settling run, with the cells
-and decks of the working tree at the time (including the phase generator's mode line gated by
-cancel_req, and the detector and reference chain started at rest). The whole loop bench took
-1385 s of CPU at tt and 1297 s at ss, and the ff run up to the comparison 1134 s.
+Both columns compare against the same settling runs, those of a clean-clone sign-off run, with
+the model against the schematic transistors. The first column is that sign-off run's own figure,
+and the second comes from `python3 -m tyrwake.loop --corner C --settled FOLDER` on copies of its
+settling data. The first fit took the pump's gain from fdiv late by 96 to 129 ps alone, as the
+charge per cycle over the offset, so the charge that the reset pulses move at zero error went
+into the gain, and the model's pump was symmetric. In the settling run fdiv leads by 1 to 7 ps
+through the undershoot, and the model undershot to -12.5 ps (tt) where the transistors reached
+-7.1 ps. The three-run fit puts Icp*R at tt 5 % higher (0.836 V against 0.794 V at code 27) and
+adds dn pulses 3.4 to 7.2 % stronger than up pulses and -0.02 to -0.07 fC a cycle at zero error.
 
-Two things that no fitted parameter holds make most of the difference.
-
-1. The settling run's first reference edge is off the grid of the later ones. The first
-   reference period was 4.0098 ns at tt, 3.9830 ns at ss and 4.0123 ns at ff, every later one
-   4.0000 ns within 0.05 ps. The detector sees the first phase error, but the loop then corrects
-   against a reference that has moved by that much. At tt this gives the settling run a first
-   correction of 23.7 ps, while the integral of vctrl over that cycle accounts for 13.9 ps,
-   and from the second cycle on the two agree within 0.1 ps. A model run started from the step
-   on the later grid (90.3 ps at tt) falls within 0.6 ps of the transistors over cycles 1 to 5
-   and gives 16.0 % (a diagnostic run, not the figure). At ss the same run gives 22.9 %.
-2. For small phase errors, and dn pulses above all, the transistor charge path moves more
-   charge than the model's pump, which is linear in the pulse width and symmetric. A fit of
-   the filter's charge per cycle (C1 and C2) against the phase error over cycles 12 to 38,
-   where fdiv leads by 1 to 7 ps, gives 0.049 fC/ps and -0.16 fC at tt, 0.058 fC/ps and
-   -0.27 fC at ss, and 0.058 fC/ps and -0.04 fC at ff, against the model's 0.050, 0.048 and
-   0.053 fC/ps with nothing at zero error. The loop therefore settles with fdiv about 3 ps (tt)
-   to 5 ps (ss) late, and its undershoot is -7.1, -6.9 and -10.0 ps against the model's -12.5,
-   -12.2 and -14.8 ps. The charge-path deck runs with fdiv late by 96 to 129 ps only, so the
-   fit never sees dn pulses or short ones.
-
-We checked the second point with a patched copy of the model's filter, outside the project,
-that adds a constant current for a charge per reference cycle. The charge-path deck in bypass
-at three fdiv offsets (57, 110 and 176 ps at tt) gives 0.0508 fC/ps and -0.179 fC at zero
-offset, close to the loop's own -0.16 fC, and with -0.179 fC a cycle the model's figure at tt
-falls from 19.58 % to 10.84 %. At ss the same three-offset fit of up pulses gives +0.149 fC
-(30.8 % with it), while the loop's own -0.27 fC would give 12.9 %. So at ss the extra charge
-comes with the dn pulses, which the deck cannot make, and a fit of it needs a charge-path run
-with fdiv early.
-
-In diagnostic runs Icp*R 10 % lower or higher moves the figure to 25.0 % or 17.3 % at tt and
-22.5 % or 23.1 % at ss, and g_c = 1 instead of the fitted value moves it by under 0.2 points.
-The fitted gain is not where the figure misses at ss.
+What is left is mostly the first cycle. The settling run's first reference period is 4.0098 ns at
+tt, 3.9830 ns at ss and 4.0123 ns at ff, every later one 4.0000 ns within 0.05 ps, because the
+halving flop starts from its uic state. The detector sees the first phase error, but the loop then
+corrects against a reference that has moved by that much (at ss the error grows from 101.3 to
+107.0 ps in the first cycle). The model's reference is regular from its start.
 
 Earlier settling runs, in which cancel_on came up high and the detector could start with up
 set, gave 142 %, 40.6 % and 26.6 % (see the failure note on the settling run's first cycle).

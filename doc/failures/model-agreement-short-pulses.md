@@ -16,13 +16,17 @@ cause is in the settling deck: its first reference period is 3.983 ns instead of
 reference moves 17 ps under the step after the first cycle.
 
 ## Fix
-Not made. The model needs a charge per cycle at zero phase error (or separate up and dn pulse
-gains), fitted from a charge-path run with fdiv early as well as late. With a patched copy of
-the filter model and the loop's own -0.27 fC a cycle the figure at ss was 12.9 %, and at tt,
-with the charge-path deck's own -0.179 fC, 10.8 %. The settling deck needs its step on a
-reference edge that lies on the grid of the later ones. Both are listed in the model notes
-(Comparison with the transistor loop).
+The charge-path deck now drives the detector's ref through its own RC and two inverters, so that
+fdiv can lead as well as lag, and the pump is fitted from three runs in bypass: fdiv late, the
+inputs level and fdiv early. The up gain is the slope from the level run to the late one, the dn
+gain the slope from the early run to the level one, and the charge left at zero offset enters the
+filter model as a constant current while the pump is enabled (dn_scale and ioffset). On the
+settling data of a clean-clone sign-off run the figure fell from 19.62, 21.83 and 19.96 % to 8.19,
+15.37 and 17.19 % at tt, ss and ff. The settling deck's first reference period is still off the
+grid of the later ones.
 
 ## Run that showed it
 `python3 -m tyrwake.loop --corner ss` outside signoff, and diagnostic model runs on its
 settling data.
+`python3 -m tyrwake.loop --corner C --settled FOLDER` on copies of the clean-clone run's settling
+data, after the three-run fit.
