@@ -36,18 +36,18 @@ unless the run column says otherwise. A row marked missed or not built stands in
 | lock_typical_frequency, lock_frequency | at most 100 ppm | 37.7 | 42.4 | 25.2 | same settling run |
 | lock_check_count | 0 | 0 | 0 | 0 | loop bench, ten cycles of the whole transistor deck |
 | lock_check_sign | 1 | 1 | 1 | 1 | same transistor run: charge onto C1 and the falling phase error agree |
-| model_agreement | at most 20 % | 19.62 | 21.83 (missed) | 19.96 | loop bench, the model fitted at the corner against the settling run on the same 100 ps step, over 60 cycles |
+| model_agreement | at most 20 % | 8.19 | 15.37 | 17.19 | loop bench, the model fitted at the corner against the settling run on the same 100 ps step, over 60 cycles |
 | spur, canceller on | at most -35 dBc | -75.2 | -74.7 | -76.8 | spur bench, whole transistor deck, eight cycles detrended |
 | spur_locked | at most 20 ps | 7.4 | 7.1 | 3.6 | same run, largest phase error over the measured cycles |
 | power, eight lanes loaded | at most 20 mW at tt | 1.05 | 0.93 | 1.21 | same run |
 | spur_cancel_gain (stretch) | at least 12 dB | 19.9 | 5.5 (missed) | 15.5 | same run, canceller off for eight cycles before it comes on |
 | spur_crosscheck (stretch) | at most 3 dB | 2.4 | 0.4 | 8.8 (missed) | same run |
-| bandwidth_low | at least 6 MHz | 11.17 | 9.03 | 12.65 | model bench, model fitted to the blocks at the corner, N = 16 to 20 at the logic's codes |
-| bandwidth_high | at most 18 MHz | 11.37 | 9.22 | 13.04 | same |
-| peaking | at most 2 dB | 1.20 | 1.12 | 1.37 | same |
-| wake_time | at most 1000 ns | 444.5 | 544.5 | 384.4 | model bench, wake with the kept codes |
-| wake_error | at most 100 ppm | 1.02 | 0.83 | 9.07 | same |
-| supply_jitter | at most 20 ps | 1.29 | 4.05 | 1.80 | model bench, fitted Ks, linear calculation |
+| bandwidth_low | at least 6 MHz | 11.81 | 10.00 | 13.18 | model bench, model fitted to the blocks at the corner, N = 16 to 20 at the logic's codes |
+| bandwidth_high | at most 18 MHz | 12.03 | 10.21 | 13.58 | same |
+| peaking | at most 2 dB | 1.16 | 1.05 | 1.34 | same |
+| wake_time | at most 1000 ns | 432.5 | 520.5 | 376.4 | model bench, wake with the kept codes |
+| wake_error | at most 100 ppm | 12.98 | 1.14 | 5.64 | same |
+| supply_jitter | at most 20 ps | 1.23 | 3.70 | 1.74 | model bench, fitted Ks, linear calculation |
 | logic_failures, logic_cases, logic_reset | 0, at least 5, 0 | 0, 11, 0 | | | logic bench: RTL around the model through d_cosim, and the reset test in Icarus (tt only) |
 | random_jitter, phase_spacing, slack and route rows | | not built | | | |
 
@@ -67,14 +67,14 @@ ten reference cycles on the whole transistor deck, which prints the divider's co
 (check_count_error) and whether the charge moved onto C1 agrees with the falling phase error
 (check_sign_ok). After the settling run the bench fits the model's charge path at the corner
 (the oscillator is the settling run's own, from the bench's calibration) and runs the model on
-the same step. The model's pump moves no charge at zero phase error and the same charge for up and
-dn pulses, while the transistors' charge path moves about -0.2 fC a cycle at zero error and more
-for short dn pulses, so the model undershoots to -12.5 ps where the transistors reach -7.1 ps.
-That misses the 20 % row at ss (model note, section Comparison with the transistor loop).
+the same step. The model's pump takes its up and dn gains and the charge it moves at zero phase
+error from three charge-path runs in bypass (fdiv late, level and early). With the pump fitted
+from late pulses alone, and symmetric, the model undershot to -12.5 ps where the transistors
+reached -7.1 ps, and the figure missed the row at ss (21.83 %).
 
 Three planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were caught
 in that run. pump_trim_swapped wires icp3 and icp5 to each other's trim source, and the model
-bench's bandwidth_high row fails (26.88 MHz at ff, over 18). bandbank_wrong_node puts the band4
+bench's bandwidth_high row fails (28.94 MHz at ff, over 18). bandbank_wrong_node puts the band4
 switch on vss instead of the ring node, and band_overlap fails at every corner (-544 to -858 %).
 logic_search_direction makes the band search step the wrong way, and the logic's cases fail.
 
@@ -83,22 +83,23 @@ the machine):
 
 | Bench | tt | ss | ff | What takes it |
 |---|---|---|---|---|
-| bands, 64 oscillator runs | 203 | 202 | 224 | wall clock of the bench's runs (the bands command prints no CPU) |
-| model | 307 | 329 | 310 | block fits about 230 to 250, model runs 70 to 80 |
-| loop | 1358 | 1315 | 1825 | calibration 38 to 62, probe 150 to 235, settling run 628 to 822, model comparison 102 to 137, transistor check 388 to 569 |
-| spur | 1014 | 916 | 1455 | calibration about 50, probe 137 to 219, one lock run of the whole deck 730 to 1187 |
-| logic | 737 | | | eleven d_cosim cases (no corner) |
-| fault pump_trim_swapped | 327 | 304 | 333 | the model bench on the patched copy |
-| fault bandbank_wrong_node | 180 | 182 | 205 | the bands bench on the patched copy, wall clock of its runs |
+| bands, 64 oscillator runs | 210 | 221 | 219 | wall clock of the bench's runs (the bands command prints no CPU) |
+| model | 422 | 422 | 394 | block fits 317 to 345 (charge path about 200), model runs about 77 |
+| loop | 1348 | 1279 | 1741 | calibration 40 to 55, probe 117 to 201, settling run 571 to 746, model comparison 171 to 243, transistor check 365 to 496 |
+| spur | 995 | 932 | 1369 | calibration 61 to 72, probe 144 to 206, one lock run of the whole deck 727 to 1091 |
+| logic | 714 | | | eleven d_cosim cases (no corner) |
+| fault pump_trim_swapped | 361 | 383 | 378 | the model bench on the patched copy |
+| fault bandbank_wrong_node | 171 | 176 | 180 | the bands bench on the patched copy, wall clock of its runs |
 | fault logic_search_direction | 44 | | | the logic's cases in Icarus on the patched copy (simulation CPU it prints), and the same on a clean copy |
 
-The whole `.ci/run` took 47 minutes on 8 cores and 11,993 s (3.33 hours) of CPU: the spec check
-36 minutes and the faults 11 minutes. Both are over the 30 minutes and 3 hours that the sign-off
+The whole `.ci/run` took 50 minutes on 8 cores and 12,174 s (3.38 hours) of CPU: the spec check
+37 minutes and the faults 13 minutes. Both are over the 30 minutes and 3 hours that the sign-off
 must fit, so cpu_budget stays in `signoff/pending`. The ff whole deck now runs at a charge
-tolerance of 1e-16 and costs about 1.5 times tt, where 1e-17 cost 3.5 times, and the logic bench
-fell from 1082 to 737 s, but the comparison with the model (about 350 s) and the two circuit faults
-(about 1530 s, since a fault reruns its bench at every corner) came in at the same time. The ff
-loop bench alone takes 30 minutes of one core.
+tolerance of 1e-16 and costs about 1.4 times tt, where 1e-17 cost 3.5 times, and the logic bench
+fell from 1082 to 714 s, but the comparison with the model (about 600 s), the charge path's two
+more runs in the model bench and the two circuit faults (about 1700 s, since a fault reruns its
+bench at every corner) came in at the same time. The ff loop bench alone takes 29 minutes of one
+core.
 
 ## What it needs
 

@@ -156,51 +156,43 @@ radians, divided by |1 + G| at 100 kHz, as time at the output. The figure is the
 
 ## Results
 
-Model figures from `python3 -m tyrwake.model --corner CORNER`, run once at each corner on the
-schematic netlists of the blocks in the working tree at the time (the ring, canceller and pump
-as reworked for design review findings 13 and 14). Every figure below comes from those three
-runs. The CPU is the bench's whole CPU on one core, compile and every ngspice run included.
+Model figures from the model bench in a clean-clone sign-off run (`signoff run`, bench model) at
+each corner, on the schematic netlists of the blocks, with the pump fitted from the three
+charge-path runs. The CPU is the bench's whole CPU on one core, compile and every ngspice run
+included, with eight benches sharing the machine.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bw_min_mhz | at least 6 | 12.51 | 10.16 | 12.76 |
-| bw_max_mhz | at most 18 | 12.80 | 10.41 | 13.04 |
-| peaking_db | at most 2 | 1.36 | 1.31 | 1.36 |
-| wake_ns | at most 1000 | 448.5 | 540.5 | 372.4 |
-| wake_ppm | at most 100 | 1.84 | 2.87 | 9.01 |
-| supply_pp_ps, linear | at most 20 | 1.40 | 4.27 | 1.78 |
-| supply_transient_pp_ps, model transient | | 2.21 | 5.10 | 2.51 |
-| margin_min_deg, canceller on | | 59.6 | 60.2 | 65.5 |
-| bypass_margin_min_deg | | 72.6 | 72.7 | 72.5 |
-| step_difference_pct | | 11.2 | 9.3 | 12.7 |
-| drift_tolerance_pct | | 3.80 | 2.62 | 4.85 |
-| drift_room_mv | | -78.1 | +26.1 | -187.6 |
+| bw_min_mhz | at least 6 | 11.81 | 10.00 | 13.18 |
+| bw_max_mhz | at most 18 | 12.03 | 10.21 | 13.58 |
+| peaking_db | at most 2 | 1.16 | 1.05 | 1.34 |
+| wake_ns | at most 1000 | 432.5 | 520.5 | 376.4 |
+| wake_ppm | at most 100 | 12.98 | 1.14 | 5.64 |
+| supply_pp_ps, linear | at most 20 | 1.23 | 3.70 | 1.74 |
+| supply_transient_pp_ps, model transient | | 1.32 | 4.04 | 2.27 |
+| margin_min_deg, canceller on | | 66.7 | 68.2 | 65.5 |
+| bypass_margin_min_deg | | 73.0 | 73.3 | 71.7 |
+| step_difference_pct | | 14.7 | 18.9 | 12.2 |
+| drift_tolerance_pct | | 3.90 | 2.35 | 4.86 |
+| drift_room_mv | | -67.3 | +12.2 | -172.2 |
 | drift_wake_held | | 0 | 1 | 0 |
-| cpu_s (limit 480 s) | | 454 | 383 | 391 |
-
-The rows of Ks, g_c, carry and the delays below are from the model bench on the repaired blocks
-(after the charge-fit fix: `signoff sim signoff/tyrwake.toml model --corner tt`, `make model` at ss
-and ff); the other rows are from its first runs, while the ring, canceller and pump were still
-being reworked.
+| cpu_s | | 422 | 422 | 394 |
 
 | Fitted figure | tt | ss | ff |
 |---|---|---|---|
 | Ks (GHz/V) | -0.68 | 1.44 | -1.41 |
-| Kvco at the picked bands (GHz/V) | 0.93 to 1.15 | 0.69 to 0.95 | 1.05 to 1.30 |
-| picked bands, N = 16 to 20 | 21, 18, 14, 12, 9 | 16, 13, 10, 7, 5 | 30, 26, 23, 20, 17 |
-| trim codes, N = 16 to 20 | 27 at every N | 36, 33, 37, 37, 33 | 24 at every N |
-| ring drift at vm to -40 / 125 °C | +0.25 % / +5.18 % | -1.90 % / | / +7.91 % |
-| pulse efficiency, g_c | 0.971, 0.984 | 0.804, 1.067 | 0.977, 1.022 |
-| their product | 0.955 | 0.858 | 0.998 |
+| trim codes picked, N = 16 to 20 | 27 | 33 to 37 | 24 |
+| ring drift at vm to -40 / 125 °C | +0.21 % / +5.14 % | -1.56 % / | / +7.53 % |
+| pulse efficiency (up gain over static Icp), g_c | 0.963, 1.042 | 0.913, 1.029 | 0.938, 1.104 |
+| dn over up gain, charge at zero error (fC) | 1.045, -0.040 | 1.055, -0.060 | 1.035, -0.029 |
 | carry, share2 | 0, 0.50 | 0, 0.57 | 0, 0.55 |
-| reset delay, t_pre, divider delay (ps) | 54.7, 251.1, 42.9 | 72.0, 287.9, 55.8 | 44.3, 199.2, 33.9 |
+| reset delay, t_pre, divider delay (ps) | 54.8, 250.6, 42.9 | 71.8, 287.2, 55.8 | 44.4, 198.9, 33.9 |
 | transfer delay td (ns) | 2.25 | 2.08 | 2.19 |
-| CPU of the fit decks: ring, pump, charge path, divider (s) | 120, 23, 166, 47 | 97, 30, 137, 29 | 115, 24, 130, 25 |
+| CPU of the fit decks: ring, pump, charge path, divider (s) | 100, 23, 200, 20 | 97, 29, 196, 22 | 74, 21, 196, 25 |
 
-The split between pulse efficiency and g_c moves from corner to corner, because both lean on the
-one bypass measurement, while their product, which sets the loop gain, stays within 0.86 to 1.00.
-The charge path, at its 2 ps step, takes close to half of the fit's CPU (see the failure note on
-the charge-path deck and clk500).
+g_c comes out above 1 because the deck has no run without pump charge to subtract (see Fitting).
+The charge path, at its 2 ps step and now with four transients, takes more than half of the fit's
+CPU (see the failure note on the charge-path deck and clk500).
 
 step_difference_pct compares the behavioural loop's transient (a 100 ps step at N = 20, canceller
 on, 60 cycles) with the linear calculation's sequence at the same reference edges, as an RMS share
@@ -209,8 +201,8 @@ hand-overs in S2 and S4 act within the same cycle while the linear delay spreads
 
 supply_transient_pp_ps runs the model locked at the ratio with the largest linear figure, with
 5 mV peak-to-peak at 100 kHz on vdd for 12.5 us, and takes the peak-to-peak phase error over the
-last ripple period. It is higher than the linear figure by 0.7 to 0.8 ps at every corner, a
-difference that was not traced.
+last ripple period. It is higher than the linear figure by 0.1 to 0.5 ps, a difference that was
+not traced.
 
 Every wake locked within the row. The wake starts with the kept band and code (bypass code
 icp·g_c), preset vm for 20 ns with the ring and pump stopped, then starts the ring and closes the
@@ -279,7 +271,8 @@ without running the loop.
 Both columns compare against the same settling runs, those of a clean-clone sign-off run, with
 the model against the schematic transistors. The first column is that sign-off run's own figure,
 and the second comes from `python3 -m tyrwake.loop --corner C --settled FOLDER` on copies of its
-settling data. The first fit took the pump's gain from fdiv late by 96 to 129 ps alone, as the
+settling data. The next clean-clone sign-off run, with the three-run fit in the loop bench, gave
+the same three figures to every printed digit. The first fit took the pump's gain from fdiv late by 96 to 129 ps alone, as the
 charge per cycle over the offset, so the charge that the reset pulses move at zero error went
 into the gain, and the model's pump was symmetric. In the settling run fdiv leads by 1 to 7 ps
 through the undershoot, and the model undershot to -12.5 ps (tt) where the transistors reached
