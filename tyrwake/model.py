@@ -547,8 +547,8 @@ BEHAVIOURAL_TDIV = 1e-12
 def fit_step(ctx, band, code, vctrl, f_lock, kvco):
     """A fit for one band and trim code, for the step response of the loop bench's settling run.
 
-    The oscillator comes from the loop bench's own calibration and only the charge-path deck
-    runs. Ring gain away from the band, the band table, Ks and drift are not measured.
+    The oscillator comes from the loop bench's own calibration and only the charge-path decks
+    run. Ring gain away from the band, the band table, Ks and drift are not measured.
     """
     decks = Decks(ctx)
     before = cpu_seconds()
@@ -564,8 +564,8 @@ def calibrated_fit(corner, vdd, temperature, params, band, code, vctrl, f_lock, 
     """A Fit whose oscillator is a line of slope kvco through f_lock at vctrl in every band.
 
     That is the settling run's behavioural oscillator. The pump's Icp*R at the code is the
-    charge-path deck's bypass charge per cycle over the fdiv offset, times R, which is what
-    short pulses deliver, so the pulse efficiency is 1 and the bits share it in binary weight.
+    charge-path deck's up gain (the slope from its level run to its late one) times R, which is
+    what short pulses deliver, so the pulse efficiency is 1 and the bits share it in binary weight.
     """
     if not (kvco > 0 and f_lock > 0 and code > 0):
         raise ValueError(f"kvco {kvco}, f_lock {f_lock} and code {code} must be positive")
