@@ -1,10 +1,13 @@
 tyrwake model fit: phasegen, detector, pump, canceller and filter, with ref and fdiv each through a delay, so that fdiv lags, leads or is level
-.param tstop=26n tmax=2p cancel=1 rlate=10k rref=1 code=28
+* 4 ps largest step (ten points on each 20 ps clock edge would need 2 ps; 4 ps moved the fitted
+* up gain by at most 0.6 % and g_c by 0.8 % against 2 ps). chgtol is set for each corner by the fit.
+.param tstop=26n tmax=4p cancel=1 rlate=10k rref=1 code=28 chgtol=1e-14
 .param c0={code-2*floor(code/2)} c1={floor(code/2)-2*floor(code/4)}
 .param c2={floor(code/4)-2*floor(code/8)} c3={floor(code/8)-2*floor(code/16)}
 .param c4={floor(code/16)-2*floor(code/32)} c5={floor(code/32)-2*floor(code/64)}
 .csparam tstop={tstop}
 .csparam tmax={tmax}
+.csparam chgtol={chgtol}
 .include corner.inc
 .include cells.sp
 
@@ -86,7 +89,7 @@ xfilter vctrl preset0 preset1 vl vm vh vdd 0 filter
 .include start.ic
 
 .control
-option method=trap
+option method=trap chgtol=$&chgtol
 tran $&tmax $&tstop 0 $&tmax uic
 wrdata charge.txt v(ref) v(refp) v(fdiv) v(up) v(dn) v(s1) v(s2) v(s4) i(vmeter)
 echo run_complete

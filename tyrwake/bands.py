@@ -1,6 +1,7 @@
 """Bands bench: every band code at the two ends of the control window."""
 
 import argparse
+import copy
 import re
 import sys
 
@@ -46,13 +47,19 @@ def main(argv=None):
             print(f"error: cell {cell} is missing", file=sys.stderr)
             return 1
 
-    f_low, f_high = [], []
-    guess = F_START
-    try:
+    # The codes at vl and the codes at vh go side by side, the second in a folder of its own.
+    # Along each, every run takes its neighbour's frequency as its guess.
+    def along(work, share):
+        found, guess = [], F_START
         for code in CODES:
-            f_low.append(band_run(ctx, code, LOW, guess))
-            f_high.append(band_run(ctx, code, HIGH, 1.03 * f_low[-1]))
-            guess = f_low[-1]
+            found.append(band_run(work, code, share, guess))
+            guess = found[-1]
+        return found
+
+    high_ctx = copy.copy(ctx)
+    high_ctx.folder = spice.prepare(ctx.folder / "vh")
+    try:
+        f_low, f_high = spice.parallel(lambda: along(ctx, LOW), lambda: along(high_ctx, HIGH))
     except spice.SimulationError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -73,6 +80,7 @@ def main(argv=None):
     print(f"fmin_ghz = {fmin / 1e9:.4f}")
     print(f"fmax_ghz = {fmax / 1e9:.4f}")
     print(f"overlap_pct = {overlap:.2f}")
+    print(f"bench_cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 
 

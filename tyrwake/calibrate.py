@@ -6,7 +6,6 @@ for that calibration on the transistor oscillator at the bench's corner.
 """
 
 import re
-import resource
 from dataclasses import dataclass
 
 from . import spice
@@ -87,7 +86,7 @@ def find(ctx, target=5.0e9, step=0.03):
     """Band whose frequency at vm is nearest the target, then vctrl for the target."""
     vm = 0.5 * ctx.vdd
     log = []
-    start = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = spice.cpu_seconds()
 
     def at(band, vctrl):
         f = frequency(ctx, band, vctrl, name=f"osc_b{band}_{vctrl * 1e3:.0f}mv")
@@ -122,8 +121,7 @@ def find(ctx, target=5.0e9, step=0.03):
     if kvco <= 0:
         raise RuntimeError(f"band {band}: the oscillator gain is not positive ({kvco:.3g} Hz/V)")
     vctrl = vm + (target - f_mid) / kvco
-    end = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime
+    cpu = spice.cpu_seconds() - start
     return Calibration(band, vctrl, kvco, f_mid, log, cpu, target)
 
 

@@ -1,6 +1,5 @@
 """Closed-loop runs of the whole PLL: the probe run, alignment, the run and its edges."""
 
-import resource
 from dataclasses import dataclass, replace
 
 import numpy as np
@@ -8,7 +7,11 @@ import numpy as np
 from . import measure, spice, top
 from .top import REF_PERIOD, RING_EARLIEST, RING_START
 
-PROBE_CYCLES = 4.5
+# The probe runs until just past the second regular reference edge (the first one comes about
+# 4.9 ns in, after a short cycle from the halving flop's start), and takes the ring's period from
+# lane0 over the last 3.6 ns, about 18 ring periods.
+PROBE_CYCLES = 2.4
+PROBE_FROM = 1.5 * REF_PERIOD
 
 
 @dataclass
@@ -24,8 +27,8 @@ class Edges:
 class Probe:
     ref: np.ndarray          # reference edges
     fdiv: np.ndarray         # divider edges after the ring has started
-    period: float            # divider period with the loop open
-    vctrl: float             # mean vctrl over the edges that give the period
+    period: float            # divider period with the loop open: N ring periods
+    vctrl: float             # mean vctrl over the lane0 edges that give the period
     cpu_s: float
 
 
@@ -38,13 +41,12 @@ def simulate(ctx, name, setup):
     deck = top.write_deck(ctx, name, setup)
     written = ctx.folder / top.data_file(setup)
     written.unlink(missing_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    spice.run(deck.name, ctx.folder)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    _, cpu = spice.run_timed(deck.name, ctx.folder)
 
     written.replace(ctx.folder / f"{name}.dat")
-    return load(ctx, name, setup, cpu)
+    edges = load(ctx, name, setup, cpu)
+    spice.reached_end(edges.waves["ref"][0][-1], setup.stop, f"{name}.sp")
+    return edges
 
 
 def load(ctx, name, setup, cpu=0.0):
@@ -68,15 +70,16 @@ def probe(ctx, setup, name="probe"):
     run = replace(setup, pump=False, cancel_at=None, ring_at=RING_START, behavioural=False,
                   stop=PROBE_CYCLES * REF_PERIOD)
     edges = simulate(ctx, name, run)
-    refs = regular(edges.ref)
+    # every reference edge, also those near the end, which load() keeps out for pairing
+    refs = regular(measure.crossings(*edges.waves["ref"], ctx.vdd / 2, "rise"))
     fdiv = edges.fdiv[edges.fdiv > RING_START]
-    late = fdiv[fdiv > 1.5 * REF_PERIOD]
-    if late.size < 3 or refs.size < 2:
-        raise RuntimeError(f"probe run: {late.size} fdiv edges after start-up and "
-                           f"{refs.size} regular ref edges")
-    period = (late[-1] - late[0]) / (late.size - 1)
+    lane = edges.out[edges.out > PROBE_FROM]
+    if lane.size < 10 or fdiv.size < 1 or refs.size < 2:
+        raise RuntimeError(f"probe run: {lane.size} lane0 edges after {PROBE_FROM * 1e9:.1f} ns, "
+                           f"{fdiv.size} fdiv edges after start-up and {refs.size} regular ref edges")
+    period = setup.ratio * (lane[-1] - lane[0]) / (lane.size - 1)
     t, vctrl = edges.waves["vctrl"]
-    inside = (t >= late[0]) & (t <= late[-1])
+    inside = (t >= lane[0]) & (t <= lane[-1])
     mean = float(np.trapezoid(vctrl[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
     if refs[0] != edges.ref[edges.ref > REF_PERIOD / 4][0]:
         print(f"# probe run: reference edges {np.round(edges.ref * 1e9, 2).tolist()} ns, "

@@ -86,30 +86,34 @@ def step_errors(ref, fdiv, aligned):
     return measure.phase_errors_ps(refs, fdiv, cycles=refs.size)
 
 
-def compare(ctx, setup, aligned, edges, cancel_after=CANCEL_AFTER):
+def agreement_fit(ctx, setup):
+    """The model fitted for the run's band and code from the bench's calibration and the
+    charge-path decks, in the run folder's agree/; it needs nothing from the settling run."""
+    work = copy.copy(ctx)
+    work.folder = spice.prepare((ctx.folder / "agree").resolve())
+    return model.fit_step(work, setup.band, setup.icp, setup.vctrl, setup.f0, setup.kvco)
+
+
+def compare(ctx, setup, aligned, edges, fitted, cancel_after=CANCEL_AFTER):
     """The model against the settling run on the same step from the same start.
 
-    The model is fitted for the run's band and code from the bench's calibration and the
-    charge-path deck, started at the run's preset vctrl with the run's first phase error, and
-    asked for the canceller the same time after the first reference edge. Returns
-    agreement_pct, the model's and the run's sequences (ps), the fit and the CPU in seconds.
+    The model (from agreement_fit) starts at the run's preset vctrl with the run's first phase
+    error, and is asked for the canceller the same time after the first reference edge.
+    Returns agreement_pct, the model's and the run's sequences (ps) and the model run's CPU.
     """
     start = model.cpu_seconds()
     transistor = step_errors(edges.ref, edges.fdiv, aligned)
-
-    work = copy.copy(ctx)
-    work.folder = spice.prepare((ctx.folder / "agree").resolve())
-    fitted = model.fit_step(work, setup.band, setup.icp, setup.vctrl, setup.f0, setup.kvco)
-    modelled = model.step_sequence(fitted, work.folder / "step", n=setup.ratio,
+    modelled = model.step_sequence(fitted, ctx.folder / "agree" / "step", n=setup.ratio,
                                    step=transistor[0] * 1e-12, cycles=transistor.size,
                                    band=setup.band, code=setup.icp, vinit=setup.vctrl,
                                    cancel_after=cancel_after)
     pct = model.agreement_pct(modelled, transistor, cycles=transistor.size)
-    return pct, modelled, transistor, fitted, model.cpu_seconds() - start
+    return pct, modelled, transistor, model.cpu_seconds() - start
 
 
-def report_agreement(ctx, setup, aligned, edges, cancel_after=CANCEL_AFTER):
-    pct, modelled, transistor, fitted, cpu = compare(ctx, setup, aligned, edges, cancel_after)
+def report_agreement(ctx, setup, aligned, edges, fitted, cancel_after=CANCEL_AFTER):
+    pct, modelled, transistor, cpu = compare(ctx, setup, aligned, edges, fitted, cancel_after)
+    cpu += sum(fitted.cpu.values())
     print(f"# agreement: the model fitted at {ctx.corner} against the settling run above, whose "
           "oscillator and divider are behavioural and every other block transistors, from the "
           f"same preset codes and vctrl and the same first phase error ({transistor[0]:.1f} ps), "
@@ -166,7 +170,7 @@ def main(argv=None):
         ctx.folder = spice.prepare(Path(args.settled).resolve())
         setup, aligned, cancel_after = settled(args.settled)
         edges = lockrun.load(ctx, "settle", setup)
-        report_agreement(ctx, setup, aligned, edges, cancel_after)
+        report_agreement(ctx, setup, aligned, edges, agreement_fit(ctx, setup), cancel_after)
         return 0
     top.lay_out(ctx)
     target = args.ratio / REF_PERIOD
@@ -180,16 +184,29 @@ def main(argv=None):
     setup = LoopSetup(band=cal.band, icp=icp, ratio=args.ratio, vctrl=cal.vctrl,
                       f0=target, kvco=cal.kvco)
 
-    # where the whole deck's edges fall, pump off
-    found = lockrun.probe(ctx, setup)
+    split = args.scheme == "split"
+    c1 = C1 * ctx.params["cscale"]
+
+    # Where the whole deck's edges fall, pump off. In the split scheme the model's charge path
+    # is fitted beside it, and the ten-cycle transistor check then runs beside the settling
+    # run; each side has its own run folder and each run one core.
+    if split:
+        found, fitted = spice.parallel(lambda: lockrun.probe(ctx, setup),
+                                       lambda: agreement_fit(ctx, setup))
+    else:
+        found = lockrun.probe(ctx, setup)
     print(f"# probe run: CPU {found.cpu_s:.0f} s")
 
     # settling run
-    settle = settle_single if args.scheme == "single" else settle_split
-    setup_run, aligned, edges, out, ratio = settle(ctx, setup, found)
+    if split:
+        (setup_run, aligned, edges, out, ratio), check = spice.parallel(
+            lambda: settle_split(ctx, setup, found),
+            lambda: transistor_check(top.beside(ctx, "check"), setup, found, c1))
+    else:
+        setup_run, aligned, edges, out, ratio = settle_single(ctx, setup, found)
     cancel_at = setup_run.cancel_at
-    run = ("whole transistor deck" if args.scheme == "single"
-           else "settling run, behavioural oscillator and divider fitted at this corner")
+    run = ("settling run, behavioural oscillator and divider fitted at this corner" if split
+           else "whole transistor deck")
     errors = measure.phase_errors_ps(edges.ref, edges.fdiv, cycles=10)
     steps = edges.ref[edges.ref > aligned - REF_PERIOD / 4]
     first = measure.phase_errors_ps(steps[:2], edges.fdiv, cycles=2)[0]
@@ -207,11 +224,10 @@ def main(argv=None):
                              cancel_at=cancel_at)
     report("window_cycles", window)
 
-    # the model on the same step, then ten cycles on transistors alone
-    if args.scheme == "split":
-        report_agreement(ctx, setup_run, aligned, edges)
-        c1 = C1 * ctx.params["cscale"]
-        counts, check_errors, charge, sign_ok, cpu = transistor_check(ctx, setup, found, c1)
+    # the model on the same step, and the ten cycles on transistors alone
+    if split:
+        report_agreement(ctx, setup_run, aligned, edges, fitted)
+        counts, check_errors, charge, sign_ok, cpu = check
         print(f"# transistor check: CPU {cpu:.0f} s, count less N {counts.tolist()}, "
               "phase errors " + " ".join(f"{e:.1f}" for e in check_errors)
               + f" ps, charge onto C1 {charge * 1e15:.2f} fC")
@@ -221,6 +237,7 @@ def main(argv=None):
         report("check_c1_charge_fc", charge * 1e15, "transistor check")
         report("check_sign_ok", sign_ok, "transistor check")
         report("check_cpu_s", cpu)
+    report("bench_cpu_s", spice.cpu_seconds(), "every run of this bench, side-by-side runs included")
     return 0
 
 

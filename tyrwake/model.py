@@ -1,12 +1,11 @@
 """Model bench: fit the behavioural PLL to the blocks at a corner, then run it."""
 
 import argparse
+import copy
 import dataclasses
 import math
 import re
-import resource
 import shutil
-import subprocess
 import sys
 
 import numpy as np
@@ -65,11 +64,10 @@ def compile_models(folder):
     lines = init.read_text().splitlines() if init.exists() else ["set num_threads=1"]
     for name in VERILOG_A:
         target = folder / f"{name}.osdi"
-        result = subprocess.run(["openvaf", str(MODEL / f"{name}.va"), "-o", str(target)],
-                                capture_output=True, text=True)
-        if result.returncode != 0 or not target.exists():
-            raise spice.SimulationError(f"openvaf failed on {name}.va: "
-                                        f"{(result.stdout + result.stderr).strip()[-300:]}")
+        returncode, output, _ = spice.call(["openvaf", str(MODEL / f"{name}.va"), "-o",
+                                            str(target)], folder)
+        if returncode != 0 or not target.exists():
+            raise spice.SimulationError(f"openvaf failed on {name}.va: {output.strip()[-300:]}")
         line = f"osdi {target}"
         if line not in lines:
             lines.append(line)
@@ -100,6 +98,15 @@ class Decks:
         text = set_params((MODEL / f"{name}.sp").read_text(), **params)
         (self.folder / f"{name}.sp").write_text(text)
         return spice.run(f"{name}.sp", self.folder)
+
+    def beside(self, name, files=()):
+        """Decks in a folder of their own under this one, with the same header, cells and
+        models and copies of the named files, for a run beside this folder's runs."""
+        other = copy.copy(self)
+        other.folder = spice.prepare(self.folder / name)
+        for kept in (".spiceinit", "corner.inc", "cells.sp", *files):
+            shutil.copy(self.folder / kept, other.folder / kept)
+        return other
 
 
 def ring_sources(points, vdd):
@@ -135,6 +142,7 @@ def ring_frequencies(decks, points, temperature):
     decks.run("fit_ring", tstop=stop, trun=temperature)
     waves = read_table(decks.folder / "ring.txt", ["lane0"])
     t, v = waves["lane0"]
+    spice.reached_end(t[-1], stop, f"{decks.folder.name}/fit_ring.sp")
     return point_frequencies(measure.crossings(t, v, 0.5 * decks.ctx.vdd, "rise"), len(points))
 
 
@@ -285,8 +293,8 @@ class Fit:
 
 
 def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    """CPU of the runs that this thread has made, in seconds."""
+    return spice.cpu_seconds()
 
 
 def fit_ring(decks, vdd, temperature):
@@ -294,39 +302,50 @@ def fit_ring(decks, vdd, temperature):
     vl, vm, vh = LOW * vdd, MIDDLE * vdd, HIGH * vdd
     low, high = {}, {}
 
-    def measure_bands(bands, extra=()):
-        points = []
-        for band in bands:
-            points += [(band, vl, vdd), (band, vh, vdd)]
-        points += list(extra)
-        found = ring_frequencies(decks, points, temperature)
+    def pairs(bands):
+        return [point for band in bands for point in ((band, vl, vdd), (band, vh, vdd))]
+
+    def keep(bands, found):
         for index, band in enumerate(bands):
             low[band], high[band] = found[2 * index], found[2 * index + 1]
-        return found[2 * len(bands):]
 
-    measure_bands([0, BANDS - 1])
-    extra_found = None
-    for _ in range(RING_ROUNDS):
+    # the two end bands, which set where the wanted bands lie
+    keep([0, BANDS - 1], ring_frequencies(decks, pairs([0, BANDS - 1]), temperature))
+    f_low, f_high = interpolate_bands(low), interpolate_bands(high)
+    band_20 = pick_band(f_low, f_high, 20)
+    band_18 = pick_band(f_low, f_high, 18)
+    extra = [(band_20, vh, vdd), (band_20, vh, vdd + 0.01), (band_18, vm, vdd)]
+    others = [other for other in TEMPERATURE_RANGE if abs(other - temperature) > 1]
+
+    # Side by side, each deck in its own folder: the bands that the ratios pick, in two decks,
+    # one with the Ks and drift points; and the drift band at the other end or ends of the
+    # temperature range.
+    wanted = sorted({pick_band(f_low, f_high, n) for n in RATIOS} - set(low))
+    first, second = wanted[:len(wanted) // 2], wanted[len(wanted) // 2:]
+    sets = [(pairs(first), temperature), (pairs(second) + extra, temperature)]
+    sets += [([(band_18, vm, vdd)], other) for other in others]
+    sets = [(points, at) for points, at in sets if points]
+    found = spice.parallel(*(lambda index=index, points=points, at=at: ring_frequencies(
+        decks.beside(f"ring{index}"), points, at) for index, (points, at) in enumerate(sets)))
+    if first:
+        keep(first, found.pop(0))
+    second_found = found.pop(0)
+    keep(second, second_found)
+    extra_found = second_found[2 * len(second):]
+    at_others = [point[0] for point in found]
+
+    # a later round where the interpolation now picks a band not yet measured
+    for _ in range(RING_ROUNDS - 1):
         f_low, f_high = interpolate_bands(low), interpolate_bands(high)
         wanted = sorted({pick_band(f_low, f_high, n) for n in RATIOS} - set(low))
-        if extra_found is None:
-            band_20 = pick_band(f_low, f_high, 20)
-            band_18 = pick_band(f_low, f_high, 18)
-            extra = [(band_20, vh, vdd), (band_20, vh, vdd + 0.01), (band_18, vm, vdd)]
-            extra_found = measure_bands(wanted, extra)
-        elif wanted:
-            measure_bands(wanted)
-        else:
+        if not wanted:
             break
+        keep(wanted, ring_frequencies(decks, pairs(wanted), temperature))
     f_low, f_high = interpolate_bands(low), interpolate_bands(high)
     ks = (extra_found[1] - extra_found[0]) / 0.01
 
     # the same band at vm at the other end, or both ends, of the temperature range
-    drift = {}
-    for other in TEMPERATURE_RANGE:
-        if abs(other - temperature) > 1:
-            found = ring_frequencies(decks, [(band_18, vm, vdd)], other)
-            drift[other] = found[0] / extra_found[2] - 1
+    drift = {other: f_other / extra_found[2] - 1 for other, f_other in zip(others, at_others)}
     slopes = [change / (other - temperature) for other, change in drift.items()]
     tc = float(np.mean(slopes))
     return list(f_low), list(f_high), sorted(low), ks, tc, drift
@@ -416,6 +435,11 @@ def pump_fit(late, zero, early):
     return up, dn / up, q0
 
 
+# Charge tolerance of the charge-path deck. At ff its 4 ps runs stopped on clk500 under the default
+# (the ff stop of the loop decks, whose fix this is); 1e-17 keeps the fit within 0.4 % of 2 ps runs.
+CHARGE_TOLERANCE = {"ff": 1e-17}
+
+
 def fit_charge(decks, code):
     """Reset delay, pump gains, g_c, carry and hand-over split from the charge path."""
     start = decks.run("fit_start", code=code)
@@ -425,11 +449,29 @@ def fit_charge(decks, code):
 
     names = ["ref", "refp", "fdiv", "up", "dn", "s1", "s2", "s4", "i"]
     half = 0.5 * decks.ctx.vdd
+
+    # Four runs from the same start, each in its own folder, side by side: fdiv late in bypass
+    # and with the canceller (which needs five cycles for its carried share, where bypass
+    # settles in one), then fdiv about level and fdiv early in bypass.
+    settings = {"late": dict(cancel=0, tstop=15e-9), "cancel": dict(cancel=1, tstop=26e-9),
+                "zero": dict(cancel=0, tstop=15e-9, rlate=1, rref=1),
+                "early": dict(cancel=0, tstop=15e-9, rlate=1, rref=10e3)}
+
+    def charge_run(name, values):
+        side = decks.beside(f"charge_{name}", ["start.ic"])
+        side.run("fit_charge", code=code,
+                 chgtol=CHARGE_TOLERANCE.get(decks.ctx.corner, 1e-14), **values)
+        waves = read_table(side.folder / "charge.txt", names)
+        spice.reached_end(waves["i"][0][-1], values["tstop"], f"charge_{name}/fit_charge.sp")
+        return waves
+
+    waves_of = dict(zip(settings, spice.parallel(
+        *(lambda name=name, values=values: charge_run(name, values)
+          for name, values in settings.items()))))
+
     charges, runs = {}, {}
-    for cancel in (0, 1):
-        # bypass settles in a cycle; the canceller's carried share needs five
-        decks.run("fit_charge", code=code, cancel=cancel, tstop=26e-9 if cancel else 15e-9)
-        waves = read_table(decks.folder / "charge.txt", names)
+    for cancel, name in ((0, "late"), (1, "cancel")):
+        waves = waves_of[name]
         t, i = waves["i"]
         t_ref = regular_edges(measure.crossings(*waves["ref"], half, "rise"), 1 / FREF)
         if t_ref.size < 3:
@@ -471,9 +513,8 @@ def fit_charge(decks, code):
 
     # bypass runs with the detector's inputs level and with fdiv leading
     sides = {}
-    for side, values in (("zero", {"rlate": 1, "rref": 1}), ("early", {"rlate": 1, "rref": 10e3})):
-        decks.run("fit_charge", code=code, cancel=0, tstop=15e-9, **values)
-        side_waves = read_table(decks.folder / "charge.txt", names)
+    for side in ("zero", "early"):
+        side_waves = waves_of[side]
         t_side, i_side = side_waves["i"]
         refs = regular_edges(measure.crossings(*side_waves["ref"], half, "rise"), 1 / FREF)
         per_cycle = [np.trapezoid(i_side[(t_side >= a - 0.2e-9) & (t_side < b - 0.2e-9)],
@@ -506,26 +547,25 @@ def fit(ctx):
     temperature = float(corner["temp"])
     cpu = {}
 
-    before = cpu_seconds()
-    f_low, f_high, measured, ks, tc, drift = fit_ring(decks, ctx.vdd, temperature)
-    cpu["ring"] = cpu_seconds() - before
+    def timed(task, *args):
+        before = cpu_seconds()
+        return task(*args), cpu_seconds() - before
+
+    # the ring's band table beside the divider, then the pump's codes beside the charge path,
+    # each side in its own folder
+    (ring, cpu["ring"]), (tdiv, cpu["divider"]) = spice.parallel(
+        lambda: timed(fit_ring, decks, ctx.vdd, temperature),
+        lambda: timed(fit_divider, decks.beside("divider")))
+    f_low, f_high, measured, ks, tc, drift = ring
 
     kvcos = {n: (f_high[pick_band(f_low, f_high, n)] - f_low[pick_band(f_low, f_high, n)])
              / ((HIGH - LOW) * ctx.vdd) for n in RATIOS}
     codes = {n: trim_code(n, kvcos[n]) for n in RATIOS}
     bypass_codes = {round(code * GC_DESIGN) for code in codes.values()}
 
-    before = cpu_seconds()
-    bits, code_values = fit_pump(decks, set(codes.values()) | bypass_codes)
-    cpu["pump"] = cpu_seconds() - before
-
-    before = cpu_seconds()
-    charge = fit_charge(decks, codes[20])
-    cpu["charge"] = cpu_seconds() - before
-
-    before = cpu_seconds()
-    tdiv = fit_divider(decks)
-    cpu["divider"] = cpu_seconds() - before
+    ((bits, code_values), cpu["pump"]), (charge, cpu["charge"]) = spice.parallel(
+        lambda: timed(fit_pump, decks.beside("pump"), set(codes.values()) | bypass_codes),
+        lambda: timed(fit_charge, decks, codes[20]))
 
     static = code_values[codes[20]]
     efficiency = charge["slope"] * R_FILTER * ctx.params["rscale"] / static
@@ -663,6 +703,7 @@ def run_model(fit, folder, n, code, band, t_stop, phase0, vinit, cancel_at=0.0, 
     (folder / "run.sp").write_text("\n".join(lines) + "\n")
     spice.run("run.sp", folder)
     waves = read_table(folder / "run.txt", ["ref", "fdiv", "in_window", "vctrl"])
+    spice.reached_end(waves["ref"][0][-1], t_stop, f"{folder.name}/run.sp")
     half = 0.5 * vdd
     t_ref = measure.crossings(*waves["ref"], half, "rise")
     t_fdiv = measure.crossings(*waves["fdiv"], half, "rise")
@@ -860,34 +901,35 @@ def main(argv=None):
         runs = ctx.folder / "runs"
         before = cpu_seconds()
 
-        # step confirmation of the linear figures
+        # The model runs below are independent of each other and go side by side, each in a
+        # folder of its own: the step confirmation of the linear figures; wake with the kept
+        # codes in bypass at two ratios and two starting phases; supply ripple at the ratio
+        # with the largest linear figure; and finding 9, the worst drift case, woken there.
         n = args.n
-        sequence = step_sequence(fitted, runs / "step", n)
+        worst_supply_n = max(rows, key=lambda ratio: rows[ratio]["supply"])
+        cases = drift_cases(fitted)
+        (drift_supply, drift_temperature), (margin, drift_n, _) = min(
+            cases.items(), key=lambda item: item[1][0])
+        starts = [(ratio, phase) for ratio in (16, 20) for phase in (0.0, 0.5)]
+        sequence, supply_transient, drift_run, *wake_runs = spice.parallel(
+            lambda: step_sequence(fitted, runs / "step", n),
+            lambda: supply_transient_pp_ps(fitted, runs / "supply", worst_supply_n),
+            lambda: wake(fitted, runs / "drift", drift_n, 0.5, drift_supply, drift_temperature),
+            *(lambda ratio=ratio, phase=phase: wake(fitted, runs / f"wake_{ratio}_{phase}",
+                                                    ratio, phase)
+              for ratio, phase in starts))
         t, error = linear.phase_step(fitted.loop(n), STEP, t_stop=(len(sequence) + 2) / FREF)
         reference = linear.cycle_samples(fitted.loop(n), t, error)[1][:len(sequence)] * 1e12
         step_difference = agreement_pct(sequence, reference)
 
-        # wake with the kept codes in bypass, two ratios and two starting phases, then the
-        # slowest again with the canceller asked for one cycle after its lock
-        wakes = []
-        for ratio in (16, 20):
-            for phase in (0.0, 0.5):
-                wakes.append((ratio, phase) + wake(fitted, runs / "wake", ratio, phase)[:2])
+        wakes = [(ratio, phase) + found[:2] for (ratio, phase), found in zip(starts, wake_runs)]
         if any(math.isnan(locked) for *_, locked, _ in wakes):
             raise ValueError("a wake run never locked")
+        # the slowest wake again, with the canceller asked for one cycle after its lock
         ratio, phase, slowest, _ = max(wakes, key=lambda row: row[2])
-        _, wake_ppm, _ = wake(fitted, runs / "wake", ratio, phase, cancel_at=slowest + 1 / FREF)
-
-        # supply ripple through the model at the ratio with the largest linear figure
-        worst_supply_n = max(rows, key=lambda ratio: rows[ratio]["supply"])
-        supply_transient = supply_transient_pp_ps(fitted, runs / "supply", worst_supply_n)
-
-        # finding 9: the worst drift case, woken there
-        cases = drift_cases(fitted)
-        (drift_supply, drift_temperature), (margin, drift_n, _) = min(
-            cases.items(), key=lambda item: item[1][0])
-        drift_lock, _, drift_vctrl = wake(fitted, runs / "drift", drift_n, 0.5, drift_supply,
-                                          drift_temperature)
+        _, wake_ppm, _ = wake(fitted, runs / "wake_canceller", ratio, phase,
+                              cancel_at=slowest + 1 / FREF)
+        drift_lock, _, drift_vctrl = drift_run
         # The logic drops lock after 256 cycles beyond a monitor tap, which this run has not.
         drift_held = (not math.isnan(drift_lock)
                       and MONITOR_LOW * drift_supply < drift_vctrl < MONITOR_HIGH * drift_supply)

@@ -1,9 +1,11 @@
 """Corner headers, run folders and ngspice runs."""
 
+import concurrent.futures
 import os
 import pathlib
 import re
 import subprocess
+import threading
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -68,6 +70,40 @@ def prepare(folder):
     return folder
 
 
+# CPU of the child processes that each thread has waited for. Benches run independent decks
+# side by side (see parallel), so the process-wide RUSAGE_CHILDREN would mix their runs.
+_usage = threading.local()
+
+
+def cpu_seconds():
+    """User and system CPU of the child processes that this thread has run, in seconds."""
+    return getattr(_usage, "seconds", 0.0)
+
+
+def call(command, folder, timeout=None):
+    """Run a command in a folder; return its exit code, its output and its CPU in seconds.
+
+    The child is reaped with wait4, which gives that child's own CPU, and the CPU is added to
+    this thread's count (cpu_seconds).
+    """
+    process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True)
+    timer = threading.Timer(timeout, process.kill) if timeout else None
+    if timer:
+        timer.start()
+    try:
+        output = process.stdout.read()
+    finally:
+        process.stdout.close()
+        _, status, usage = os.wait4(process.pid, 0)
+        if timer:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
+    _usage.seconds = cpu_seconds() + seconds
+    return process.returncode, output, seconds
+
+
 def run(deck_path, folder, timeout=None):
     """Run one deck in batch mode and return its output.
 
@@ -75,22 +111,66 @@ def run(deck_path, folder, timeout=None):
     must echo 'run_complete' after its last analysis; its absence is a
     failure here.
     """
+    return run_timed(deck_path, folder, timeout)[0]
+
+
+def run_timed(deck_path, folder, timeout=None):
+    """run, and the run's own CPU in seconds."""
     folder = pathlib.Path(folder)
-    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder,
-                            capture_output=True, text=True, timeout=timeout)
-    output = result.stdout + result.stderr
+    returncode, output, seconds = call(["ngspice", "-b", str(deck_path)], folder, timeout)
     (folder / (pathlib.Path(deck_path).stem + ".log")).write_text(output)
     stalled = re.search(r"(?i)timestep too small[^\n]*", output)
     if stalled:
         raise SimulationError(f"{deck_path}: {stalled.group(0).strip()}")
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exit {result.returncode} on {deck_path}")
+    if returncode != 0:
+        raise SimulationError(f"ngspice exit {returncode} on {deck_path}")
     fatal = re.search(r"(?im)^.*(error|aborted|timestep too small).*$", output)
     if fatal and not re.search(r"(?im)^\s*warning", fatal.group(0)):
         raise SimulationError(f"{deck_path}: {fatal.group(0).strip()}")
     if "run_complete" not in output:
         raise SimulationError(f"{deck_path}: the run stopped before its end")
-    return output
+    return output, seconds
+
+
+def reached_end(t_last, stop, what):
+    """Raise unless a transient's last time point is at its stop time.
+
+    ngspice can end a transient early without any message, print the lines after it and
+    exit 0 (seen at ff: 'Transient iterations for the last time point = 1414' and no more
+    rows), so each deck's data are checked against its stop time as well.
+    """
+    # the decks write their stop time with six to twelve significant digits
+    if not t_last >= stop * (1 - 1e-6) - 1e-12:
+        raise SimulationError(f"{what}: the transient ended at {t_last * 1e9:.4f} ns, "
+                              f"before its stop at {stop * 1e9:.4f} ns")
+
+
+# Independent runs of one bench go side by side, each in its own folder with one solver
+# thread, so that a bench's wall clock is its longest chain of runs rather than their sum.
+WORKERS = 4
+
+
+def parallel(*tasks):
+    """Call each task (a function of no arguments) on its own thread; return their results.
+
+    Every task runs to its end before an error of any of them is raised, so that no
+    simulation is left running. The CPU that the tasks' children used is added to the
+    calling thread's count.
+    """
+    def counted(task):
+        _usage.seconds = 0.0
+        try:
+            return task(), cpu_seconds(), None
+        except Exception as error:          # raised below, after every task has ended
+            return None, cpu_seconds(), error
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(WORKERS, len(tasks))) as pool:
+        outcomes = list(pool.map(counted, tasks))
+    _usage.seconds = cpu_seconds() + sum(seconds for _, seconds, _ in outcomes)
+    for _, _, error in outcomes:
+        if error is not None:
+            raise error
+    return [result for result, _, _ in outcomes]
 
 
 def figures(output):

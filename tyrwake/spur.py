@@ -92,6 +92,7 @@ def main(argv=None):
         print(f"spur_off_dbc = {results['off']['spur_dbc']:.3f}")
         print(f"cancel_gain_db = {results['off']['spur_dbc'] - results['on']['spur_dbc']:.3f}")
     print(f"lock_cpu_s = {edges.cpu_s:.1f}")
+    print(f"bench_cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 
 

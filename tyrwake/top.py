@@ -1,5 +1,6 @@
 """Loop decks from bench/: their parameters and the files laid beside them."""
 
+import copy
 import re
 import shutil
 from dataclasses import dataclass
@@ -88,6 +89,20 @@ def lay_out(ctx):
     for name in MODEL_FILES:
         shutil.copy(spice.ROOT / "model" / name, folder / "model" / name)
     (folder / "preset.ic").write_text("* no preset yet\n")
+
+
+def beside(ctx, name):
+    """A context whose run folder is NAME under the bench's, laid out like it, with its presets.
+
+    Loop runs that go side by side each need their own folder, because every run writes its
+    deck, its preset.ic and its data file under fixed names.
+    """
+    other = copy.copy(ctx)
+    other.folder = spice.prepare(ctx.folder / name)
+    lay_out(other)
+    for kept in ("preset_on.ic", "preset_off.ic"):
+        shutil.copy(ctx.folder / kept, other.folder / kept)
+    return other
 
 
 def preset(ctx, icp, vctrl):

@@ -1,0 +1,69 @@
+"""Runs side by side and the CPU that each thread counts, with short Python children."""
+
+import sys
+import threading
+import time
+
+import pytest
+
+from tyrwake import spice
+
+BUSY = [sys.executable, "-c", "import time\nend = time.process_time() + 0.3\n"
+        "while time.process_time() < end: pass\nprint('done')"]
+
+
+def test_call_returns_output_and_the_child_cpu(tmp_path):
+    before = spice.cpu_seconds()
+    code, output, seconds = spice.call(BUSY, tmp_path)
+    assert code == 0
+    assert output.strip() == "done"
+    assert 0.25 < seconds < 2.0
+    assert spice.cpu_seconds() - before == pytest.approx(seconds)
+
+
+def test_call_gives_the_exit_code(tmp_path):
+    code, _, _ = spice.call([sys.executable, "-c", "import sys; sys.exit(3)"], tmp_path)
+    assert code == 3
+
+
+def test_parallel_keeps_the_order_and_runs_side_by_side(tmp_path):
+    started = []
+
+    def task(index):
+        started.append((index, threading.get_ident()))
+        time.sleep(0.2)
+        return index
+
+    begin = time.monotonic()
+    assert spice.parallel(*(lambda index=index: task(index) for index in range(4))) == [0, 1, 2, 3]
+    assert time.monotonic() - begin < 0.6
+    assert len({thread for _, thread in started}) == 4
+
+
+def test_parallel_adds_the_tasks_cpu_to_the_caller(tmp_path):
+    before = spice.cpu_seconds()
+    results = spice.parallel(lambda: spice.call(BUSY, tmp_path)[2],
+                             lambda: spice.call(BUSY, tmp_path)[2])
+    assert spice.cpu_seconds() - before == pytest.approx(sum(results))
+
+
+def test_parallel_finishes_every_task_before_it_raises():
+    finished = []
+
+    def fails():
+        raise ValueError("first task")
+
+    def slow():
+        time.sleep(0.2)
+        finished.append(True)
+
+    with pytest.raises(ValueError, match="first task"):
+        spice.parallel(fails, slow)
+    assert finished == [True]
+
+
+def test_a_transient_that_ends_early_is_an_error():
+    spice.reached_end(100e-9, 100e-9, "deck")
+    spice.reached_end(99.99999e-9, 100e-9, "deck")      # the stop written with 6 digits
+    with pytest.raises(spice.SimulationError, match="ended at 10.6416 ns"):
+        spice.reached_end(10.6416e-9, 93.8e-9, "deck")

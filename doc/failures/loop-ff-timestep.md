@@ -25,9 +25,14 @@ of the loop decks", 30 ns each from the same preset:
 | whole | 1e-14, 4 ps | stalled at 4.85 ns in the spur bench's run | |
 | whole | 1e-16, 4 ps | ran through, and the spur bench's 94 ns run too | 360 |
 | whole | 1e-14, 3 ps | ran through | 298 |
+| whole | 1e-15, 4 ps | ended without a message at 6.83 ns (the loop bench's check) and 10.64 ns (the spur bench's 94 ns run); ran the 18 ns probe | |
 | settling | 1e-14, 4 ps | stalled at 6.82 ns | |
 | settling | 1e-16, 4 ps | ran 30 ns, then stalled at 114.8 ns in the loop bench's run | 80 |
 | settling | 1e-17, 4 ps | ran the loop bench's 243 ns through | 790 for 243 ns |
+
+The 1e-15 runs printed no "Timestep too small": ngspice spent 1414 iterations on the last time
+point, ended the transient, ran the lines after it and exited 0. Every loop deck's data are now
+checked against the run's stop time (`spice.reached_end`), as are the model's fit and run decks.
 
 At the stall at 114.8 ns the fastest nodes were the pfd's dn side and lockwin's ref inverter, turning
 over at 0.08 V/ps, and the stacked nodes of phasegen's delay inverters sat 80 to 210 mV outside the
