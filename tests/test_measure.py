@@ -528,6 +528,11 @@ def test_count_errors_swapped_or_bad_inputs_raise():
     ([-20.0, -14.0, -9.0, -4.0], 5e-15, 0),
     ([4.0, 9.0, 14.0, 20.0], 5e-15, 0),      # right charge, error growing
     ([16.3, 8.0, 4.0, 1.7], 0.0, 0),         # no charge moved
+    # early at the start, carried through zero by the loop, as in the check at tt of a
+    # clean-clone run: the charge has the sign of the first error, not of the errors' sum
+    ([-6.6, -4.1, -1.8, 0.4, 2.0, 3.1, 4.3, 5.0], -1.49e-15, 1),
+    ([-6.6, -4.1, -1.8, 0.4, 2.0, 3.1, 4.3, 5.0], 1.49e-15, 0),
+    ([0.0, 1.0, -0.5], 1e-15, 0),            # no error to correct at the start
 ])
 def test_correction_ok(errors, charge, ok):
     assert measure.correction_ok(errors, charge) == ok

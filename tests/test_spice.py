@@ -67,3 +67,25 @@ def test_a_transient_that_ends_early_is_an_error():
     spice.reached_end(99.99999e-9, 100e-9, "deck")      # the stop written with 6 digits
     with pytest.raises(spice.SimulationError, match="ended at 10.6416 ns"):
         spice.reached_end(10.6416e-9, 93.8e-9, "deck")
+
+
+def test_a_run_beside_waits_for_a_free_core_and_a_chain_run_does_not(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "CORES", tmp_path)
+    monkeypatch.setattr(spice.os, "cpu_count", lambda: 1)
+    order = []
+
+    def beside():
+        spice._usage.beside = True
+        with spice.core():
+            order.append("beside")
+
+    with spice.core():
+        # the only core is held: a chain run goes ahead, a run beside waits
+        with spice.core():
+            order.append("chain")
+        thread = threading.Thread(target=beside)
+        thread.start()
+        time.sleep(0.6)
+        order.append("released")
+    thread.join(timeout=5)
+    assert order == ["chain", "released", "beside"]

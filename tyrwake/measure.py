@@ -290,9 +290,11 @@ def count_errors(t_out, t_div, ratio):
 def correction_ok(errors_ps, charge):
     """1 when the charge put on C1 and the phase error show a correction toward lock, else 0.
 
-    A late divider (positive error) must move positive charge onto C1, an
-    early one negative charge, and the error must be smaller in size at
-    the end than at the start.
+    The charge must have the sign that corrects the error the cycles start from: a late divider
+    (positive error) must move positive charge onto C1, an early one negative charge. The error
+    must be smaller in size at the end than at the start. A loop may carry the error through zero
+    on its way to lock, so the sign is not taken from the errors' sum, which such an overshoot
+    can turn.
     """
     errors = np.asarray(errors_ps, dtype=float).ravel()
     if errors.size < 2:
@@ -302,7 +304,7 @@ def correction_ok(errors_ps, charge):
     charge = float(charge)
     if not math.isfinite(charge):
         raise ValueError(f"the charge must be finite, got {charge}")
-    direction = np.sign(np.sum(errors))
+    direction = np.sign(errors[0])
     falling = abs(errors[-1]) < abs(errors[0])
     return int(direction != 0 and np.sign(charge) == direction and falling)
 

@@ -1,11 +1,15 @@
 """Corner headers, run folders and ngspice runs."""
 
 import concurrent.futures
+import contextlib
+import fcntl
 import os
 import pathlib
 import re
 import subprocess
+import tempfile
 import threading
+import time
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -80,24 +84,58 @@ def cpu_seconds():
     return getattr(_usage, "seconds", 0.0)
 
 
+# One lock file for each core, shared by every bench on the machine (signoff runs several at once,
+# and the faults run copies of the project). A run of a bench's own chain takes a free core if
+# there is one and runs anyway if there is none; a run beside it (see parallel) waits for a free
+# core. So the runs beside a chain fill cores that would idle, and never add to a full machine,
+# where every extra process only slows the others down.
+CORES = pathlib.Path(tempfile.gettempdir()) / f"tyrwake-cores-{os.getuid()}"
+
+
+@contextlib.contextmanager
+def core():
+    """Hold one of the machine's cores for a run; see CORES."""
+    CORES.mkdir(exist_ok=True)
+    count = os.cpu_count() or 1
+    first = os.getpid() % count
+    while True:
+        for index in range(count):
+            handle = open(CORES / f"core{(first + index) % count}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield
+            finally:
+                handle.close()
+            return
+        if not getattr(_usage, "beside", False):
+            yield
+            return
+        time.sleep(0.25)
+
+
 def call(command, folder, timeout=None):
     """Run a command in a folder; return its exit code, its output and its CPU in seconds.
 
     The child is reaped with wait4, which gives that child's own CPU, and the CPU is added to
     this thread's count (cpu_seconds).
     """
-    process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True)
-    timer = threading.Timer(timeout, process.kill) if timeout else None
-    if timer:
-        timer.start()
-    try:
-        output = process.stdout.read()
-    finally:
-        process.stdout.close()
-        _, status, usage = os.wait4(process.pid, 0)
+    with core():
+        process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+        timer = threading.Timer(timeout, process.kill) if timeout else None
         if timer:
-            timer.cancel()
+            timer.start()
+        try:
+            output = process.stdout.read()
+        finally:
+            process.stdout.close()
+            _, status, usage = os.wait4(process.pid, 0)
+            if timer:
+                timer.cancel()
     process.returncode = os.waitstatus_to_exitcode(status)
     seconds = usage.ru_utime + usage.ru_stime
     _usage.seconds = cpu_seconds() + seconds
@@ -153,19 +191,24 @@ WORKERS = 4
 def parallel(*tasks):
     """Call each task (a function of no arguments) on its own thread; return their results.
 
-    Every task runs to its end before an error of any of them is raised, so that no
-    simulation is left running. The CPU that the tasks' children used is added to the
-    calling thread's count.
+    The first task continues the caller's chain; the others run beside it, and their runs wait
+    for a free core (see CORES). Every task runs to its end before an error of any of them is
+    raised, so that no simulation is left running. The CPU that the tasks' children used is
+    added to the calling thread's count.
     """
-    def counted(task):
+    beside = getattr(_usage, "beside", False)
+
+    def counted(numbered):
+        index, task = numbered
         _usage.seconds = 0.0
+        _usage.beside = beside or index > 0
         try:
             return task(), cpu_seconds(), None
         except Exception as error:          # raised below, after every task has ended
             return None, cpu_seconds(), error
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(WORKERS, len(tasks))) as pool:
-        outcomes = list(pool.map(counted, tasks))
+        outcomes = list(pool.map(counted, enumerate(tasks)))
     _usage.seconds = cpu_seconds() + sum(seconds for _, seconds, _ in outcomes)
     for _, _, error in outcomes:
         if error is not None:

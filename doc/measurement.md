@@ -177,8 +177,10 @@ the canceller's plates would pull vctrl some 70 mV down in the first nanosecond.
 error or stops before its end fails its bench, and it is never repeated at a smaller step.
 
 Every bench begins with the open-loop calibration (`tyrwake.calibrate`) and a probe run of the
-whole deck with the pump disabled, which gives the reference edges, the delay from the ring's start
-to its first fdiv edge and the divider's period. Reference edges before the first one that starts
+whole deck with the pump disabled. It runs 9.6 ns, just past the second regular reference edge,
+and gives the reference edges, the delay from the ring's start to its first fdiv edge and the
+divider's period, taken as N times lane0's mean period over its edges after 6 ns (about 18 ring
+periods; the first version ran 18 ns and took the period from three fdiv edges). Reference edges before the first one that starts
 a run of whole reference periods are dropped, since the halving flop starts from its uic state and
 its first clock edges need not give whole cycles. The preset vctrl is then corrected by the
 frequency error over Kvco, from vctrl's mean in the probe run. In the closed-loop runs the pump is
@@ -195,6 +197,11 @@ gives phase_error_ps and freq_error_ppm over its last ten cycles. The transistor
 check_count_error from `count_errors` over every divider interval, and check_sign_ok from
 `correction_ok` over its third to tenth cycles with the charge moved onto C1 (7 pF times cscale).
 `--scheme single` runs the whole deck for the settling run instead.
+
+The loop bench's runs go side by side where none needs another's result, each in its own run
+folder with one solver thread: the probe beside the model's charge-path fit (in agree/), then the
+settling run beside the transistor check (in check/). The model's step run follows the settling
+run. Each run's CPU is its own (`os.wait4` on the ngspice process), and bench_cpu_s sums them.
 
 The spur bench runs the whole deck once, started in lock in bypass. After two cycles the spur with
 the canceller off is taken over eight whole cycles, cancel_req rises at the end of them, and after

@@ -18,3 +18,20 @@ cycle before its third reference edge to a quarter cycle before its last, and le
 two cycles, while the kick still flows into C1. check_sign_ok is 1 only when that charge has the sign
 of the phase errors over the same cycles and the error falls from the first of those cycles to the
 last (`measure.correction_ok`). The bench also prints the charge as check_c1_charge_fc.
+
+## Read wrong again at tt, when the error crossed zero
+
+In a later clean-clone run (the probe run shortened, so the retune moved by a few parts per million)
+the check at tt started early and the loop carried the error through zero: -6.6, -4.1, -1.8, 0.4,
+2.0, 3.1, 4.3 and 5.0 ps over the third to tenth cycles, with -1.49 fC moved onto C1. The charge
+was right for an early divider, and the error fell, but check_sign_ok read 0, because the sign was
+taken from the sum of the errors (+2.3 ps), which the overshoot had turned. The run before had the
+same start (-7.0 ps in its third cycle) and a sum of -4.4 ps, and read 1.
+
+Fix: the charge must have the sign of the error that the cycles start from, that is, the sign
+that corrects it; the error must still be smaller at the end than at the start
+(`measure.correction_ok`, with this run's sequence among its tests). Per cycle, the charge onto C1
+followed the error at 0.057, 0.043 and 0.012 fC/ps at tt, ss and ff in that run (a line through
+each cycle's charge against its error), so the loop's sign is right at all three; the fit is not
+used as a figure, because C1 takes each cycle's charge through R over about 2.4 ns and lags the
+error.
