@@ -40,7 +40,8 @@ def test_parallel_keeps_the_order_and_runs_side_by_side(tmp_path):
     assert len({thread for _, thread in started}) == 4
 
 
-def test_parallel_adds_the_tasks_cpu_to_the_caller(tmp_path):
+def test_parallel_adds_the_tasks_cpu_to_the_caller(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "machine_full", lambda count: False)
     before = spice.cpu_seconds()
     results = spice.parallel(lambda: spice.call(BUSY, tmp_path)[2],
                              lambda: spice.call(BUSY, tmp_path)[2])
@@ -72,6 +73,7 @@ def test_a_transient_that_ends_early_is_an_error():
 def test_a_run_beside_waits_for_a_free_core_and_a_chain_run_does_not(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "CORES", tmp_path)
     monkeypatch.setattr(spice.os, "cpu_count", lambda: 1)
+    monkeypatch.setattr(spice, "machine_full", lambda count: False)
     order = []
 
     def beside():
@@ -89,3 +91,40 @@ def test_a_run_beside_waits_for_a_free_core_and_a_chain_run_does_not(tmp_path, m
         order.append("released")
     thread.join(timeout=5)
     assert order == ["chain", "released", "beside"]
+
+
+def test_a_run_beside_waits_while_the_machine_is_full_and_then_runs(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "CORES", tmp_path)
+    monkeypatch.setattr(spice, "CORE_WAITS", 3)
+    monkeypatch.setattr(spice.time, "sleep", lambda seconds: None)
+    polls = []
+
+    def full(count):
+        polls.append(count)
+        return len(polls) < 3
+
+    monkeypatch.setattr(spice, "machine_full", full)
+    spice._usage.beside = True
+    try:
+        with spice.core():
+            pass
+        assert len(polls) == 3
+        # a machine that stays full holds the run up for CORE_WAITS polls only
+        polls.clear()
+        monkeypatch.setattr(spice, "machine_full", lambda count: polls.append(count) or True)
+        with spice.core():
+            pass
+        assert len(polls) == 3
+    finally:
+        spice._usage.beside = False
+
+
+def test_machine_full_reads_the_running_count(tmp_path, monkeypatch):
+    loadavg = tmp_path / "loadavg"
+    real_path = spice.pathlib.Path
+    monkeypatch.setattr(spice.pathlib, "Path",
+                        lambda name: loadavg if name == "/proc/loadavg" else real_path(name))
+    loadavg.write_text("11.12 7.80 6.50 12/231 28664\n")
+    assert spice.machine_full(8) and spice.machine_full(11) and not spice.machine_full(12)
+    loadavg.write_text("garbled\n")
+    assert not spice.machine_full(1)

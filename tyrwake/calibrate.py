@@ -20,6 +20,9 @@ SKIP = 1
 PERIODS = 2
 # time for the snapshot start, the skipped periods and the measured ones, from a guess of f
 MARGIN = 0.1e-9
+# The calibration's runs stop after the periods of a 2.75 GHz oscillator (1.55 ns), which every
+# band outruns at mid-window, and a run that comes up short is run again to 2.4 ns.
+SLOWEST = 2.75e9
 STOP = 2.4e-9
 
 
@@ -68,6 +71,11 @@ def oscillator(ctx, name, band, vctrl, stop, supply=None, periods=PERIODS):
 
 def frequency(ctx, band, vctrl, name="osc", supply=None):
     """Output frequency of one band at one vctrl, from lane0's rising edges."""
+    try:
+        return oscillator(ctx, name, band, vctrl, stop_for(SLOWEST), supply=supply)
+    except spice.SimulationError as error:
+        if "no frequency" not in str(error) and "out of interval" not in str(error):
+            raise
     return oscillator(ctx, name, band, vctrl, STOP, supply=supply)
 
 

@@ -86,10 +86,27 @@ def cpu_seconds():
 
 # One lock file for each core, shared by every bench on the machine (signoff runs several at once,
 # and the faults run copies of the project). A run of a bench's own chain takes a free core if
-# there is one and runs anyway if there is none; a run beside it (see parallel) waits for a free
-# core. So the runs beside a chain fill cores that would idle, and never add to a full machine,
-# where every extra process only slows the others down.
+# there is one and runs anyway if there is none. A run beside it (see parallel) waits until it
+# holds a core and the machine runs fewer processes than it has cores. So the runs beside a chain
+# fill cores that would idle, and do not add to a full machine, where an extra process only
+# slows the others: eight copies of one deck on this 8-core machine took 12.3 s of CPU each and
+# twelve took 14.0 s, for the same work per second.
 CORES = pathlib.Path(tempfile.gettempdir()) / f"tyrwake-cores-{os.getuid()}"
+
+
+def machine_full(count):
+    """True when at least count processes other than this one are running now."""
+    try:
+        running = int(pathlib.Path("/proc/loadavg").read_text().split()[3].split("/")[0])
+    except (OSError, ValueError, IndexError):
+        return False
+    return running - 1 >= count
+
+
+# A run beside a chain waits for a core at most this many times a quarter second (five minutes)
+# and then runs: the wait only orders the work, and must not hold a bench up on a machine that
+# other work keeps full.
+CORE_WAITS = 1200
 
 
 @contextlib.contextmanager
@@ -98,7 +115,7 @@ def core():
     CORES.mkdir(exist_ok=True)
     count = os.cpu_count() or 1
     first = os.getpid() % count
-    while True:
+    for _ in range(CORE_WAITS):
         for index in range(count):
             handle = open(CORES / f"core{(first + index) % count}", "a")
             try:
@@ -106,15 +123,18 @@ def core():
             except BlockingIOError:
                 handle.close()
                 continue
+            if getattr(_usage, "beside", False) and machine_full(count):
+                handle.close()
+                break
             try:
                 yield
             finally:
                 handle.close()
             return
         if not getattr(_usage, "beside", False):
-            yield
-            return
+            break
         time.sleep(0.25)
+    yield
 
 
 def call(command, folder, timeout=None):
