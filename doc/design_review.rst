@@ -185,9 +185,10 @@ block runs and a clean-clone run of the whole sign-off.
        The divider is TSPC, the settling run draws no 5 GHz edges and the logic bench's clock
        has breakpoints at its edges.
      - Phasegen bench at ff with a 4 ps step from 8 clock start times, no error. Loop and spur
-       rows at ff with values (clean-clone sign-off run). Still open: that run took 50 minutes
-       on 8 cores and 3.38 hours of CPU with the model comparison and two more faults, over 30
-       minutes and 3 hours (README CPU table, pending).
+       rows at ff with values (clean-clone sign-off run). Still open after three recorded
+       attempts: the latest clean-clone run took 35 minutes on 8 cores and 3.30 hours of CPU,
+       over 30 minutes and 3 hours (README CPU table, failure note "Sign-off over its time and
+       CPU budget", pending).
 
 One fault was found while mending the plan. Presetting vctrl alone would leave C1 charging through
 R (112 ns) on every wake, so the preset drives both vctrl and the C1 node.

@@ -35,19 +35,19 @@ unless the run column says otherwise. A row marked missed or not built stands in
 | lock_typical_phase, lock_phase | at most 20 ps | 2.00 | 1.65 | 2.86 | loop bench, settling run: transistor phasegen, PFD, lock window, pump, canceller, filter, bias and window comparator, with the behavioural oscillator and divider fitted at the corner |
 | lock_typical_frequency, lock_frequency | at most 100 ppm | 37.7 | 42.4 | 25.2 | same settling run |
 | lock_check_count | 0 | 0 | 0 | 0 | loop bench, ten cycles of the whole transistor deck |
-| lock_check_sign | 1 | 1 | 1 | 1 | same transistor run: charge onto C1 and the falling phase error agree |
-| model_agreement | at most 20 % | 8.19 | 15.37 | 17.19 | loop bench, the model fitted at the corner against the settling run on the same 100 ps step, over 60 cycles |
-| spur, canceller on | at most -35 dBc | -75.2 | -74.7 | -76.8 | spur bench, whole transistor deck, eight cycles detrended |
-| spur_locked | at most 20 ps | 7.4 | 7.1 | 3.6 | same run, largest phase error over the measured cycles |
+| lock_check_sign | 1 | 1 | 1 | 1 | same transistor run: the charge onto C1 has the sign that corrects the starting error, and the error falls |
+| model_agreement | at most 20 % | 9.18 | 15.45 | 17.05 | loop bench, the model fitted at the corner against the settling run on the same 100 ps step, over 60 cycles |
+| spur, canceller on | at most -35 dBc | -75.8 | -74.7 | -77.2 | spur bench, whole transistor deck, eight cycles detrended |
+| spur_locked | at most 20 ps | 8.4 | 7.2 | 4.2 | same run, largest phase error over the measured cycles |
 | power, eight lanes loaded | at most 20 mW at tt | 1.05 | 0.93 | 1.21 | same run |
-| spur_cancel_gain (stretch) | at least 12 dB | 19.9 | 5.5 (missed) | 15.5 | same run, canceller off for eight cycles before it comes on |
-| spur_crosscheck (stretch) | at most 3 dB | 2.4 | 0.4 | 8.8 (missed) | same run |
-| bandwidth_low | at least 6 MHz | 11.81 | 10.00 | 13.18 | model bench, model fitted to the blocks at the corner, N = 16 to 20 at the logic's codes |
-| bandwidth_high | at most 18 MHz | 12.03 | 10.21 | 13.58 | same |
-| peaking | at most 2 dB | 1.16 | 1.05 | 1.34 | same |
-| wake_time | at most 1000 ns | 432.5 | 520.5 | 376.4 | model bench, wake with the kept codes |
-| wake_error | at most 100 ppm | 12.98 | 1.14 | 5.64 | same |
-| supply_jitter | at most 20 ps | 1.23 | 3.70 | 1.74 | model bench, fitted Ks, linear calculation |
+| spur_cancel_gain (stretch) | at least 12 dB | 19.3 | 5.1 (missed) | 15.9 | same run, canceller off for eight cycles before it comes on |
+| spur_crosscheck (stretch) | at most 3 dB | 3.7 (missed) | 0.3 | 0.5 | same run |
+| bandwidth_low | at least 6 MHz | 12.02 | 10.02 | 13.16 | model bench, model fitted to the blocks at the corner, N = 16 to 20 at the logic's codes |
+| bandwidth_high | at most 18 MHz | 12.22 | 10.15 | 13.58 | same |
+| peaking | at most 2 dB | 1.15 | 1.05 | 1.34 | same |
+| wake_time | at most 1000 ns | 436.5 | 520.5 | 376.4 | model bench, wake with the kept codes |
+| wake_error | at most 100 ppm | 19.14 | 0.21 | 5.74 | same |
+| supply_jitter | at most 20 ps | 1.17 | 3.65 | 1.75 | model bench, fitted Ks, linear calculation |
 | logic_failures, logic_cases, logic_reset | 0, at least 5, 0 | 0, 11, 0 | | | logic bench: RTL around the model through d_cosim, and the reset test in Icarus (tt only) |
 | random_jitter, phase_spacing, slack and route rows | | not built | | | |
 
@@ -55,51 +55,62 @@ The loop decks start at rest: the detector is cleared, the reference chain sits 
 canceller is in bypass while cancel_req is low, so the first edge the detector sees is the first
 regular reference edge. The settling run's step is then the 100 ps that is set (100.1 ps at tt),
 and the ten-cycle transistor check starts within 8 ps of lock at tt and ss and 33 ps at ff, where
-20 ps late is set, with its error under 14 ps. The spur bench runs eight cycles in bypass, asks
-for the canceller, lets four cycles pass and takes eight more. The canceller lowers the spur at
-every corner, by 19.9 dB at tt but only 5.5 dB at ss, where the line with the canceller off is
-already 69 dB down. The canceller's block bench, with balanced pulses and a known net charge, puts
-the 250 MHz line on vctrl 54 to 58 dB below bypass at the three corners (`make bench-canceller`).
+20 ps late is set, with its error under 14 ps. At tt the loop carries that error through zero
+(-6.6 to +5.0 ps over the cycles that are judged), which is why check_sign_ok takes its sign from
+the error the cycles start from (failure note "Transistor check read the wrong sign at ff"). The
+spur bench runs eight cycles in bypass, asks for the canceller, lets four cycles pass and takes
+eight more. The canceller lowers the spur at every corner, by 19.3 dB at tt but only 5.1 dB at ss,
+where the line with the canceller off is already 70 dB down. The canceller's block bench, with
+balanced pulses and a known net charge, puts the 250 MHz line on vctrl 54 to 58 dB below bypass at
+the three corners (`make bench-canceller`).
 
 The loop bench uses the specification's two-run scheme, because the whole transistor deck costs
 about 10 s of CPU for each nanosecond at tt and the settling run needs 245 ns. Its second run is
 ten reference cycles on the whole transistor deck, which prints the divider's count against N
-(check_count_error) and whether the charge moved onto C1 agrees with the falling phase error
-(check_sign_ok). After the settling run the bench fits the model's charge path at the corner
-(the oscillator is the settling run's own, from the bench's calibration) and runs the model on
-the same step. The model's pump takes its up and dn gains and the charge it moves at zero phase
-error from three charge-path runs in bypass (fdiv late, level and early). With the pump fitted
-from late pulses alone, and symmetric, the model undershot to -12.5 ps where the transistors
-reached -7.1 ps, and the figure missed the row at ss (21.83 %).
+(check_count_error) and whether the charge moved onto C1 corrects the phase error (check_sign_ok).
+The bench also fits the model's charge path at the corner (the oscillator is the settling run's
+own, from the bench's calibration) and runs the model on the settling run's step. The model's pump
+takes its up and dn gains and the charge it moves at zero phase error from three charge-path runs
+in bypass (fdiv late, level and early). With the pump fitted from late pulses alone, and
+symmetric, the model undershot to -12.5 ps where the transistors reached -7.1 ps, and the figure
+missed the row at ss (21.83 %).
 
 Three planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were caught
 in that run. pump_trim_swapped wires icp3 and icp5 to each other's trim source, and the model
-bench's bandwidth_high row fails (28.94 MHz at ff, over 18). bandbank_wrong_node puts the band4
-switch on vss instead of the ring node, and band_overlap fails at every corner (-544 to -858 %).
-logic_search_direction makes the band search step the wrong way, and the logic's cases fail.
+bench's bandwidth_high row fails (28.9 MHz at ff and 21.7 MHz at tt, over 18). bandbank_wrong_node
+puts the band4 switch on vss instead of the ring node, and band_overlap fails at every corner (-544
+to -858 %). logic_search_direction makes the band search step the wrong way, and the logic's cases
+fail.
 
-CPU of each bench at each corner in that run (one core each, seconds, with eight benches sharing
-the machine):
+Runs that need nothing from each other go side by side, each in its own run folder with one
+solver thread: in the loop bench the probe beside the model's charge-path fit, then the settling
+run beside the transistor check; in the model bench the ring fit beside the divider, the pump
+beside the four charge-path runs, and the model runs; in the bands bench the codes at vl beside
+those at vh. A run beside a bench's own chain waits while the machine already runs as many
+processes as it has cores, because on this machine an extra process only slows the others: eight
+copies of one oscillator deck took 12.3 s of CPU each and twelve took 14.0 s, for the same work done
+per second (one alone took 9.9 s).
+
+CPU of each bench at each corner in that run (one core each, seconds, every run of the bench
+included, `os.wait4` on each ngspice process):
 
 | Bench | tt | ss | ff | What takes it |
 |---|---|---|---|---|
-| bands, 64 oscillator runs | 210 | 221 | 219 | wall clock of the bench's runs (the bands command prints no CPU) |
-| model | 422 | 422 | 394 | block fits 317 to 345 (charge path about 200), model runs about 77 |
-| loop | 1348 | 1279 | 1741 | calibration 40 to 55, probe 117 to 201, settling run 571 to 746, model comparison 171 to 243, transistor check 365 to 496 |
-| spur | 995 | 932 | 1369 | calibration 61 to 72, probe 144 to 206, one lock run of the whole deck 727 to 1091 |
-| logic | 714 | | | eleven d_cosim cases (no corner) |
-| fault pump_trim_swapped | 361 | 383 | 378 | the model bench on the patched copy |
-| fault bandbank_wrong_node | 171 | 176 | 180 | the bands bench on the patched copy, wall clock of its runs |
-| fault logic_search_direction | 44 | | | the logic's cases in Icarus on the patched copy (simulation CPU it prints), and the same on a clean copy |
+| bands, 64 oscillator runs | 209 | 228 | 222 | two chains of 32 runs |
+| model | 346 | 363 | 414 | ring fit 85 to 95, divider 28 to 32, pump 18 to 24, charge path 121 to 188, model runs 85 to 90 |
+| loop | 1290 | 1221 | 1772 | calibration 38 to 44, probe 74 to 129, settling run 615 to 856, model comparison 131 to 155, transistor check 357 to 584 |
+| spur | 921 | 898 | 1401 | calibration 37 to 45, probe 83 to 122, one lock run of the whole deck 769 to 1230 |
+| logic | 746 | | | eleven d_cosim cases (no corner) |
+| fault pump_trim_swapped | 351 | 328 | 321 | the model bench on the patched copy |
+| fault bandbank_wrong_node | 183 | 209 | 179 | the bands bench on the patched copy |
+| fault logic_search_direction | 47 | | | the logic's cases in Icarus on the patched copy (simulation CPU it prints), and the same on a clean copy |
 
-The whole `.ci/run` took 50 minutes on 8 cores and 12,174 s (3.38 hours) of CPU: the spec check
-37 minutes and the faults 13 minutes. Both are over the 30 minutes and 3 hours that the sign-off
-must fit, so cpu_budget stays in `signoff/pending`. The ff whole deck now runs at a charge
-tolerance of 1e-16 and costs about 1.4 times tt, where 1e-17 cost 3.5 times, and the logic bench
-fell from 1082 to 714 s, but the comparison with the model (about 600 s), the charge path's two
-more runs in the model bench and the two circuit faults (about 1700 s, since a fault reruns its
-bench at every corner) came in at the same time. The ff loop bench alone takes 29 minutes of one
-core.
+The whole `.ci/run` took 35 minutes on 8 cores and 11,866 s (3.30 hours) of CPU: the spec check
+29 minutes and the faults 6 minutes. Both are over the 30 minutes and 3 hours that the sign-off
+must fit, so cpu_budget stays in `signoff/pending`, with the three attempts recorded in the failure
+note "Sign-off over its time and CPU budget". The longest chains are the spur bench at ff (24
+minutes, most of it the 94 ns whole-deck run) and the loop bench at ff, which starts after the
+bands and model benches have freed their slots and runs 22 minutes.
 
 ## What it needs
 

@@ -26,18 +26,18 @@ From the clean-clone sign-off run (schematic, model rows model).
 | Kvco at the chosen band (GHz/V) | 1.156 | 0.850 | 1.375 | loop bench calibration |
 | Phase error, last ten reference cycles after a 100 ps step (ps) | 2.00 | 1.65 | 2.86 | loop bench, settling run with the behavioural oscillator and divider |
 | Frequency error, same cycles (ppm) | 37.7 | 42.4 | 25.2 | same |
-| Model against the settling run, normalised RMS difference (%) | 8.19 | 15.37 | 17.19 | loop bench, model fitted at the corner |
+| Model against the settling run, normalised RMS difference (%) | 9.18 | 15.45 | 17.05 | loop bench, model fitted at the corner |
 | Divider count less N, ten-cycle transistor check | 0 | 0 | 0 | loop bench, whole transistor deck |
-| Phase error at the check's start and end (ps) | -4.4, 4.7 | -7.7, 6.9 | 32.6, 2.6 | same, started with fdiv 20 ps late |
-| Reference spur, canceller on (dBc) | -75.2 | -74.7 | -76.8 | spur bench, whole transistor deck, eight cycles detrended |
-| Reference spur, canceller off (dBc) | -55.3 | -69.2 | -61.3 | same run, eight cycles before the canceller is asked for |
-| Largest phase error over the spur's cycles (ps) | 7.4 | 7.1 | 3.6 | same |
+| Phase error at the check's start and end (ps) | -4.4, 5.4 | -7.6, 7.0 | 33.0, 3.5 | same, started with fdiv 20 ps late |
+| Reference spur, canceller on (dBc) | -75.8 | -74.7 | -77.2 | spur bench, whole transistor deck, eight cycles detrended |
+| Reference spur, canceller off (dBc) | -56.5 | -69.6 | -61.3 | same run, eight cycles before the canceller is asked for |
+| Largest phase error over the spur's cycles (ps) | 8.4 | 7.2 | 4.2 | same |
 | Supply power at 5.0 GHz, eight lanes (mW) | 1.05 | 0.93 | 1.21 | same |
-| Closed-loop bandwidth over N = 16 to 20 (MHz) | 11.81 to 12.03 | 10.00 to 10.21 | 13.18 to 13.58 | model bench, model |
-| Peaking (dB) | 1.16 | 1.05 | 1.34 | model bench, model |
-| Wake to lock with the kept codes (ns) | 432.5 | 520.5 | 376.4 | model bench, model |
-| Frequency error at the end of the wake window (ppm) | 12.98 | 1.14 | 5.64 | model bench, model |
-| Jitter for 5 mV peak-to-peak supply ripple at 100 kHz (ps) | 1.23 | 3.70 | 1.74 | model bench, model |
+| Closed-loop bandwidth over N = 16 to 20 (MHz) | 12.02 to 12.22 | 10.02 to 10.15 | 13.16 to 13.58 | model bench, model |
+| Peaking (dB) | 1.15 | 1.05 | 1.34 | model bench, model |
+| Wake to lock with the kept codes (ns) | 436.5 | 520.5 | 376.4 | model bench, model |
+| Frequency error at the end of the wake window (ppm) | 19.14 | 0.21 | 5.74 | model bench, model |
+| Jitter for 5 mV peak-to-peak supply ripple at 100 kHz (ps) | 1.17 | 3.65 | 1.75 | model bench, model |
 
 A band kept in standby tolerates 3.9, 2.3 and 4.9 % of ring drift at tt, ss and ff (model bench,
 drift_tolerance_pct). The ring runs 5 to 8 % faster at 125 °C than at 25 °C, so a band kept from

@@ -158,41 +158,47 @@ radians, divided by |1 + G| at 100 kHz, as time at the output. The figure is the
 
 Model figures from the model bench in a clean-clone sign-off run (`signoff run`, bench model) at
 each corner, on the schematic netlists of the blocks, with the pump fitted from the three
-charge-path runs. The CPU is the bench's whole CPU on one core, compile and every ngspice run
-included, with eight benches sharing the machine.
+charge-path runs at a 4 ps step. The CPU is the bench's whole CPU, compile and every ngspice run
+included, with eight benches sharing the machine and the bench's independent runs side by side.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bw_min_mhz | at least 6 | 11.81 | 10.00 | 13.18 |
-| bw_max_mhz | at most 18 | 12.03 | 10.21 | 13.58 |
-| peaking_db | at most 2 | 1.16 | 1.05 | 1.34 |
-| wake_ns | at most 1000 | 432.5 | 520.5 | 376.4 |
-| wake_ppm | at most 100 | 12.98 | 1.14 | 5.64 |
-| supply_pp_ps, linear | at most 20 | 1.23 | 3.70 | 1.74 |
-| supply_transient_pp_ps, model transient | | 1.32 | 4.04 | 2.27 |
-| margin_min_deg, canceller on | | 66.7 | 68.2 | 65.5 |
-| bypass_margin_min_deg | | 73.0 | 73.3 | 71.7 |
-| step_difference_pct | | 14.7 | 18.9 | 12.2 |
+| bw_min_mhz | at least 6 | 12.02 | 10.02 | 13.16 |
+| bw_max_mhz | at most 18 | 12.22 | 10.15 | 13.58 |
+| peaking_db | at most 2 | 1.15 | 1.05 | 1.34 |
+| wake_ns | at most 1000 | 436.5 | 520.5 | 376.4 |
+| wake_ppm | at most 100 | 19.14 | 0.21 | 5.74 |
+| supply_pp_ps, linear | at most 20 | 1.17 | 3.65 | 1.75 |
+| supply_transient_pp_ps, model transient | | 1.32 | 3.93 | 2.11 |
+| margin_min_deg, canceller on | | 66.7 | 68.3 | 65.5 |
+| bypass_margin_min_deg | | 73.0 | 73.3 | 71.6 |
+| step_difference_pct | | 12.1 | 19.6 | 12.5 |
 | drift_tolerance_pct | | 3.90 | 2.35 | 4.86 |
-| drift_room_mv | | -67.3 | +12.2 | -172.2 |
+| drift_room_mv | | -66.7 | +17.4 | -172.0 |
 | drift_wake_held | | 0 | 1 | 0 |
-| cpu_s | | 422 | 422 | 394 |
+| cpu_s | | 346 | 363 | 414 |
 
 | Fitted figure | tt | ss | ff |
 |---|---|---|---|
-| Ks (GHz/V) | -0.68 | 1.44 | -1.41 |
-| trim codes picked, N = 16 to 20 | 27 | 33 to 37 | 24 |
-| ring drift at vm to -40 / 125 °C | +0.21 % / +5.14 % | -1.56 % / | / +7.53 % |
-| pulse efficiency (up gain over static Icp), g_c | 0.963, 1.042 | 0.913, 1.029 | 0.938, 1.104 |
-| dn over up gain, charge at zero error (fC) | 1.045, -0.040 | 1.055, -0.060 | 1.035, -0.029 |
-| carry, share2 | 0, 0.50 | 0, 0.57 | 0, 0.55 |
-| reset delay, t_pre, divider delay (ps) | 54.8, 250.6, 42.9 | 71.8, 287.2, 55.8 | 44.4, 198.9, 33.9 |
+| Ks (GHz/V) | -0.66 | 1.41 | -1.42 |
+| trim codes picked, N = 16 to 20 | 27 | 32 to 37 | 24 |
+| ring drift at vm to -40 / 125 °C | +0.21 % / +5.14 % | -1.56 % / | / +7.51 % |
+| pulse efficiency (up gain over static Icp), g_c | 0.968, 1.050 | 0.910, 1.029 | 0.935, 1.107 |
+| dn over up gain, charge at zero error (fC) | 1.030, -0.038 | 1.063, -0.040 | 1.039, -0.027 |
+| carry, share2 | 0, 0.50 | 0, 0.57 | 0, 0.56 |
+| reset delay, t_pre, divider delay (ps) | 55.1, 250.7, 42.9 | 72.0, 287.3, 55.8 | 44.3, 198.8, 33.9 |
 | transfer delay td (ns) | 2.25 | 2.08 | 2.19 |
-| CPU of the fit decks: ring, pump, charge path, divider (s) | 100, 23, 200, 20 | 97, 29, 196, 22 | 74, 21, 196, 25 |
+| CPU of the fit decks: ring, pump, charge path, divider (s) | 85, 18, 129, 28 | 95, 24, 121, 32 | 90, 21, 188, 28 |
+
+The previous clean-clone run, with the charge path at a 2 ps step and the ring's wanted bands in
+one deck, gave bandwidths within 0.2 MHz of these and Ks of -0.68, 1.44 and -1.41 GHz/V. Ks moves
+by a few per cent with the points that come before it in the ring deck. wake_ppm, the frequency
+error left at 1 us, moved from 12.98 to 19.14 ppm at tt between the two runs; which of the fit's
+changes moved it was not traced.
 
 g_c comes out above 1 because the deck has no run without pump charge to subtract (see Fitting).
-The charge path, at its 2 ps step and now with four transients, takes more than half of the fit's
-CPU (see the failure note on the charge-path deck and clk500).
+The charge path, with four transients, still takes about half of the fit's CPU, although it
+is back at a 4 ps step (see the failure note on the charge-path deck and clk500).
 
 step_difference_pct compares the behavioural loop's transient (a 100 ps step at N = 20, canceller
 on, 60 cycles) with the linear calculation's sequence at the same reference edges, as an RMS share
@@ -267,6 +273,8 @@ without running the loop.
 | tt | 19.62 | 8.19 |
 | ss | 21.83 | 15.37 |
 | ff | 19.96 | 17.19 |
+
+With the charge path at a 4 ps step, a later clean-clone sign-off run gave 9.18, 15.45 and 17.05 %.
 
 Both columns compare against the same settling runs, those of a clean-clone sign-off run, with
 the model against the schematic transistors. The first column is that sign-off run's own figure,
