@@ -4,7 +4,7 @@ N ?= 20
 CANCEL ?= on
 PYTHON ?= python3
 
-.PHONY: test signoff check bands loop spur model wake supply logic
+.PHONY: test signoff check bands loop spur model wake supply logic noise spacing crossings
 
 bench-%:
 	$(PYTHON) -m tyrwake.block $* --corner $(CORNER)
@@ -34,6 +34,21 @@ spur:
 # the model bench prints the wake and supply figures beside the bandwidth rows
 model wake supply:
 	$(PYTHON) -m tyrwake.model --corner $(CORNER) --n $(N)
+
+# random jitter estimate and its plot of phase noise by source
+noise:
+	mkdir -p doc/plots
+	$(PYTHON) -m tyrwake.noise --corner $(CORNER)
+	$(PYTHON) -m tyrwake.noise_plot build/run/noise/$(CORNER)/spectra.txt doc/plots/noise_$(CORNER).png --title "phase noise at 5.0 GHz by source, $(CORNER), schematic estimate"
+
+# phase spacing with threshold mismatch, 20 fixed seeds
+spacing:
+	$(PYTHON) -m tyrwake.spacing --corner $(CORNER)
+
+# block benches at the crossings, outside sign-off; writes doc/crossings.md, and fails when a
+# figure or a run fails
+crossings:
+	$(PYTHON) -m tyrwake.crossings
 
 # control logic: cases around the model through d_cosim, and the reset test
 logic:

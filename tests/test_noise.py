@@ -1,0 +1,259 @@
+"""Noise budget: integration, impulse sensitivity and input checks on known answers."""
+
+import math
+
+import numpy as np
+import pytest
+
+from tyrwake import linear, noise, noise_budget as budget
+
+F0 = 5e9
+
+
+# integration
+
+def test_white_phase_noise_integrates_to_its_known_jitter():
+    f = np.logspace(3, 10, 71)
+    level = 1e-14
+    expected = math.sqrt(level * (100e6 - 10e3)) / (2 * math.pi * F0)
+    assert budget.jitter_rms(f, np.full_like(f, level), F0) == pytest.approx(expected, rel=1e-6)
+
+
+def test_twice_the_level_gives_root_two_the_jitter():
+    f = np.logspace(3, 10, 71)
+    one = budget.jitter_rms(f, np.full_like(f, 1e-14), F0)
+    two = budget.jitter_rms(f, np.full_like(f, 2e-14), F0)
+    assert two / one == pytest.approx(math.sqrt(2), rel=1e-6)
+    assert budget.jitter_rms(f, np.full_like(f, 1e-14), 2 * F0) == pytest.approx(one / 2)
+
+
+def test_one_over_f_squared_through_a_first_order_high_pass():
+    # A/f^2 high-passed by f^2/(f^2 + fc^2) is A/(f^2 + fc^2), whose integral is known
+    f = np.logspace(3, 10, 71)
+    level, corner = 1e-2, 3e6
+    s = level / f ** 2 * f ** 2 / (f ** 2 + corner ** 2)
+    expected = math.sqrt(level / corner * (math.atan(100e6 / corner) - math.atan(10e3 / corner))) \
+        / (2 * math.pi * F0)
+    assert budget.jitter_rms(f, s, F0) == pytest.approx(expected, rel=2e-3)
+
+
+def test_loop_high_pass_of_a_ring_spectrum():
+    # below the bandwidth the loop takes the ring's 1/f^2 noise down, far above it passes it
+    loop = linear.Loop.trimmed(20)
+    f = np.array([10e3, 1e9])
+    high_pass = budget.error_transfer(loop, f)
+    assert high_pass[0] < 1e-4
+    assert high_pass[1] == pytest.approx(1, abs=0.01)
+    low_pass = budget.reference_transfer(loop, f)
+    assert low_pass[0] == pytest.approx(1, abs=1e-3)
+    assert low_pass[1] < 1e-3
+
+
+def test_shaped_level_integrates_to_the_asked_jitter():
+    loop = linear.Loop.trimmed(20)
+    f = budget.band_grid()
+    s = budget.shaped_for_jitter(0.5e-12, F0, f, budget.reference_transfer(loop, f))
+    assert budget.jitter_rms(f, s, F0) == pytest.approx(0.5e-12, rel=1e-6)
+    flat = np.full_like(f, budget.flat_for_jitter(0.5e-12, F0))
+    assert budget.jitter_rms(f, flat, F0) == pytest.approx(0.5e-12, rel=1e-6)
+
+
+# impulse sensitivity from synthetic phase shifts
+
+def synthetic_runs(sensitivity, charge=1e-15, frequency=5e9, kicks=24, every=4):
+    """Output edges of an unkicked and a kicked run, and p0's edges, for a known sensitivity."""
+    period = 1 / frequency
+    times = 1.5e-9 + np.arange(kicks) * (every + 1 / kicks) * period
+    charge = np.broadcast_to(charge, times.shape)
+    edges = 0.1e-9 + np.arange(int((times[-1] + 5 * period) / period)) * period
+    node = edges - 12e-12
+    shifted, node_shifted = edges.copy(), node.copy()
+    for kick, q in zip(times, charge):
+        # phase of the kick against the last p0 edge of the kicked run so far
+        last = node_shifted[node_shifted <= kick][-1]
+        phase = ((kick - last) / period) % 1.0
+        delay = -sensitivity(phase) * q / (2 * math.pi * frequency)
+        shifted[edges > kick] += delay
+        node_shifted[node > kick] += delay
+    return times, node_shifted, edges, shifted
+
+
+def test_sensitivity_from_known_phase_shifts():
+    def known(x):
+        return 1e14 * np.cos(2 * math.pi * x) + 0.3e14
+
+    charges = 0.5e-15 * (-1.0) ** np.arange(24)
+    times, node, edges, shifted = synthetic_runs(known, charge=charges)
+    phases, h = budget.isf_samples(times, node, edges, shifted, charges, 5e9)
+    assert phases.size == 24
+    assert np.allclose(h, known(phases), rtol=1e-6, atol=1e9)
+    rms, mean = budget.isf_stats(phases, h)
+    assert mean == pytest.approx(0.3e14, rel=0.03)
+    assert rms == pytest.approx(math.sqrt(0.3e14 ** 2 + 1e14 ** 2 / 2), rel=0.03)
+
+
+def test_later_edges_are_a_negative_sensitivity():
+    times, node, edges, shifted = synthetic_runs(lambda x: 1e14 + 0 * x)
+    _, h = budget.isf_samples(times, node, edges, shifted, 1e-15, 5e9)
+    assert np.all(shifted[-5:] < edges[-5:])
+    assert np.allclose(h, 1e14, rtol=1e-6)
+    # the same shifts read against a negative charge, or with the runs swapped, change sign
+    _, negative = budget.isf_samples(times, node, edges, shifted, -1e-15, 5e9)
+    assert np.allclose(negative, -1e14, rtol=1e-6)
+    _, swapped = budget.isf_samples(times, node, shifted, edges, 1e-15, 5e9)
+    assert np.all(swapped < 0)
+
+
+def test_twice_the_charge_halves_the_sensitivity():
+    times, node, edges, shifted = synthetic_runs(lambda x: 1e14 + 0 * x)
+    _, h = budget.isf_samples(times, node, edges, shifted, 2e-15, 5e9)
+    assert np.allclose(h, 0.5e14, rtol=1e-6)
+
+
+def test_sensitivity_refuses_runs_that_do_not_match():
+    times, node, edges, shifted = synthetic_runs(lambda x: 1e14 + 0 * x)
+    with pytest.raises(ValueError):
+        budget.isf_samples(times, node, edges, shifted[:-5], 1e-15, 5e9)
+    with pytest.raises(ValueError):
+        budget.isf_samples(times, node, edges, shifted + 80e-12, 1e-15, 5e9)
+    with pytest.raises(ValueError):
+        budget.isf_samples(times, node, edges, shifted, 0.0, 5e9)
+    broken = shifted.copy()
+    broken[10] = np.nan
+    with pytest.raises(ValueError):
+        budget.isf_samples(times, node, edges, broken, 1e-15, 5e9)
+    with pytest.raises(ValueError):
+        budget.isf_samples(times[::-1], node, edges, shifted, 1e-15, 5e9)
+
+
+# oscillator phase noise from sensitivity and noise current
+
+def test_constant_sensitivity_and_white_noise():
+    f_noise = np.logspace(3, 10, 71)
+    f = np.array([1e5, 1e6, 1e7])
+    phases = np.arange(8) / 8
+    s = np.full((8, f_noise.size), 1e-22)
+    x = np.arange(24) / 24
+    h = np.full(24, 3e13)
+    found = budget.oscillator_noise(f, x, h, phases, f_noise, s, nodes=8)
+    assert np.allclose(found, 8 * (3e13) ** 2 * 1e-22 / (2 * math.pi * f) ** 2, rtol=1e-6)
+
+
+def test_flicker_is_upconverted_by_the_mean_sensitivity_only():
+    f_noise = np.logspace(3, 10, 71)
+    f = np.array([1e4, 1e5])
+    phases = np.arange(8) / 8
+    white, flicker = 1e-22, 1e-16
+    s = np.tile(white + flicker / f_noise, (8, 1))
+    x = np.arange(24) / 24
+    # a sensitivity with no mean upconverts no flicker
+    odd = 3e13 * np.cos(2 * math.pi * x)
+    found = budget.oscillator_noise(f, x, odd, phases, f_noise, s)
+    assert np.allclose(found, (3e13) ** 2 / 2 * white / (2 * math.pi * f) ** 2, rtol=0.02)
+    # a constant one upconverts all of it
+    flat = np.full(24, 3e13)
+    found = budget.oscillator_noise(f, x, flat, phases, f_noise, s)
+    expected = (3e13) ** 2 * (white + flicker / f) / (2 * math.pi * f) ** 2
+    assert np.allclose(found, expected, rtol=0.02)
+
+
+def test_white_floor_is_the_lowest_point_whatever_the_order():
+    f = np.array([1e6, 2e8, 1e9, 1e10])
+    assert budget.white_floor(f, np.array([9.0, 3.0, 2.0, 5.0])) == 2.0
+    assert budget.white_floor(f, np.array([9.0, 5.0, 2.0, 3.0])) == 2.0
+    assert budget.white_floor(f, np.array([1.0, 5.0, 4.0, 3.0])) == 3.0
+    with pytest.raises(ValueError):
+        budget.white_floor(np.array([1e3, 1e4]), np.array([1.0, 1.0]))
+
+
+# inputs
+
+def test_spectrum_must_cover_the_band_and_be_clean():
+    f = np.logspace(5, 10, 51)
+    with pytest.raises(ValueError):
+        budget.jitter_rms(f, np.ones_like(f), F0)
+    f = np.logspace(3, 10, 71)
+    bad = np.ones_like(f)
+    bad[20] = np.nan
+    with pytest.raises(ValueError):
+        budget.jitter_rms(f, bad, F0)
+    with pytest.raises(ValueError):
+        budget.jitter_rms(f, -np.ones_like(f), F0)
+    with pytest.raises(ValueError):
+        budget.jitter_rms(f[::-1], np.ones_like(f), F0)
+    with pytest.raises(ValueError):
+        budget.jitter_rms(f, np.ones(10), F0)
+
+
+def test_noise_file_is_read_and_squared(tmp_path):
+    path = tmp_path / "noise.txt"
+    f = np.logspace(3, 10, 8)
+    np.savetxt(path, np.column_stack((f, np.full_like(f, 3e-12))))
+    found_f, found_s = budget.read_spectrum(path)
+    assert np.allclose(found_f, f)
+    assert np.allclose(found_s, 9e-24)
+
+
+def test_missing_or_garbled_noise_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        budget.read_spectrum(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("1e3 2e-12\n1e4 nonsense\n")
+    with pytest.raises(ValueError):
+        budget.read_spectrum(garbled)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(ValueError):
+        budget.read_spectrum(empty)
+    short = tmp_path / "short.txt"
+    short.write_text("1e3 2e-12\n")
+    with pytest.raises(ValueError):
+        budget.read_spectrum(short)
+
+
+def test_spectra_file_round_trip_and_truncation(tmp_path):
+    f = np.logspace(4, 8, 5)
+    path = tmp_path / "spectra.txt"
+    budget.write_spectra(path, f, {"ring": f ** -2, "pump": np.ones(5)}, "corner tt")
+    found = budget.read_spectra(path)
+    assert list(found) == ["ring", "pump"]
+    assert np.allclose(found["ring"][1], f ** -2)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1] + [lines[-1].rsplit(" ", 1)[0]]) + "\n")
+    with pytest.raises(ValueError):
+        budget.read_spectra(path)
+    path.write_text("1 2 3\n")
+    with pytest.raises(ValueError):
+        budget.read_spectra(path)
+
+
+# deck text
+
+def test_probe_ring_brings_out_the_rail():
+    text = ".subckt ring a b vdd vss\nN1 x a rail rail pmos_lvt nfin=2\n.ends ring\n"
+    probed = noise.probe_ring(text)
+    assert probed.splitlines()[0] == ".subckt ring_probe a b vdd vss rail"
+    assert probed.splitlines()[-1] == ".ends ring_probe"
+    with pytest.raises(ValueError):
+        noise.probe_ring(".subckt ring a b\nN1 x a y y pmos_lvt nfin=2\n.ends ring\n")
+    with pytest.raises(ValueError):
+        noise.probe_ring(".subckt pump a b\n.ends pump\n")
+
+
+def test_split_ring_reads_the_rail_source_apart():
+    text = (".subckt ring a vdd vss\nNsrc rail g vdd vdd pmos_lvt nfin=4\n"
+            "Ninv x a rail rail pmos_lvt nfin=2\nCrail rail vss 1f\n.ends ring\n")
+    lines = noise.probe_ring(text, split=True).splitlines()
+    assert lines[0] == ".subckt ring_split a vdd vss rail rail_ring"
+    assert lines[1].split()[1] == "rail"
+    assert lines[2].split()[3:5] == ["rail_ring", "rail_ring"]
+    assert lines[3].split()[1] == "rail"
+    assert lines[-1] == ".ends ring_split"
+
+
+def test_kick_source_carries_the_charge():
+    text = noise.kick_source("p0", [1e-9], [2e-15], width=4e-12)
+    values = [float(token) for token in text.replace("+", " ").split("(")[1].rstrip(")\n").split()]
+    t, i = np.array(values[0::2]), np.array(values[1::2])
+    assert np.trapezoid(i, t) == pytest.approx(2e-15, rel=1e-6)
+    assert text.startswith("ikick 0 p0 ")

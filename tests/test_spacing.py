@@ -1,0 +1,384 @@
+"""Phase spacing measurement on synthetic edges, and the deck's per-instance offsets."""
+
+import re
+
+import numpy as np
+import pytest
+
+from tyrwake import spacing, spice
+from tyrwake.calibrate import Calibration
+
+PERIOD = 200e-12
+PS = 1e-12
+
+
+def edges(period=PERIOD, periods=13, shifts=None, start=0.05e-9, places=None):
+    """Rising edges of the eight lanes, lane k at k/8 of the period plus its shift."""
+    shifts = shifts or {}
+    places = places or [k * period / 8 for k in range(8)]
+    return [start + places[k] + shifts.get(k, 0.0) + period * np.arange(periods)
+            for k in range(8)]
+
+
+# pairs and periods
+
+def test_equal_spacing_gives_zero_error():
+    table = spacing.pair_spacings(edges(), 0.0)
+    assert table.shape == (10, 8)
+    assert np.allclose(table, 25 * PS, atol=1e-18)
+    figures = spacing.summary({"s01": table.mean(axis=0)})
+    assert figures["error"] == pytest.approx(0.0, abs=1e-18)
+    assert figures["mean"] == pytest.approx(25 * PS)
+
+
+def test_a_faster_ring_gives_its_own_spacing_error():
+    # 192 ps: every pair 24 ps, 1 ps short of the nominal 25 ps
+    figures = spacing.summary({"s01": spacing.pair_spacings(edges(192e-12), 0.0).mean(axis=0)})
+    assert figures["error"] == pytest.approx(1 * PS, rel=1e-9)
+    assert figures["mean"] == pytest.approx(24 * PS, rel=1e-9)
+
+
+def test_one_late_lane_moves_the_two_pairs_around_it():
+    values = spacing.pair_spacings(edges(shifts={3: 2 * PS}), 0.0).mean(axis=0)
+    expected = np.full(8, 25.0)
+    expected[2], expected[3] = 27.0, 23.0
+    assert values / PS == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("shifts, pair", [
+    ({3: 2.0, 4: 0.5}, 2),      # pairs 2, 3, 4: +2.0, -1.5, -0.5 ps
+    ({3: 0.5, 4: 2.0}, 4),      # pairs 2, 3, 4: +0.5, +1.5, -2.0 ps
+])
+def test_the_worst_pair_is_found_in_either_order(shifts, pair):
+    shifts = {lane: value * PS for lane, value in shifts.items()}
+    values = spacing.pair_spacings(edges(shifts=shifts), 0.0).mean(axis=0)
+    figures = spacing.summary({"s01": values})
+    assert figures["pair"] == pair
+    assert figures["error"] == pytest.approx(2 * PS, rel=1e-9)
+
+
+def test_the_pair_from_the_last_lane_to_the_next_period_counts():
+    # lanes 1 to 7 at 24 ps steps, so only the wrap-around pair is far off: 200 - 7 * 24 = 32 ps
+    places = [k * 24e-12 for k in range(8)]
+    values = spacing.pair_spacings(edges(places=places), 0.0).mean(axis=0)
+    assert values[7] == pytest.approx(32 * PS)
+    figures = spacing.summary({"s01": values})
+    assert figures["pair"] == 7
+    assert figures["error"] == pytest.approx(7 * PS, rel=1e-9)
+
+
+def test_the_periods_begin_at_the_start_time():
+    # lane 3 is late only in the first two periods, which the start time skips
+    lanes = edges()
+    lanes[3] = lanes[3].copy()
+    lanes[3][:2] += 3 * PS
+    early = spacing.pair_spacings(lanes, 0.0).mean(axis=0)
+    late = spacing.pair_spacings(lanes, 0.05e-9 + 2 * PERIOD - 1 * PS).mean(axis=0)
+    assert early[2] == pytest.approx((25 + 0.6) * PS)
+    assert late / PS == pytest.approx(np.full(8, 25.0))
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_the_worst_seed_is_found_in_either_order(order):
+    found = {"a": spacing.pair_spacings(edges(shifts={5: 1.5 * PS}), 0.0).mean(axis=0),
+             "b": spacing.pair_spacings(edges(shifts={1: -2.5 * PS}), 0.0).mean(axis=0)}
+    figures = spacing.summary({name: found[name] for name in order})
+    assert figures["seed"] == "b"
+    assert figures["pair"] == 1             # lane 1 to lane 2, 27.5 ps
+    assert figures["error"] == pytest.approx(2.5 * PS, rel=1e-9)
+
+
+# missing and garbled edges
+
+def test_a_lane_without_edges_fails():
+    lanes = edges()
+    lanes[5] = np.array([])
+    with pytest.raises(ValueError, match="lane 5"):
+        spacing.pair_spacings(lanes, 0.0)
+
+
+def test_a_missing_edge_fails():
+    lanes = edges()
+    lanes[5] = np.delete(lanes[5], 4)
+    with pytest.raises(ValueError, match="lane 5"):
+        spacing.pair_spacings(lanes, 0.0)
+
+
+def test_swapped_lanes_fail():
+    lanes = edges()
+    lanes[2], lanes[3] = lanes[3], lanes[2]
+    with pytest.raises(ValueError, match="lane 3"):
+        spacing.pair_spacings(lanes, 0.0)
+
+
+def test_too_few_periods_fail():
+    with pytest.raises(ValueError, match="11 are needed"):
+        spacing.pair_spacings(edges(periods=10), 0.0)
+
+
+def test_seven_lanes_fail():
+    with pytest.raises(ValueError, match="7 lanes"):
+        spacing.pair_spacings(edges()[:7], 0.0)
+
+
+def test_edges_out_of_order_or_not_finite_fail():
+    lanes = edges()
+    lanes[4] = lanes[4][::-1].copy()
+    with pytest.raises(ValueError, match="lane 4"):
+        spacing.pair_spacings(lanes, 0.0)
+    lanes = edges()
+    lanes[6] = lanes[6].copy()
+    lanes[6][3] = np.nan
+    with pytest.raises(ValueError, match="lane 6"):
+        spacing.pair_spacings(lanes, 0.0)
+
+
+@pytest.mark.parametrize("table", [{}, {"s01": np.full(7, 25 * PS)},
+                                   {"s01": np.full(8, np.nan)}])
+def test_summary_refuses_missing_values(table):
+    with pytest.raises(ValueError):
+        spacing.summary(table)
+
+
+# lanes.txt as the deck writes it
+
+def write_lanes(path, shifts=None, stop=2.6e-9, points=None):
+    t = np.arange(0.0, stop, 0.5 * PS)
+    columns = [t]
+    for k in range(8):
+        edge = 0.05e-9 + k * PERIOD / 8 + (shifts or {}).get(k, 0.0)
+        columns.append(0.35 + 0.35 * np.sin(2 * np.pi * (t - edge) / PERIOD))
+    rows = np.column_stack(columns)
+    if points is not None:
+        rows = rows[:points]
+    header = "time " + " ".join(f"v(lane{k})" for k in range(8))
+    np.savetxt(path, rows, header=header, comments="", fmt="%.12e")
+
+
+def test_lanes_file_gives_the_known_spacings(tmp_path):
+    path = tmp_path / "lanes.txt"
+    write_lanes(path, shifts={6: 1.5 * PS})
+    values, t_last = spacing.lane_spacings(path, 0.35, 0.0)
+    expected = np.full(8, 25.0)
+    expected[5], expected[6] = 26.5, 23.5
+    assert values / PS == pytest.approx(expected, abs=0.01)
+    assert t_last == pytest.approx(2.6e-9, abs=1 * PS)
+
+
+def test_a_lanes_file_cut_short_fails(tmp_path):
+    path = tmp_path / "lanes.txt"
+    write_lanes(path, points=3000)          # 1.5 ns, about seven periods
+    with pytest.raises(ValueError, match="11 are needed"):
+        spacing.lane_spacings(path, 0.35, 0.0)
+
+
+def test_a_garbled_lanes_file_fails(tmp_path):
+    path = tmp_path / "lanes.txt"
+    write_lanes(path)
+    lines = path.read_text().splitlines()
+    lines[200] = lines[200][:40]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="line"):
+        spacing.lane_spacings(path, 0.35, 0.0)
+    with pytest.raises(ValueError, match="no such file"):
+        spacing.lane_spacings(tmp_path / "none.txt", 0.35, 0.0)
+
+
+# offsets in the deck
+
+CELLS = {
+    "inv": ".subckt inv a y vdd vss\n"
+           "Np y a vdd vdd pmos_rvt nfin=2 $ pull-up\n"
+           "Nn y a vss vss nmos_rvt nfin=1\n"
+           "Cw y vss {cwire}\n"
+           ".ends inv\n",
+    "load": ".subckt load a vss\nNg vss a vss vss nmos_rvt nfin=4\n.ends load\n",
+}
+DECK = "title\nx1 a b vdd 0 inv\nx2 b c vdd 0 inv\nxl c 0 load\nNtop c c 0 0 nmos_rvt nfin=1\n"
+
+
+def offsets(copies):
+    return [float(value) for value in
+            re.findall(r"delvtrand=\{(-?[\d.]+)\*vt_sigma\}", copies)]
+
+
+def test_every_instance_gets_its_own_copy_and_draws():
+    deck, copies = spacing.with_offsets(DECK, CELLS, np.random.default_rng(7), ("inv", "load"))
+    assert "x1 a b vdd 0 inv_x1" in deck and "x2 b c vdd 0 inv_x2" in deck
+    assert "xl c 0 load_xl" in deck
+    assert ".subckt inv_x1 a y vdd vss" in copies and ".ends inv_x2" in copies
+    draws = offsets(copies)
+    assert len(draws) == 5
+    assert len(set(draws)) == 5
+    assert "Ntop c c 0 0 nmos_rvt nfin=1\n" in deck      # the bench's own devices stay as they are
+    assert "nfin=2 delvtrand={" in copies and "$ pull-up" in copies
+    expected = np.random.default_rng(7).standard_normal(5)
+    assert draws == pytest.approx(expected, abs=1e-6)
+
+
+def test_blocks_left_out_keep_no_offsets_and_the_others_keep_theirs():
+    _, every = spacing.with_offsets(DECK, CELLS, np.random.default_rng(7), ("inv", "load"))
+    _, some = spacing.with_offsets(DECK, CELLS, np.random.default_rng(7), ("load",))
+    assert offsets(some) == offsets(every)[-1:]
+    assert ".subckt inv_x2" in some
+
+
+def test_a_nested_instance_or_a_set_offset_fails():
+    nested = dict(CELLS, load=".subckt load a vss\nxi a b 0 0 inv\n.ends load\n")
+    with pytest.raises(ValueError, match="subcircuit instance"):
+        spacing.with_offsets(DECK, nested, np.random.default_rng(1))
+    preset = dict(CELLS, load=".subckt load a vss\nNg vss a vss vss nmos_rvt delvtrand=0.01\n"
+                              ".ends load\n")
+    with pytest.raises(ValueError, match="already"):
+        spacing.with_offsets(DECK, preset, np.random.default_rng(1), ("load",))
+
+
+def test_the_header_must_give_vt_sigma(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VT_SIGMA", raising=False)
+    assert spacing.sigma_in(".param vt_sigma=0.015\n") == ".param vt_sigma=0.015\n"
+    with pytest.raises(ValueError, match="vt_sigma"):
+        spacing.sigma_in(".param vdd=0.7\n")
+    monkeypatch.setenv("SIGNOFF_VT_SIGMA", "0.015")
+    assert spacing.sigma_in(".param vdd=0.7\n").endswith(".param vt_sigma=0.015\n")
+
+
+# the model's threshold offset
+
+# Each device sits beside one with no offset whose gate drive is 15 mV smaller or larger, so an
+# offset that acts as a threshold shift gives the same drain current as one of them. In this model
+# a positive delvtrand strengthens nMOS and pMOS alike, as a 15 mV larger gate drive does.
+OFFSET_DECK = """delvtrand check
+.include {models}
+.temp 25
+vd d 0 0.7
+vg g 0 0.35
+vgl gl 0 0.335
+vgh gh 0 0.365
+vn0 d n0 0
+vn1 d n1 0
+vn2 d n2 0
+vn3 d n3 0
+vn4 d n4 0
+Nn0 n0 g 0 0 nmos_rvt nfin=2
+Nn1 n1 g 0 0 nmos_rvt nfin=2 delvtrand=0.015
+Nn2 n2 gl 0 0 nmos_rvt nfin=2
+Nn3 n3 g 0 0 nmos_rvt nfin=2 delvtrand=-0.015
+Nn4 n4 gh 0 0 nmos_rvt nfin=2
+vp0 p0 0 0
+vp1 p1 0 0
+vp2 p2 0 0
+vp3 p3 0 0
+vp4 p4 0 0
+Np0 p0 g d d pmos_rvt nfin=2
+Np1 p1 g d d pmos_rvt nfin=2 delvtrand=0.015
+Np2 p2 gh d d pmos_rvt nfin=2
+Np3 p3 g d d pmos_rvt nfin=2 delvtrand=-0.015
+Np4 p4 gl d d pmos_rvt nfin=2
+.control
+op
+let n0 = abs(i(vn0))
+echo "n0 = $&n0"
+let n1 = abs(i(vn1))
+echo "n1 = $&n1"
+let n2 = abs(i(vn2))
+echo "n2 = $&n2"
+let n3 = abs(i(vn3))
+echo "n3 = $&n3"
+let n4 = abs(i(vn4))
+echo "n4 = $&n4"
+let p0 = abs(i(vp0))
+echo "p0 = $&p0"
+let p1 = abs(i(vp1))
+echo "p1 = $&p1"
+let p2 = abs(i(vp2))
+echo "p2 = $&p2"
+let p3 = abs(i(vp3))
+echo "p3 = $&p3"
+let p4 = abs(i(vp4))
+echo "p4 = $&p4"
+echo run_complete
+.endc
+.end
+"""
+
+
+def test_delvtrand_moves_the_current_as_a_gate_shift(tmp_path):
+    folder = spice.prepare(tmp_path)
+    (folder / "offset.sp").write_text(OFFSET_DECK.format(models=spice.MODELS / "7nm_TT.pm"))
+    found = spice.figures(spice.run("offset.sp", folder))
+    for kind in ("n", "p"):
+        nominal, plus, weaker, minus, stronger = (found[f"{kind}{k}"] for k in range(5))
+        assert plus == pytest.approx(stronger, rel=1e-3)
+        assert minus == pytest.approx(weaker, rel=1e-3)
+        assert minus < nominal / 1.2 < nominal * 1.2 < plus
+
+
+def test_frequency_counts_whole_periods_over_every_lane(tmp_path):
+    path = tmp_path / "lanes.txt"
+    write_lanes(path, stop=0.7e-9)
+    data = spacing.measure.read_wrdata(path, [f"lane{k}" for k in range(8)])
+    assert spacing.frequency(data, 0.35) == pytest.approx(5e9, rel=1e-4)
+    short = {name: (t[t < 0.3e-9], v[t < 0.3e-9]) for name, (t, v) in data.items()}
+    with pytest.raises(spacing.TooSlow, match="whole periods"):
+        spacing.frequency(short, 0.35)
+
+
+# tuning each seed to the target
+
+class Ring:
+    """An oscillator whose bands are the nominal ones scaled by a seed's own factor."""
+
+    name = "fake"
+
+    def __init__(self, scale, kvco=1.16e9, vm=0.35):
+        self.scale, self.kvco, self.vm, self.runs = scale, kvco, vm, []
+
+    @staticmethod
+    def nominal(band):
+        return 6.45e9 * 0.978 ** band
+
+    def frequency(self, band, vctrl):
+        self.runs.append((band, vctrl))
+        return self.scale * self.nominal(band) + self.kvco * (vctrl - self.vm)
+
+
+def calibration(ring):
+    log = [(band, ring.vm, ring.nominal(band)) for band in (0, 31, 15, 7, 11, 13, 12)]
+    f_mid = ring.nominal(11)
+    return Calibration(11, ring.vm + (5e9 - f_mid) / ring.kvco, ring.kvco, f_mid, log,
+                       f_target=5e9)
+
+
+# nominal bands at 0.978 per code from 6.45 GHz: band 11 at scale 1, 1 at 0.8, 18 at 1.15
+@pytest.mark.parametrize("scale, band", [(1.0, 11), (0.8, 1), (1.15, 18)])
+def test_tuning_finds_the_band_and_vctrl_of_the_target(scale, band):
+    ring = Ring(scale)
+    found_band, vctrl, runs = spacing.tune(ring, calibration(ring), 0.7)
+    assert runs[-1][2] == pytest.approx(5e9, rel=spacing.TOLERANCE)
+    assert found_band == pytest.approx(band, abs=1)
+    assert 0.14 <= vctrl <= 0.56
+    assert len(runs) == len(ring.runs) <= spacing.TUNE_RUNS
+    if scale == 1.0:
+        assert len(runs) == 1
+
+
+def test_a_seed_that_no_band_brings_to_the_target_fails():
+    ring = Ring(0.6)
+    with pytest.raises(spacing.Unreachable, match="no band"):
+        spacing.tune(ring, calibration(ring), 0.7)
+
+
+def test_a_seed_too_slow_to_count_goes_to_the_fastest_band_once():
+    class Slow(Ring):
+        def frequency(self, band, vctrl):
+            f = super().frequency(band, vctrl)
+            if f < 4e9:
+                raise spacing.TooSlow("too slow")
+            return f
+
+    ring = Slow(0.75)
+    found_band, _, _ = spacing.tune(ring, calibration(ring), 0.7)
+    assert ring.runs[1] == (0, 0.35)
+    assert found_band == 0
+    with pytest.raises(spacing.Unreachable):
+        spacing.tune(Slow(0.5), calibration(Slow(0.5)), 0.7)

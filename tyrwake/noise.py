@@ -1,0 +1,308 @@
+"""Noise bench: random jitter estimated from the ring's sensitivity, device noise and the loop."""
+
+import argparse
+import copy
+import math
+import re
+import sys
+import time
+
+import numpy as np
+
+from . import calibrate, linear, measure, model, spice
+from . import noise_budget as budget
+from .block import split_cells
+
+CELLS = ["bias", "phasegen", "pfd", "pump", "canceller", "filter", "ring", "bandbank",
+         "buffer", "tapload"]
+BENCH = spice.ROOT / "bench"
+RATIO = 20
+FREF = 250e6
+TARGET = RATIO * FREF
+
+# Kicks: one every three periods, each a 20th of a period later in the cycle than the last.
+# Their sign alternates, so that the mean sensitivity does not walk the later kicks' phases
+# away from an even spread.
+KICKS = 20
+KICK_EVERY = 3
+FIRST_KICK = 1.0e-9
+KICK_WIDTH = 4e-12
+STAGE_CHARGE = 1e-15
+# The rail carries 200 fF, so its kicks are larger to move the edges well clear of the
+# runs' numerical noise.
+RAIL_CHARGE = 5e-15
+# 2 ps (100 points a period) halves the CPU of 1 ps
+STEP = 2e-12
+# output edges this many periods after a kick are left out while the amplitude recovers
+SETTLE = 1.5
+
+FROZEN_POINTS = 16
+STAGE_NODES = 8
+WAVES = ["lane0", "p0", "p1", "p2", "p3", "p4", "p5", "p6", "p7", "rail"]
+HELD = {"p0": "vh0", "p1": "vh1", "p2": "vh2", "p3": "vh3", "p4": "vh4", "p5": "vh5",
+        "p6": "vh6", "p7": "vh7", "rail": "vhrail", "rail_ring": "vhring"}
+SWEEP = "dec 10 1k 10g"
+
+# Figures of the architecture's noise and power budget for what is not simulated here: the eight
+# phase buffers, and the divider's edge with the reference path (phasegen).
+BUFFERS_BUDGET = 0.5e-12
+REFERENCE_BUDGET = 0.5e-12
+
+
+def probe_ring(text, split=False):
+    """The ring cell as ring_probe, with its internal rail node as a last port.
+
+    With split, the cell is ring_split and has two rail ports: rail for the devices whose drain
+    is on the rail (its source), and rail_ring for every device that draws from it. The frozen
+    points hold both at one voltage, so that the rail source's noise is read apart from the
+    inverters' own.
+    """
+    header = re.search(r"(?im)^\.subckt\s+ring\s+([^\n]*)$", text)
+    if not header:
+        raise ValueError("the netlist holds no ring cell")
+    body = text[header.end():]
+    if not re.search(r"(?im)^[a-z][^\n]*\srail\s", body):
+        raise ValueError("the ring cell has no node named rail")
+    name, ports = ("ring_split", "rail rail_ring") if split else ("ring_probe", "rail")
+    if split:
+        lines = []
+        for line in body.split("\n"):
+            tokens = line.split()
+            if tokens and tokens[0][0] in "Nn" and len(tokens) > 4 and tokens[1] != "rail":
+                tokens[2:5] = ["rail_ring" if node == "rail" else node for node in tokens[2:5]]
+                line = " ".join(tokens)
+            lines.append(line)
+        body = "\n".join(lines)
+    text = text[:header.start()] + f".subckt {name} {header.group(1).strip()} {ports}" + body
+    return re.sub(r"(?im)^\.ends\s+ring\s*$", f".ends {name}", text)
+
+
+def lay(ctx, name):
+    """A run folder under the bench's, with the corner header, the cells and ring_probe."""
+    folder = spice.prepare(ctx.folder / name)
+    cells = split_cells(ctx.netlist)
+    (folder / "ip").mkdir(exist_ok=True)
+    for cell, text in cells.items():
+        (folder / "ip" / f"{cell}.sp").write_text(text)
+    (folder / "ip" / "ring_probe.sp").write_text(probe_ring(cells["ring"]))
+    (folder / "ip" / "ring_split.sp").write_text(probe_ring(cells["ring"], split=True))
+    (folder / "corner.inc").write_text(ctx.header)
+    return folder
+
+
+def kick_source(node, times, charges, width=KICK_WIDTH):
+    """A current source of triangular pulses into node, each of its own charge."""
+    points = ["0 0"]
+    for t, charge in zip(times, np.broadcast_to(charges, np.shape(times))):
+        height = 2 * charge / width
+        points.append(f"{t - width / 2:.6e} 0 {t:.6e} {height:.6e} {t + width / 2:.6e} 0")
+    return f"ikick 0 {node} pwl(\n" + "\n".join(f"+ {line}" for line in points) + ")\n"
+
+
+def kick_times(frequency):
+    period = 1 / frequency
+    kicks = FIRST_KICK + np.arange(KICKS) * (KICK_EVERY + 1 / KICKS) * period
+    return kicks, kicks[-1] + (KICK_EVERY + 0.5) * period
+
+
+def kick_charges(charge):
+    return charge * (-1.0) ** np.arange(KICKS)
+
+
+def oscillator_run(folder, band, vctrl, node, charge, frequency):
+    """One run of bench/noise_isf.sp; its waveforms by name."""
+    kicks, stop = kick_times(frequency)
+    (folder / "kick.inc").write_text(kick_source(node, kicks, kick_charges(charge)))
+    text = calibrate.set_params((BENCH / "noise_isf.sp").read_text(),
+                                {"band": band, "vctrl": vctrl, "stop": stop, "step": STEP})
+    (folder / "isf_run.sp").write_text(text)
+    spice.run("isf_run.sp", folder)
+    waves = model.read_table(folder / "isf.txt", WAVES)
+    spice.reached_end(waves["lane0"][0][-1], stop, f"{folder.name}/isf_run.sp")
+    return waves
+
+
+def run_frequency(waves, vdd):
+    edges = measure.crossings(*waves["lane0"], vdd / 2, "rise")
+    edges = edges[edges > FIRST_KICK / 2]
+    if edges.size < 10:
+        raise ValueError(f"the unkicked run gave {edges.size} output edges")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def sensitivity(unkicked, kicked, charge, frequency, vdd):
+    """Kick phases (cycles of p0) and the phase change per charge (rad/C) at each."""
+    kicks, _ = kick_times(TARGET)
+    half = vdd / 2
+    return budget.isf_samples(kicks, measure.crossings(*kicked["p0"], half, "rise"),
+                              measure.crossings(*unkicked["lane0"], half, "rise"),
+                              measure.crossings(*kicked["lane0"], half, "rise"),
+                              kick_charges(charge), frequency, SETTLE)
+
+
+def frozen_points(waves, vdd, count=FROZEN_POINTS):
+    """Phases of the last whole cycle of p0 and every held node's voltage at each."""
+    rises = measure.crossings(*waves["p0"], vdd / 2, "rise")
+    if rises.size < 3:
+        raise ValueError(f"the unkicked run gave {rises.size} rising edges on p0")
+    start, end = rises[-2], rises[-1]
+    phases = np.arange(count) / count
+    times = start + phases * (end - start)
+    voltages = {node: np.interp(times, *waves[node]) for node in HELD if node in waves}
+    voltages["rail_ring"] = voltages["rail"]
+    return phases, voltages
+
+
+def freeze_noise(folder, vctrl, phases, voltages):
+    """Noise current (A^2/Hz) into p0 and into the rail at each frozen point."""
+    lines = []
+    for index in range(phases.size):
+        lines += [f"alter {HELD[node]} dc = {voltages[node][index]:.6f}" for node in HELD]
+        # each noise analysis makes a spectrum plot and an integrated one
+        lines += [f"noise v(s0) vh0 {SWEEP}", f"setplot noise{4 * index + 1}",
+                  f"wrdata freeze_p0_{index}.txt onoise_spectrum",
+                  f"noise v(srail) vhrail {SWEEP}", f"setplot noise{4 * index + 3}",
+                  f"wrdata freeze_rail_{index}.txt onoise_spectrum"]
+    text = (BENCH / "noise_freeze.sp").read_text().replace("* frozen points\n",
+                                                           "\n".join(lines) + "\n")
+    text = calibrate.set_params(text, {"vctrl": vctrl})
+    (folder / "freeze.sp").write_text(text)
+    spice.run("freeze.sp", folder)
+    stage, rail = [], []
+    for index in range(phases.size):
+        f, s = budget.read_spectrum(folder / f"freeze_p0_{index}.txt")
+        stage.append(s)
+        f_rail, s = budget.read_spectrum(folder / f"freeze_rail_{index}.txt")
+        if f_rail.shape != f.shape or not np.allclose(f_rail, f):
+            raise ValueError("the frozen points' sweeps differ")
+        rail.append(s)
+    return f, np.array(stage), np.array(rail)
+
+
+def pump_noise(folder, code, vlock):
+    """On-state pump output noise and the filter's own noise current into vctrl, A^2/Hz.
+
+    They run as two decks: at ff (-40 C) the deck with both found no operating point, while
+    each alone does.
+    """
+    for name, values in (("noise_pump", {"code": code, "vlock": vlock}),
+                         ("noise_filter", {"vlock": vlock})):
+        text = calibrate.set_params((BENCH / f"{name}.sp").read_text(), values)
+        (folder / f"{name}.sp").write_text(text)
+        spice.run(f"{name}.sp", folder)
+    return (budget.read_spectrum(folder / "pump_noise.txt"),
+            budget.read_spectrum(folder / "filter_noise.txt"))
+
+
+def spectra(f, loop, fitted, isf, frozen, pump, filter_noise):
+    """Phase noise at the output (rad^2/Hz) by source."""
+    (x_stage, h_stage), (x_rail, h_rail) = isf
+    phases, f_frozen, s_stage, s_rail = frozen
+    high_pass = budget.error_transfer(loop, f)
+    found = {
+        "ring_stages": budget.oscillator_noise(f, x_stage, h_stage, phases, f_frozen, s_stage,
+                                               nodes=STAGE_NODES) * high_pass,
+        "ring_rail": budget.oscillator_noise(f, x_rail, h_rail, phases, f_frozen, s_rail)
+        * high_pass,
+        "pump": fitted.treset * FREF * budget.resample(*pump, f)
+        * budget.current_to_phase(loop, f, fitted.gc),
+        "filter": budget.resample(*filter_noise, f) * budget.filter_to_phase(loop, f),
+        "reference": budget.shaped_for_jitter(REFERENCE_BUDGET, TARGET, f,
+                                              budget.reference_transfer(loop, f)),
+        "buffers": np.full_like(f, budget.flat_for_jitter(BUFFERS_BUDGET, TARGET)),
+    }
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--workers", type=int, default=spice.WORKERS,
+                        help="runs side by side (one core each)")
+    args = parser.parse_args(argv)
+    spice.WORKERS = max(1, args.workers)
+
+    ctx = spice.Context("noise", args.corner, blocks=CELLS)
+    missing = [cell for cell in CELLS
+               if not re.search(rf"(?im)^\.subckt\s+{cell}\s", ctx.netlist)]
+    if missing:
+        print(f"error: cells missing from the netlist: {', '.join(missing)}", file=sys.stderr)
+        return 1
+    own_start = time.process_time()
+
+    try:
+        cal = calibrate.find(ctx, target=TARGET)
+        code = calibrate.gain_trim(RATIO, cal.kvco)
+        print(f"# corner {ctx.corner}, N = {RATIO}, band {cal.band}, vctrl {cal.vctrl:.4f} V, "
+              f"Kvco {cal.kvco / 1e9:.3f} GHz/V, icp code {code}, "
+              f"calibration CPU {cal.cpu_s:.0f} s")
+
+        def unkicked_chain():
+            waves = oscillator_run(lay(ctx, "unkicked"), cal.band, cal.vctrl, "p0", 0.0, TARGET)
+            phases, voltages = frozen_points(waves, ctx.vdd)
+            f, s_stage, s_rail = freeze_noise(lay(ctx, "freeze"), cal.vctrl, phases, voltages)
+            return waves, (phases, f, s_stage, s_rail)
+
+        def fit():
+            work = copy.copy(ctx)
+            work.folder = spice.prepare(ctx.folder / "fit")
+            return model.fit_step(work, cal.band, code, cal.vctrl, TARGET, cal.kvco)
+
+        (unkicked, frozen), stage, rail, fitted, (pump, filter_noise) = spice.parallel(
+            unkicked_chain,
+            lambda: oscillator_run(lay(ctx, "kick_p0"), cal.band, cal.vctrl, "p0",
+                                   STAGE_CHARGE, TARGET),
+            lambda: oscillator_run(lay(ctx, "kick_rail"), cal.band, cal.vctrl, "rail",
+                                   RAIL_CHARGE, TARGET),
+            fit,
+            lambda: pump_noise(lay(ctx, "pump"), code, cal.vctrl))
+
+        frequency = run_frequency(unkicked, ctx.vdd)
+        isf = (sensitivity(unkicked, stage, STAGE_CHARGE, frequency, ctx.vdd),
+               sensitivity(unkicked, rail, RAIL_CHARGE, frequency, ctx.vdd))
+        loop = fitted.loop(RATIO)
+        f = budget.band_grid()
+        found = spectra(f, loop, fitted, isf, frozen, pump, filter_noise)
+    except (spice.SimulationError, ValueError, RuntimeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    total = sum(found.values())
+    rj = budget.jitter_rms(f, total, TARGET)
+    shares = {name: budget.jitter_rms(f, s, TARGET) for name, s in found.items()}
+
+    print(f"# oscillator {frequency / 1e9:.4f} GHz unkicked; loop: Icp*R*g_c "
+          f"{loop.gain_v:.4f} V, g_c {fitted.gc:.3f}, carry {fitted.carry:.3f}, reset "
+          f"{fitted.treset * 1e12:.1f} ps, delay {loop.td * 1e9:.2f} ns, bandwidth "
+          f"{linear.bandwidth(loop) / 1e6:.2f} MHz")
+    for label, (x, h) in zip(("p0", "rail"), isf):
+        rms, mean = budget.isf_stats(x, h)
+        print(f"# sensitivity of {label} from {x.size} kicks: rms {rms * 1e-15:.4f} rad/fC, "
+              f"mean {mean * 1e-15:.4f} rad/fC, from {h.min() * 1e-15:.4f} to "
+              f"{h.max() * 1e-15:.4f} rad/fC")
+    phases, f_frozen, s_stage, s_rail = frozen
+    for label, s in (("p0", s_stage), ("rail", s_rail)):
+        floors = [budget.white_floor(f_frozen, row) for row in s]
+        low = budget.resample(f_frozen, s, np.array([10e3]))[:, 0]
+        print(f"# noise current into {label} over {phases.size} frozen points: white "
+              f"{min(floors):.3g} to {max(floors):.3g} A^2/Hz, at 10 kHz "
+              f"{low.min():.3g} to {low.max():.3g} A^2/Hz")
+    free = (found["ring_stages"] + found["ring_rail"]) / budget.error_transfer(loop, f)
+    at_1mhz = np.interp(np.log(1e6), np.log(f), free)
+    print(f"# free-running ring at 1 MHz offset: {10 * math.log10(at_1mhz / 2):.1f} dBc/Hz")
+    print("# source  jitter_ps  share_of_variance_pct  (schematic estimate; buffers and "
+          "reference are the noise budget's figures)")
+    for name, value in shares.items():
+        print(f"# {name:12s} {value * 1e12:.3f}  {100 * value ** 2 / rj ** 2:.1f}")
+
+    header = (f"phase noise at the output by source, rad^2/Hz one-sided, corner {ctx.corner}, "
+              f"schematic estimate, N = {RATIO}, {TARGET / 1e9:.1f} GHz\nrj_ps {rj * 1e12:.4f}")
+    budget.write_spectra(ctx.folder / "spectra.txt", f, dict(found, total=total), header)
+
+    print(f"rj_ps = {rj * 1e12:.4f}")
+    print(f"cpu_s = {spice.cpu_seconds() + time.process_time() - own_start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -49,7 +49,9 @@ unless the run column says otherwise. A row marked missed or not built stands in
 | wake_error | at most 100 ppm | 19.14 | 0.21 | 5.74 | same |
 | supply_jitter | at most 20 ps | 1.17 | 3.65 | 1.75 | model bench, fitted Ks, linear calculation |
 | logic_failures, logic_cases, logic_reset | 0, at least 5, 0 | 0, 11, 0 | | | logic bench: RTL around the model through d_cosim, and the reset test in Icarus (tt only) |
-| random_jitter, phase_spacing, slack and route rows | | not built | | | |
+| random_jitter | at most 4 ps | 7.91 (missed) | 7.44 (missed) | 7.65 (missed) | noise bench, schematic estimate from charge-kick sensitivities and .noise, outside sign-off (`python3 -m tyrwake.noise`) |
+| phase_spacing | at most 3 ps | 9.08 (missed) | 8.95 (missed) | 9.50 (missed) | spacing bench, schematic, 20 seeds of threshold mismatch, outside sign-off (`python3 -m tyrwake.spacing`); 1 to 3 seeds per corner reach 5.0 GHz in no band, so under sign-off the bench fails |
+| slack and route rows | | not built | | | |
 
 The loop decks start at rest: the detector is cleared, the reference chain sits outside S1 and the
 canceller is in bypass while cancel_req is low, so the first edge the detector sees is the first
@@ -146,6 +148,9 @@ Each takes `CORNER` (tt, ss, ff) and `N` (16 to 20).
 | `make model` | the model bench: blocks measured at the corner, the fitted model, bandwidth, peaking, wake and supply figures |
 | `make wake`, `make supply` | the same model bench, which prints the wake and supply figures |
 | `make logic` | the logic's cases around the model through d_cosim, and its reset test in Icarus |
+| `make noise` | the random-jitter estimate at the corner, and its plot of phase noise by source |
+| `make spacing` | the phase spacing bench: ring, banks and buffers at 5.0 GHz with 20 seeds of threshold mismatch |
+| `make crossings` | each block's bench at the four crossings (no CORNER), judged against its block note, into `doc/crossings.md` (about 2.3 hours of one core) |
 | `make bench-NAME` | a block bench from `bench/` (pump, canceller, filter, ring, divider, ...) |
 
 ## Layout

@@ -1,0 +1,133 @@
+# Random jitter estimate
+
+ngspice's devices make no noise in a transient and it has no periodic noise analysis, so the
+random jitter of tyrwake is an estimate. We take each source's sensitivity from a simulation and
+its noise from a small-signal .noise analysis at the bias it sees in lock, and a Python budget
+turns the two into phase noise at the output and integrates it from 10 kHz to 100 MHz. The jitter
+of a noiseless transient is never read as random jitter here. Every figure below is a schematic
+estimate, and the buffer and reference rows are the architecture's noise budget figures, not
+simulations.
+
+The bench is `python3 -m tyrwake.noise --corner tt|ss|ff` (tyrwake/noise.py, with the budget in
+tyrwake/noise_budget.py). Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and runs
+in $SIGNOFF_DIR; outside it the run folder is build/run/noise/CORNER. It prints `rj_ps` (the
+specification's random jitter row and its stretch row), one comment line for each source and
+`cpu_s`, and writes spectra.txt, the phase noise of every source on the integration grid.
+
+## Operating point
+
+The bench first tunes the transistor oscillator (bias, ring, band banks, buffers and tap loads)
+to 5.0 GHz with the calibration the loop bench uses (`calibrate.find`): a binary search on the
+band at vm, then vctrl from the local gain. The pump code is the logic's gain trim for N = 20
+at that gain. The loop's transfer functions come from `model.fit_step` at the same band, code
+and corner, which measures the charge path on transistors: Icp·R, g_c, the canceller's carry and
+hand-over delay, and the detector's reset delay. `linear.Loop` then gives G(f).
+
+## Ring
+
+The ring's sensitivity comes from charge kicks. bench/noise_isf.sp is the oscillator bench with
+the ring's internal rail brought out as a port (`ring_probe`, made from the ring cell's own text)
+and a current source into one node. One transient carries 20 triangular kicks of 1 fC (4 ps wide)
+into p0, one every three periods and each a twentieth of a period later in the cycle. Their sign
+alternates, so that the mean sensitivity does not drift the later kicks away from an even spread
+of phases. A second transient kicks the rail with 5 fC, and a third has the same pulses at zero
+height, so that it keeps the same breakpoints. The edge shift after a kick is lane0's mean shift
+against the unkicked run from 1.5 periods after it to the next kick, and the kick's own share is
+the change from the shift before it. A later edge is a phase lag, so
+
+    h(x) = -2π f0 Δt / q    (rad/C, with x the kick's phase after p0's rising edge)
+
+which is Γ(x)/q_max in the terms of Hajimiri and Lee (A general theory of phase noise in
+electrical oscillators), without the need to know q_max.
+
+The noise current comes from bench/noise_freeze.sp. It holds all eight ring nodes and the rail
+at the voltages that the unkicked run passes through at 16 points of its last cycle, and reads
+the current of the holding sources through a noiseless 1 V/A current-controlled source. Its ring
+is `ring_split`, the ring cell with the rail cut in two: the devices whose drain is on the rail
+(the rail source's cascode, the stop switch) keep `rail`, and every inverter draws from
+`rail_ring`. Both are held at the rail's voltage, so the current into `rail` is the rail source's
+own noise, and the inverters' noise is counted once, at their stage nodes. At each point one
+.noise analysis gives the noise current into p0 and one the noise current of the rail source,
+from 1 kHz to 10 GHz. Every .noise deck uses the sparse solver, because KLU gives wrong
+noise results. The white floor of each point is its lowest value above 100 MHz and the rest is
+taken as flicker. The free-running phase noise of one node is then
+
+    S_φ(f) = [ <h²·S_white> + <h·sqrt(S_flicker(f))>² ] / (2πf)²
+
+with < > the mean over the cycle and S_φ one-sided, so L(f) = S_φ/2. The second term is how the
+sensitivity's DC part turns 1/f current into 1/f³ phase noise. The eight stage nodes are alike,
+shifted by an eighth of a period, so the stage term is taken eight times. The loop high-passes
+the ring's noise by |1/(1+G)|².
+
+## Pump and filter
+
+bench/noise_pump.sp holds the pump's output at the lock voltage with up and dn both on at the trim
+code, and reads its output current noise the same way. In lock both sources drive the output only
+for about the reset delay of each reference cycle, so the on-state noise is scaled by
+t_reset·f_ref, with t_reset from the charge-path fit. The noise reaches the filter as the pump's
+charge does, scaled by g_c and the canceller's carry. A second deck holds vctrl with the presets
+off and reads the filter's own noise current, which is the Norton equivalent of the series
+resistor's noise (4kT/R at high frequency). Both are turned into phase by |Z(f)|·Kvco/f and the
+loop's |1/(1+G)|².
+
+The filter runs in a deck of its own, bench/noise_filter.sp, because at ff (-40 °C) a deck with
+bias, pump and filter together found no operating point ("Timestep too small" on the bias's enable
+node after gmin and source stepping), while each part alone finds one at once.
+
+## Buffers, divider and reference
+
+These are not simulated. The eight buffers are given their noise budget figure, 0.5 ps, as flat
+phase noise at the output. The divider's edge and the reference path (phasegen) are given 0.5 ps
+as well, shaped by the closed loop |G/(1+G)|². The 500 MHz input's own noise is outside the IP and
+is left out.
+
+## What the estimate leaves out
+
+- Noise of a pMOS inverter device flows from the rail into its stage node. It is counted at the
+  stage node only. That overstates it, because the same charge leaves the rail, whose
+  sensitivity has the same sign.
+- The flicker of all devices on one node is treated as one source with one modulation over the
+  cycle.
+- The kicks are linear only for small charges. 1 fC is a sizeable share of a stage node's charge
+  swing (the nodes swing from 0 to the rail, about 0.38 V at tt), and 5 fC moves the rail by
+  about 25 mV. Linearity has not been checked with smaller kicks. The alternating sign largely
+  cancels the even-order error in the mean.
+- The switch noise of the band banks, the window comparator's kickback and the canceller's kT/C
+  noise are not counted.
+- Nothing is checked against a transient with seeded noise sources yet.
+
+## Results
+
+Schematic estimates from `python3 -m tyrwake.noise --corner CORNER --workers 1`, run outside
+signoff with one simulation at a time. Jitter is rms over 10 kHz to 100 MHz at 5.0 GHz, N = 20.
+The buffer and reference rows are the noise budget's figures, not simulations.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| rj_ps, total (limit 4, stretch 3) | 7.906 | 7.437 | 7.648 |
+| ring rail source | 7.039 | 6.349 | 6.938 |
+| ring stage nodes (eight) | 3.479 | 3.757 | 3.089 |
+| pump, on for the reset delay | 0.519 | 0.551 | 0.500 |
+| filter resistor | 0.281 | 0.277 | 0.261 |
+| reference and divider (budget) | 0.500 | 0.500 | 0.500 |
+| buffers (budget) | 0.500 | 0.500 | 0.500 |
+| free-running ring at 1 MHz, dBc/Hz | -68.2 | -69.5 | -68.1 |
+| sensitivity of p0, rms and mean, rad/fC | 0.0945, 0.0580 | 0.0977, 0.0525 | 0.0836, 0.0543 |
+| sensitivity of the rail, rad/fC | 0.119 | 0.106 | 0.114 |
+| loop bandwidth from the fit, MHz | 12.19 | 9.70 | 13.58 |
+| reset delay from the fit, ps | 55.1 | 72.0 | 44.4 |
+| bench CPU, s | 366 | 383 | 363 |
+
+The specification's random jitter row is missed at every corner, by about a factor of two, and so
+is the stretch row. The ring's rail source gives 73 to 82 % of the variance and the stage
+nodes 16 to 26 %. The failure note on the ring's rail gives the cause and where a fix must start.
+
+The CPU is one core for every run. It goes to calibration (25 to 36 s), three oscillator
+transients of about 13 ns at a 2 ps step, the charge-path fit of the model, and under 10 s for
+the 34 .noise analyses. Under signoff the runs go side by side (tyrwake.spice.parallel), so
+the wall clock is shorter than the CPU.
+
+![phase noise by source at tt](plots/noise_tt.png)
+
+The plot is drawn from the bench's spectra.txt by
+`python3 -m tyrwake.noise_plot build/run/noise/tt/spectra.txt doc/plots/noise_tt.png`.

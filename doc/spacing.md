@@ -1,0 +1,96 @@
+# Phase spacing bench
+
+The spacing bench measures how far the eight lane clocks stand from their ideal 25 ps spacing at
+5.0 GHz when every transistor carries its own threshold offset. It runs the bias block, the ring,
+eight band banks, eight buffers into their 30 fF lanes and a tap load on every tap, as the
+oscillator bench does, and no phase trim. `python3 -m tyrwake.spacing --corner CORNER` runs it
+outside sign-off in build/run/spacing/CORNER. Under signoff it is a command bench and takes its
+cells and corner header from SIGNOFF_NETLIST and SIGNOFF_HEADER.
+
+## How it works
+
+1. The oscillator without mismatch is calibrated to 5.0 GHz with `calibrate.find`, which gives the
+   band nearest the target at vm and the vctrl for 5.0 GHz in it.
+2. For each of 20 fixed seeds (named s01 to s20, numpy seeds 4101 to 4120) the deck
+   bench/spacing.sp is written with every cell instance on its own renamed copy of the cell. Each
+   transistor line of each copy gets `delvtrand={z*vt_sigma}`, with z drawn from
+   `numpy.random.default_rng(seed)` in deck order, so the eight buffers and the eight band banks
+   each get their own draws and vt_sigma (15 mV) comes from the corner header. The bench's own two
+   diode loads on the unused bias outputs carry no offset.
+3. Each seed is tuned to 5.0 GHz within 0.1 %, as the band search and the loop would do, with short
+   4 ps runs: secant steps on vctrl, and a move to the band that the nominal bands, scaled by the
+   seed's own frequency, put nearest the target when vctrl would leave the loss-of-lock taps
+   (0.2 and 0.8 of vdd). Seeds that need vctrl outside the search window (0.3 to 0.7 of vdd) are
+   listed.
+4. The measured run starts from the oscillator bench's snapshot, drops the first 0.6 ns and takes
+   ten periods of lane 0 after it. The rising crossings of every lane at vdd/2 give the eight
+   adjacent spacings, lane k to lane k+1 and lane 7 to the next edge of lane 0. Each spacing is
+   averaged over the ten periods.
+
+Lane k follows lane k-1 by T/8, because ring node p(k+1) lags p(k) by one inverter delay and each
+buffer inverts twice. A lane whose edge does not fall between its neighbours', or a missing edge,
+fails the measurement.
+
+The bench prints every seed's band, vctrl, tuning runs, frequency and spacings as comments, then:
+
+| Figure | Meaning |
+|---|---|
+| error_ps | worst abs(spacing - 25 ps) over the eight pairs and all seeds |
+| mean_ps | mean spacing over all pairs and seeds |
+| sigma_ps | standard deviation of the spacings over all pairs and seeds |
+| cpu_s | CPU of every ngspice run of the bench, calibration included |
+
+The worst seed and pair follow as a comment. A seed that no band brings to 5.0 GHz with vctrl
+between the taps has no spacing at 5.0 GHz, so the bench then prints the other seeds' figures only
+as comments and exits non-zero. Any simulation error or a run that ends before its stop time fails
+the bench too.
+
+`--seeds`, `--blocks` (offsets on some blocks only), `--held` (band and vctrl of the oscillator
+without mismatch, not tuned), `--step` and `--workers` serve diagnosis. Seeds run in chains beside
+each other through `spice.parallel` (four by default).
+
+## Threshold offset in the model
+
+The ASAP7 BSIM-CMG OSDI model takes `delvtrand` on the instance line. A one-device deck at tt
+(nmos_rvt and pmos_rvt, 2 fins, 0.35 V gate drive, 0.7 V across) shows that an offset of +15 mV
+gives exactly the drain current of a device without offset and 15 mV more gate drive (within
+0.1 %), and -15 mV that of 15 mV less. A positive offset strengthens nMOS and pMOS alike. At this
+bias 15 mV moves the current by about 35 % (nMOS, 2.85 to 5.41 uA around 4.00 uA). The check is
+`test_delvtrand_moves_the_current_as_a_gate_shift` in tests/test_spacing.py.
+
+## Step size
+
+Seed s01 at tt, tuned at 4 ps and measured at three largest steps (schematic). These runs took
+their ten periods after 1.0 ns; the bench now starts at 0.6 ns and gave s01 the same spacings at
+4 ps within 0.01 ps.
+
+| Largest step | error of s01 (ps) | frequency (GHz) | CPU of the seed (s) |
+|---|---|---|---|
+| 1 ps | 3.002 | 5.0084 | 32 |
+| 2 ps | 3.010 | 5.0065 | 23 |
+| 4 ps | 3.043 | 4.9988 | 11 |
+
+The 4 ps figure agrees with the 1 ps one within 0.05 ps, so the bench runs at 4 ps. Most of the
+difference is the frequency, which is tuned at 4 ps; against T/8 of each run the worst pair agrees
+within 0.01 ps. A run without mismatch settles from the snapshot to within 0.01 ps of its final
+spacings by 0.75 ns.
+
+## Results
+
+Schematic, `python3 -m tyrwake.spacing --corner CORNER --workers 1`, 20 seeds, 4 ps step.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| error_ps over the tuned seeds | 9.08 (missed) | 8.95 (missed) | 9.50 (missed) |
+| mean_ps | 25.01 | 24.99 | 25.00 |
+| sigma_ps | 2.68 | 2.54 | 2.95 |
+| worst seed and pair | s03, lane 7 to 0 | s03, lane 7 to 0 | s06, lane 1 to 2 |
+| seeds that reach 5.0 GHz in no band | s19 | s06, s15, s19 | s17 (too fast), s19 |
+| seeds with vctrl outside the search window | s14 | s10 | none |
+| CPU (s), calibration included | 371 | 336 | 450 |
+
+The row misses at every corner by a factor of three, and one to three seeds of twenty cannot be
+tuned to 5.0 GHz, so the bench exits non-zero and prints the figures above only as comments. The ring and the buffers set the error in about equal
+parts (failure note on the phase spacing error), and the ring's own bias shares set the frequency
+spread (failure note on the ring frequency spread). Without tuning, band 9 at 0.3068 V, seed s01
+ran at 4.45 GHz, so a figure read with vctrl held would mostly measure the frequency.
