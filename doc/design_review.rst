@@ -65,7 +65,11 @@ block runs and a clean-clone run of the whole sign-off.
        5.4 ps (limit 3 ps).
      - serious
      - Every edge-setting ring and buffer device is four repeated instances.
-     - Built into ring and buffer. The spacing bench is pending.
+     - Built into ring and buffer. Not enough: the spacing bench (``python3 -m tyrwake.spacing``,
+       schematic, 20 seeds, each retuned to 5.0 GHz) gives 9.08, 8.95 and 9.50 ps at tt, ss and
+       ff, set by the ring's main inverters and the buffers' input stages, and 1 to 3 seeds a
+       corner reach 5.0 GHz in no band (failure notes "Phase spacing error with threshold
+       mismatch" and "Ring frequency spread with threshold mismatch"). Pending.
    * - 7
      - The supply-ripple expression had the wrong units, and at the 6 MHz bandwidth floor it gave
        23 ps peak-to-peak (limit 20 ps).

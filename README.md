@@ -93,26 +93,30 @@ processes as it has cores, because on this machine an extra process only slows t
 copies of one oscillator deck took 12.3 s of CPU each and twelve took 14.0 s, for the same work done
 per second (one alone took 9.9 s).
 
-CPU of each bench at each corner in that run (one core each, seconds, every run of the bench
-included, `os.wait4` on each ngspice process):
+CPU of each bench at each corner in the last clean-clone run, which has the noise and spacing
+benches too (one core each, seconds, every run of the bench included, `os.wait4` on each ngspice
+process). Every other figure of that run is the same as in the run above:
 
 | Bench | tt | ss | ff | What takes it |
 |---|---|---|---|---|
-| bands, 64 oscillator runs | 209 | 228 | 222 | two chains of 32 runs |
-| model | 346 | 363 | 414 | ring fit 85 to 95, divider 28 to 32, pump 18 to 24, charge path 121 to 188, model runs 85 to 90 |
-| loop | 1290 | 1221 | 1772 | calibration 38 to 44, probe 74 to 129, settling run 615 to 856, model comparison 131 to 155, transistor check 357 to 584 |
-| spur | 921 | 898 | 1401 | calibration 37 to 45, probe 83 to 122, one lock run of the whole deck 769 to 1230 |
-| logic | 746 | | | eleven d_cosim cases (no corner) |
-| fault pump_trim_swapped | 351 | 328 | 321 | the model bench on the patched copy |
-| fault bandbank_wrong_node | 183 | 209 | 179 | the bands bench on the patched copy |
+| bands, 64 oscillator runs | 202 | 214 | 220 | two chains of 32 runs |
+| noise | 366 | 336 | 522 | calibration, three kick transients of the ring, .noise of the ring at 16 points, of the pump and of the filter, the charge-path fit |
+| spacing | 463 | 440 | 499 | calibration and 20 seeds, each retuned to 5.0 GHz |
+| model | 390 | 397 | 420 | ring fit 80 to 113, divider 31 to 38, pump 22 to 24, charge path 130 to 206, model runs about 85 |
+| loop | 1421 | 1440 | 1933 | calibration, probe 78 to 113, settling run 679 to 963, model comparison 130 to 167, transistor check 440 to 636 |
+| spur | 1032 | 990 | 1468 | calibration, probe 84 to 112, one lock run of the whole deck 864 to 1299 |
+| logic | 782 | | | eleven d_cosim cases (no corner) |
+| fault pump_trim_swapped | 383 | 390 | 292 | the model bench on the patched copy |
+| fault bandbank_wrong_node | 206 | 227 | 211 | the bands bench on the patched copy |
 | fault logic_search_direction | 47 | | | the logic's cases in Icarus on the patched copy (simulation CPU it prints), and the same on a clean copy |
 
-The whole `.ci/run` took 35 minutes on 8 cores and 11,866 s (3.30 hours) of CPU: the spec check
-29 minutes and the faults 6 minutes. Both are over the 30 minutes and 3 hours that the sign-off
-must fit, so cpu_budget stays in `signoff/pending`, with the three attempts recorded in the failure
-note "Sign-off over its time and CPU budget". The longest chains are the spur bench at ff (24
-minutes, most of it the 94 ns whole-deck run) and the loop bench at ff, which starts after the
-bands and model benches have freed their slots and runs 22 minutes.
+The whole `.ci/run` took 41 minutes on 8 cores and 15,527 s (4.31 hours) of CPU: the spec check
+35 minutes and the faults 6.5 minutes. Without the noise and spacing benches (the run above) it
+took 35 minutes and 11,866 s (3.30 hours). Both are over the 30 minutes and 3 hours that the
+sign-off must fit, so cpu_budget stays in `signoff/pending`, with the three attempts recorded in
+the failure note "Sign-off over its time and CPU budget". The longest chains are the spur bench
+at ff (24 minutes, most of it the 94 ns whole-deck run) and the loop bench at ff (19 to 22
+minutes), which starts after the bands, noise, spacing and model benches have freed their slots.
 
 ## What it needs
 

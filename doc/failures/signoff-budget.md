@@ -12,6 +12,7 @@ The whole sign-off must finish in 30 minutes on 8 cores and within 3 hours of CP
 | 2, at 043cb48 | independent runs of a bench side by side (loop, model, bands), the charge path at 4 ps, the probe run cut from 18 to 9.6 ns | 35:31 | 12,659 s (3.52 h) |
 | 2, at c3284a9 | the same, each run taking a core lock when one is free | 35:41 | 12,692 s (3.53 h) |
 | 3, at 812c2e1 | runs beside a bench's chain wait while the machine is full, calibration runs stop at 1.55 ns | 35:11 | 11,866 s (3.30 h) |
+| at 7eafa47 | the noise and spacing benches added to the sign-off | 41:18 | 15,527 s (4.31 h) |
 
 ## Cause
 
