@@ -49,8 +49,8 @@ unless the run column says otherwise. A row marked missed or not built stands in
 | wake_error | at most 100 ppm | 19.14 | 0.21 | 5.74 | same |
 | supply_jitter | at most 20 ps | 1.17 | 3.65 | 1.75 | model bench, fitted Ks, linear calculation |
 | logic_failures, logic_cases, logic_reset | 0, at least 5, 0 | 0, 11, 0 | | | logic bench: RTL around the model through d_cosim, and the reset test in Icarus (tt only) |
-| random_jitter | at most 4 ps | 7.91 (missed) | 7.44 (missed) | 7.65 (missed) | noise bench, schematic estimate from charge-kick sensitivities and .noise, outside sign-off (`python3 -m tyrwake.noise`) |
-| phase_spacing | at most 3 ps | 9.08 (missed) | 8.95 (missed) | 9.50 (missed) | spacing bench, schematic, 20 seeds of threshold mismatch, outside sign-off (`python3 -m tyrwake.spacing`); 1 to 3 seeds per corner reach 5.0 GHz in no band, so under sign-off the bench fails |
+| random_jitter | at most 4 ps | 7.91 (missed) | 7.44 (missed) | 7.65 (missed) | noise bench, schematic estimate from charge-kick sensitivities and .noise (the last clean-clone run, and the same outside sign-off) |
+| phase_spacing | at most 3 ps | 9.08 (missed) | 8.95 (missed) | 9.50 (missed) | spacing bench, schematic, 20 seeds of threshold mismatch, over the seeds that tune to 5.0 GHz; 1 to 3 seeds per corner reach 5.0 GHz in no band, so in the last clean-clone run the bench printed these figures as comments and failed |
 | slack and route rows | | not built | | | |
 
 The loop decks start at rest: the detector is cleared, the reference chain sits outside S1 and the
