@@ -1,7 +1,6 @@
 """Bands bench: every band code at the two ends of the control window."""
 
 import argparse
-import copy
 import re
 import sys
 
@@ -56,8 +55,7 @@ def main(argv=None):
             guess = found[-1]
         return found
 
-    high_ctx = copy.copy(ctx)
-    high_ctx.folder = spice.prepare(ctx.folder / "vh")
+    high_ctx = ctx.beside("vh")
     try:
         f_low, f_high = spice.parallel(lambda: along(ctx, LOW), lambda: along(high_ctx, HIGH))
     except spice.SimulationError as error:

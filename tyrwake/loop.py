@@ -10,7 +10,6 @@ run's step from the same start, and agreement_pct compares the two.
 """
 
 import argparse
-import copy
 import re
 import sys
 from dataclasses import replace
@@ -89,8 +88,7 @@ def step_errors(ref, fdiv, aligned):
 def agreement_fit(ctx, setup):
     """The model fitted for the run's band and code from the bench's calibration and the
     charge-path decks, in the run folder's agree/; it needs nothing from the settling run."""
-    work = copy.copy(ctx)
-    work.folder = spice.prepare((ctx.folder / "agree").resolve())
+    work = ctx.beside("agree")
     return model.fit_step(work, setup.band, setup.icp, setup.vctrl, setup.f0, setup.kvco)
 
 

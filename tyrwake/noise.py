@@ -1,7 +1,6 @@
 """Noise bench: random jitter estimated from the ring's sensitivity, device noise and the loop."""
 
 import argparse
-import copy
 import math
 import re
 import sys
@@ -244,8 +243,7 @@ def main(argv=None):
             return waves, (phases, f, s_stage, s_rail)
 
         def fit():
-            work = copy.copy(ctx)
-            work.folder = spice.prepare(ctx.folder / "fit")
+            work = ctx.beside("fit")
             return model.fit_step(work, cal.band, code, cal.vctrl, TARGET, cal.kvco)
 
         (unkicked, frozen), stage, rail, fitted, (pump, filter_noise) = spice.parallel(

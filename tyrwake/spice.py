@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import contextlib
+import copy
 import fcntl
 import os
 import pathlib
@@ -269,6 +270,12 @@ class Context:
         self.params = corners()[self.corner]["params"]
         # shrinks the loop decks' largest step after a stalled run
         self.step_scale = 1.0
+
+    def beside(self, name):
+        """The same context with its run folder NAME under this one's, for runs side by side."""
+        other = copy.copy(self)
+        other.folder = prepare(self.folder / name)
+        return other
 
     def deck(self, name, body, title=None):
         """Write a deck of header, cells and body; return its path."""

@@ -1,6 +1,5 @@
 """Loop decks from bench/: their parameters and the files laid beside them."""
 
-import copy
 import re
 import shutil
 from dataclasses import dataclass
@@ -97,8 +96,7 @@ def beside(ctx, name):
     Loop runs that go side by side each need their own folder, because every run writes its
     deck, its preset.ic and its data file under fixed names.
     """
-    other = copy.copy(ctx)
-    other.folder = spice.prepare(ctx.folder / name)
+    other = ctx.beside(name)
     lay_out(other)
     for kept in ("preset_on.ic", "preset_off.ic"):
         shutil.copy(ctx.folder / kept, other.folder / kept)
