@@ -345,6 +345,62 @@ def test_spur_flat_line_raises():
         measure.spur_dbc(t, np.full(t.size, 0.35), KVCO, FREF)
 
 
+def test_second_harmonic_from_control_line():
+    t = uneven_times(80.7e-9)
+    v1 = 3.5e-3
+    line = control_line(v1, t)
+    assert measure.fundamental(t, line, FREF, harmonic=2) == pytest.approx(0.6 * v1, rel=1e-3)
+    assert measure.fundamental(t, line, FREF, harmonic=3) == pytest.approx(0.3 * v1, rel=1e-3)
+    assert measure.fundamental(t, line, FREF, harmonic=1) == pytest.approx(v1, rel=1e-3)
+
+    # the 500 MHz line of peak V2 gives a sideband of Kvco V2 / (2 * 2 fref)
+    first = 20 * math.log10(KVCO * v1 / (2 * FREF))
+    second = 20 * math.log10(KVCO * 0.6 * v1 / (4 * FREF))
+    assert second == pytest.approx(-53.556, abs=1e-3)
+    assert measure.spur_dbc(t, line, KVCO, FREF, harmonic=2) == pytest.approx(second, abs=0.02)
+    assert measure.spur_dbc(t, line, KVCO, FREF, harmonic=1) == pytest.approx(first, abs=0.02)
+    assert measure.spur_dbc(t, line, KVCO, FREF) == pytest.approx(first, abs=0.02)
+    doubled = measure.spur_dbc(t, control_line(2 * v1, t), -KVCO, FREF, harmonic=2)
+    assert doubled - second == pytest.approx(6.02, abs=0.03)
+
+
+def test_second_harmonic_window_counts_reference_periods():
+    # the 500 MHz line is 2 mV for the first 16 ns of the window and 6 mV after
+    t = uneven_times(44e-9)
+    amplitude = np.where(t < 20e-9, 2e-3, 6e-3)
+    v = 0.3 + 5e-3 * np.sin(2 * np.pi * FREF * t) + amplitude * np.cos(4 * np.pi * FREF * t)
+    window = dict(t_start=4e-9, cycles=8)
+    assert measure.fundamental(t, v, FREF, harmonic=2, **window) == pytest.approx(4e-3, rel=1e-3)
+    expected = 20 * math.log10(KVCO * 4e-3 / (4 * FREF))
+    assert measure.spur_dbc(t, v, KVCO, FREF, harmonic=2, **window) == \
+        pytest.approx(expected, abs=0.02)
+
+
+def test_second_harmonic_detrended_beside_a_large_fundamental():
+    # 10 mV at 250 MHz and 1 mV at 500 MHz on a 40 mV ramp over eight cycles
+    t = uneven_times(32e-9)
+    v = (0.3 + 10e-3 * np.sin(2 * np.pi * FREF * t + 0.4)
+         + 1e-3 * np.sin(4 * np.pi * FREF * t) + 40e-3 * t / 32e-9)
+    assert measure.fundamental(t, v, FREF, harmonic=2, detrend=True) == \
+        pytest.approx(1e-3, rel=5e-3)
+    assert measure.fundamental(t, v, FREF, detrend=True) == pytest.approx(10e-3, rel=5e-3)
+    # the plain DFT takes the ramp's share at 500 MHz, about 40 mV / (16 pi)
+    assert abs(measure.fundamental(t, v, FREF, harmonic=2) - 1e-3) > 0.5e-3
+
+
+@pytest.mark.parametrize("harmonic", [0, -1, 1.5, True, 512])
+def test_bad_harmonic_raises(harmonic):
+    t = uneven_times(40e-9)
+    with pytest.raises(ValueError, match="harmonic"):
+        measure.fundamental(t, control_line(3e-3, t), FREF, harmonic=harmonic)
+
+
+def test_spur2_flat_line_raises():
+    t = np.linspace(0, 40e-9, 1000)
+    with pytest.raises(ValueError, match="no component at 2 times fref"):
+        measure.spur_dbc(t, np.full(t.size, 0.35), KVCO, FREF, harmonic=2)
+
+
 def modulated_output(v1, carrier=5e9, stop=120e-9, step=1e-12):
     """Output of an oscillator of gain KVCO driven by control_line, and that line."""
     t = np.arange(0, stop, step)

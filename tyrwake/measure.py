@@ -346,17 +346,22 @@ def _cell_means(t, v, bounds):
     return np.diff(integral) / np.diff(bounds)
 
 
-def fundamental(t, v, f0, t_start=None, cycles=None, points_per_period=1024, detrend=False):
-    """Peak amplitude of the f0 component of v over a whole number of periods.
+def fundamental(t, v, f0, t_start=None, cycles=None, points_per_period=1024, detrend=False,
+                harmonic=1):
+    """Peak amplitude of the harmonic * f0 component of v over a whole number of periods of f0.
 
-    The window is `cycles` periods from t_start. Without t_start it ends
-    at the last point, and without cycles it takes every whole period.
-    With detrend a straight line is fitted together with the f0 sinusoid,
-    so a loop that still drifts does not leak its ramp into the figure.
+    The window is `cycles` periods of f0 from t_start. Without t_start it
+    ends at the last point, and without cycles it takes every whole period.
+    With detrend a straight line is fitted together with the waveform that
+    repeats at f0, so a loop that still drifts does not leak its ramp into
+    the figure.
     """
     t, v = _series(t, v)
     f0 = _positive(f0, "f0")
     points = _count(points_per_period, "points_per_period")
+    harmonic = _count(harmonic, "harmonic")
+    if 2 * harmonic >= points:
+        raise ValueError(f"harmonic {harmonic} needs more than {points} points a period")
     start, cycles = _window(t[0], t[-1], f0, t_start, cycles)
 
     # Resample to cell means rather than point values, so a narrow step
@@ -368,38 +373,49 @@ def fundamental(t, v, f0, t_start=None, cycles=None, points_per_period=1024, det
     samples -= samples.mean()
 
     position = (np.arange(total) + 0.5) / total
-    bin_phase = 2 * np.pi * cycles * position
     if detrend:
-        # A ramp is not orthogonal to the sinusoid over a finite window, so the
-        # line and the sinusoid are fitted together, not one after the other.
-        design = np.column_stack([np.ones(total), position - 0.5,
-                                  np.cos(bin_phase), np.sin(bin_phase)])
-        solution = np.linalg.lstsq(design, samples, rcond=None)[0]
-        amplitude = math.hypot(solution[2], solution[3])
-    else:
-        real = np.dot(samples, np.cos(bin_phase))
-        imaginary = np.dot(samples, np.sin(bin_phase))
-        amplitude = 2 * math.hypot(real, imaginary) / total
+        # Fit the line together with a waveform of any shape repeating at f0,
+        # so that only the ramp's part that no such waveform holds sets the
+        # slope. A line fitted with one sinusoid would take a share of every
+        # other harmonic, and the larger of the 250 and 500 MHz lines would
+        # leak into the smaller through it.
+        if cycles < 2:
+            raise ValueError("detrend needs at least 2 whole periods")
+        ramp = position - 0.5
+        folded = ramp.reshape(cycles, points)
+        apart = (folded - folded.mean(axis=0)).ravel()
+        samples = samples - np.dot(samples, apart) / np.dot(apart, apart) * ramp
+
+    bin_phase = 2 * np.pi * harmonic * cycles * position
+    real = np.dot(samples, np.cos(bin_phase))
+    imaginary = np.dot(samples, np.sin(bin_phase))
+    amplitude = 2 * math.hypot(real, imaginary) / total
 
     # undo the cell average's sinc droop
-    shrink = math.pi / points
+    shrink = math.pi * harmonic / points
     return amplitude * shrink / math.sin(shrink)
 
 
-def _decibels(ratio, label):
+def _decibels(ratio, label, frequency="the reference frequency"):
     if ratio <= 0:
-        raise ValueError(f"{label} has no component at the reference frequency")
+        raise ValueError(f"{label} has no component at {frequency}")
     return 20 * math.log10(ratio)
 
 
-def spur_dbc(t, vctrl, kvco_hz_per_v, fref, t_start=None, cycles=None, detrend=False):
-    """Reference sideband in dBc from the fref fundamental of vctrl."""
+def spur_dbc(t, vctrl, kvco_hz_per_v, fref, t_start=None, cycles=None, detrend=False,
+             harmonic=1):
+    """Sideband at harmonic * fref in dBc from vctrl's line at that frequency.
+
+    The window is counted in periods of fref whatever the harmonic.
+    """
     kvco = abs(float(kvco_hz_per_v))
     if not math.isfinite(kvco) or kvco == 0:
         raise ValueError(f"kvco_hz_per_v must be a nonzero number, got {kvco_hz_per_v}")
     fref = _positive(fref, "fref")
-    ripple = fundamental(t, vctrl, fref, t_start, cycles, detrend=detrend)
-    return _decibels(kvco * ripple / (2 * fref), "vctrl")
+    harmonic = _count(harmonic, "harmonic")
+    ripple = fundamental(t, vctrl, fref, t_start, cycles, detrend=detrend, harmonic=harmonic)
+    frequency = "the reference frequency" if harmonic == 1 else f"{harmonic} times fref"
+    return _decibels(kvco * ripple / (2 * harmonic * fref), "vctrl", frequency)
 
 
 def spur_from_crossings_dbc(t_out, fref, f_out=None, t_start=None, cycles=None, detrend=False):

@@ -81,23 +81,31 @@ puts a few femtocoulombs on C1 over eight cycles, about 1 mV on 7 pF.
 
 ## Fundamental and spurs
 
-`fundamental(t, v, f0, t_start=None, cycles=None)` gives the peak amplitude of the f0 component of
-`v` over a whole number of periods. Without arguments the window holds every whole period and ends at
-the last point. We resample the piecewise-linear trace onto M = 1024 cells a period, each sample being
-the exact mean of the trace over its cell, remove the mean and take one DFT bin at k = cycles:
+`fundamental(t, v, f0, t_start=None, cycles=None, harmonic=1)` gives the peak amplitude of the
+component of `v` at harmonic h times f0 over a whole number of periods of f0. The window is always
+counted in periods of f0, so the 250 and 500 MHz lines of vctrl come from exactly the same cycles.
+Without arguments the window holds every whole period and ends at the last point. We resample the
+piecewise-linear trace onto M = 1024 cells a period, each sample being the exact mean of the trace
+over its cell, remove the mean and take one DFT bin at k = h * cycles:
 
-    V1 = (2 / N) * |sum_n x_n * exp(-j 2 pi k (n + 1/2) / N)| * (pi / M) / sin(pi / M)
+    Vh = (2 / N) * |sum_n x_n * exp(-j 2 pi k (n + 1/2) / N)| * (pi h / M) / sin(pi h / M)
 
-with N = M * cycles. The last factor undoes the droop of the cell average. Cell means are used
+with N = M * cycles. The last factor undoes the droop of the cell average. A harmonic of M / 2 or
+above is refused. Cell means are used
 instead of point samples because the canceller leaves vctrl with narrow steps, and a point sample
 misplaces a step edge by up to one grid step. A 100 ps pulse, for example, keeps its whole area this
 way whatever the grid. A span shorter than one period is refused.
 
-With `detrend=True` a straight line is fitted together with the cosine and sine of the bin, by least
-squares over the same cell means, and V1 is the amplitude of the fitted sinusoid. A loop that is
-still pulling in puts a ramp on vctrl, and over eight cycles a ramp of D volts leaks about
-D / (8 pi) into the plain DFT bin, which is 0.8 mV for a 20 mV ramp. The line cannot be removed first
-on its own, since over a finite window a ramp and the sinusoid are not orthogonal.
+With `detrend=True` a straight line is fitted by least squares together with a waveform of any
+shape that repeats at f0, and Vh is taken from what remains once the line is removed. A loop that
+is still pulling in puts a ramp on vctrl, and over eight cycles a ramp of D volts leaks about
+D / (8 pi h) into the plain DFT bin, which is 0.8 mV for a 20 mV ramp at h = 1. The slope comes only
+from the part of the ramp that no waveform repeating at f0 can hold (the ramp less its mean over the
+cycles at each phase), so no line of the ripple moves it. An earlier version fitted the line with the
+one sinusoid at f0. Over a finite window the ramp is not orthogonal to the other harmonics, so the
+fit let the 500 MHz line into the 250 MHz figure. On synthetic traces with a 20 mV ramp over eight
+cycles that error reached 0.42 dB when the 500 MHz line was ten times the 250 MHz one (as with the
+canceller on at tt) and 0.02 dB at 0.44 times (canceller off). Detrending needs at least two periods.
 
 `spur_dbc(t, vctrl, kvco_hz_per_v, fref, t_start=None, cycles=None)` treats the ripple as
 narrowband FM. A ripple of peak V1 at fref moves the frequency by Kvco * V1 peak, so the modulation
@@ -106,6 +114,15 @@ index is beta = Kvco * V1 / fref and each reference sideband is beta / 2 of the 
     spur_dbc = 20 * log10(Kvco * V1 / (2 * fref))
 
 At Kvco = 1 GHz/V and fref = 250 MHz the -35 dBc limit is V1 = 8.9 mV.
+
+With `harmonic=2` the same relation gives the sideband pair at 2 fref (500 MHz offset) from vctrl's
+500 MHz line V2, whose modulation index is Kvco * V2 / (2 fref):
+
+    spur2_dbc = 20 * log10(Kvco * V2 / (2 * 2 * fref))
+
+so the -35 dBc limit there is V2 = 17.8 mV at 1 GHz/V. A canceller that hands the pump's charge over
+in two halves half a reference cycle apart moves ripple from the 250 MHz line to this one, which is
+why the bench reports both.
 
 `spur_from_crossings_dbc(t_out, fref, f_out=None, t_start=None, cycles=None)` measures the same
 sideband at the output. The rising crossings t_k inside whole reference cycles are fitted by least
@@ -206,9 +223,24 @@ run. Each run's CPU is its own (`os.wait4` on the ngspice process), and bench_cp
 The spur bench runs the whole deck once, started in lock in bypass. After two cycles the spur with
 the canceller off is taken over eight whole cycles, cancel_req rises at the end of them, and after
 four more cycles the spur with the canceller on is taken over the last eight cycles of the run. Both
-estimates are detrended. The bench prints spur_dbc, crosscheck_db (the two estimates' difference),
-power_mw (supply current over the same cycles), phase_error_ps (the largest phase error over those
-cycles), spur_off_dbc and cancel_gain_db (off less on).
+estimates are detrended. The 500 MHz sideband is taken from vctrl over the same cycles as the
+250 MHz one, in each mode.
+
+| Figure | Meaning |
+|---|---|
+| spur_dbc | sideband at fref, canceller on |
+| spur2_dbc | sideband at 2 fref, canceller on |
+| crosscheck_db | spur_dbc less the crossing estimate, in size |
+| power_mw | supply power over the canceller-on cycles |
+| phase_error_ps | largest phase error over the canceller-on cycles |
+| spur_off_dbc, spur2_off_dbc | the two sidebands with the canceller off |
+| cancel_gain_db | spur_off_dbc less spur_dbc |
+| cancel_gain_worst_db | the larger of spur_off_dbc and spur2_off_dbc, less the larger of spur_dbc and spur2_dbc |
+
+cancel_gain_worst_db is the gain on the reference sideband that limits the output. A canceller that
+only moves ripple from 250 to 500 MHz shows a large cancel_gain_db and a small cancel_gain_worst_db.
+With `--cancel off` the first five figures are printed for the canceller-off cycles, with a comment
+line saying so, and the off and gain rows are left out.
 
 ### Runs at each corner
 
@@ -231,6 +263,11 @@ was taken while other simulations shared the machine.
 | spur.power_mw | 1.05 | 0.93 | 1.21 | whole deck, canceller on |
 | spur.spur_off_dbc | -55.1 | -69.2 | -65.7 | whole deck, canceller off |
 | spur.cancel_gain_db | 20.2 | 5.3 | 12.0 | whole deck, off less on |
+
+These runs came before the bench printed the 500 MHz sideband and before the detrend fit took the
+whole repeating waveform, so the canceller-on spur_dbc above may differ from a present run by a few
+tenths of a dB (see Fundamental and spurs). spur2_dbc, spur2_off_dbc and cancel_gain_worst_db have
+not been run yet.
 
 The transistor check now starts within 10 ps of lock at tt and ss and within 32 ps at ff, where
 20 ps late was set, and its error stays under 14 ps. The cycles with the canceller off start
@@ -256,7 +293,7 @@ proportion, but at 8 ps and above the deck stalls (failure note on stalled loop 
 
 ## Tests
 
-`python3 -m pytest -q tests/test_measure.py` runs 76 cases in about two seconds. They use synthetic signals with known
+`python3 -m pytest -q tests/test_measure.py tests/test_spur.py` runs 93 cases in about two seconds. They use synthetic signals with known
 answers, tight enough to catch a factor of 2 or a swapped sign:
 
 | Function | Cases |
@@ -266,7 +303,9 @@ answers, tight enough to catch a factor of 2 or a swapped sign:
 | phase_error_ps | fdiv lagging and leading by known amounts, swapped inputs flipping the sign, the worst edge first and last in the window, too few edges, a missing fdiv edge, both fdiv edges, a glitch, and both reference edges |
 | freq_error_ppm | +50 and -50 ppm within 0.5 ppm, a wrong ratio, swapped inputs and too few reference edges |
 | fundamental | a sine with a third harmonic on uneven time steps, explicit windows, 100 ps pulses between 50 ps steps, a span under one period, and a 3 mV ripple on a 20 mV ramp, detrended within 0.5 % and doubled on a falling ramp, which the plain DFT misses by more than 0.5 mV |
-| spur_dbc | a 3.5 mV ripple with two harmonics and 0.32 V of offset giving -43.10 dBc, the ripple doubled giving 6.02 dB more, a negative Kvco, and a flat line |
+| spur_dbc | a 3.5 mV ripple with two harmonics and 0.32 V of offset giving -43.10 dBc at fref and -53.56 dBc at 2 fref, the ripple doubled giving 6.02 dB more, a negative Kvco, and a flat line at either harmonic |
+| fundamental at 2 fref | the 500 MHz line beside lines at 250 and 750 MHz, a line that triples halfway through an explicit window of eight reference cycles (which a window of eight 500 MHz periods would miss), 1 mV beside 10 mV at 250 MHz on a 40 mV ramp within 0.5 % detrended, and harmonics 0, -1, 1.5, True and 512 refused |
+| spur bench figures | a synthetic run with other lines before and after the canceller comes on, each mode's two sidebands within 0.02 dB, power and phase error, the printed lines with both modes and with the canceller off only, cancel_gain_worst_db where the worst line changes between modes, and a NaN sideband refused |
 | spur_from_crossings_dbc | a 5 GHz output frequency-modulated by a 5 mV ripple (-40 dBc), agreeing with spur_dbc within 0.2 dB with f_out fitted or given and with the window ending at the end of the trace, the modulation doubled giving 6.02 dB more, a missing crossing, and a drifting loop (4 mV ripple on a ramp of 40 mV in 32 ns) where both detrended estimates agree with the known sideband within 0.1 dB and both plain ones miss it by over 0.5 dB |
 | count_errors | a steady divider at the right and a wrong ratio, a missing output edge in one interval, swapped inputs, one divider edge, a NaN and a zero ratio |
 | correction_ok | late and early errors falling with charge of either sign, errors growing with the right charge, no charge, and too few, NaN or infinite inputs |
@@ -278,4 +317,8 @@ in either spur, a flipped sign in the frequency and phase errors, max for min in
 wrong crossing edge, a removed NaN or ambiguity check, and point sampling in place of cell means),
 and they failed on every one. Files written by ngspice-45 in all four `wrdata` layouts (pairs and
 single scale, with and without `wr_vecnames`) were read correctly. The altered copies were not
-repeated for the detrended estimates, count_errors and correction_ok.
+repeated for the detrended estimates, count_errors and correction_ok. For the 500 MHz sideband they
+were run against nine more altered copies (the factor of 2 missing from 2 * 2 fref, the bin at the
+fundamental, the bench taking harmonic 1 or a window of 500 MHz periods, the line fitted with one
+sinusoid, min for max or a swapped sign in cancel_gain_worst_db, and on and off figures exchanged
+in two printed lines), and they failed on every one.
