@@ -257,3 +257,195 @@ def test_kick_source_carries_the_charge():
     t, i = np.array(values[0::2]), np.array(values[1::2])
     assert np.trapezoid(i, t) == pytest.approx(2e-15, rel=1e-6)
     assert text.startswith("ikick 0 p0 ")
+
+
+def test_split_ring_refuses_both_cuts_and_a_rail_without_a_source():
+    text = ".subckt ring a vdd vss\nNinv x a rail rail pmos_lvt nfin=2\n.ends ring\n"
+    with pytest.raises(ValueError):
+        noise.probe_ring(text, split=True, feed=True)
+    with pytest.raises(ValueError, match="drain on the rail"):
+        noise.probe_ring(text, feed=True)
+
+
+def test_fed_ring_cuts_the_rail_source_off_the_rail():
+    text = (".subckt ring a vdd vss\nNsrc rail g vdd vdd pmos_lvt nfin=4\n"
+            "Ninv x a rail rail pmos_lvt nfin=2\nCrail rail vss 1f\n.ends ring\n")
+    lines = noise.probe_ring(text, feed=True).splitlines()
+    assert lines[0] == ".subckt ring_feed a vdd vss rail_source rail"
+    assert lines[1].split()[1] == "rail_source"
+    assert lines[2].split()[3:5] == ["rail", "rail"]
+    assert lines[3].split()[1] == "rail"
+    assert lines[-1] == ".ends ring_feed"
+
+
+# plausibility of the rail's sensitivity and of the noise currents
+
+KVCO = 1.15e9
+DI_DV = 57e-6
+# 2*pi*1.15e9/57e-6
+H_RAIL = 1.2677e14
+
+
+def test_rail_sensitivity_from_the_gains():
+    assert budget.rail_sensitivity(KVCO, DI_DV) == pytest.approx(H_RAIL, rel=1e-4)
+    assert budget.check_rail(0.94 * H_RAIL, KVCO, DI_DV) == pytest.approx(H_RAIL, rel=1e-4)
+
+
+@pytest.mark.parametrize("scale", [2.1, 1 / 2.1, 0.0, -1.0, 1e-3])
+def test_rail_sensitivity_off_by_more_than_two_fails(scale):
+    with pytest.raises(ValueError, match="factor of 2"):
+        budget.check_rail(scale * H_RAIL, KVCO, DI_DV)
+
+
+@pytest.mark.parametrize("scale", [1.9, 1 / 1.9])
+def test_rail_sensitivity_within_two_passes(scale):
+    budget.check_rail(scale * H_RAIL, KVCO, DI_DV)
+
+
+@pytest.mark.parametrize("h, kvco, di_dv", [
+    (float("nan"), KVCO, DI_DV), (H_RAIL, float("nan"), DI_DV), (H_RAIL, KVCO, 0.0),
+    (H_RAIL, KVCO, -DI_DV), (H_RAIL, None, DI_DV), ("garbled", KVCO, DI_DV),
+    (H_RAIL, KVCO, float("inf"))])
+def test_rail_check_with_a_missing_or_garbled_input_fails(h, kvco, di_dv):
+    with pytest.raises(ValueError):
+        budget.check_rail(h, kvco, di_dv)
+
+
+def test_thermal_floor_known_answer():
+    # 2kT*I/V at 27 C: 2 * 1.380649e-23 * 300.15 * 180e-6 / 0.7
+    assert budget.thermal_floor(180e-6, 0.7, 27.0) == pytest.approx(2.1313e-24, rel=1e-4)
+    assert budget.resistor_floor(16e3, 27.0) == pytest.approx(5.1800e-25, rel=1e-4)
+    assert budget.thermal_floor(360e-6, 0.7, 27.0) == \
+        pytest.approx(2 * budget.thermal_floor(180e-6, 0.7, 27.0))
+
+
+def test_noise_current_under_its_floor_fails():
+    floor = budget.thermal_floor(180e-6, 0.7, 27.0)
+    assert budget.check_floor("the rail source", 2.5e-22, floor) == pytest.approx(117.3, rel=1e-3)
+    assert budget.check_floor("the rail source", 2 * floor, floor) == pytest.approx(2.0)
+    with pytest.raises(ValueError, match="under the floor"):
+        budget.check_floor("the rail source", floor / 2, floor)
+    with pytest.raises(ValueError, match="under the floor"):
+        budget.check_floor("the rail source", 0.0, floor)
+
+
+@pytest.mark.parametrize("level, current", [
+    (float("nan"), 180e-6), (None, 180e-6), ("garbled", 180e-6), (2.5e-22, 0.0),
+    (2.5e-22, float("nan")), (2.5e-22, -180e-6)])
+def test_floor_check_with_a_missing_or_garbled_input_fails(level, current):
+    with pytest.raises(ValueError):
+        budget.check_floor("the rail source", level, budget.thermal_floor(current, 0.7, 27.0))
+
+
+TODAY = {"stage": 3.07e-23, "rail": 2.51e-22, "pump": 2.0e-23, "filter": 1.04e-24}
+
+
+def plausible(**changes):
+    values = dict(h_rail=0.94 * H_RAIL, kvco=KVCO, di_dv=DI_DV, i_rail=179e-6, white=TODAY,
+                  icp=54e-6, r_filter=16e3, vdd=0.7, temperature_c=27.0)
+    values.update(changes)
+    return noise.plausibility(**values)[0]
+
+
+def test_todays_figures_are_plausible():
+    assert plausible() == []
+    values = dict(h_rail=0.94 * H_RAIL, kvco=KVCO, di_dv=DI_DV, i_rail=179e-6, white=TODAY,
+                  icp=54e-6, r_filter=16e3, vdd=0.7, temperature_c=27.0)
+    margins = noise.plausibility(**values)[1]
+    assert margins["rail"] == pytest.approx(2.51e-22 / budget.thermal_floor(179e-6, 0.7, 27.0))
+    assert margins["filter"] == pytest.approx(1.04e-24 / budget.resistor_floor(16e3, 27.0))
+
+
+@pytest.mark.parametrize("source", list(TODAY))
+def test_a_near_zero_noise_current_fails(source):
+    messages = plausible(white=dict(TODAY, **{source: 1e-30}))
+    assert len(messages) == 1
+    assert noise.NOISE_NAMES[source] in messages[0]
+
+
+def test_a_near_zero_rail_sensitivity_or_a_missing_figure_fails():
+    assert "factor of 2" in plausible(h_rail=1e9)[0]
+    white = dict(TODAY)
+    del white["pump"]
+    assert len(plausible(white=white)) == 1
+    assert len(plausible(di_dv=float("nan"))) == 1
+
+
+def test_rail_figures_from_known_waves():
+    t = np.arange(0, 3e-9, 1e-13)
+    square = 0.35 + 0.35 * np.sign(np.sin(2 * math.pi * 5e9 * t + 0.3))
+    current = 180e-6 + 20e-6 * np.sin(2 * math.pi * 5e9 * t)
+    waves = {"lane0": (t, square), "p0": (t, square), "i(vfeed)": (t, current)}
+    frequency, mean = noise.rail_figures(waves, 0.7, settle=1e-9)
+    assert frequency == pytest.approx(5e9, rel=1e-4)
+    assert mean == pytest.approx(180e-6, rel=1e-3)
+    with pytest.raises(ValueError, match="edges"):
+        noise.rail_figures(waves, 0.7, settle=2.8e-9)
+    waves["i(vfeed)"] = (t, -current)
+    with pytest.raises(ValueError, match="mean current"):
+        noise.rail_figures(waves, 0.7, settle=1e-9)
+
+
+# noise by device from the raw file of a .noise run with a summary count
+
+def write_raw(path, columns, points=3):
+    names = list(columns)
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(points):
+        lines.append(f" {point}\t{columns[names[0]][point]:.6e}")
+        lines += [f"\t{columns[name][point]:.6e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def known_components():
+    # root densities: nd1 and nd2 3e-12 each (id), rw 4e-12 (thermal), nq_x 2e-12; the total
+    # is their root sum of squares, so the power shares are 18, 16, 4 of 38
+    f = [1e8, 1e9, 1e10]
+    columns = {"frequency": f}
+    parts = {"n.xring.nd1": {"id": 3e-12, "1overf": 0.0}, "n.xring.nd2": {"id": 3e-12},
+             "r.xring.rw": {"thermal": 4e-12}, "n.xring.nq_x": {"id": 2e-12}}
+    total = math.sqrt(sum(value ** 2 for sources in parts.values()
+                          for value in sources.values()))
+    columns["onoise_spectrum"] = [1.2 * total, total, 1.1 * total]
+    for device, sources in parts.items():
+        device_total = math.sqrt(sum(value ** 2 for value in sources.values()))
+        columns[f"onoise_{device}"] = [1.2 * device_total, device_total, 1.1 * device_total]
+        for source, value in sources.items():
+            columns[f"onoise_{device}_{source}"] = [1.2 * value, value, 1.1 * value]
+    return columns, total ** 2
+
+
+def test_noise_by_device_family_known_answer(tmp_path):
+    columns, total = known_components()
+    write_raw(tmp_path / "parts.raw", columns)
+    f, white, rows = budget.noise_components(tmp_path / "parts.raw")
+    assert f == pytest.approx(1e8)
+    assert white == pytest.approx(1.44 * total, rel=1e-5)
+    assert [row[0] for row in rows] == ["xring.nd", "xring.rw", "xring.nq_x"]
+    assert [row[1] for row in rows] == [2, 1, 1]
+    assert [row[2] for row in rows] == ["id", "thermal", "id"]
+    assert [row[3] for row in rows] == pytest.approx([18 / 38, 16 / 38, 4 / 38], rel=1e-5)
+
+
+def test_noise_by_device_with_a_device_missing_or_a_garbled_file_fails(tmp_path):
+    columns, _ = known_components()
+    short = {name: values for name, values in columns.items() if "rw" not in name}
+    write_raw(tmp_path / "short.raw", short)
+    with pytest.raises(ValueError, match="devices sum"):
+        budget.noise_components(tmp_path / "short.raw")
+    write_raw(tmp_path / "parts.raw", columns)
+    text = (tmp_path / "parts.raw").read_text()
+    (tmp_path / "cut.raw").write_text(text[:-40])
+    with pytest.raises(ValueError):
+        budget.noise_components(tmp_path / "cut.raw")
+    (tmp_path / "garbled.raw").write_text(text.replace("3.000000e-12", "nonsense", 1))
+    with pytest.raises(ValueError):
+        budget.noise_components(tmp_path / "garbled.raw")
+    with pytest.raises(ValueError, match="no such file"):
+        budget.noise_components(tmp_path / "absent.raw")
+    (tmp_path / "plain.txt").write_text("1e3 2e-12\n1e4 3e-12\n")
+    with pytest.raises(ValueError, match="raw"):
+        budget.noise_components(tmp_path / "plain.txt")

@@ -382,3 +382,120 @@ def test_a_seed_too_slow_to_count_goes_to_the_fastest_band_once():
     assert found_band == 0
     with pytest.raises(spacing.Unreachable):
         spacing.tune(Slow(0.5), calibration(Slow(0.5)), 0.7)
+
+
+# spread of the untuned seeds
+
+def test_spread_of_known_frequencies():
+    found = spacing.spread({"s01": 4.5e9, "s02": 5.5e9, "s03": 5.0e9, "s04": None}, 5.0e9)
+    assert found["lowest"] == ("s01", pytest.approx(0.9))
+    assert found["highest"] == ("s02", pytest.approx(1.1))
+    assert found["mean"] == pytest.approx(1.0)
+    assert found["rms"] == pytest.approx(np.sqrt(0.02 / 3))
+    assert found["slow"] == ["s04"]
+    assert found["counted"] == 3
+
+
+@pytest.mark.parametrize("untuned, nominal", [
+    ({"s01": 5e9}, 0.0), ({"s01": 5e9}, float("nan")), ({"s01": None}, 5e9), ({}, 5e9),
+    ({"s01": -5e9}, 5e9), ({"s01": float("inf")}, 5e9)])
+def test_spread_refuses_missing_or_garbled_frequencies(untuned, nominal):
+    with pytest.raises(ValueError):
+        spacing.spread(untuned, nominal)
+
+
+def test_the_untuned_frequency_is_read_once_and_a_slow_one_from_a_longer_run():
+    class Counted(spacing.Oscillator):
+        def __init__(self, values):
+            self.values, self.known, self.calls = values, {}, []
+
+        def _frequency(self, band, vctrl, slowest):
+            self.calls.append(slowest)
+            value = self.values[slowest]
+            if value is None:
+                raise spacing.TooSlow("too slow")
+            return value
+
+    fast = Counted({spacing.SLOW: 4.9e9})
+    assert fast.untuned(9, 0.3068) == 4.9e9
+    assert fast.frequency(9, 0.3068) == 4.9e9
+    assert fast.calls == [spacing.SLOW]
+    slow = Counted({spacing.SLOW: None, spacing.SPREAD_SLOWEST: 2.6e9})
+    assert slow.untuned(9, 0.3068) == 2.6e9
+    with pytest.raises(spacing.TooSlow):
+        slow.frequency(9, 0.3068)
+    assert slow.calls == [spacing.SLOW, spacing.SPREAD_SLOWEST]
+    stalled = Counted({spacing.SLOW: None, spacing.SPREAD_SLOWEST: None})
+    assert stalled.untuned(9, 0.3068) is None
+
+
+# diagnosis groups
+
+RING = """.subckt ring vctrl ring_en ibias p0 p1 p2 p3 p4 p5 p6 p7 vdd vss
+Nbd nb nb vss vss nmos_rvt nfin=8
+Nm md vmid ms vss nmos_slvt nfin=8
+Nmd md md vdd vdd pmos_slvt nfin=2
+Nrc1 rail vcas cmid vdd pmos_slvt nfin=25
+Nhold p0 ring_en vdd vdd pmos_rvt nfin=1
+Nm0p1 p5 p0 rail rail pmos_lvt nfin=7
+Nm0n1 p5 p0 vss vss nmos_lvt nfin=5
+Nx0p1 p4 p0 rail rail pmos_lvt nfin=2
+Rw ws vss 2k
+.ends ring
+"""
+BUFFER = """.subckt buffer in lane tap vdd vss
+Ni1n a in vss vss nmos_lvt nfin=2
+No1p lane a vdd vdd pmos_rvt nfin=4
+Ntn tap a vss vss nmos_rvt nfin=1
+Nspare z in vss vss nmos_rvt nfin=1
+.ends buffer
+"""
+
+
+def groups_of(text, cell):
+    return {line.split()[0]: spacing.group_of(cell, line.split())
+            for line in text.splitlines() if spacing.DEVICE.match(line)}
+
+
+def test_every_transistor_falls_in_its_group():
+    assert groups_of(RING, "ring") == {
+        "Nbd": "ring bias and bias block", "Nm": "ring bias and bias block",
+        "Nmd": "ring bias and bias block", "Nrc1": "ring bias and bias block",
+        "Nhold": "ring bias and bias block", "Nm0p1": "ring inverters",
+        "Nm0n1": "ring inverters", "Nx0p1": "cross-coupling"}
+    assert groups_of(BUFFER, "buffer") == {
+        "Ni1n": "buffer input stage", "No1p": "lane driver", "Ntn": "taps and tap loads",
+        "Nspare": spacing.OTHER}
+    assert spacing.group_of("bias", ["Nq", "a", "b", "c", "d"]) == "ring bias and bias block"
+    assert spacing.group_of("bandbank", ["Ns0", "a", "b", "c", "d"]) == "band banks"
+    assert spacing.group_of("tapload", ["Ngaten", "a", "b", "c", "d"]) == "taps and tap loads"
+
+
+def test_a_group_keeps_only_its_own_draws():
+    deck = ("title\nxring vctrl en ib p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring\n"
+            "xbuf0 p0 l0 t0 vdd 0 buffer\n")
+    cells = {"ring": RING, "buffer": BUFFER}
+    _, every = spacing.with_offsets(deck, cells, np.random.default_rng(3),
+                                    select=spacing.in_group(spacing.EVERY))
+    _, inverters = spacing.with_offsets(deck, cells, np.random.default_rng(3),
+                                        select=spacing.in_group("ring inverters"))
+    _, driver = spacing.with_offsets(deck, cells, np.random.default_rng(3),
+                                     select=spacing.in_group("lane driver"))
+    assert len(offsets(every)) == 12
+    assert offsets(inverters) == offsets(every)[5:7]
+    assert offsets(driver) == offsets(every)[9:10]
+    assert "Nm0p1 p5 p0 rail rail pmos_lvt nfin=7 delvtrand=" in inverters
+    assert "Nmd md md vdd vdd pmos_slvt nfin=2\n" in inverters
+
+
+def test_group_table_gives_worst_and_rms_over_pairs():
+    spacings = np.full(8, 25 * PS)
+    spacings[2], spacings[5] = 28 * PS, 21 * PS
+    table = spacing.group_table({"ring inverters": {"spacings": spacings},
+                                 "lane driver": {"unreachable": "no band"}})
+    worst, rms = table["ring inverters"]
+    assert worst == pytest.approx(4 * PS)
+    assert rms == pytest.approx(np.sqrt((9 + 16) / 8) * PS)
+    assert table["lane driver"] is None
+    with pytest.raises(ValueError):
+        spacing.group_table({"band banks": {"spacings": np.full(7, 25 * PS)}})

@@ -72,6 +72,11 @@ def white_floor(f, s, above=WHITE_ABOVE):
     return float(np.min(s[inside]))
 
 
+def white_level(f, s, at=WHITE_ABOVE):
+    """White level of a noise spectrum at the bottom of its white region."""
+    return float(resample(f, s, np.array([at]))[0])
+
+
 # impulse sensitivity from charge kicks
 
 def shifts_after_kicks(kicks, t_ref, t_kicked, period, settle=2.0):
@@ -176,6 +181,84 @@ def oscillator_noise(f, x_isf, h, x_noise, f_noise, s_noise, nodes=1):
     return nodes * (white + upconverted) / (2 * math.pi * f) ** 2
 
 
+# plausibility of the measured figures
+
+BOLTZMANN = 1.380649e-23
+# the rail's measured sensitivity must lie within this factor of what its gain per ampere gives
+RAIL_FACTOR = 2.0
+
+
+def _positive(name, value):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number: {value!r}") from None
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{name} must be a positive finite number, got {value:.4g}")
+    return value
+
+
+def rail_sensitivity(kvco, di_dv):
+    """Phase change per charge into the rail (rad/C) that the oscillator's gains imply.
+
+    A constant current dI into the rail acts as a move of vctrl by dI/(dI_rail/dvctrl), so
+    it moves the frequency by kvco*dI/(dI_rail/dvctrl). The phase grows at 2*pi times that,
+    which is the cycle mean of h times dI.
+    """
+    return 2 * math.pi * _positive("Kvco", kvco) / _positive("dI_rail/dvctrl", di_dv)
+
+
+def check_rail(h_mean, kvco, di_dv, factor=RAIL_FACTOR):
+    """The implied rail sensitivity; ValueError unless h_mean lies within factor of it."""
+    expected = rail_sensitivity(kvco, di_dv)
+    try:
+        h_mean = float(h_mean)
+    except (TypeError, ValueError):
+        raise ValueError(f"the rail's sensitivity is not a number: {h_mean!r}") from None
+    if not math.isfinite(h_mean):
+        raise ValueError("the rail's sensitivity is not finite")
+    if not expected / factor <= h_mean <= expected * factor:
+        raise ValueError(f"the rail's sensitivity from the kicks, {h_mean * 1e-15:.4g} rad/fC, "
+                         f"is not within a factor of {factor:g} of {expected * 1e-15:.4g} rad/fC, "
+                         f"which Kvco {kvco / 1e9:.4g} GHz/V and the rail's "
+                         f"{di_dv * 1e6:.4g} uA/V give")
+    return expected
+
+
+def thermal_floor(current, vdd, temperature_c):
+    """Least white noise current (A^2/Hz) of a path carrying current with vdd across it.
+
+    Any device path that carries a current I with at most vdd across it conducts at least
+    I/vdd, as a resistor, a triode channel (g_d0 >= I/Vds) or a saturated one (gm >= 2I/Vov)
+    does, so its channel or resistor noise is at least 4kT*gamma*I/vdd with gamma >= 2/3. The
+    floor takes 2kT*I/vdd, a margin of 4/3 under that.
+    """
+    current = _positive("the current", current)
+    vdd = _positive("vdd", vdd)
+    kelvin = _positive("the temperature in K", float(temperature_c) + 273.15)
+    return 2 * BOLTZMANN * kelvin * current / vdd
+
+
+def resistor_floor(resistance, temperature_c):
+    """Half a resistor's own noise current, 2kT/R in A^2/Hz."""
+    return thermal_floor(1.0 / _positive("the resistance", resistance), 1.0, temperature_c)
+
+
+def check_floor(name, level, floor):
+    """ValueError unless a white noise current level (A^2/Hz) lies at or over its floor."""
+    floor = _positive(f"the floor of {name}", floor)
+    try:
+        level = float(level)
+    except (TypeError, ValueError):
+        raise ValueError(f"the noise current of {name} is not a number: {level!r}") from None
+    if not math.isfinite(level):
+        raise ValueError(f"the noise current of {name} is not finite")
+    if not level >= floor:
+        raise ValueError(f"the white noise current of {name}, {level:.3g} A^2/Hz, is under "
+                         f"the floor of {floor:.3g} A^2/Hz that its current allows")
+    return level / floor
+
+
 # loop transfer functions
 
 def error_transfer(loop, f):
@@ -275,3 +358,92 @@ def read_spectra(path):
         raise ValueError(f"{path}: {table.shape[1]} columns for {len(names)} sources")
     f = table[:, 0]
     return {name: _spectrum(f, table[:, index + 1]) for index, name in enumerate(names)}
+
+
+def read_raw(path):
+    """Vector names and a points-by-vectors array from an ngspice ASCII raw file of real data."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    text = path.read_text(errors="replace")
+    head, found, values = text.partition("\nValues:\n")
+    if not found or "\nVariables:\n" not in head:
+        raise ValueError(f"{path}: not an ASCII raw file")
+    fields = dict(line.split(":", 1) for line in head.splitlines() if ":" in line
+                  and not line.startswith("\t"))
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no variable or point count") from None
+    if "complex" in fields.get("Flags", ""):
+        raise ValueError(f"{path}: complex data")
+    rows = [line.split() for line in head.split("\nVariables:\n", 1)[1].splitlines()
+            if line.strip()]
+    names = [row[1] for row in rows]
+    if len(names) != count:
+        raise ValueError(f"{path}: {len(names)} variables listed, {count} declared")
+    tokens = values.split()
+    if len(tokens) != points * (count + 1):
+        raise ValueError(f"{path}: {len(tokens)} values for {points} points of {count} vectors")
+    try:
+        table = np.array(tokens, dtype=float).reshape(points, count + 1)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if np.any(table[:, 0] != np.arange(points)):
+        raise ValueError(f"{path}: the point numbers are out of order")
+    return names, _finite(f"{path}: values", table[:, 1:])
+
+
+def noise_components(path, above=WHITE_ABOVE):
+    """Each device family's share of a noise run's white output power, largest first.
+
+    path is an ASCII raw file of the spectrum plot of a .noise analysis run with a summary
+    count, which holds a density vector for every device (onoise_DEVICE) and for each of its
+    noise sources (onoise_DEVICE_SOURCE), as root densities. The shares are taken at the
+    sweep's first point at or above the frequency above, the bottom of the white region. A
+    family is the devices whose names differ only in a
+    trailing number (Nd1 to Nd4). Returns the floor's frequency, the total power there and
+    rows of (family, devices, largest source, share).
+    """
+    names, table = read_raw(path)
+    if "frequency" not in names or "onoise_spectrum" not in names:
+        raise ValueError(f"{path}: no frequency or onoise_spectrum vector")
+    f = table[:, names.index("frequency")]
+    total = table[:, names.index("onoise_spectrum")] ** 2
+    inside = f >= above * (1 - 1e-9)
+    if not inside.any():
+        raise ValueError(f"{path}: the sweep stops below {above:.3g} Hz")
+    point = int(np.flatnonzero(inside)[0])
+    vectors = [name[len("onoise_"):] for name in names
+               if name.startswith("onoise_") and name != "onoise_spectrum"]
+    power = {}
+    for index, name in enumerate(names):
+        if name.startswith("onoise_") and name != "onoise_spectrum":
+            power.setdefault(name[len("onoise_"):], []).append(table[point, index] ** 2)
+    # a device's total vector is the name that others extend by _SOURCE
+    devices = sorted({name for name in vectors if any(other.startswith(name + "_")
+                                                      for other in vectors)})
+    families = {}
+    for device in devices:
+        sources = {}
+        for name, values in power.items():
+            if name.startswith(device + "_") and not any(
+                    longer != device and longer.startswith(device + "_")
+                    and name.startswith(longer + "_") for longer in devices):
+                sources[name[len(device) + 1:]] = sources.get(name[len(device) + 1:], 0.0) \
+                    + sum(values)
+        family = device.split(".", 1)[-1].rstrip("0123456789")
+        entry = families.setdefault(family, {"power": 0.0, "devices": 0, "sources": {}})
+        entry["power"] += sum(power[device])
+        entry["devices"] += 1
+        for source, value in sources.items():
+            entry["sources"][source] = entry["sources"].get(source, 0.0) + value
+    counted = sum(entry["power"] for entry in families.values())
+    if not total[point] > 0 or abs(counted / total[point] - 1) > 0.01:
+        raise ValueError(f"{path}: the devices sum to {counted:.4g}, the total is "
+                         f"{total[point]:.4g}")
+    rows = [(family, entry["devices"],
+             max(entry["sources"], key=entry["sources"].get) if entry["sources"] else "",
+             entry["power"] / total[point]) for family, entry in families.items()]
+    return float(f[point]), float(total[point]), sorted(rows, key=lambda row: -row[3])

@@ -47,6 +47,46 @@ SEARCH = (0.3, 0.7)
 BLOCKS = ("bias", "ring", "bandbank", "buffer", "tapload")
 DEVICE = re.compile(r"(?i)^N\S*\s")
 
+# Diagnosis groups. A ring device named Nm or Nx counts as an inverter only when one of its
+# drain, gate and source is a phase node, because the ring's bias has Nm-named devices too.
+PHASE_NODE = re.compile(r"(?i)^p[0-7]$")
+EVERY = "every device"
+GROUPS = (EVERY, "ring inverters", "cross-coupling", "ring bias and bias block",
+          "buffer input stage", "lane driver", "band banks", "taps and tap loads")
+OTHER = "other devices"
+# the spread of the untuned seeds is read down to this share of the target
+SPREAD_SLOWEST = 0.3
+
+
+def group_of(cell, tokens):
+    """The diagnosis group of one transistor line, given as its tokens, of a cell."""
+    name = tokens[0].lower()
+    on_phase = any(PHASE_NODE.match(node) for node in tokens[1:4])
+    if cell == "ring":
+        if name.startswith("nm") and on_phase:
+            return "ring inverters"
+        if name.startswith("nx") and on_phase:
+            return "cross-coupling"
+        return "ring bias and bias block"
+    if cell == "bias":
+        return "ring bias and bias block"
+    if cell == "buffer" and name.startswith("ni"):
+        return "buffer input stage"
+    if cell == "buffer" and name.startswith("no"):
+        return "lane driver"
+    if cell == "bandbank":
+        return "band banks"
+    if (cell == "buffer" and name.startswith("nt")) or cell == "tapload":
+        return "taps and tap loads"
+    return OTHER
+
+
+def in_group(group):
+    """A selection of transistors, for with_offsets, that keeps one group's offsets."""
+    if group == EVERY:
+        return lambda cell, tokens: cell in BLOCKS
+    return lambda cell, tokens: cell in BLOCKS and group_of(cell, tokens) == group
+
 
 class Unreachable(spice.SimulationError):
     """A seed whose oscillator reaches the target in no band with vctrl inside WINDOW."""
@@ -140,14 +180,56 @@ def summary(spacings, nominal=NOMINAL):
             "seed": list(spacings)[row], "pair": int(pair)}
 
 
+def spread(untuned, nominal):
+    """The seeds' untuned frequencies as shares of the nominal one, from {seed: f or None}.
+
+    A seed given None ran too slow to count, under SPREAD_SLOWEST of the target. The rms is
+    that of the share's departure from 1, over the seeds that counted.
+    """
+    if not (np.isfinite(nominal) and nominal > 0):
+        raise ValueError(f"the nominal frequency must be positive, got {nominal}")
+    shares = {}
+    for name, value in untuned.items():
+        if value is None:
+            continue
+        if not (np.isfinite(value) and value > 0):
+            raise ValueError(f"seed {name}: untuned frequency {value}")
+        shares[name] = value / nominal
+    if not shares:
+        raise ValueError("no seed's untuned frequency counted")
+    low = min(shares, key=shares.get)
+    high = max(shares, key=shares.get)
+    values = np.array(list(shares.values()))
+    return {"lowest": (low, shares[low]), "highest": (high, shares[high]),
+            "mean": float(values.mean()), "rms": float(np.sqrt(np.mean((values - 1) ** 2))),
+            "slow": [name for name, value in untuned.items() if value is None],
+            "counted": len(shares)}
+
+
+def group_table(results):
+    """Worst error and rms over the pairs, in seconds, for each group's tuned result."""
+    rows = {}
+    for group, result in results.items():
+        if "spacings" not in result:
+            rows[group] = None
+            continue
+        errors = np.asarray(result["spacings"], dtype=float) - NOMINAL
+        if errors.shape != (LANES,) or not np.all(np.isfinite(errors)):
+            raise ValueError(f"group {group}: expected {LANES} finite spacings")
+        rows[group] = (float(np.max(np.abs(errors))), float(np.sqrt(np.mean(errors ** 2))))
+    return rows
+
+
 # deck
 
-def with_offsets(deck, cells, rng, blocks=BLOCKS):
+def with_offsets(deck, cells, rng, blocks=BLOCKS, select=None):
     """The deck and its cells with every cell instance on a copy of its own.
 
     Each transistor of each copy gets delvtrand = vt_sigma times a normal draw of rng. Draws
     are taken in deck order for every transistor, so a seed gives the same offsets whichever
-    blocks keep theirs; the other blocks' transistors get none.
+    blocks keep theirs; the other blocks' transistors get none. select, when given, takes
+    the cell name and a transistor line's tokens and says whether it keeps its offset, in
+    place of blocks.
     """
     lines, copies = [], []
     for line in deck.splitlines():
@@ -159,13 +241,20 @@ def with_offsets(deck, cells, rng, blocks=BLOCKS):
             raise ValueError(f"instance {tokens[0]} has parameters, which a copy does not keep")
         cell, instance = tokens[-1].lower(), tokens[0].lower()
         name = f"{cell}_{instance}"
-        copies.append(offset_copy(cells[cell], cell, name, rng, cell in blocks))
+        if select is None:
+            keep = cell in blocks
+        else:
+            keep = lambda tokens, cell=cell: select(cell, tokens)
+        copies.append(offset_copy(cells[cell], cell, name, rng, keep))
         lines.append(" ".join(tokens[:-1] + [name]))
     return "\n".join(lines) + "\n", "".join(copies)
 
 
 def offset_copy(text, cell, name, rng, keep=True):
-    """A cell renamed, with a threshold offset on each transistor line."""
+    """A cell renamed, with a threshold offset on each transistor line that keep allows.
+
+    keep is a truth value for the whole cell or a test of a transistor line's tokens.
+    """
     out = []
     for line in text.splitlines():
         if re.match(rf"(?i)^\.subckt\s+{cell}\b", line):
@@ -179,7 +268,7 @@ def offset_copy(text, cell, name, rng, keep=True):
                 raise ValueError(f"cell {cell} already sets delvtrand: {line.strip()}")
             device, _, comment = line.partition("$")
             draw = rng.standard_normal()
-            if keep:
+            if keep(device.split()) if callable(keep) else keep:
                 device = f"{device.rstrip()} delvtrand={{{draw:.6f}*vt_sigma}}"
             line = f"{device.rstrip()} ${comment}" if comment else device.rstrip()
         out.append(line)
@@ -194,14 +283,16 @@ def stop_for(frequency, settle=SETTLE, periods=PERIODS):
 class Oscillator:
     """One seed's oscillator: its cells with their offsets in a run folder of its own."""
 
-    def __init__(self, ctx, name, seed, blocks=BLOCKS):
+    def __init__(self, ctx, name, seed, blocks=BLOCKS, select=None):
         self.ctx = ctx
         self.name = name
         self.folder = spice.prepare(ctx.folder / name)
         deck, copies = with_offsets(DECK.read_text(), split_cells(ctx.netlist),
-                                    np.random.default_rng(seed), blocks)
+                                    np.random.default_rng(seed), blocks, select)
         self.deck = deck
+        self.offsets = copies.count("delvtrand=")
         self.runs = 0
+        self.known = {}
         (self.folder / "corner.inc").write_text(ctx.header)
         (self.folder / "cells.inc").write_text(copies)
 
@@ -215,15 +306,40 @@ class Oscillator:
         spice.run(f"{run}.sp", self.folder)
         return path
 
-    def frequency(self, band, vctrl):
-        """Mean frequency of the eight lanes over the whole periods of a short, coarse run."""
-        stop = TUNE_SETTLE + TUNE_PERIODS / (SLOW * TARGET)
+    def frequency(self, band, vctrl, slowest=SLOW):
+        """Mean frequency of the eight lanes over the whole periods of a short, coarse run.
+
+        slowest is the share of the target that the run is long enough for. A setting run
+        before is not run again, and a run too slow to count stays too slow.
+        """
+        key = (band, round(vctrl, 9), slowest)
+        if key not in self.known:
+            try:
+                self.known[key] = self._frequency(band, vctrl, slowest)
+            except TooSlow as error:
+                self.known[key] = error
+        if isinstance(self.known[key], TooSlow):
+            raise self.known[key]
+        return self.known[key]
+
+    def _frequency(self, band, vctrl, slowest):
+        stop = TUNE_SETTLE + TUNE_PERIODS / (slowest * TARGET)
         path = self.lanes(f"tune{self.runs + 1:02d}", band, vctrl, TUNE_SETTLE, stop, TUNE_STEP)
         data = measure.read_wrdata(path, [f"lane{k}" for k in range(LANES)])
         spice.reached_end(data["lane0"][0][-1], stop,
                           f"seed {self.name}, band {band} at {vctrl:.4f} V")
         return frequency(data, self.ctx.vdd / 2, f"seed {self.name}, band {band} at "
                                                   f"{vctrl:.4f} V")
+
+    def untuned(self, band, vctrl):
+        """The frequency at one band and vctrl, from a longer run when the short one is too
+        slow to count; None when even that one is."""
+        for slowest in (SLOW, SPREAD_SLOWEST):
+            try:
+                return self.frequency(band, vctrl, slowest)
+            except TooSlow:
+                continue
+        return None
 
     def spacings(self, band, vctrl, step, slowest):
         """Mean spacing of each pair over the measured periods, and the frequency."""
@@ -292,23 +408,27 @@ def nominal_bands(calibration, vm):
     return np.exp(np.interp(np.arange(32), codes, np.log(values)))
 
 
-def run_seed(ctx, name, seed, calibration, step=STEP, blocks=BLOCKS, held=False):
+def run_seed(ctx, name, seed, calibration, step=STEP, blocks=BLOCKS, held=False, select=None):
     """One seed's mean pair spacings and frequency, and the band and vctrl it ran at.
 
-    A seed that cannot be tuned to the target gives its tuning runs and no spacings.
+    Each result holds the seed's frequency untuned, at the calibration's band and vctrl
+    (None when too slow to count). A seed that cannot be tuned to the target gives its
+    tuning runs and no spacings.
     """
-    oscillator = Oscillator(ctx, name, seed, blocks)
+    oscillator = Oscillator(ctx, name, seed, blocks, select)
+    untuned = oscillator.untuned(calibration.band, calibration.vctrl)
     if held:
         band, vctrl, found = calibration.band, calibration.vctrl, []
     else:
         try:
             band, vctrl, found = tune(oscillator, calibration, ctx.vdd)
         except Unreachable as error:
-            return {"unreachable": str(error)}
+            return {"unreachable": str(error), "untuned": untuned,
+                    "offsets": oscillator.offsets}
     slowest = TUNED * found[-1][2] if found else HELD * TARGET
     values, frequency = oscillator.spacings(band, vctrl, step, slowest)
     return {"spacings": values, "frequency": frequency, "band": band, "vctrl": vctrl,
-            "tuning": found}
+            "tuning": found, "untuned": untuned, "offsets": oscillator.offsets}
 
 
 def run_seeds(ctx, seeds, calibration, step=STEP, blocks=BLOCKS, held=False,
@@ -337,6 +457,51 @@ def sigma_in(header):
     return header + f".param vt_sigma={float(value)}\n"
 
 
+def print_spread(calibration, nominal, found, results):
+    print("# untuned frequency by seed, share of nominal: " + ", ".join(
+        f"{name} {result['untuned'] / nominal:.3f}" if result["untuned"] else f"{name} slow"
+        for name, result in results.items()))
+    low, high = found["lowest"], found["highest"]
+    print(f"# untuned, band {calibration.band} at {calibration.vctrl:.4f} V: nominal "
+          f"{nominal / 1e9:.4f} GHz without mismatch; over {found['counted']} seeds lowest "
+          f"{low[1]:.3f} ({low[0]}), highest {high[1]:.3f} ({high[0]}), mean {found['mean']:.3f} "
+          f"of it, rms departure {100 * found['rms']:.1f} %")
+    if found["slow"]:
+        print(f"# untuned under {SPREAD_SLOWEST * TARGET / 1e9:.1f} GHz, not counted: "
+              f"{', '.join(found['slow'])}")
+
+
+def diagnose(ctx, name, calibration, step, workers):
+    """One seed tuned and measured with the offsets of each group alone; the printed table."""
+    groups = list(GROUPS)
+    cells = split_cells(ctx.netlist)
+    if any(group_of(cell, line.split()) == OTHER for cell in BLOCKS
+           for line in cells.get(cell, "").splitlines() if DEVICE.match(line)):
+        groups.append(OTHER)
+
+    def chain(part):
+        return {group: run_seed(ctx, f"{name}_{group.replace(' ', '_')}", SEEDS[name],
+                                calibration, step, select=in_group(group)) for group in part}
+
+    results = {}
+    parts = [groups[index::workers] for index in range(min(workers, len(groups)))]
+    for found in spice.parallel(*[lambda part=part: chain(part) for part in parts]):
+        results.update(found)
+    table = group_table(results)
+    print(f"# seed {name} at {ctx.corner}, offsets on one group at a time, each tuned to "
+          f"{TARGET / 1e9:.1f} GHz (schematic)")
+    print("# group                      devices  band  vctrl (V)  f (GHz)  worst (ps)  rms (ps)")
+    for group in groups:
+        result = results[group]
+        if table[group] is None:
+            print(f"# {group:26s} {result['offsets']:7d}  no band reaches the target")
+            continue
+        worst, rms = table[group]
+        print(f"# {group:26s} {result['offsets']:7d}  {result['band']:4d}  {result['vctrl']:.4f}"
+              f"     {result['frequency'] / 1e9:.4f}  {worst * 1e12:10.3f}  {rms * 1e12:8.3f}")
+    print(f"# cpu {spice.cpu_seconds():.1f} s")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -348,6 +513,9 @@ def main(argv=None):
     parser.add_argument("--held", action="store_true",
                         help="hold the band and vctrl of the oscillator without mismatch")
     parser.add_argument("--workers", type=int, default=spice.WORKERS)
+    parser.add_argument("--diagnose", choices=list(SEEDS), metavar="SEED",
+                        help="outside sign-off: the seed's errors with each group's offsets "
+                             "alone")
     args = parser.parse_args(argv)
 
     ctx = spice.Context("spacing", args.corner, blocks=CELLS)
@@ -358,8 +526,17 @@ def main(argv=None):
         if missing:
             raise ValueError(f"cells missing from the netlist: {', '.join(missing)}")
         calibration = find(ctx, target=TARGET)
+        if args.diagnose:
+            diagnose(ctx, args.diagnose, calibration, args.step, max(1, args.workers))
+            return 0
+        nominal = Oscillator(ctx, "nominal", 0, blocks=()).untuned(calibration.band,
+                                                                    calibration.vctrl)
+        if nominal is None:
+            raise TooSlow("the oscillator without mismatch is too slow to count at the "
+                          "calibration's band and vctrl")
         results = run_seeds(ctx, seeds, calibration, args.step, args.blocks, args.held,
                             max(1, args.workers))
+        untuned = spread({name: result["untuned"] for name, result in results.items()}, nominal)
         measured = {name: result for name, result in results.items() if "spacings" in result}
         figures = summary({name: result["spacings"] for name, result in measured.items()}) \
             if measured else None
@@ -376,6 +553,7 @@ def main(argv=None):
         row = " ".join(f"{value * 1e12:6.2f}" for value in result["spacings"])
         print(f"# {name}  {result['band']:2d}  {result['vctrl']:.4f}  {len(result['tuning'])}  "
               f"{result['frequency'] / 1e9:.4f}  {row}")
+    print_spread(calibration, nominal, untuned, results)
     low, high = (share * ctx.vdd for share in SEARCH)
     outside = [name for name, result in measured.items() if not low <= result["vctrl"] <= high]
     if outside:

@@ -12,7 +12,9 @@ The bench is `python3 -m tyrwake.noise --corner tt|ss|ff` (tyrwake/noise.py, wit
 tyrwake/noise_budget.py). Under signoff it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and runs
 in $SIGNOFF_DIR; outside it the run folder is build/run/noise/CORNER. It prints `rj_ps` (the
 specification's random jitter row and its stretch row), one comment line for each source and
-`cpu_s`, and writes spectra.txt, the phase noise of every source on the integration grid.
+`cpu_s`, and writes spectra.txt, the phase noise of every source on the integration grid. When
+a figure fails one of the checks below, the bench prints its comment lines and the reason and
+exits non-zero without `rj_ps`.
 
 ## Operating point
 
@@ -81,6 +83,56 @@ phase noise at the output. The divider's edge and the reference path (phasegen) 
 as well, shaped by the closed loop |G/(1+G)|². The 500 MHz input's own noise is outside the IP and
 is left out.
 
+## Checks on the figures
+
+A sensitivity or a noise current near zero would give a small jitter without any complaint
+(with the rail's sensitivity near zero, 0.92 ps at tt). So the bench checks its inputs against
+what the circuit's own gains and currents allow, and fails when they fall outside.
+
+The rail's sensitivity must lie within a factor of two of what the oscillator's gains imply. A
+constant current dI into the rail acts as a move of vctrl by dI/(dI_rail/dvctrl), so
+
+    h_rail ≈ 2π·Kvco / (dI_rail/dvctrl)    (rad/C)
+
+Both gains are measured on the transistor ring at the calibrated band, with two runs of
+bench/noise_rail.sp at vctrl 20 mV either side of the calibrated value. Its ring is
+`ring_feed`, the ring cell cut at the rail the other way round from `ring_split`: the devices
+whose drain is on the rail (the rail source's cascode and the stop switch) drain into
+`rail_source`, and a 0 V source carries that current into `rail`, where the inverters and the
+rail capacitor stay. The rail current is its mean over the whole periods of p0 after 1 ns, and
+Kvco comes from lane0's frequency in the same runs. The kicks' cycle mean of h_rail is compared
+with the result.
+
+Every white noise current must lie at or above a floor set by the current that its path carries.
+A path that carries a current I with at most vdd across it conducts at least I/vdd, whether it
+is a resistor, a triode channel or a saturated one, so its own thermal noise is at least
+4kT·γ·I/vdd with γ of at least 2/3. The floor is 2kT·I/vdd, which leaves a margin of 4/3, at
+the corner's temperature.
+
+| Noise current | White level compared | Current for the floor |
+|---|---|---|
+| stage node | mean over the frozen points | an eighth of the rail current |
+| rail source | mean over the frozen points | the rail current |
+| pump, on state | its white floor | 2·Icp (both sources on), Icp from the fit's Icp·R at the code |
+| filter | its white floor | none: the floor is 2kT/R for the filter's series resistor |
+
+At tt the stage, rail and pump currents clear their floors by factors of 117, 119 and 35, and
+the filter's by exactly two, since its noise is 4kT/R.
+
+## Rail noise by device
+
+ngspice's integrated `onoise_total_<device>` entries are not the noise of an OSDI device (at one
+frozen point their squares summed to about a thousand times the total), so the bench does not
+rank devices with them. It runs one more .noise analysis of the rail at frozen point 0, from
+100 MHz to 10 GHz, with a summary count of 1, and writes its spectrum plot as an ASCII raw file.
+That plot holds a density vector for every device (`onoise_n.xring.nd1`) and for every noise
+source of it (`onoise_n.xring.nd1_id`, `_1overf`, `_rg` and so on for BSIM-CMG, `_thermal` and
+`_1overf` for a resistor). The bench sums the devices' power at 100 MHz by family (Nd1 to Nd4
+are one family), checks that they add up to the total and to the frozen point's own white
+level within 1 %, and prints the six largest families with their largest source as comment
+lines. It also prints how much of each ring term's variance over the band is white, with the
+white level taken at 100 MHz, since the held rail's noise rolls off above 1 GHz.
+
 ## What the estimate leaves out
 
 - Noise of a pMOS inverter device flows from the rail into its stage node. It is counted at the
@@ -94,6 +146,10 @@ is left out.
   cancels the even-order error in the mean.
 - The switch noise of the band banks, the window comparator's kickback and the canceller's kT/C
   noise are not counted.
+- The white floor is the lowest value above 100 MHz, and the held rail's noise rolls off above
+  1 GHz, so at tt its floor (2.51e-22 A²/Hz, at 10 GHz) is half its level at 100 MHz. The rest
+  is counted in the flicker term with the cycle mean of the sensitivity, which for the flat
+  rail sensitivity gives nearly the same phase noise. The stage nodes' noise is flat to 10 GHz.
 - Nothing is checked against a transient with seeded noise sources yet.
 
 ## Results
@@ -105,7 +161,7 @@ The buffer and reference rows are the noise budget's figures, not simulations.
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | rj_ps, total (limit 4, stretch 3) | 7.906 | 7.437 | 7.648 |
-| ring rail source | 7.039 | 6.349 | 6.938 |
+| ring rail, the rail source's current | 7.039 | 6.349 | 6.938 |
 | ring stage nodes (eight) | 3.479 | 3.757 | 3.089 |
 | pump, on for the reset delay | 0.519 | 0.551 | 0.500 |
 | filter resistor | 0.281 | 0.277 | 0.261 |
@@ -118,13 +174,33 @@ The buffer and reference rows are the noise budget's figures, not simulations.
 | reset delay from the fit, ps | 55.1 | 72.0 | 44.4 |
 | bench CPU, s | 366 | 383 | 363 |
 
+The checks and the rail's noise by device were added later, and have been run at tt only
+(`python3 -m tyrwake.noise --corner tt --workers 2`, schematic, rj_ps 7.9055 as before). Three
+such runs took 424 to 473 s of CPU on a machine that other work kept busy, where one run of the
+bench before them took 431 s.
+
+| Figure at tt | Value |
+|---|---|
+| rail source current at the calibrated vctrl | 178.9 µA |
+| dI_rail/dvctrl and Kvco from the same two runs | 56.77 µA/V, 1.152 GHz/V |
+| rail sensitivity implied, and from the kicks (cycle mean) | 0.1275, 0.1192 rad/fC |
+| white noise current over its floor: stage, rail, pump, filter | 117, 119, 35.1, 2.0 |
+| flicker share of the variance: rail term, stage term | 5.2 %, 0.2 % |
+
+The rail's noise by device at frozen point 0 (white level 5.19e-22 A²/Hz at 100 MHz) is the
+rail-mirror diode Nd 24.9 %, the Widlar resistor Rw 20.2 %, the supply-compensation copy Nq
+14.0 %, Nqo 11.2 % and Nqd 8.3 %, and the rail source Nrs 5.7 %, each of it channel or resistor
+thermal noise.
+
 The specification's random jitter row is missed at every corner, by about a factor of two, and so
-is the stretch row. The ring's rail source gives 73 to 82 % of the variance and the stage
-nodes 16 to 26 %. The failure note on the ring's rail gives the cause and where a fix must start.
+is the stretch row. The rail term gives 73 to 82 % of the variance and the stage
+nodes 16 to 26 %. The rail term is the noise of the rail source's current, and most of that
+comes from the bias chain behind the rail mirror. The failure note on the ring's rail current
+noise gives the cause and where a fix must start.
 
 The CPU is one core for every run. It goes to calibration (25 to 36 s), three oscillator
 transients of about 13 ns at a 2 ps step, the charge-path fit of the model, and under 10 s for
-the 34 .noise analyses. Under signoff the runs go side by side (tyrwake.spice.parallel), so
+the 35 .noise analyses, and about 30 s to the two runs of the rail's gains. Under signoff the runs go side by side (tyrwake.spice.parallel), so
 the wall clock is shorter than the CPU.
 
 ![phase noise by source at tt](plots/noise_tt.png)

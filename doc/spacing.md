@@ -40,7 +40,13 @@ The bench prints every seed's band, vctrl, tuning runs, frequency and spacings a
 | sigma_ps | standard deviation of the spacings over all pairs and seeds |
 | cpu_s | CPU of every ngspice run of the bench, calibration included |
 
-The worst seed and pair follow as a comment. A seed that no band brings to 5.0 GHz with vctrl
+The worst seed and pair follow as a comment, after two comment lines on the frequency spread
+that mismatch gives before any tuning. Each seed's first tuning run is at the band and vctrl
+of the oscillator without mismatch, and its frequency is read as a share of that oscillator's
+own frequency in the same short run (the `nominal` folder). A seed too slow to count in the
+short run is run once more, long enough for 1.5 GHz. The lines give every seed's share, then
+the lowest and highest with their seeds, the mean share and the rms departure from 1. A seed
+slower than 1.5 GHz is named and left out of the figures. A seed that no band brings to 5.0 GHz with vctrl
 between the taps has no spacing at 5.0 GHz, so the bench then prints the other seeds' figures only
 as comments and exits non-zero. Any simulation error or a run that ends before its stop time fails
 the bench too.
@@ -48,6 +54,47 @@ the bench too.
 `--seeds`, `--blocks` (offsets on some blocks only), `--held` (band and vctrl of the oscillator
 without mismatch, not tuned), `--step` and `--workers` serve diagnosis. Seeds run in chains beside
 each other through `spice.parallel` (four by default).
+
+## Diagnosis by device group
+
+`python3 -m tyrwake.spacing --corner tt --diagnose s01` runs outside sign-off and prints no
+figure that a row reads. It runs one seed once for each group below, with that group's offsets
+only, each tuned to 5.0 GHz and measured as above. The draws are the seed's own in every run, so
+a device has the same offset alone as with all the others. For each group the table gives the
+number of devices with offsets, band, vctrl, frequency, the worst pair's error and the rms
+error over the eight pairs.
+
+| Group | Transistors |
+|---|---|
+| every device | all of the bias block, ring, band banks, buffers and tap loads |
+| ring inverters | ring devices named Nm* with a drain, gate or source on a phase node p0 to p7 |
+| cross-coupling | ring devices named Nx* on a phase node |
+| ring bias and bias block | the rest of the ring cell, and the bias block |
+| buffer input stage | buffer devices named Ni* |
+| lane driver | buffer devices named No* |
+| band banks | every band bank device |
+| taps and tap loads | buffer devices named Nt*, and the tap loads |
+
+The phase-node rule keeps the control pair's mirror (Nm, Nmd, Nmo), which sits in the ring's bias,
+out of the inverters. A transistor that fits no group is listed as "other devices", and the
+grouping is tested in tests/test_spacing.py.
+
+Seed s01 at tt, `python3 -m tyrwake.spacing --corner tt --workers 2 --diagnose s01` (schematic,
+199 s of CPU with the calibration):
+
+| Group | Devices | Band | vctrl (V) | Worst pair (ps) | RMS over pairs (ps) |
+|---|---|---|---|---|---|
+| every device | 383 | 5 | 0.3639 | 3.038 | 1.374 |
+| ring inverters | 64 | 9 | 0.2990 | 2.664 | 1.280 |
+| cross-coupling | 64 | 9 | 0.3130 | 0.498 | 0.272 |
+| ring bias and bias block | 55 | 5 | 0.3653 | 0.036 | 0.025 |
+| buffer input stage | 64 | 9 | 0.3068 | 1.657 | 0.959 |
+| lane driver | 64 | 9 | 0.3068 | 1.980 | 0.990 |
+| band banks | 40 | 9 | 0.3068 | 0.073 | 0.044 |
+| taps and tap loads | 32 | 9 | 0.3068 | 0.049 | 0.032 |
+
+The ring's inverters, the buffers' input stages and the lane drivers set the error. The ring's
+bias moves the frequency (band 5 instead of 9) and hardly the spacing.
 
 ## Threshold offset in the model
 
@@ -88,6 +135,13 @@ Schematic, `python3 -m tyrwake.spacing --corner CORNER --workers 1`, 20 seeds, 4
 | seeds that reach 5.0 GHz in no band | s19 | s06, s15, s19 | s17 (too fast), s19 |
 | seeds with vctrl outside the search window | s14 | s10 | none |
 | CPU (s), calibration included | 371 | 336 | 450 |
+| untuned frequency, lowest and highest share of nominal | 0.510 (s19), 1.363 (s17) | not run | not run |
+| untuned frequency, rms departure from nominal | 18.8 % | not run | not run |
+
+The two spread rows come from a later schematic run at tt, `python3 -m tyrwake.spacing --corner tt
+--workers 2`, which gave the same spacings and misses and took 531 s of CPU on a machine that
+other work kept busy. Its nominal frequency, band 9 at 0.3068 V without mismatch, was 4.998 GHz,
+and the seeds' mean share was 0.974.
 
 The row misses at every corner by a factor of three, and one to three seeds of twenty cannot be
 tuned to 5.0 GHz, so the bench exits non-zero and prints the figures above only as comments. The ring and the buffers set the error in about equal
