@@ -25,9 +25,10 @@ tyrwake PLL preset, operating point of bias, detector, pump, canceller, filter a
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 
-* bias with the ring's mirror input as its load
+* bias with the ring's input diode as its load
 xbias en ibias_pump ibias_ring ibias_comp vdd 0 bias
-nring ibias_ring ibias_ring 0 0 nmos_rvt nfin=2 $ ring mirror input
+nring ibias_ring ibias_ring 0 0 nmos_rvt nfin=40 $ ring's input diode
+rring vdd ibias_ring {9k*rscale} $ and its own feed
 
 * canceller in bypass, filter released and comparators in their reset phase, on the preset vctrl
 vvctrl vctrl 0 {vctrl0}

@@ -1,6 +1,6 @@
 tyrwake ring bench: gain, supply gain, headroom, current and start with the filter alone on vctrl
 .include corner.inc
-.param band=8 step=4p stop=3.2n
+.param band=8 step=4p stop=4n
 .param supply_step=0.03
 .include ip/ring.sp
 .include ip/bandbank.sp
@@ -97,24 +97,34 @@ foreach tenth 3 5 7
   meas tran t_lane1 when v(lane1)=$&half rise=1 from=$&t_first
   meas tran t_fall when v(lane0)=$&half fall=1 from=$&t_first
   * drain to source of every V-to-I and rail device over the same periods
-  meas tran v_fx avg v(xring.fx) from=$&t_first to=$&t_last
-  meas tran v_vbp avg v(xring.vbp) from=$&t_first to=$&t_last
+  meas tran v_w1s avg v(xring.w1s) from=$&t_first to=$&t_last
+  meas tran v_n1d avg v(xring.n1d) from=$&t_first to=$&t_last
+  meas tran v_nb avg v(xring.nb) from=$&t_first to=$&t_last
+  meas tran v_ws avg v(xring.ws) from=$&t_first to=$&t_last
+  meas tran v_vbd avg v(xring.vbd) from=$&t_first to=$&t_last
   meas tran v_cs avg v(xring.cs) from=$&t_first to=$&t_last
+  meas tran v_vcd avg v(xring.vcd) from=$&t_first to=$&t_last
   meas tran v_md avg v(xring.md) from=$&t_first to=$&t_last
   meas tran v_ms avg v(xring.ms) from=$&t_first to=$&t_last
+  meas tran v_smo avg v(xring.smo) from=$&t_first to=$&t_last
+  meas tran v_s0 avg v(xring.s0) from=$&t_first to=$&t_last
+  meas tran v_sk avg v(xring.sk) from=$&t_first to=$&t_last
   meas tran v_cmid avg v(xring.cmid) from=$&t_first to=$&t_last
   meas tran v_rail avg v(xring.rail) from=$&t_first to=$&t_last
   meas tran v_vcas avg v(xring.vcas) from=$&t_first to=$&t_last
-  let across = vector(9)
-  let across[0] = v_fx
-  let across[1] = v_vbp - v_fx
-  let across[2] = v_vbp - v_cs
-  let across[3] = v_md - v_ms
-  let across[4] = vdd_nominal - v_vbp
-  let across[5] = vdd_nominal - v_cmid
-  let across[6] = v_cmid - v_rail
-  let across[7] = v_vcas
-  let across[8] = $headroom
+  let across = vector(12)
+  let across[0] = v_n1d - v_w1s
+  let across[1] = vdd_nominal - v_nb
+  let across[2] = v_vbd - v_ws
+  let across[3] = vdd_nominal - v_cmid
+  let across[4] = v_cmid - v_rail
+  let across[5] = v_vcd - v_cs
+  let across[6] = v_md - v_ms
+  let across[7] = v_smo - v_vcd
+  let across[8] = v_vcd - v_s0
+  let across[9] = v_vcas - v_sk
+  let across[10] = vdd_nominal - v_rail
+  let across[11] = $headroom
   let least = vecmin(across)
   set headroom = "$&least"
   let iring = -1e6*i_ring

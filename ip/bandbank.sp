@@ -2,21 +2,21 @@
 .subckt bandbank node band0 band1 band2 band3 band4 vdd vss
 
 * fixed share, sets the bank's range against the ring's own load
-Cfix node vss {3f*cscale} $ about 2:1 from band 0 to band 31, steps 3.0 to 1.5 %
+Cfix node vss {25f*cscale} $ about 2.5:1 from band 0 to band 31 with the ring's own load
 
-* a set bit adds its capacitor, so band 0 is the fastest
-Ns0 node band0 b0 vss nmos_lvt nfin=1 $ fins binary like the capacitors, so the switch's own load keeps the weights binary
-Ns1 node band1 b1 vss nmos_lvt nfin=2
-Ns2 node band2 b2 vss nmos_lvt nfin=4
-Ns3 node band3 b3 vss nmos_lvt nfin=8
-Ns4 node band4 b4 vss nmos_lvt nfin=16
-Cb0 b0 vss {0.02f*cscale} $ the LSB's own wire load is most of its unit
-Cb1 b1 vss {2*0.02f*cscale+1*(cwire+0.034f)} $ every bit pays one wire load and 0.034 fF of its switch, so the extra keeps the weights binary
-Cb2 b2 vss {4*0.02f*cscale+3*(cwire+0.034f)}
-Cb3 b3 vss {8*0.02f*cscale+7*(cwire+0.034f)}
-Cb4 b4 vss {16*0.02f*cscale+15*(cwire+0.034f)}
+* a set bit grounds its capacitor's bottom plate, so band 0 is the fastest
+Cb0 node b0 {2.55f*cscale}
+Cb1 node b1 {5.1f*cscale}
+Cb2 node b2 {10.2f*cscale}
+Cb3 node b3 {20.4f*cscale}
+Cb4 node b4 {40.8f*cscale}
+Ns0 b0 band0 vss vss nmos_lvt nfin=8 $ bottom plate, so the gate drive is vdd whatever the node does; fins binary with the capacitors
+Ns1 b1 band1 vss vss nmos_lvt nfin=16
+Ns2 b2 band2 vss vss nmos_lvt nfin=32
+Ns3 b3 band3 vss vss nmos_lvt nfin=64
+Ns4 b4 band4 vss vss nmos_lvt nfin=128
 
-* bleeders define the open capacitors at DC, far above every switch's resistance
+* bleeders define the open bottom plates at DC, far above every switch's resistance
 Rk0 b0 vss {1meg*rscale}
 Rk1 b1 vss {1meg*rscale}
 Rk2 b2 vss {1meg*rscale}

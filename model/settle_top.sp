@@ -8,7 +8,8 @@
 
 * bias and thresholds
 xbias bias_en ibias_pump ibias_ring ibias_comp vdd vss bias
-nring_load ibias_ring ibias_ring vss vss nmos_rvt nfin=2
+nring_load ibias_ring ibias_ring vss vss nmos_rvt nfin=40
+rring_load vdd ibias_ring {9k*rscale}
 xwincomp vctrl ref preset0 preset1 vl vm vh above below out_high out_low ibias_comp vdd vss wincomp
 
 * reference, detector and window

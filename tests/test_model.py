@@ -168,9 +168,9 @@ def test_ring_sources_step_through_the_points():
     text, stop = model.ring_sources([(19, 0.21, 0.7), (20, 0.49, 0.71)], 0.7)
     assert stop == pytest.approx(model.FIRST_DWELL + model.DWELL)
     lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("v")}
-    assert lines["vb0"].endswith("pwl(0 0.7 1.8000e-09 0.7 1.8200e-09 0)")
-    assert lines["vb2"].endswith("pwl(0 0 1.8000e-09 0 1.8200e-09 0.7)")
-    assert lines["vdd"].endswith("pwl(0 0.7 1.8000e-09 0.7 1.8200e-09 0.71)")
+    assert lines["vb0"].endswith("pwl(0 0.7 2.0000e-09 0.7 2.0200e-09 0)")
+    assert lines["vb2"].endswith("pwl(0 0 2.0000e-09 0 2.0200e-09 0.7)")
+    assert lines["vdd"].endswith("pwl(0 0.7 2.0000e-09 0.7 2.0200e-09 0.71)")
 
 
 def test_set_params_on_a_shared_line():

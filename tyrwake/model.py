@@ -36,8 +36,9 @@ R_FILTER, C1_FILTER, C2_FILTER = 16e3, 7e-12, 0.15e-12
 # lock window sampling delay, from the lockwin design
 T_WIN = 130e-12
 
-# ring deck: the first point also holds the start from ring_en
-FIRST_DWELL, DWELL, MEASURED = 1.8e-9, 1.3e-9, 0.8e-9
+# ring deck: the first point also holds the start from ring_en. The measured part of each dwell
+# holds two periods of band 31 at ss (2.1 GHz).
+FIRST_DWELL, DWELL, MEASURED = 2.0e-9, 1.5e-9, 1.0e-9
 RING_ROUNDS = 3
 
 RIPPLE_PP, RIPPLE_HZ = 5e-3, 100e3

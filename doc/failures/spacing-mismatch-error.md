@@ -34,12 +34,48 @@ input stage switches on that swing, so the edge-setting devices work near thresh
 few per cent of a hand estimate in strong inversion. This mechanism is an estimate and has not
 been simulated device by device.
 
-## Fix
+## Three attempts
 
-None in the circuits yet. A remedy must cut the error by about three, either by more gate drive
-on the edge-setting devices (a higher rail or lower-threshold inverters and buffer input) or by
-about nine times as many repeated instances, which the CPU budget cannot carry. The ring and buffer
-notes need the next revision to be checked with this bench at tt, ss and ff.
+Each attempt is the whole spacing bench at tt (`python3 -m tyrwake.spacing --corner tt --workers 2`),
+schematic, every seed tuned to 5.0 GHz.
+
+| Attempt | Change | error_ps | sigma_ps | Seeds tuned |
+|---|---|---|---|---|
+| before | lvt ring on a 0.38 V rail at 0.28 mA, rvt-driver buffer | 9.08 | 2.68 | 19 of 20 |
+| 1 | ring rebuilt: slvt inverters (pMOS 32, nMOS 23 fins) at about five times the current, rail 0.36 V; old buffer | 11.87 | 2.82 | 20 of 20 |
+| 2 | as 1, with the buffer's slvt input stage and slvt lane driver (buffer block note) | 5.97 | 2.07 | 20 of 20 |
+| 3 | as 2, with the buffer's input pull-down at 10 fins, so it switches lower on the new ring's edge | 5.67 | 1.98 | 20 of 20 |
+
+The worst seed of attempt 2, s03, by device group (`python3 -m tyrwake.spacing --corner tt
+--diagnose s03`, each group's offsets alone, each run tuned to 5.0 GHz):
+
+| Group | Devices | Worst (ps) | rms over the pairs (ps) |
+|---|---|---|---|
+| every device | 442 | 5.94 | 2.42 |
+| ring inverters | 64 | 3.95 | 1.65 |
+| buffer input stage | 64 | 1.97 | 0.98 |
+| cross-coupling | 64 | 0.40 | 0.20 |
+| lane driver | 64 | 0.26 | 0.16 |
+| band banks | 40 | 0.08 | 0.04 |
+| ring bias and bias block | 114 | 0.07 | 0.04 |
+| taps and tap loads | 32 | 0.07 | 0.04 |
+
+## Analysis
+
+The ring's main inverters alone leave s03 at 3.95 ps worst, over the 3 ps that the row allows,
+whatever the buffers do. Each adjacent spacing is one inverter's delay, which moves by the relative
+change of its drive current, gm/I times the group's offset: 7.5 mV for four instances of 15 mV. The
+slvt inverters run at gm/I of about 8 /V on the 0.34 to 0.38 V rail, which gives about 6 % of 25 ps
+for each edge and the 1.65 ps rms that the diagnosis shows. The lower threshold that attempt 1 took
+bought little, because the rail fell with it: the rail is where the inverters draw the rail current.
+Halving the ring's part needs one of two things. The first is gm/I near 4 /V, a rail near 0.54 V,
+which leaves the rail source and its cascode 60 mV each at 0.665 V where finding 13 asks 100 mV.
+The second is four times the instances (sixteen of each edge-setting device at today's fins, four
+times the area), which adds 192 devices to the ring, about a quarter to the CPU of every whole
+transistor deck, on a sign-off that is already over its CPU budget. Neither fits this architecture's
+limits, so the row stays on the pending list with its best figure, 5.67 ps (attempt 3, tt). The buffer's
+own floor is in the failure note "Buffer input stage cannot reach the rebuilt ring's steepest edge": the ring node rises at
+12 mV/ps at best, so 15 mV on the input pull-down moves a lane by at least 1.25 ps.
 
 ## Run that showed it
 
