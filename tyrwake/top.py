@@ -45,6 +45,8 @@ class LoopSetup:
     kvco: float = 1e9
     phase0: float = 0.0
     div_start: float = 0.0
+    # 0 V sources inside the top level whose currents the deck also writes, after i(vdd)
+    supplies: tuple = ()
 
     def params(self):
         values = {"band": self.band, "icp": self.icp, "ratio": self.ratio,
@@ -152,6 +154,11 @@ def write_deck(ctx, name, setup):
     text, count = re.subn(r"(?m)^\.options chgtol=\S+$", f".options chgtol={tolerance:g}", text)
     if count != 1:
         raise ValueError(f"{template.name} has no single '.options chgtol=' line")
+    if setup.supplies:
+        probes = " ".join(f"i(v.xpll.{source})" for source in setup.supplies)
+        text, count = re.subn(r"(?m)^(wrdata \S+ .* i\(vdd\))[ \t]*$", rf"\1 {probes}", text)
+        if count != 1:
+            raise ValueError(f"{template.name} has no single wrdata line ending in i(vdd)")
     path.write_text(text)
     shutil.copy(ctx.folder / f"preset_{'on' if setup.pump else 'off'}.ic", ctx.folder / "preset.ic")
     return path
@@ -167,4 +174,4 @@ def vectors(setup):
     names = ["ref", "fdiv", "vctrl", "c1"]
     if not setup.behavioural:
         names.append("lane0")
-    return names + ["in_window", "cancel_on", "supply"]
+    return names + ["in_window", "cancel_on", "supply"] + list(setup.supplies)
