@@ -4,7 +4,7 @@ N ?= 20
 CANCEL ?= on
 PYTHON ?= python3
 
-.PHONY: test signoff check bands loop spur model wake supply logic noise spacing crossings
+.PHONY: test signoff check bands loop spur model wake supply logic noise spacing crossings flow ring-supply power
 
 bench-%:
 	$(PYTHON) -m tyrwake.block $* --corner $(CORNER)
@@ -31,6 +31,10 @@ loop:
 spur:
 	$(PYTHON) -m tyrwake.spur --corner $(CORNER) --ratio $(N) --cancel $(if $(filter off,$(CANCEL)),off,both)
 
+# supply power by block in the spur bench's lock run, canceller on; outside sign-off
+power:
+	$(PYTHON) -m tyrwake.power --corner $(CORNER)
+
 # the model bench prints the wake and supply figures beside the bandwidth rows
 model wake supply:
 	$(PYTHON) -m tyrwake.model --corner $(CORNER) --n $(N)
@@ -45,6 +49,10 @@ noise:
 spacing:
 	$(PYTHON) -m tyrwake.spacing --corner $(CORNER)
 
+# the ring's supply gain split by the parts of the rail current, outside sign-off
+ring-supply:
+	$(PYTHON) -m tyrwake.ring_supply --corner $(CORNER)
+
 # block benches at the crossings, outside sign-off; writes doc/crossings.md, and fails when a
 # figure or a run fails
 crossings:
@@ -53,3 +61,9 @@ crossings:
 # control logic: cases around the model through d_cosim, and the reset test
 logic:
 	$(PYTHON) -m tyrwake.logic
+
+# control logic through the stock OpenROAD flow (build/flow), then its routed layout as a picture
+flow:
+	flow/run.sh
+	mkdir -p doc/plots
+	$(PYTHON_EXE) flow/plot_layout.py build/flow/results/asap7/tyrwake_ctrl/base/6_final.gds doc/plots/logic_layout.png

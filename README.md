@@ -4,7 +4,9 @@ tyrwake is an integer-N charge-pump PLL on ASAP7 (0.7 V ±5 %, -40 to 125 °C, p
 models). It gives eight phases at 4.0 to 5.0 GHz to quarter-rate receive lanes from a 250 MHz
 reference, which it makes by halving a 500 MHz input, and divides by N = 16 to 20. The oscillator is
 a four-stage pseudo-differential current-starved ring with a 5-bit switched-capacitor band bank, so
-the eight ring nodes are the eight phases. Between the pump and the loop filter sits a
+the eight ring nodes are the eight phases. The ring runs on about 1.3 mA of rail current, from two
+Widlar stages and a control pair referred to its own vdd/2, because its random jitter and its
+spread under mismatch are set by the relative noise and offsets of that current. Between the pump and the loop filter sits a
 switched-capacitor ripple canceller: in lock the pump's pulses land on a held pair of capacitors
 while the filter is isolated, and the cycle's net charge is handed to the filter in two equal
 halves, half a reference cycle apart (S2 and S4), so that what the hand-over leaves on vctrl
@@ -127,6 +129,7 @@ minutes), which starts after the bands, noise, spacing and model benches have fr
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the logic in d_cosim and the reset test |
 | ASAP7 models under `$PDK_ROOT/asap7` | BSIM-CMG (`models/osdi/bsimcmg.osdi`) and the TT, SS and FF cards |
 | Python 3.11 with the packages in `requirements.txt` | bench drivers, measurements, the model, plots, tests |
+| OpenROAD-flow-scripts under `$FLOW_HOME` (yosys with read_slang, OpenROAD), and KLayout's Python module in `$PYTHON_EXE` | the control logic's stock asap7 flow (`flow/`), and its layout picture |
 | `signoff` | the project's sign-off command; only its SIGNOFF PASS verdict counts as signed off |
 | GNU make | the targets below |
 
@@ -154,6 +157,9 @@ Each takes `CORNER` (tt, ss, ff) and `N` (16 to 20).
 | `make logic` | the logic's cases around the model through d_cosim, and its reset test in Icarus |
 | `make noise` | the random-jitter estimate at the corner, and its plot of phase noise by source |
 | `make spacing` | the phase spacing bench: ring, banks and buffers at 5.0 GHz with 20 seeds of threshold mismatch |
+| `make flow` | the control logic through the stock OpenROAD flow for asap7 (no CORNER), then a picture of its routed layout |
+| `make ring-supply` | the ring's supply gain split into its terms (Widlar, rail mirror, control share, the rest) |
+| `make power` | supply power by block at the corner, from the spur bench's lock run with each block on its own supply branch |
 | `make crossings` | each block's bench at the four crossings (no CORNER), judged against its block note, into `doc/crossings.md` (about 2.3 hours of one core) |
 | `make bench-NAME` | a block bench from `bench/` (pump, canceller, filter, ring, divider, ...) |
 
@@ -166,6 +172,7 @@ Each takes `CORNER` (tt, ss, ff) and `N` (16 to 20).
 | `tyrwake/` | bench drivers (`bands`, `loop`, `spur`, `model`, `logic`), measurements, the linear loop calculation |
 | `model/` | the behavioural loop: Verilog-A oscillator, filter and comparators, XSPICE detector and divider, and the settling run's oscillator and divider |
 | `rtl/` | the control logic, SystemVerilog |
+| `flow/` | the logic's design config, constraints and run script for the stock OpenROAD flow |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the datasheet, block notes, design review, design failures, plots |
 | `tests/` | pytest cases; `tests/cases/` holds inputs the project writes itself, `tests/faults/` the planted faults |

@@ -44,6 +44,42 @@ drift_tolerance_pct). The ring runs 5 to 8 % faster at 125 °C than at 25 °C, s
 tt or ff does not hold lock when the part is woken hot, and the logic's timeout reruns the search
 there. The logic bench's wake_drifted case shows that rerun.
 
+## Power by block at tt
+
+This table splits the supply power at tt, 5.0 GHz (N = 20), in lock with all eight lanes loaded and
+the canceller on. It comes from `python3 -m tyrwake.power --corner tt` (schematic, whole transistor
+deck), run before the last change to the ring, which raised the control pair's resistors from 5 to
+6.2 kOhm and the band bank's unit from 2.7 to 2.55 fF; the ring's current moved by under 1 % with
+it (ring bench). The bench runs the spur bench's calibration and lock run, but every block's
+vdd port is fed through a 0 V source of its own kind, and each block's power is averaged over the
+same eight reference cycles that give the spur bench's supply power. The parts add up to the
+deck's own supply current to within 0.0001 %.
+
+| Block | Power (mW) | Share (%) |
+|---|---|---|
+| ring | 2.349 | 72.4 |
+| buffer (eight) | 0.763 | 23.5 |
+| pump | 0.059 | 1.8 |
+| bias | 0.030 | 0.9 |
+| wincomp | 0.020 | 0.6 |
+| divider | 0.012 | 0.4 |
+| phasegen | 0.006 | 0.2 |
+| lockwin | 0.002 | 0.1 |
+| pfd | 0.002 | 0.1 |
+| canceller | 0.0003 | 0.0 |
+| filter | 0.0000 | 0.0 |
+| bandbank (eight) | 0.0000 | 0.0 |
+| tapload (seven) | 0.0000 | 0.0 |
+| Total | 3.244 | 100 |
+
+The band banks and the tap loads hold only capacitors and gates, so their own vdd carries no net
+charge. The charge that switches them is drawn by the ring and the buffers, which drive them, and
+is counted there. The run chose band 10 with Kvco 1.669 GHz/V and pump code 19, and its lock run simulated 95.9 ns
+in 1,194 s of CPU (12.5 s a nanosecond, on a machine with every core busy). The spur bench on the
+same cells (`make spur CORNER=tt`) gave the same 3.2444 mW, and its lock run took 949 s for nearly
+the same number of time points (24,572 against 24,591), so we put most of the difference in CPU
+down to the machine's load rather than to the 0 V sources.
+
 ## Blocks at the three corners
 
 All from the block benches, schematic. Each block's page in `doc/blocks/` has the bench, its
@@ -65,12 +101,17 @@ loads and the full list of figures.
 | divider | wrong counts, N = 16 to 20 at 2.4 and 10 GHz | 0 | 0 | 0 |
 | divider | input edge to fdiv (ps) | 43.3 | 56.8 | 34.3 |
 | wincomp | ladder current idle, presetting (µA) | 28.0, 732 | 23.2, 566 | 34.6, 943 |
-| ring | Kvco at band 8, vdd/2 (GHz/V), designed 0.5 to 1.8 | 1.165 | 0.781 | 1.502 |
-| ring | Ks at band 8, vdd/2 (GHz/V), required under 4 | -0.93 | 1.06 | -1.83 |
-| ring | least headroom of the V-to-I and rail devices (mV), required 100 | 143.7 | 129.6 | 145.4 |
+| ring | frequency at band 8, vdd/2 (GHz) | 5.410 | 4.115 | 6.981 |
+| ring | Kvco at band 8, vdd/2 (GHz/V), designed 0.5 to 1.8 at the band that holds 5.0 GHz | 1.384 | 0.988 | 1.873 |
+| ring | Ks at band 8, vdd/2 (GHz/V), required under 4 | 1.15 | 1.54 | 1.03 |
+| ring | least headroom of the bias, V-to-I and rail devices (mV), required 100 | 129.5 | 121.6 | 139.9 |
+| ring | ring block and banks, supply current at vdd/2 (mA) | 3.36 | 2.84 | 4.06 |
+| buffer | eight buffers into their lanes at band 8 (mW) | 0.83 | 0.58 | 1.21 |
 
-The ring was also run at slow and cold (ss models, 0.665 V, -40 °C) and fast and hot (ff models,
-0.665 V, 125 °C): Kvco 1.048 and 1.139 GHz/V, Ks -0.55 and 0.41 GHz/V, headroom 121.9 and 134.3 mV.
+The ring was also run at slow and cold (ss models, 0.665 V, -40 °C), fast and hot (ff models,
+0.665 V, 125 °C) and with the passives' spread against the transistors': Kvco 1.13, 1.52, 1.25 and
+1.47 GHz/V, Ks 0.95, 2.16, 2.59 and 0.60 GHz/V, headroom 127.5, 118.2, 113.5 and 148.9 mV (ring
+block note).
 The PFD and the divider pass their benches at both crossings. The phase generator's t_pre leaves
 its range there (336.8 ps slow and cold, 178.5 ps fast and hot), which stands in
 `signoff/pending` under crossings.
