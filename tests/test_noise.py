@@ -449,3 +449,24 @@ def test_noise_by_device_with_a_device_missing_or_a_garbled_file_fails(tmp_path)
     (tmp_path / "plain.txt").write_text("1e3 2e-12\n1e4 3e-12\n")
     with pytest.raises(ValueError, match="raw"):
         budget.noise_components(tmp_path / "plain.txt")
+
+
+def test_p0_edges_at_the_middle_of_its_own_swing():
+    # a phase that swings 0 to 0.36 V, as the ring's do at ff, under vdd/2 (0.3675 V)
+    t = np.linspace(0, 4e-9, 4001)
+    p0 = 0.18 + 0.18 * np.sin(2 * np.pi * 5e9 * t)
+    assert noise.swing_middle(t, p0, 1e-9) == pytest.approx(0.18, abs=1e-3)
+    waves = {"p0": (t, p0)}
+    for node in noise.HELD:
+        waves.setdefault(node, (t, np.full_like(t, 0.2)))
+    phases, voltages = noise.frozen_points(waves, 0.735)
+    assert phases.size == noise.FROZEN_POINTS
+    assert voltages["p0"][0] == pytest.approx(0.18, abs=0.01)
+
+
+def test_a_node_without_swing_fails():
+    t = np.linspace(0, 4e-9, 401)
+    with pytest.raises(ValueError):
+        noise.swing_middle(t, np.full_like(t, 0.3), 1e-9)
+    with pytest.raises(ValueError):
+        noise.swing_middle(t, np.sin(t * 1e9), 5e-9)

@@ -27,7 +27,7 @@ KICK_EVERY = 3
 FIRST_KICK = 1.0e-9
 KICK_WIDTH = 4e-12
 STAGE_CHARGE = 1e-15
-# The rail carries 200 fF, so its kicks are larger to move the edges well clear of the
+# The rail carries 800 fF, so its kicks are larger to move the edges well clear of the
 # runs' numerical noise.
 RAIL_CHARGE = 5e-15
 # 2 ps (100 points a period) halves the CPU of 1 ps
@@ -40,6 +40,10 @@ SETTLE = 1.5
 RAIL_STEP = 0.02
 RAIL_SETTLE = 1.0e-9
 RAIL_PERIODS = 8
+
+# p0's edges are taken at the middle of its own swing after the start, since it swings to the
+# ring's rail (0.32 to 0.38 V), where vdd/2 sits at the top of the edge
+SWING_AFTER = 1.0e-9
 
 FROZEN_POINTS = 16
 # the frozen point whose rail noise is split by device
@@ -170,11 +174,20 @@ def rail_run(folder, band, vctrl, vdd):
     return rail_figures(waves, vdd)
 
 
+def swing_middle(t, v, after=0.0):
+    """Middle of a node's swing after a time: the ring's phases swing to the rail, not to vdd."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    part = v[t > after]
+    if part.size < 2 or not np.all(np.isfinite(part)) or part.max() - part.min() <= 0:
+        raise ValueError(f"the node has no swing after {after * 1e9:.2f} ns")
+    return 0.5 * (part.max() + part.min())
+
+
 def rail_figures(waves, vdd, settle=RAIL_SETTLE):
     """Frequency of lane0 and the mean of i(vfeed) over whole periods of p0 after settle."""
     edges = measure.crossings(*waves["lane0"], vdd / 2, "rise")
     edges = edges[edges > settle]
-    rises = measure.crossings(*waves["p0"], vdd / 2, "rise")
+    rises = measure.crossings(*waves["p0"], swing_middle(*waves["p0"], settle), "rise")
     rises = rises[rises > settle]
     if edges.size < 4 or rises.size < 4:
         raise ValueError(f"the rail run gave {edges.size} output and {rises.size} p0 edges "
@@ -202,7 +215,8 @@ def sensitivity(unkicked, kicked, charge, frequency, vdd):
     """Kick phases (cycles of p0) and the phase change per charge (rad/C) at each."""
     kicks, _ = kick_times(TARGET)
     half = vdd / 2
-    return budget.isf_samples(kicks, measure.crossings(*kicked["p0"], half, "rise"),
+    middle = swing_middle(*unkicked["p0"], SWING_AFTER)
+    return budget.isf_samples(kicks, measure.crossings(*kicked["p0"], middle, "rise"),
                               measure.crossings(*unkicked["lane0"], half, "rise"),
                               measure.crossings(*kicked["lane0"], half, "rise"),
                               kick_charges(charge), frequency, SETTLE)
@@ -210,7 +224,7 @@ def sensitivity(unkicked, kicked, charge, frequency, vdd):
 
 def frozen_points(waves, vdd, count=FROZEN_POINTS):
     """Phases of the last whole cycle of p0 and every held node's voltage at each."""
-    rises = measure.crossings(*waves["p0"], vdd / 2, "rise")
+    rises = measure.crossings(*waves["p0"], swing_middle(*waves["p0"], SWING_AFTER), "rise")
     if rises.size < 3:
         raise ValueError(f"the unkicked run gave {rises.size} rising edges on p0")
     start, end = rises[-2], rises[-1]

@@ -139,9 +139,10 @@ def preset(ctx, icp, vctrl):
 # At ff (-40 C) the fastest edges on nets of a fraction of a femtocoulomb step the device model
 # into NaN under ngspice's default charge tolerance of 10 fC, and the decks stall with trouble at
 # clk500. A tighter tolerance makes the step follow those nets. The whole deck runs through at
-# 1e-16, where its CPU grows by about 40 %; the settling deck still stalled there at 115 ns and
-# takes 1e-17. tt and ss keep the default.
-CHARGE_TOLERANCE = {("ff", "whole"): 1e-16, ("ff", "settling"): 1e-17}
+# 1e-16, where its CPU grows by about 40 %, but with the rebuilt ring the loop bench's transistor
+# check stalled there at 2.9 ns, so it takes 1e-17 like the settling deck (about twice the CPU of
+# 1e-16 again). tt and ss keep the default.
+CHARGE_TOLERANCE = {("ff", "whole"): 1e-16, ("ff", "settling"): 1e-17, ("ff", "check"): 1e-17}
 
 
 def write_deck(ctx, name, setup):
@@ -150,7 +151,8 @@ def write_deck(ctx, name, setup):
     path = ctx.folder / f"{name}.sp"
     text = set_params(template.read_text(), setup.params())
     kind = "settling" if setup.behavioural else "whole"
-    tolerance = CHARGE_TOLERANCE.get((ctx.corner, kind), 1e-14)
+    tolerance = CHARGE_TOLERANCE.get((ctx.corner, name),
+                                     CHARGE_TOLERANCE.get((ctx.corner, kind), 1e-14))
     text, count = re.subn(r"(?m)^\.options chgtol=\S+$", f".options chgtol={tolerance:g}", text)
     if count != 1:
         raise ValueError(f"{template.name} has no single '.options chgtol=' line")
