@@ -154,56 +154,40 @@ white level taken at 100 MHz, since the held rail's noise rolls off above 1 GHz.
 
 ## Results
 
-Schematic estimates from `python3 -m tyrwake.noise --corner CORNER --workers 1`, run outside
-signoff with one simulation at a time. Jitter is rms over 10 kHz to 100 MHz at 5.0 GHz, N = 20.
-The buffer and reference rows are the noise budget's figures, not simulations.
+Schematic estimates from the noise bench in the clean-clone sign-off run of the rebuilt ring
+(`signoff run signoff/tyrwake.toml`, the same as `python3 -m tyrwake.noise --corner CORNER`).
+Jitter is rms over 10 kHz to 100 MHz at 5.0 GHz, N = 20. The buffer and reference rows are the
+noise budget's figures, not simulations.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| rj_ps, total (limit 4, stretch 3) | 7.906 | 7.437 | 7.648 |
-| ring rail, the rail source's current | 7.039 | 6.349 | 6.938 |
-| ring stage nodes (eight) | 3.479 | 3.757 | 3.089 |
-| pump, on for the reset delay | 0.519 | 0.551 | 0.500 |
-| filter resistor | 0.281 | 0.277 | 0.261 |
-| reference and divider (budget) | 0.500 | 0.500 | 0.500 |
-| buffers (budget) | 0.500 | 0.500 | 0.500 |
-| free-running ring at 1 MHz, dBc/Hz | -68.2 | -69.5 | -68.1 |
-| sensitivity of p0, rms and mean, rad/fC | 0.0945, 0.0580 | 0.0977, 0.0525 | 0.0836, 0.0543 |
-| sensitivity of the rail, rad/fC | 0.119 | 0.106 | 0.114 |
-| loop bandwidth from the fit, MHz | 12.19 | 9.70 | 13.58 |
-| reset delay from the fit, ps | 55.1 | 72.0 | 44.4 |
-| bench CPU, s | 366 | 383 | 363 |
+| rj_ps, total (limit 4, stretch 3) | 2.269 | 2.930 | MISSING |
+| ring rail, the rail's feed currents | 1.720 | 2.372 | NOISE_FF_RAIL |
+| ring stage nodes (eight) | 1.118 | 1.368 | NOISE_FF_STAGE |
+| pump, on for the reset delay | 0.577 | 0.663 | NOISE_FF_PUMP |
+| filter resistor | 0.328 | 0.386 | NOISE_FF_FILTER |
+| reference and divider, buffers (budget) | 0.500 each | 0.500 each | 0.500 each |
+| free-running ring at 1 MHz, dBc/Hz | -80.2 | -78.2 | NOISE_FF_L1M |
+| band, vctrl (V), Kvco (GHz/V), pump code | 11, 0.398, 1.356, 23 | 3, 0.257, 1.230, 25 | NOISE_FF_CAL |
+| rail current and its gain per volt | 1282 µA, 524 µA/V | 986 µA, 377 µA/V | NOISE_FF_IRAIL |
+| rail sensitivity implied, and from the kicks, rad/fC | 0.0158, 0.0151 | 0.0192, 0.0170 | NOISE_FF_HRAIL |
+| white noise over its floor: stage, rail, pump, filter | 97.6, 56.9, 36.4, 2 | 78.8, 36.7, 23.9, 2 | NOISE_FF_FLOOR |
+| bench CPU, s | 641 | 593 | NOISE_FF_CPU |
 
-The checks and the rail's noise by device were added later, and have been run at tt only
-(`python3 -m tyrwake.noise --corner tt --workers 2`, schematic, rj_ps 7.9055 as before). Three
-such runs took 424 to 473 s of CPU on a machine that other work kept busy, where one run of the
-bench before them took 431 s.
+The row is met at every corner, and the stretch row at tt and ss. The ring's rail current is now
+about 1.3 mA at tt, against 0.18 mA before, and the rail term fell from 7.04 to 1.72 ps at tt. At tt
+the rail's white noise at 100 MHz comes most from the cascode's replica bias (Rsk 15.7 %, Rk
+13.0 %, Nk 7.1 %), which reaches the rail current through the rail source's drain voltage, then the
+control diode Ncd (9.1 %). The bias block is no longer among its sources (failure note "The bias
+block's noise reached the rail through two Widlar stages").
 
-| Figure at tt | Value |
-|---|---|
-| rail source current at the calibrated vctrl | 178.9 µA |
-| dI_rail/dvctrl and Kvco from the same two runs | 56.77 µA/V, 1.152 GHz/V |
-| rail sensitivity implied, and from the kicks (cycle mean) | 0.1275, 0.1192 rad/fC |
-| white noise current over its floor: stage, rail, pump, filter | 117, 119, 35.1, 2.0 |
-| flicker share of the variance: rail term, stage term | 5.2 %, 0.2 % |
-
-The rail's noise by device at frozen point 0 (white level 5.19e-22 A²/Hz at 100 MHz) is the
-rail-mirror diode Nd 24.9 %, the Widlar resistor Rw 20.2 %, the supply-compensation copy Nq
-14.0 %, Nqo 11.2 % and Nqd 8.3 %, and the rail source Nrs 5.7 %, each of it channel or resistor
-thermal noise.
-
-The specification's random jitter row is missed at every corner, by about a factor of two, and so
-is the stretch row. The rail term gives 73 to 82 % of the variance and the stage
-nodes 16 to 26 %. The rail term is the noise of the rail source's current, and most of that
-comes from the bias chain behind the rail mirror. The failure note on the ring's rail current
-noise gives the cause and where a fix must start.
-
-The CPU is one core for every run. It goes to calibration (25 to 36 s), three oscillator
-transients of about 13 ns at a 2 ps step, the charge-path fit of the model, and under 10 s for
-the 35 .noise analyses, and about 30 s to the two runs of the rail's gains. Under signoff the runs go side by side (tyrwake.spice.parallel), so
-the wall clock is shorter than the CPU.
+Before the ring was rebuilt the bench gave 7.906, 7.437 and 7.648 ps at tt, ss and ff, with the
+rail term 7.04, 6.35 and 6.94 ps (`python3 -m tyrwake.noise --corner CORNER --workers 1`, schematic),
+and the rail's noise came from the rail-mirror diode Nd (24.9 %), the Widlar resistor Rw (20.2 %),
+the supply-compensation copy Nq, Nqo and Nqd (33.5 %) and the rail source Nrs (5.7 %).
 
 ![phase noise by source at tt](plots/noise_tt.png)
 
-The plot is drawn from the bench's spectra.txt by
-`python3 -m tyrwake.noise_plot build/run/noise/tt/spectra.txt doc/plots/noise_tt.png`.
+The plot is drawn from the spectra.txt of the sign-off run's noise bench at tt by
+`python3 -m tyrwake.noise_plot SPECTRA doc/plots/noise_tt.png` (`make noise` does the same from
+build/run/noise/tt/spectra.txt).

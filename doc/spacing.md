@@ -96,6 +96,24 @@ Seed s01 at tt, `python3 -m tyrwake.spacing --corner tt --workers 2 --diagnose s
 The ring's inverters, the buffers' input stages and the lane drivers set the error. The ring's
 bias moves the frequency (band 5 instead of 9) and hardly the spacing.
 
+That run was on the ring and buffer before their rebuild. On the rebuilt ring (its control pair
+still at 5 kOhm), with the buffer's input pull-down still at 6 fins, the worst seed of the whole
+bench at tt was s03
+(`python3 -m tyrwake.spacing --corner tt --diagnose s03`, schematic, 262 s of CPU):
+
+| Group | Devices | Band | vctrl (V) | Worst pair (ps) | RMS over pairs (ps) |
+|---|---|---|---|---|---|
+| every device | 442 | 10 | 0.3454 | 5.936 | 2.422 |
+| ring inverters | 64 | 10 | 0.3562 | 3.951 | 1.653 |
+| cross-coupling | 64 | 10 | 0.3423 | 0.403 | 0.199 |
+| ring bias and bias block | 114 | 10 | 0.3210 | 0.072 | 0.039 |
+| buffer input stage | 64 | 10 | 0.3366 | 1.969 | 0.980 |
+| lane driver | 64 | 10 | 0.3367 | 0.260 | 0.158 |
+| band banks | 40 | 10 | 0.3366 | 0.084 | 0.042 |
+| taps and tap loads | 32 | 10 | 0.3367 | 0.073 | 0.041 |
+
+The ring's own inverters now set most of the error, and the rebuilt bias no longer moves the band.
+
 ## Threshold offset in the model
 
 The ASAP7 BSIM-CMG OSDI model takes `delvtrand` on the instance line. A one-device deck at tt
@@ -124,27 +142,27 @@ spacings by 0.75 ns.
 
 ## Results
 
-Schematic, `python3 -m tyrwake.spacing --corner CORNER --workers 1`, 20 seeds, 4 ps step.
+Schematic. The rebuilt ring and buffer (ring and buffer block notes) are judged here. All twenty
+seeds now tune to 5.0 GHz.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| error_ps over the tuned seeds | 9.08 (missed) | 8.95 (missed) | 9.50 (missed) |
-| mean_ps | 25.01 | 24.99 | 25.00 |
-| sigma_ps | 2.68 | 2.54 | 2.95 |
-| worst seed and pair | s03, lane 7 to 0 | s03, lane 7 to 0 | s06, lane 1 to 2 |
-| seeds that reach 5.0 GHz in no band | s19 | s06, s15, s19 | s17 (too fast), s19 |
-| seeds with vctrl outside the search window | s14 | s10 | none |
-| CPU (s), calibration included | 371 | 336 | 450 |
-| untuned frequency, lowest and highest share of nominal | 0.510 (s19), 1.363 (s17) | not run | not run |
-| untuned frequency, rms departure from nominal | 18.8 % | not run | not run |
+| Run | error_ps | sigma_ps | Worst seed and pair | Seeds tuned | CPU (s) |
+|---|---|---|---|---|---|
+| tt, attempt 1: rebuilt ring, old buffer | 11.87 | 2.82 | s11, lane 2 to 3 | 20 | 628 |
+| tt, attempt 2: slvt buffer | 5.97 | 2.07 | s03, lane 6 to 7 | 20 | 743 |
+| tt, attempt 3: buffer input pull-down at 10 fins | 5.67 | 1.98 | s04, lane 4 to 5 | 20 | 736 |
+| ss, final ring (control pair at 6.2 kOhm), clean-clone sign-off run | 5.63 | 1.99 | s16, lane 7 to 0 | 20 | 696 |
 
-The two spread rows come from a later schematic run at tt, `python3 -m tyrwake.spacing --corner tt
---workers 2`, which gave the same spacings and misses and took 531 s of CPU on a machine that
-other work kept busy. Its nominal frequency, band 9 at 0.3068 V without mismatch, was 4.998 GHz,
-and the seeds' mean share was 0.974.
+The tt rows are `python3 -m tyrwake.spacing --corner tt --workers 2`, with the ring's control pair
+still at 5 kOhm. In the clean-clone sign-off run of the final ring the bench at tt passed its
+20-minute limit on a machine that ran every bench at once, and at ff one seed's tuning run stopped
+with "timestep too small", the device-model stall at -40 °C that the loop decks also meet, so
+neither gave a figure there.
 
-The row misses at every corner by a factor of three, and one to three seeds of twenty cannot be
-tuned to 5.0 GHz, so the bench exits non-zero and prints the figures above only as comments. The ring and the buffers set the error in about equal
-parts (failure note on the phase spacing error), and the ring's own bias shares set the frequency
-spread (failure note on the ring frequency spread). Without tuning, band 9 at 0.3068 V, seed s01
-ran at 4.45 GHz, so a figure read with vctrl held would mostly measure the frequency.
+The untuned spread at tt (attempt 2) runs from 0.883 (s11) to 1.078 (s06) of the oscillator
+without mismatch, rms 5.2 %, where the ring before its rebuild gave 0.510 (s19) to 1.363 (s17),
+rms 18.8 %. At ss in the clean-clone run the spread was 0.928 (s11) to 1.059 (s07), rms 3.9 %.
+
+The row misses by about a factor of two, and the failure note on the phase spacing error has the
+three attempts and why the rest is out of reach in this architecture. Before the rebuild the bench
+gave 9.08, 8.95 and 9.50 ps at tt, ss and ff over the seeds that could be tuned, with one to three
+seeds per corner reaching 5.0 GHz in no band.

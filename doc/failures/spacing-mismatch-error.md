@@ -46,6 +46,10 @@ schematic, every seed tuned to 5.0 GHz.
 | 2 | as 1, with the buffer's slvt input stage and slvt lane driver (buffer block note) | 5.97 | 2.07 | 20 of 20 |
 | 3 | as 2, with the buffer's input pull-down at 10 fins, so it switches lower on the new ring's edge | 5.67 | 1.98 | 20 of 20 |
 
+The three attempts ran with the ring's control pair at 5 kOhm. The final ring, at 6.2 kOhm, gave
+5.63 ps (sigma 1.99 ps) at ss in the clean-clone sign-off run; tt and ff gave no figure there
+(spacing bench note).
+
 The worst seed of attempt 2, s03, by device group (`python3 -m tyrwake.spacing --corner tt
 --diagnose s03`, each group's offsets alone, each run tuned to 5.0 GHz):
 
