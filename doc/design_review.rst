@@ -210,8 +210,8 @@ in ``signoff/pending``.
        Kvco and the rail current's gain give, and holds every noise current over a thermal floor.
        The failure note was corrected.
      - Noise bench rj_ps 2.27 and 2.93 ps at tt and ss, schematic estimate (clean-clone sign-off
-       run of the rebuilt ring), and NOISE_FF_RJ ps at ff (``python3 -m tyrwake.noise --corner ff``
-       after the bench's p0 threshold was mended); supply_jitter SUPPLY_ROW.
+       run of the rebuilt ring), and 1.89 ps at ff (``python3 -m tyrwake.noise --corner ff``
+       after the bench's p0 threshold was mended); supply_jitter 2.16, 4.49 and 1.27 ps at tt, ss and ff (model bench; ss and ff outside sign-off).
    * - 20
      - Under mismatch the ring's frequency spread from 0.40 to 1.44 of nominal, and 1 to 3 seeds
        in 20 reached 5.0 GHz in no band, because the rail current was a Widlar share less a
@@ -253,7 +253,7 @@ in ``signoff/pending``.
        budgeted term by term in the ring block note.
      - Ring supply bench (``make ring-supply``, schematic) at tt, ss, ff and the four crossings:
        Ks 0.59 to 2.54 GHz/V with its Widlar, mirror, control and remaining terms; ring bench
-       Ks at the same points; supply_jitter SUPPLY_ROW.
+       Ks at the same points; supply_jitter 2.16, 4.49 and 1.27 ps at tt, ss and ff (model bench; ss and ff outside sign-off).
    * - 31
      - The band bank's top-plate switch lost its gate drive with the node near the rail, so its
        weight moved with vdd; the bands leave about ±12 % for the spread under mismatch.

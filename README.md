@@ -42,11 +42,11 @@ after the mends.
 | range_low, lowest frequency | at most 4.0 GHz | 2.919 | 2.174 | 3.879 | bands bench, schematic |
 | range_high, highest frequency | at least 5.0 GHz | 7.786 | 6.041 | 9.784 | bands bench, schematic |
 | band_overlap | at least 15 % | 54.3 | 23.1 | 69.0 | bands bench, schematic |
-| lock_typical_phase, lock_phase | at most 20 ps | 2.60 | 2.29 | MISSING | loop bench, settling run: transistor phasegen, PFD, lock window, pump, canceller, filter, bias and window comparator, with the behavioural oscillator and divider fitted at the corner |
-| lock_typical_frequency, lock_frequency | at most 100 ppm | 14.7 | 47.8 | MISSING | same settling run |
-| lock_check_count | 0 | 0 | 0 | MISSING | loop bench, ten cycles of the whole transistor deck |
-| lock_check_sign | 1 | 1 | 1 | MISSING | same transistor run |
-| model_agreement | at most 20 % | 9.20 | 16.66 | MISSING | loop bench, the model fitted at the corner against the settling run on the same 100 ps step |
+| lock_typical_phase, lock_phase | at most 20 ps | 2.60 | 2.29 | no value | loop bench, settling run: transistor phasegen, PFD, lock window, pump, canceller, filter, bias and window comparator, with the behavioural oscillator and divider fitted at the corner |
+| lock_typical_frequency, lock_frequency | at most 100 ppm | 14.7 | 47.8 | no value | same settling run |
+| lock_check_count | 0 | 0 | 0 | no value | loop bench, ten cycles of the whole transistor deck |
+| lock_check_sign | 1 | 1 | 1 | no value | same transistor run |
+| model_agreement | at most 20 % | 9.20 | 16.66 | no value (16.61 in a run with the band unit at 2.4 fF) | loop bench, the model fitted at the corner against the settling run on the same 100 ps step |
 | spur, canceller on | at most -35 dBc | -73.96 | -74.24 | -73.93 | spur bench, whole transistor deck, eight cycles detrended |
 | spur_second, 500 MHz sideband, canceller on | at most -35 dBc | -73.87 | -80.20 | -79.17 | same run |
 | spur_locked | at most 20 ps | 1.26 | 3.62 | 1.38 | same run, largest phase error over the measured cycles |
@@ -54,15 +54,15 @@ after the mends.
 | spur_cancel_gain (stretch) | at least 12 dB | 6.1 (missed) | 20.9 | 5.3 (missed) | same run, canceller off for eight cycles before it comes on |
 | spur_cancel_gain_worst (stretch) | at least 12 dB | 6.0 (missed) | 20.9 | 5.3 (missed) | same run, largest of the 250 and 500 MHz sidebands |
 | spur_crosscheck (stretch) | at most 3 dB | 0.95 | 2.77 | 0.06 | same run |
-| bandwidth_low | at least 6 MHz | 12.16 | MISSING | MISSING | model bench, model fitted to the blocks at the corner, N = 16 to 20 at the logic's codes |
-| bandwidth_high | at most 18 MHz | 12.41 | MISSING | MISSING | same |
-| peaking | at most 2 dB | 1.14 | MISSING | MISSING | same |
-| wake_time | at most 1000 ns | 440.5 | MISSING | MISSING | model bench, wake with the kept codes |
-| wake_error | at most 100 ppm | 13.64 | MISSING | MISSING | same |
-| supply_jitter | at most 20 ps | 2.16 | MISSING | MISSING | model bench, fitted Ks, linear calculation |
-| random_jitter | at most 4 ps | 2.27 | 2.93 | MISSING | noise bench, schematic estimate from charge-kick sensitivities and .noise |
-| random_jitter_stretch (stretch) | at most 3 ps | 2.27 | 2.93 | MISSING | same |
-| phase_spacing | at most 3 ps | MISSING (missed) | 5.63 (missed) | MISSING (missed) | spacing bench, schematic, 20 seeds of threshold mismatch, each tuned to 5.0 GHz |
+| bandwidth_low | at least 6 MHz | 12.16 | 10.70 | 13.09 | model bench, model fitted to the blocks at the corner, N = 16 to 20 at the logic's codes (ss and ff outside sign-off, one bench at a time) |
+| bandwidth_high | at most 18 MHz | 12.41 | 10.98 | 13.67 | same |
+| peaking | at most 2 dB | 1.14 | 1.01 | 1.34 | same |
+| wake_time | at most 1000 ns | 440.5 | 520.5 | 376.4 | model bench, wake with the kept codes |
+| wake_error | at most 100 ppm | 13.64 | 2.91 | 5.62 | same |
+| supply_jitter | at most 20 ps | 2.16 | 4.49 | 1.27 | model bench, fitted Ks, linear calculation |
+| random_jitter | at most 4 ps | 2.27 | 2.93 | 1.89 | noise bench, schematic estimate from charge-kick sensitivities and .noise (ff outside sign-off, on the mended bench) |
+| random_jitter_stretch (stretch) | at most 3 ps | 2.27 | 2.93 | 1.89 | same |
+| phase_spacing | at most 3 ps | 5.67 (missed) | 5.63 (missed) | no figure | spacing bench, schematic, 20 seeds of threshold mismatch, each tuned to 5.0 GHz; tt is attempt 3 outside sign-off (control pair then at 5 kOhm), ss the sign-off run, and at ff a seed's tuning run stalls |
 | logic_failures, logic_cases, logic_reset | 0, at least 5, 0 | 0, 11, 0 | | | logic bench: RTL around the model through d_cosim, and the reset test in Icarus (tt only) |
 | slack_slow, slack_fast | at least 0 ps | 50.3, 20.7 | | | flow bench: the logic through the stock OpenROAD flow for asap7, routed, with a 5 % derate (no corners) |
 | route_violations | 0 | 0 | | | same run, the detailed router's DRC count |
@@ -78,7 +78,7 @@ now tunes to 5.0 GHz at every corner. The supply power at tt is 3.29 mW, of whic
 The loop decks start at rest: the detector is cleared, the reference chain sits outside S1 and the
 canceller is in bypass while cancel_req is low, so the first edge the detector sees is the first
 regular reference edge. The ten-cycle transistor check is set to start 20 ps late and starts
-24.2, 25.7, MISSING ps off lock at tt, ss and ff, ending at 1.8, 10.0, MISSING ps. check_sign_ok takes its sign from the
+24.2 and 25.7 ps off lock at tt and ss, ending at 1.8 and 10.0 ps. check_sign_ok takes its sign from the
 error the cycles start from (failure note "Transistor check read the wrong sign at ff"); design
 review finding 22 shows that this still cannot tell a ring of the wrong sign at these small
 errors, which stands in `signoff/pending`. The spur bench runs eight cycles in bypass, asks for the
@@ -99,13 +99,19 @@ in bypass (fdiv late, level and early). With the pump fitted from late pulses al
 symmetric, the model undershot to -12.5 ps where the transistors reached -7.1 ps, and the figure
 missed the row at ss (21.83 %).
 
-Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy, were caught
-in that run. pump_trim_swapped wires icp3 and icp5 to each other's trim source, and the model
-bench's bandwidth_high row fails. bandbank_wrong_node puts the top plate of the largest band bit's
-capacitor on vss instead of the ring node, so bands 16 to 31 repeat bands 0 to 15, and band_overlap
-fails. logic_search_direction makes the band search step the wrong way, and the logic's cases fail.
-logic_route_first_pass leaves DETAILED_ROUTE_END_ITERATION = 0 in the flow's design config, so the
-detailed router stops after its first pass, and route_violations fails.
+Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy, guard the
+parts they test. pump_trim_swapped wires icp3 and icp5 to each other's trim source, so the model
+bench's bandwidth_high row must fail. bandbank_wrong_node puts the top plate of band bit 3's
+capacitor on vss instead of the ring node, so every band with bit 3 set runs as fast as the one
+without it and band_overlap must fail. logic_search_direction makes the band search step the wrong
+way, and the logic's cases fail. logic_route_first_pass leaves DETAILED_ROUTE_END_ITERATION = 0 in
+the flow's design config, so the detailed router stops after its first pass and route_violations
+fails. In the clean-clone run at 8c1a31d the two logic faults were caught. pump_trim_swapped could
+not be judged, because bandwidth_high had no value at ss and ff without the fault (the model
+bench's time limit). bandbank_wrong_node then sat on the largest bit, which left no band within 4
+to 5 GHz at ff, so the bands bench gave no value there instead of a failing row; it now sits on bit
+3, and the bands bench on a patched copy gives band_overlap -352.8, -469.2 and -109.2 % at tt, ss and ff
+(`python3 -m tyrwake.bands`, run outside sign-off).
 
 Runs that need nothing from each other go side by side, each in its own run folder with one
 solver thread: in the loop bench the probe beside the model's charge-path fit, then the settling
@@ -116,30 +122,31 @@ processes as it has cores, because on this machine an extra process only slows t
 copies of one oscillator deck took 12.3 s of CPU each and twelve took 14.0 s, for the same work done
 per second (one alone took 9.9 s).
 
-CPU of each bench at each corner in the last clean-clone run, which has the noise and spacing
-benches too (one core each, seconds, every run of the bench included, `os.wait4` on each ngspice
-process). Every other figure of that run is the same as in the run above:
+CPU of each bench at each corner in the clean-clone run at 8c1a31d (one core each, seconds,
+every run of the bench included, `os.wait4` on each ngspice process), on a machine that ran every
+bench at once. Figures in parentheses come from the same bench run one at a time afterwards,
+where the sign-off run gave no value:
 
 | Bench | tt | ss | ff | What takes it |
 |---|---|---|---|---|
-| bands, 64 oscillator runs | 202 | 214 | 220 | two chains of 32 runs |
-| noise | 366 | 336 | 522 | calibration, three kick transients of the ring, .noise of the ring at 16 points, of the pump and of the filter, the charge-path fit |
-| spacing | 463 | 440 | 499 | calibration and 20 seeds, each retuned to 5.0 GHz |
-| model | 390 | 397 | 420 | ring fit 80 to 113, divider 31 to 38, pump 22 to 24, charge path 130 to 206, model runs about 85 |
-| loop | 1421 | 1440 | 1933 | calibration, probe 78 to 113, settling run 679 to 963, model comparison 130 to 167, transistor check 440 to 636 |
-| spur | 1032 | 990 | 1468 | calibration, probe 84 to 112, one lock run of the whole deck 864 to 1299 |
-| logic | 782 | | | eleven d_cosim cases (no corner) |
-| fault pump_trim_swapped | 383 | 390 | 292 | the model bench on the patched copy |
-| fault bandbank_wrong_node | 206 | 227 | 211 | the bands bench on the patched copy |
-| fault logic_search_direction | 47 | | | the logic's cases in Icarus on the patched copy (simulation CPU it prints), and the same on a clean copy |
+| bands, 64 oscillator runs | 372 | 419 | 342 | two chains of 32 runs |
+| noise | 641 | 593 | (770) | calibration, three kick transients, two rail-gain runs, .noise of the ring at 16 points, of the pump and the filter, the charge-path fit |
+| spacing | over its 20-minute limit | 696 | stalled | calibration and 20 seeds, each retuned to 5.0 GHz |
+| model | 546 | (547) | (574) | ring fit about 145, divider 42, pump 35, charge path 175 to 245, model runs about 150 |
+| loop | 1745 | 1793 | no value | calibration, probe, settling run 808 to 1180, model comparison 170 to 200, transistor check |
+| spur | 1335 | 1240 | 2310 | calibration, probe, one lock run of the whole deck 1069 to 2053 |
+| logic | 977 | | | eleven d_cosim cases (no corner) |
+| flow | 1854 | | | the stock OpenROAD flow on the logic, 971 s of wall on 3 cores (no corner) |
 
-The whole `.ci/run` took 41 minutes on 8 cores and 15,527 s (4.31 hours) of CPU: the spec check
-35 minutes and the faults 6.5 minutes. Without the noise and spacing benches (the run above) it
-took 35 minutes and 11,866 s (3.30 hours). Both are over the 30 minutes and 3 hours that the
-sign-off must fit, so cpu_budget stays in `signoff/pending`, with the three attempts recorded in
-the failure note "Sign-off over its time and CPU budget". The longest chains are the spur bench
-at ff (24 minutes, most of it the 94 ns whole-deck run) and the loop bench at ff (19 to 22
-minutes), which starts after the bands, noise, spacing and model benches have freed their slots.
+The whole transistor deck's CPU for each simulated nanosecond, from the spur bench's lock run at
+tt: 9.2 s before the ring was rebuilt (864 s for 94 ns in the clean-clone run at 87f44cb) and 12.1
+s in this run (1,162 s for 95.9 ns). The same lock run alone on the rebuilt ring took 949 s (9.9 s a
+nanosecond), so most of the rise here is the machine's load; the ring's 59 extra devices account for
+about 8 %. The whole `.ci/run` took 66.7 minutes on 8 cores and 23,938 s (6.65 hours) of CPU, spec 47.6
+minutes and faults 18.9, over the 30 minutes and 3 hours that the sign-off must fit, so
+cpu_budget stays in `signoff/pending`. The flow bench and its planted fault add about
+3,200 s that the budget did not have before, and ff's whole-deck runs cost about twice their tt
+CPU under the tighter charge tolerance.
 
 ## What it needs
 

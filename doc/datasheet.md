@@ -18,31 +18,39 @@ figures from the block benches (`make bench-NAME CORNER=...`).
 
 ## Loop
 
-From the clean-clone sign-off run (schematic, model rows model).
+From the clean-clone sign-off run at 8c1a31d (schematic, model rows model). The model figures at ss
+and ff and the random jitter at ff come from the same benches run one at a time after that run, on
+the tree as it now stands (the sign-off run gave no value there; see the README). The loop bench at
+ff stalled in that run and has not been rerun with the transistor check's new tolerance; its
+agreement figure is from a run with the band bank's unit at 2.4 fF instead of 2.55 fF
+(`python3 -m tyrwake.loop --corner ff`).
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Band chosen for 5.0 GHz, pump code | 9, 27 | 4, 37 | 15, 23 | loop bench calibration |
-| Kvco at the chosen band (GHz/V) | 1.156 | 0.850 | 1.375 | loop bench calibration |
-| Phase error, last ten reference cycles after a 100 ps step (ps) | 2.00 | 1.65 | 2.86 | loop bench, settling run with the behavioural oscillator and divider |
-| Frequency error, same cycles (ppm) | 37.7 | 42.4 | 25.2 | same |
-| Model against the settling run, normalised RMS difference (%) | 9.18 | 15.45 | 17.05 | loop bench, model fitted at the corner |
-| Divider count less N, ten-cycle transistor check | 0 | 0 | 0 | loop bench, whole transistor deck |
-| Phase error at the check's start and end (ps) | -4.4, 5.4 | -7.6, 7.0 | 33.0, 3.5 | same, started with fdiv 20 ps late |
-| Reference spur, canceller on (dBc) | -75.8 | -74.7 | -77.2 | spur bench, whole transistor deck, eight cycles detrended |
-| Reference spur, canceller off (dBc) | -56.5 | -69.6 | -61.3 | same run, eight cycles before the canceller is asked for |
-| Largest phase error over the spur's cycles (ps) | 8.4 | 7.2 | 4.2 | same |
-| Supply power at 5.0 GHz, eight lanes (mW) | 1.05 | 0.93 | 1.21 | same |
-| Closed-loop bandwidth over N = 16 to 20 (MHz) | 12.02 to 12.22 | 10.02 to 10.15 | 13.16 to 13.58 | model bench, model |
-| Peaking (dB) | 1.15 | 1.05 | 1.34 | model bench, model |
-| Wake to lock with the kept codes (ns) | 436.5 | 520.5 | 376.4 | model bench, model |
-| Frequency error at the end of the wake window (ppm) | 19.14 | 0.21 | 5.74 | model bench, model |
-| Jitter for 5 mV peak-to-peak supply ripple at 100 kHz (ps) | 1.17 | 3.65 | 1.75 | model bench, model |
+| Band chosen for 5.0 GHz, pump code | 11, 23 | 3, 25 | 20, 22 | loop bench calibration |
+| Kvco at the chosen band (GHz/V) | 1.356 | 1.230 | 1.397 | loop bench calibration |
+| Phase error, last ten reference cycles after a 100 ps step (ps) | 2.60 | 2.29 | not rerun | loop bench, settling run with the behavioural oscillator and divider |
+| Frequency error, same cycles (ppm) | 14.7 | 47.8 | not rerun | same |
+| Model against the settling run, normalised RMS difference (%) | 9.20 | 16.66 | 16.61, band unit at 2.4 fF | loop bench, model fitted at the corner |
+| Divider count less N, ten-cycle transistor check | 0 | 0 | not rerun | loop bench, whole transistor deck |
+| Phase error at the check's start and end (ps) | 24.2, 1.8 | 25.7, 10.0 | not rerun | same, started with fdiv 20 ps late |
+| Reference spur, canceller on (dBc) | -73.96 | -74.24 | -73.93 | spur bench, whole transistor deck, eight cycles detrended |
+| 500 MHz sideband, canceller on (dBc) | -73.87 | -80.20 | -79.18 | same run |
+| Reference spur, canceller off (dBc) | -67.87 | -53.29 | -68.62 | same run, eight cycles before the canceller is asked for |
+| Largest phase error over the spur's cycles (ps) | 1.26 | 3.62 | 1.38 | same |
+| Supply power at 5.0 GHz, eight lanes (mW) | 3.29 | 2.69 | 4.03 | same |
+| Closed-loop bandwidth over N = 16 to 20 (MHz) | 12.16 to 12.41 | 10.70 to 10.98 | 13.09 to 13.67 | model bench, model |
+| Peaking (dB) | 1.14 | 1.01 | 1.34 | model bench, model |
+| Wake to lock with the kept codes (ns) | 440.5 | 520.5 | 376.4 | model bench, model |
+| Frequency error at the end of the wake window (ppm) | 13.64 | 2.91 | 5.62 | model bench, model |
+| Jitter for 5 mV peak-to-peak supply ripple at 100 kHz (ps) | 2.16 | 4.49 | 1.27 | model bench, model |
+| Random jitter, 10 kHz to 100 MHz (ps rms) | 2.27 | 2.93 | 1.89 | noise bench, schematic estimate |
 
-A band kept in standby tolerates 3.9, 2.3 and 4.9 % of ring drift at tt, ss and ff (model bench,
-drift_tolerance_pct). The ring runs 5 to 8 % faster at 125 °C than at 25 °C, so a band kept from
-tt or ff does not hold lock when the part is woken hot, and the logic's timeout reruns the search
-there. The logic bench's wake_drifted case shows that rerun.
+A band kept in standby tolerates 3.97, 3.14 and 4.93 % of ring drift at tt, ss and ff (model
+bench, drift_tolerance_pct). The rebuilt ring runs 2.3 % slower at 125 °C and 2.5 % faster at
+-40 °C than at 25 °C (model bench at tt, sign-off run), and a band kept from ss or ff does not hold lock when the
+part is woken at the other end of the temperature range, where the logic's timeout reruns the
+search. The logic bench's wake_drifted case shows that rerun.
 
 ## Power by block at tt
 
