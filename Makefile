@@ -4,15 +4,26 @@ N ?= 20
 CANCEL ?= on
 PYTHON ?= python3
 
-.PHONY: test signoff check bands loop spur model wake supply logic noise spacing crossings flow ring-supply power
+.PHONY: deps test signoff check bands loop spur model wake supply logic noise spacing crossings flow ring-supply power
 
-bench-%:
+# The pinned Python packages go into the Python that runs the benches, once per clone and again
+# when requirements.txt changes, so that a first `make loop` or `make check` runs on a new machine.
+DEPS := build/deps.stamp
+
+deps: $(DEPS)
+
+$(DEPS): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+bench-%: $(DEPS)
 	$(PYTHON) -m tyrwake.block $* --corner $(CORNER)
 
-test:
+test: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(DEPS)
 	signoff run signoff/tyrwake.toml
 
 # the README's test command: unit tests, then the whole sign-off
@@ -20,50 +31,50 @@ check: test
 	signoff run signoff/tyrwake.toml
 
 # loop benches
-bands:
+bands: $(DEPS)
 	mkdir -p doc/plots
 	$(PYTHON) -m tyrwake.bands --corner $(CORNER) --plot doc/plots/bands_$(CORNER).png
 
-loop:
+loop: $(DEPS)
 	mkdir -p doc/plots
 	$(PYTHON) -m tyrwake.loop --corner $(CORNER) --ratio $(N) --plot doc/plots/lock_$(CORNER)_n$(N).png
 
-spur:
+spur: $(DEPS)
 	$(PYTHON) -m tyrwake.spur --corner $(CORNER) --ratio $(N) --cancel $(if $(filter off,$(CANCEL)),off,both)
 
 # supply power by block in the spur bench's lock run, canceller on; outside sign-off
-power:
+power: $(DEPS)
 	$(PYTHON) -m tyrwake.power --corner $(CORNER)
 
 # the model bench prints the wake and supply figures beside the bandwidth rows
-model wake supply:
+model wake supply: $(DEPS)
 	$(PYTHON) -m tyrwake.model --corner $(CORNER) --n $(N)
 
 # random jitter estimate and its plot of phase noise by source
-noise:
+noise: $(DEPS)
 	mkdir -p doc/plots
 	$(PYTHON) -m tyrwake.noise --corner $(CORNER)
 	$(PYTHON) -m tyrwake.noise_plot build/run/noise/$(CORNER)/spectra.txt doc/plots/noise_$(CORNER).png --title "phase noise at 5.0 GHz by source, $(CORNER), schematic estimate"
 
 # phase spacing with threshold mismatch, 20 fixed seeds
-spacing:
+spacing: $(DEPS)
 	$(PYTHON) -m tyrwake.spacing --corner $(CORNER)
 
 # the ring's supply gain split by the parts of the rail current, outside sign-off
-ring-supply:
+ring-supply: $(DEPS)
 	$(PYTHON) -m tyrwake.ring_supply --corner $(CORNER)
 
 # block benches at the crossings, outside sign-off; writes doc/crossings.md, and fails when a
 # figure or a run fails
-crossings:
+crossings: $(DEPS)
 	$(PYTHON) -m tyrwake.crossings
 
 # control logic: cases around the model through d_cosim, and the reset test
-logic:
+logic: $(DEPS)
 	$(PYTHON) -m tyrwake.logic
 
 # control logic through the stock OpenROAD flow (build/flow), then its routed layout as a picture
-flow:
+flow: $(DEPS)
 	flow/run.sh
 	mkdir -p doc/plots
 	$(PYTHON_EXE) flow/plot_layout.py build/flow/results/asap7/tyrwake_ctrl/base/6_final.gds doc/plots/logic_layout.png
