@@ -168,7 +168,13 @@ make loop      # the main job: tt, N = 20, a 100 ps phase step; writes doc/plots
 make check     # the tests: pytest, then signoff run signoff/tyrwake.toml
 ```
 
-`.ci/run` installs the pinned Python packages and runs `make check`. It prints `signoff/pending`
+Every target that runs Python first installs the pinned packages of `requirements.txt` into the
+Python it runs (`PYTHON`, python3 by default) and leaves a stamp in `build/`, so a first `make loop`
+on a new machine installs what it imports. Both commands were run this way from a fresh clone, with
+an empty HOME and a Python that had none of the packages: `make loop` installed them and reached
+the bench's calibration runs, and `make check` installed them, passed pytest and started the
+sign-off (both stopped there by hand for time). `.ci/run` installs the same packages and runs
+`make check`. It prints `signoff/pending`
 first, the list of every row, bench, cell and fault that is not met or not built yet, with its
 reason. A SIGNOFF OPEN verdict means that every miss is on that list.
 
