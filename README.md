@@ -173,7 +173,7 @@ Python it runs (`PYTHON`, python3 by default) and leaves a stamp in `build/`, so
 on a new machine installs what it imports. Both commands were run this way from a fresh clone, with
 an empty HOME and a Python that had none of the packages: `make loop` installed them and reached
 the bench's calibration runs, and `make check` installed them, passed pytest and started the
-sign-off (both stopped there by hand for time). `.ci/run` installs the same packages and runs
+sign-off (both runs were then cut off by a time-out). `.ci/run` installs the same packages and runs
 `make check`. It prints `signoff/pending`
 first, the list of every row, bench, cell and fault that is not met or not built yet, with its
 reason. A SIGNOFF OPEN verdict means that every miss is on that list.
