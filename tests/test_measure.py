@@ -577,21 +577,38 @@ def test_count_errors_swapped_or_bad_inputs_raise():
         measure.count_errors(out, div, 0)
 
 
-@pytest.mark.parametrize("errors, charge, ok", [
-    ([20.0, 14.0, 9.0, 4.0], 5e-15, 1),      # late, charge up, falling
-    ([20.0, 14.0, 9.0, 4.0], -5e-15, 0),     # late but charge down
-    ([-20.0, -14.0, -9.0, -4.0], -5e-15, 1), # early, charge down
-    ([-20.0, -14.0, -9.0, -4.0], 5e-15, 0),
-    ([4.0, 9.0, 14.0, 20.0], 5e-15, 0),      # right charge, error growing
-    ([16.3, 8.0, 4.0, 1.7], 0.0, 0),         # no charge moved
-    # early at the start, carried through zero by the loop, as in the check at tt of a
-    # clean-clone run: the charge has the sign of the first error, not of the errors' sum
-    ([-6.6, -4.1, -1.8, 0.4, 2.0, 3.1, 4.3, 5.0], -1.49e-15, 1),
-    ([-6.6, -4.1, -1.8, 0.4, 2.0, 3.1, 4.3, 5.0], 1.49e-15, 0),
-    ([0.0, 1.0, -0.5], 1e-15, 0),            # no error to correct at the start
+def loop_sequence(start, gain, drift, cycles=20):
+    """Phase errors of a loop that takes `gain` of the error off each cycle, under a drift."""
+    errors = [start]
+    for _ in range(cycles):
+        errors.append(errors[-1] + drift - gain * errors[-1])
+    return errors
+
+
+@pytest.mark.parametrize("start, gain, drift, ok", [
+    (100.0, 0.167, 1.59, 1),      # from the 100 ps step at tt's gain and drift
+    (100.0, -0.167, 1.59, 0),     # the same loop with the ring's gain inverted
+    (-100.0, 0.167, 1.59, 1),
+    (-100.0, -0.167, 1.59, 0),
+    (100.0, 0.167, -4.0, 1),      # a drift that helps the correction
+    (100.0, -0.167, -8.0, 0),     # a drift that would pull an inverted loop back
+    (100.0, 0.0, -4.0, 0),        # no loop, the drift alone brings the error down
 ])
-def test_correction_ok(errors, charge, ok):
-    assert measure.correction_ok(errors, charge) == ok
+def test_correction_ok(start, gain, drift, ok):
+    assert measure.correction_ok(loop_sequence(start, gain, drift), drift) == ok
+
+
+def test_correction_small_step_needs_the_drift():
+    # From 20 ps the drift hides an inverted loop from a test that looks at the errors alone,
+    # which fall here; taken against the drift it reads 0
+    errors = loop_sequence(-20.0, -0.05, 1.59, cycles=10)
+    assert abs(errors[-1]) < abs(errors[0])
+    assert measure.correction_ok(errors, 1.59) == 0
+    assert measure.correction_ok(loop_sequence(-20.0, 0.167, 1.59, cycles=10), 1.59) == 1
+
+
+def test_loop_correction():
+    assert measure.loop_correction_ps([10.0, 8.0, 7.0], 1.0) == pytest.approx(-5.0)
 
 
 def test_correction_bad_input_raises():
@@ -601,4 +618,6 @@ def test_correction_bad_input_raises():
         measure.correction_ok([5.0, np.nan], 1e-15)
     with pytest.raises(ValueError, match="finite"):
         measure.correction_ok([5.0, 2.0], float("nan"))
+    with pytest.raises(ValueError, match="at least 2"):
+        measure.correction_ok([], 0.0)
 

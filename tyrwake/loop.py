@@ -3,8 +3,9 @@
 Two schemes. 'single' runs the whole transistor deck until the step has
 settled. 'split' is the specification's two-run scheme: a settling run
 whose oscillator and divider are behavioural, fitted at the corner, and
-ten reference cycles on transistors alone, started in lock, which show the
-right count and a correction of the right sign. Each figure names its run.
+twenty reference cycles on transistors alone from the same 100 ps step, which
+show the right count and a correction of the right sign against the drift of a
+pump-off run. Each figure names its run.
 In the split scheme the model, fitted at the corner, then runs the settling
 run's step from the same start, and agreement_pct compares the two.
 """
@@ -24,8 +25,7 @@ STEP = 100e-12
 CANCEL_AFTER = 160e-9
 STOP = 240e-9
 SETTLE_STEP = 4e-12
-CHECK_LAG = 20e-12
-CHECK_CYCLES = 10
+CHECK_CYCLES = 20
 # cycles of the check left out of the charge on C1, while the ring's start-up still
 # moves vctrl
 CHECK_SKIP = 2
@@ -56,9 +56,15 @@ def settle_split(ctx, setup, found):
 
 
 def transistor_check(ctx, setup, found, c1):
-    """Ten reference cycles on transistors, started in lock with fdiv 20 ps late."""
+    """Twenty reference cycles on transistors from the 100 ps step, and the drift beside them.
+
+    The step lies outside the lock window, so the canceller stays in bypass. The drift is
+    the divider's period less the reference's in a probe run at the check's own preset, with
+    the pump off.
+    """
     setup = lockrun.retune(setup, found, setup.kvco)
-    setup, aligned = lockrun.align(setup, found, lag=CHECK_LAG)
+    drift_run = lockrun.probe(top.beside(ctx, "drift"), setup, name="drift")
+    setup, aligned = lockrun.align(setup, found, lag=STEP)
     setup = replace(setup, stop=aligned + (CHECK_CYCLES + 0.75) * REF_PERIOD)
     edges = lockrun.simulate(ctx, "check", setup)
 
@@ -66,14 +72,16 @@ def transistor_check(ctx, setup, found, c1):
     errors = measure.phase_errors_ps(refs, edges.fdiv, cycles=refs.size)
     fdiv = edges.fdiv[edges.fdiv > setup.ring_at]
     counts = measure.count_errors(edges.out, fdiv, setup.ratio)
+    drift = (drift_run.period - REF_PERIOD) * 1e12
+    sign_ok = measure.correction_ok(errors, drift)
 
     # charge onto C1 from a quarter cycle before the first counted pump pulse to a
     # quarter cycle before the last reference edge
     t, v_c1 = edges.waves["c1"]
     start, stop = refs[CHECK_SKIP] - REF_PERIOD / 4, refs[-1] - REF_PERIOD / 4
     charge = c1 * (np.interp(stop, t, v_c1) - np.interp(start, t, v_c1))
-    sign_ok = measure.correction_ok(errors[CHECK_SKIP:-1], charge)
-    return counts, errors, charge, sign_ok, edges.cpu_s
+    cpu = edges.cpu_s + drift_run.cpu_s
+    return counts, errors, drift, charge, sign_ok, cpu
 
 
 def step_errors(ref, fdiv, aligned):
@@ -186,8 +194,8 @@ def main(argv=None):
     c1 = C1 * ctx.params["cscale"]
 
     # Where the whole deck's edges fall, pump off. In the split scheme the model's charge path
-    # is fitted beside it, and the ten-cycle transistor check then runs beside the settling
-    # run; each side has its own run folder and each run one core.
+    # is fitted beside it, and the transistor check then runs beside the settling run; each
+    # side has its own run folder and each run one core.
     if split:
         found, fitted = spice.parallel(lambda: lockrun.probe(ctx, setup),
                                        lambda: agreement_fit(ctx, setup))
@@ -222,16 +230,20 @@ def main(argv=None):
                              cancel_at=cancel_at)
     report("window_cycles", window)
 
-    # the model on the same step, and the ten cycles on transistors alone
+    # the model on the same step, and the step on transistors alone
     if split:
         report_agreement(ctx, setup_run, aligned, edges, fitted)
-        counts, check_errors, charge, sign_ok, cpu = check
-        print(f"# transistor check: CPU {cpu:.0f} s, count less N {counts.tolist()}, "
-              "phase errors " + " ".join(f"{e:.1f}" for e in check_errors)
-              + f" ps, charge onto C1 {charge * 1e15:.2f} fC")
+        counts, check_errors, drift, charge, sign_ok, cpu = check
+        print(f"# transistor check: CPU {cpu:.0f} s with its drift run, count less N "
+              f"{counts.tolist()}, phase errors " + " ".join(f"{e:.1f}" for e in check_errors)
+              + f" ps, drift with the pump off {drift:.2f} ps a cycle, charge onto C1 "
+              f"{charge * 1e15:.2f} fC")
         report("check_count_error", int(np.max(np.abs(counts))), "transistor check")
         report("check_first_ps", check_errors[0], "transistor check")
         report("check_last_ps", check_errors[-1], "transistor check")
+        report("check_drift_ps", drift, "pump-off run at the check's preset, per cycle")
+        report("check_correction_ps", measure.loop_correction_ps(check_errors, drift),
+               "transistor check, the error's change less the drift")
         report("check_c1_charge_fc", charge * 1e15, "transistor check")
         report("check_sign_ok", sign_ok, "transistor check")
         report("check_cpu_s", cpu)

@@ -287,26 +287,35 @@ def count_errors(t_out, t_div, ratio):
     return np.diff(passed) - ratio
 
 
-def correction_ok(errors_ps, charge):
-    """1 when the charge put on C1 and the phase error show a correction toward lock, else 0.
+def correction_ok(errors_ps, drift_ps):
+    """1 when the loop corrects the phase error against the open-loop drift, else 0.
 
-    The charge must have the sign that corrects the error the cycles start from: a late divider
-    (positive error) must move positive charge onto C1, an early one negative charge. The error
-    must be smaller in size at the end than at the start. A loop may carry the error through zero
-    on its way to lock, so the sign is not taken from the errors' sum, which such an overshoot
-    can turn.
+    errors_ps are the phase errors at successive reference edges of a closed-loop run, and
+    drift_ps is how far the error moves each cycle with the pump off, at the same preset. What
+    the loop itself did by the last edge is the error less where the drift alone would have
+    taken it. That correction must oppose the starting error by at least a quarter of it, and the
+    error must end smaller than it started. A loop of the wrong sign pushes the error away from
+    zero, so its correction has the starting error's sign, whatever the drift.
     """
     errors = np.asarray(errors_ps, dtype=float).ravel()
     if errors.size < 2:
         raise ValueError(f"{errors.size} phase errors, at least 2 are needed")
     if not np.all(np.isfinite(errors)):
         raise ValueError("a NaN or infinite phase error")
-    charge = float(charge)
-    if not math.isfinite(charge):
-        raise ValueError(f"the charge must be finite, got {charge}")
-    direction = np.sign(errors[0])
-    falling = abs(errors[-1]) < abs(errors[0])
-    return int(direction != 0 and np.sign(charge) == direction and falling)
+    drift = float(drift_ps)
+    if not math.isfinite(drift):
+        raise ValueError(f"the drift must be finite, got {drift}")
+    start = errors[0]
+    correction = errors[-1] - start - drift * (errors.size - 1)
+    opposes = start != 0 and -correction * np.sign(start) >= abs(start) / 4
+    falling = abs(errors[-1]) < abs(start)
+    return int(opposes and falling)
+
+
+def loop_correction_ps(errors_ps, drift_ps):
+    """What the loop moved the phase error by the last edge, net of the open-loop drift."""
+    errors = np.asarray(errors_ps, dtype=float).ravel()
+    return float(errors[-1] - errors[0] - float(drift_ps) * (errors.size - 1))
 
 
 # fundamentals and spurs
