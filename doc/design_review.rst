@@ -9,7 +9,7 @@ that it is still pending (each pending item is also a row of ``signoff/pending``
 to 18 come from a review of the first transistor loop, read as a designer would, with three short
 block runs and a clean-clone run of the whole sign-off. Findings 19 to 21 come from the review of
 the landing that built the logic, the model and the corners, and 29 to 31 from a reading of the plan
-as changed after it; the rest of those two reviews (22 to 28, 32 and 33) is not yet built and stands
+as changed after it; the rest of those two reviews that has no row below is not yet built and stands
 in ``signoff/pending``.
 
 .. list-table::
@@ -235,6 +235,20 @@ in ``signoff/pending``.
      - Spacing bench at tt (three attempts) and ss (5.63 ps, clean-clone sign-off run), with the
        diagnosis by device group at tt
        (``python3 -m tyrwake.spacing --corner tt --diagnose s03``). Pending after three attempts.
+   * - 22
+     - The transistor check started 20 ps late, where the loop's open-loop drift (1.59 ps a cycle
+       at tt) was as large as its correction, so a ring of inverted gain gave a falling sequence
+       and check_sign_ok still read 1.
+     - serious
+     - The check runs twenty reference cycles of the whole transistor deck from the settling run's
+       100 ps step, in bypass. A pump-off probe at the check's own preset gives the drift, and
+       check_sign_ok reads 1 only when the error's change less that drift opposes the starting
+       error by at least a quarter of it and the error ends smaller. A unit test feeds an
+       inverted-gain sequence under the same drift, which reads 0.
+     - Loop bench, ``python3 -m tyrwake.loop --corner tt`` and ``--corner ff`` (schematic, whole
+       deck): from 104.1 ps to -9.6 ps at tt against a drift of -1.76 ps a cycle (correction
+       -78.5 ps), and to -17.9 ps at ff against -4.19 ps a cycle (correction -38.2 ps), count 0
+       in every cycle; ``test_correction_ok`` in tests/test_measure.py.
    * - 29
      - A rail near 0.5 V breaks finding 13's headroom: the rail source and its cascode each need
        100 mV, so at 0.665 V the rail may reach about 0.44 V at slow and cold.
