@@ -7,10 +7,10 @@ in the findings are linear-model estimates, not simulations. A second reading of
 findings 9 to 12. The last column names the test or run that covers the finding today, or says
 that it is still pending (each pending item is also a row of ``signoff/pending``). Findings 13
 to 18 come from a review of the first transistor loop, read as a designer would, with three short
-block runs and a clean-clone run of the whole sign-off. Findings 19 to 21 come from the review of
-the landing that built the logic, the model and the corners, and 29 to 31 from a reading of the plan
-as changed after it; the rest of those two reviews that has no row below is not yet built and stands
-in ``signoff/pending``.
+block runs and a clean-clone run of the whole sign-off. Findings 19 to 28 come from the review of
+the landing that built the logic, the model and the corners, and 29 to 33 from a reading of the plan
+as changed after it. A finding of those two reviews that has no row below is not yet built and
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
