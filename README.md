@@ -44,7 +44,7 @@ after the mends.
 | band_overlap | at least 15 % | 54.3 | 23.1 | 69.0 | bands bench, schematic |
 | lock_typical_phase, lock_phase | at most 20 ps | 2.60 | 2.29 | no value | loop bench, settling run: transistor phasegen, PFD, lock window, pump, canceller, filter, bias and window comparator, with the behavioural oscillator and divider fitted at the corner |
 | lock_typical_frequency, lock_frequency | at most 100 ppm | 14.7 | 47.8 | no value | same settling run |
-| lock_check_count | 0 | 0 | 0 | no value | loop bench, ten cycles of the whole transistor deck |
+| lock_check_count | 0 | 0 | 0 | no value | loop bench, twenty cycles of the whole transistor deck from the 100 ps step |
 | lock_check_sign | 1 | 1 | 1 | no value | same transistor run |
 | model_agreement | at most 20 % | 9.20 | 16.66 | no value (16.61 in a run with the band unit at 2.4 fF) | loop bench, the model fitted at the corner against the settling run on the same 100 ps step |
 | spur, canceller on | at most -35 dBc | -73.96 | -74.24 | -73.93 | spur bench, whole transistor deck, eight cycles detrended |
@@ -77,11 +77,13 @@ now tunes to 5.0 GHz at every corner. The supply power at tt is 3.29 mW, of whic
 
 The loop decks start at rest: the detector is cleared, the reference chain sits outside S1 and the
 canceller is in bypass while cancel_req is low, so the first edge the detector sees is the first
-regular reference edge. The ten-cycle transistor check is set to start 20 ps late and starts
-24.2 and 25.7 ps off lock at tt and ss, ending at 1.8 and 10.0 ps. check_sign_ok takes its sign from the
-error the cycles start from (failure note "Transistor check read the wrong sign at ff"); design
-review finding 22 shows that this still cannot tell a ring of the wrong sign at these small
-errors, which stands in `signoff/pending`. The spur bench runs eight cycles in bypass, asks for the
+regular reference edge. The transistor check starts from the settling run's 100 ps step and runs
+twenty reference cycles of the whole transistor deck in bypass. A short pump-off run at the check's
+own preset gives the open-loop drift, and check_sign_ok reads 1 only when the error's change less
+that drift opposes the starting error by at least a quarter of it and the error ends smaller
+(design review finding 22). Outside sign-off (`python3 -m tyrwake.loop`, schematic) the check went
+from 104.1 to -9.6 ps at tt against a drift of -1.76 ps a cycle, and from 104.1 to -17.9 ps at ff
+against -4.19 ps a cycle. The spur bench runs eight cycles in bypass, asks for the
 canceller, lets four cycles pass and takes eight more. With the rebuilt ring the canceller lowers
 the spur by 6.1 dB at tt, 20.9 dB at ss and 5.3 (missed) dB at ff, short of the stretch rows' 12 dB at tt
 and ff, and it has not yet been aimed at the worst sideband (finding 25). The canceller's block
@@ -90,8 +92,9 @@ below bypass at the three corners (`make bench-canceller`).
 
 The loop bench uses the specification's two-run scheme, because the whole transistor deck costs
 about 10 to 12 s of CPU for each nanosecond at tt and the settling run needs 245 ns. Its second run is
-ten reference cycles on the whole transistor deck, which prints the divider's count against N
-(check_count_error) and whether the charge moved onto C1 corrects the phase error (check_sign_ok).
+twenty reference cycles on the whole transistor deck from the same step, which prints the
+divider's count against N (check_count_error) and whether the loop corrects the phase error
+against the pump-off drift (check_sign_ok).
 The bench also fits the model's charge path at the corner (the oscillator is the settling run's
 own, from the bench's calibration) and runs the model on the settling run's step. The model's pump
 takes its up and dn gains and the charge it moves at zero phase error from three charge-path runs

@@ -32,8 +32,9 @@ agreement figure is from a run with the band bank's unit at 2.4 fF instead of 2.
 | Phase error, last ten reference cycles after a 100 ps step (ps) | 2.60 | 2.29 | not rerun | loop bench, settling run with the behavioural oscillator and divider |
 | Frequency error, same cycles (ppm) | 14.7 | 47.8 | not rerun | same |
 | Model against the settling run, normalised RMS difference (%) | 9.20 | 16.66 | 16.61, band unit at 2.4 fF | loop bench, model fitted at the corner |
-| Divider count less N, ten-cycle transistor check | 0 | 0 | not rerun | loop bench, whole transistor deck |
-| Phase error at the check's start and end (ps) | 24.2, 1.8 | 25.7, 10.0 | not rerun | same, started with fdiv 20 ps late |
+| Divider count less N, twenty-cycle transistor check | 0 | not rerun | 0 | loop bench outside sign-off (`python3 -m tyrwake.loop`), whole transistor deck |
+| Phase error at the check's start and end (ps) | 104.1, -9.6 | not rerun | 104.1, -17.9 | same, from the 100 ps step |
+| Drift with the pump off, and the loop's correction net of it (ps) | -1.76 a cycle, -78.5 | not rerun | -4.19 a cycle, -38.2 | same, with its pump-off run |
 | Reference spur, canceller on (dBc) | -73.96 | -74.24 | -73.93 | spur bench, whole transistor deck, eight cycles detrended |
 | 500 MHz sideband, canceller on (dBc) | -73.87 | -80.20 | -79.18 | same run |
 | Reference spur, canceller off (dBc) | -67.87 | -53.29 | -68.62 | same run, eight cycles before the canceller is asked for |

@@ -69,15 +69,16 @@ zeros. The output crossings must start before the first divider edge and end aft
 swapped pair of inputs or a cut trace is refused rather than read as a short count. The transistor
 check prints the largest |count - N| as `check_count_error`.
 
-`correction_ok(errors_ps, charge)` returns 1 when a run corrects a phase error in the right
-direction and 0 otherwise. The charge is the change of the C1 node voltage times C1 over the same
-cycles as the errors. A late divider (positive error, summed over the cycles) must put positive
-charge on C1, an early one negative charge, and the last error must be smaller in size than the
-first. We use the charge on C1 and not vctrl, because vctrl carries the pump's pulses, the
-canceller's steps and the ring's start-up kick. A mean of vctrl over one cycle at each end read the
-wrong sign at ff while the error fell from 16.3 to 1.7 ps. C1 integrates the pump's net charge and
-sees the ripple only through R. For example, a check that starts 20 ps late with Icp near 56 uA
-puts a few femtocoulombs on C1 over eight cycles, about 1 mV on 7 pF.
+`correction_ok(errors_ps, drift_ps)` returns 1 when a closed-loop run corrects its phase error and
+0 otherwise. The drift is how far the error moves each cycle with the pump off at the same preset.
+The loop's own correction is the last error less the first, less the drift times the cycles
+between them, and it must oppose the first error by at least a quarter of it, while the last error
+must be smaller in size than the first. From a 100 ps step the correction is many times the drift,
+so a loop of the wrong sign, whose correction has the first error's sign, reads 0 whatever the
+drift does. For example, at tt's drift of 1.59 ps a cycle, a loop that takes 0.167 of the error
+each cycle from 100 ps corrects by about -122 ps over twenty cycles, and the same loop inverted by
+a positive amount of over 100 ps. The check started 20 ps late before, where the drift was as
+large as the correction and an inverted loop could still show a falling error.
 
 ## Fundamental and spurs
 
@@ -210,9 +211,14 @@ state of the loop decks").
 The loop bench runs the specification's two-run scheme. The settling run (`bench/loop.sp`, 245 ns)
 starts with fdiv 100 ps late, requests the canceller 160 ns after the first reference edge and
 gives phase_error_ps and freq_error_ppm over its last ten cycles. The transistor check
-(`bench/pll.sp`) starts with fdiv 20 ps late and runs ten reference cycles. It prints
-check_count_error from `count_errors` over every divider interval, and check_sign_ok from
-`correction_ok` over its third to tenth cycles with the charge moved onto C1 (7 pF times cscale).
+(`bench/pll.sp`) starts with fdiv 100 ps late, as the settling run does, and runs twenty reference
+cycles in bypass. Beside it a probe run with the pump off, at the check's own retuned preset, gives
+the drift d, the divider period less the reference period. It prints check_count_error from
+`count_errors` over every divider interval, and check_sign_ok from `correction_ok`: the loop's
+correction is the error's change over the run less the drift's share (d times the cycles), and it
+must oppose the starting error by at least a quarter of it, with the error ending smaller than it
+started. check_drift_ps and check_correction_ps are printed beside it, and the charge moved onto C1
+(7 pF times cscale) from the third cycle on as check_c1_charge_fc.
 `--scheme single` runs the whole deck for the settling run instead.
 
 The loop bench's runs go side by side where none needs another's result, each in its own run
@@ -308,7 +314,7 @@ answers, tight enough to catch a factor of 2 or a swapped sign:
 | spur bench figures | a synthetic run with other lines before and after the canceller comes on, each mode's two sidebands within 0.02 dB, power and phase error, the printed lines with both modes and with the canceller off only, cancel_gain_worst_db where the worst line changes between modes, and a NaN sideband refused |
 | spur_from_crossings_dbc | a 5 GHz output frequency-modulated by a 5 mV ripple (-40 dBc), agreeing with spur_dbc within 0.2 dB with f_out fitted or given and with the window ending at the end of the trace, the modulation doubled giving 6.02 dB more, a missing crossing, and a drifting loop (4 mV ripple on a ramp of 40 mV in 32 ns) where both detrended estimates agree with the known sideband within 0.1 dB and both plain ones miss it by over 0.5 dB |
 | count_errors | a steady divider at the right and a wrong ratio, a missing output edge in one interval, swapped inputs, one divider edge, a NaN and a zero ratio |
-| correction_ok | late and early errors falling with charge of either sign, errors growing with the right charge, no charge, and too few, NaN or infinite inputs |
+| correction_ok | a loop that takes 0.167 of the error a cycle from +100 and -100 ps under a drift of 1.59 ps a cycle, the same loop inverted, a drift that helps the correction, one that would pull an inverted loop back, no loop with the drift alone bringing the error down, an inverted loop from 20 ps whose error falls under the drift, and too few, NaN or infinite inputs |
 | band_figures | code 0 slowest and fastest with both ends swapped, the least overlap first and last, a gap in both orders, two exchanged codes, and eight kinds of bad list |
 | worst | unequal values in both orders for both senses, an empty list, a NaN and a bad sense |
 

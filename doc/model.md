@@ -248,7 +248,7 @@ settling run, the first run of the specification's two-run scheme. In that run t
 and divider are behavioural and every other block is transistors. Right after it, the bench fits
 the model for the run's band and trim code, runs the model from the same start, and prints
 agreement_pct and agreement_cpu_s beside the lock figures, with a comment line naming the two
-runs. The ten-cycle transistor check follows.
+runs. The twenty-cycle transistor check from the same step runs beside the settling run.
 
 The fit repeats none of the ring deck, because the bench has already calibrated the transistor
 oscillator at its band, and the settling run's oscillator is exactly that calibration.

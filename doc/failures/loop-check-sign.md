@@ -35,3 +35,9 @@ followed the error at 0.057, 0.043 and 0.012 fC/ps at tt, ss and ff in that run 
 each cycle's charge against its error), so the loop's sign is right at all three; the fit is not
 used as a figure, because C1 takes each cycle's charge through R over about 2.4 ns and lags the
 error.
+
+Later the check itself was moved (design review finding 22): from a start 20 ps off lock the
+drift was as large as the correction, so neither the charge nor the falling error could tell a ring
+of the wrong sign. The check now starts from the 100 ps step and takes its sign from the error's
+change less the drift of a pump-off run (`measure.correction_ok`); the charge onto C1 is printed
+only.
