@@ -76,8 +76,8 @@ between them, and it must oppose the first error by at least a quarter of it, wh
 must be smaller in size than the first. From a 100 ps step the correction is many times the drift,
 so a loop of the wrong sign, whose correction has the first error's sign, reads 0 whatever the
 drift does. For example, at tt's drift of 1.59 ps a cycle, a loop that takes 0.167 of the error
-each cycle from 100 ps corrects by about -122 ps over twenty cycles, and the same loop inverted by
-a positive amount of over 100 ps. The check started 20 ps late before, where the drift was as
+each cycle from 100 ps corrects by -119.9 ps over twenty cycles, while the same loop inverted
+drives the error to about 2.4 ns, a correction of +2262.6 ps (the unit tests' sequences). The check started 20 ps late before, where the drift was as
 large as the correction and an inverted loop could still show a falling error.
 
 ## Fundamental and spurs
