@@ -53,7 +53,7 @@ module tyrwake_seq #(
     output logic [15:0] count_high
 );
     typedef enum logic [3:0] {
-        START, TRY_PRESET, TRY_CLOSE, MEAS_SET, MEAS_COUNT, PICK, TRIM,
+        START, TRY_PRESET, TRY_CLOSE, MEAS_SET, MEAS_COUNT, COMPARE, PICK, TRIM,
         CLOSE_PRESET, ACQUIRE, LOCKED, FAIL, STANDBY, WAKE_PRESET, WAKE_RING
     } state_t;
 
@@ -84,6 +84,8 @@ module tyrwake_seq #(
     logic         meas_high;
     logic [13:0]  count_start;
     logic [13:0]  low_a, high_a, low_b, high_b;
+    logic signed [33:0] nearness;
+    logic         a_nearer;
 
     // trim
     logic [15:0]  remainder;
@@ -101,8 +103,7 @@ module tyrwake_seq #(
     // Lock points of the two measured bands, span = c_h - c_l and offset = 1024 - c_l
     logic signed [15:0] span_a, span_b, offset_a, offset_b, twice_a, twice_b;
     logic        [15:0] distance_a, distance_b;
-    logic        [31:0] weight_a, weight_b;
-    logic               early_a, late_a, good_a, good_b, a_nearer;
+    logic               early_a, late_a, good_a, good_b;
 
     always_comb begin
         span_a     = $signed({2'b00, high_a}) - $signed({2'b00, low_a});
@@ -114,14 +115,27 @@ module tyrwake_seq #(
         good_a     = span_a > 0 && offset_a >= 0 && offset_a <= span_a;
         good_b     = span_b > 0 && offset_b >= 0 && offset_b <= span_b;
 
-        // |2x - 1| * span of each, compared across by the other's span
+        // |2x - 1| * span of each
         twice_a    = 2 * offset_a - span_a;
         twice_b    = 2 * offset_b - span_b;
         distance_a = $unsigned(twice_a < 0 ? -twice_a : twice_a);
         distance_b = $unsigned(twice_b < 0 ? -twice_b : twice_b);
-        weight_a   = distance_a * $unsigned(span_b);
-        weight_b   = distance_b * $unsigned(span_a);
-        a_nearer   = span_b <= 0 || (span_a > 0 && weight_a <= weight_b);
+    end
+
+    // Band comparison, one bit of each span a cycle, most significant first. After 16
+    // cycles nearness = distance_a * span_b - distance_b * span_a, so a is nearer the middle
+    // when it is not positive. Two 16 by 16 products in one cycle cost most of the logic's area.
+    logic [3:0]         compare_bit;
+    logic               span_bit_a, span_bit_b;
+    logic signed [33:0] nearness_next;
+
+    assign compare_bit = timer[3:0];
+
+    always_comb begin
+        span_bit_a    = span_a[compare_bit];
+        span_bit_b    = span_b[compare_bit];
+        nearness_next = 2 * nearness + (span_bit_b ? $signed({18'd0, distance_a}) : 34'sd0)
+                                     - (span_bit_a ? $signed({18'd0, distance_b}) : 34'sd0);
     end
 
     logic [13:0] counted;
@@ -185,6 +199,8 @@ module tyrwake_seq #(
             high_a      <= '0;
             low_b       <= '0;
             high_b      <= '0;
+            nearness    <= '0;
+            a_nearer    <= 1'b0;
             remainder   <= '0;
             divisor     <= '0;
             quotient    <= '0;
@@ -227,6 +243,7 @@ module tyrwake_seq #(
                             state      <= CLOSE_PRESET;
                             timer      <= 11'(T_PRESET - 1);
                         end else if (band_override) begin
+                            calibrated <= 1'b0;
                             band_a    <= band_forced;
                             band_reg  <= band_forced;
                             pair      <= 1'b0;
@@ -235,6 +252,7 @@ module tyrwake_seq #(
                             state     <= MEAS_SET;
                             timer     <= 11'(T_SETTLE - 1);
                         end else begin
+                            calibrated <= 1'b0;
                             sar_code <= '0;
                             sar_bit  <= 3'd4;
                             sixth    <= 1'b0;
@@ -308,8 +326,20 @@ module tyrwake_seq #(
                             meas_high <= 1'b1;
                             state     <= MEAS_SET;
                             timer     <= 11'(T_SETTLE - 1);
+                        end else if (meas_slot) begin
+                            nearness <= '0;
+                            state    <= COMPARE;
+                            timer    <= 11'd15;
                         end else begin
                             state <= PICK;
+                        end
+                    end
+
+                    COMPARE: begin
+                        nearness <= nearness_next;
+                        if (timer == 0) begin
+                            a_nearer <= span_b <= 0 || (span_a > 0 && nearness_next <= 0);
+                            state    <= PICK;
                         end
                     end
 
@@ -368,8 +398,12 @@ module tyrwake_seq #(
                             state   <= LOCKED;
                         end else if (waited == 11'(ACQ_TIMEOUT - 1) ||
                                      ((out_high || out_low) && outside == 9'(MONITOR - 1))) begin
-                            retries <= retries + 1'b1;
-                            if (band_override || retries == 3'(RETRIES - 1)) begin
+                            // a rerun or cal_fail drops the trim, so a standby before the next trim
+                            // wakes into a new search and not into a trial band
+                            calibrated <= 1'b0;
+                            if (retries < 3'(RETRIES))
+                                retries <= retries + 1'b1;
+                            if (band_override || retries >= 3'(RETRIES - 1)) begin
                                 state <= FAIL;
                             end else begin
                                 state <= START;
@@ -383,6 +417,7 @@ module tyrwake_seq #(
                         history <= window_next[14:0];
                         outside <= (out_high || out_low) ? outside + 1'b1 : '0;
                         if ((out_high || out_low) && outside == 9'(MONITOR - 1)) begin
+                            calibrated <= 1'b0;
                             if (band_override)
                                 state <= FAIL;
                             else
@@ -441,7 +476,7 @@ module tyrwake_seq #(
             cal_fail <= state == FAIL;
             band     <= band_reg;
             busy     <= state == START || state == TRY_PRESET || state == TRY_CLOSE || state == MEAS_SET ||
-                        state == MEAS_COUNT || state == PICK || state == TRIM;
+                        state == MEAS_COUNT || state == COMPARE || state == PICK || state == TRIM;
 
             case (state)
                 TRY_CLOSE, ACQUIRE, LOCKED, STANDBY: preset <= PRESET_OFF;
@@ -451,7 +486,10 @@ module tyrwake_seq #(
 
             case (cancel_mode)
                 CANCEL_AUTO: cancel_req <= state == LOCKED;
-                CANCEL_ON:   cancel_req <= state == ACQUIRE || state == LOCKED;
+                // Forced on still waits for the lock window, because a pump pulse that ends
+                // outside S1 would land on pump_out while it has no capacitor.
+                CANCEL_ON:   cancel_req <= state == LOCKED ||
+                                           (state == ACQUIRE && in_window && !out_high && !out_low);
                 default:     cancel_req <= 1'b0;
             endcase
         end

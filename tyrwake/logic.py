@@ -119,6 +119,7 @@ class Trace:
     anchors: list        # times at which the host saw lock or cal_fail and went on
     triggers: list       # times at which the host started the loop's supply or phase step
     ends: list           # time at which the host ended its script
+    inputs: list = dataclasses.field(default_factory=list)   # (time, (in_window, out_high, out_low))
 
     def at(self, time):
         """Outputs in force at a time."""
@@ -146,10 +147,59 @@ class Trace:
     def final(self):
         return self.outputs[-1][1]
 
+    # Every traced event but the first output line falls on a ref edge, so times map to
+    # edge numbers. A phase step moves the edges by less than half a cycle.
+    def origin(self):
+        times = [t for t, _ in self.inputs] + [t for t, _ in self.outputs if t > 0]
+        times += [t for t, *_ in self.writes] + self.anchors
+        if not times:
+            raise ValueError("the trace holds no event on a ref edge")
+        # a margin of edges before the first event, so that its change can be seen
+        return min(times) - 16 * NS
+
+    def edge(self, time):
+        return round((time - self._origin) / NS)
+
+    def time(self, edge):
+        """Middle of the cycle after an edge."""
+        return self._origin + (edge + 0.5) * NS
+
+    def __post_init__(self):
+        self._origin = None
+        if self.inputs or len(self.outputs) > 1 or self.writes or self.anchors:
+            self._origin = self.origin()
+
+    def series(self, field):
+        """(edge, value) at every change of an output, the value holding after that edge."""
+        changes, last = [], None
+        for when, values in self.outputs:
+            if values[field] != last:
+                changes.append((self.edge(when) if when > 0 else -10**9, values[field]))
+                last = values[field]
+        return changes
+
+    def value(self, field, edge):
+        """An output's value after an edge."""
+        result = None
+        for when, value in self.series(field):
+            if when > edge:
+                break
+            result = value
+        return result
+
+    def sample(self, edge):
+        """in_window, out_high and out_low as the host took them at an edge."""
+        result = (0, 0, 0)
+        for when, values in self.inputs:
+            if self.edge(when) > edge:
+                break
+            result = values
+        return result
+
 
 def parse_trace(text):
     """Read a trace written by bench/logic/host.sv; a garbled line fails."""
-    outputs, reads, writes, measures, anchors, triggers, ends = [], [], [], [], [], [], []
+    outputs, reads, writes, measures, anchors, triggers, ends, inputs = [], [], [], [], [], [], [], []
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if not fields:
@@ -164,6 +214,8 @@ def parse_trace(text):
             elif kind == "m" and len(numbers) == 4:
                 measures.append((time, int(numbers[0]), float(numbers[1]), int(numbers[2]),
                                  float(numbers[3])))
+            elif kind == "i" and len(numbers) == 3 and set(numbers) <= {"0", "1"}:
+                inputs.append((time, tuple(map(int, numbers))))
             elif kind in ("k", "v", "e") and not numbers:
                 {"k": anchors, "v": triggers, "e": ends}[kind].append(time)
             else:
@@ -177,7 +229,7 @@ def parse_trace(text):
     times = [when for when, _ in outputs]
     if any(later < earlier for earlier, later in zip(times, times[1:])):
         raise ValueError("the trace's output times go backwards")
-    return Trace(outputs, reads, writes, measures, anchors, triggers, ends)
+    return Trace(outputs, reads, writes, measures, anchors, triggers, ends, inputs)
 
 
 def frequency_error_ppm(measure):
@@ -186,6 +238,363 @@ def frequency_error_ppm(measure):
     if ref_cycles < 2 or div_cycles < 2 or ref_span <= 0 or div_span <= 0:
         raise ValueError(f"the measurement holds too few edges: {measure}")
     return ((div_cycles / div_span) / (ref_cycles / ref_span) - 1) * 1e6
+
+
+# the sequencer's rules, as the cases expect them
+
+LOCK_RUN = 32            # consecutive cycles in the window and inside the monitor taps
+LOSS_MISSES = (4, 16)    # cycles out of the window, of the last so many, that drop lock
+MONITOR = 256            # cycles of out_high or out_low that rerun the search
+ACQ_TIMEOUT = 1024       # cycles of closing without lock that rerun the search
+RETRIES = 4              # failed closings in a row that end in cal_fail
+T_TRY = 250              # cycles a band trial is closed
+T_LEVEL = 16 + COUNT_CYCLES      # cycles at vl or at vh in a band measurement
+SETTLED = 0.005          # V; a trial's vctrl must settle this far from a comparator's threshold
+CANCEL_AUTO, CANCEL_OFF, CANCEL_ON = 0, 1, 2
+
+
+class SetupError(ValueError):
+    """A case whose set-up does not give one certain outcome."""
+
+
+def trial_reading(bands, band, ratio, vdd, offsets):
+    """above, below of a band trial: vctrl settled at the band's lock point, or at a rail."""
+    x = bands.lock_point(band, ratio, vdd)
+    vctrl = min(max(vdd * (WINDOW[0] + (WINDOW[1] - WINDOW[0]) * x), 0.0), vdd)
+    high, low = WINDOW[1] * vdd + offsets[0], WINDOW[0] * vdd + offsets[1]
+    if min(abs(vctrl - high), abs(vctrl - low)) < SETTLED:
+        raise SetupError(f"band {band} settles {1e3 * vctrl:.1f} mV, too near a threshold")
+    return vctrl > high, vctrl < low
+
+
+def search_plan(bands, ratio, vdd=None, offsets=(0.0, 0.0)):
+    """Trial bands of the search, and the band or pair it hands to the measurement."""
+    vdd = bands.vdd if vdd is None else vdd
+    code, bit, trial, trials = 0, 4, 16, []
+    while True:
+        trials.append(trial)
+        above, below = trial_reading(bands, trial, ratio, vdd, offsets)
+        if not above and not below:
+            return trials, [trial], False
+        kept = trial if below and not above else code
+        if len(trials) == 6:
+            pair = [trial, trial + 1] if below and not above else [trial - 1, trial]
+            pair = [band for band in pair if 0 <= band <= 31]
+            return trials, pair, len(pair) == 2
+        code = kept
+        if bit == 0:
+            trial = kept
+        else:
+            bit -= 1
+            trial = kept | (1 << bit)
+
+
+def lock_point_counts(low, high):
+    return (COUNT_CYCLES - low) / (high - low) if high > low else math.nan
+
+
+def pick_plan(bands, ratio, vdd, first, pair, forced=False):
+    """Bands measured and the band taken, from the counts of the set-up.
+
+    Each count may be one edge off, so every decision is made for the counts one
+    edge either side as well, and a decision that changes with them is refused.
+    """
+    def counts(band):
+        return bands.count(band, WINDOW[0], ratio, vdd), bands.count(band, WINDOW[1], ratio, vdd)
+
+    def certain(name, decide, *bands_used):
+        results = set()
+        nominal = [counts(band) for band in bands_used]
+        for shifts in ((0, 0), (1, -1), (-1, 1), (1, 1), (-1, -1)):
+            for index in range(len(nominal)):
+                shifted = list(nominal)
+                low, high = nominal[index]
+                shifted[index] = (low + shifts[0], high + shifts[1])
+                results.add(decide(*shifted))
+        if len(results) != 1:
+            raise SetupError(f"{name} of bands {bands_used} depends on a count's last edge")
+        return results.pop()
+
+    def x_of(c):
+        return lock_point_counts(*c)
+
+    a = first[0]
+    if forced:
+        return [a], a, not (0 <= x_of(counts(a)) <= 1)
+    early = certain("x < 0.25", lambda c: x_of(c) < 0.25, a)
+    late = certain("x > 0.75", lambda c: x_of(c) > 0.75, a)
+    if pair:
+        b = first[1]
+    elif early and a != 31:
+        b = a + 1
+    elif late and a != 0:
+        b = a - 1
+    else:
+        return [a], a, not certain("x of the band", lambda c: 0 <= x_of(c) <= 1, a)
+    good_a = certain("x of the band", lambda c: 0 <= x_of(c) <= 1, a)
+    good_b = certain("x of the band", lambda c: 0 <= x_of(c) <= 1, b)
+    nearer = certain("the nearer band", lambda ca, cb: abs(2 * x_of(ca) - 1) <= abs(2 * x_of(cb) - 1),
+                     a, b)
+    take_a = (not good_b or nearer) if good_a else (not good_b and nearer)
+    return [a, b], a if take_a else b, not good_a and not good_b
+
+
+@dataclasses.dataclass
+class Plan:
+    trials: list
+    measured: list
+    band: int
+    fail: bool
+
+
+def calibration_plan(bands, ratio, vdd=None, offsets=(0.0, 0.0), forced=None):
+    """What a calibration at these conditions must do: trials, measured bands, result."""
+    vdd = bands.vdd if vdd is None else vdd
+    if forced is not None:
+        measured, band, fail = pick_plan(bands, ratio, vdd, [forced], False, forced=True)
+        return Plan([], measured, band, fail)
+    trials, first, pair = search_plan(bands, ratio, vdd, offsets)
+    measured, band, fail = pick_plan(bands, ratio, vdd, first, pair)
+    return Plan(trials, measured, band, fail)
+
+
+@dataclasses.dataclass
+class Closing:
+    entry: int           # first edge of the closing, at which pump_en rises
+    end: int             # edge at which it ended, or the last edge traced
+    locks: list          # edges at which lock rose
+    losses: list         # edges at which lock fell back into acquisition
+    outcome: str         # "rerun", "fail", "stopped" (standby or a write) or "open" (trace ended)
+    cause: str           # "timeout", "monitor", "locked monitor", or ""
+
+
+@dataclasses.dataclass
+class Calibration:
+    start: int           # first edge of its first trial or measurement
+    trials: list         # band of each trial
+    measured: list       # band of each measurement
+    trial_lengths: list
+    level_lengths: list
+    band: int = None     # band at the closing or at cal_fail
+    icp: int = None
+    fail: bool = False
+
+
+class Audit:
+    """The trace edge by edge, with the sequencer's closing rules replayed on its own inputs."""
+
+    def __init__(self, trace):
+        self.trace = trace
+        last = max([trace.edge(t) for t, _ in trace.outputs if t > 0]
+                   + [trace.edge(t) for t, _ in trace.inputs] + [trace.edge(t) for t in trace.ends]
+                   + [trace.edge(t) for t, *_ in trace.writes] + [0])
+        self.last = last
+        self.out = {field: [0] * (last + 2) for field in OUTPUT_FIELDS}
+        for field in OUTPUT_FIELDS:
+            values = self.out[field]
+            changes = trace.series(field)
+            for index, (edge, value) in enumerate(changes):
+                stop = changes[index + 1][0] if index + 1 < len(changes) else last + 2
+                for k in range(max(edge, 0), min(stop, last + 2)):
+                    values[k] = value
+        self.inputs = [(0, 0, 0)] * (last + 2)
+        changes = [(trace.edge(t), v) for t, v in trace.inputs]
+        for index, (edge, value) in enumerate(changes):
+            stop = changes[index + 1][0] if index + 1 < len(changes) else last + 2
+            for k in range(max(edge, 0), min(stop, last + 2)):
+                self.inputs[k] = value
+        # register writes take effect in the sequencer two edges after the host's
+        self.writes = [(trace.edge(t) + 2, address, data) for t, address, data in trace.writes]
+        self.closings, self.calibrations, self.failures = [], [], []
+        self._walk()
+
+    def seen(self, edge):
+        """Window and monitor inputs as the sequencer sees them at an edge, two flops late."""
+        return self.inputs[edge - 2] if edge >= 2 else (0, 0, 0)
+
+    def mode(self, edge):
+        """Canceller mode and band force in force at an edge."""
+        mode, forced = CANCEL_AUTO, False
+        for when, address, data in self.writes:
+            if when > edge:
+                break
+            if address == ADDR_CONTROL:
+                mode = (data >> 1) & 3
+            elif address == ADDR_BAND:
+                forced = bool(data & 0x80)
+        return mode, forced
+
+    def interrupted(self, start, stop):
+        """First edge in [start, stop) at which a standby, N or band write takes the sequencer."""
+        for when, address, data in self.writes:
+            if start <= when < stop and (address in (ADDR_RATIO, ADDR_BAND)
+                                         or (address == ADDR_CONTROL and data & 1)):
+                return when
+        return None
+
+    def _walk(self):
+        pump, preset, lock = self.out["pump_en"], self.out["preset"], self.out["lock"]
+        retries = 0
+        k = 1
+        calibration = None
+        while k <= self.last:
+            if pump[k] and not pump[k - 1] and preset[k] == 0:
+                stop = k
+                while stop <= self.last and pump[stop]:
+                    stop += 1
+                length = stop - k
+                if (length < T_TRY and self.interrupted(k, stop + 1) is not None
+                        and not any(lock[k:stop]) and (calibration is None or not calibration.measured)):
+                    if calibration is None:
+                        calibration = Calibration(k, [], [], [], [])
+                        self.calibrations.append(calibration)
+                    calibration.trials.append(self.out["band"][k])
+                    calibration.trial_lengths.append(T_TRY)
+                    calibration = None
+                    k = stop
+                    continue
+                if length == T_TRY and not any(lock[k:stop]) and stop <= self.last:
+                    if calibration is None:
+                        calibration = Calibration(k, [], [], [], [])
+                        self.calibrations.append(calibration)
+                    calibration.trials.append(self.out["band"][k])
+                    calibration.trial_lengths.append(length)
+                    k = stop
+                    continue
+                if calibration is not None:
+                    calibration.band, calibration.icp = self.out["band"][k], self.out["icp"][k]
+                    calibration = None
+                closing, retries = self._replay(k, retries)
+                self.closings.append(closing)
+                k = max(closing.end, k + 1)
+                continue
+            if preset[k] == 1 and preset[k - 1] != 1:
+                stop = k
+                while stop <= self.last and preset[stop] == 1:
+                    stop += 1
+                high = stop
+                while high <= self.last and preset[high] == 3:
+                    high += 1
+                if calibration is None:
+                    calibration = Calibration(k, [], [], [], [])
+                    self.calibrations.append(calibration)
+                calibration.measured.append(self.out["band"][k])
+                calibration.level_lengths += [stop - k, high - stop]
+                k = high
+                continue
+            if self.out["cal_fail"][k] and not self.out["cal_fail"][k - 1] and calibration is not None:
+                calibration.band, calibration.fail = self.out["band"][k], True
+                calibration = None
+            if self.interrupted(k, k + 1) is not None:
+                if any(address in (ADDR_RATIO, ADDR_BAND) for when, address, _ in self.writes
+                       if when == k):
+                    retries = 0
+            k += 1
+
+    def _replay(self, entry, retries):
+        """Closing from its first edge: the states the rules give, checked against the outputs."""
+        state, run, waited, outside, history = "ACQUIRE", 0, 0, 0, 0
+        locks, losses, outcome, cause = [], [], "open", ""
+        k = entry
+        while k <= self.last:
+            if self.interrupted(k, k + 1) is not None:
+                outcome = "stopped"
+                break
+            window, high, low = self.seen(k)
+            good = window and not high and not low
+            monitor = high or low
+            mode, forced = self.mode(k)
+            expected_cancel = state == "LOCKED" or (mode == CANCEL_ON and state == "ACQUIRE" and good)
+            if mode in (CANCEL_OFF, 3):
+                expected_cancel = False
+            # outputs after edge k follow the state at edge k
+            for field, want in (("lock", state == "LOCKED"), ("pump_en", True), ("preset", 0),
+                                ("cancel_req", expected_cancel), ("cal_fail", False)):
+                if self.out[field][k] != int(want):
+                    self.failures.append(f"edge {k}: {field} {self.out[field][k]} where the rules "
+                                         f"give {int(want)} ({state} since edge {entry})")
+                    return Closing(entry, k, locks, losses, "diverged", ""), retries
+            following = state
+            if state == "ACQUIRE":
+                if good and run == LOCK_RUN - 1:
+                    following, history, outside, retries = "LOCKED", 0, 0, 0
+                    locks.append(k + 1)
+                elif waited == ACQ_TIMEOUT - 1 or (monitor and outside == MONITOR - 1):
+                    cause = "timeout" if waited == ACQ_TIMEOUT - 1 else "monitor"
+                    retries = min(retries + 1, RETRIES)
+                    outcome = "fail" if forced or retries >= RETRIES else "rerun"
+                    k += 1
+                    break
+                else:
+                    run = run + 1 if good else 0
+                    waited += 1
+                    outside = outside + 1 if monitor else 0
+            else:
+                misses = bin(history).count("1") + (not window)
+                if monitor and outside == MONITOR - 1:
+                    outcome, cause = ("fail" if forced else "rerun"), "locked monitor"
+                    k += 1
+                    break
+                if misses >= LOSS_MISSES[0]:
+                    following, run, waited, outside = "ACQUIRE", 0, 0, 0
+                    losses.append(k + 1)
+                else:
+                    history = ((history << 1) | (not window)) & ((1 << (LOSS_MISSES[1] - 1)) - 1)
+                    outside = outside + 1 if monitor else 0
+            state = following
+            k += 1
+        if outcome in ("rerun", "fail") and k <= self.last:
+            after = {field: self.out[field][k] for field in ("pump_en", "preset", "cal_fail", "lock")}
+            want = ({"pump_en": 0, "preset": 2, "cal_fail": 0, "lock": 0} if outcome == "rerun"
+                    else {"pump_en": 0, "preset": 2, "cal_fail": 1, "lock": 0})
+            if after != want:
+                self.failures.append(f"edge {k}: after the {cause} the outputs are {after}, "
+                                     f"the rules give {want}")
+        return Closing(entry, k, locks, losses, outcome, cause), retries
+
+    def calibration_after(self, edge):
+        for calibration in self.calibrations:
+            if calibration.start >= edge:
+                return calibration
+        return None
+
+    def closing_after(self, edge):
+        for closing in self.closings:
+            if closing.entry >= edge:
+                return closing
+        return None
+
+
+def check_calibration(audit, plan, after, failures, label="", reads=None, vdd=None, bands=None,
+                      ratio=None):
+    """The calibration after an edge against its plan; the trim against the counts read back."""
+    calibration = audit.calibration_after(after)
+    if calibration is None:
+        failures.append(f"{label}no calibration after edge {after}")
+        return None
+    got = (calibration.trials, calibration.measured, calibration.band, calibration.fail)
+    want = (plan.trials, plan.measured, plan.band, plan.fail)
+    if got != want:
+        failures.append(f"{label}trials, measured bands, band and cal_fail {got}, the set-up gives {want}")
+    if any(length != T_TRY for length in calibration.trial_lengths):
+        failures.append(f"{label}trial lengths {calibration.trial_lengths}")
+    if any(length != T_LEVEL for length in calibration.level_lengths):
+        failures.append(f"{label}measurement lengths {calibration.level_lengths}")
+    if reads is not None and bands is not None and not plan.fail:
+        low = reads.get(ADDR_LOW, 0) + 256 * reads.get(ADDR_LOW + 1, 0)
+        high = reads.get(ADDR_HIGH, 0) + 256 * reads.get(ADDR_HIGH + 1, 0)
+        for name, count, level in (("vl", low, WINDOW[0]), ("vh", high, WINDOW[1])):
+            expected = bands.count(plan.band, level, ratio, vdd)
+            if abs(count - expected) > 1:
+                failures.append(f"{label}count at {name} read {count}, the set-up gives {expected:.2f}")
+        if high > low:
+            code = expected_code(high - low)
+            if calibration.icp != code:
+                failures.append(f"{label}icp {calibration.icp}, the counts read ({low}, {high}) "
+                                f"give {code}")
+        else:
+            failures.append(f"{label}counts read ({low}, {high}) give no span")
+    return calibration
 
 
 # cases
@@ -211,8 +620,14 @@ def ratio_steps(ratio, cycle=8):
 
 
 def settle(cycle=64):
-    """Steps after a lock: a frequency measurement, then the end of the run."""
-    return [(cycle, "m", MEASURE, 0), (cycle + MEASURE + 16, "e", 0, 0)]
+    """Steps after a lock: register reads, a frequency measurement, then the end of the run."""
+    return readback(cycle - 40) + [(cycle, "m", MEASURE, 0), (cycle + MEASURE + 16, "e", 0, 0)]
+
+
+def readback(cycle):
+    addresses = (ADDR_STATUS, ADDR_BANDNOW, ADDR_ICPNOW, ADDR_LOW, ADDR_LOW + 1, ADDR_HIGH,
+                 ADDR_HIGH + 1)
+    return [(cycle + 4 * i, "r", address, 0) for i, address in enumerate(addresses)]
 
 
 def trim_code(bands, band, ratio, vdd=None):
@@ -220,10 +635,10 @@ def trim_code(bands, band, ratio, vdd=None):
                          - bands.count(band, WINDOW[0], ratio, vdd))
 
 
-def forced(bands, band, ratio):
+def forced(bands, band, ratio, cycle=8):
     """Register steps that force a band and its trim code, so the loop closes at once."""
-    return [(8, "w", ADDR_ICP, 0x80 | trim_code(bands, band, ratio)),
-            (10, "w", ADDR_BAND, 0x80 | band)]
+    return [(cycle, "w", ADDR_ICP, 0x80 | trim_code(bands, band, ratio)),
+            (cycle + 2, "w", ADDR_BAND, 0x80 | band)]
 
 
 def centred(band, ratio=20, **options):
@@ -234,7 +649,7 @@ def centred(band, ratio=20, **options):
 
 
 def lock_checks(trace, bands, ratio, after, vdd=None, failures=None, label="", band=None,
-                code=None):
+                code=None, frequency=True):
     """Checks of the first lock after a time: band, code and frequency error."""
     failures = [] if failures is None else failures
     locked = trace.first("lock", 1, after)
@@ -259,7 +674,9 @@ def lock_checks(trace, bands, ratio, after, vdd=None, failures=None, label="", b
     if state["nsel"] != ratio - 16:
         failures.append(f"{label}nsel {state['nsel']} for N = {ratio}")
     measures = [m for m in trace.measures if m[0] - m[2] > locked]
-    if not measures:
+    if not frequency:
+        pass
+    elif not measures:
         failures.append(f"{label}no frequency measurement after lock")
     else:
         error = frequency_error_ppm(measures[0])
@@ -270,125 +687,141 @@ def lock_checks(trace, bands, ratio, after, vdd=None, failures=None, label="", b
     return failures, locked
 
 
-def check_counts(trace, bands, ratio, failures, vdd=None):
-    """Registers read back agree with the outputs and the locked band's frequencies."""
-    reads = {address: data for _, address, data in trace.reads}
+def check_reads(trace, after, failures):
+    """Registers read after a time agree with the outputs; returns the reads."""
+    reads = {address: data for when, address, data in trace.reads if when > after}
     needed = (ADDR_LOW, ADDR_LOW + 1, ADDR_HIGH, ADDR_HIGH + 1, ADDR_BANDNOW, ADDR_ICPNOW,
               ADDR_STATUS)
     if not all(address in reads for address in needed):
         failures.append("register reads missing from the trace")
-        return
-    band = reads[ADDR_BANDNOW]
+        return None
     final = trace.final()
-    if band != final["band"] or reads[ADDR_ICPNOW] != final["icp"]:
-        failures.append(f"band and icp read {band} and {reads[ADDR_ICPNOW]}, "
+    if reads[ADDR_BANDNOW] != final["band"] or reads[ADDR_ICPNOW] != final["icp"]:
+        failures.append(f"band and icp read {reads[ADDR_BANDNOW]} and {reads[ADDR_ICPNOW]}, "
                         f"outputs {final['band']} and {final['icp']}")
-    if reads[ADDR_STATUS] & 1 != 1:
-        failures.append(f"status read {reads[ADDR_STATUS]} shows no lock")
-    for address, level in ((ADDR_LOW, WINDOW[0]), (ADDR_HIGH, WINDOW[1])):
-        count = reads[address] + 256 * reads[address + 1]
-        expected = bands.count(band, level, ratio, vdd)
-        if abs(count - expected) > 2:
-            failures.append(f"count at {level} vdd read {count}, expected {expected:.1f}")
+    if reads[ADDR_STATUS] & 7 != 5:
+        failures.append(f"status read {reads[ADDR_STATUS]}, where lock and cancel_req with no cal_fail give 5")
+    return reads
 
 
-def cold_start(ratio, fastest):
-    bands = Bands.geometric(fastest)
-    reads = [(330 + 4 * i, "r", address, 0)
-             for i, address in enumerate((ADDR_STATUS, ADDR_BANDNOW, ADDR_ICPNOW, ADDR_LOW,
-                                          ADDR_LOW + 1, ADDR_HIGH, ADDR_HIGH + 1))]
-    script = ratio_steps(ratio) + [(0, "k", 0, 0), (64, "m", MEASURE, 0)] + reads
-    script.append((400, "e", 0, 0))
+def audited(trace):
+    """The audit of a trace, and its failures so far."""
+    audit = Audit(trace)
+    return audit, list(audit.failures)
+
+
+def calibrated_lock(trace, audit, bands, ratio, after, failures, label="", vdd=None,
+                    offsets=(0.0, 0.0), reads_after=None, frequency=True):
+    """A calibration after an edge as its set-up gives it, then a lock in its band and code."""
+    try:
+        plan = calibration_plan(bands, ratio, vdd, offsets)
+    except SetupError as error:
+        failures.append(f"{label}case set up wrongly: {error}")
+        return None
+    reads = None
+    if reads_after is not None:
+        reads = check_reads(trace, reads_after, failures)
+        if reads is None:
+            return None
+    calibration = check_calibration(audit, plan, after, failures, label, reads, vdd, bands, ratio)
+    if calibration is None:
+        return None
+    closing = audit.closing_after(calibration.start)
+    if closing is None or not closing.locks:
+        failures.append(f"{label}no lock after the calibration")
+        return None
+    lock_checks(trace, bands, ratio, trace.time(closing.entry), vdd, failures, label,
+                band=plan.band, code=calibration.icp, frequency=frequency)
+    return closing
+
+
+def cold_start(ratio, fastest, span=0.045):
+    bands = Bands.geometric(fastest, span=span)
+    script = ratio_steps(ratio) + [(0, "k", 0, 0)] + settle()
 
     def check(trace):
-        failures, _ = lock_checks(trace, bands, ratio, 0.0)
-        check_counts(trace, bands, ratio, failures)
+        audit, failures = audited(trace)
+        calibrated_lock(trace, audit, bands, ratio, 0, failures, reads_after=0.0)
         return failures
 
     return Case(f"cold_n{ratio}", bands, ratio, CALIBRATION + 400, script, {}, check)
 
 
+WAKE_CLOSE = 13          # edges from a wake write to the closing
+WAKE_SEARCH = 22         # edges from a wake write to the first trial, when the trim was dropped
+STANDBY_OFF = 3          # edges from a standby write to ring, pump and lock off
+
+
 def standby_wake():
     ratio = 20
     bands = centred(16, ratio)
-    script = [(0, "k", 0, 0), (64, "m", MEASURE, 0), (330, "w", ADDR_CONTROL, 1),
-              (430, "w", ADDR_CONTROL, 0), (446, "k", 0, 0)] + settle()
+    script = [(0, "k", 0, 0), (64, "w", ADDR_CONTROL, 1), (164, "w", ADDR_CONTROL, 0),
+              (180, "k", 0, 0)] + settle()
 
     def check(trace):
-        failures, locked = lock_checks(trace, bands, ratio, 0.0, label="before standby: ")
-        if locked is None:
-            return failures
-        writes = [w for w in trace.writes if w[1] == ADDR_CONTROL]
-        if len(writes) != 2:
-            failures.append("standby writes missing from the trace")
-            return failures
-        sleep, wake = writes[0][0], writes[1][0]
-        kept = trace.at(sleep - 1)
-        asleep = trace.at(sleep + 50 * NS)
+        audit, failures = audited(trace)
+        first = calibrated_lock(trace, audit, bands, ratio, 0, failures, "before standby: ",
+                                frequency=False)
+        writes = [trace.edge(w[0]) for w in trace.writes if w[1] == ADDR_CONTROL]
+        if first is None or len(writes) != 2:
+            return failures + ["standby writes missing from the trace"] * (len(writes) != 2)
+        sleep, wake = writes
+        kept = {field: audit.out[field][sleep] for field in ("band", "icp", "lock")}
+        asleep = {field: audit.out[field][sleep + STANDBY_OFF]
+                  for field in ("ring_en", "pump_en", "lock", "cancel_req", "bias_en", "band", "icp")}
         if not kept["lock"]:
             failures.append("not locked when standby was requested")
-        if asleep["ring_en"] or asleep["pump_en"] or asleep["lock"] or asleep["cancel_req"]:
-            failures.append(f"standby left ring, pump, lock or canceller on: {asleep}")
-        if not asleep["bias_en"]:
-            failures.append("standby stopped the bias")
-        if (asleep["band"], asleep["icp"]) != (kept["band"], kept["icp"]):
-            failures.append("standby changed band or icp")
-        relocked = trace.first("lock", 1, wake)
-        if relocked is None:
-            failures.append("no lock after wake")
-            return failures
-        if relocked - wake > 1000:
-            failures.append(f"wake to lock took {relocked - wake:.0f} ns")
-        if trace.ever("preset", 1, wake, relocked) or trace.ever("preset", 3, wake, relocked):
+        want = {"ring_en": 0, "pump_en": 0, "lock": 0, "cancel_req": 0, "bias_en": 1,
+                "band": kept["band"], "icp": kept["icp"]}
+        if asleep != want or audit.out["ring_en"][sleep + STANDBY_OFF - 1] != 1:
+            failures.append(f"{STANDBY_OFF} edges after standby: {asleep}, expected {want}")
+        closing = audit.closing_after(wake)
+        if audit.calibration_after(wake) is not None:
             failures.append("wake ran a calibration")
-        lock_checks(trace, bands, ratio, wake, failures=failures, label="after wake: ",
+        if closing is None or closing.entry != wake + WAKE_CLOSE or not closing.locks:
+            failures.append(f"wake at edge {wake}: closing {closing}, expected at edge {wake + WAKE_CLOSE}")
+            return failures
+        lock_checks(trace, bands, ratio, trace.time(wake), failures=failures, label="after wake: ",
                     band=kept["band"], code=kept["icp"])
+        if closing.locks[0] - wake > 250:
+            failures.append(f"wake to lock took {closing.locks[0] - wake} cycles")
         return failures
 
-    return Case("standby_wake", bands, ratio, CALIBRATION + 1000 + 450, script, {}, check)
+    return Case("standby_wake", bands, ratio, CALIBRATION + 700, script, {}, check)
 
 
 def phase_step():
     ratio = 20
     band = 16
     bands = centred(band, ratio)
-    script = forced(bands, band, ratio) + [(0, "k", 0, 0), (250, "v", 0, 0), (1250, "m", MEASURE, 0),
-                                           (1520, "w", ADDR_CONTROL, 2), (1540, "w", ADDR_CONTROL, 4),
-                                           (1560, "e", 0, 0)]
+    script = forced(bands, band, ratio) + [(0, "k", 0, 0), (64, "v", 0, 0), (500, "m", MEASURE, 0),
+                                           (770, "w", ADDR_CONTROL, 2), (790, "w", ADDR_CONTROL, 4),
+                                           (810, "e", 0, 0)]
 
     def check(trace):
-        failures = []
-        locked = trace.first("lock", 1)
-        if locked is None or not trace.triggers:
-            failures.append("no lock, or no phase step")
+        audit, failures = audited(trace)
+        if not trace.triggers or len(audit.closings) != 1:
+            failures.append(f"no phase step, or closings {audit.closings}")
             return failures
-        jump = trace.triggers[0]
-        if not trace.at(jump)["lock"] or trace.ever("lock", 0, locked, jump):
-            failures.append("lock not held up to the phase step")
-        dropped = trace.first("lock", 0, jump)
-        if dropped is None or dropped - jump > 40 * NS:
-            failures.append(f"lock did not drop within 40 cycles of the step ({dropped})")
+        closing = audit.closings[0]
+        jump = trace.edge(trace.triggers[0])
+        if not closing.losses or not closing.locks or closing.locks[0] > jump:
+            failures.append(f"lock {closing.locks} and losses {closing.losses} around the step at {jump}")
             return failures
-        if trace.at(dropped)["cancel_req"]:
-            failures.append("the canceller stayed on after lock dropped")
-        if trace.ever("preset", 1, jump) or trace.ever("preset", 3, jump):
-            failures.append("the phase step started a calibration")
-        lock_checks(trace, bands, ratio, dropped, failures=failures, label="after the step: ",
-                    band=band, code=trim_code(bands, band, ratio))
-
-        # canceller forced off, then on, while locked
-        modes = [w[0] for w in trace.writes if w[1] == ADDR_CONTROL]
+        if closing.losses[0] - jump > 40:
+            failures.append(f"lock dropped {closing.losses[0] - jump} cycles after the step")
+        lock_checks(trace, bands, ratio, trace.time(closing.losses[0]), failures=failures,
+                    label="after the step: ", band=band, code=trim_code(bands, band, ratio))
+        modes = [trace.edge(w[0]) for w in trace.writes if w[1] == ADDR_CONTROL]
         if len(modes) != 2:
             failures.append("canceller mode writes missing from the trace")
         else:
-            off, on = trace.at(modes[0] + 5 * NS), trace.at(modes[1] + 5 * NS)
-            if not off["lock"] or off["cancel_req"]:
-                failures.append(f"canceller mode off: {off}")
-            if not on["lock"] or not on["cancel_req"]:
-                failures.append(f"canceller mode on: {on}")
+            off, on = (audit.out["cancel_req"][edge + 2] for edge in modes)
+            if off or not on or not all(audit.out["lock"][edge + 2] for edge in modes):
+                failures.append(f"canceller off {off} and on {on} while locked")
         return failures
 
-    return Case("phase_step", bands, ratio, 3000, script, {"jump_ns": 1.5}, check)
+    return Case("phase_step", bands, ratio, 1300, script, {"jump_ns": 1.5}, check)
 
 
 def out_of_range():
@@ -396,58 +829,52 @@ def out_of_range():
     ratio = 20
 
     def check(trace):
-        failures = []
+        audit, failures = audited(trace)
         if holding_bands(bands, ratio):
             failures.append("case set up wrongly: a band holds the target")
-        if trace.ever("lock", 1):
-            failures.append("lock asserted with no band holding the target")
+        try:
+            plan = calibration_plan(bands, ratio)
+        except SetupError as error:
+            return failures + [f"case set up wrongly: {error}"]
+        if not plan.fail:
+            failures.append("case set up wrongly: the plan finds a band")
+        check_calibration(audit, plan, 0, failures)
+        if trace.ever("lock", 1) or audit.closings:
+            failures.append("the loop closed with no band holding the target")
         final = trace.final()
-        if not final["cal_fail"]:
-            failures.append("no cal_fail")
-        nearest = min(range(32), key=lambda band: abs(bands.lock_point(band, ratio) - 0.5))
-        if final["band"] != nearest:
-            failures.append(f"left in band {final['band']}, nearest is {nearest}")
-        if final["preset"] != 2 or final["pump_en"] or not final["ring_en"]:
-            failures.append(f"not open at vm with the ring on: {final}")
+        if not final["cal_fail"] or final["preset"] != 2 or final["pump_en"] or not final["ring_en"]:
+            failures.append(f"not failed and open at vm with the ring on: {final}")
         return failures
 
-    return Case("out_of_range", bands, ratio, CALIBRATION, [(0, "k", 1, 0), (64, "e", 0, 0)], {},
+    return Case("out_of_range", bands, ratio, CALIBRATION, [(0, "k", 1, 0), (16, "e", 0, 0)], {},
                 check)
+
+
+WRITE_DROP = 3           # edges from a write of N or band to lock and the canceller off
 
 
 def ratio_written():
     bands = centred(16, 20)
-    script = [(0, "k", 0, 0), (64, "m", MEASURE, 0), (330, "w", ADDR_RATIO, 2),
-              (346, "k", 0, 0)] + settle()
+    script = [(0, "k", 0, 0), (64, "w", ADDR_RATIO, 2), (80, "k", 0, 0)] + settle()
 
     def check(trace):
-        failures = []
-        written = [w for w in trace.writes if w[1] == ADDR_RATIO]
-        if not written:
-            failures.append("the write is missing from the trace")
-            return failures
-        time = written[0][0]
-        before = trace.at(time - 1)
-        if not before["lock"]:
-            failures.append("not locked at N = 20 before the write")
-        dropped = trace.first("lock", 0, time)
-        canceller = trace.first("cancel_req", 0, time)
-        moved = [when for when, values in trace.outputs
-                 if when > time and values["band"] != before["band"]]
-        # three cycles: register, sequencer state, output flop; the bridges add a few ps
-        if dropped is None or dropped - time > 3 * NS + 0.5:
-            failures.append(f"lock did not drop within three cycles of the write ({dropped})")
-        elif canceller is None or canceller > dropped:
-            failures.append("the canceller did not drop with lock")
-        elif moved and moved[0] <= dropped:
+        audit, failures = audited(trace)
+        first = calibrated_lock(trace, audit, bands, 20, 0, failures, "at N = 20: ", frequency=False)
+        written = [trace.edge(w[0]) for w in trace.writes if w[1] == ADDR_RATIO]
+        if first is None or not written:
+            return failures + ["the write is missing from the trace"] * (not written)
+        write = written[0]
+        for field in ("lock", "cancel_req"):
+            if audit.out[field][write + WRITE_DROP - 1] != 1 or audit.out[field][write + WRITE_DROP] != 0:
+                failures.append(f"{field} did not drop exactly {WRITE_DROP} edges after the write")
+        moved = [k for k in range(write, audit.last) if audit.out["band"][k] != audit.out["band"][write]]
+        if moved and moved[0] <= write + WRITE_DROP:
             failures.append("the band moved before lock dropped")
-        if not (trace.ever("preset", 1, time) and trace.ever("preset", 3, time)):
-            failures.append("the write did not rerun the calibration")
-        if dropped is not None:
-            lock_checks(trace, bands, 18, dropped, failures=failures, label="at N = 18: ")
+        calibrated_lock(trace, audit, bands, 18, write, failures, "at N = 18: ",
+                        reads_after=trace.time(write))
         return failures
 
-    return Case("ratio_written", bands, 20, 2 * CALIBRATION + 700, script, {}, check)
+    return Case("ratio_written", bands, 20, 2 * CALIBRATION, script, {}, check)
 
 
 def only_band(band, ratio):
@@ -459,10 +886,10 @@ def only_band(band, ratio):
     script = ratio_steps(ratio) + [(0, "k", 0, 0)] + settle()
 
     def check(trace):
-        failures = []
+        audit, failures = audited(trace)
         if holding_bands(bands, ratio) != [band]:
             failures.append(f"case set up wrongly: bands {holding_bands(bands, ratio)} hold the target")
-        lock_checks(trace, bands, ratio, 0.0, failures=failures, band=band)
+        calibrated_lock(trace, audit, bands, ratio, 0, failures, reads_after=0.0)
         return failures
 
     return Case(f"only_band{band}_n{ratio}", bands, ratio, CALIBRATION + 400, script, {}, check)
@@ -473,7 +900,7 @@ def offsets_between():
 
     With a 4 % step and a 4.5 % span, the target sits near the top of one band and
     the bottom of the next faster one, so the shrunken window reads one band too
-    slow and the other too fast.
+    slow and the other too fast, and the sixth step hands a pair to the measurement.
     """
     ratio = 20
     step = 0.04
@@ -483,12 +910,12 @@ def offsets_between():
     script = [(0, "k", 0, 0)] + settle()
 
     def check(trace):
-        failures = []
-        v_slow = bands.vdd * (WINDOW[0] + 0.4 * bands.lock_point(10, ratio))
-        v_fast = bands.vdd * (WINDOW[0] + 0.4 * bands.lock_point(9, ratio))
-        if not (v_slow > WINDOW[1] * bands.vdd - offset and v_fast < WINDOW[0] * bands.vdd + offset):
-            failures.append("case set up wrongly: the offsets do not put the target between bands")
-        lock_checks(trace, bands, ratio, 0.0, failures=failures)
+        audit, failures = audited(trace)
+        plan = calibration_plan(bands, ratio, offsets=(-offset, offset))
+        if len(plan.trials) != 6 or len(plan.measured) != 2:
+            failures.append(f"case set up wrongly: the plan {plan} measures no pair at the sixth step")
+        calibrated_lock(trace, audit, bands, ratio, 0, failures, offsets=(-offset, offset),
+                        reads_after=0.0)
         if trace.ever("cal_fail", 1):
             failures.append("cal_fail at a legal N")
         return failures
@@ -498,40 +925,36 @@ def offsets_between():
 
 
 def wake_drifted():
-    """Calibrated at 0.735 V; the supply falls to 0.665 V in standby."""
+    """Calibrated at 0.735 V; the supply falls by 60 mV in standby."""
     ratio = 20
     bands = centred(16, ratio, vdd=0.735)
-    drop = -0.07
-    script = [(0, "k", 0, 0), (64, "m", MEASURE, 0), (330, "w", ADDR_CONTROL, 1),
-              (340, "v", 0, 0), (430, "w", ADDR_CONTROL, 0), (446, "k", 0, 0)] + settle()
+    drop = -0.06
+    script = [(0, "k", 0, 0), (64, "w", ADDR_CONTROL, 1), (74, "v", 0, 0), (164, "w", ADDR_CONTROL, 0),
+              (180, "k", 0, 0)] + settle()
 
     def check(trace):
-        failures, locked = lock_checks(trace, bands, ratio, 0.0, label="before standby: ")
-        if locked is None:
-            return failures
-        writes = [w for w in trace.writes if w[1] == ADDR_CONTROL]
-        if len(writes) != 2 or not trace.triggers:
-            failures.append("standby writes or the supply step missing from the trace")
-            return failures
-        kept = trace.at(writes[0][0] - 1)
+        audit, failures = audited(trace)
         vdd = bands.vdd + drop
-        if not kept["lock"]:
-            failures.append("not locked before standby")
-        if 0 <= bands.lock_point(kept["band"], ratio, vdd) <= 1:
+        first = calibrated_lock(trace, audit, bands, ratio, 0, failures, "before standby: ",
+                                frequency=False)
+        writes = [trace.edge(w[0]) for w in trace.writes if w[1] == ADDR_CONTROL]
+        if first is None or len(writes) != 2 or not trace.triggers:
+            return failures + ["standby writes or the supply step missing from the trace"]
+        wake = writes[1]
+        kept = audit.out["band"][writes[0]]
+        if 0 <= bands.lock_point(kept, ratio, vdd) <= 1:
             failures.append("case set up wrongly: the kept band still holds the target")
-        if trace.ever("cal_fail", 1):
-            failures.append("cal_fail after the supply moved")
-        moved = [when for when, values in trace.outputs
-                 if when > writes[1][0] and values["band"] != kept["band"]]
-        if not moved:
-            failures.append("no new search after the wake")
+        closing = audit.closing_after(wake)
+        if closing is None or closing.entry != wake + WAKE_CLOSE or closing.outcome != "rerun":
+            failures.append(f"the wake's closing in the kept band: {closing}")
             return failures
-        if trace.ever("lock", 1, writes[1][0], moved[0]):
+        if closing.locks:
             failures.append("lock asserted in the kept band that no longer holds the target")
-        lock_checks(trace, bands, ratio, moved[0], vdd, failures, "after wake: ")
+        calibrated_lock(trace, audit, bands, ratio, closing.end, failures, "after wake: ", vdd,
+                        reads_after=trace.time(closing.end))
         return failures
 
-    return Case("wake_drifted", bands, ratio, 2 * CALIBRATION + 2000, script,
+    return Case("wake_drifted", bands, ratio, 2 * CALIBRATION + 1500, script,
                 {"supply_step": drop}, check)
 
 
@@ -543,11 +966,10 @@ def edge_ripple():
     x = 0.005 / (0.4 * 0.7)
     bands = Bands.geometric(ratio * FREF / (1 + x * span) / 0.975 ** band, span=span)
     hold = 2500                          # ref cycles, ten ripple periods
-    script = forced(bands, band, ratio) + [(0, "k", 0, 0), (64, "m", MEASURE, 0),
-                                           (hold, "e", 0, 0)]
+    script = forced(bands, band, ratio) + [(0, "k", 0, 0), (64, "m", MEASURE, 0), (hold, "e", 0, 0)]
 
     def check(trace):
-        failures = []
+        audit, failures = audited(trace)
         vctrl = bands.vdd * (WINDOW[0] + 0.4 * bands.lock_point(band, ratio))
         if abs(vctrl - WINDOW[0] * bands.vdd - 0.005) > 1e-4:
             failures.append(f"case set up wrongly: lock point at {vctrl:.4f} V")
@@ -557,19 +979,163 @@ def edge_ripple():
             return failures
         if not trace.ends or trace.ends[0] - locked < (hold - 10) * NS:
             failures.append("the run ended before the hold time")
-        if trace.first("lock", 0, locked) is not None:
-            failures.append(f"lock dropped at {trace.first('lock', 0, locked):.0f} ns with the ripple")
+        if len(audit.closings) != 1 or audit.closings[0].losses:
+            failures.append(f"lock dropped with the ripple: {audit.closings}")
         if trace.ever("cal_fail", 1):
             failures.append("cal_fail in the forced band")
         return failures
 
-    return Case("edge_ripple", bands, ratio, hold + 1000, script,
+    return Case("edge_ripple", bands, ratio, hold + 400, script,
                 {"ripple": 0.005, "ripple_hz": 1e6}, check)
 
 
-CASES = [lambda: cold_start(20, 5.4e9), lambda: cold_start(16, 4.4e9), standby_wake, phase_step,
-         out_of_range, ratio_written, lambda: only_band(0, 20), lambda: only_band(31, 16),
-         offsets_between, wake_drifted, edge_ripple]
+def retry_timeout():
+    """Supply ripple that keeps every closing from 32 cycles in the window, inside the taps.
+
+    60 mV peak-to-peak at 41 periods a count window moves the divided phase by more
+    than the window every 25 cycles, so no closing locks, and the counts see whole
+    periods. Four closings time out and the fourth ends in cal_fail.
+    """
+    ratio = 20
+    bands = centred(16, ratio)
+    ripple_hz = 41 / (COUNT_CYCLES * NS * 1e-9)
+    script = [(0, "k", 1, 0), (16, "e", 0, 0)]
+
+    def check(trace):
+        audit, failures = audited(trace)
+        plan = calibration_plan(bands, ratio)
+        for index in range(RETRIES):
+            check_calibration(audit, plan, audit.calibrations[index].start if index < len(
+                audit.calibrations) else audit.last + 1, failures, f"calibration {index + 1}: ")
+        got = [(c.end - c.entry, c.cause, c.outcome, len(c.locks)) for c in audit.closings]
+        want = [(ACQ_TIMEOUT, "timeout", "rerun", 0)] * (RETRIES - 1) + [(ACQ_TIMEOUT, "timeout", "fail", 0)]
+        if got != want:
+            failures.append(f"closings (cycles, cause, outcome, locks) {got}, expected {want}")
+        if any(audit.seen(k)[1] or audit.seen(k)[2] for c in audit.closings for k in range(c.entry, c.end)):
+            failures.append("case set up wrongly: vctrl left the monitor taps")
+        final = trace.final()
+        if not final["cal_fail"] or final["lock"] or final["preset"] != 2 or final["band"] != plan.band:
+            failures.append(f"not failed and open at vm in band {plan.band}: {final}")
+        return failures
+
+    return Case("retry_timeout", bands, ratio, RETRIES * 3600, script,
+                {"ripple": 0.06, "ripple_hz": ripple_hz}, check)
+
+
+def drift_standby():
+    """Supply drift while locked takes vctrl past the 0.8 tap; standby during the rerun search.
+
+    The supply eases down by 42 mV with a 2 us time constant, slowly enough for lock
+    to hold while vctrl climbs past out_high's tap, so the in-lock monitor reruns the
+    search. Standby comes in the rerun's first trial, and the wake must search again.
+    """
+    ratio = 20
+    bands = centred(16, ratio)
+    drop = -0.042
+    script = [(0, "k", 0, 0), (16, "v", 0, 0), (0, "k", 2, 0), (100, "w", ADDR_CONTROL, 1),
+              (200, "w", ADDR_CONTROL, 0), (216, "k", 0, 0)] + settle()
+
+    def check(trace):
+        audit, failures = audited(trace)
+        vdd = bands.vdd + drop
+        first = calibrated_lock(trace, audit, bands, ratio, 0, failures, "before the drift: ",
+                                frequency=False)
+        writes = [trace.edge(w[0]) for w in trace.writes if w[1] == ADDR_CONTROL]
+        if first is None or len(writes) != 2:
+            return failures + ["standby writes missing from the trace"] * (len(writes) != 2)
+        if first.cause != "locked monitor" or first.outcome != "rerun" or first.losses:
+            failures.append(f"the drift ended the lock by {first.cause or first.outcome}, "
+                            f"not by the in-lock monitor")
+        rerun = audit.calibration_after(first.end)
+        if rerun is None or rerun.start > writes[0] or rerun.trials[:1] != [16]:
+            failures.append(f"no search under way at the standby: {rerun}")
+        wake = writes[1]
+        closing = audit.closing_after(wake)
+        search = audit.calibration_after(wake)
+        if search is None or closing is None or closing.entry < search.start:
+            failures.append("the wake closed the loop before a new search")
+            return failures
+        if search.start != wake + WAKE_SEARCH:
+            failures.append(f"the search after the wake started at edge {search.start}, "
+                            f"expected {wake + WAKE_SEARCH}")
+        calibrated_lock(trace, audit, bands, ratio, wake, failures, "after wake: ", vdd,
+                        reads_after=trace.time(wake))
+        return failures
+
+    return Case("drift_standby", bands, ratio, 2 * CALIBRATION + 1500, script,
+                {"supply_step": drop, "ease_ns": 2000}, check)
+
+
+def monitor_taps():
+    """Forced bands whose lock points lie past the monitor taps: 0.86 and then 0.14 of vdd.
+
+    The loop settles in the window with out_high (then out_low) set, so lock must
+    never come, and the monitor ends each closing in cal_fail after 256 cycles.
+    """
+    ratio = 20
+    high_band, low_band = 12, 9
+    step, span = 0.025, 0.045
+    x_high = (0.86 - WINDOW[0]) / (WINDOW[1] - WINDOW[0])
+    bands = Bands.geometric(ratio * FREF / (1 + x_high * span) / (1 - step) ** high_band)
+    script = forced(bands, high_band, ratio) + [(0, "k", 1, 0), (8, "w", ADDR_BAND, 0x80 | low_band),
+                                                (24, "k", 1, 0), (16, "e", 0, 0)]
+
+    def check(trace):
+        audit, failures = audited(trace)
+        for band, tap in ((high_band, 0.8), (low_band, 0.2)):
+            vctrl = bands.vdd * (WINDOW[0] + 0.4 * bands.lock_point(band, ratio))
+            if abs(vctrl - tap * bands.vdd) < 0.01 or not 0.06 < vctrl < bands.vdd - 0.06:
+                failures.append(f"case set up wrongly: band {band} locks at {vctrl:.3f} V")
+        got = [(c.cause, c.outcome, len(c.locks)) for c in audit.closings]
+        if got != [("monitor", "fail", 0)] * 2:
+            failures.append(f"closings (cause, outcome, locks) {got}, expected two monitor cal_fails")
+        for closing, tap in zip(audit.closings, (1, 2)):
+            run = longest = 0
+            for k in range(closing.entry, closing.end):
+                seen = audit.seen(k)
+                run = run + 1 if seen[0] and seen[tap] else 0
+                longest = max(longest, run)
+            if longest < LOCK_RUN:
+                failures.append(f"case set up wrongly: the loop was in the window past the "
+                                f"{'high' if tap == 1 else 'low'} tap for {longest} cycles at most")
+        return failures
+
+    return Case("monitor_taps", bands, ratio, 1500, script, {}, check)
+
+
+def canceller_forced():
+    """Canceller forced on: it still waits for the lock window, after the close and after a wake."""
+    ratio = 20
+    band = 16
+    bands = centred(band, ratio)
+    script = [(6, "w", ADDR_CONTROL, 4)] + forced(bands, band, ratio) + [
+        (0, "k", 0, 0), (40, "w", ADDR_CONTROL, 5), (140, "w", ADDR_CONTROL, 4), (156, "k", 0, 0),
+        (8, "m", MEASURE, 0), (8 + MEASURE + 16, "e", 0, 0)]
+
+    def check(trace):
+        audit, failures = audited(trace)
+        closings = [c for c in audit.closings if c.locks]
+        if len(closings) != 2:
+            failures.append(f"closings {audit.closings}, expected a lock after the close and after the wake")
+            return failures
+        for closing in closings:
+            rise = next((k for k in range(closing.entry, closing.end) if audit.out["cancel_req"][k]), None)
+            window = next((k for k in range(closing.entry, closing.end)
+                           if audit.seen(k) == (1, 0, 0)), None)
+            if rise is None or window is None or rise != window or rise >= closing.locks[0]:
+                failures.append(f"closing at edge {closing.entry}: cancel_req rose at {rise}, the window "
+                                f"was seen at {window}, lock at {closing.locks[0]}")
+        lock_checks(trace, bands, ratio, trace.time(closings[1].entry), failures=failures,
+                    label="after wake: ", band=band, code=trim_code(bands, band, ratio))
+        return failures
+
+    return Case("canceller_forced", bands, ratio, 1000, script, {}, check)
+
+
+CASES = [lambda: cold_start(20, 5.4e9), lambda: cold_start(16, 4.4e9, span=0.16), standby_wake,
+         phase_step, out_of_range, ratio_written, lambda: only_band(0, 20), lambda: only_band(31, 16),
+         offsets_between, wake_drifted, edge_ripple, retry_timeout, drift_standby, monitor_taps,
+         canceller_forced]
 
 
 # engines

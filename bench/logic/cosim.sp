@@ -9,13 +9,14 @@ tyrwake logic bench: the control logic in the behavioural loop through d_cosim
 .param ripple=0
 .param ripple_hz=1e6
 .param jump_ns=0
+.param ease_ns=10
 .param tstop=30u
 .include bands.inc
 .include tyrwake_model.sp
 
-* The host's trigger line starts the case's supply or phase step, eased over about 10 ns.
+* The host's trigger line starts the case's supply or phase step, eased with a time constant of ease_ns.
 Rtrigger trigger trigger_slow 10k
-Ctrigger trigger_slow 0 1p
+Ctrigger trigger_slow 0 {ease_ns*1e-9/10k}
 
 * supply, with a step and a ripple where the case asks
 Bsupply vdd 0 V={vddn} + {supply_step/vddn}*v(trigger_slow) + {0.5*ripple}*sin({2*pi*ripple_hz}*time)

@@ -18,18 +18,23 @@ module logic_host (
     input  logic [3:0] nsel,
     input  logic       lock,
     input  logic       cal_fail,
+    input  logic       in_window,
+    input  logic       out_high,
+    input  logic       out_low,
     output logic       trigger,
     output logic       done
 );
     // The script holds one step a line: cycle, operation and two numbers.
     // w ADDR DATA writes, r ADDR reads, m CYCLES times ref and fdiv edges,
-    // k 0 waits for lock, k 1 for cal_fail, v raises the trigger line for the
-    // loop's supply or phase step, and e ends the run. Cycles count from the last k.
+    // k 0 waits for lock, k 1 for cal_fail, k 2 for lock to drop, v raises the trigger
+    // line for the loop's supply or phase step, and e ends the run. Cycles count from
+    // the last k.
     integer script, trace, status;
     integer cycle, base, next_cycle, first, second;
     reg [7:0] operation;
     logic     script_done;
 
+    logic [2:0]  sensed;
     logic [1:0]  read_pending;
     logic [3:0]  read_addr;
 
@@ -48,6 +53,7 @@ module logic_host (
         done = 1'b0;
         trigger = 1'b0;
         read_pending = 2'b00;
+        sensed = 3'b000;
         measuring = 1'b0;
         measure_left = 0;
         script = $fopen("script.txt", "r");
@@ -83,6 +89,12 @@ module logic_host (
         if (cycle == 4)
             rst_n <= 1'b1;
 
+        // window and monitor inputs as the logic's first synchronising flop takes them
+        if (rst_n && {in_window, out_high, out_low} !== sensed) begin
+            sensed = {in_window, out_high, out_low};
+            $fwrite(trace, "i %0.3f %0d %0d %0d\n", $realtime, in_window, out_high, out_low);
+        end
+
         // read data follows its address by one cycle
         read_pending <= {read_pending[0], 1'b0};
         if (read_pending[1])
@@ -102,7 +114,8 @@ module logic_host (
         end
 
         reg_we <= 1'b0;
-        if (!script_done && cycle >= base + next_cycle && (operation != "k" || (first == 0 ? lock : cal_fail))) begin
+        if (!script_done && cycle >= base + next_cycle && (operation != "k" ||
+            (first == 0 ? lock : first == 1 ? cal_fail : !lock))) begin
             case (operation)
                 "k": begin
                     base = cycle;

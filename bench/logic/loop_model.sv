@@ -34,13 +34,14 @@ module loop_model (
     real f_low [0:31];
     real f_high [0:31];
     real vdd_cal, ks, gc, offset_above, offset_below;
-    real supply_step, ripple, ripple_hz;
+    real supply_step, ripple, ripple_hz, ease_ns, eased;
     real jump_ns;
 
     real vctrl, v1, vdd, phase, freq, now;
     real t_ref, t_div, error_ns;
     logic up, dn;
     logic jumped;
+    logic window_ok;
 
     integer table_file, status, index;
     real low_value, high_value;
@@ -55,6 +56,7 @@ module loop_model (
         if (!$value$plusargs("ripple=%f", ripple)) ripple = 0.0;
         if (!$value$plusargs("ripple_hz=%f", ripple_hz)) ripple_hz = 1e6;
         if (!$value$plusargs("jump_ns=%f", jump_ns)) jump_ns = 0.0;
+        if (!$value$plusargs("ease_ns=%f", ease_ns)) ease_ns = 10.0;
 
         table_file = $fopen("bands.txt", "r");
         if (table_file == 0) begin
@@ -80,6 +82,8 @@ module loop_model (
         up = 1'b0;
         dn = 1'b0;
         jumped = 1'b0;
+        eased = 0.0;
+        window_ok = 1'b0;
         ref_clk = 1'b0;
         fdiv = 1'b0;
         above = 1'b0;
@@ -107,31 +111,38 @@ module loop_model (
             vctrl = vctrl + charge / C2;
         end
         error_ns = width_ns;
-        in_window = (width_ns < WINDOW) && (width_ns > -WINDOW);
+        window_ok = (width_ns < WINDOW) && (width_ns > -WINDOW);
     endtask
 
     always @(posedge ref_clk) begin
         t_ref = $realtime;
         if (up)
-            in_window = 1'b0;
+            window_ok = 1'b0;
         if (dn) begin
             dn = 1'b0;
             deliver(-(t_ref - t_div));
         end else begin
             up = 1'b1;
         end
+    end
 
-        above    = vctrl > 0.7 * vdd + offset_above;
-        below    = vctrl < 0.3 * vdd + offset_below;
-        out_high = vctrl > 0.8 * vdd;
-        out_low  = vctrl < 0.2 * vdd;
+    // Window and comparators change on the falling reference edge, as in the circuit,
+    // so the logic never samples them on the edge at which they move.
+    always @(negedge ref_clk) begin
+        in_window = window_ok && !up;
+        above     = vctrl > 0.7 * vdd + offset_above;
+        below     = vctrl < 0.3 * vdd + offset_below;
+        out_high  = vctrl > 0.8 * vdd;
+        out_low   = vctrl < 0.2 * vdd;
     end
 
     // Oscillator, divider and filter
     always begin
         #(STEP);
         now = $realtime;
-        vdd = vdd_cal + (trigger ? supply_step : 0.0)
+        // the supply step eases in as the trigger line's RC does in the d_cosim deck
+        eased = eased + ((trigger ? 1.0 : 0.0) - eased) * (1.0 - $exp(-STEP / ease_ns));
+        vdd = vdd_cal + eased * supply_step
               + 0.5 * ripple * $sin(6.283185307 * ripple_hz * now * 1e-9);
 
         if (preset != 2'b00) begin
@@ -165,7 +176,7 @@ module loop_model (
                     deliver(t_div - t_ref);
                 end else begin
                     if (dn)
-                        in_window = 1'b0;
+                        window_ok = 1'b0;
                     dn = 1'b1;
                 end
             end else if (phase >= 0.5) begin
