@@ -199,3 +199,62 @@ def test_run_cases_flags_a_run_without_its_end():
     assert "the run stopped before the script's end" in results["edge_ripple"]
     with pytest.raises(ValueError):
         logic.run_cases(FixedTrace(TRACE), ["no_such_case"])
+
+
+# the sequencer's rules replayed on a trace
+
+def closing_trace(lock_edge, window_edge=12, end_edge=80):
+    """Outputs and window samples of one closing that enters at edge 10, on 4 ns edges."""
+    def time(edge):
+        return 4 * edge + 2
+
+    lines = ["o 0.000 0 0 0 1 0 2 16 28 4 1",
+             f"o {time(10)}.000 0 0 0 1 1 0 16 28 4 1",
+             f"i {time(window_edge)}.000 1 0 0",
+             f"o {time(lock_edge)}.000 1 0 1 1 1 0 16 28 4 1",
+             f"e {time(end_edge)}.000"]
+    return logic.parse_trace("\n".join(lines) + "\n")
+
+
+def test_audit_takes_lock_after_32_cycles_seen():
+    # seen from edge 12, the 32nd at 43, and the lock flop one edge later
+    audit = logic.Audit(closing_trace(44))
+    assert audit.failures == []
+    assert len(audit.closings) == 1
+    closing = audit.closings[0]
+    assert closing.locks == [closing.entry + 34]
+    assert closing.outcome == "open"
+
+
+@pytest.mark.parametrize("edge", [43, 45])
+def test_audit_refuses_a_lock_one_edge_off(edge):
+    assert logic.Audit(closing_trace(edge)).failures
+
+
+def test_audit_times_out_a_closing_without_window():
+    lines = ["o 0.000 0 0 0 1 0 2 16 28 4 1", "o 42.000 0 0 0 1 1 0 16 28 4 1",
+             f"o {42 + 4 * 1024}.000 0 0 0 1 0 2 16 28 4 1", f"e {42 + 4 * 1100}.000"]
+    audit = logic.Audit(logic.parse_trace("\n".join(lines) + "\n"))
+    assert audit.failures == []
+    closing = audit.closings[0]
+    assert (closing.end - closing.entry, closing.cause, closing.outcome) == (1024, "timeout", "rerun")
+
+
+def test_trace_reads_window_samples():
+    trace = logic.parse_trace("o 0.000 0 0 0 1 0 2 16 28 4 1\ni 6.000 1 0 1\n")
+    assert trace.inputs == [(6.0, (1, 0, 1))]
+    with pytest.raises(ValueError):
+        logic.parse_trace("o 0.000 0 0 0 1 0 2 16 28 4 1\ni 6.000 2 0 1\n")
+
+
+def test_search_plan_follows_the_comparators():
+    assert logic.calibration_plan(logic.centred(16), 20) == logic.Plan([16], [16], 16, False)
+    plan = logic.calibration_plan(logic.only_band(0, 20).bands, 20)
+    assert (plan.trials, plan.measured, plan.band) == ([16, 8, 4, 2, 1, 0], [0], 0)
+
+
+def test_plan_refuses_a_lock_point_on_a_decision():
+    span = 0.045
+    bands = logic.Bands.geometric(20 * logic.FREF / (1 + 0.25 * span) / 0.975 ** 16, span=span)
+    with pytest.raises(logic.SetupError):
+        logic.calibration_plan(bands, 20)

@@ -119,7 +119,7 @@ class Trace:
     anchors: list        # times at which the host saw lock or cal_fail and went on
     triggers: list       # times at which the host started the loop's supply or phase step
     ends: list           # time at which the host ended its script
-    inputs: list = dataclasses.field(default_factory=list)   # (time, (in_window, out_high, out_low))
+    inputs: list = dataclasses.field(default_factory=list)   # (time, (in_window, out_high, out_low)) synchronised
 
     def at(self, time):
         """Outputs in force at a time."""
@@ -188,7 +188,7 @@ class Trace:
         return result
 
     def sample(self, edge):
-        """in_window, out_high and out_low as the host took them at an edge."""
+        """in_window, out_high and out_low as the sequencer read them at an edge."""
         result = (0, 0, 0)
         for when, values in self.inputs:
             if self.edge(when) > edge:
@@ -409,8 +409,9 @@ class Audit:
         self._walk()
 
     def seen(self, edge):
-        """Window and monitor inputs as the sequencer sees them at an edge, two flops late."""
-        return self.inputs[edge - 2] if edge >= 2 else (0, 0, 0)
+        """Window and monitor inputs as the sequencer reads them at an edge (the host traces
+        the synchronisers' outputs)."""
+        return self.inputs[edge] if edge >= 0 else (0, 0, 0)
 
     def mode(self, edge):
         """Canceller mode and band force in force at an edge."""
@@ -735,6 +736,17 @@ def calibrated_lock(trace, audit, bands, ratio, after, failures, label="", vdd=N
     return closing
 
 
+def run_limit(bands, ratio, tail=400, **conditions):
+    """Ref cycles for a cold start's calibration, a closing up to its timeout, and a tail.
+
+    A case ends with its script, so the limit only bounds a run that goes wrong, such as
+    the planted search fault's.
+    """
+    plan = calibration_plan(bands, ratio, **conditions)
+    search = len(plan.trials) * (5 + T_TRY) + len(plan.measured) * 2 * T_LEVEL
+    return 16 + search + 128 + ACQ_TIMEOUT + tail
+
+
 def cold_start(ratio, fastest, span=0.045):
     bands = Bands.geometric(fastest, span=span)
     script = ratio_steps(ratio) + [(0, "k", 0, 0)] + settle()
@@ -744,7 +756,7 @@ def cold_start(ratio, fastest, span=0.045):
         calibrated_lock(trace, audit, bands, ratio, 0, failures, reads_after=0.0)
         return failures
 
-    return Case(f"cold_n{ratio}", bands, ratio, CALIBRATION + 400, script, {}, check)
+    return Case(f"cold_n{ratio}", bands, ratio, run_limit(bands, ratio), script, {}, check)
 
 
 WAKE_CLOSE = 13          # edges from a wake write to the closing
@@ -892,7 +904,8 @@ def only_band(band, ratio):
         calibrated_lock(trace, audit, bands, ratio, 0, failures, reads_after=0.0)
         return failures
 
-    return Case(f"only_band{band}_n{ratio}", bands, ratio, CALIBRATION + 400, script, {}, check)
+    return Case(f"only_band{band}_n{ratio}", bands, ratio, run_limit(bands, ratio), script, {},
+                check)
 
 
 def offsets_between():
@@ -990,23 +1003,23 @@ def edge_ripple():
 
 
 def retry_timeout():
-    """Supply ripple that keeps every closing from 32 cycles in the window, inside the taps.
+    """The pump forced to code 0, so no closing ever reaches 32 cycles in the window.
 
-    60 mV peak-to-peak at 41 periods a count window moves the divided phase by more
-    than the window every 25 cycles, so no closing locks, and the counts see whole
-    periods. Four closings time out and the fourth ends in cal_fail.
+    With the lock point at x = 0.4 and vctrl held at vm, the divided phase slips by about
+    18 ps a cycle and crosses the window in under 16 cycles, while vctrl stays at vm,
+    inside the taps. Four closings time out and the fourth ends in cal_fail.
     """
     ratio = 20
-    bands = centred(16, ratio)
-    ripple_hz = 41 / (COUNT_CYCLES * NS * 1e-9)
-    script = [(0, "k", 1, 0), (16, "e", 0, 0)]
+    span = 0.045
+    bands = Bands.geometric(ratio * FREF / (1 + 0.4 * span) / 0.975 ** 16, span=span)
+    script = [(8, "w", ADDR_ICP, 0x80), (0, "k", 1, 0), (16, "e", 0, 0)]
 
     def check(trace):
         audit, failures = audited(trace)
         plan = calibration_plan(bands, ratio)
+        starts = [c.start for c in audit.calibrations] + [audit.last + 1] * RETRIES
         for index in range(RETRIES):
-            check_calibration(audit, plan, audit.calibrations[index].start if index < len(
-                audit.calibrations) else audit.last + 1, failures, f"calibration {index + 1}: ")
+            check_calibration(audit, plan, starts[index], failures, f"calibration {index + 1}: ")
         got = [(c.end - c.entry, c.cause, c.outcome, len(c.locks)) for c in audit.closings]
         want = [(ACQ_TIMEOUT, "timeout", "rerun", 0)] * (RETRIES - 1) + [(ACQ_TIMEOUT, "timeout", "fail", 0)]
         if got != want:
@@ -1018,8 +1031,7 @@ def retry_timeout():
             failures.append(f"not failed and open at vm in band {plan.band}: {final}")
         return failures
 
-    return Case("retry_timeout", bands, ratio, RETRIES * 3600, script,
-                {"ripple": 0.06, "ripple_hz": ripple_hz}, check)
+    return Case("retry_timeout", bands, ratio, RETRIES * 3600, script, {}, check)
 
 
 def drift_standby():

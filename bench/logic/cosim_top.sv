@@ -31,7 +31,7 @@ module logic_cosim (
         .clk(ref_clk), .fdiv(fdiv), .rst_n(rst_n), .reg_we(reg_we), .reg_addr(reg_addr),
         .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .bias_en(bias_en), .ring_en(ring_en),
         .pump_en(pump_en), .cancel_req(cancel_req), .preset(preset), .band(band), .icp(icp),
-        .nsel(nsel), .lock(lock), .cal_fail(cal_fail), .in_window(in_window), .out_high(out_high),
-        .out_low(out_low), .trigger(trigger), .done(done)
+        .nsel(nsel), .lock(lock), .cal_fail(cal_fail), .in_window(dut.in_window_s),
+        .out_high(dut.out_high_s), .out_low(dut.out_low_s), .trigger(trigger), .done(done)
     );
 endmodule

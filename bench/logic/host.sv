@@ -89,7 +89,9 @@ module logic_host (
         if (cycle == 4)
             rst_n <= 1'b1;
 
-        // window and monitor inputs as the logic's first synchronising flop takes them
+        // Window and monitor inputs as the sequencer reads them at this edge, after the
+        // synchronisers. The model's comparators can move within a picosecond of ref, so
+        // the raw inputs would race the first flop.
         if (rst_n && {in_window, out_high, out_low} !== sensed) begin
             sensed = {in_window, out_high, out_low};
             $fwrite(trace, "i %0.3f %0d %0d %0d\n", $realtime, in_window, out_high, out_low);
