@@ -258,3 +258,18 @@ def test_plan_refuses_a_lock_point_on_a_decision():
     bands = logic.Bands.geometric(20 * logic.FREF / (1 + 0.25 * span) / 0.975 ** 16, span=span)
     with pytest.raises(logic.SetupError):
         logic.calibration_plan(bands, 20)
+
+
+def test_rtl_trim_constant():
+    text = (logic.RTL / "tyrwake_ctrl.sv").read_text()
+    assert f"parameter int TRIM_K = {logic.TRIM_K_RTL}" in text
+    assert int(logic.TRIM_K) == logic.TRIM_K_RTL
+
+
+def test_rounding_case_needs_rounding():
+    # every span the logic can read in cold_n20 gives a quotient from 14.5 to 15
+    case = logic.CASES[0]()
+    plan = logic.calibration_plan(case.bands, 20)
+    span = case.bands.count(plan.band, 0.7, 20) - case.bands.count(plan.band, 0.3, 20)
+    for read in range(math.floor(span) - 1, math.ceil(span) + 2):
+        assert 14.5 < logic.TRIM_K_RTL / read < 15

@@ -59,19 +59,27 @@ target gives exactly 1024 counts, so the lock point is
 and the band holds the target when 0 <= x <= 1. A band accepted by the comparators is kept when
 x lies in the middle half of the window (0.25 to 0.75). Otherwise the adjacent band on the side that
 moves x towards 0.5 is measured as well. Of the measured bands, the one that holds the target with
-x nearest 0.5 is taken. If none holds it, cal_fail is set and the loop stays open at vm in the
+x nearest 0.5 is taken. The comparison of |2x - 1| between two bands is made without division as
+|2·(1024 - c_l) - (c_h - c_l)| of one band times c_h - c_l of the other, and without a multiplier:
+one bit of each span is taken a cycle, most significant first, into one 34-bit sum, so it takes 16
+cycles and only when two bands were measured. If none holds it, cal_fail is set and the loop stays open at vm in the
 measured band whose x is nearest 0.5. So comparator offset alone cannot fail a legal N, and a
 band whose lock point sits near a window edge is replaced when a better one exists.
 
 The trim code is then `icp = round(TRIM_K / (c_h - c_l))`, clipped to 14 to 63 (derivation below),
 and the loop is closed from vm in bypass. Lock is asserted after 32 consecutive cycles with
 in_window high and both monitor comparators low, and cancel_req follows lock in the auto mode.
+The forced mode (control mode 2) also waits for the lock window (design review, finding 26): in
+acquisition it asks for the canceller only in the cycles in which the sequencer reads in_window
+high with both monitor comparators low, and in lock always. A pump pulse that ends outside S1
+would otherwise land on pump_out while that node has no capacitor.
 
 | Step | Length |
 |---|---|
 | Start after reset | 16 cycles at vm |
 | One band trial | 5 cycles at vm, then 250 cycles closed in bypass |
 | One band measurement | 16 + 1024 cycles at vl, then the same at vh |
+| Band comparison | 16 cycles, after a second band's measurement |
 | Trim division | up to 64 cycles |
 | Close | 5 cycles at vm, then closed in bypass until lock |
 
@@ -87,13 +95,20 @@ search runs again. Closing also has a timeout of 1024 cycles without lock, which
 search. After four failed closings in a row without a lock or a register write in between,
 cal_fail is set, so the logic never waits without end with neither lock nor cal_fail.
 
+Every rerun and every cal_fail drops the trim: the sequencer's calibrated flag is cleared there
+and when a search or a forced band's measurement starts, and set only at the trim (or when band
+and icp are both forced). A standby during a rerun search, or in cal_fail, therefore wakes into a
+new search, never into a trial band with the old code (design review, finding 24).
+
 ### Standby and wake
 
 Standby keeps band and icp, stops the ring (and with it the buffers and divider) and the pump,
 releases the preset and keeps the bias and logic running. On wake vm is preset for 20 ns with the
 ring still off, then the ring is started with the preset held for another 20 ns, and the loop is
 closed in bypass as above, with the same lock and timeout rules. A wake whose kept band no longer
-reaches the target runs into the monitor or the timeout and then into a new search.
+reaches the target runs into the monitor or the timeout and then into a new search. In cycles,
+ring, pump and lock are off 3 edges after the standby write, and the loop closes 13 edges after
+the wake write (22 to the first trial when the trim was dropped).
 
 ### Register writes
 
@@ -107,7 +122,7 @@ and icp are forced there is nothing to measure, and the loop closes at once.
 
 | Address | Name | Access | Bits | Reset |
 |---|---|---|---|---|
-| 0x0 | control | rw | [0] standby request, [2:1] canceller mode: 0 auto, 1 off, 2 on (closed loop, lock or not), 3 off | 0x00 |
+| 0x0 | control | rw | [0] standby request, [2:1] canceller mode: 0 auto (with lock), 1 off, 2 on (in the lock window, lock or not), 3 off | 0x00 |
 | 0x1 | ratio | rw | [3:0] nsel, N = 16 + nsel; a write reruns the search | 0x04 |
 | 0x2 | band | rw | [7] force, [4:0] band; a write restarts calibration | 0x10 |
 | 0x3 | icp | rw | [7] force, [5:0] code; takes effect at once | 0x1c |
@@ -180,24 +195,58 @@ can raise a trigger line that starts the case's supply step or reference phase s
 the run with a stop condition once its script is done. `--engine icarus` runs the same cases and
 host around a Verilog loop (bench/logic/loop_model.sv) in Icarus alone, for work on the logic.
 
-Each case computes what it expects from its own band table: which bands hold N·fref and where,
-the trim code from c_h - c_l within two counts, the nearest band for cal_fail, and a frequency
-error under 100 ppm over 250 reference cycles after lock.
+The host also traces, at every ref edge, in_window, out_high and out_low as the sequencer reads
+them, after the synchronisers (hierarchical references in the two benches' top levels, failure
+note "logic bench: window samples one edge off through d_cosim"). Every traced event falls on a ref
+edge, so the checks count edges, not nanoseconds.
 
-| Case | What it checks |
-|---|---|
-| cold_n20, cold_n16 | cold start and lock, band and code, register reads of both counts, band, icp and status |
-| standby_wake | standby stops ring and pump and keeps band and icp; wake locks within 1 µs with no calibration |
-| phase_step | a 1.5 ns step of the reference drops lock and the canceller within 40 cycles, relock in the same band, then the canceller forced off and on while locked |
-| out_of_range | no band holds N·fref: cal_fail, never lock, open at vm in the nearest band |
-| ratio_written | N written while locked: lock and canceller drop before the band moves, search at N = 18, relock |
-| only_band0_n20, only_band31_n16 | a target that only the end band holds |
-| offsets_between | comparator offsets of 2 sigma (42 mV, with 15 mV per device of a pair) put the target between two bands; both measured, no cal_fail |
-| wake_drifted | calibrated at 0.735 V, supply down to 0.665 V in standby: no lock in the kept band, new search, lock |
-| edge_ripple | forced band with its lock point 5 mV inside vl and 5 mV peak-to-peak supply ripple at 1 MHz: lock held for 10 µs |
+Each case checks exact outcomes against figures it works out from its own set-up and from the
+inputs the logic read:
 
-The band tables are geometric, 2.5 % per band with a 4.5 % span from vl to vh (4 % per band in
-offsets_between) and a supply gain of 4 GHz/V.
+- Calibration. From the band table, the supply and the comparator offsets, the case works out the
+  trials of the search (each band's lock point settled against vl and vh), the band or pair handed
+  to the measurement, the bands measured, the band taken and whether cal_fail follows. Each count
+  may be one edge off, so every decision is also made with the counts one edge either side, and a
+  set-up whose outcome depends on that is refused as set up wrongly. The trace must show exactly
+  these trials (each 250 cycles closed), measurements (each 1040 cycles at vl and at vh) and band.
+- Trim. The counts read back from the registers must lie within one count of the set-up's, and
+  icp must equal round(TRIM_K / (c_h - c_l)) of the counts read, clipped to 14 to 63, exactly.
+- Closing. From the first edge of every closing, the sequencer's rules are replayed on the traced
+  window and monitor inputs: lock at the edge after 32 cycles read in the window inside the taps,
+  loss at 4 misses of the last 16, the monitor's rerun (or cal_fail in a forced band) after 256
+  cycles outside a tap, in acquisition or in lock, the timeout at 1024 cycles, and cal_fail at
+  the fourth failed closing in a row. lock, pump_en, preset, cal_fail and cancel_req must follow
+  the replay at every edge, so the edges of lock, of cancel_req and of each rerun are checked, not
+  only their order.
+- Register and standby timing. Lock and cancel_req fall exactly 3 edges after a write of N, ring,
+  pump and lock 3 edges after a standby write, and the loop closes 13 edges after a wake write
+  (the first trial 22 edges after it when the trim was dropped).
+- Frequency. fdiv against ref within 100 ppm over 250 reference cycles after the last lock.
+
+| Case | Set-up | What it checks besides the above |
+|---|---|---|
+| cold_n20 | bands from 5.4 GHz, 2.5 % apart, 4.5 % span | trials 16, 8, 4, band 4; register reads of counts, band, icp and status |
+| cold_n16 | bands from 4.4 GHz with a 16 % span (2.5 GHz/V), N = 16 | trials 16, 8, band 8; TRIM_K / (c_h - c_l) is about 12.3, so icp is the floor, 14 |
+| standby_wake | band 16 holds the target at x = 0.5 | standby keeps band and icp and stops ring and pump, not bias; the wake closes with no calibration and locks within 250 cycles (1 µs) |
+| phase_step | band 16 and its code forced; 1.5 ns step of ref | loss of lock within 40 cycles, relock in the same band; canceller forced off and on while locked |
+| out_of_range | bands from 4.7 GHz: none reaches 5.0 GHz | trials 16, 8, 4, 2, 1, 0, band 0 measured, cal_fail, never closed, open at vm |
+| ratio_written | band 16 at N = 20, then N = 18 written | the band does not move before lock falls; the search at N = 18 (trial 16, band 16) |
+| only_band0_n20, only_band31_n16 | only an end band holds the target | trials down to 0 (band 0), or 16, 24, 28, 30, 31 (band 31) |
+| offsets_between | 4 % band steps, comparator offsets of 2 sigma (42 mV) | trials 16, 8, 12, 10, 9, 9: the sixth step hands the pair 9 and 10 to the measurement, band 10, no cal_fail |
+| wake_drifted | calibrated at 0.735 V, supply 60 mV down in standby | the wake's closing in the kept band ends by the monitor; new search at 0.675 V (trials 16, 8, 12, 14, band 14) |
+| edge_ripple | forced band, lock point 5 mV inside vl, 5 mV peak-to-peak ripple at 1 MHz | lock held for 10 µs |
+| retry_timeout | pump forced to code 0, lock point at x = 0.4 | four calibrations (trial 16, band 16), four closings of exactly 1024 cycles that time out, cal_fail at the fourth; out_high and out_low never read in a closing |
+| drift_standby | band 16 at x = 0.5; supply eases down 42 mV with a 2 µs time constant while locked | lock held until the in-lock monitor reruns the search; standby in the rerun's first trial; the wake searches again (trials 16, 8, 12, 14, bands 14 and 15 measured, band 15 at 0.658 V) |
+| monitor_taps | forced bands whose lock points lie at 0.86 and at 0.14 of vdd | the window is read with out_high (then out_low) for at least 32 cycles, lock never comes, the monitor gives cal_fail in each |
+| canceller_forced | band 16 forced, canceller mode 2 | cancel_req rises exactly at the first edge at which the window is read, before lock, after the close and after a wake |
+
+retry_timeout holds the pump off rather than disturbing the loop, because four calibrations are
+the longest run of the bench and a supply ripple that keeps the phase out of the window cost
+about 300 s of d_cosim CPU against 241 s. The run limit of the cold and end-band cases is their
+own calibration plus a closing's timeout, so a run whose loop never locks ends early.
+
+The band tables are geometric, 2.5 % per band with a 4.5 % span from vl to vh unless given above,
+and a supply gain of 4 GHz/V.
 
 ## Results
 
