@@ -1080,28 +1080,41 @@ def drift_standby():
 
 
 def monitor_taps():
-    """Forced bands whose lock points lie past the monitor taps: 0.86 and then 0.14 of vdd.
+    """Forced bands whose lock points lie past the monitor taps, then a drift past a tap in lock.
 
-    The loop settles in the window with out_high (then out_low) set, so lock must
-    never come, and the monitor ends each closing in cal_fail after 256 cycles.
+    Bands 12 and 9 settle at 0.86 and 0.14 of vdd: the loop sits in the window with out_high
+    (then out_low) set, so lock must never come, and the monitor ends each closing in cal_fail
+    after 256 cycles. Band 10 then locks near 0.39 of vdd, and the supply eases 40 mV up with a
+    2 us time constant, which takes vctrl under the 0.2 tap while locked, so the in-lock monitor
+    ends in cal_fail as well (the band is forced).
     """
     ratio = 20
-    high_band, low_band = 12, 9
+    high_band, low_band, drift_band = 12, 9, 10
     step, span = 0.025, 0.045
     x_high = (0.86 - WINDOW[0]) / (WINDOW[1] - WINDOW[0])
     bands = Bands.geometric(ratio * FREF / (1 + x_high * span) / (1 - step) ** high_band)
-    script = forced(bands, high_band, ratio) + [(0, "k", 1, 0), (8, "w", ADDR_BAND, 0x80 | low_band),
-                                                (24, "k", 1, 0), (16, "e", 0, 0)]
+    rise = 0.04
+    script = forced(bands, high_band, ratio) + [
+        (0, "k", 1, 0), (8, "w", ADDR_BAND, 0x80 | low_band), (24, "k", 1, 0)]
+    script += forced(bands, drift_band, ratio) + [(24, "k", 0, 0), (16, "v", 0, 0), (0, "k", 1, 0),
+                                                  (16, "e", 0, 0)]
 
     def check(trace):
         audit, failures = audited(trace)
-        for band, tap in ((high_band, 0.8), (low_band, 0.2)):
-            vctrl = bands.vdd * (WINDOW[0] + 0.4 * bands.lock_point(band, ratio))
-            if abs(vctrl - tap * bands.vdd) < 0.01 or not 0.06 < vctrl < bands.vdd - 0.06:
+        vdd = bands.vdd
+        for band, tap, supply in ((high_band, 0.8, vdd), (low_band, 0.2, vdd),
+                                  (drift_band, 0.2, vdd + rise)):
+            vctrl = supply * (WINDOW[0] + 0.4 * bands.lock_point(band, ratio, supply))
+            if abs(vctrl - tap * supply) < 0.01 or not 0.06 < vctrl < supply - 0.06:
                 failures.append(f"case set up wrongly: band {band} locks at {vctrl:.3f} V")
+        x = bands.lock_point(drift_band, ratio)
+        if not 0 < x < 1:
+            failures.append(f"case set up wrongly: band {drift_band} locks at x = {x:.2f}")
         got = [(c.cause, c.outcome, len(c.locks)) for c in audit.closings]
-        if got != [("monitor", "fail", 0)] * 2:
-            failures.append(f"closings (cause, outcome, locks) {got}, expected two monitor cal_fails")
+        want = [("monitor", "fail", 0)] * 2 + [("locked monitor", "fail", 1)]
+        if got != want:
+            failures.append(f"closings (cause, outcome, locks) {got}, expected {want}")
+            return failures
         for closing, tap in zip(audit.closings, (1, 2)):
             run = longest = 0
             for k in range(closing.entry, closing.end):
@@ -1111,9 +1124,14 @@ def monitor_taps():
             if longest < LOCK_RUN:
                 failures.append(f"case set up wrongly: the loop was in the window past the "
                                 f"{'high' if tap == 1 else 'low'} tap for {longest} cycles at most")
+        drift = audit.closings[2]
+        if audit.seen(drift.end - 2) != (1, 0, 1):
+            failures.append(f"the drift's monitor ended with inputs {audit.seen(drift.end - 2)}, "
+                            f"not in the window under the low tap")
         return failures
 
-    return Case("monitor_taps", bands, ratio, 1500, script, {}, check)
+    return Case("monitor_taps", bands, ratio, 3000, script, {"supply_step": rise, "ease_ns": 2000},
+                check)
 
 
 def canceller_forced():
