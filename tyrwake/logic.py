@@ -938,6 +938,33 @@ def offsets_between():
                 {"offset_above": -offset, "offset_below": offset}, check)
 
 
+def offsets_wide():
+    """Comparator offsets of 4 sigma (85 mV), so the window reads x from 0.30 to 0.70 only.
+
+    Band 10 settles at x = 0.28: it reads too fast, yet lies in the middle half of the window.
+    The search ends on it at the sixth step, and only the pair that the sixth step hands
+    over, not the neighbour rule, has band 11 measured as well.
+    """
+    ratio = 20
+    step, span = 0.04, 0.08
+    offset = 4 * COMPARATOR_SIGMA
+    bands = Bands.geometric(ratio * FREF / (1 + 0.28 * span) / (1 - step) ** 10, step=step, span=span)
+    script = [(0, "k", 0, 0)] + settle()
+
+    def check(trace):
+        audit, failures = audited(trace)
+        plan = calibration_plan(bands, ratio, offsets=(-offset, offset))
+        x = bands.lock_point(10, ratio)
+        if len(plan.trials) != 6 or plan.measured != [10, 11] or not 0.25 < x < 0.75:
+            failures.append(f"case set up wrongly: the plan {plan} with x = {x:.2f} in band 10")
+        calibrated_lock(trace, audit, bands, ratio, 0, failures, offsets=(-offset, offset),
+                        reads_after=0.0)
+        return failures
+
+    return Case("offsets_wide", bands, ratio, run_limit(bands, ratio, offsets=(-offset, offset)),
+                script, {"offset_above": -offset, "offset_below": offset}, check)
+
+
 def wake_drifted():
     """Calibrated at 0.735 V; the supply falls by 60 mV in standby."""
     ratio = 20
@@ -1165,8 +1192,8 @@ def canceller_forced():
 
 CASES = [lambda: cold_start(20, 5.3e9, span=0.1253), lambda: cold_start(16, 4.4e9, span=0.16), standby_wake,
          phase_step, out_of_range, ratio_written, lambda: only_band(0, 20), lambda: only_band(31, 16),
-         offsets_between, wake_drifted, edge_ripple, retry_timeout, drift_standby, monitor_taps,
-         canceller_forced]
+         offsets_between, offsets_wide, wake_drifted, edge_ripple, retry_timeout, drift_standby,
+         monitor_taps, canceller_forced]
 
 
 # engines

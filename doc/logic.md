@@ -233,6 +233,7 @@ inputs the logic read:
 | ratio_written | band 16 at N = 20, then N = 18 written | the band does not move before lock falls; the search at N = 18 (trial 16, band 16) |
 | only_band0_n20, only_band31_n16 | only an end band holds the target | trials down to 0 (band 0), or 16, 24, 28, 30, 31 (band 31) |
 | offsets_between | 4 % band steps, comparator offsets of 2 sigma (42 mV) | trials 16, 8, 12, 10, 9, 9: the sixth step hands the pair 9 and 10 to the measurement, band 10, no cal_fail |
+| offsets_wide | 4 % steps, 8 % span, offsets of 4 sigma (85 mV) | trials 16, 8, 12, 10, 11, 10: band 10 reads too fast at x = 0.28, inside the middle half, so only the sixth step's pair has band 11 measured; band 10 |
 | wake_drifted | calibrated at 0.735 V, supply 60 mV down in standby | the wake's closing in the kept band ends by the monitor; new search at 0.675 V (trials 16, 8, 12, 14, band 14) |
 | edge_ripple | forced band, lock point 5 mV inside vl, 5 mV peak-to-peak ripple at 1 MHz | lock held for 10 µs |
 | retry_timeout | pump forced to code 0, lock point at x = 0.4 | four calibrations (trial 16, band 16), four closings of exactly 1024 cycles that time out, cal_fail at the fourth; out_high and out_low never read in a closing |
@@ -256,40 +257,48 @@ fitted to block benches.
 
 | Run | reset_unknowns | cases | failures | Simulation CPU |
 |---|---|---|---|---|
-| `python3 -m tyrwake.logic` (d_cosim with model/tyrwake_model.sp) | 0 | 11 | 0 | 712 s |
-| the same with the smooth clock edge everywhere and approach = 0.3 | 0 | 11 | 0 | 1312 s |
-| `python3 -m tyrwake.logic --engine icarus` | 0 | 11 | 0 | 23 s |
+| `python3 -m tyrwake.logic` (d_cosim with model/tyrwake_model.sp, build/cosim_all) | 0 | 15 | 0 | 865 s |
+| `python3 -m tyrwake.logic --engine icarus` | 0 | 15 | 0 | ICARUS_TOTAL |
 
-The first d_cosim run of all gave one failure, and it was the bench's own bound. ratio_written
-asked lock to drop within exactly three cycles of the write, and through the bridges it dropped
-1 ps later. The bound now allows half a nanosecond more.
+The d_cosim run was made on one core while a clean-clone CI run used the other seven. Its cases
+span 272 µs of loop time, at 3.2 s of CPU per µs:
 
-The d_cosim cases span 191 µs of loop time, and both runs end every case at the same time to
-within 4 ns. The CPU per case, from the two runs of the table (build/logicbench/baseline and
-build/logicbench/final), on a machine shared with other jobs:
-
-| Case | Loop time | CPU before | CPU now |
+| Case | Loop time | d_cosim CPU | Icarus CPU |
 |---|---|---|---|
-| cold_n20 | 13.7 µs | 84 s | 49 s |
-| cold_n16 | 21.9 µs | 140 s | 84 s |
-| standby_wake | 13.0 µs | 82 s | 51 s |
-| phase_step | 6.5 µs | 43 s | 42 s |
-| out_of_range | 14.8 µs | 101 s | 57 s |
-| ratio_written | 24.4 µs | 200 s | 85 s |
-| only_band0_n20 | 16.4 µs | 113 s | 53 s |
-| only_band31_n16 | 15.2 µs | 122 s | 49 s |
-| offsets_between | 24.7 µs | 162 s | 82 s |
-| wake_drifted | 26.8 µs | 181 s | 115 s |
-| edge_ripple | 10.5 µs | 84 s | 44 s |
+COSIM_ROWS
 
-The bench now takes about 3.7 s of CPU per µs of loop time. Nearly all of it is time steps near
-the clock edges. In a 3 µs piece of cold_n20 the model takes 40 steps per ns, 56 % of them within
-10 ps of a clk500 edge: the 4 ps edge itself under the truncation error of the 2 fF load, the
-model's own bridges and gates, which switch 1 ps apart on every clk500 edge, and the regrowth of
-the step after each of them. While the canceller is on, its hold and held nodes settle with a
-20 ps time constant after each slot edge and add about 12 steps each. Every accepted step also
-hands the logic over to Icarus and back, which is about a quarter of the CPU as kernel time.
-phase_step gained nothing, because its smooth edge is found only through the truncation error.
+The four new cases add 296 s to the bench (retry_timeout alone 142 s, with four calibrations and
+four timeouts, which cannot be shorter), and the eleven older ones take 569 s, against 712 s in
+the last run before them. Their scripts now end sooner after the lock they check: standby_wake
+sleeps 64 cycles after lock, phase_step steps 64 cycles after lock and measures 436 cycles after
+the step, and the reads and frequency measurement of each cold case follow its lock at once.
+
+Nearly all of the CPU is time steps near the clock edges. In a 3 µs piece of cold_n20 (in the
+earlier run that the failure note "logic bench: most of its CPU spent on the clock edges"
+describes) the model took 40 steps per ns, 56 % of them within 10 ps of a clk500 edge: the 4 ps
+edge itself under the truncation error of the 2 fF load, the model's own bridges and gates, which
+switch 1 ps apart on every clk500 edge, and the regrowth of the step after each of them. Every
+accepted step also hands the logic over to Icarus and back, which is about a quarter of the CPU as
+kernel time.
+
+## Slips
+
+Each slip below was made in a scratch copy of rtl/ and run through every case in Icarus
+(`python3 -m tyrwake.logic_slips`, which writes the copies and logs under build/logic_slips and
+never into rtl/). The planted fault of the sign-off stays the one patch in tests/faults/.
+
+| Slip | Edit in tyrwake_seq.sv | Cases that fail |
+|---|---|---|
+SLIP_ROWS
+
+Two slips are missed. loss_of_12 changes the loss-of-lock window, not its count, and no case
+loses lock with its misses spread over more than 12 cycles: the phase step gives consecutive
+misses, and the drifts and ripples of the other cases either hold lock or leave the window for
+good. A case would need a disturbance that starts after lock and gives single misses about five
+cycles apart, which neither loop model has yet. pair_above_none cannot change any outcome while
+the comparators read the same band the same way each time: the sixth trial repeats the last band
+that read too fast, so it can only read too slow at code 0, where there is no pair. It would show
+only with readings that change during a search.
 
 ## What was not run
 
