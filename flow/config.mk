@@ -7,7 +7,7 @@ export SDC_FILE      = $(TYRWAKE_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # Yosys's own generic ABC pass took most of a 360 s synthesis on the two multipliers
-# of the band choice. It is left out, and the flow's ABC pass maps the logic once.
+# that the band choice had then. It is left out, and the flow's ABC pass maps the logic once.
 export SYNTH_ARGS = -noabc
 
 # Synthesis maps to the slow library. The flow's default corner is the fast one.

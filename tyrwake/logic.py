@@ -723,8 +723,6 @@ def calibrated_lock(trace, audit, bands, ratio, after, failures, label="", vdd=N
     reads = None
     if reads_after is not None:
         reads = check_reads(trace, reads_after, failures)
-        if reads is None:
-            return None
     calibration = check_calibration(audit, plan, after, failures, label, reads, vdd, bands, ratio)
     if calibration is None:
         return None

@@ -65,42 +65,36 @@ non-zero. tests/test_flow.py tests the readers on report text in tests/cases/flo
 
 ## Results
 
-The figures below come from `signoff sim signoff/tyrwake.toml flow` at e035b56 (run folder
-build/signoff/tyrwake.sim.flow/spec/flow/tt), timed on the routed layout with OpenRCX
+The figures below come from `python3 -m tyrwake.flow` on the RTL of 5f91610, in which the band
+comparison takes one bit a cycle in place of two 16 by 16 products (Control logic, Sequence). The
+run folder is build/flow, the machine had 3 cores for it, and the layout is timed with OpenRCX
 parasitics. Every row is met.
 
 | Figure | Slow corner | Fast corner |
 |---|---|---|
-| worst setup slack | 320.89 ps | 1340.17 ps |
-| worst hold slack | 50.30 ps | 20.67 ps |
-| slack_slow_ps, slack_fast_ps | 50.30 ps | 20.67 ps |
-| power, vectorless (see below) | 1.74 mW | 2.77 mW |
+| worst setup slack | 1049.29 ps (fdiv) | 1352.93 ps (fdiv) |
+| worst hold slack | 50.57 ps | 22.71 ps |
+| slack_slow_ps, slack_fast_ps | 50.57 ps | 22.71 ps |
+| power, vectorless (see below) | 2.04 mW | 3.33 mW |
 
-| Figure | Value |
-|---|---|
-| detailed-route violations | 0 (empty report) |
-| standard cells | 6,176 (360 flip-flops, 366 taps, 362 ties, 42 clock buffers and inverters), fill aside |
-| cell area | 660.5 µm² |
-| core, die | 1560 µm², 1907 µm² (43.7 µm square) |
-| flow run | 972 s wall, 2004 s CPU on 3 cores |
+| Figure | Now | Before (e035b56, sign-off run) |
+|---|---|---|
+| detailed-route violations | 0 (empty report) | 0 |
+| standard cells, fill aside | 4,048 (395 flip-flops, 306 taps, 397 ties, 48 clock buffers and inverters) | 6,176 (360 flip-flops, 366 taps, 362 ties, 42 clock buffers and inverters) |
+| cells after synthesis | 3,340, 443.1 µm², of them 34 full and 244 half adders | 5,469 in build/flowD |
+| cell area | 477.2 µm² | 660.5 µm² |
+| core, die | 1094 µm², 1390 µm² (37.3 µm square) | 1560 µm², 1907 µm² |
+| flow run | 376 s wall, 696 s CPU | 972 s wall, 2004 s CPU |
 
-The same settings took 1,720 s of CPU in build/flowD, with identical results. The machine ran
-other work during the sign-off run (load average about 8 on 8 cores), and the router's threads
-then take more CPU for the same work.
+The worst setup path at both corners is now the fdiv counter's own increment at 1600 ps, and the
+ref group has 1607 ps of setup slack at the slow corner, where the stored count to the trim's
+remainder had 321 ps. The worst hold path at the fast corner is still the two back-to-back flops
+of a synchroniser, held just above the 20 ps margin that the flow repairs to.
 
-The worst setup path at the slow corner runs on ref from a stored count (seq.low_a[0]) to
-seq.remainder[13]. The worst hold path at the fast corner is the two back-to-back flops of a
-synchroniser (counter.sync_gray.first[0] to out[0]), held just above the 20 ps margin that the
-flow repairs to.
-
-The power is OpenSTA's vectorless estimate at its default input activity, with no workload. It
-is nearly all in the combinational logic, and it moves by a factor of three between two
-syntheses of the same RTL: build/flowC, with the flow's area script, a netlist 3 % larger and
-placement at 0.6, gave 0.52 mW at the slow corner and 0.82 mW at the fast one. The two
-multipliers of the band choice take only stored counts, which change while bands are measured,
-so in operation they hardly switch, while the fdiv counter runs at up to 625 MHz all the time.
-The figure is an estimate without a workload, not a measurement, and a datasheet figure needs
-the logic's switching from its bench.
+The power is OpenSTA's vectorless estimate at its default input activity, with no workload, and
+it moves by a factor of three between syntheses of the same RTL (build/flowC gave 0.52 mW and
+0.82 mW with the flow's area script). It is not a measurement, and a datasheet figure needs the
+logic's switching from its bench.
 
 ## CPU
 
@@ -113,6 +107,7 @@ that cut CPU without easing a check. Each run below used 3 cores.
 | build/flowC: area script, no generic ABC pass | 18 s | 40 %, 0.6 | 5,852 | 1,544 s | 35 min | 16 min |
 | build/flowD: speed script, no generic ABC pass | 23 s | 40 %, 0.45 | 5,469 | 1,140 s | 28 min | 13 min |
 | build/flowE: as flowD | 23 s | 55 %, 0.65 | 5,469 | stopped after the first pass (626 s against 380 s) | | |
+| build/flow: band comparison over 16 cycles, settings as flowD | 14 s wall | 40 %, 0.45 | 3,340 | 194 s wall | 12 min | 6 min |
 
 The earlier trial is recorded in Kit and tool notes, signoff configuration. Its synthesis was
 repeated with the present constraints and no synthesis options (build/flow, stopped after
@@ -131,6 +126,19 @@ first pass leaves 975 violations, and the fourth clears the last of them. A smal
 access (253 s) and the first pass (626 s) dearer, so the core stays at 40 %. The final stage,
 with extraction, reports, IR drop and pictures, took 36 s of CPU in build/flowD, so its optional
 reports were left in.
+
+The band comparison then took two 16 by 16 products of stored counts in one cycle. It now takes
+one bit of each span a cycle into a 34-bit sum over 16 cycles (Control logic, Sequence), with the
+same outcome in every logic case. Synthesis alone with the present config (`flow/run.sh synth`)
+gives:
+
+| RTL | Cells | Area | Full and half adders | Flip-flops |
+|---|---|---|---|---|
+| f7956b4, two products (run in /tmp, not kept) | 5,469 | 629.5 µm² | 406 and 452 | 360 |
+| 5f91610, one bit a cycle (build/flow) | 3,340 | 443.1 µm² | 34 and 244 | 395 |
+
+The 35 new flip-flops hold the sum and its result. The routed cell area fell from 660.5 to
+477.2 µm², and the flow's CPU from 2,004 s to 696 s, most of it in a shorter detailed route.
 
 ## Planted fault
 
