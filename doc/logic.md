@@ -253,25 +253,43 @@ and a supply gain of 4 GHz/V.
 
 RTL around the behavioural model, one corner (tt). The model's band tables, supply gain, pump
 weights (the pump block note's 0.046·vdd per code) and g_c = 0.983 are set by each case, not
-fitted to block benches.
+fitted to block benches. Both runs are of 81abab2.
 
 | Run | reset_unknowns | cases | failures | Simulation CPU |
 |---|---|---|---|---|
-| `python3 -m tyrwake.logic` (d_cosim with model/tyrwake_model.sp, build/cosim_all) | 0 | 15 | 0 | 865 s |
-| `python3 -m tyrwake.logic --engine icarus` | 0 | 15 | 0 | ICARUS_TOTAL |
+| `python3 -m tyrwake.logic` (d_cosim with model/tyrwake_model.sp), the cases split over three processes (build/cosim_final1 to 3) | 0 | 16 | 0 | 845 s |
+| `python3 -m tyrwake.logic --engine icarus` | 0 | 16 | 0 | 33 s |
 
-The d_cosim run was made on one core while a clean-clone CI run used the other seven. Its cases
-span 272 µs of loop time, at 3.2 s of CPU per µs:
+The d_cosim cases span 297 µs of loop time, at 2.8 s of CPU per µs. The machine ran nothing else
+during these runs. The CPU of each case:
 
 | Case | Loop time | d_cosim CPU | Icarus CPU |
 |---|---|---|---|
-COSIM_ROWS
+| cold_n20 | 13.2 µs | 33.8 s | 1.2 s |
+| cold_n16 | 12.2 µs | 31.5 s | 1.1 s |
+| standby_wake | 11.9 µs | 29.8 s | 1.2 s |
+| phase_step | 3.5 µs | 14.4 s | 0.6 s |
+| out_of_range | 14.6 µs | 42.6 s | 1.4 s |
+| ratio_written | 23.3 µs | 66.5 s | 3.1 s |
+| only_band0_n20 | 16.4 µs | 44.7 s | 1.7 s |
+| only_band31_n16 | 15.2 µs | 46.1 s | 1.8 s |
+| offsets_between | 24.9 µs | 73.1 s | 3.3 s |
+| offsets_wide | 24.7 µs | 65.8 s | 2.3 s |
+| wake_drifted | 25.8 µs | 81.7 s | 4.0 s |
+| edge_ripple | 10.5 µs | 31.4 s | 1.0 s |
+| retry_timeout | 54.7 µs | 141.8 s | 5.1 s |
+| drift_standby | 38.0 µs | 103.6 s | 3.5 s |
+| monitor_taps | 6.0 µs | 29.4 s | 0.6 s |
+| canceller_forced | 2.1 µs | 5.9 s | 0.3 s |
+| all 16 | 297.0 µs | 842.1 s | 32.2 s |
 
-The four new cases add 296 s to the bench (retry_timeout alone 142 s, with four calibrations and
-four timeouts, which cannot be shorter), and the eleven older ones take 569 s, against 712 s in
-the last run before them. Their scripts now end sooner after the lock they check: standby_wake
-sleeps 64 cycles after lock, phase_step steps 64 cycles after lock and measures 436 cycles after
-the step, and the reads and frequency measurement of each cold case follow its lock at once.
+The five new cases take 346 s of the 842 s (retry_timeout alone 142 s, with four calibrations
+and four timeouts, which cannot be shorter). The eleven older ones take 496 s, against 712 s in the
+last run before these changes, partly because their scripts now end sooner after the lock they
+check: standby_wake sleeps 64 cycles after lock, phase_step steps 64 cycles after lock and
+measures 436 cycles after the step, and the reads and frequency measurement of each cold case
+follow its lock at once. The same d_cosim cases but offsets_wide, run earlier on one core beside
+a clean-clone CI run (build/cosim_all), took 865 s.
 
 Nearly all of the CPU is time steps near the clock edges. In a 3 µs piece of cold_n20 (in the
 earlier run that the failure note "logic bench: most of its CPU spent on the clock edges"
@@ -281,15 +299,56 @@ switch 1 ps apart on every clk500 edge, and the regrowth of the step after each 
 accepted step also hands the logic over to Icarus and back, which is about a quarter of the CPU as
 kernel time.
 
+## Size and timing
+
+The band comparison used to take two 16 by 16 products in one cycle, most of the logic's adders.
+Taken one bit a cycle, it gives the same outcome in every case and costs 16 cycles of a
+calibration that measures two bands. `python3 -m tyrwake.flow` on 81abab2's RTL (build/flow,
+3 cores, routed and extracted, details in Control logic layout):
+
+| Figure | Before (f7956b4) | Now |
+|---|---|---|
+| cells after synthesis | 5,469 (858 adders, 360 flip-flops) | 3,340 (278 adders, 395 flip-flops) |
+| standard cells routed, fill aside | 6,176 | 4,048 |
+| cell area | 660.5 µm² | 477.2 µm² |
+| worst slack, slow corner (setup, hold) | 320.89 ps, 50.30 ps | 1049.29 ps, 50.57 ps |
+| worst slack, fast corner (setup, hold) | 1340.17 ps, 20.67 ps | 1352.93 ps, 22.71 ps |
+| route violations | 0 | 0 |
+| flow CPU | 2,004 s | 696 s (376 s wall) |
+
+The earlier routed figures are those of the sign-off run at e035b56, and its synthesis figures a
+`flow/run.sh synth` of f7956b4 with today's config.
+
 ## Slips
 
 Each slip below was made in a scratch copy of rtl/ and run through every case in Icarus
-(`python3 -m tyrwake.logic_slips`, which writes the copies and logs under build/logic_slips and
-never into rtl/). The planted fault of the sign-off stays the one patch in tests/faults/.
+(`python3 -m tyrwake.logic_slips --jobs 3` at abbbca7, which writes the copies and logs under
+build/logic_slips and never into rtl/). The planted fault of the sign-off stays the one patch in tests/faults/.
 
-| Slip | Edit in tyrwake_seq.sv | Cases that fail |
+| Slip | Change in tyrwake_seq.sv | Cases that fail |
 |---|---|---|
-SLIP_ROWS
+| lock_31 | lock after 31 cycles in the window | 14 of 16 (all that lock but retry_timeout, out_of_range) |
+| lock_33 | lock after 33 cycles in the window | 14 of 16 (all that lock but retry_timeout, out_of_range) |
+| loss_3 | lock dropped at 3 misses of 16 | phase_step |
+| loss_5 | lock dropped at 5 misses of 16 | phase_step |
+| loss_of_12 | misses counted over the last 12 cycles, not 16 | none (miss) |
+| trim_floor_division | trim rounded down, not to nearest | cold_n20, offsets_wide |
+| trim_floor_13 | lowest trim code 13 | cold_n16 |
+| trim_no_floor | no lowest trim code | cold_n16 |
+| pair_below_wrong | a sixth step reading too fast pairs the band with the next faster one | offsets_between, offsets_wide |
+| pair_below_none | a sixth step reading too fast measures one band | offsets_wide |
+| pair_above_none | a sixth step reading too slow measures one band | none (miss) |
+| lock_ignores_high | lock counts with out_high set | monitor_taps |
+| lock_ignores_low | lock counts with out_low set | monitor_taps |
+| monitor_255 | monitor after 255 cycles | wake_drifted, drift_standby, monitor_taps |
+| monitor_257 | monitor after 257 cycles | wake_drifted, drift_standby, monitor_taps |
+| locked_monitor_high_only | the in-lock monitor reads out_high only | monitor_taps |
+| locked_monitor_low_only | the in-lock monitor reads out_low only | drift_standby |
+| locked_monitor_none | no in-lock monitor | drift_standby, monitor_taps |
+| timeout_1023 | acquisition timeout after 1023 cycles | retry_timeout |
+| timeout_none | no acquisition timeout | retry_timeout |
+| retries_3 | cal_fail after three failed closings | retry_timeout |
+| retries_5 | cal_fail after five failed closings | retry_timeout |
 
 Two slips are missed. loss_of_12 changes the loss-of-lock window, not its count, and no case
 loses lock with its misses spread over more than 12 cycles: the phase step gives consecutive
@@ -305,15 +364,20 @@ only with readings that change during a search.
 Only tt: the model cases set their own supplies and tables, and the logic has no corner of its
 own. The logic was not run against the transistor loop. Design review finding 4's case of 40 mV
 of comparator offset holding lock for 20,000 cycles and finding 3's wake with the ring 3 to 5 %
-fast were not run, and edge_ripple holds lock for 10 µs, not 50. The logic has not been through
-the OpenROAD flow here. A plain Yosys synthesis of rtl/ read it without error (about 5400 generic
-cells).
+fast were not run, and edge_ripple holds lock for 10 µs, not 50. The slips were run in Icarus
+only, not through d_cosim. The Icarus loop's lock window is ±70 ps, the model's ±130 ps (t_win),
+so the two engines lock and lose lock on different cycles, and each case's exact edges come from
+the inputs of its own run. The logic's layout is described in Control logic layout.
 
 ## Planted fault
 
 tests/faults/logic_search_direction.patch makes the search keep a trial bit when the band reads
-too slow. Applied to a copy of the tree, `python3 -m tyrwake.logic --engine icarus` gives
-failures = 19 in 8 of the 11 cases. The three that pass never take a search step: phase_step and
-edge_ripple force their band, and standby_wake's target lies in band 16, the first band tried.
-The d_cosim bench was run on the same copy for cold_n20 alone (`python3 -m tyrwake.logic --case
-cold_n20`, 392 s of CPU): no lock and failures = 3.
+too slow. The sign-off's [[fault]] entry runs `python3 -m tyrwake.logic --case cold_n20 --strict`
+on the patched copy, the d_cosim bench on one search case. Run by hand the same way (the tree at
+abbbca7 with the patch, in /tmp), cold_n20 failed with exit 1 in 43.9 s of CPU. The loop never
+locked and the run ended at the case's limit of 4,413 cycles. The checks as committed now read
+the same trace as four failures: the trials went 16, 24, 28, 30, 31, 31 where the set-up gives
+16, 8, 4, the measurements were cut short, no lock came and the register reads are missing. With
+`--engine icarus` on the same copy, 11 of the 16 cases fail (failures = 20). The five that pass
+never take a search step: phase_step, edge_ripple, monitor_taps and canceller_forced force their
+bands, and the targets of standby_wake and retry_timeout lie in band 16, the first band tried.
