@@ -59,12 +59,14 @@ target gives exactly 1024 counts, so the lock point is
 and the band holds the target when 0 <= x <= 1. A band accepted by the comparators is kept when
 x lies in the middle half of the window (0.25 to 0.75). Otherwise the adjacent band on the side that
 moves x towards 0.5 is measured as well. Of the measured bands, the one that holds the target with
-x nearest 0.5 is taken. The comparison of |2x - 1| between two bands is made without division as
-|2·(1024 - c_l) - (c_h - c_l)| of one band times c_h - c_l of the other, and without a multiplier:
-one bit of each span is taken a cycle, most significant first, into one 34-bit sum, so it takes 16
-cycles and only when two bands were measured. If none holds it, cal_fail is set and the loop stays open at vm in the
+x nearest 0.5 is taken. If none holds it, cal_fail is set and the loop stays open at vm in the
 measured band whose x is nearest 0.5. So comparator offset alone cannot fail a legal N, and a
 band whose lock point sits near a window edge is replaced when a better one exists.
+
+Two bands are compared on |2x - 1| without a division, as |2·(1024 - c_l) - (c_h - c_l)| of one
+band times c_h - c_l of the other, and without a multiplier: one bit of each span is taken a
+cycle, most significant first, into a 34-bit sum, so the comparison takes 16 cycles, and only
+after a second band's measurement.
 
 The trim code is then `icp = round(TRIM_K / (c_h - c_l))`, clipped to 14 to 63 (derivation below),
 and the loop is closed from vm in bypass. Lock is asserted after 32 consecutive cycles with
@@ -114,8 +116,8 @@ the wake write (22 to the first trial when the trim was dropped).
 
 Every write of N reruns the search, in any state including cal_fail; a write made in standby takes
 effect on wake. A write of N or of the band register while locked drops lock and the canceller
-within three cycles of the write, four cycles before the band can change. A forced band is measured and trimmed but
-never replaced by its neighbour, and a closing that times out in it sets cal_fail. When both band
+within three cycles of the write, four cycles before the band can change. A forced band is
+measured and trimmed but never replaced by its neighbour, and a closing that times out in it sets cal_fail. When both band
 and icp are forced there is nothing to measure, and the loop closes at once.
 
 ## Registers
@@ -225,8 +227,8 @@ inputs the logic read:
 
 | Case | Set-up | What it checks besides the above |
 |---|---|---|
-| cold_n20 | bands from 5.4 GHz, 2.5 % apart, 4.5 % span | trials 16, 8, 4, band 4; register reads of counts, band, icp and status |
-| cold_n16 | bands from 4.4 GHz with a 16 % span (2.5 GHz/V), N = 16 | trials 16, 8, band 8; TRIM_K / (c_h - c_l) is about 12.3, so icp is the floor, 14 |
+| cold_n20 | bands from 5.3 GHz, 2.5 % apart, 12.53 % span | trials 16, 8, 4, band 4; register reads of counts, band, icp and status; c_h - c_l is 122.9 counts, so every difference the logic can read gives TRIM_K / (c_h - c_l) between 14.5 and 15, and only rounding gives 15 |
+| cold_n16 | bands from 4.4 GHz with a 16 % span (about 2 GHz/V), N = 16 | trials 16, 8, band 8; TRIM_K / (c_h - c_l) is about 12.3, so icp is the floor, 14 |
 | standby_wake | band 16 holds the target at x = 0.5 | standby keeps band and icp and stops ring and pump, not bias; the wake closes with no calibration and locks within 250 cycles (1 µs) |
 | phase_step | band 16 and its code forced; 1.5 ns step of ref | loss of lock within 40 cycles, relock in the same band; canceller forced off and on while locked |
 | out_of_range | bands from 4.7 GHz: none reaches 5.0 GHz | trials 16, 8, 4, 2, 1, 0, band 0 measured, cal_fail, never closed, open at vm |
@@ -238,12 +240,12 @@ inputs the logic read:
 | edge_ripple | forced band, lock point 5 mV inside vl, 5 mV peak-to-peak ripple at 1 MHz | lock held for 10 µs |
 | retry_timeout | pump forced to code 0, lock point at x = 0.4 | four calibrations (trial 16, band 16), four closings of exactly 1024 cycles that time out, cal_fail at the fourth; out_high and out_low never read in a closing |
 | drift_standby | band 16 at x = 0.5; supply eases down 42 mV with a 2 µs time constant while locked | lock held until the in-lock monitor reruns the search; standby in the rerun's first trial; the wake searches again (trials 16, 8, 12, 14, bands 14 and 15 measured, band 15 at 0.658 V) |
-| monitor_taps | forced bands whose lock points lie at 0.86 and at 0.14 of vdd | the window is read with out_high (then out_low) for at least 32 cycles, lock never comes, the monitor gives cal_fail in each |
+| monitor_taps | forced bands whose lock points lie at 0.86 and at 0.14 of vdd, then a forced band at 0.39 of vdd and the supply eased up 40 mV with a 2 µs time constant | the window is read with out_high (then out_low) for at least 32 cycles, lock never comes, the monitor gives cal_fail in each; then lock, and the in-lock monitor gives cal_fail with vctrl under the low tap |
 | canceller_forced | band 16 forced, canceller mode 2 | cancel_req rises exactly at the first edge at which the window is read, before lock, after the close and after a wake |
 
 retry_timeout holds the pump off rather than disturbing the loop, because four calibrations are
-the longest run of the bench and a supply ripple that keeps the phase out of the window cost
-about 300 s of d_cosim CPU against 241 s. The run limit of the cold and end-band cases is their
+the longest run of the bench: a supply ripple that kept the phase out of the window (40 mV at
+10 MHz) took 297 s of d_cosim CPU where the pump held off took 241 s, both beside a CI run. The run limit of the cold and end-band cases is their
 own calibration plus a closing's timeout, so a run whose loop never locks ends early.
 
 The band tables are geometric, 2.5 % per band with a 4.5 % span from vl to vh unless given above,
