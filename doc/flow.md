@@ -156,7 +156,7 @@ limit at 1, which the router reads as a last pass of 1, ran two passes, left 57 
 took 1,907 s (build/faultcopy_iter1, the tree at 3e65187), so the patch sets 0.
 
 With the smaller logic of 5f91610 the fault was run again the same way, by `python3 -m
-tyrwake.flow` in a copy of the tree at 81abab2 with the patch applied (in /tmp): violations = 805,
+tyrwake.flow` in a copy of the tree at f89dbbc with the patch applied (in /tmp): violations = 805,
 so route_violations fails, with both slack rows met (49.54 ps and 21.67 ps), in 243 s of wall and
 440 s of CPU against 696 s for the clean run.
 
