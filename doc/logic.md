@@ -305,7 +305,7 @@ kernel time.
 
 The band comparison used to take two 16 by 16 products in one cycle, most of the logic's adders.
 Taken one bit a cycle, it gives the same outcome in every case and costs 16 cycles of a
-calibration that measures two bands. `python3 -m tyrwake.flow` on 81abab2's RTL (build/flow,
+calibration that measures two bands. `python3 -m tyrwake.flow` on the RTL of 5f91610 (build/flow,
 3 cores, routed and extracted, details in Control logic layout):
 
 | Figure | Before (f7956b4) | Now |
