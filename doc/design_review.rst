@@ -249,6 +249,32 @@ stands in ``signoff/pending``.
        deck): from 104.1 ps to -9.6 ps at tt against a drift of -1.76 ps a cycle (correction
        -78.5 ps), and to -17.9 ps at ff against -4.19 ps a cycle (correction -38.2 ps), count 0
        in every cycle; ``test_correction_ok`` in tests/test_measure.py.
+   * - 24
+     - calibrated survived a rerun search, so a standby during the rerun's first trial woke into
+       a trial band with the old trim and no count check. The acquisition timeout, the four-retry
+       cal_fail and the in-lock monitor's rerun had no case, and the cases checked that lock came,
+       not when.
+     - serious
+     - calibrated is cleared when a search starts, at every rerun and at cal_fail, and set only at
+       the trim. Every case works out from its own set-up the trials, the band, the trim code
+       (round(1812 / (c_h - c_l)), 14 to 63) and replays the lock, loss, monitor, timeout and
+       retry rules on the traced inputs, so lock, pump_en, preset, cal_fail and cancel_req must
+       match at every reference edge. New cases retry_timeout, drift_standby, monitor_taps and
+       offsets_wide. The band comparison's two 16 by 16 products became a 16-cycle serial sum.
+     - Logic bench (``python3 -m tyrwake.logic``, RTL around the behavioural model through
+       d_cosim): 16 cases, 0 failures, 845 s of CPU; the same cases in Icarus. Of 22 slips of
+       the sequencer's rules (``python3 -m tyrwake.logic_slips``, Icarus), 20 fail a case; the two
+       misses (loss-of-lock window cut to 12 cycles, the sixth step's pair dropped on a too-slow
+       reading) are listed in the logic note and stand in ``signoff/pending``. The planted fault
+       logic_search_direction runs cold_n20 through d_cosim. Flow: 3,340 cells after synthesis
+       (5,469 before), 477.2 µm², slack 50.57 and 22.71 ps (``python3 -m tyrwake.flow``).
+   * - 26
+     - The register mode that forces the canceller on asked for it in acquisition, straight after
+       a wake too, before the lock window.
+     - moderate
+     - In acquisition the forced mode asks for the canceller only in cycles where the sequencer
+       reads the window (in_window high, out_high and out_low low); in lock it stays on.
+     - Logic case canceller_forced (d_cosim and Icarus), which fails on the RTL before the fix.
    * - 29
      - A rail near 0.5 V breaks finding 13's headroom: the rail source and its cascode each need
        100 mV, so at 0.665 V the rail may reach about 0.44 V at slow and cold.
@@ -279,3 +305,13 @@ stands in ``signoff/pending``.
 
 One fault was found while mending the plan. Presetting vctrl alone would leave C1 charging through
 R (112 ns) on every wake, so the preset drives both vctrl and the C1 node.
+
+The lesser findings of the review of logic, model and corners are covered as follows. The noise
+bench bounds the rail's sensitivity and floors every noise current (finding 19's row). The logic
+cases check the lock count, the loss-of-lock count, the trim's rounding and floor, the sixth step's
+pair and the monitor taps edge by edge (finding 24's row, with its two misses). The README's first
+command failed on a fresh machine because the pinned packages reached Python only through
+``.ci/run``; every make target that runs Python now installs them first, which was run from a fresh
+clone with an empty HOME and a Python without them (``make loop`` reached its calibration runs,
+``make check`` passed pytest and started the sign-off). The filter's cold operating point and the
+seed list of the frequency spread are covered under findings 27 and 20.
