@@ -1,6 +1,7 @@
 # tyrwake: block benches, loop benches, tests and sign-off
 CORNER ?= tt
 N ?= 20
+JOBS ?= 1
 CANCEL ?= on
 PYTHON ?= python3
 
@@ -54,9 +55,9 @@ ring-supply:
 	$(PYTHON) -m tyrwake.ring_supply --corner $(CORNER)
 
 # block benches at the crossings, outside sign-off; writes doc/crossings.md, and fails when a
-# figure or a run fails
+# figure or a run fails. JOBS runs go at once, one core each.
 crossings:
-	$(PYTHON) -m tyrwake.crossings
+	$(PYTHON) -m tyrwake.crossings --jobs $(JOBS)
 
 # control logic: cases around the model through d_cosim, and the reset test
 logic:

@@ -1,6 +1,7 @@
 tyrwake lockwin bench: window edges against the fdiv offset, with the pfd
 .include corner.inc
 .include ip/pfd.sp
+.include ip/windelay.sp
 .include ip/lockwin.sp
 .param toffps=0
 vdd vdd 0 {vdd}

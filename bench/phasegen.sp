@@ -1,6 +1,7 @@
 tyrwake phasegen bench: ref, slots S1..S4, non-overlap, t_pre and cancel_on retiming
 .param max_step=4p
 .include corner.inc
+.include ip/windelay.sp
 .include ip/phasegen.sp
 .include ip/pfd.sp
 .include ip/lockwin.sp
@@ -77,6 +78,21 @@ let nonoverlap_ps = vecmin(gaps)*1e12
 let ref_period_ps = (tref2 - tref)*1e12
 let slot_asymmetry_ps = (w2 - w4)*1e12
 
+* the lock window's t_win and the pfd's reset near the same ref edge, and the pump's activity
+* against S1: up and dn must start after S1 opens and end before it closes. fdiv is far from ref
+* here, so the shorter of the two pulses is the reset alone.
+meas tran tcku when v(xlw.cku)=$&half td=$&tref rise=1
+let tearly = tref - 2n
+meas tran tur when v(up)=$&half td=$&tearly rise=1
+meas tran tdr when v(dn)=$&half td=$&tearly rise=1
+meas tran tuf when v(up)=$&half td=$&tur fall=1
+meas tran tdf when v(dn)=$&half td=$&tdr fall=1
+let t_win_ps = (tcku - tref)*1e12
+let reset_delay_ps = min(tuf - tur, tdf - tdr)*1e12
+let t_pre_less_win_ps = t_pre_ps - t_win_ps
+let pump_end_ps = t_pre_ps + t_win_ps + reset_delay_ps
+let s1_spare_ps = slot1_ps - pump_end_ps
+
 * complement skew of each slot at both edges
 meas tran t1bf when v(s1b)=$&half td=$&t1rs fall=1
 meas tran t1br when v(s1b)=$&half td=$&t1rs rise=1
@@ -100,6 +116,11 @@ let cancel_off_delay_ps = (tcoff - treqoff)*1e12
 let cancel_skew_ps = abs(tconb - tcon)*1e12
 
 echo "t_pre_ps = $&t_pre_ps"
+echo "t_win_ps = $&t_win_ps"
+echo "reset_delay_ps = $&reset_delay_ps"
+echo "t_pre_less_win_ps = $&t_pre_less_win_ps"
+echo "pump_end_ps = $&pump_end_ps"
+echo "s1_spare_ps = $&s1_spare_ps"
 echo "slot1_ps = $&slot1_ps"
 echo "slot2_ps = $&slot2_ps"
 echo "slot3_ps = $&slot3_ps"

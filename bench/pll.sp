@@ -2,6 +2,7 @@ tyrwake PLL, whole transistor deck from preset codes and voltages
 .include corner.inc
 .include ip/bias.sp
 .include ip/wincomp.sp
+.include ip/windelay.sp
 .include ip/phasegen.sp
 .include ip/pfd.sp
 .include ip/lockwin.sp
@@ -117,8 +118,10 @@ xpll clk500 cancel_req bias_en ring_en pump_en preset0 preset1
 .include preset.ic
 * The reference chain starts at rest, outside S1. From zero volts it would give a rising ref edge
 * at once, which sets the detector's up for the whole first cycle.
-.ic v(xpll.xphasegen.n1)={vdd} v(xpll.xphasegen.rc)={vdd} v(xpll.xphasegen.r1)=0
-+ v(xpll.xphasegen.r2)={vdd} v(ref)=0
+.ic v(xpll.xphasegen.n1)={vdd} v(xpll.xphasegen.s1)=0
++ v(xpll.xphasegen.xpre1.inb)={vdd} v(xpll.xphasegen.xpre1.rc)={vdd} v(xpll.xphasegen.xpre1.outb)={vdd}
++ v(xpll.xphasegen.xpre2.inb)={vdd} v(xpll.xphasegen.xpre2.rc)={vdd} v(xpll.xphasegen.xpre2.outb)={vdd}
++ v(xpll.xphasegen.preb)={vdd} v(ref)=0
 
 * charge tolerance of the step control, set by the loop and spur benches for each corner
 .options chgtol=1e-14

@@ -25,6 +25,12 @@ Nhp2 sel_hb preset1 vdd vdd pmos_rvt nfin=2 $ drives the vh switch gates
 Nhn1 sel_hb preset0 hx vss nmos_rvt nfin=4 $ series pair of the NAND, twice the pMOS
 Nhn2 hx preset1 vss vss nmos_rvt nfin=4 $ series pair of the NAND, twice the pMOS
 
+* Bleeders on the gates' inner nodes. Released, both presets are low and each of these nodes sits
+* between two off devices, and at -40 C ngspice found no operating point for the filter bench.
+Rkl lx vss {1meg*rscale} $ far above the stack's on resistance, under 1 uA while presetting
+Rkm mx vss {1meg*rscale}
+Rkh hx vss {1meg*rscale}
+
 * preset switches, nMOS to vl, pMOS to vh, both to vm
 Nlc c1top sel_l vl vss nmos_lvt nfin=160 $ lvt, rvt at 96 fins took 23 ns at ss; held 0.2 V under its source in lock
 Nlv vctrl sel_l vl vss nmos_lvt nfin=8 $ holds vctrl against leakage and comparator kick, 0.7 mV of injection onto C2

@@ -1,28 +1,9 @@
 * lockwin: two-sided lock window, registered once each reference cycle
 .subckt lockwin ref fdiv up dn in_window vdd vss
 
-* sampling clocks t_win behind ref and fdiv
-Nwr1 wr1 ref vdd vdd pmos_rvt nfin=1 $ light load on ref
-Nwr2 wr1 ref vss vss nmos_rvt nfin=1 $ light load on ref
-Rwr wr1 wrc {10k*rscale}
-Cwr wrc vss {6f*cscale}
-Nwr3 wr2 wrc vdd vdd pmos_rvt nfin=1 $ slow input edge, keep the crowbar small
-Nwr4 wr2 wrc vss vss nmos_rvt nfin=1 $ slow input edge, keep the crowbar small
-Nwr5 wr3 wr2 vdd vdd pmos_rvt nfin=1 $ sharpens the edge
-Nwr6 wr3 wr2 vss vss nmos_rvt nfin=1 $ sharpens the edge
-Nwr7 cku wr3 vdd vdd pmos_rvt nfin=2 $ three clock gates of the flop
-Nwr8 cku wr3 vss vss nmos_rvt nfin=2 $ three clock gates of the flop
-
-Nwd1 wd1 fdiv vdd vdd pmos_rvt nfin=1 $ light load on fdiv
-Nwd2 wd1 fdiv vss vss nmos_rvt nfin=1 $ light load on fdiv
-Rwd wd1 wdc {10k*rscale}
-Cwd wdc vss {6f*cscale}
-Nwd3 wd2 wdc vdd vdd pmos_rvt nfin=1 $ slow input edge, keep the crowbar small
-Nwd4 wd2 wdc vss vss nmos_rvt nfin=1 $ slow input edge, keep the crowbar small
-Nwd5 wd3 wd2 vdd vdd pmos_rvt nfin=1 $ sharpens the edge
-Nwd6 wd3 wd2 vss vss nmos_rvt nfin=1 $ sharpens the edge
-Nwd7 ckd wd3 vdd vdd pmos_rvt nfin=2 $ three clock gates of the flop
-Nwd8 ckd wd3 vss vss nmos_rvt nfin=2 $ three clock gates of the flop
+* sampling clocks t_win behind ref and fdiv; phasegen takes ref through two more of these cells
+xwr ref cku vdd vss windelay
+xwd fdiv ckd vdd vss windelay
 
 * up sampled at ref + t_win, dn at fdiv + t_win (TSPC, outputs inverted)
 Nfu1 fum up vdd vdd pmos_rvt nfin=1 $ first stage, light load
@@ -69,14 +50,6 @@ No3 in_window ob vdd vdd pmos_rvt nfin=2 $ logic input and wiring
 No4 in_window ob vss vss nmos_rvt nfin=2 $ logic input and wiring
 
 * wiring
-Cw_wr1 wr1 vss {cwire}
-Cw_wrc wrc vss {cwire}
-Cw_wr2 wr2 vss {cwire}
-Cw_wr3 wr3 vss {cwire}
-Cw_wd1 wd1 vss {cwire}
-Cw_wdc wdc vss {cwire}
-Cw_wd2 wd2 vss {cwire}
-Cw_wd3 wd3 vss {cwire}
 Cw_cku cku vss {cwire}
 Cw_ckd ckd vss {cwire}
 Cw_fum fum vss {cwire}

@@ -125,18 +125,18 @@ Ns4n s4 n4 vss vss nmos_rvt nfin=3 $ canceller switch gates plus wiring
 Ns4bp s4b s4 vdd vdd pmos_rvt nfin=3 $ canceller switch gates plus wiring
 Ns4bn s4b s4 vss vss nmos_rvt nfin=3 $ canceller switch gates plus wiring
 
-* reference delay t_pre behind the opening of S1, from the NAND that opens it. The RC
-* falls into an inverter with a strong pull-up and a stacked pull-down, whose high
-* threshold moves against the RC's own spread over the corners.
-Rpre n1 rc {31k*rscale}
-Cpre rc vss {8f*cscale}
-Nr1p r1 rc vdd vdd pmos_rvt nfin=4 $ four fins against a stacked pair, a high threshold
-Nr1n r1 rc r1x vss nmos_rvt nfin=1 $ stacked pair, a high threshold
-Nr1m r1x rc vss vss nmos_rvt nfin=1 $ stacked pair, a high threshold
-Nr2p r2 r1 vdd vdd pmos_rvt nfin=1 $ one inverter load
-Nr2n r2 r1 vss vss nmos_rvt nfin=1 $ one inverter load
-Nr3p ref r2 vdd vdd pmos_rvt nfin=4 $ pfd, lockwin, wincomp and the logic clock
-Nr3n ref r2 vss vss nmos_rvt nfin=4 $ pfd, lockwin, wincomp and the logic clock
+* reference delay t_pre behind the opening of S1: two of the lock window's own delay cells,
+* each loaded as in lockwin, so that t_pre - t_win is one more t_win whatever the passives do
+* against the devices
+xpre1 s1 pre1 vdd vss windelay
+xpre2 pre1 pre2 vdd vss windelay
+Nl1p vdd pre1 vdd vdd pmos_rvt nfin=1 $ with xpre2's input, the clock load of a lockwin flop
+Nl1n vss pre1 vss vss nmos_rvt nfin=3 $ with xpre2's input, the clock load of a lockwin flop
+Nl2n vss pre2 vss vss nmos_rvt nfin=2 $ with the buffer, the clock load of a lockwin flop
+Nr2p preb pre2 vdd vdd pmos_rvt nfin=2 $ two gate fins of each kind, as a flop's clock
+Nr2n preb pre2 vss vss nmos_rvt nfin=2 $ two gate fins of each kind, as a flop's clock
+Nr3p ref preb vdd vdd pmos_rvt nfin=4 $ pfd, lockwin, wincomp and the logic clock
+Nr3n ref preb vss vss nmos_rvt nfin=4 $ pfd, lockwin, wincomp and the logic clock
 
 * cancel_req retimed on the opening of S2 (TSPC)
 Ncp1 cm cancel_req vdd vdd pmos_rvt nfin=1 $ first stage, light load
@@ -242,10 +242,9 @@ Cw_s3 s3 vss {cwire}
 Cw_s3b s3b vss {cwire}
 Cw_s4 s4 vss {cwire}
 Cw_s4b s4b vss {cwire}
-Cw_rc rc vss {cwire}
-Cw_r1 r1 vss {cwire}
-Cw_r1x r1x vss {cwire}
-Cw_r2 r2 vss {cwire}
+Cw_pre1 pre1 vss {cwire}
+Cw_pre2 pre2 vss {cwire}
+Cw_preb preb vss {cwire}
 Cw_ref ref vss {cwire}
 Cw_cm cm vss {cwire}
 Cw_cx cx vss {cwire}

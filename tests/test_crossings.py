@@ -138,20 +138,56 @@ def test_a_finished_run_gives_its_figures(tmp_path, monkeypatch):
 
 
 def test_the_document_lists_failures_and_what_was_not_run():
-    results = {"slow_cold": {"phasegen": Run({"t_pre_ps": 336.8}, cpu_s=51.0),
+    results = {"slow_cold": {"phasegen": Run({"t_pre_ps": 168.3, "t_pre_less_win_ps": 4.5},
+                                             cpu_s=51.0),
                              "filter": Run({}, error="filter.sp: Timestep too small", cpu_s=2.0)},
-               "fast_hot": {"phasegen": Run({"t_pre_ps": 248.4}, cpu_s=44.0)}}
+               "fast_hot": {"phasegen": Run({"t_pre_ps": 248.4, "t_pre_less_win_ps": 112.8},
+                                            cpu_s=44.0)}}
     text = crossings.document(results, ["slow_cold", "fast_hot"], ["phasegen", "filter"],
                               "python3 -m tyrwake.crossings")
     first = text.splitlines()[0]
     assert "Generated" in first and "tyrwake/crossings.py" in first
     assert "`python3 -m tyrwake.crossings`" in first
-    assert "| phasegen | phasegen t_pre_ps | 180 to 300 ps | phasegen block note, Timing " \
-           "| 336.8 fail | 248.4 pass |" in text
+    assert "| phasegen | phasegen t_pre_less_win_ps | at least 50 ps | phasegen block note, Timing " \
+           "| 4.5 fail | 112.8 pass |" in text
+    assert "| phasegen | phasegen t_pre_ps | none | phasegen block note, Measured figures " \
+           "| 168.3 | 248.4 |" in text
     assert "- filter at slow_cold: filter.sp: Timestep too small" in text
-    assert "- slow_cold: phasegen t_pre_ps = 336.8 ps, target 180 to 300 ps (over 300)." in text
+    assert "- slow_cold: phasegen t_pre_less_win_ps = 4.5 ps, target at least 50 ps (under 50)." in text
     assert "- filter at fast_hot" in text
     assert "| filter | 2 |  |" in text
+
+
+def test_a_saved_run_is_taken_only_while_its_inputs_stand(tmp_path, monkeypatch):
+    calls = []
+
+    def finished(deck, folder, timeout=None):
+        calls.append(deck)
+        return "t_pre_ps = 426.3\nrun_complete\n", 40.0
+
+    monkeypatch.setattr(crossings, "BUILD", tmp_path)
+    monkeypatch.setattr(spice, "run_timed", finished)
+    first = crossings.run_one("phasegen", "slow_cold")
+    again = crossings.run_one("phasegen", "slow_cold", keep=True)
+    assert len(calls) == 1
+    assert (again.figures, again.error, again.cpu_s) == (first.figures, None, 40.0)
+
+    monkeypatch.setattr(crossings, "stamp", lambda bench, crossing: "other inputs")
+    crossings.run_one("phasegen", "slow_cold", keep=True)
+    assert len(calls) == 2
+
+
+def test_a_saved_failure_stays_a_failure(tmp_path, monkeypatch):
+    def stalled(deck, folder, timeout=None):
+        raise spice.SimulationError(f"{deck}: timestep too small")
+
+    monkeypatch.setattr(crossings, "BUILD", tmp_path)
+    monkeypatch.setattr(spice, "run_timed", stalled)
+    crossings.run_one("filter", "slow_cold")
+    monkeypatch.setattr(spice, "run_timed", lambda *args, **kwargs: pytest.fail("ran again"))
+    kept = crossings.run_one("filter", "slow_cold", keep=True)
+    assert kept.error == "filter.sp: timestep too small"
+    assert kept.figures == {}
 
 
 def test_a_stall_names_its_node_from_the_log(tmp_path, monkeypatch):

@@ -1,7 +1,10 @@
 """Each block's shortest bench at the four crossings, judged against the block's own targets."""
 
 import argparse
+import concurrent.futures
 import dataclasses
+import hashlib
+import json
 import math
 import os
 import pathlib
@@ -41,7 +44,15 @@ class Target:
 
 # Rows without low and high are printed but not judged: their block note gives no limit.
 TARGETS = [
-    Target("phasegen", "phasegen.t_pre_ps", 180, 300, "ps", "phasegen block note, Timing"),
+    Target("phasegen", "phasegen.t_pre_less_win_ps", 50, None, "ps", "phasegen block note, Timing"),
+    Target("phasegen", "phasegen.pump_end_ps", None, 950, "ps", "phasegen block note, Timing"),
+    Target("phasegen", "phasegen.s1_spare_ps", 0, None, "ps", "phasegen block note, Timing"),
+    Target("phasegen", "phasegen.t_pre_ps", None, None, "ps", "phasegen block note, Measured figures"),
+    Target("phasegen", "phasegen.t_win_ps", None, None, "ps", "phasegen block note, Measured figures"),
+    Target("phasegen", "phasegen.reset_delay_ps", None, None, "ps",
+           "phasegen block note, Measured figures"),
+    Target("phasegen", "phasegen.t_pre_less_win_ps - phasegen.t_win_ps", None, None, "ps",
+           "phasegen block note, Timing"),
     Target("phasegen", "phasegen.t_pre_ps - lockwin.t_win_ps", 50, None, "ps",
            "phasegen block note, Timing"),
     Target("phasegen", "phasegen.t_pre_ps + lockwin.t_win_ps + pfd.reset_delay_ps", None, 950,
@@ -238,17 +249,44 @@ def bands_run(crossing, folder):
                cpu_s=seconds)
 
 
-def run_one(bench, crossing):
-    """One bench at one crossing; an error or a short run comes back as a failed Run."""
+def stamp(bench, crossing):
+    """A digest of what a run depends on: the corner header, the cells and the bench."""
+    digest = hashlib.sha256(spice.corner_header(crossing).encode())
+    files = sorted((spice.ROOT / "ip").glob("*.sp"))
+    if bench == "bands":
+        files += [spice.ROOT / "tyrwake" / name for name in ("bands.py", "calibrate.py", "measure.py")]
+    else:
+        files.append(spice.ROOT / "bench" / f"{bench}.sp")
+    for path in files:
+        digest.update(path.name.encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()
+
+
+def run_one(bench, crossing, keep=False):
+    """One bench at one crossing; an error or a short run comes back as a failed Run.
+
+    Each run is saved beside its log. With keep, a saved run whose inputs are unchanged is taken
+    instead of a new one, so that a sweep that was stopped can go on where it was.
+    """
     folder = BUILD / crossing / bench
+    saved = folder / "run.json"
+    inputs = stamp(bench, crossing)
+    if keep and saved.exists():
+        record = json.loads(saved.read_text())
+        if record.get("stamp") == inputs:
+            return Run(record["figures"], record["error"], record["cpu_s"])
     before = spice.cpu_seconds()
     try:
         if bench == "bands":
-            return bands_run(crossing, folder)
-        return bench_run(bench, crossing, folder)
+            run = bands_run(crossing, folder)
+        else:
+            run = bench_run(bench, crossing, folder)
     except (spice.SimulationError, OSError) as error:
-        return Run({}, error=" ".join([str(error), *causes(folder / f"{bench}.log")]),
-                   cpu_s=spice.cpu_seconds() - before)
+        run = Run({}, error=" ".join([str(error), *causes(folder / f"{bench}.log")]),
+                  cpu_s=spice.cpu_seconds() - before)
+    folder.mkdir(parents=True, exist_ok=True)
+    saved.write_text(json.dumps({"stamp": inputs, **dataclasses.asdict(run)}, indent=1) + "\n")
+    return run
 
 
 def causes(log, count=2):
@@ -371,6 +409,9 @@ def main(argv=None):
     parser.add_argument("--bench", action="append", choices=BENCHES,
                         help="run only this bench (repeatable)")
     parser.add_argument("--output", default=str(DOC))
+    parser.add_argument("--jobs", type=int, default=1, help="runs at once, one core each")
+    parser.add_argument("--keep", action="store_true",
+                        help="take saved runs whose corner, cells and bench are unchanged")
     args = parser.parse_args(argv)
 
     crossings = args.crossing or list(spice.CROSSINGS)
@@ -380,14 +421,22 @@ def main(argv=None):
     commit, changed = revision()
     output = pathlib.Path(args.output)
 
-    # One ngspice at a time, and the document rewritten after every run. Files of ip/ and bench/
-    # that differ from the commit at any run's start are all listed.
+    # Each run has one ngspice on one core, and the document is rewritten after every run. Files
+    # of ip/ and bench/ that differ from the commit at any run's start are all listed.
     spice.WORKERS = 1
     results = {name: {} for name in crossings}
-    for bench in benches:
-        for name in crossings:
-            changed = sorted(set(changed) | set(revision()[1]))
-            run = results[name][bench] = run_one(bench, name)
+
+    def task(bench, name):
+        return revision()[1], run_one(bench, name, args.keep)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(args.jobs, 1)) as pool:
+        pending = {pool.submit(task, bench, name): (bench, name)
+                   for bench in benches for name in crossings}
+        for future in concurrent.futures.as_completed(pending):
+            bench, name = pending[future]
+            differing, run = future.result()
+            changed = sorted(set(changed) | set(differing))
+            results[name][bench] = run
             state = f"error: {run.error}" if run.error else f"{len(run.figures)} figures"
             print(f"{bench} at {name}: {state}, {run.cpu_s:.0f} s", flush=True)
             output.write_text(document(results, crossings, benches, command, commit, changed))

@@ -14,7 +14,7 @@ from . import linear, measure, spice
 
 MODEL = spice.ROOT / "model"
 VERILOG_A = ("tyrwake_osc", "tyrwake_filter", "tyrwake_wincomp", "tyrwake_edge")
-CELLS = ["bias", "phasegen", "pfd", "pump", "canceller", "filter", "ring", "bandbank",
+CELLS = ["bias", "windelay", "phasegen", "pfd", "pump", "canceller", "filter", "ring", "bandbank",
          "buffer", "tapload", "divider"]
 
 FREF = 250e6

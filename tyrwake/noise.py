@@ -12,7 +12,7 @@ from . import calibrate, linear, measure, model, spice
 from . import noise_budget as budget
 from .block import split_cells
 
-CELLS = ["bias", "phasegen", "pfd", "pump", "canceller", "filter", "ring", "bandbank",
+CELLS = ["bias", "windelay", "phasegen", "pfd", "pump", "canceller", "filter", "ring", "bandbank",
          "buffer", "tapload"]
 BENCH = spice.ROOT / "bench"
 RATIO = 20

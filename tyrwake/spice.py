@@ -20,7 +20,7 @@ OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 MODELS = PDK_ROOT / "asap7" / "models" / "ngspice"
 
 # leaf blocks in the order the top level needs them
-BLOCKS = ["bias", "wincomp", "phasegen", "pfd", "lockwin", "pump", "canceller",
+BLOCKS = ["bias", "wincomp", "windelay", "phasegen", "pfd", "lockwin", "pump", "canceller",
           "filter", "bandbank", "ring", "buffer", "tapload", "divider"]
 
 
