@@ -202,3 +202,28 @@ def test_a_stall_names_its_node_from_the_log(tmp_path, monkeypatch):
     run = crossings.run_one("filter", "slow_cold")
     assert run.error == ('filter.sp: timestep too small (doAnalyses: TRAN:  Timestep too small; '
                          'initial timepoint: trouble with node "ref")')
+
+
+# the reference delay and the lock window share one cell
+
+def instances(path, cell):
+    return [line.split()[0] for line in (spice.ROOT / path).read_text().splitlines()
+            if line.lower().startswith("x") and line.split()[-1] == cell]
+
+
+def test_phasegen_takes_ref_through_two_of_the_lock_windows_cells():
+    assert len(instances("ip/phasegen.sp", "windelay")) == 2
+    assert len(instances("ip/lockwin.sp", "windelay")) == 2
+    defined = [path.name for path in (spice.ROOT / "ip").glob("*.sp")
+               if ".subckt windelay " in path.read_text().lower()]
+    assert defined == ["windelay.sp"]
+
+
+def test_every_deck_with_phasegen_or_lockwin_includes_the_cell_first():
+    for deck in sorted((spice.ROOT / "bench").glob("*.sp")):
+        includes = [line.split()[1] for line in deck.read_text().splitlines()
+                    if line.lower().startswith(".include ip/")]
+        users = [name for name in ("ip/phasegen.sp", "ip/lockwin.sp") if name in includes]
+        if users:
+            assert "ip/windelay.sp" in includes, deck.name
+            assert includes.index("ip/windelay.sp") < min(includes.index(name) for name in users)

@@ -2,12 +2,15 @@
 
 lockwin tells the logic whether the loop's phase error is small enough for the canceller. It samples
 up with a TSPC flop clocked t_win after ref and dn with a second flop clocked t_win after fdiv. An
-output of the pfd that is still high t_win after its own edge means the phase error exceeds
-t_win - reset, with ref leading for up and fdiv leading for dn, so the window is two-sided whichever
-input leads. A NAND of the two inverted samples is registered by a third flop on the falling edge of
-ref, so in_window changes once each reference cycle, 2 ns away from the rising edge on which the logic
-samples it. Each t_win delay is an inverter, an RC of 10 kOhm and 6 fF, and three inverters. The block
-has 53 devices, two resistors and two capacitors.
+output of the pfd that is still high t_win after its own edge means the phase error exceeds t_win -
+reset, with ref leading for up and fdiv leading for dn, so the window is two-sided whichever input
+leads. A NAND of the two inverted samples is registered by a third flop on the falling edge of ref,
+so in_window changes once each reference cycle, 2 ns away from the rising edge on which the logic
+samples it. Each t_win delay is a windelay cell (ip/windelay.sp), an inverter, an RC of 10 kOhm and
+6 fF, and three inverters, the last of two fins for the flop's three clock gates. phasegen takes ref
+through two more copies of the same cell, so that its t_pre follows t_win at every corner (phasegen
+block note). The block has 53 devices (16 of them in its two cells), two resistors and two
+capacitors.
 
 ## Ports
 

@@ -21,9 +21,9 @@ no longer adds its own spread. t_pre is now 248.4, 279.5 and 198.6 ps at tt, ss 
 `python3 -m tyrwake.block phasegen --corner CORNER` before and after, and a delay test of RC stages
 into seven inverter variants at the three corners in build/phasegen/stall, schematic.
 
-## Still open
-At the crossings t_pre leaves the range: 336.8 ps at slow-cold (ss models, 0.665 V, -40 °C),
-178.5 ps at fast-hot (ff models, 0.665 V, 125 °C) and 161.6 ps with ss devices and ff passives at
-125 °C (phasegen bench with the corner header changed). The RC and the threshold offset each other
-only when passives and devices move together. The conditions that matter to the canceller,
-t_pre - t_win and t_pre + t_win + reset, were not measured there.
+## Later
+At the crossings this design left the 180 to 300 ps range (336.8 ps at slow-cold, 178.5 ps at
+fast-hot, 161.6 ps with ss devices and ff passives), because the RC and the threshold offset each
+other only when passives and devices move together, and t_pre - t_win fell to 4.5 ps. The RC was
+then replaced by two copies of the lock window's delay cell and the range was struck (failure note
+"Lock window and reference delay part at the crossings").
