@@ -3,8 +3,9 @@ tyrwake divider bench: count at N = 16 to 20 from the slowest to the fastest ban
 .include ip/divider.sp
 .include ip/buffer.sp
 
-* input frequencies: the slowest band at vl and the fastest at vh over the corners
-.param flow=2.4e9 fhigh=10e9 fin=2.4e9
+* input frequencies: below the slowest band at vl (2.17 GHz at ss) and above the fastest at vh,
+* over the corners and crossings
+.param flow=2.0e9 fhigh=10e9 fin=2.0e9
 .csparam flow_hz={flow}
 .csparam fhigh_hz={fhigh}
 

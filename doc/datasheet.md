@@ -100,8 +100,9 @@ loads and the full list of figures.
 | canceller | g_c, share of the net pump charge reaching the filter | 0.975 | 0.976 | 0.958 |
 | canceller | 250 MHz line on vctrl, on against bypass (dB) | -55.4 | -58.2 | -54.0 |
 | filter | preset settling to 2 mV (ns) | 11.4 | 16.1 | 8.1 |
-| phasegen | t_pre (ps), required 180 to 300 | 248.4 | 279.5 | 198.6 |
-| phasegen | least gap between slots (ps) | 71.6 | 99.8 | 54.9 |
+| phasegen | t_pre - t_win (ps), required at least 50 | 159.0 | 223.1 | 113.3 |
+| phasegen | t_pre + t_win + reset, the end of the pump's activity after S1 opens (ps), required within S1 | 509.9 of 910.6 | 716.1 of 873.3 | 364.8 of 933.5 |
+| phasegen | least gap between slots (ps) | 81.5 | 115.1 | 60.0 |
 | pfd | reset delay (ps), required 40 to 80 | 54.9 | 72.3 | 44.2 |
 | pfd | dead zone (ps) | 0 | 0 | 0 |
 | lockwin | t_win (ps) | 135.7 | 188.7 | 96.9 |
@@ -120,9 +121,10 @@ The ring was also run at slow and cold (ss models, 0.665 V, -40 °C), fast and h
 0.665 V, 125 °C) and with the passives' spread against the transistors': Kvco 1.13, 1.52, 1.25 and
 1.47 GHz/V, Ks 0.95, 2.16, 2.59 and 0.60 GHz/V, headroom 127.5, 118.2, 113.5 and 148.9 mV (ring
 block note).
-The PFD and the divider pass their benches at both crossings. The phase generator's t_pre leaves
-its range there (336.8 ps slow and cold, 178.5 ps fast and hot), which stands in
-`signoff/pending` under crossings.
+The PFD and the divider pass their benches at both crossings. The phase generator's reference
+delay, two copies of the lock window's delay cell, keeps t_pre - t_win at 132.9 ps or more at the
+four crossings, and the pump's activity ends at most 696.1 ps after S1 opens (slow and cold, S1
+892.2 ps), from `make crossings` (doc/crossings.md), which runs every block bench there.
 
 ## Plots
 

@@ -37,7 +37,12 @@ through R and any charge they inject at release lands on C2.
 | vl, vm, vh | in | ladder taps at 0.3, 0.5 and 0.7 vdd |
 | vdd, vss | supply | |
 
-The block has 26 transistors (18 in the decode, 8 switches), one resistor and one capacitor.
+The block has 26 transistors (18 in the decode, 8 switches), four resistors and one capacitor. Three
+of the resistors are 1 MOhm bleeders from the decode's inner nodes (lx and mx in the NOR gates, hx in
+the NAND) to vss. Released, both presets are low, so each of these nodes sits between two off
+devices with only leakage to set it, and at -40 °C ngspice found no operating point for the filter
+bench (failure note "filter: no operating point at -40 C"). In the released state the bleeders
+carry nothing, and while presetting they draw under 1 µA.
 
 ## Bench
 
@@ -52,25 +57,29 @@ release peak is the largest excursion in those 20 ns.
 
 ## Measured figures
 
-Schematic figures. The tt, ss and ff columns come from `python3 -m tyrwake.block filter --corner CORNER`. The crossings ran the same deck with the ss or ff models and passives at 0.665 V, at -40 C (slow-cold) and 125 C (fast-hot).
+Schematic figures, all with the bleeders. The tt, ss and ff columns come from `python3 -m
+tyrwake.block filter --corner CORNER`, and the four crossings from `python3 -m tyrwake.crossings`
+(doc/crossings.md), the same deck with its corner header changed.
 
-| Figure | tt | ss | ff | fast-hot |
-|---|---|---|---|---|
-| settle_ns | 11.4 | 16.1 | 8.1 | 9.0 |
-| settle_step0_ns (0 V to vh) | 11.4 | 16.1 | 8.1 | 9.0 |
-| settle_step1_ns (vh to vl) | 9.4 | 13.4 | 7.0 | 7.7 |
-| settle_step2_ns (vl to vm) | 10.8 | 15.2 | 7.6 | 8.5 |
-| release_step_mv | 0.06 | 5.40 | -0.04 | 6.65 |
-| release_peak_mv | 1.12 | 6.16 | 1.36 | 7.76 |
-| CPU of the run (s) | 235 | 224 | 196 | 213 |
+| Figure | tt | ss | ff | slow-cold | fast-hot | ss devices, ff passives | ff devices, ss passives |
+|---|---|---|---|---|---|---|---|
+| settle_ns | 11.4 | 16.1 | 8.1 | 15.3 | 9.0 | 11.4 | 12.2 |
+| settle_step0_ns (0 V to vh) | 11.4 | 16.1 | 8.1 | 15.1 | 9.0 | 11.4 | 12.2 |
+| settle_step1_ns (vh to vl) | 9.5 | 13.4 | 7.0 | 11.8 | 7.7 | 9.3 | 11.0 |
+| settle_step2_ns (vl to vm) | 10.9 | 15.2 | 7.6 | 15.3 | 8.5 | 11.1 | 11.2 |
+| release_step_mv | 0.20 | 5.39 | -0.04 | 0.11 | 6.65 | 4.43 | -0.05 |
+| release_peak_mv | 1.20 | 6.15 | 1.36 | 1.00 | 7.76 | 5.33 | 1.25 |
+| CPU of the run (s) | 112 | 115 | 115 | 110 | 109 | 102 | 110 |
 
-At slow-cold the deck found no operating point (it stopped at its first time point with "Timestep
-too small"), and that has not been cured.
+The preset settles within 20 ns everywhere, at worst 16.1 ns at ss. Before the bleeders the deck
+found no operating point at slow-cold and with ff devices and slow passives. The tt, ss and ff
+figures lie within 0.1 ns and 0.14 mV of the earlier runs without them (the earlier tt and ff runs
+also predate the pump's doubled up source).
 
 Not run: the doubled wire load (cwire = 0.3 fF).
 
-At ss and fast-hot vctrl drifts up by several millivolts in the 20 ns after release, about 0.2 uA of leakage into
-vctrl at 125 C. It grew from 4.1 to 5.4 mV when the pump's up source was doubled (the tt and ff
-runs above were made before that change, the ss and fast-hot runs after it), which points at the disabled pump's
-up side as the main source. In the loop the pump is enabled when the preset is released and takes
-this up as a small static error, which the loop runs have to show.
+At 125 °C (ss, fast-hot and ss devices with fast passives) vctrl drifts up by 4 to 7 mV in the 20 ns
+after release, about 0.2 µA of leakage into vctrl. It grew from 4.1 to 5.4 mV at ss when the pump's
+up source was doubled, which points at the disabled pump's up side as the main source. In the loop
+the pump is enabled when the preset is released and takes this up as a small static error, which
+the loop runs have to show.
