@@ -120,9 +120,17 @@ xpll clk500 cancel_req bias_en ring_en pump_en preset0 preset1
 * The pump's bias capacitors would take over 100 ns to settle from anything else.
 .ic v(vdd)={vdd} v(vctrl)={vctrl0} v(xpll.xfilter.c1top)={vctrl0} v(xpll.pump_out)={vctrl0}
 .include preset.ic
-* The reference chain starts at rest, outside S1. From zero volts it would give a rising ref edge
-* at once, which sets the detector's up for the whole first cycle.
-.ic v(xpll.xphasegen.n1)={vdd} v(xpll.xphasegen.s1)=0
+* phasegen starts in S2 (A and B high) with clk500 low and the reference chain at rest, so that
+* S1 first opens at the third rising edge of clk500 and ref first rises at about 4.9 ns, as it did
+* from zero volts before. From zero volts the flops give a first S1 of under 200 ps at 2.6 ns,
+* which the two delay cells pass on as a runt ref edge that sets the detector's up for the whole
+* next cycle.
+.ic v(xpll.xphasegen.ckb)={vdd} v(xpll.xphasegen.a)={vdd} v(xpll.xphasegen.ay)={vdd}
++ v(xpll.xphasegen.b)={vdd} v(xpll.xphasegen.by)={vdd}
++ v(xpll.xphasegen.ad2)={vdd} v(xpll.xphasegen.ad)={vdd}
++ v(xpll.xphasegen.bd2)={vdd} v(xpll.xphasegen.bd)={vdd}
++ v(xpll.xphasegen.n1)={vdd} v(xpll.xphasegen.n3)={vdd} v(xpll.xphasegen.n4)={vdd}
++ v(xpll.s2)={vdd} v(xpll.s1b)={vdd} v(xpll.s3b)={vdd} v(xpll.s4b)={vdd} v(xpll.s1)=0
 + v(xpll.xphasegen.xpre1.inb)={vdd} v(xpll.xphasegen.xpre1.rc)={vdd} v(xpll.xphasegen.xpre1.outb)={vdd}
 + v(xpll.xphasegen.xpre2.inb)={vdd} v(xpll.xphasegen.xpre2.rc)={vdd} v(xpll.xphasegen.xpre2.outb)={vdd}
 + v(xpll.xphasegen.preb)={vdd} v(ref)=0

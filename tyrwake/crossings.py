@@ -311,8 +311,10 @@ def revision():
             return ""
         return done.stdout.strip()
     commit = git("rev-parse", "--short", "HEAD") or "unknown"
+    # each line is two status letters, a space and the path; the output comes back stripped, which
+    # takes the first line's leading space
     changed = git("status", "--porcelain", "--", "ip", "bench").splitlines()
-    return commit, [line[3:] for line in changed]
+    return commit, [line.split(maxsplit=1)[1] for line in changed if line.strip()]
 
 
 def cell(verdict):

@@ -107,8 +107,8 @@ loads and the full list of figures.
 | pfd | dead zone (ps) | 0 | 0 | 0 |
 | lockwin | t_win (ps) | 135.7 | 188.7 | 96.9 |
 | lockwin | window edges (ps) | -42.2, +48.4 | -67.2, +70.3 | -23.4, +26.6 |
-| divider | wrong counts, N = 16 to 20 at 2.4 and 10 GHz | 0 | 0 | 0 |
-| divider | input edge to fdiv (ps) | 43.3 | 56.8 | 34.3 |
+| divider | wrong counts, N = 16 to 20 at 2.0 and 10 GHz | 0 | 0 | 0 |
+| divider | input edge to fdiv (ps) | 43.3 | 56.2 | 34.2 |
 | wincomp | ladder current idle, presetting (µA) | 28.0, 732 | 23.2, 566 | 34.6, 943 |
 | ring | frequency at band 8, vdd/2 (GHz) | 5.410 | 4.115 | 6.981 |
 | ring | Kvco at band 8, vdd/2 (GHz/V), designed 0.5 to 1.8 at the band that holds 5.0 GHz | 1.384 | 0.988 | 1.873 |

@@ -25,7 +25,7 @@ still high, so the output dips until y has discharged. At equal sizing that dip 
 supply and clocked the next cell twice (see the failure note on dynamic flip-flops). Here the middle
 stage evaluates through three fins over a one-fin precharge, and the output stage pulls down
 through a one-fin stack under a two-fin pull-up, so y falls long before the output can lose much
-charge. The longest hold is under 3 ns (a clock phase of cell 3 at 2.4 GHz), on nodes of about
+charge. The longest hold is under 3.6 ns (a clock phase of cell 3 at 2.0 GHz), on nodes of about
 0.5 fF, where leakage moves a node by well under 40 mV even with lvt at 125 °C. Cells 0 and 1 use lvt
 and cells 2 and 3 rvt, which leaks about a sixth as much, so no keeper is needed.
 
@@ -46,7 +46,7 @@ operating point (`op` converged at tt and ss and failed at ff). The bench starts
 
 | Port | Direction | Function |
 |---|---|---|
-| in | in | divider clock from the p0 buffer tap, rail to rail, 2.4 to 10 GHz |
+| in | in | divider clock from the p0 buffer tap, rail to rail, 2.0 to 10 GHz |
 | p0, p1, p2, p3 | in | ratio is 16 + p, static while counting |
 | fdiv | out | divided clock, rising edge retimed on cell 0 |
 | vdd, vss | supply | |
@@ -60,8 +60,9 @@ of 221 input cycles from rest, with the ratio stepped from 16 to 20 through 1 k�
 2N + 5 cycles at each N (16 more at N = 16 for the start). The period that holds a step is mixed,
 so counting starts at the first fdiv edge after it (the second after the start), and every whole
 period after that is rounded to input cycles and compared with N. A segment with no whole period
-counts as a wrong count. There are two runs, at 2.4 GHz (below the slowest band at vl at any corner)
-and at 10 GHz (above the fastest at vh).
+counts as a wrong count. There are two runs, at 2.0 GHz (below the slowest band at vl at any corner or crossing, 2.17 GHz
+at ss) and at 10 GHz (above the fastest at vh). The low run was at 2.4 GHz until the crossings
+showed bands 30 and 31 at 2.36 and 2.32 GHz at slow-cold.
 
 | Figure | Meaning |
 |---|---|
@@ -69,7 +70,7 @@ and at 10 GHz (above the fastest at vh).
 | wrong_counts_low, wrong_counts_high | the same for each run |
 | counts_made | whole periods compared |
 | range_low_ghz, range_high_ghz | lowest and highest run frequency with no wrong count, 0 if none |
-| delay_n16_ps, delay_n20_ps | input rising edge (at the divider's in) to fdiv rising edge, at 2.4 GHz |
+| delay_n16_ps, delay_n20_ps | input rising edge (at the divider's in) to fdiv rising edge, at 2.0 GHz |
 
 The log also holds ngspice's `inventory` of the bench: 153 BSIM-CMG instances, the divider's 129 and 24
 in the buffer, its driver and the fdiv load.
@@ -77,22 +78,22 @@ in the buffer, its driver and the fdiv load.
 ## Results
 
 Schematic figures. The tt, ss and ff columns come from `python3 -m tyrwake.block divider --corner
-CORNER`. The crossings ran the same deck with the ss or ff models at 0.665 V, -40 °C (slow-cold) and
-125 °C (fast-hot), each with its process's passives.
+CORNER`, and the four crossings from `python3 -m tyrwake.crossings` (doc/crossings.md), the same deck
+with its corner header changed.
 
-| Figure | tt | ss | ff | slow-cold | fast-hot |
-|---|---|---|---|---|---|
-| wrong_counts | 0 | 0 | 0 | 0 | 0 |
-| counts_made | 14 | 14 | 14 | 14 | 14 |
-| range_low_ghz | 2.4 | 2.4 | 2.4 | 2.4 | 2.4 |
-| range_high_ghz | 10 | 10 | 10 | 10 | 10 |
-| delay_n16_ps | 43.3 | 56.8 | 34.3 | 49.5 | 42.6 |
-| delay_n20_ps | 43.3 | 56.8 | 34.3 | 49.5 | 42.6 |
-| CPU, s | 147 | 155 | 205 | 144 | 139 |
+| Figure | tt | ss | ff | slow-cold | fast-hot | ss devices, ff passives | ff devices, ss passives |
+|---|---|---|---|---|---|---|---|
+| wrong_counts | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| counts_made | 14 | 14 | 14 | 14 | 14 | 14 | 14 |
+| range_low_ghz | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
+| range_high_ghz | 10 | 10 | 10 | 10 | 10 | 10 | 10 |
+| delay_n16_ps | 43.3 | 56.2 | 34.3 | 49.5 | 42.8 | 56.2 | 34.3 |
+| delay_n20_ps | 43.3 | 56.2 | 34.2 | 49.5 | 42.7 | 56.2 | 34.2 |
+| CPU, s | 91 | 74 | 94 | 79 | 79 | 68 | 97 |
 
 The delay does not depend on N, as the retiming intends. The CPU column is for the whole bench on one
 core of a shared machine.
 
-Not run: the doubled wire load (cwire = 0.3 fF), the passives spread against the transistors, ratios
+Not run: the doubled wire load (cwire = 0.3 fF), ratios
 above 20, and input frequencies between and beyond the two runs, so the range printed is the
 tested one, not the divider's limit.

@@ -32,7 +32,7 @@ fdiv offset and reads in_window after the third cycle. A coarse pass at -1000, -
 is the delay from ref to the clock of the up flop. The window is narrower than t_win - reset because
 up and dn start a pfd delay after their input edges and the sampling flop needs setup time.
 
-The tt, ss and ff columns come from `python3 -m tyrwake.block lockwin --corner CORNER`, with the static-latch pfd. The crossings ran the same deck with the ss or ff models and passives at 0.665 V, at -40 C (slow-cold) and 125 C (fast-hot).
+The tt, ss and ff columns come from `python3 -m tyrwake.block lockwin --corner CORNER`, with the static-latch pfd and the delay cells as a subcircuit, which gave the same figures as the inline cells before. The four crossings are in doc/crossings.md (`python3 -m tyrwake.crossings`): t_win 189.7, 111.5, 157.0 and 125.8 ps at slow-cold, fast-hot, ss devices with fast passives and ff devices with slow passives, with in_window right at all five offsets in each.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -44,13 +44,13 @@ The tt, ss and ff columns come from `python3 -m tyrwake.block lockwin --corner C
 | in_window at 0 | 1 | 1 | 1 |
 | in_window at +300 ps | 0 | 0 | 0 |
 | in_window at +1000 ps | 0 | 0 | 0 |
-| CPU of the run (s) | not taken | not taken | 233 |
+| CPU of the run (s) | 170 | 160 | 166 |
 
 The bench sets a charge tolerance of 1e-18, as the pfd bench does, because every node charge here is
 far below ngspice's default of 10 fC, which leaves the step to its largest value. Without it the ff
 run stopped in one of its bisection runs at 3.54 ns (failure note "lockwin: transient stops at ff").
 
-Not run: slow-cold, fast-hot, the doubled wire load (cwire = 0.3 fF).
+Not run: the doubled wire load (cwire = 0.3 fF).
 
 ## Timing budget with phasegen and pfd
 
@@ -59,10 +59,17 @@ needs t_pre - t_win >= 50 ps and t_pre + t_win + reset <= 950 ps at every corner
 architecture", section Canceller). Here t_win is the sampling delay above, which is conservative,
 since the window is narrower than t_win by the pfd's delay and reset.
 
-| Corner | t_win (ps) | reset (ps) | t_pre (ps) | t_pre - t_win (ps) | t_pre + t_win + reset (ps) | t_pre this t_win allows (ps) |
-|---|---|---|---|---|---|---|
-| tt | 135.8 | 54.9 | 248.4 | 112.6 | 439.1 | 186 to 759 |
-| ss | 188.7 | 72.3 | 279.5 | 90.8 | 540.5 | 239 to 689 |
-| ff | 97.0 | 44.2 | 198.6 | 101.6 | 339.8 | 147 to 809 |
+phasegen makes t_pre from two copies of this block's delay cell, so t_pre - t_win is one more
+t_win and the budget is about 3·t_win + reset. The phasegen bench carries this block and the pfd
+on its ref and gives all three in one run (`python3 -m tyrwake.block phasegen --corner CORNER`):
 
-t_pre is from phasegen's bench and reset from the pfd's, as their block notes give them at this revision. Both rules hold at tt, ss and ff with room to spare. The last column is the range of t_pre that this lock window leaves phasegen at each corner. At ss it starts above 180 ps, so a t_pre at the bottom of its range would break the first rule there. We kept t_win as it is. Bringing it under 130 ps at ss would leave a window of about 10 ps each way, because the pfd's delay and reset alone take about 120 ps of t_win there, and phasegen's t_pre tracks t_win over the corners anyway, since both are RC delays into inverters.
+| Corner | t_win, lockwin bench (ps) | t_win, phasegen bench (ps) | reset (ps) | t_pre (ps) | t_pre - t_win (ps) | t_pre + t_win + reset (ps) | S1 (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 135.7 | 147.2 | 56.5 | 306.2 | 159.0 | 509.9 | 910.6 |
+| ss | 188.7 | 209.9 | 73.2 | 433.0 | 223.1 | 716.1 | 873.3 |
+| ff | 96.9 | 102.7 | 46.1 | 216.0 | 113.3 | 364.8 | 933.5 |
+
+Both rules hold at tt, ss and ff, and at the four crossings (phasegen block note). t_win is about
+10 % longer in the phasegen bench, whose ref is the heavier line of the loop decks. We kept t_win
+as it is. Bringing it under 130 ps at ss would leave a window of about 10 ps each way, because the
+pfd's delay and reset alone take about 120 ps of t_win there.
