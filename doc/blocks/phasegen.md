@@ -25,6 +25,11 @@ while t_win is mostly device delay, so with ss devices and ff passives t_pre - t
 300 ps for t_pre is struck. The two rules in the timing table below are what the canceller needs,
 and they bind.
 
+The loop decks start from initial voltages with uic. From zero volts the Johnson pair gives a
+first S1 of under 200 ps at about 2.6 ns, which the old RC filtered and the two delay cells pass on
+as a runt ref edge, so bench/pll.sp and bench/loop.sp start phasegen in S2 with the reference chain
+at rest (failure note "phasegen: runt reference edge at the start of the loop decks").
+
 cancel_req is registered by a TSPC flop clocked on the rising edge of S2, and the flop's output is
 gated by cancel_req itself in a NAND2 that drives cancel_onb. So cancel_on rises only at the start
 of S2, but falls as soon as cancel_req falls, which gives the logic's loss of lock an immediate
