@@ -159,6 +159,9 @@ def main(argv=None):
     parser.add_argument("--settled", help="folder of a finished settling run (settle.sp and "
                         "settle.dat) to compare with the model, without running the loop")
     parser.add_argument("--folder", help="run folder outside signoff (build/run/loop/CORNER)")
+    parser.add_argument("--check-only", action="store_true",
+                        help="calibration, probe and the ten-cycle transistor check alone, about a "
+                        "fifth of the bench's CPU, to see that the whole deck starts and corrects")
     args = parser.parse_args(argv)
 
     ctx = spice.Context("loop", args.corner)
@@ -184,6 +187,23 @@ def main(argv=None):
 
     split = args.scheme == "split"
     c1 = C1 * ctx.params["cscale"]
+
+    if args.check_only:
+        found = lockrun.probe(ctx, setup)
+        print(f"# probe run: CPU {found.cpu_s:.0f} s, regular reference edges "
+              + " ".join(f"{edge * 1e9:.3f}" for edge in found.ref) + " ns")
+        counts, check_errors, charge, sign_ok, cpu = transistor_check(top.beside(ctx, "check"),
+                                                                      setup, found, c1)
+        print(f"# transistor check: CPU {cpu:.0f} s, count less N {counts.tolist()}, "
+              "phase errors " + " ".join(f"{e:.1f}" for e in check_errors)
+              + f" ps, charge onto C1 {charge * 1e15:.2f} fC")
+        report("check_count_error", int(np.max(np.abs(counts))), "transistor check")
+        report("check_first_ps", check_errors[0], "transistor check")
+        report("check_last_ps", check_errors[-1], "transistor check")
+        report("check_c1_charge_fc", charge * 1e15, "transistor check")
+        report("check_sign_ok", sign_ok, "transistor check")
+        report("bench_cpu_s", spice.cpu_seconds(), "calibration, probe and check")
+        return 0
 
     # Where the whole deck's edges fall, pump off. In the split scheme the model's charge path
     # is fitted beside it, and the ten-cycle transistor check then runs beside the settling

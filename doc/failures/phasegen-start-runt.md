@@ -20,6 +20,6 @@ transistor check from the same calibration (band 11, code 23) then read 24.4, 23
 down to 3.3 ps, with every count right and the charge onto C1 of the right sign (3.22 fC).
 
 ## Run that showed it
-The probe and the transistor check of the loop bench at tt (calibration, preset, probe and check as
-`python3 -m tyrwake.loop` runs them, schematic), with s1 and ref written out, before and after the
-change, and the probe of the old reference delay from the same start for comparison.
+The probe and the transistor check of the loop bench at tt, schematic, before and after the change
+(`python3 -m tyrwake.loop --corner tt --check-only` after it), the probe deck with s1 and ref
+written out, and the probe of the old reference delay from the same start for comparison.
