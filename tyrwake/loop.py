@@ -84,6 +84,22 @@ def transistor_check(ctx, setup, found, c1):
     return counts, errors, drift, charge, sign_ok, cpu
 
 
+def report_check(counts, errors, drift, charge, sign_ok, cpu):
+    print(f"# transistor check: CPU {cpu:.0f} s with its drift run, count less N "
+          f"{counts.tolist()}, phase errors " + " ".join(f"{e:.1f}" for e in errors)
+          + f" ps, drift with the pump off {drift:.2f} ps a cycle, charge onto C1 "
+          f"{charge * 1e15:.2f} fC")
+    report("check_count_error", int(np.max(np.abs(counts))), "transistor check")
+    report("check_first_ps", errors[0], "transistor check")
+    report("check_last_ps", errors[-1], "transistor check")
+    report("check_drift_ps", drift, "pump-off run at the check's preset, per cycle")
+    report("check_correction_ps", measure.loop_correction_ps(errors, drift),
+           "transistor check, the error's change less the drift")
+    report("check_c1_charge_fc", charge * 1e15, "transistor check")
+    report("check_sign_ok", sign_ok, "transistor check")
+    report("check_cpu_s", cpu)
+
+
 def step_errors(ref, fdiv, aligned):
     """Phase error (ps) at every reference edge from the first one after the step on."""
     ref = np.asarray(ref, dtype=float)
@@ -167,6 +183,9 @@ def main(argv=None):
     parser.add_argument("--settled", help="folder of a finished settling run (settle.sp and "
                         "settle.dat) to compare with the model, without running the loop")
     parser.add_argument("--folder", help="run folder outside signoff (build/run/loop/CORNER)")
+    parser.add_argument("--check-only", action="store_true",
+                        help="calibration, probe and the transistor check alone, about half the "
+                        "bench's CPU, to see that the whole deck starts and corrects")
     args = parser.parse_args(argv)
 
     ctx = spice.Context("loop", args.corner)
@@ -192,6 +211,15 @@ def main(argv=None):
 
     split = args.scheme == "split"
     c1 = C1 * ctx.params["cscale"]
+
+    if args.check_only:
+        found = lockrun.probe(ctx, setup)
+        print(f"# probe run: CPU {found.cpu_s:.0f} s, regular reference edges "
+              + " ".join(f"{edge * 1e9:.3f}" for edge in found.ref) + " ns")
+        check = transistor_check(top.beside(ctx, "check"), setup, found, c1)
+        report_check(*check)
+        report("bench_cpu_s", spice.cpu_seconds(), "calibration, probe and check")
+        return 0
 
     # Where the whole deck's edges fall, pump off. In the split scheme the model's charge path
     # is fitted beside it, and the transistor check then runs beside the settling run; each
@@ -233,20 +261,7 @@ def main(argv=None):
     # the model on the same step, and the step on transistors alone
     if split:
         report_agreement(ctx, setup_run, aligned, edges, fitted)
-        counts, check_errors, drift, charge, sign_ok, cpu = check
-        print(f"# transistor check: CPU {cpu:.0f} s with its drift run, count less N "
-              f"{counts.tolist()}, phase errors " + " ".join(f"{e:.1f}" for e in check_errors)
-              + f" ps, drift with the pump off {drift:.2f} ps a cycle, charge onto C1 "
-              f"{charge * 1e15:.2f} fC")
-        report("check_count_error", int(np.max(np.abs(counts))), "transistor check")
-        report("check_first_ps", check_errors[0], "transistor check")
-        report("check_last_ps", check_errors[-1], "transistor check")
-        report("check_drift_ps", drift, "pump-off run at the check's preset, per cycle")
-        report("check_correction_ps", measure.loop_correction_ps(check_errors, drift),
-               "transistor check, the error's change less the drift")
-        report("check_c1_charge_fc", charge * 1e15, "transistor check")
-        report("check_sign_ok", sign_ok, "transistor check")
-        report("check_cpu_s", cpu)
+        report_check(*check)
     report("bench_cpu_s", spice.cpu_seconds(), "every run of this bench, side-by-side runs included")
     return 0
 
