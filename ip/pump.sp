@@ -3,9 +3,8 @@
 
 * bias input and enable
 Nbias ibias ibias vss vss nmos_rvt nfin=4 $ takes the 10 uA from the bias block
-Nbiasoff ibias enb vss vss nmos_rvt nfin=2 $ starves every tail when disabled
-Nenp enb pump_en vdd vdd pmos_rvt nfin=1 $ static, minimum
-Nenn enb pump_en vss vss nmos_rvt nfin=1 $ static, minimum
+Nenp enb pump_en vdd vdd pmos_rvt nfin=2 $ drives 16 pass-gate fins and two holds
+Nenn enb pump_en vss vss nmos_rvt nfin=2 $ drives 16 pass-gate fins and two holds
 
 * unit reference, vdd/2 across Rref
 Rset1 vdd vset {200k*rscale}
@@ -19,7 +18,6 @@ Nref1 xm pr vdd vdd pmos_lvt nfin=2 $ stacked pair, the unit for the trim source
 Nref2 x pr xm vdd pmos_lvt nfin=2 $ stacked pair, the unit for the trim sources
 Rref x vss {174k*rscale}
 Cpr pr vdd {2p*cscale}
-Nproff pr pump_en vdd vdd pmos_lvt nfin=1 $ turns the trim sources off when disabled
 
 * binary trim, half the unit current per weight, stacked like the reference
 Nb0a b0 pr vdd vdd pmos_lvt nfin=1 $ weight 1, half of the reference
@@ -41,26 +39,34 @@ Ns3 d3 icp3 ns vss nmos_slvt nfin=4 $ drop under 20 mV at full bit current
 Ns4 d4 icp4 ns vss nmos_slvt nfin=8 $ drop under 20 mV at full bit current
 Ns5 d5 icp5 ns vss nmos_slvt nfin=16 $ drop under 20 mV at full bit current
 
-* trim stack midpoints pulled down while disabled
-Nbd0 b0 enb vss vss nmos_rvt nfin=1 $ minimum, rvt to keep its leakage off the bit when enabled
-Nbd1 b1 enb vss vss nmos_rvt nfin=1 $ minimum
-Nbd2 b2 enb vss vss nmos_rvt nfin=1 $ minimum
-Nbd3 b3 enb vss vss nmos_rvt nfin=1 $ minimum
-Nbd4 b4 enb vss vss nmos_rvt nfin=1 $ minimum
-Nbd5 b5 enb vss vss nmos_rvt nfin=1 $ minimum
-
 * trim sum, mirrored to the down sources
 Nsum1 ns ns nsm vss nmos_lvt nfin=16 $ stacked pair stands in for twice the gate length
 Nsum2 nsm ns vss vss nmos_lvt nfin=16 $ stacked pair stands in for twice the gate length
 
 * output sources and steering
 Nup su pg vdd vdd pmos_slvt nfin=48 $ stays in saturation at code 63 with out at 0.7 vdd at ss
-Nsuo su upb out vdd pmos_slvt nfin=16 $ about 90 mV drop at code 63
-Nsud su up dum vdd pmos_slvt nfin=16 $ equal to Nsuo
-Nsdo out dn sd vss nmos_slvt nfin=16 $ about 90 mV drop at code 63
-Nsdd dum dnb sd vss nmos_slvt nfin=16 $ equal to Nsdo
+Nsuo su up_out out vdd pmos_slvt nfin=16 $ about 90 mV drop at code 63
+Nsud su up_dum dum vdd pmos_slvt nfin=16 $ equal to Nsuo
+Nsdo out dn_out sd vss nmos_slvt nfin=16 $ about 90 mV drop at code 63
+Nsdd dum dn_dum sd vss nmos_slvt nfin=16 $ equal to Nsdo
 Ndn1 sd ns sdm vss nmos_lvt nfin=32 $ twice Nsum, so Icp is twice the trim sum
 Ndn2 sdm ns vss vss nmos_lvt nfin=32 $ twice Nsum, so Icp is twice the trim sum
+
+* steering inputs, each through a pass gate
+* While disabled the pass gates open and the holds turn both currents into dum. The sources and
+* both bias loops keep running through standby, so the pump is at full current as soon as it wakes.
+Npuo1 up_out pump_en upb vss nmos_slvt nfin=4 $ as wide as the detector's driver, to keep the switch edge
+Npuo2 up_out enb upb vdd pmos_slvt nfin=4 $ as wide as the detector's driver, to keep the switch edge
+Npud1 up_dum pump_en up vss nmos_slvt nfin=4
+Npud2 up_dum enb up vdd pmos_slvt nfin=4
+Npdo1 dn_out pump_en dn vss nmos_slvt nfin=4
+Npdo2 dn_out enb dn vdd pmos_slvt nfin=4
+Npdd1 dn_dum pump_en dnb vss nmos_slvt nfin=4
+Npdd2 dn_dum enb dnb vdd pmos_slvt nfin=4
+Nfuo up_out pump_en vdd vdd pmos_rvt nfin=1 $ holds a static gate, minimum
+Nfud up_dum enb vss vss nmos_rvt nfin=1
+Nfdo dn_out enb vss vss nmos_rvt nfin=1
+Nfdd dn_dum pump_en vdd vdd pmos_rvt nfin=1
 
 * replica at one eighth, its up source set so that it matches down with rep at out
 Nupr sr pg vdd vdd pmos_slvt nfin=6 $ one eighth of Nup
@@ -74,7 +80,6 @@ Nib2 pg out tail_b vss nmos_slvt nfin=8 $ wide slvt pair works down to 0.3 vdd
 Nlb1 lb lb vdd vdd pmos_lvt nfin=2 $ mirror load
 Nlb2 pg lb vdd vdd pmos_lvt nfin=2 $ mirror load
 Cpg pg vdd {2p*cscale}
-Npgoff pg pump_en vdd vdd pmos_lvt nfin=1 $ turns the up sources off when disabled
 
 * dummy node follower
 Ntc tail_c ibias vss vss nmos_rvt nfin=4 $ 10 uA tail, recovers dum within a ns
@@ -120,4 +125,8 @@ Cw_lb lb vss {cwire}
 Cw_tail_c tail_c vss {cwire}
 Cw_lc lc vss {cwire}
 Cw_out out vss {cwire}
+Cw_up_out up_out vss {cwire}
+Cw_up_dum up_dum vss {cwire}
+Cw_dn_out dn_out vss {cwire}
+Cw_dn_dum dn_dum vss {cwire}
 .ends pump

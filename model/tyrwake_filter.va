@@ -7,7 +7,7 @@ module tyrwake_filter(up, dn, s1, s2, s4, cancel_on, pump_en, bias_en,
   inout icp0, icp1, icp2, icp3, icp4, icp5, preset0, preset1, vdd, vss, vctrl, c1;
   electrical up, dn, s1, s2, s4, cancel_on, pump_en, bias_en;
   electrical icp0, icp1, icp2, icp3, icp4, icp5, preset0, preset1, vdd, vss, vctrl, c1;
-  electrical hold, held;
+  electrical hold, held, ready;
 
   // pump: Icp*R of code 0 and of each trim bit, V
   parameter real icpr_zero = 0;
@@ -17,6 +17,8 @@ module tyrwake_filter(up, dn, s1, s2, s4, cancel_on, pump_en, bias_en,
   parameter real icpr_bit3 = 0.256;
   parameter real icpr_bit4 = 0.512;
   parameter real icpr_bit5 = 1.024;
+  // time constant of the pump's start after pump_en rises, s
+  parameter real tstart = 0;
 
   // canceller: long-run share of the net charge that reaches the filter, share of the held
   // charge kept for the next cycle, and the part of each hand-over made in S2
@@ -35,7 +37,7 @@ module tyrwake_filter(up, dn, s1, s2, s4, cancel_on, pump_en, bias_en,
   parameter real ioffset = 0;
 
   real half, icpr, ipump, on, tap, engaged;
-  integer code, preset;
+  integer code, preset, enabled;
 
   analog begin
     half = 0.5*V(vdd, vss);
@@ -48,12 +50,13 @@ module tyrwake_filter(up, dn, s1, s2, s4, cancel_on, pump_en, bias_en,
     if (code % 16 >= 8) icpr = icpr + icpr_bit3;
     if (code % 32 >= 16) icpr = icpr + icpr_bit4;
     if (code >= 32) icpr = icpr + icpr_bit5;
-    // Each source gives out within about 50 mV of its rail, as the pump's own devices do.
-    ipump = 0;
-    if ((V(pump_en, vss) > half) && (V(bias_en, vss) > half))
-      ipump = icpr/r*(V(up, vss)*tanh(max(V(vdd, vctrl), 0)/0.05)
-                      - dn_scale*V(dn, vss)*tanh(max(V(vctrl, vss), 0)/0.05))
-              + (($abstime > 0) ? ioffset : 0);
+    // The pump's gain, ready, follows the enable with a first-order lag of tstart. Each source
+    // gives out within about 50 mV of its rail, as the pump's own devices do.
+    enabled = (V(pump_en, vss) > half) && (V(bias_en, vss) > half);
+    I(ready, vss) <+ tstart*ddt(V(ready, vss)) + V(ready, vss) - enabled;
+    ipump = V(ready, vss)*(icpr/r*(V(up, vss)*tanh(max(V(vdd, vctrl), 0)/0.05)
+                                   - dn_scale*V(dn, vss)*tanh(max(V(vctrl, vss), 0)/0.05))
+                           + (($abstime > 0) ? ioffset : 0));
 
     // Bridge levels: up, dn, s1, s2, s4 and cancel_on swing 0 to 1 V.
     on = (V(cancel_on, vss) > 0.5);

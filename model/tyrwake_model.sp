@@ -7,6 +7,7 @@
 + params: vddn=0.7 vl=0.21 vh=0.49 ks=0 tc=0 tcal=25 phase0=0 approach=0.3
 + icpr_zero=0 icpr_bit0=0.032 icpr_bit1=0.064 icpr_bit2=0.128 icpr_bit3=0.256 icpr_bit4=0.512
 + icpr_bit5=1.024 gc=1 carry=0 share2=0 r=16k cap1=7p cap2=0.15p rpre=300 vinit=0.35 dn_scale=1 ioffset=0
++ tstart=0
 + tpre=240p treset=60p twin=130p tdiv=100p
 + offset_above=0 offset_below=0 offset_high=0 offset_low=0
 + fl0=3.1e+09 fl1=3.177e+09 fl2=3.257e+09 fl3=3.338e+09 fl4=3.422e+09 fl5=3.507e+09 fl6=3.595e+09
@@ -42,6 +43,7 @@ Nfilter up_a dn_a s1_a s2_a s4_a on_a pump_en bias_en icp0 icp1 icp2 icp3 icp4 i
 .model filter tyrwake_filter icpr_zero={icpr_zero} icpr_bit0={icpr_bit0} icpr_bit1={icpr_bit1}
 + icpr_bit2={icpr_bit2} icpr_bit3={icpr_bit3} icpr_bit4={icpr_bit4} icpr_bit5={icpr_bit5}
 + gc={gc} carry={carry} share2={share2} r={r} cap1={cap1} cap2={cap2} rpre={rpre} vinit={vinit} dn_scale={dn_scale} ioffset={ioffset}
++ tstart={tstart}
 
 * window and monitor comparators
 Ncomp vctrl vdd vss above below out_high out_low comp

@@ -341,3 +341,28 @@ def test_pump_fit_swapped_runs_are_refused():
 def test_pump_fit_refuses_a_pump_that_moves_the_wrong_way():
     with pytest.raises(ValueError):
         model.pump_fit((-5e-15, 100e-12), (0.0, 0.0), (5e-15, -100e-12))
+
+
+# pump start after a standby
+
+def test_start_lag_reaches_99_percent_with_the_slower_side():
+    tau = model.start_lag(20e-12, 155e-9)
+    assert tau == pytest.approx(155e-9 / math.log(100))
+    assert 1 - math.exp(-155e-9 / tau) == pytest.approx(0.99)
+
+
+def test_start_lag_of_an_instant_start_is_zero():
+    assert model.start_lag(0.0, 0.0) == 0.0
+
+
+def test_start_lag_refuses_a_missing_or_negative_start():
+    for up, dn in ((float("nan"), 1e-9), (1e-9, float("inf")), (-1e-12, 1e-9)):
+        with pytest.raises(ValueError):
+            model.start_lag(up, dn)
+
+
+def test_fit_params_carry_the_pump_start():
+    fitted = calibration_fit()
+    assert fitted.params(20)["tstart"] == 0.0
+    started = dataclasses.replace(fitted, pump_start=2e-9)
+    assert started.params(20)["tstart"] == 2e-9

@@ -213,6 +213,7 @@ class Fit:
     cpu: dict
     dn_scale: float = 1.0
     ioffset: float = 0.0
+    pump_start: float = 0.0
 
     @property
     def vl(self):
@@ -286,7 +287,8 @@ class Fit:
                   "cap2": C2_FILTER * self.cscale,
                   "vinit": self.v_lock(n) if vinit is None else vinit,
                   "tpre": self.tpre, "treset": self.treset, "twin": T_WIN, "tdiv": self.tdiv,
-                  "dn_scale": self.dn_scale, "ioffset": self.ioffset}
+                  "dn_scale": self.dn_scale, "ioffset": self.ioffset,
+                  "tstart": self.pump_start}
         values.update({f"icpr_bit{bit}": bits[bit + 1] * scale for bit in range(6)})
         values.update({f"fl{band}": f for band, f in enumerate(self.f_low)})
         values.update({f"fh{band}": f for band, f in enumerate(self.f_high)})
@@ -367,6 +369,24 @@ def fit_pump(decks, codes):
         values[code] = found[key]
     bits = [0.0] + [values[1 << bit] for bit in range(6)]
     return bits, values
+
+
+def start_lag(start_up, start_dn):
+    """Time constant of a first-order rise that comes within 1 % of the pump's current when the
+    slower of its two sides does, from each side's time to within 1 % after pump_en."""
+    for name, value in (("up", start_up), ("dn", start_dn)):
+        if not (math.isfinite(value) and value >= 0):
+            raise ValueError(f"the wake deck gave a start of {value} s for {name}")
+    return max(start_up, start_dn) / math.log(100)
+
+
+def fit_wake(decks, code):
+    """The pump's start after a standby at a code, as the time constant of its gain."""
+    found = spice.figures(decks.run("fit_wake", code=code))
+    missing = [name for name in ("start_up_s", "start_dn_s") if name not in found]
+    if missing:
+        raise ValueError(f"the wake deck gave no {', '.join(missing)}")
+    return start_lag(found["start_up_s"], found["start_dn_s"])
 
 
 def slot_burst(t, i, starts, width=0.5e-9):
@@ -564,8 +584,12 @@ def fit(ctx):
     codes = {n: trim_code(n, kvcos[n]) for n in RATIOS}
     bypass_codes = {round(code * GC_DESIGN) for code in codes.values()}
 
-    ((bits, code_values), cpu["pump"]), (charge, cpu["charge"]) = spice.parallel(
-        lambda: timed(fit_pump, decks.beside("pump"), set(codes.values()) | bypass_codes),
+    # the pump's start after a standby follows its static codes in the same folder
+    def pump_decks(side):
+        return fit_pump(side, set(codes.values()) | bypass_codes), fit_wake(side, codes[20])
+
+    (((bits, code_values), pump_start), cpu["pump"]), (charge, cpu["charge"]) = spice.parallel(
+        lambda: timed(pump_decks, decks.beside("pump")),
         lambda: timed(fit_charge, decks, codes[20]))
 
     static = code_values[codes[20]]
@@ -577,7 +601,7 @@ def fit(ctx):
                gc=charge["gc"], carry=charge["carry"], share2=charge["share2"],
                treset=charge["treset"], tpre=charge["tpre"], tdiv=tdiv,
                offset=charge["offset"], cpu=cpu, dn_scale=charge["dn_scale"],
-               ioffset=charge["q0"] * FREF)
+               ioffset=charge["q0"] * FREF, pump_start=pump_start)
 
 
 # The settling run's behavioural divider has no retiming stage, so a fit against it takes
@@ -988,7 +1012,7 @@ def print_fit(fitted):
     print(f"# pulse efficiency {fitted.efficiency:.3f} at {fitted.offset * 1e12:.1f} ps, "
           f"dn over up {fitted.dn_scale:.3f}, charge at zero error "
           f"{fitted.ioffset / FREF * 1e15:.3f} fC, g_c {fitted.gc:.3f}, carry {fitted.carry:.3f}, "
-          f"share in S2 {fitted.share2:.3f}")
+          f"share in S2 {fitted.share2:.3f}, pump start {fitted.pump_start * 1e9:.3f} ns")
     print(f"# reset {fitted.treset * 1e12:.1f} ps, t_pre {fitted.tpre * 1e12:.1f} ps, "
           f"divider delay {fitted.tdiv * 1e12:.1f} ps, transfer delay {fitted.td * 1e9:.2f} ns")
     for name, seconds in fitted.cpu.items():

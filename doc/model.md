@@ -44,7 +44,7 @@ through a dac_bridge or through resistors. Every output swings from 0 to vddn. c
 | cancel_req | in | registered at the start of S2, then drives cancel_on |
 | bias_en | in | low stops the ring and the pump |
 | ring_en | in | low holds the divided phase where it is, high runs it on at once |
-| pump_en | in | low leaves the filter floating |
+| pump_en | in | low leaves the filter floating; the pump's gain follows it with a first-order lag of tstart |
 | preset0, preset1 | in | 01 vl, 10 vm, 11 vh, 00 released, joining vctrl and the C1 node to the tap through rpre |
 | band0..band4 | in | band code, band4 the most significant |
 | icp0..icp5 | in | pump trim code, icp5 the most significant |
@@ -68,6 +68,7 @@ through a dac_bridge or through resistors. Every output swings from 0 to vddn. c
 | tc, tcal | 1/K, °C | relative drift of the frequency with temperature, and the table's temperature | ring deck |
 | phase0 | cycles | divided phase at time 0 | the run |
 | icpr_zero, icpr_bit0..icpr_bit5 | V | Icp*R of code 0 and of each trim bit, as the loop sees it | pump and charge-path decks |
+| tstart | s | time constant of the pump's start after pump_en rises | pump wake deck |
 | gc | | long-run share of the net pump charge that reaches the filter | charge-path deck |
 | carry | | share of the held charge that waits for the next cycle | charge-path deck |
 | share2 | | part of each hand-over made in S2 (the rest in S4) | charge-path deck |
@@ -83,6 +84,14 @@ copied in S1, brought down to carry times itself in S2, and gc·(1 - carry) of t
 vctrl in S2 (share2) and S4. In bypass the pump drives vctrl directly, and the logic sets its own
 bypass code (icp·g_c). The pump gives out within about 50 mV of either rail.
 
+The pump starts as a first-order rise of its gain after pump_en, tstart·dg/dt = en - g, where en is
+1 while pump_en and bias_en are high and g multiplies the pump current. The wake deck gives the
+time that the slower of up and dn takes to reach 99 % of its current, and tstart is that time over
+ln 100, so the model reaches 99 % at the same moment. Since the pump keeps its bias loops running
+in standby, the deck measures under 35 ps at every corner and tstart comes out at a few
+picoseconds. Before that change the same start took about 160 ns at tt, which the model left out
+(design review, finding 28).
+
 Two details keep the edges exact. OpenVAF's `$bound_step` shrinks the step towards each rising
 edge of the divided phase and towards each crossing of clk500 (tyrwake_edge), so the XSPICE
 bridges place both within 0.2 ps. Without it the phase error carried a 1.5 ps pattern from the
@@ -95,7 +104,7 @@ aims each step 0.2 ps past the edge and places it within about 1 ps with a third
 
 ## Fitting
 
-The bench runs five plain decks under model/, each with its parameters at the top, through the
+The bench runs six plain decks under model/, each with its parameters at the top, through the
 cells that signoff hands over. Each feeds clocks and controls through 1 kOhm or a kit inverter
 with 20 ps edges and loads the blocks with their next stage.
 
@@ -103,6 +112,7 @@ with 20 ps edges and loads the blocks with their next stage.
 |---|---|---|
 | fit_ring.sp | bias, ring, eight band banks, buffers and tap loads | lane0's frequency at a sequence of (band, vctrl, supply) points in one transient |
 | fit_pump.sp | bias, pump | static Icp*R (R = 16 kOhm·rscale) of each trim bit and of each code the trim picks |
+| fit_wake.sp | bias, pump | up and dn current into a held output after pump_en rises from the disabled operating point, at the N = 20 code |
 | fit_start.sp | bias, PFD, pump, canceller, filter | operating point with the clocks idle, the starting state of the next deck |
 | fit_charge.sp | bias, phasegen, PFD, pump, canceller, filter | fdiv about 85 ps behind ref every cycle, canceller in bypass and then on; then in bypass with the inputs level and with fdiv about 90 ps ahead |
 | fit_divider.sp | buffer, divider at N = 20 from 5 GHz, PFD load | divider delay, from the tap's edge to fdiv, modulo the input period |

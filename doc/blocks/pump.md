@@ -23,11 +23,16 @@ the replica, so they match at every output voltage the amplifier can follow. The
 wide slvt input pairs, which keep the tail in saturation down to about 0.3 vdd. pg and pr carry
 2 pF each, to vdd, which makes them the dominant poles of the two loops.
 
-pump_en low pulls the bias diode to vss, which starves all three amplifiers, and pulls pr and pg
-to vdd. The trim sum then falls to zero, every source is off and out floats. A one-fin nMOS on
-each trim stack's midpoint (b0 to b5) pulls it to vss while the pump is disabled. Without them
-those six nodes sat between two off pMOS with almost no conductance, and at -40 C no operating
-point could be found for any deck with the pump disabled.
+The bias loops run whether or not the pump is enabled, and pump_en only steers. Each of the four
+steering inputs reaches its switch through a pass gate (4 + 4 slvt fins, as wide as the detector's
+driver). With pump_en low the pass gates open and a one-fin hold on each switch gate turns both the
+up and the dn current into dum, so out floats and sees neither source, while the sources, pr and pg
+stay where they are in operation. At wake the pump therefore gives its full current as soon as the
+pass gates close, within about 35 ps of pump_en at every corner. The cost is standby power, because
+the pump draws its operating current in standby too (155 uW at code 63 at tt, 199 uW at ff).
+Earlier the disable starved the bias loops and pulled pr and pg to vdd, and the pump then needed
+about 160 ns at tt and over 300 ns at slow-cold to come back (see the failure note on the pump's
+standby bias).
 
 ## Ports
 
@@ -36,12 +41,12 @@ point could be found for any deck with the pump disabled.
 | up, upb | in | up pulse and its complement from the PFD |
 | dn, dnb | in | down pulse and its complement |
 | icp0 .. icp5 | in | trim code, binary, icp5 the most significant |
-| pump_en | in | high enables, low leaves out floating |
+| pump_en | in | high enables; low turns both currents into dum and leaves out floating |
 | out | out | pump output, to the canceller's pump_out |
 | ibias | in | about 10 uA sourced by the bias block into the pump's diode |
 | vdd, vss | supply | |
 
-The block has 61 transistors, four resistors and three capacitors (2 pF on pr and pg, 100 fF on
+The block has 64 transistors, four resistors and three capacitors (2 pF on pr and pg, 100 fF on
 dum), not counting the wire loads.
 
 ## Bench
@@ -58,6 +63,27 @@ smaller of the two currents as a share of the same code's current at vdd/2. Code
 plain names (mismatch_0p5_pct), and the other two carry the code (code63_mismatch_0p5_pct).
 mismatch_worst_pct is the largest mismatch over the three codes and still_sources_least_pct the
 smallest share at 0.2 or 0.8 vdd.
+
+## Wake bench
+
+bench/pump_wake.sp (`make bench-pump_wake CORNER=...`) wakes the pump from standby. The deck has
+the bias block itself, since its current falls to about 6.7 uA at slow-cold, and gives the pump a
+supply source of its own. The operating point is taken with pump_en low, which is the pump after
+a standby of any length. pump_en then rises at 1 ns, through 1 kOhm with a 20 ps edge, and falls
+again 40 ns later. Out is held at vdd/2, and either up or dn is held high through two inverters
+for the whole run, as the detector holds up while the ring is stopped. Each code (28 and 63) runs
+once with up held and once with dn held.
+
+| Figure | Meaning |
+|---|---|
+| wake_up_ns, wake_dn_ns | from pump_en crossing vdd/2 at the pump to the first time the current into out reaches 99 % of its mean over the last 2 ns before the disable |
+| wake_up_ua, wake_dn_ua | that mean |
+| disable_up_fc, disable_dn_fc | charge into out from pump_en falling to the end of the run, 20 ns later |
+| disabled_up_na, disabled_dn_na | current into out over the last 5 ns |
+| standby_uw | the pump's own supply power over the last 5 ns of the up run |
+
+Figures for code 63 carry its prefix (code63_wake_up_ns). The start that the bench measures is
+what the model bench's own wake deck (model/fit_wake.sp) measures at the N = 20 code.
 
 ## Measured figures
 

@@ -27,3 +27,8 @@ shunt that it had carried for this case.
 `python3 -m tyrwake.block filter --corner ff` before the change, then operating points of the
 disabled pump alone at ff and slow-cold, with 1 GOhm shunts on groups of nodes, and the filter
 bench at ff after it.
+
+## Later
+The pull-downs went again when the pump started to keep its bias loops running in standby (failure
+note "pump: bias loops collapsed in standby, slow start at wake"). pr then stays at its operating
+value whatever pump_en is, so the b nodes always sit between two conducting devices.
