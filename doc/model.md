@@ -88,7 +88,7 @@ The pump starts as a first-order rise of its gain after pump_en, tstart·dg/dt =
 1 while pump_en and bias_en are high and g multiplies the pump current. The wake deck gives the
 time that the slower of up and dn takes to reach 99 % of its current, and tstart is that time over
 ln 100, so the model reaches 99 % at the same moment. Since the pump keeps its bias loops running
-in standby, the deck measures under 35 ps at every corner and tstart comes out at a few
+in standby, the deck measures under 25 ps at every corner and tstart comes out at a few
 picoseconds. Before that change the same start took about 160 ns at tt, which the model left out
 (design review, finding 28).
 

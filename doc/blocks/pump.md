@@ -27,12 +27,12 @@ The bias loops run whether or not the pump is enabled, and pump_en only steers. 
 steering inputs reaches its switch through a pass gate (4 + 4 slvt fins, as wide as the detector's
 driver). With pump_en low the pass gates open and a one-fin hold on each switch gate turns both the
 up and the dn current into dum, so out floats and sees neither source, while the sources, pr and pg
-stay where they are in operation. At wake the pump therefore gives its full current as soon as the
-pass gates close, within about 35 ps of pump_en at every corner. The cost is standby power, because
-the pump draws its operating current in standby too (155 uW at code 63 at tt, 199 uW at ff).
+stay where they are in operation. The dum follower only has to hold the difference of the two currents.
+At wake the pump gives its full current as soon as the pass gates close, and the cost is standby
+power, because the pump draws its operating current in standby too (see the wake figures below).
 Earlier the disable starved the bias loops and pulled pr and pg to vdd, and the pump then needed
-about 160 ns at tt and over 300 ns at slow-cold to come back (see the failure note on the pump's
-standby bias).
+160 ns at tt and 341 ns at slow-cold to come back (see the failure note on the pump's standby
+bias).
 
 ## Ports
 
@@ -87,7 +87,7 @@ what the model bench's own wake deck (model/fit_wake.sp) measures at the N = 20 
 
 ## Measured figures
 
-Schematic figures. The tt, ss and ff columns come from `python3 -m tyrwake.block pump --corner CORNER`. The crossings ran the same deck with the ss or ff models and passives at 0.665 V, at -40 C (slow-cold) and 125 C (fast-hot). The bench prints every code, and the table holds a subset.
+Schematic figures. The tt, ss and ff columns come from `python3 -m tyrwake.block pump --corner CORNER`. The crossings ran the same deck with the ss or ff models and passives at 0.665 V, at -40 C (slow-cold) and 125 C (fast-hot). The bench prints every code, and the table holds a subset. The tt, ss and ff columns are from the pump with pass gates and its bias kept in standby. The pump before that change, run again beside it, differed by at most 0.64 mV in Icp*R and 0.02 points in any mismatch or share, both at ss. The fast-hot column is from the pump before the change.
 
 | Figure | tt | ss | ff | fast-hot |
 |---|---|---|---|---|
@@ -96,33 +96,66 @@ Schematic figures. The tt, ss and ff columns come from `python3 -m tyrwake.block
 | Icp*R, code 7 (V) | 0.235 | 0.224 | 0.249 | 0.228 |
 | Icp*R, code 14 (V) | 0.460 | 0.437 | 0.487 | 0.443 |
 | Icp*R, code 21 (V) | 0.681 | 0.645 | 0.722 | 0.651 |
-| Icp*R, code 28 (V) | 0.900 | 0.848 | 0.954 | 0.857 |
-| Icp*R, code 35 (V) | 1.115 | 1.049 | 1.183 | 1.061 |
+| Icp*R, code 28 (V) | 0.900 | 0.849 | 0.954 | 0.857 |
+| Icp*R, code 35 (V) | 1.115 | 1.050 | 1.183 | 1.061 |
 | Icp*R, code 42 (V) | 1.328 | 1.247 | 1.409 | 1.261 |
-| Icp*R, code 49 (V) | 1.538 | 1.441 | 1.632 | 1.458 |
-| Icp*R, code 56 (V) | 1.746 | 1.631 | 1.853 | 1.651 |
-| Icp*R, code 63 (V) | 1.951 | 1.817 | 2.072 | 1.841 |
-| mismatch_0p3_pct | -0.05 | 0.17 | -0.01 | 0.57 |
-| mismatch_0p5_pct | -0.11 | 0.21 | -0.04 | 0.42 |
-| mismatch_0p7_pct | 0.07 | 1.19 | -0.07 | 1.09 |
-| code14_mismatch_0p3_pct | -0.12 | 0.20 | -0.19 | -0.03 |
-| code14_mismatch_0p7_pct | 0.28 | 1.40 | -0.05 | 1.79 |
-| code63_mismatch_0p3_pct | -0.01 | 0.31 | -0.03 | 0.35 |
-| code63_mismatch_0p7_pct | 0.06 | -0.13 | -0.01 | -0.04 |
-| mismatch_worst_pct | 0.28 | 1.40 | 0.19 | 1.79 |
+| Icp*R, code 49 (V) | 1.538 | 1.442 | 1.632 | 1.458 |
+| Icp*R, code 56 (V) | 1.746 | 1.632 | 1.853 | 1.651 |
+| Icp*R, code 63 (V) | 1.951 | 1.818 | 2.072 | 1.841 |
+| mismatch_0p3_pct | -0.05 | 0.18 | -0.01 | 0.57 |
+| mismatch_0p5_pct | -0.12 | 0.22 | -0.04 | 0.42 |
+| mismatch_0p7_pct | 0.07 | 1.20 | -0.08 | 1.09 |
+| code14_mismatch_0p3_pct | -0.12 | 0.21 | -0.19 | -0.03 |
+| code14_mismatch_0p7_pct | 0.28 | 1.41 | -0.05 | 1.79 |
+| code63_mismatch_0p3_pct | -0.01 | 0.33 | -0.03 | 0.35 |
+| code63_mismatch_0p7_pct | 0.06 | -0.11 | -0.01 | -0.04 |
+| mismatch_worst_pct | 0.28 | 1.41 | 0.19 | 1.79 |
 | still_sources_0p2_pct | 91 | 87 | 92 | 87 |
 | still_sources_0p8_pct | 102 | 102 | 103 | 103 |
 | code63_still_sources_0p2_pct | 82 | 73 | 86 | 74 |
 | code63_still_sources_0p8_pct | 101 | 90 | 102 | 94 |
 | still_sources_least_pct | 82 | 73 | 86 | 74 |
 | up current, code 28 at 0.5 vdd (uA) | 56.2 | 46.2 | 70.1 | 63.2 |
-| up current, code 63 at 0.5 vdd (uA) | 121.9 | 98.8 | 152.3 | 135.4 |
-| CPU of the run (s) | 331 | 299 | 319 | 266 |
+| up current, code 63 at 0.5 vdd (uA) | 121.9 | 98.9 | 152.3 | 135.4 |
+| CPU of the run (s) | 293 | 269 | 313 | 266 |
 
-At tt, Icp*R is 0.900 V at code 28. It follows vdd as intended (0.848 V at ss with 0.665 V and 0.954 V at ff with 0.735 V), and the resistor spread does not show. The codes are not exactly proportional, because the trim sum's diode voltage rises with the code while the drains of the sources it sets do not, so the model should read Icp*R per code (icpr_codeK_v) rather than scale code 28.
+At tt, Icp*R is 0.900 V at code 28. It follows vdd as intended (0.849 V at ss with 0.665 V and 0.954 V at ff with 0.735 V), and the resistor spread does not show. The codes are not exactly proportional, because the trim sum's diode voltage rises with the code while the drains of the sources it sets do not, so the model should read Icp*R per code (icpr_codeK_v) rather than scale code 28.
 
 Over 0.3 to 0.7 vdd and codes 14, 28 and 63, up and down stay within 1.79 % of each other (the worst is at fast-hot), against 5 %. At 0.2 and 0.8 vdd both sides still deliver at least 73 % of their mid-rail current (least at ss).
 
-A disabled pump is not off at once. pg and pr are pulled to vdd by one-fin devices against 2 pF each, so the up sources keep conducting for tens of nanoseconds after pump_en falls. Wider pull-ups would cut that to a few nanoseconds, and have not been tried yet.
+### Wake
 
-Not run: slow-cold, the doubled wire load (cwire = 0.3 fF), mismatch.
+Schematic figures from `make bench-pump_wake CORNER=C` (`python3 -m tyrwake.block pump_wake --corner C`) at tt, ss, ff and slow-cold (ss models and passives, 0.665 V, -40 C). Each run took 12 to 15 s of CPU.
+
+| Figure | tt | ss | ff | slow-cold |
+|---|---|---|---|---|
+| wake_up_ns, code 28 | 0.014 | 0.022 | 0.008 | 0.013 |
+| wake_dn_ns, code 28 | 0.015 | 0.021 | 0.010 | 0.018 |
+| code63_wake_up_ns | 0.015 | 0.024 | 0.010 | 0.015 |
+| code63_wake_dn_ns | 0.018 | 0.024 | 0.012 | 0.020 |
+| wake_up_ua, code 28 | 56.37 | 46.37 | 70.24 | 45.58 |
+| disable_up_fc, code 28 | 1.09 | 1.24 | 1.08 | 0.87 |
+| disable_dn_fc, code 28 | -1.26 | -1.26 | -1.26 | -1.19 |
+| code63_disable_up_fc | 2.14 | 2.37 | 2.12 | 1.75 |
+| code63_disable_dn_fc | -2.67 | -2.73 | -2.68 | -2.48 |
+| code63_disabled_up_na | -0.005 | 0.62 | -0.009 | -0.003 |
+| standby_uw, code 28 | 79.4 | 65.1 | 100.0 | 59.0 |
+| code63_standby_uw | 154.9 | 123.2 | 199.0 | 117.1 |
+
+The pump reaches 99 % of its current within 25 ps of pump_en at every corner, which is the pass gates' and switches' own delay. A disable lets at most 2.7 fC reach out, the current that flows while the switch gate turns, and after that under 1 nA. Standby now costs the pump's operating power, at most 0.2 mW (code 63 at ff), where the old pump drew 1.6 to 29 uW.
+
+The same bench on the pump before the change, with pump_en held high for 300 ns (1 us at slow-cold, code 28 only), gave these starts and disable charges. They are the failure note's figures.
+
+| Figure | tt | ss | ff | slow-cold |
+|---|---|---|---|---|
+| wake_up_ns, code 28 | 160.4 | 170.2 | 180.5 | 340.8 |
+| wake_dn_ns, code 28 | 159.3 | 168.4 | 148.6 | 293.1 |
+| code63_wake_up_ns | 168.7 | 171.2 | 191.1 | |
+| disable_up_fc, code 28 | 225 | 447 | 122 | 172 |
+| code63_disable_up_fc | 542 | 986 | 308 | |
+
+Note that the old disable figures stop 20 ns after pump_en falls, when the up source was still giving 0.9 uA (tt) and 11 uA (ss) at code 28.
+
+The detector's bench at tt (`python3 -m tyrwake.block pfd --corner tt`), which drives this pump, gave a gain of 0.0576 fC/ps against 0.0574 before the change, -0.025 fC at zero offset against -0.050, and a reset delay of 54.6 against 54.9 ps. The skew between the detector's true and complement outputs went from 1.37 to 0.85 ps.
+
+Not run: the main bench at slow-cold, the doubled wire load (cwire = 0.3 fF), mismatch; the wake bench at fast-hot and with mismatch; the detector's bench at ss and ff with this pump.

@@ -9,10 +9,10 @@ its final value this long after pump_en rose (code 28):
 
 | Corner | up (ns) | dn (ns) |
 |---|---|---|
-| tt | 160.6 | 163.3 |
-| ss | 173.3 | 174.8 |
-| ff | 180.5 | 150.9 |
-| slow-cold | 340.8 | 297.6 |
+| tt | 160.4 | 159.3 |
+| ss | 170.2 | 168.4 |
+| ff | 180.5 | 148.6 |
+| slow-cold | 340.8 | 293.1 |
 
 A disable was slow as well. After pump_en fell with up held high, 225 fC (tt), 447 fC (ss) and
 122 fC (ff) reached the output in the next 20 ns at code 28, and at code 63 the up source still
@@ -21,8 +21,8 @@ gave 1.9 uA at tt and 23.5 uA at ss at the end of that window.
 ## Cause
 pump_en low pulled the bias diode to vss, which starved the three amplifiers, and pulled pr and pg,
 each with its 2 pF dominant-pole capacitor, to vdd. At wake the 5 uA tails slewed those two nodes
-back at about 2.5 mV/ns, and at slow-cold the bias block gives only about 6.7 uA, so the slew is
-slower still. On the way down only one-fin pull-ups acted against the same 2 pF, so pg took tens
+back at about 2.5 mV/ns, and at slow-cold, where the pump's bias is only about 6.7 uA (design
+review, finding 28), slower still. On the way down only one-fin pull-ups acted against the same 2 pF, so pg took tens
 of nanoseconds to turn the up sources off.
 
 ## Fix
@@ -31,10 +31,10 @@ inputs reaches its switch through a pass gate, and while the pump is disabled th
 open and a one-fin hold on each switch gate turns both the up and the dn current into dum. The
 sources, pr and pg then stay where they are in operation, and out sees neither source. The
 diode's pull-down, the pr and pg pull-ups and the six trim-stack pull-downs went, since nothing
-is left floating when the bias runs. In the same bench the new pump reaches 99 % within 35 ps of
-pump_en at every corner and at slow-cold, and a disable lets 0.9 to 2.9 fC reach out (see the pump
-block note). Standby now costs the pump's operating current, for example 79 uW at code 28 and
-155 uW at code 63 at tt.
+is left floating when the bias runs. In the same bench the new pump reaches 99 % within 25 ps of
+pump_en at tt, ss, ff and slow-cold, and a disable lets 0.9 to 2.7 fC reach out (see the pump
+block note). Standby now costs the pump's operating power, 79 uW at code 28 and 155 uW at code 63
+at tt, and 199 uW at code 63 at ff.
 
 ## Run that showed it
 `make bench-pump_wake CORNER=C` (`python3 -m tyrwake.block pump_wake --corner C`), schematic, on
