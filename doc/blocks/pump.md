@@ -67,8 +67,8 @@ smallest share at 0.2 or 0.8 vdd.
 ## Wake bench
 
 bench/pump_wake.sp (`make bench-pump_wake CORNER=...`) wakes the pump from standby. The deck has
-the bias block itself, since its current falls to about 6.7 uA at slow-cold, and gives the pump a
-supply source of its own. The operating point is taken with pump_en low, which is the pump after
+the bias block itself, whose current falls to about 6.7 uA at slow-cold (design review, finding
+28), and gives the pump a supply source of its own. The operating point is taken with pump_en low, which is the pump after
 a standby of any length. pump_en then rises at 1 ns, through 1 kOhm with a 20 ps edge, and falls
 again 40 ns later. Out is held at vdd/2, and either up or dn is held high through two inverters
 for the whole run, as the detector holds up while the ring is stopped. Each code (28 and 63) runs
@@ -87,7 +87,7 @@ what the model bench's own wake deck (model/fit_wake.sp) measures at the N = 20 
 
 ## Measured figures
 
-Schematic figures. The tt, ss and ff columns come from `python3 -m tyrwake.block pump --corner CORNER`. The crossings ran the same deck with the ss or ff models and passives at 0.665 V, at -40 C (slow-cold) and 125 C (fast-hot). The bench prints every code, and the table holds a subset. The tt, ss and ff columns are from the pump with pass gates and its bias kept in standby. The pump before that change, run again beside it, differed by at most 0.64 mV in Icp*R and 0.02 points in any mismatch or share, both at ss. The fast-hot column is from the pump before the change.
+Schematic figures. The tt, ss and ff columns come from `python3 -m tyrwake.block pump --corner CORNER`. The crossings ran the same deck with the ss or ff models and passives at 0.665 V, at -40 C (slow-cold) and 125 C (fast-hot). The bench prints every code, and the table holds a subset. The tt, ss and ff columns are from the pump with pass gates and its bias kept in standby (`make bench-pump CORNER=...`). The pump before that change, run again beside it, differed by at most 0.64 mV in Icp*R and 0.02 points in any mismatch or share, both at ss. The fast-hot column is from the pump before the change.
 
 | Figure | tt | ss | ff | fast-hot |
 |---|---|---|---|---|
@@ -142,7 +142,7 @@ Schematic figures from `make bench-pump_wake CORNER=C` (`python3 -m tyrwake.bloc
 | standby_uw, code 28 | 79.4 | 65.1 | 100.0 | 59.0 |
 | code63_standby_uw | 154.9 | 123.2 | 199.0 | 117.1 |
 
-The pump reaches 99 % of its current within 25 ps of pump_en at every corner, which is the pass gates' and switches' own delay. A disable lets at most 2.7 fC reach out, the current that flows while the switch gate turns, and after that under 1 nA. Standby now costs the pump's operating power, at most 0.2 mW (code 63 at ff), where the old pump drew 1.6 to 29 uW.
+The pump reaches 99 % of its current within 25 ps of pump_en at every corner, which is the pass gates' and switches' own delay. A disable lets at most 2.7 fC reach out, the current that flows while the switch gate turns, and after that under 1 nA. Standby now costs the pump's operating power, at most 0.2 mW (code 63 at ff), where the old pump drew 1.6 to 29 uW in the same window.
 
 The same bench on the pump before the change, with pump_en held high for 300 ns (1 us at slow-cold, code 28 only), gave these starts and disable charges. They are the failure note's figures.
 
@@ -158,4 +158,14 @@ Note that the old disable figures stop 20 ns after pump_en falls, when the up so
 
 The detector's bench at tt (`python3 -m tyrwake.block pfd --corner tt`), which drives this pump, gave a gain of 0.0576 fC/ps against 0.0574 before the change, -0.025 fC at zero offset against -0.050, and a reset delay of 54.6 against 54.9 ps. The skew between the detector's true and complement outputs went from 1.37 to 0.85 ps.
 
-Not run: the main bench at slow-cold, the doubled wire load (cwire = 0.3 fF), mismatch; the wake bench at fast-hot and with mismatch; the detector's bench at ss and ff with this pump.
+The canceller's bench at tt (`python3 -m tyrwake.block canceller --corner tt`) drives the pump
+through two-fin rvt inverters, which the pass gates load more than the detector's four-fin slvt
+driver does. There the balanced pulses left -3.02 fC over ten cycles in bypass against -1.92 fC
+before the change, and the bypass ripple grew from 1.29 to 2.04 mV (canceller on, 0.78 to
+1.48 mV). g_c stayed at 0.975. Pass gates of 2 + 2 fins gave -2.70 fC there, and of 8 + 8 fins
+-3.61 fC, while with the detector driving, 2 + 2 fins left -0.031 fC at zero offset against
+-0.025 fC for 4 + 4. We kept 4 + 4, which suits the detector that drives the pump in the loop.
+
+The detector's bench at ss and ff found its operating point and gave gains of 0.0477 and 0.0713 fC/ps with this pump. The filter bench at ff, whose disabled pump loads vctrl, found its operating point and gave the figures of its own block note (settle_ns 8.1, release_step_mv -0.04).
+
+Not run: the main bench at slow-cold, the doubled wire load (cwire = 0.3 fF), mismatch; the wake bench at fast-hot and with mismatch; the canceller bench at ss and ff with this pump.
