@@ -227,6 +227,26 @@ loop in bypass. Lock is the 32nd consecutive reference edge with in_window high.
 cancel_req one cycle after its lock, which gives wake_ppm over the last ten cycles before 1 us.
 The logic itself is not in this run; its own bench closes the loop around this model.
 
+After the pump began to keep its bias in standby, the model bench ran outside sign-off at each
+corner (`python3 -m tyrwake.model --corner C`, schematic blocks, one bench a core). Before the
+change the same command at tt gave wake_ns 440.5, as the last clean-clone sign-off run did.
+
+| Figure | tt before | tt | ss | ff |
+|---|---|---|---|---|
+| pump start tstart (ns) | | 0.003 | 0.005 | 0.002 |
+| wake_ns | 440.5 | 436.5 | 520.5 | 376.4 |
+| wake_ppm | 13.64 | 12.36 | 9.41 | 5.49 |
+| bw_min_mhz, bw_max_mhz | 12.16, 12.41 | 11.89, 12.13 | 10.77, 11.05 | 13.02, 13.60 |
+| peaking_db | 1.14 | 1.15 | 1.01 | 1.35 |
+| step_difference_pct | 11.72 | 15.95 | 14.04 | 12.41 |
+| dn over up gain, g_c | 1.027, 1.052 | 1.052, 1.035 | 1.036, 1.034 | 1.038, 1.096 |
+| CPU of the bench (s) | 244 | 241 | 253 | 292 |
+
+The fitted start is a few picoseconds, so wake_time now holds the pump's start and is not longer
+for it. The 4 ns that tt gained is one reference cycle of the N = 20 wake. It comes with the
+charge path's fit, in which the pass gates moved dn over up from 1.027 to 1.052 and g_c from 1.052
+to 1.035.
+
 ## Drift of a kept band
 
 Design review, finding 9: a band calibrated at one end of the supply and temperature range must
