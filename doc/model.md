@@ -334,4 +334,6 @@ look at out_high and out_low. The crossings (slow-cold, fast-hot) were not run t
 bench. The divider delay is taken modulo the input period, which is all the loop sees. The model
 bench has not yet run under signoff itself, only through Context outside it. The loop bench's
 comparison ran outside signoff (`--folder`), at tt and ss as the whole bench and at ff without
-the transistor check. It was not run at the crossings, nor at N other than 20.
+the transistor check. It was not run at the crossings, nor at N other than 20. The model bench's
+runs with the fitted pump start were outside sign-off as well, and the pump's start was not fitted
+at the crossings.
