@@ -23,8 +23,8 @@ BUILD = spice.ROOT / "build" / "crossings"
 # The sweep takes over two hours of CPU, so it runs the benches in the order in which a sweep
 # that is stopped early still answers the most: the cheap ones and the ring's range first, then
 # the lock window for phasegen's timing rows, and the longest benches last.
-BENCHES = ["phasegen", "pfd", "ring", "bands", "lockwin", "filter", "bias", "divider",
-           "canceller", "pump", "wincomp"]
+BENCHES = ["phasegen", "pfd", "pump_wake", "ring", "bands", "lockwin", "filter", "bias",
+           "divider", "canceller", "pump", "wincomp"]
 
 BLOCKS = {"bands": "ring, bandbank", "ring": "ring, buffer"}
 
@@ -111,6 +111,9 @@ TARGETS = [
     Target("pump", "pump.still_sources_least_pct", None, None, "%",
            "pump block note, Measured figures"),
     Target("pump", "pump.icpr_code28_v", None, None, "V", "pump block note, Measured figures"),
+    Target("pump", "pump_wake.wake_up_ns", None, None, "ns", "pump block note, Wake"),
+    Target("pump", "pump_wake.wake_dn_ns", None, None, "ns", "pump block note, Wake"),
+    Target("pump", "pump_wake.code63_disable_up_fc", None, None, "fC", "pump block note, Wake"),
 
     Target("wincomp", "wincomp.offset_above_mv", -70, 70, "mV", "wincomp block note, Bench"),
     Target("wincomp", "wincomp.offset_below_mv", -70, 70, "mV", "wincomp block note, Bench"),
