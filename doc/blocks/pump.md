@@ -166,6 +166,26 @@ before the change, and the bypass ripple grew from 1.29 to 2.04 mV (canceller on
 -3.61 fC, while with the detector driving, 2 + 2 fins left -0.031 fC at zero offset against
 -0.025 fC for 4 + 4. We kept 4 + 4, which suits the detector that drives the pump in the loop.
 
+The spur bench (`python3 -m tyrwake.spur --corner C`, whole transistor deck, schematic) ran at tt
+with the pump before and after the change, and at ff after it.
+
+| Figure | tt before | tt | ff |
+|---|---|---|---|
+| spur_dbc, canceller on | -73.96 | -73.46 | -74.24 |
+| spur_off_dbc, canceller off | -67.87 | -75.48 | -65.47 |
+| spur2_dbc, 500 MHz, canceller on | -73.87 | -77.15 | -97.62 |
+| cancel_gain_db | 6.09 | -2.02 | 8.77 |
+| crosscheck_db | 0.95 | 0.53 | 4.18 |
+| phase_error_ps | 1.26 | 2.32 | 0.87 |
+| power_mw | 3.293 | 3.293 | 4.026 |
+| CPU of the bench (s) | 573 | 598 | 990 |
+
+The whole deck ran through at ff, so the pass gates did not bring back the step stalls of the
+failure note on the whole deck at ff. Every spur row holds with margin. The spur with the canceller
+off fell by 7.6 dB at tt, as the detector's bench foretold with its smaller charge at zero offset,
+and the canceller now gains nothing there. At ff the crosscheck of the two spur figures is 4.18 dB,
+over the 3 dB of its stretch row.
+
 The detector's bench at ss and ff found its operating point and gave gains of 0.0477 and 0.0713 fC/ps with this pump. The filter bench at ff, whose disabled pump loads vctrl, found its operating point and gave the figures of its own block note (settle_ns 8.1, release_step_mv -0.04).
 
 Not run: the main bench at slow-cold, the doubled wire load (cwire = 0.3 fF), mismatch; the wake bench at fast-hot and with mismatch; the canceller bench at ss and ff with this pump.
