@@ -142,7 +142,7 @@ Schematic figures from `make bench-pump_wake CORNER=C` (`python3 -m tyrwake.bloc
 | standby_uw, code 28 | 79.4 | 65.1 | 100.0 | 59.0 |
 | code63_standby_uw | 154.9 | 123.2 | 199.0 | 117.1 |
 
-The pump reaches 99 % of its current within 25 ps of pump_en at every corner, which is the pass gates' and switches' own delay. A disable lets at most 2.7 fC reach out, the current that flows while the switch gate turns, and after that under 1 nA. Standby now costs the pump's operating power, at most 0.2 mW (code 63 at ff), where the old pump drew 1.6 to 29 uW in the same window.
+The pump reaches 99 % of its current within 25 ps of pump_en at every corner, which is the pass gates' and switches' own delay. The crossings sweep (`python3 -m tyrwake.crossings --bench pump_wake`) gave at most 21.7 ps at its four crossings (slow-cold, fast-hot and the two splits of devices and passives), and a code 63 disable charge of at most 2.95 fC (ss models with ff passives). A disable lets at most 2.7 fC reach out, the current that flows while the switch gate turns, and after that under 1 nA. Standby now costs the pump's operating power, at most 0.2 mW (code 63 at ff), where the old pump drew 1.6 to 29 uW in the same window.
 
 The same bench on the pump before the change, with pump_en held high for 300 ns (1 us at slow-cold, code 28 only), gave these starts and disable charges. They are the failure note's figures.
 
@@ -182,10 +182,10 @@ with the pump before and after the change, and at ff after it.
 
 The whole deck ran through at ff, so the pass gates did not bring back the step stalls of the
 failure note on the whole deck at ff. Every spur row holds with margin. The spur with the canceller
-off fell by 7.6 dB at tt, as the detector's bench foretold with its smaller charge at zero offset,
-and the canceller now gains nothing there. At ff the crosscheck of the two spur figures is 4.18 dB,
+off fell by 7.6 dB at tt, which fits the detector bench's smaller charge at zero offset, and the
+canceller now gains nothing there. At ff the crosscheck of the two spur figures is 4.18 dB,
 over the 3 dB of its stretch row.
 
 The detector's bench at ss and ff found its operating point and gave gains of 0.0477 and 0.0713 fC/ps with this pump. The filter bench at ff, whose disabled pump loads vctrl, found its operating point and gave the figures of its own block note (settle_ns 8.1, release_step_mv -0.04).
 
-Not run: the main bench at slow-cold, the doubled wire load (cwire = 0.3 fF), mismatch; the wake bench at fast-hot and with mismatch; the canceller bench at ss and ff with this pump.
+Not run: the main bench at slow-cold, the doubled wire load (cwire = 0.3 fF), mismatch; the wake bench with mismatch; the canceller bench at ss and ff with this pump.
