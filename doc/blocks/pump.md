@@ -142,7 +142,7 @@ Schematic figures from `make bench-pump_wake CORNER=C` (`python3 -m tyrwake.bloc
 | standby_uw, code 28 | 79.4 | 65.1 | 100.0 | 59.0 |
 | code63_standby_uw | 154.9 | 123.2 | 199.0 | 117.1 |
 
-The pump reaches 99 % of its current within 25 ps of pump_en at every corner, which is the pass gates' and switches' own delay. The crossings sweep (`python3 -m tyrwake.crossings --bench pump_wake`) gave at most 21.7 ps at its four crossings (slow-cold, fast-hot and the two splits of devices and passives), and a code 63 disable charge of at most 2.95 fC (ss models with ff passives). A disable lets at most 2.7 fC reach out, the current that flows while the switch gate turns, and after that under 1 nA. Standby now costs the pump's operating power, at most 0.2 mW (code 63 at ff), where the old pump drew 1.6 to 29 uW in the same window.
+The pump reaches 99 % of its current within 25 ps of pump_en at every corner, which is the pass gates' and switches' own delay. A disable lets at most 2.7 fC reach out, the current that flows while the switch gate turns, and after that under 1 nA. The crossings sweep (`python3 -m tyrwake.crossings --bench pump_wake`) gave at most 21.7 ps at its four crossings (slow-cold, fast-hot and the two splits of devices and passives), and a code 63 disable charge of at most 2.95 fC (ss models with ff passives). Standby now costs the pump's operating power, at most 0.2 mW (code 63 at ff), where the old pump drew 1.6 to 29 uW in the same window.
 
 The same bench on the pump before the change, with pump_en held high for 300 ns (1 us at slow-cold, code 28 only), gave these starts and disable charges. They are the failure note's figures.
 
