@@ -167,18 +167,18 @@ before the change, and the bypass ripple grew from 1.29 to 2.04 mV (canceller on
 -0.025 fC for 4 + 4. We kept 4 + 4, which suits the detector that drives the pump in the loop.
 
 The spur bench (`python3 -m tyrwake.spur --corner C`, whole transistor deck, schematic) ran at tt
-with the pump before and after the change, and at ff after it.
+with the pump before and after the change, and at ss and ff after it.
 
-| Figure | tt before | tt | ff |
-|---|---|---|---|
-| spur_dbc, canceller on | -73.96 | -73.46 | -74.24 |
-| spur_off_dbc, canceller off | -67.87 | -75.48 | -65.47 |
-| spur2_dbc, 500 MHz, canceller on | -73.87 | -77.15 | -97.62 |
-| cancel_gain_db | 6.09 | -2.02 | 8.77 |
-| crosscheck_db | 0.95 | 0.53 | 4.18 |
-| phase_error_ps | 1.26 | 2.32 | 0.87 |
-| power_mw | 3.293 | 3.293 | 4.026 |
-| CPU of the bench (s) | 573 | 598 | 990 |
+| Figure | tt before | tt | ss | ff |
+|---|---|---|---|---|
+| spur_dbc, canceller on | -73.96 | -73.46 | -75.26 | -74.24 |
+| spur_off_dbc, canceller off | -67.87 | -75.48 | -51.18 | -65.47 |
+| spur2_dbc, 500 MHz, canceller on | -73.87 | -77.15 | -71.75 | -97.62 |
+| cancel_gain_db | 6.09 | -2.02 | 24.08 | 8.77 |
+| crosscheck_db | 0.95 | 0.53 | 1.02 | 4.18 |
+| phase_error_ps | 1.26 | 2.32 | 6.72 | 0.87 |
+| power_mw | 3.293 | 3.293 | 2.688 | 4.026 |
+| CPU of the bench (s) | 573 | 598 | 563 | 990 |
 
 The whole deck ran through at ff, so the pass gates did not bring back the step stalls of the
 failure note on the whole deck at ff. Every spur row holds with margin. The spur with the canceller
