@@ -186,6 +186,11 @@ off fell by 7.6 dB at tt, which fits the detector bench's smaller charge at zero
 canceller now gains nothing there. At ff the crosscheck of the two spur figures is 4.18 dB,
 over the 3 dB of its stretch row.
 
+The loop bench at tt (`python3 -m tyrwake.loop --corner tt`) with this pump gave a phase error
+of 1.82 ps and 24.1 ppm in the settling run, model agreement 8.39 %, and a transistor check with
+no count error and the right sign (check_first_ps 24.76, check_last_ps 3.44), in 864 s of CPU.
+The last clean-clone sign-off run, with the old pump, gave 2.60 ps, 14.7 ppm and 9.20 %.
+
 The detector's bench at ss and ff found its operating point and gave gains of 0.0477 and 0.0713 fC/ps with this pump. The filter bench at ff, whose disabled pump loads vctrl, found its operating point and gave the figures of its own block note (settle_ns 8.1, release_step_mv -0.04).
 
 Not run: the main bench at slow-cold, the doubled wire load (cwire = 0.3 fF), mismatch; the wake bench with mismatch; the canceller bench at ss and ff with this pump.
