@@ -189,7 +189,9 @@ over the 3 dB of its stretch row.
 The loop bench at tt (`python3 -m tyrwake.loop --corner tt`) with this pump gave a phase error
 of 1.82 ps and 24.1 ppm in the settling run, model agreement 8.39 %, and a transistor check with
 no count error and the right sign (check_first_ps 24.76, check_last_ps 3.44), in 864 s of CPU.
-The last clean-clone sign-off run, with the old pump, gave 2.60 ps, 14.7 ppm and 9.20 %.
+The last clean-clone sign-off run, with the old pump, gave 2.60 ps, 14.7 ppm and 9.20 %. At ss the
+same bench gave 2.50 ps, 45.0 ppm and 16.85 % (check_first_ps 27.52, check_last_ps 13.08, sign 1)
+in 883 s, against 2.29 ps, 47.8 ppm and 16.66 % in that run.
 
 The detector's bench at ss and ff found its operating point and gave gains of 0.0477 and 0.0713 fC/ps with this pump. The filter bench at ff, whose disabled pump loads vctrl, found its operating point and gave the figures of its own block note (settle_ns 8.1, release_step_mv -0.04).
 
