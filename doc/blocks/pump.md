@@ -195,4 +195,11 @@ in 883 s, against 2.29 ps, 47.8 ppm and 16.66 % in that run.
 
 The detector's bench at ss and ff found its operating point and gave gains of 0.0477 and 0.0713 fC/ps with this pump. The filter bench at ff, whose disabled pump loads vctrl, found its operating point and gave the figures of its own block note (settle_ns 8.1, release_step_mv -0.04).
 
-Not run: the main bench at slow-cold, the doubled wire load (cwire = 0.3 fF), mismatch; the wake bench with mismatch; the canceller bench at ss and ff with this pump.
+The main bench at slow-cold (`python3 -m tyrwake.block pump --corner slow_cold`) failed with this
+pump. The transient operating point of the code 22 run found no solution ("timestep too small",
+ngspice names the stand-in mirror's node bref), after which the bench went on and printed the rest.
+The same code alone in a deck of its own converged (35.98 uA up at vdd/2), so the failure depends on
+the runs before it in the sweep. The pump before the change ran the whole bench at slow-cold
+(mismatch_worst_pct 0.25, still_sources_least_pct 84, 172 s). The cause was not traced.
+
+Not run: the doubled wire load (cwire = 0.3 fF), mismatch; the wake bench with mismatch; the canceller bench at ss and ff with this pump.
