@@ -275,6 +275,32 @@ stands in ``signoff/pending``.
      - In acquisition the forced mode asks for the canceller only in cycles where the sequencer
        reads the window (in_window high, out_high and out_low low); in lock it stays on.
      - Logic case canceller_forced (d_cosim and Icarus), which fails on the RTL before the fix.
+   * - 27
+     - phasegen's t_pre was nearly all RC while the lock window's t_win is mostly device delay, so
+       with ss devices and ff passives t_pre - t_win was 4.5 ps where 50 are needed.
+     - serious
+     - ref is taken from S1 through two copies of the lock window's own delay cell (now the
+       subcircuit windelay, which the lock window uses too), each with the lock window's flop
+       load, then two inverters, so t_pre - t_win tracks t_win. The 180 to 300 ps target for
+       t_pre is struck and the two relative rules bind. The whole-transistor decks start phasegen
+       in S2, because from rest its first, short S1 now reaches ref as a runt edge (failure note
+       "phasegen: runt reference edge at the start of the loop decks").
+     - Phase generator bench at tt, ss, ff (``python3 -m tyrwake.block phasegen``) and at the four
+       crossings (``python3 -m tyrwake.crossings``), schematic: t_pre - t_win 113.3 to 223.1 ps,
+       t_pre + t_win + reset 364.8 to 716.1 ps against S1 of at least 873.3 ps.
+   * - 28
+     - A disable pulled the pump's two 2 pF bias-loop capacitors to the rail, so at wake the pump
+       reached its current about 160 ns after enable at tt (341 ns up at slow and cold), which the
+       model's wake left out, and a disable left the up source on for 21.5 ns.
+     - serious
+     - The bias loops keep running through standby. Each of the four steering inputs reaches its
+       switch through a pass gate, and while disabled a hold device on each switch gate sends both
+       currents to the dummy node. The model's pump gain follows pump_en with a first-order start
+       fitted to a wake deck.
+     - Pump wake bench (``make bench-pump_wake``, schematic) at tt, ss, ff and slow and cold: 99 %
+       of the current within 25 ps of pump_en, at most 2.7 fC reaching pump_out on a disable;
+       standby power at code 63 155 µW at tt and 199 µW at ff. Model bench wake_ns 436.5, 520.5
+       and 376.4 ns at tt, ss and ff with the fitted start (``python3 -m tyrwake.model``).
    * - 29
      - A rail near 0.5 V breaks finding 13's headroom: the rail source and its cascode each need
        100 mV, so at 0.665 V the rail may reach about 0.44 V at slow and cold.
@@ -313,5 +339,9 @@ pair and the monitor taps edge by edge (finding 24's row, with its two misses). 
 command failed on a fresh machine because the pinned packages reached Python only through
 ``.ci/run``; every make target that runs Python now installs them first, which was run from a fresh
 clone with an empty HOME and a Python without them (``make loop`` reached its calibration runs,
-``make check`` passed pytest and started the sign-off). The filter's cold operating point and the
-seed list of the frequency spread are covered under findings 27 and 20.
+``make check`` passed pytest and started the sign-off). The filter's missing operating point at
+-40 °C with slow passives came from its own decode stacks, whose inner nodes hung between off
+devices, and 1 MΩ bleeders to vss mend it (failure note "filter: no operating point at -40 C");
+the filter bench now finds its operating point at ss, tt, ff and the four crossings
+(``python3 -m tyrwake.crossings``). The frequency spread of all twenty seeds is printed by the
+spacing bench (finding 20's row).
