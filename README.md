@@ -23,48 +23,41 @@ port) is synthesisable SystemVerilog. The IP is a pre-layout design, hand-writte
 
 ## Results
 
-Figures from the sign-off configuration's benches in a clean-clone run of `.ci/run` at 8c1a31d
+Figures from the sign-off configuration's benches in a clean-clone run of `.ci/run` at 45529bd
 (`signoff run signoff/tyrwake.toml`, the same commands as `make bands`, `make noise`,
 `make spacing`, `make model`, `make loop`, `make spur`, `make logic` and `make flow`), on the
-schematic with every block as transistors unless the run column says otherwise. A row marked
-missed stands in `signoff/pending` with its reason. That run ended in SIGNOFF FAIL, because five
-benches gave no value: the noise bench at ff took p0's edges at vdd/2, above the rebuilt ring's
-swing; the loop bench's transistor check at ff stalled at 2.9 ns at the device-model NaN that ff
-decks meet under a 1e-16 charge tolerance; the model bench at ss and ff passed its 15-minute limit
-on a machine that ran every bench at once; and the spacing bench gave none at tt and ff (on the
-pending list with its row). Each was mended after that run (p0's edges at the middle of its own
-swing, 1e-17 for the loop bench's transistor check at ff, and longer bench limits), and the figures marked "outside sign-off"
-come from those benches run one at a time on the mended tree. The whole `.ci/run` was not repeated
-after the mends.
+schematic with every block as transistors unless the run column says otherwise. That run ended
+SIGNOFF OPEN: every row was met except phase_spacing, which stands in `signoff/pending` with its
+reason, and the four planted faults were caught. A stretch row that misses is marked so.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | range_low, lowest frequency | at most 4.0 GHz | 2.919 | 2.174 | 3.879 | bands bench, schematic |
 | range_high, highest frequency | at least 5.0 GHz | 7.786 | 6.041 | 9.784 | bands bench, schematic |
 | band_overlap | at least 15 % | 54.3 | 23.1 | 69.0 | bands bench, schematic |
-| lock_typical_phase, lock_phase | at most 20 ps | 2.60 | 2.29 | no value | loop bench, settling run: transistor phasegen, PFD, lock window, pump, canceller, filter, bias and window comparator, with the behavioural oscillator and divider fitted at the corner |
-| lock_typical_frequency, lock_frequency | at most 100 ppm | 14.7 | 47.8 | no value | same settling run |
-| lock_check_count | 0 | 0 | 0 | no value | loop bench, twenty cycles of the whole transistor deck from the 100 ps step |
-| lock_check_sign | 1 | 1 | 1 | no value | same transistor run |
-| model_agreement | at most 20 % | 9.20 | 16.66 | no value (16.61 in a run with the band unit at 2.4 fF) | loop bench, the model fitted at the corner against the settling run on the same 100 ps step |
-| spur, canceller on | at most -35 dBc | -73.96 | -74.24 | -73.93 | spur bench, whole transistor deck, eight cycles detrended |
-| spur_second, 500 MHz sideband, canceller on | at most -35 dBc | -73.87 | -80.20 | -79.17 | same run |
-| spur_locked | at most 20 ps | 1.26 | 3.62 | 1.38 | same run, largest phase error over the measured cycles |
+| lock_typical_phase, lock_phase | at most 20 ps | 2.90 | 1.76 | 2.78 | loop bench, settling run: transistor phasegen, PFD, lock window, pump, canceller, filter, bias and window comparator, with the behavioural oscillator and divider fitted at the corner |
+| lock_typical_frequency, lock_frequency | at most 100 ppm | 29.6 | 33.8 | 33.1 | same settling run |
+| lock_check_count | 0 | 0 | 0 | 0 | loop bench, twenty cycles of the whole transistor deck from the 100 ps step |
+| lock_check_sign | 1 | 1 | 1 | 1 | same transistor run, against the drift of a pump-off run (corrections -143.4, -195.8 and -134.4 ps) |
+| model_agreement | at most 20 % | 5.96 | 8.54 | 19.97 | loop bench, the model fitted at the corner against the settling run on the same 100 ps step |
+| spur, canceller on | at most -35 dBc | -73.48 | -74.95 | -74.34 | spur bench, whole transistor deck, eight cycles detrended |
+| spur_second, 500 MHz sideband, canceller on | at most -35 dBc | -71.13 | -67.63 | -66.43 | same run |
+| spur_locked | at most 20 ps | 1.07 | 7.74 | 2.48 | same run, largest phase error over the measured cycles |
 | power, eight lanes loaded | at most 20 mW at tt | 3.29 | 2.69 | 4.03 | same run |
-| spur_cancel_gain (stretch) | at least 12 dB | 6.1 (missed) | 20.9 | 5.3 (missed) | same run, canceller off for eight cycles before it comes on |
-| spur_cancel_gain_worst (stretch) | at least 12 dB | 6.0 (missed) | 20.9 | 5.3 (missed) | same run, largest of the 250 and 500 MHz sidebands |
-| spur_crosscheck (stretch) | at most 3 dB | 0.95 | 2.77 | 0.06 | same run |
-| bandwidth_low | at least 6 MHz | 12.16 | 10.70 | 13.09 | model bench, model fitted to the blocks at the corner, N = 16 to 20 at the logic's codes (ss and ff outside sign-off, one bench at a time) |
-| bandwidth_high | at most 18 MHz | 12.41 | 10.98 | 13.67 | same |
-| peaking | at most 2 dB | 1.14 | 1.01 | 1.34 | same |
-| wake_time | at most 1000 ns | 440.5 | 520.5 | 376.4 | model bench, wake with the kept codes |
-| wake_error | at most 100 ppm | 13.64 | 2.91 | 5.62 | same |
-| supply_jitter | at most 20 ps | 2.16 | 4.49 | 1.27 | model bench, fitted Ks, linear calculation |
-| random_jitter | at most 4 ps | 2.27 | 2.93 | 1.89 | noise bench, schematic estimate from charge-kick sensitivities and .noise (ff outside sign-off, on the mended bench) |
-| random_jitter_stretch (stretch) | at most 3 ps | 2.27 | 2.93 | 1.89 | same |
-| phase_spacing | at most 3 ps | 5.67 (missed) | 5.63 (missed) | no figure | spacing bench, schematic, 20 seeds of threshold mismatch, each tuned to 5.0 GHz; tt is attempt 3 outside sign-off (control pair then at 5 kOhm), ss the sign-off run, and at ff a seed's tuning run stalls |
-| logic_failures, logic_cases, logic_reset | 0, at least 5, 0 | 0, 11, 0 | | | logic bench: RTL around the model through d_cosim, and the reset test in Icarus (tt only) |
-| slack_slow, slack_fast | at least 0 ps | 50.3, 20.7 | | | flow bench: the logic through the stock OpenROAD flow for asap7, routed, with a 5 % derate (no corners) |
+| spur_cancel_gain (stretch) | at least 12 dB | 7.95 (missed) | 18.09 | 11.67 (missed) | same run, canceller off for eight cycles before it comes on |
+| spur_cancel_gain_worst (stretch) | at least 12 dB | 5.60 (missed) | 10.77 (missed) | 3.76 (missed) | same run, largest of the 250 and 500 MHz sidebands |
+| spur_crosscheck (stretch) | at most 3 dB | 0.29 | 2.63 | 1.87 | same run |
+| bandwidth_low | at least 6 MHz | 11.66 | 10.54 | 12.94 | model bench, model fitted to the blocks at the corner, N = 16 to 20 at the logic's codes |
+| bandwidth_high | at most 18 MHz | 11.89 | 10.81 | 13.50 | same |
+| peaking | at most 2 dB | 1.16 | 1.01 | 1.35 | same |
+| wake_time | at most 1000 ns | 444.5 | 516.7 | 376.4 | model bench, wake with the kept codes and the pump's start fitted from its wake deck |
+| wake_error | at most 100 ppm | 0.38 | 1.99 | 9.59 | same |
+| supply_jitter | at most 20 ps | 2.23 | 4.51 | 1.28 | model bench, fitted Ks, linear calculation |
+| random_jitter | at most 4 ps | 2.30 | 2.92 | 1.89 | noise bench, schematic estimate from charge-kick sensitivities and .noise |
+| random_jitter_stretch (stretch) | at most 3 ps | 2.30 | 2.92 | 1.89 | same |
+| phase_spacing | at most 3 ps | 5.97 (missed) | 5.63 (missed) | 6.10 (missed) | spacing bench, schematic, 20 seeds of threshold mismatch, every seed tuned to 5.0 GHz (sigma 1.98, 1.99 and 2.14 ps) |
+| logic_failures, logic_cases, logic_reset | 0, at least 5, 0 | 0, 16, 0 | | | logic bench: RTL around the model through d_cosim, and the reset test in Icarus (tt only) |
+| slack_slow, slack_fast | at least 0 ps | 50.57, 22.71 | | | flow bench: the logic through the stock OpenROAD flow for asap7, routed, with a 5 % derate (no corners) |
 | route_violations | 0 | 0 | | | same run, the detailed router's DRC count |
 
 The ring was rebuilt in this revision (ring block note). It runs on about 1.3 mA of rail current
@@ -72,8 +65,10 @@ against 0.18 mA before, and the random jitter estimate fell from 7.91, 7.44 and 
 figures above. The phase spacing row is still missed after three recorded attempts, with the ring's
 own inverters the largest part (failure note "Phase spacing error with threshold mismatch"), and it
 stands in `signoff/pending` as out of reach in this architecture. Every seed of the spacing bench
-now tunes to 5.0 GHz at every corner. The supply power at tt is 3.29 mW, of which the ring takes
-2.35 mW and the eight buffers 0.76 mW (datasheet, "Power by block at tt").
+now tunes to 5.0 GHz at every corner. The supply power at tt is 3.29 mW in the clean-clone run. The
+split by block, of which the ring took 2.35 mW and the eight buffers 0.76 mW, comes from `make power`
+before the reference delay and the pump were changed (datasheet, "Power by block at tt"), and was
+not run again.
 
 The loop decks start at rest: the detector is cleared, the reference chain sits outside S1 and the
 canceller is in bypass while cancel_req is low, so the first edge the detector sees is the first
@@ -81,12 +76,14 @@ regular reference edge. The transistor check starts from the settling run's 100 
 twenty reference cycles of the whole transistor deck in bypass. A short pump-off run at the check's
 own preset gives the open-loop drift, and check_sign_ok reads 1 only when the error's change less
 that drift opposes the starting error by at least a quarter of it and the error ends smaller
-(design review finding 22). Outside sign-off (`python3 -m tyrwake.loop`, schematic) the check went
-from 104.1 to -9.6 ps at tt against a drift of -1.76 ps a cycle, and from 104.1 to -17.9 ps at ff
-against -4.19 ps a cycle. The spur bench runs eight cycles in bypass, asks for the
-canceller, lets four cycles pass and takes eight more. With the rebuilt ring the canceller lowers
-the spur by 6.1 dB at tt, 20.9 dB at ss and 5.3 (missed) dB at ff, short of the stretch rows' 12 dB at tt
-and ff, and it has not yet been aimed at the worst sideband (finding 25). The canceller's block
+(design review finding 22). In the clean-clone run the check went from 104.9 to -9.8 ps at tt
+against a drift of 1.44 ps a cycle, from 106.8 to -3.0 ps at ss against 4.30 ps, and from 108.1 to
+-20.5 ps at ff against 0.29 ps, with the divider counting N in every cycle. `python3 -m tyrwake.loop
+--check-only` runs the calibration, the probe and the check alone. The spur bench runs eight cycles
+in bypass, asks for the canceller, lets four cycles pass and takes eight more. The canceller lowers
+the 250 MHz line by 7.95 dB at tt, 18.09 dB at ss and 11.67 dB at ff, but the worst sideband by only
+5.60, 10.77 and 3.76 dB, because the 500 MHz line rises when it hands over in two halves, and it has
+not yet been aimed at the worst sideband (finding 25). All are stretch rows. The canceller's block
 bench, with balanced pulses and a known net charge, puts the 250 MHz line on vctrl 54 to 58 dB
 below bypass at the three corners (`make bench-canceller`).
 
@@ -109,12 +106,9 @@ capacitor on vss instead of the ring node, so every band with bit 3 set runs as 
 without it and band_overlap must fail. logic_search_direction makes the band search step the wrong
 way, and the logic's cases fail. logic_route_first_pass leaves DETAILED_ROUTE_END_ITERATION = 0 in
 the flow's design config, so the detailed router stops after its first pass and route_violations
-fails. In the clean-clone run at 8c1a31d the two logic faults were caught. pump_trim_swapped could
-not be judged, because bandwidth_high had no value at ss and ff without the fault (the model
-bench's time limit). bandbank_wrong_node then sat on the largest bit, which left no band within 4
-to 5 GHz at ff, so the bands bench gave no value there instead of a failing row; it now sits on bit
-3, and the bands bench on a patched copy gives band_overlap -352.8, -469.2 and -109.2 % at tt, ss and ff
-(`python3 -m tyrwake.bands`, run outside sign-off).
+fails. logic_search_direction runs one search case, cold_n20, through the d_cosim bench. In the
+clean-clone run at 45529bd all four were caught: the logic case printed FAIL, band_overlap fell to
+-469.2 % at ss, bandwidth_high rose to 23.66 MHz at tt, and the router left 805 violations.
 
 Runs that need nothing from each other go side by side, each in its own run folder with one
 solver thread: in the loop bench the probe beside the model's charge-path fit, then the settling
@@ -125,31 +119,30 @@ processes as it has cores, because on this machine an extra process only slows t
 copies of one oscillator deck took 12.3 s of CPU each and twelve took 14.0 s, for the same work done
 per second (one alone took 9.9 s).
 
-CPU of each bench at each corner in the clean-clone run at 8c1a31d (one core each, seconds,
+CPU of each bench at each corner in the clean-clone run at 45529bd (one core each, seconds,
 every run of the bench included, `os.wait4` on each ngspice process), on a machine that ran every
-bench at once. Figures in parentheses come from the same bench run one at a time afterwards,
-where the sign-off run gave no value:
+bench at once:
 
 | Bench | tt | ss | ff | What takes it |
 |---|---|---|---|---|
-| bands, 64 oscillator runs | 372 | 419 | 342 | two chains of 32 runs |
-| noise | 641 | 593 | (770) | calibration, three kick transients, two rail-gain runs, .noise of the ring at 16 points, of the pump and the filter, the charge-path fit |
-| spacing | over its 20-minute limit | 696 | stalled | calibration and 20 seeds, each retuned to 5.0 GHz |
-| model | 546 | (547) | (574) | ring fit about 145, divider 42, pump 35, charge path 175 to 245, model runs about 150 |
-| loop | 1745 | 1793 | no value | calibration, probe, settling run 808 to 1180, model comparison 170 to 200, transistor check |
-| spur | 1335 | 1240 | 2310 | calibration, probe, one lock run of the whole deck 1069 to 2053 |
-| logic | 977 | | | eleven d_cosim cases (no corner) |
-| flow | 1854 | | | the stock OpenROAD flow on the logic, 971 s of wall on 3 cores (no corner) |
+| bands, 64 oscillator runs | 171 | 185 | 157 | two chains of 32 runs |
+| noise | 290 | 266 | 382 | calibration, three kick transients, two rail-gain runs, .noise of the ring at 16 points, of the pump and the filter, the charge-path fit |
+| spacing | 386 | 312 | 389 | calibration and 20 seeds, each retuned to 5.0 GHz |
+| model | 241 | 236 | 280 | ring fit about 60, divider 16, pump 15, charge path 86 to 120, model runs about 60 |
+| loop | 1267 | 1280 | 2392 | calibration, probe, settling run 475 to 558, model comparison 80 to 128, transistor check with its drift run 631 to 1565 |
+| spur | 680 | 653 | 1133 | calibration, probe, one lock run of the whole deck 567 to 1004 |
+| logic | 907 | | | sixteen d_cosim cases (no corner) |
+| flow | 755 | | | the stock OpenROAD flow on the logic, 447 s of wall (no corner) |
 
-The whole transistor deck's CPU for each simulated nanosecond, from the spur bench's lock run at
-tt: 9.2 s before the ring was rebuilt (864 s for 94 ns in the clean-clone run at 87f44cb) and 12.1
-s in this run (1,162 s for 95.9 ns). The same lock run alone on the rebuilt ring took 949 s (9.9 s a
-nanosecond), so most of the rise here is the machine's load; the ring's 59 extra devices account for
-about 8 %. The whole `.ci/run` took 66.7 minutes on 8 cores and 23,938 s (6.65 hours) of CPU, spec 47.6
-minutes and faults 18.9, over the 30 minutes and 3 hours that the sign-off must fit, so
-cpu_budget stays in `signoff/pending`. The flow bench and its planted fault add about
-3,200 s that the budget did not have before, and ff's whole-deck runs cost about twice their tt
-CPU under the tighter charge tolerance.
+The benches' own figures sum to 12,362 s (3.43 hours), and the four planted faults took 305 s of
+wall. The sign-off took 51.9 minutes for spec and 5.1 for faults on 8 cores, so it is still over
+the 30 minutes and 3 hours that it must fit, and cpu_budget stays in `signoff/pending`. Against
+the clean-clone run at 8c1a31d (6.65 hours of CPU in all, on a machine that also ran other work),
+the logic's flow fell from 1,854 to 755 s with the serial band comparison, and the spacing bench
+now ends at ff. The transistor check from the 100 ps step is the largest new cost, 1,565 s at ff
+under the tighter charge tolerance. The whole transistor deck's CPU for each simulated nanosecond,
+from the spur bench's lock run at tt, is 6.2 s in this run (592 s for 96 ns), against 12.1 s in the
+run at 8c1a31d on a more heavily loaded machine.
 
 ## What it needs
 
@@ -197,8 +190,8 @@ Each takes `CORNER` (tt, ss, ff) and `N` (16 to 20).
 | `make flow` | the control logic through the stock OpenROAD flow for asap7 (no CORNER), then a picture of its routed layout |
 | `make ring-supply` | the ring's supply gain split into its terms (Widlar, rail mirror, control share, the rest) |
 | `make power` | supply power by block at the corner, from the spur bench's lock run with each block on its own supply branch |
-| `make crossings` | each block's bench at the four crossings (no CORNER), judged against its block note, into `doc/crossings.md` (about 2.3 hours of one core) |
-| `make bench-NAME` | a block bench from `bench/` (pump, canceller, filter, ring, divider, ...) |
+| `make crossings` | all eleven block benches and the pump's wake bench at the four crossings (no CORNER), judged against each block note, into `doc/crossings.md`; `JOBS=N` runs N at once (about 1.6 hours of one core). In the last sweep every bench ran and passed except the pump bench at slow and cold, whose operating point fails (`signoff/pending`) |
+| `make bench-NAME` | a block bench from `bench/` (pump, pump_wake, canceller, filter, ring, divider, ...) |
 
 ## Layout
 
