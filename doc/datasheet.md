@@ -18,34 +18,34 @@ figures from the block benches (`make bench-NAME CORNER=...`).
 
 ## Loop
 
-From the clean-clone sign-off run at 8c1a31d (schematic, model rows model). The model figures at ss
-and ff and the random jitter at ff come from the same benches run one at a time after that run, on
-the tree as it now stands (the sign-off run gave no value there; see the README). The loop bench at
-ff stalled in that run and has not been rerun with the transistor check's new tolerance; its
-agreement figure is from a run with the band bank's unit at 2.4 fF instead of 2.55 fF
-(`python3 -m tyrwake.loop --corner ff`).
+From the clean-clone sign-off run at 45529bd (schematic, model rows model).
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | Band chosen for 5.0 GHz, pump code | 11, 23 | 3, 25 | 20, 22 | loop bench calibration |
 | Kvco at the chosen band (GHz/V) | 1.356 | 1.230 | 1.397 | loop bench calibration |
-| Phase error, last ten reference cycles after a 100 ps step (ps) | 2.60 | 2.29 | not rerun | loop bench, settling run with the behavioural oscillator and divider |
-| Frequency error, same cycles (ppm) | 14.7 | 47.8 | not rerun | same |
-| Model against the settling run, normalised RMS difference (%) | 9.20 | 16.66 | 16.61, band unit at 2.4 fF | loop bench, model fitted at the corner |
-| Divider count less N, twenty-cycle transistor check | 0 | not rerun | 0 | loop bench outside sign-off (`python3 -m tyrwake.loop`), whole transistor deck |
-| Phase error at the check's start and end (ps) | 104.1, -9.6 | not rerun | 104.1, -17.9 | same, from the 100 ps step |
-| Drift with the pump off, and the loop's correction net of it (ps) | -1.76 a cycle, -78.5 | not rerun | -4.19 a cycle, -38.2 | same, with its pump-off run |
-| Reference spur, canceller on (dBc) | -73.96 | -74.24 | -73.93 | spur bench, whole transistor deck, eight cycles detrended |
-| 500 MHz sideband, canceller on (dBc) | -73.87 | -80.20 | -79.18 | same run |
-| Reference spur, canceller off (dBc) | -67.87 | -53.29 | -68.62 | same run, eight cycles before the canceller is asked for |
-| Largest phase error over the spur's cycles (ps) | 1.26 | 3.62 | 1.38 | same |
+| Phase error, last ten reference cycles after a 100 ps step (ps) | 2.90 | 1.76 | 2.78 | loop bench, settling run with the behavioural oscillator and divider |
+| Frequency error, same cycles (ppm) | 29.6 | 33.8 | 33.1 | same |
+| Model against the settling run, normalised RMS difference (%) | 5.96 | 8.54 | 19.97 | loop bench, model fitted at the corner |
+| Divider count less N, twenty-cycle transistor check | 0 | 0 | 0 | loop bench, whole transistor deck |
+| Phase error at the check's start and end (ps) | 104.9, -9.8 | 106.8, -3.0 | 108.1, -20.5 | same, from the 100 ps step |
+| Drift with the pump off (ps a cycle), and the loop's correction net of it (ps) | 1.44, -143.4 | 4.30, -195.8 | 0.29, -134.4 | same, with its pump-off run |
+| Reference spur, canceller on (dBc) | -73.48 | -74.95 | -74.34 | spur bench, whole transistor deck, eight cycles detrended |
+| 500 MHz sideband, canceller on (dBc) | -71.13 | -67.63 | -66.43 | same run |
+| Reference spur, canceller off (dBc) | -65.53 | -56.87 | -62.67 | same run, eight cycles before the canceller is asked for |
+| Largest phase error over the spur's cycles (ps) | 1.07 | 7.74 | 2.48 | same |
 | Supply power at 5.0 GHz, eight lanes (mW) | 3.29 | 2.69 | 4.03 | same |
-| Closed-loop bandwidth over N = 16 to 20 (MHz) | 12.16 to 12.41 | 10.70 to 10.98 | 13.09 to 13.67 | model bench, model |
-| Peaking (dB) | 1.14 | 1.01 | 1.34 | model bench, model |
-| Wake to lock with the kept codes (ns) | 440.5 | 520.5 | 376.4 | model bench, model |
-| Frequency error at the end of the wake window (ppm) | 13.64 | 2.91 | 5.62 | model bench, model |
-| Jitter for 5 mV peak-to-peak supply ripple at 100 kHz (ps) | 2.16 | 4.49 | 1.27 | model bench, model |
-| Random jitter, 10 kHz to 100 MHz (ps rms) | 2.27 | 2.93 | 1.89 | noise bench, schematic estimate |
+| Closed-loop bandwidth over N = 16 to 20 (MHz) | 11.66 to 11.89 | 10.54 to 10.81 | 12.94 to 13.50 | model bench, model |
+| Peaking (dB) | 1.16 | 1.01 | 1.35 | model bench, model |
+| Wake to lock with the kept codes (ns) | 444.5 | 516.7 | 376.4 | model bench, model, with the pump's start fitted from its wake deck |
+| Frequency error at the end of the wake window (ppm) | 0.38 | 1.99 | 9.59 | model bench, model |
+| Jitter for 5 mV peak-to-peak supply ripple at 100 kHz (ps) | 2.23 | 4.51 | 1.28 | model bench, model |
+| Random jitter, 10 kHz to 100 MHz (ps rms) | 2.30 | 2.92 | 1.89 | noise bench, schematic estimate |
+| Worst adjacent phase spacing error, 20 mismatch seeds (ps) | 5.97 | 5.63 | 6.10 | spacing bench, every seed tuned to 5.0 GHz (limit 3 ps, not met) |
+
+The pump keeps its bias loops running in standby, so it reaches its current within 25 ps of
+pump_en (pump wake bench) and draws its operating power while the loop sleeps, up to 0.2 mW at
+code 63 at ff (pump block note).
 
 A band kept in standby tolerates 3.97, 3.14 and 4.93 % of ring drift at tt, ss and ff (model
 bench, drift_tolerance_pct). The rebuilt ring runs 2.3 % slower at 125 °C and 2.5 % faster at
@@ -59,7 +59,8 @@ This table splits the supply power at tt, 5.0 GHz (N = 20), in lock with all eig
 the canceller on. It comes from `python3 -m tyrwake.power --corner tt` (schematic, whole transistor
 deck), run before the last change to the ring, which raised the control pair's resistors from 5 to
 6.2 kOhm and the band bank's unit from 2.7 to 2.55 fF; the ring's current moved by under 1 % with
-it (ring bench). The bench runs the spur bench's calibration and lock run, but every block's
+it (ring bench). It was not run again after the reference delay and the pump's standby bias were
+changed; the spur bench's supply power at tt was 3.29 mW both before and after. The bench runs the spur bench's calibration and lock run, but every block's
 vdd port is fed through a 0 V source of its own kind, and each block's power is averaged over the
 same eight reference cycles that give the spur bench's supply power. The parts add up to the
 deck's own supply current to within 0.0001 %.
@@ -125,7 +126,12 @@ block note).
 The PFD and the divider pass their benches at both crossings. The phase generator's reference
 delay, two copies of the lock window's delay cell, keeps t_pre - t_win at 132.9 ps or more at the
 four crossings, and the pump's activity ends at most 696.1 ps after S1 opens (slow and cold, S1
-892.2 ps), from `make crossings` (doc/crossings.md), which runs every block bench there.
+892.2 ps), from `make crossings` (doc/crossings.md), which runs every block bench there. In that
+sweep every bench passed except the pump bench at slow and cold, where the operating point of its
+code 22 run fails since the pump keeps its bias in standby; the run alone converges, and the cause
+is not yet known (`signoff/pending`). The canceller's figures above come from its bench before the
+pump's pass gates were added; with them the canceller bench's balanced pulses leave -3.02 fC in
+bypass at tt against -1.92 fC before (pump block note).
 
 ## Plots
 
