@@ -209,9 +209,9 @@ stands in ``signoff/pending``.
        The noise bench ranks the rail's noise by component, holds the rail's sensitivity to what
        Kvco and the rail current's gain give, and holds every noise current over a thermal floor.
        The failure note was corrected.
-     - Noise bench rj_ps 2.27 and 2.93 ps at tt and ss, schematic estimate (clean-clone sign-off
-       run of the rebuilt ring), and 1.89 ps at ff (``python3 -m tyrwake.noise --corner ff``
-       after the bench's p0 threshold was mended); supply_jitter 2.16, 4.49 and 1.27 ps at tt, ss and ff (model bench; ss and ff outside sign-off).
+     - Noise bench rj_ps 2.30, 2.92 and 1.89 ps at tt, ss and ff, schematic estimate, and
+       supply_jitter 2.23, 4.51 and 1.28 ps (model bench), both in the clean-clone sign-off run at
+       45529bd.
    * - 20
      - Under mismatch the ring's frequency spread from 0.40 to 1.44 of nominal, and 1 to 3 seeds
        in 20 reached 5.0 GHz in no band, because the rail current was a Widlar share less a
@@ -232,9 +232,11 @@ stands in ``signoff/pending``.
        instances of 15 mV, sets it, and halving it needs either a rail near 0.54 V (against
        finding 13's headroom) or four times the instances (about a quarter more CPU on every whole
        deck). Not met.
-     - Spacing bench at tt (three attempts) and ss (5.63 ps, clean-clone sign-off run), with the
-       diagnosis by device group at tt
-       (``python3 -m tyrwake.spacing --corner tt --diagnose s03``). Pending after three attempts.
+     - Spacing bench at tt (three attempts) and in the clean-clone sign-off run at 45529bd, every
+       seed tuned: 5.97, 5.63 and 6.10 ps at tt, ss and ff. The ff seeds tune since the bench left
+       KLU, whose operating point failed for two seeds at -40 °C. The diagnosis by device group is
+       at tt (``python3 -m tyrwake.spacing --corner tt --diagnose s03``). Pending after three
+       attempts.
    * - 22
      - The transistor check started 20 ps late, where the loop's open-loop drift (1.59 ps a cycle
        at tt) was as large as its correction, so a ring of inverted gain gave a falling sequence
@@ -245,10 +247,10 @@ stands in ``signoff/pending``.
        check_sign_ok reads 1 only when the error's change less that drift opposes the starting
        error by at least a quarter of it and the error ends smaller. A unit test feeds an
        inverted-gain sequence under the same drift, which reads 0.
-     - Loop bench, ``python3 -m tyrwake.loop --corner tt`` and ``--corner ff`` (schematic, whole
-       deck): from 104.1 ps to -9.6 ps at tt against a drift of -1.76 ps a cycle (correction
-       -78.5 ps), and to -17.9 ps at ff against -4.19 ps a cycle (correction -38.2 ps), count 0
-       in every cycle; ``test_correction_ok`` in tests/test_measure.py.
+     - Loop bench in the clean-clone sign-off run at 45529bd (schematic, whole deck): from 104.9
+       to -9.8 ps at tt against a drift of 1.44 ps a cycle (correction -143.4 ps), from 106.8 to
+       -3.0 ps at ss against 4.30 ps (-195.8 ps) and from 108.1 to -20.5 ps at ff against 0.29 ps
+       (-134.4 ps), count 0 in every cycle; ``test_correction_ok`` in tests/test_measure.py.
    * - 24
      - calibrated survived a rerun search, so a standby during the rerun's first trial woke into
        a trial band with the old trim and no count check. The acquisition timeout, the four-retry
