@@ -43,6 +43,10 @@ vout out 0 {vdd/2}
 
 xpump up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 pump_en out ibias vdd 0 pump
 
+* Start every operating point near the bias and the two loops' settled values. From the default
+* start, Newton overflows the models at code 23 at -40 C (a supply ramp settles at the same point).
+.nodeset v(bref)={vdd/3} v(ibias)={0.58*vdd} v(xpump.pr)={vdd/2} v(xpump.pg)={0.64*vdd}
+
 .control
 set noaskquit
 let rfilter = 16e3*rs
