@@ -10,6 +10,11 @@ Rbias bref 0 {25k}
 Nbref bref bref vdd vdd pmos_rvt nfin=2
 Nbout ibias bref vdd vdd pmos_rvt nfin=2
 
+* Every operating point starts with the stand-in near its settled value. From ngspice's own
+* start, Newton turns to NaN at code 23 at slow-cold, although a supply ramp settles at the point
+* that the nodeset finds.
+.nodeset v(bref)={vdd/3} v(ibias)={0.58*vdd}
+
 * up for 2 ns, then dn for 2 ns, each through two inverters with 20 ps source edges
 vupsrc upsrc 0 pulse(0 {vdd} 0.5n 20p 20p 2n 100n)
 vdnsrc dnsrc 0 pulse(0 {vdd} 3n 20p 20p 2n 100n)
@@ -42,10 +47,6 @@ Ren en pump_en 1k
 vout out 0 {vdd/2}
 
 xpump up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 pump_en out ibias vdd 0 pump
-
-* Start every operating point near the bias and the two loops' settled values. From the default
-* start, Newton overflows the models at code 23 at -40 C (a supply ramp settles at the same point).
-.nodeset v(bref)={vdd/3} v(ibias)={0.58*vdd} v(xpump.pr)={vdd/2} v(xpump.pg)={0.64*vdd}
 
 .control
 set noaskquit
