@@ -128,8 +128,9 @@ delay, two copies of the lock window's delay cell, keeps t_pre - t_win at 132.9 
 four crossings, and the pump's activity ends at most 696.1 ps after S1 opens (slow and cold, S1
 892.2 ps), from `make crossings` (doc/crossings.md), which runs every block bench there. In that
 sweep every bench passed except the pump bench at slow and cold, where the operating point of its
-code 22 run fails since the pump keeps its bias in standby; the run alone converges, and the cause
-is not yet known (`signoff/pending`). The canceller's figures above come from its bench before the
+code 23 run failed once the pump kept its bias in standby. The pump bench now starts each operating
+point from a nodeset on its bias stand-in and passes at all four crossings (pump block note); the
+sweep itself was not rerun. The canceller's figures above come from its bench before the
 pump's pass gates were added; with them the canceller bench's balanced pulses leave -3.02 fC in
 bypass at tt against -1.92 fC before (pump block note).
 

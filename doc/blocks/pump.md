@@ -64,6 +64,11 @@ plain names (mismatch_0p5_pct), and the other two carry the code (code63_mismatc
 mismatch_worst_pct is the largest mismatch over the three codes and still_sources_least_pct the
 smallest share at 0.2 or 0.8 vdd.
 
+Every operating point of the bench starts from a nodeset on the stand-in's two nodes (bref at
+vdd/3, ibias at 0.58 vdd). Without it, Newton turned to NaN at code 23 at slow-cold, although the
+circuit has a single operating point there (see the failure note on the pump bench's operating
+point at slow-cold). The nodeset is released once the operating point is found.
+
 ## Wake bench
 
 bench/pump_wake.sp (`make bench-pump_wake CORNER=...`) wakes the pump from standby. The deck has
@@ -195,11 +200,31 @@ in 883 s, against 2.29 ps, 47.8 ppm and 16.66 % in that run.
 
 The detector's bench at ss and ff found its operating point and gave gains of 0.0477 and 0.0713 fC/ps with this pump. The filter bench at ff, whose disabled pump loads vctrl, found its operating point and gave the figures of its own block note (settle_ns 8.1, release_step_mv -0.04).
 
-The main bench at slow-cold (`python3 -m tyrwake.block pump --corner slow_cold`) failed with this
-pump. The transient operating point of the code 22 run found no solution ("timestep too small",
-ngspice names the stand-in mirror's node bref), after which the bench went on and printed the rest.
-The same code alone in a deck of its own converged (35.98 uA up at vdd/2), so the failure depends on
-the runs before it in the sweep. The pump before the change ran the whole bench at slow-cold
-(mismatch_worst_pct 0.25, still_sources_least_pct 84, 172 s). The cause was not traced.
+The main bench at slow-cold (`python3 -m tyrwake.block pump --corner slow_cold`) first failed with
+this pump. The transient operating point of the code 23 run found no solution, and ngspice named
+the stand-in's node bref. The failure was first put at code 22, because ngspice's warnings come
+ahead of the previous run's figures in the log. Code 23 also failed in a deck of its own, and a
+supply ramp settled at the point its neighbours imply, so the bench now starts each operating point from a
+nodeset on the stand-in (failure note on the pump bench's operating point at slow-cold). The pump
+circuit did not change. Rerun with the nodeset, the tt, ss and ff columns above came out the same
+to the digits shown. The four crossings are below.
+
+The crossings ran with `python3 -m tyrwake.crossings --bench pump --crossing NAME` (schematic, this
+pump and the bench with its nodeset, each run into a file of its own rather than doc/crossings.md,
+which that command would have rewritten with the pump rows alone). The bench ran to its end at all
+four, and the worst mismatch, 3.25 % at code 63 and 0.7 vdd with ss devices and ff passives, is
+within the 5 %.
+
+| Figure | slow-cold | fast-hot | ss devices, ff passives | ff devices, ss passives |
+|---|---|---|---|---|
+| Icp*R, code 1 (V) | 0.032 | 0.037 | 0.034 | 0.038 |
+| Icp*R, code 28 (V) | 0.837 | 0.858 | 0.830 | 0.968 |
+| Icp*R, code 63 (V) | 1.816 | 1.842 | 1.727 | 2.110 |
+| mismatch_0p5_pct | -0.22 | 0.42 | 0.29 | -0.11 |
+| mismatch_worst_pct | 0.25 | 1.80 | 3.25 | 0.20 |
+| still_sources_least_pct | 84 | 74 | 67 | 90 |
+| up current, code 28 at 0.5 vdd (uA) | 45.5 | 63.2 | 61.1 | 52.6 |
+| up current, code 63 at 0.5 vdd (uA) | 98.7 | 135.5 | 127.0 | 114.7 |
+| CPU of the run (s) | 183 | 173 | 175 | 181 |
 
 Not run: the doubled wire load (cwire = 0.3 fF), mismatch; the wake bench with mismatch; the canceller bench at ss and ff with this pump.
