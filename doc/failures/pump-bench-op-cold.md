@@ -31,15 +31,22 @@ The circuit has one operating point there, and no node floats:
   least-held nodes are the replica's island (rep 0.654 V) and the trim stacks (d0 to d5 at vdd).
 
 So the failure is the solver's start, and the pump change only moved it onto a code that the
-bench visits. The bias stand-in and ip/pump.sp were left as they are.
+bench visits. It moves with any small change: with 25.01 kOhm in the stand-in, a scan of
+operating points (`op`) over every code at 0.2 to 0.5 vdd and codes 0, 14, 28 and 63 at 0.6 to
+0.8 vdd, 268 in all and every condition of the bench among them, failed at code 62 and 0.3 vdd
+instead. The bias stand-in and ip/pump.sp were left as they are.
 
 ## Fix
-The pump bench sets a nodeset on the bias stand-in (bref at vdd/3, ibias at 0.58 vdd) and on the
-pump's two loop nodes (pr at vdd/2, pg at 0.64 vdd), close to their settled values at every corner.
-ngspice releases a nodeset once the operating point is found, so it moves no figure. The figures
+The pump bench sets a nodeset on the bias stand-in (bref at vdd/3, ibias at 0.58 vdd), close to
+their settled values at every corner.
+ngspice releases a nodeset once the operating point is found, so it moves no figure. With it,
+the same 268 operating points converged at 24.99, 25 and 25.01 kOhm. A first try that also set pr
+and pg let code 23 through but lost more than twenty other runs of the slow-cold bench, with
+ngspice pointing at xm and pr, so the nodeset stays on the stand-in alone. The figures
 at tt, ss, ff and the four crossings after the change are in the pump block note.
 
 ## Run that showed it
 `python3 -m tyrwake.block pump --corner slow_cold` before the change, then, schematic at
 slow-cold, decks of the bench's circuit with code 23 alone, codes 22 and 23, codes 0 and 23,
-an `op` of every code, the supply ramp above, and `op` at code 23 with the changes above.
+an `op` of every code, the supply ramp above, `op` at code 23 with the changes above, and the
+268-point scan with and without the nodeset.
