@@ -10,6 +10,11 @@ Rbias bref 0 {25k}
 Nbref bref bref vdd vdd pmos_rvt nfin=2
 Nbout ibias bref vdd vdd pmos_rvt nfin=2
 
+* Every operating point starts with the stand-in near its settled value. From ngspice's own
+* start, Newton turns to NaN at code 23 at slow-cold, although a supply ramp settles at the point
+* that the nodeset finds.
+.nodeset v(bref)={vdd/3} v(ibias)={0.58*vdd}
+
 * up for 2 ns, then dn for 2 ns, each through two inverters with 20 ps source edges
 vupsrc upsrc 0 pulse(0 {vdd} 0.5n 20p 20p 2n 100n)
 vdnsrc dnsrc 0 pulse(0 {vdd} 3n 20p 20p 2n 100n)
