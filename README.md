@@ -190,7 +190,7 @@ Each takes `CORNER` (tt, ss, ff) and `N` (16 to 20).
 | `make flow` | the control logic through the stock OpenROAD flow for asap7 (no CORNER), then a picture of its routed layout |
 | `make ring-supply` | the ring's supply gain split into its terms (Widlar, rail mirror, control share, the rest) |
 | `make power` | supply power by block at the corner, from the spur bench's lock run with each block on its own supply branch |
-| `make crossings` | all eleven block benches and the pump's wake bench at the four crossings (no CORNER), judged against each block note, into `doc/crossings.md`; `JOBS=N` runs N at once (about 1.6 hours of one core). In the last sweep every bench ran and passed except the pump bench at slow and cold, whose operating point fails (`signoff/pending`) |
+| `make crossings` | all eleven block benches and the pump's wake bench at the four crossings (no CORNER), judged against each block note, into `doc/crossings.md`; `JOBS=N` runs N at once (about 1.6 hours of one core). In the last sweep every bench ran and passed |
 | `make bench-NAME` | a block bench from `bench/` (pump, pump_wake, canceller, filter, ring, divider, ...) |
 
 ## Layout

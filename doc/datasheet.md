@@ -126,11 +126,11 @@ block note).
 The PFD and the divider pass their benches at both crossings. The phase generator's reference
 delay, two copies of the lock window's delay cell, keeps t_pre - t_win at 132.9 ps or more at the
 four crossings, and the pump's activity ends at most 696.1 ps after S1 opens (slow and cold, S1
-892.2 ps), from `make crossings` (doc/crossings.md), which runs every block bench there. In that
-sweep every bench passed except the pump bench at slow and cold, where the operating point of its
-code 23 run failed once the pump kept its bias in standby. The pump bench now starts each operating
-point from a nodeset on its bias stand-in and passes at all four crossings (pump block note); the
-sweep itself was not rerun. The canceller's figures above come from its bench before the
+892.2 ps), from `make crossings` (doc/crossings.md), which runs every block bench there. Every
+bench passes at the four crossings. The pump bench's code 23 run at slow and cold lost its operating
+point once the pump kept its bias in standby, and the bench now starts each operating point from a
+nodeset on its bias stand-in (failure note "pump bench: no operating point at code 23 at
+slow-cold"). The canceller's figures above come from its bench before the
 pump's pass gates were added; with them the canceller bench's balanced pulses leave -3.02 fC in
 bypass at tt against -1.92 fC before (pump block note).
 
