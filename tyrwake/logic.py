@@ -434,6 +434,13 @@ class Audit:
                 return when
         return None
 
+    def _open(self, calibration, k):
+        """The calibration in progress, or a new one from edge k."""
+        if calibration is None:
+            calibration = Calibration(k, [], [], [], [])
+            self.calibrations.append(calibration)
+        return calibration
+
     def _walk(self):
         pump, preset, lock = self.out["pump_en"], self.out["preset"], self.out["lock"]
         retries = 0
@@ -445,22 +452,15 @@ class Audit:
                 while stop <= self.last and pump[stop]:
                     stop += 1
                 length = stop - k
-                if (length < T_TRY and self.interrupted(k, stop + 1) is not None
-                        and not any(lock[k:stop]) and (calibration is None or not calibration.measured)):
-                    if calibration is None:
-                        calibration = Calibration(k, [], [], [], [])
-                        self.calibrations.append(calibration)
+                cut = (length < T_TRY and self.interrupted(k, stop + 1) is not None
+                       and not any(lock[k:stop])
+                       and (calibration is None or not calibration.measured))
+                if cut or (length == T_TRY and not any(lock[k:stop]) and stop <= self.last):
+                    calibration = self._open(calibration, k)
                     calibration.trials.append(self.out["band"][k])
                     calibration.trial_lengths.append(T_TRY)
-                    calibration = None
-                    k = stop
-                    continue
-                if length == T_TRY and not any(lock[k:stop]) and stop <= self.last:
-                    if calibration is None:
-                        calibration = Calibration(k, [], [], [], [])
-                        self.calibrations.append(calibration)
-                    calibration.trials.append(self.out["band"][k])
-                    calibration.trial_lengths.append(length)
+                    # a trial cut short by a write ends its search
+                    calibration = None if cut else calibration
                     k = stop
                     continue
                 if calibration is not None:
@@ -477,9 +477,7 @@ class Audit:
                 high = stop
                 while high <= self.last and preset[high] == 3:
                     high += 1
-                if calibration is None:
-                    calibration = Calibration(k, [], [], [], [])
-                    self.calibrations.append(calibration)
+                calibration = self._open(calibration, k)
                 calibration.measured.append(self.out["band"][k])
                 calibration.level_lengths += [stop - k, high - stop]
                 k = high
