@@ -22,6 +22,10 @@
 + fh19=5.179e+09 fh20=5.308e+09 fh21=5.441e+09 fh22=5.577e+09 fh23=5.716e+09 fh24=5.859e+09
 + fh25=6.006e+09 fh26=6.156e+09 fh27=6.31e+09 fh28=6.468e+09 fh29=6.629e+09 fh30=6.795e+09
 + fh31=6.965e+09
++ fm0=0 fm1=0 fm2=0 fm3=0 fm4=0 fm5=0 fm6=0 fm7=0
++ fm8=0 fm9=0 fm10=0 fm11=0 fm12=0 fm13=0 fm14=0 fm15=0
++ fm16=0 fm17=0 fm18=0 fm19=0 fm20=0 fm21=0 fm22=0 fm23=0
++ fm24=0 fm25=0 fm26=0 fm27=0 fm28=0 fm29=0 fm30=0 fm31=0
 
 * oscillator, band bank and divided phase
 Nosc vctrl band0 band1 band2 band3 band4 n0 n1 n2 n3 ring_en bias_en vdd vss fdiv_raw fosc osc
@@ -35,6 +39,10 @@ Nosc vctrl band0 band1 band2 band3 band4 n0 n1 n2 n3 ring_en bias_en vdd vss fdi
 + fh9={fh9} fh10={fh10} fh11={fh11} fh12={fh12} fh13={fh13} fh14={fh14} fh15={fh15} fh16={fh16}
 + fh17={fh17} fh18={fh18} fh19={fh19} fh20={fh20} fh21={fh21} fh22={fh22} fh23={fh23} fh24={fh24}
 + fh25={fh25} fh26={fh26} fh27={fh27} fh28={fh28} fh29={fh29} fh30={fh30} fh31={fh31}
++ fm0={fm0} fm1={fm1} fm2={fm2} fm3={fm3} fm4={fm4} fm5={fm5} fm6={fm6} fm7={fm7}
++ fm8={fm8} fm9={fm9} fm10={fm10} fm11={fm11} fm12={fm12} fm13={fm13} fm14={fm14} fm15={fm15}
++ fm16={fm16} fm17={fm17} fm18={fm18} fm19={fm19} fm20={fm20} fm21={fm21} fm22={fm22} fm23={fm23}
++ fm24={fm24} fm25={fm25} fm26={fm26} fm27={fm27} fm28={fm28} fm29={fm29} fm30={fm30} fm31={fm31}
 Rfosc fosc vss 1meg
 
 * pump, canceller and filter

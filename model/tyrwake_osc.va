@@ -10,7 +10,7 @@ module tyrwake_osc(vctrl, band0, band1, band2, band3, band4, n0, n1, n2, n3, rin
   electrical fdiv_raw, fosc;
   electrical excess;
 
-  // band table: f at vl and at vh for each code, Hz
+  // band table: f at vl, vm and vh for each code, Hz; fm <= 0 takes the straight line
   parameter real fl0 = 3.1e+09;
   parameter real fl1 = 3.177e+09;
   parameter real fl2 = 3.257e+09;
@@ -75,6 +75,38 @@ module tyrwake_osc(vctrl, band0, band1, band2, band3, band4, n0, n1, n2, n3, rin
   parameter real fh29 = 6.629e+09;
   parameter real fh30 = 6.795e+09;
   parameter real fh31 = 6.965e+09;
+  parameter real fm0 = 0;
+  parameter real fm1 = 0;
+  parameter real fm2 = 0;
+  parameter real fm3 = 0;
+  parameter real fm4 = 0;
+  parameter real fm5 = 0;
+  parameter real fm6 = 0;
+  parameter real fm7 = 0;
+  parameter real fm8 = 0;
+  parameter real fm9 = 0;
+  parameter real fm10 = 0;
+  parameter real fm11 = 0;
+  parameter real fm12 = 0;
+  parameter real fm13 = 0;
+  parameter real fm14 = 0;
+  parameter real fm15 = 0;
+  parameter real fm16 = 0;
+  parameter real fm17 = 0;
+  parameter real fm18 = 0;
+  parameter real fm19 = 0;
+  parameter real fm20 = 0;
+  parameter real fm21 = 0;
+  parameter real fm22 = 0;
+  parameter real fm23 = 0;
+  parameter real fm24 = 0;
+  parameter real fm25 = 0;
+  parameter real fm26 = 0;
+  parameter real fm27 = 0;
+  parameter real fm28 = 0;
+  parameter real fm29 = 0;
+  parameter real fm30 = 0;
+  parameter real fm31 = 0;
 
   // control window, supply and temperature
   parameter real vl = 0.21;
@@ -90,7 +122,7 @@ module tyrwake_osc(vctrl, band0, band1, band2, band3, band4, n0, n1, n2, n3, rin
   parameter real sharpness = 50;
   parameter real approach = 0.3;
 
-  real half, f_low, f_high, f, ratio, rate, drive, phase, frac, ahead;
+  real half, f_low, f_high, f_mid, x, f, ratio, rate, drive, phase, frac, ahead;
   integer code, nsel, on;
 
   analog begin
@@ -102,42 +134,49 @@ module tyrwake_osc(vctrl, band0, band1, band2, band3, band4, n0, n1, n2, n3, rin
     on = (V(ring_en, vss) > half) && (V(bias_en, vss) > half);
     f_low = fl0;
     f_high = fh0;
+    f_mid = fm0;
     case (code)
-      0: begin f_low = fl0; f_high = fh0; end
-      1: begin f_low = fl1; f_high = fh1; end
-      2: begin f_low = fl2; f_high = fh2; end
-      3: begin f_low = fl3; f_high = fh3; end
-      4: begin f_low = fl4; f_high = fh4; end
-      5: begin f_low = fl5; f_high = fh5; end
-      6: begin f_low = fl6; f_high = fh6; end
-      7: begin f_low = fl7; f_high = fh7; end
-      8: begin f_low = fl8; f_high = fh8; end
-      9: begin f_low = fl9; f_high = fh9; end
-      10: begin f_low = fl10; f_high = fh10; end
-      11: begin f_low = fl11; f_high = fh11; end
-      12: begin f_low = fl12; f_high = fh12; end
-      13: begin f_low = fl13; f_high = fh13; end
-      14: begin f_low = fl14; f_high = fh14; end
-      15: begin f_low = fl15; f_high = fh15; end
-      16: begin f_low = fl16; f_high = fh16; end
-      17: begin f_low = fl17; f_high = fh17; end
-      18: begin f_low = fl18; f_high = fh18; end
-      19: begin f_low = fl19; f_high = fh19; end
-      20: begin f_low = fl20; f_high = fh20; end
-      21: begin f_low = fl21; f_high = fh21; end
-      22: begin f_low = fl22; f_high = fh22; end
-      23: begin f_low = fl23; f_high = fh23; end
-      24: begin f_low = fl24; f_high = fh24; end
-      25: begin f_low = fl25; f_high = fh25; end
-      26: begin f_low = fl26; f_high = fh26; end
-      27: begin f_low = fl27; f_high = fh27; end
-      28: begin f_low = fl28; f_high = fh28; end
-      29: begin f_low = fl29; f_high = fh29; end
-      30: begin f_low = fl30; f_high = fh30; end
-      31: begin f_low = fl31; f_high = fh31; end
+      0: begin f_low = fl0; f_high = fh0; f_mid = fm0; end
+      1: begin f_low = fl1; f_high = fh1; f_mid = fm1; end
+      2: begin f_low = fl2; f_high = fh2; f_mid = fm2; end
+      3: begin f_low = fl3; f_high = fh3; f_mid = fm3; end
+      4: begin f_low = fl4; f_high = fh4; f_mid = fm4; end
+      5: begin f_low = fl5; f_high = fh5; f_mid = fm5; end
+      6: begin f_low = fl6; f_high = fh6; f_mid = fm6; end
+      7: begin f_low = fl7; f_high = fh7; f_mid = fm7; end
+      8: begin f_low = fl8; f_high = fh8; f_mid = fm8; end
+      9: begin f_low = fl9; f_high = fh9; f_mid = fm9; end
+      10: begin f_low = fl10; f_high = fh10; f_mid = fm10; end
+      11: begin f_low = fl11; f_high = fh11; f_mid = fm11; end
+      12: begin f_low = fl12; f_high = fh12; f_mid = fm12; end
+      13: begin f_low = fl13; f_high = fh13; f_mid = fm13; end
+      14: begin f_low = fl14; f_high = fh14; f_mid = fm14; end
+      15: begin f_low = fl15; f_high = fh15; f_mid = fm15; end
+      16: begin f_low = fl16; f_high = fh16; f_mid = fm16; end
+      17: begin f_low = fl17; f_high = fh17; f_mid = fm17; end
+      18: begin f_low = fl18; f_high = fh18; f_mid = fm18; end
+      19: begin f_low = fl19; f_high = fh19; f_mid = fm19; end
+      20: begin f_low = fl20; f_high = fh20; f_mid = fm20; end
+      21: begin f_low = fl21; f_high = fh21; f_mid = fm21; end
+      22: begin f_low = fl22; f_high = fh22; f_mid = fm22; end
+      23: begin f_low = fl23; f_high = fh23; f_mid = fm23; end
+      24: begin f_low = fl24; f_high = fh24; f_mid = fm24; end
+      25: begin f_low = fl25; f_high = fh25; f_mid = fm25; end
+      26: begin f_low = fl26; f_high = fh26; f_mid = fm26; end
+      27: begin f_low = fl27; f_high = fh27; f_mid = fm27; end
+      28: begin f_low = fl28; f_high = fh28; f_mid = fm28; end
+      29: begin f_low = fl29; f_high = fh29; f_mid = fm29; end
+      30: begin f_low = fl30; f_high = fh30; f_mid = fm30; end
+      31: begin f_low = fl31; f_high = fh31; f_mid = fm31; end
     endcase
 
-    f = f_low + (f_high - f_low)*(V(vctrl, vss) - vl)/(vh - vl) + ks*(V(vdd, vss) - vddn);
+    // a parabola through the three points where fm is given, else the line through the ends
+    x = (V(vctrl, vss) - vl)/(vh - vl);
+    if (f_mid > 0)
+      f = f_low*(1 - x)*(1 - 2*x) + 4*f_mid*x*(1 - x) + f_high*x*(2*x - 1);
+    else
+      f = f_low + (f_high - f_low)*x;
+    f = f + ks*(V(vdd, vss) - vddn);
     f = f*(1 + tc*($temperature - 273.15 - tcal));
     if (f < 0.1*f_low) f = 0.1*f_low;
     if (!on) f = 0;

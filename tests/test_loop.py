@@ -1,4 +1,6 @@
-"""The loop bench's comparison inputs: the settling run's sequence and its deck's setup."""
+"""The loop bench's comparison inputs: the check's sequence, its deck's setup, the model's drift."""
+
+import types
 
 import numpy as np
 import pytest
@@ -36,35 +38,54 @@ def test_step_errors_refuse_a_missing_edge():
         loop.step_errors(refs[:1], refs[:1], aligned)
 
 
-DECK = """tyrwake loop settling run
-.param band=9
-.param icp=27
+DECK = """tyrwake PLL, whole transistor deck from preset codes and voltages
+.param band=11
+.param icp=23
 .param ratio=20
-.param vctrl0=0.307197452229
-.param cancel_at=1.64919146345e-07
-.param tstop=2.44919146345e-07
-.param f0=5000000000
-.param kvco=1151333333.33
-.param phase0=0.745213413709
-.param div_start=3.91914634517e-09
+.param preset=0
+.param vctrl0=0.410319754617
+.param clock_delay=2.5e-09
+.param ring_at=3.99534396116e-09
+.param pump_on=1
+.param cancel_at=1
+.param tstop=8.79560665342e-08
+.param tmax=4e-12
 .param b0={band-2*floor(band/2)}
 """
 
 
-def test_settled_reads_the_setup_of_a_finished_run(tmp_path):
-    (tmp_path / "settle.sp").write_text(DECK)
-    setup, aligned, cancel_after = loop.settled(tmp_path)
-    assert (setup.band, setup.icp, setup.ratio) == (9, 27, 20)
-    assert setup.vctrl == pytest.approx(0.307197452229)
-    assert setup.kvco == pytest.approx(1.15133333333e9)
-    assert setup.f0 == pytest.approx(5e9)
-    assert aligned == pytest.approx(4.91914634517e-9)
-    assert cancel_after == pytest.approx(160e-9)
+def test_check_setup_reads_a_finished_check(tmp_path):
+    (tmp_path / "check.sp").write_text(DECK)
+    setup, aligned = loop.check_setup(tmp_path)
+    assert (setup.band, setup.icp, setup.ratio) == (11, 23, 20)
+    assert setup.vctrl == pytest.approx(0.410319754617)
+    assert setup.ring_at == pytest.approx(3.99534396116e-9)
+    assert not setup.behavioural
+    # twenty cycles and three quarters before the stop
+    assert aligned == pytest.approx(4.9560665342e-9)
 
 
-def test_settled_refuses_a_deck_without_its_parameters(tmp_path):
-    (tmp_path / "settle.sp").write_text(DECK.replace(".param kvco=", "* kvco="))
+def test_check_setup_refuses_a_deck_without_its_parameters(tmp_path):
+    (tmp_path / "check.sp").write_text(DECK.replace(".param ring_at=", "* ring_at="))
     with pytest.raises(ValueError):
-        loop.settled(tmp_path)
+        loop.check_setup(tmp_path)
     with pytest.raises(FileNotFoundError):
-        loop.settled(tmp_path / "none")
+        loop.check_setup(tmp_path / "none")
+
+
+def test_settling_run_reads_ten_cycles_after_the_first_with_the_canceller():
+    # the request comes just after a reference edge; eleven more edges and a quarter cycle short
+    # of the next one
+    cycles = (loop.STOP - loop.CANCEL_AFTER) / PERIOD
+    assert 11.5 < cycles < 12
+    assert loop.STOP < 240e-9
+
+
+def test_model_drift_at_the_preset():
+    fit = types.SimpleNamespace(frequency=lambda band, vctrl: 4.9e9 + 1e9 * (vctrl - 0.21))
+    setup = loop.LoopSetup(band=0, icp=23, ratio=20, vctrl=0.31)
+    # 5.0 GHz exactly: no drift
+    assert loop.model_drift_ps(fit, setup) == pytest.approx(0, abs=1e-9)
+    # 10 MHz fast: the divider is 20/5.01e9 - 4 ns early each cycle
+    setup = loop.LoopSetup(band=0, icp=23, ratio=20, vctrl=0.32)
+    assert loop.model_drift_ps(fit, setup) == pytest.approx((20 / 5.01e9 - 4e-9) * 1e12)

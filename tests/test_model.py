@@ -195,6 +195,41 @@ def plain_fit(**changes):
     return model.Fit(**values)
 
 
+def test_band_frequency_is_the_line_without_a_middle_point():
+    assert model.band_frequency(4.8e9, 5.2e9, None, 0.25) == pytest.approx(4.9e9)
+
+
+def test_band_frequency_passes_through_the_three_points():
+    for x, f in ((0.0, 4.75e9), (0.5, 4.92e9), (1.0, 5.10e9)):
+        assert model.band_frequency(4.75e9, 5.10e9, 4.92e9, x) == pytest.approx(f)
+    # bent below the line through the ends, as the ring at tt is
+    assert model.band_frequency(4.75e9, 5.10e9, 4.92e9, 0.7) < 4.75e9 + 0.7 * 0.35e9
+
+
+def test_curve_point_solves_the_parabola_near_the_guess():
+    x = model.curve_point(4.75e9, 4.92e9, 5.10e9, 5.0e9, 0.7)
+    assert model.band_frequency(4.75e9, 5.10e9, 4.92e9, x) == pytest.approx(5.0e9)
+    assert 0.5 < x < 1.0
+    # a middle point on the line gives the line's own point
+    assert model.curve_point(4.8e9, 5.0e9, 5.2e9, 5.1e9, 0.5) == pytest.approx(0.75)
+    with pytest.raises(ValueError):
+        model.curve_point(4.8e9, 5.3e9, 4.8e9, 5.5e9, 0.5)
+
+
+def test_fit_with_middle_points_locks_on_its_curve():
+    line = plain_fit()
+    band = line.band(20)
+    bent = plain_fit(f_mid=[0.498 * (low + high) for low, high in zip(line.f_low, line.f_high)])
+    assert bent.band(20) == band
+    assert bent.frequency(band, bent.v_lock(20)) == pytest.approx(20 * model.FREF)
+    assert line.frequency(band, line.v_lock(20)) == pytest.approx(20 * model.FREF)
+    # the curve lies below the line, so it locks higher
+    assert bent.v_lock(20) > line.v_lock(20)
+    values = bent.params(20)
+    assert values[f"fm{band}"] == pytest.approx(bent.f_mid[band])
+    assert line.params(20)[f"fm{band}"] == 0.0
+
+
 def test_drift_uses_the_measured_ends():
     fit = plain_fit(tc=1e-4)
     assert fit.drift_at(-40) == pytest.approx(-0.01)

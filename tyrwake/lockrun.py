@@ -67,17 +67,26 @@ def load(ctx, name, setup, cpu=0.0):
 
 def probe(ctx, setup, name="probe"):
     """Run the whole deck with the pump disabled, to see where its edges fall and how fast it runs."""
-    run = replace(setup, pump=False, cancel_at=None, ring_at=RING_START, behavioural=False,
-                  stop=PROBE_CYCLES * REF_PERIOD)
-    edges = simulate(ctx, name, run)
+    run = probe_setup(setup)
+    return read_probe(simulate(ctx, name, run), setup.ratio, ctx.vdd)
+
+
+def probe_setup(setup):
+    """The probe run's setup: the pump disabled from the start, the ring started early."""
+    return replace(setup, pump=False, cancel_at=None, ring_at=RING_START, behavioural=False,
+                   stop=PROBE_CYCLES * REF_PERIOD)
+
+
+def read_probe(edges, ratio, vdd):
+    """Reference edges, divider edges, divider period and mean vctrl of a probe run."""
     # every reference edge, also those near the end, which load() keeps out for pairing
-    refs = regular(measure.crossings(*edges.waves["ref"], ctx.vdd / 2, "rise"))
+    refs = regular(measure.crossings(*edges.waves["ref"], vdd / 2, "rise"))
     fdiv = edges.fdiv[edges.fdiv > RING_START]
     lane = edges.out[edges.out > PROBE_FROM]
     if lane.size < 10 or fdiv.size < 1 or refs.size < 2:
         raise RuntimeError(f"probe run: {lane.size} lane0 edges after {PROBE_FROM * 1e9:.1f} ns, "
                            f"{fdiv.size} fdiv edges after start-up and {refs.size} regular ref edges")
-    period = setup.ratio * (lane[-1] - lane[0]) / (lane.size - 1)
+    period = ratio * (lane[-1] - lane[0]) / (lane.size - 1)
     t, vctrl = edges.waves["vctrl"]
     inside = (t >= lane[0]) & (t <= lane[-1])
     mean = float(np.trapezoid(vctrl[inside], t[inside]) / (t[inside][-1] - t[inside][0]))

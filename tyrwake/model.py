@@ -181,6 +181,28 @@ def pick_band(f_low, f_high, n):
     return int(np.argmin([abs(x - 0.5) for x in points]))
 
 
+def band_frequency(f_low, f_high, f_mid, x):
+    """f at x across the window (0 at vl, 1 at vh): the parabola through the three points, or
+    the line through the ends without f_mid, as tyrwake_osc has it."""
+    if f_mid is None:
+        return f_low + (f_high - f_low) * x
+    return f_low * (1 - x) * (1 - 2 * x) + 4 * f_mid * x * (1 - x) + f_high * x * (2 * x - 1)
+
+
+def curve_point(f_low, f_mid, f_high, f, guess):
+    """Where the parabola through the three points reaches f, the root nearest the guess."""
+    a = 2 * f_low - 4 * f_mid + 2 * f_high
+    b = -3 * f_low + 4 * f_mid - f_high
+    c = f_low - f
+    if abs(a) < 1e-9 * abs(f_high - f_low):
+        return -c / b
+    roots = np.roots([a, b, c])
+    real = roots[np.abs(roots.imag) < 1e-12].real
+    if real.size == 0:
+        raise ValueError(f"the band's parabola never reaches {f / 1e9:.4f} GHz")
+    return float(real[np.argmin(np.abs(real - guess))])
+
+
 def trim_code(n, kvco):
     """The logic's gain trim: icp in proportion to N/Kvco, codes 14 to 63."""
     code = round(TRIM_CODE_18 * n / 18 * 1e9 / kvco)
@@ -214,6 +236,8 @@ class Fit:
     dn_scale: float = 1.0
     ioffset: float = 0.0
     pump_start: float = 0.0
+    # f at vm for each band; without it each band is the line through its two ends
+    f_mid: list | None = None
 
     @property
     def vl(self):
@@ -241,9 +265,17 @@ class Fit:
                                              if (code >> bit) & 1)
         return static * self.efficiency
 
+    def frequency(self, band, vctrl):
+        """The model's ring at a band and control voltage, before Ks and drift."""
+        return band_frequency(self.f_low[band], self.f_high[band],
+                              None if self.f_mid is None else self.f_mid[band],
+                              (vctrl - self.vl) / (self.vh - self.vl))
+
     def v_lock(self, n, band=None):
         band = self.band(n) if band is None else band
         x = lock_point(self.f_low[band], self.f_high[band], n)
+        if self.f_mid is not None:
+            x = curve_point(self.f_low[band], self.f_mid[band], self.f_high[band], n * FREF, x)
         return self.vl + x * (self.vh - self.vl)
 
     @property
@@ -292,6 +324,8 @@ class Fit:
         values.update({f"icpr_bit{bit}": bits[bit + 1] * scale for bit in range(6)})
         values.update({f"fl{band}": f for band, f in enumerate(self.f_low)})
         values.update({f"fh{band}": f for band, f in enumerate(self.f_high)})
+        values.update({f"fm{band}": 0.0 if self.f_mid is None else self.f_mid[band]
+                       for band in range(BANDS)})
         return values
 
 
@@ -300,17 +334,21 @@ def cpu_seconds():
     return spice.cpu_seconds()
 
 
-def fit_ring(decks, vdd, temperature):
-    """Band table, Ks and temperature drift from the ring deck."""
+def fit_ring(decks, vdd, temperature, bands=()):
+    """Band table, Ks and temperature drift from the ring deck; bands are measured as well as
+    those that the ratios pick."""
     vl, vm, vh = LOW * vdd, MIDDLE * vdd, HIGH * vdd
-    low, high = {}, {}
+    low, middle, high = {}, {}, {}
 
+    # The tuning curve bends (about 3 MHz off the line through its ends at tt, 70 % across the
+    # window), so each band is measured at vm too.
     def pairs(bands):
-        return [point for band in bands for point in ((band, vl, vdd), (band, vh, vdd))]
+        return [point for band in bands
+                for point in ((band, vl, vdd), (band, vm, vdd), (band, vh, vdd))]
 
     def keep(bands, found):
         for index, band in enumerate(bands):
-            low[band], high[band] = found[2 * index], found[2 * index + 1]
+            low[band], middle[band], high[band] = found[3 * index:3 * index + 3]
 
     # the two end bands, which set where the wanted bands lie
     keep([0, BANDS - 1], ring_frequencies(decks, pairs([0, BANDS - 1]), temperature))
@@ -323,7 +361,7 @@ def fit_ring(decks, vdd, temperature):
     # Side by side, each deck in its own folder: the bands that the ratios pick, in two decks,
     # one with the Ks and drift points; and the drift band at the other end or ends of the
     # temperature range.
-    wanted = sorted({pick_band(f_low, f_high, n) for n in RATIOS} - set(low))
+    wanted = sorted(({pick_band(f_low, f_high, n) for n in RATIOS} | set(bands)) - set(low))
     first, second = wanted[:len(wanted) // 2], wanted[len(wanted) // 2:]
     sets = [(pairs(first), temperature), (pairs(second) + extra, temperature)]
     sets += [([(band_18, vm, vdd)], other) for other in others]
@@ -334,7 +372,7 @@ def fit_ring(decks, vdd, temperature):
         keep(first, found.pop(0))
     second_found = found.pop(0)
     keep(second, second_found)
-    extra_found = second_found[2 * len(second):]
+    extra_found = second_found[3 * len(second):]
     at_others = [point[0] for point in found]
 
     # a later round where the interpolation now picks a band not yet measured
@@ -345,13 +383,14 @@ def fit_ring(decks, vdd, temperature):
             break
         keep(wanted, ring_frequencies(decks, pairs(wanted), temperature))
     f_low, f_high = interpolate_bands(low), interpolate_bands(high)
+    f_mid = interpolate_bands(middle)
     ks = (extra_found[1] - extra_found[0]) / 0.01
 
     # the same band at vm at the other end, or both ends, of the temperature range
     drift = {other: f_other / extra_found[2] - 1 for other, f_other in zip(others, at_others)}
     slopes = [change / (other - temperature) for other, change in drift.items()]
     tc = float(np.mean(slopes))
-    return list(f_low), list(f_high), sorted(low), ks, tc, drift
+    return list(f_low), list(f_high), list(f_mid), sorted(low), ks, tc, drift
 
 
 def fit_pump(decks, codes):
@@ -561,8 +600,12 @@ def fit_divider(decks):
     return found["tdiv"]
 
 
-def fit(ctx):
-    """Measure the blocks at the context's corner and fit the model."""
+def fit(ctx, bands=(), code=None):
+    """Measure the blocks at the context's corner and fit the model.
+
+    bands are measured in the ring's table beside those that the ratios pick, and the charge
+    path runs at code, by default the trim code at N = 20.
+    """
     decks = Decks(ctx)
     corner = spice.corners()[ctx.corner]
     temperature = float(corner["temp"])
@@ -575,24 +618,26 @@ def fit(ctx):
     # the ring's band table beside the divider, then the pump's codes beside the charge path,
     # each side in its own folder
     (ring, cpu["ring"]), (tdiv, cpu["divider"]) = spice.parallel(
-        lambda: timed(fit_ring, decks, ctx.vdd, temperature),
+        lambda: timed(fit_ring, decks, ctx.vdd, temperature, bands),
         lambda: timed(fit_divider, decks.beside("divider")))
-    f_low, f_high, measured, ks, tc, drift = ring
+    f_low, f_high, f_mid, measured, ks, tc, drift = ring
 
     kvcos = {n: (f_high[pick_band(f_low, f_high, n)] - f_low[pick_band(f_low, f_high, n)])
              / ((HIGH - LOW) * ctx.vdd) for n in RATIOS}
     codes = {n: trim_code(n, kvcos[n]) for n in RATIOS}
-    bypass_codes = {round(code * GC_DESIGN) for code in codes.values()}
+    bypass_codes = {round(value * GC_DESIGN) for value in codes.values()}
+    charge_code = codes[20] if code is None else code
 
     # the pump's start after a standby follows its static codes in the same folder
     def pump_decks(side):
-        return fit_pump(side, set(codes.values()) | bypass_codes), fit_wake(side, codes[20])
+        wanted = set(codes.values()) | bypass_codes | {charge_code}
+        return fit_pump(side, wanted), fit_wake(side, codes[20])
 
     (((bits, code_values), pump_start), cpu["pump"]), (charge, cpu["charge"]) = spice.parallel(
         lambda: timed(pump_decks, decks.beside("pump")),
-        lambda: timed(fit_charge, decks, codes[20]))
+        lambda: timed(fit_charge, decks, charge_code))
 
-    static = code_values[codes[20]]
+    static = code_values[charge_code]
     efficiency = charge["slope"] * R_FILTER * ctx.params["rscale"] / static
     return Fit(corner=ctx.corner, vdd=ctx.vdd, temperature=temperature,
                rscale=ctx.params["rscale"], cscale=ctx.params["cscale"],
@@ -601,19 +646,19 @@ def fit(ctx):
                gc=charge["gc"], carry=charge["carry"], share2=charge["share2"],
                treset=charge["treset"], tpre=charge["tpre"], tdiv=tdiv,
                offset=charge["offset"], cpu=cpu, dn_scale=charge["dn_scale"],
-               ioffset=charge["q0"] * FREF, pump_start=pump_start)
+               ioffset=charge["q0"] * FREF, pump_start=pump_start, f_mid=f_mid)
 
 
-# The settling run's behavioural divider has no retiming stage, so a fit against it takes
-# the least delay of the model's digital buffer.
+# The calibrated oscillator stands for ring and divider together, so its divider takes the least
+# delay of the model's digital buffer.
 BEHAVIOURAL_TDIV = 1e-12
 
 
 def fit_step(ctx, band, code, vctrl, f_lock, kvco):
-    """A fit for one band and trim code, for the step response of the loop bench's settling run.
+    """A fit for one band and trim code, for the noise bench's loop at its calibrated point.
 
-    The oscillator comes from the loop bench's own calibration and only the charge-path decks
-    run. Ring gain away from the band, the band table, Ks and drift are not measured.
+    The oscillator comes from the bench's own calibration and only the charge-path decks run.
+    Ring gain away from the band, the band table, Ks and drift are not measured.
     """
     decks = Decks(ctx)
     before = cpu_seconds()
@@ -628,7 +673,7 @@ def calibrated_fit(corner, vdd, temperature, params, band, code, vctrl, f_lock, 
                    cpu=None):
     """A Fit whose oscillator is a line of slope kvco through f_lock at vctrl in every band.
 
-    That is the settling run's behavioural oscillator. The pump's Icp*R at the code is the
+    That is the behavioural oscillator of the loop bench's settling run. The pump's Icp*R at the code is the
     charge-path deck's up gain (the slope from its level run to its late one) times R, which is
     what short pulses deliver, so the pulse efficiency is 1 and the bits share it in binary weight.
     """

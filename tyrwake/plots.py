@@ -45,3 +45,19 @@ def band_ranges(f_low, f_high, path, title):
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
+
+
+def agreement(model_ps, transistor_ps, path, title):
+    """The model's and the transistors' phase error at each reference edge after the step."""
+    cycles = np.arange(len(transistor_ps))
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot(cycles, transistor_ps, "o", markersize=4, label="whole transistor deck")
+    axis.plot(cycles, model_ps, "x-", markersize=4, linewidth=0.8, label="model")
+    axis.axhline(0, color="grey", linewidth=0.6)
+    axis.set_xlabel("reference cycle after the step")
+    axis.set_ylabel("t(fdiv) - t(ref) (ps)")
+    axis.legend(fontsize=8)
+    axis.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)

@@ -124,7 +124,7 @@ def core():
             except BlockingIOError:
                 handle.close()
                 continue
-            if getattr(_usage, "beside", False) and machine_full(count):
+            if getattr(_usage, "beside", False) and _runs is None and machine_full(count):
                 handle.close()
                 break
             try:
@@ -132,10 +132,20 @@ def core():
             finally:
                 handle.close()
             return
-        if not getattr(_usage, "beside", False):
+        if not getattr(_usage, "beside", False) or _runs is not None:
             break
         time.sleep(0.25)
     yield
+
+
+# At most this many runs of this process at once when set (limit_runs), for a bench given its own
+# cores. Its side-by-side runs then take them at once and do not wait for a quiet machine.
+_runs = None
+
+
+def limit_runs(count):
+    global _runs
+    _runs = threading.BoundedSemaphore(max(1, count)) if count else None
 
 
 def call(command, folder, timeout=None):
@@ -144,7 +154,7 @@ def call(command, folder, timeout=None):
     The child is reaped with wait4, which gives that child's own CPU, and the CPU is added to
     this thread's count (cpu_seconds).
     """
-    with core():
+    with _runs or contextlib.nullcontext(), core():
         process = subprocess.Popen(command, cwd=folder, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, text=True)
         timer = threading.Timer(timeout, process.kill) if timeout else None
@@ -270,6 +280,12 @@ class Context:
         self.params = corners()[self.corner]["params"]
         # shrinks the loop decks' largest step after a stalled run
         self.step_scale = 1.0
+
+    def at(self, folder):
+        """The same context with its run folder at folder, as it is."""
+        other = copy.copy(self)
+        other.folder = pathlib.Path(folder)
+        return other
 
     def beside(self, name):
         """The same context with its run folder NAME under this one's, for runs side by side."""
