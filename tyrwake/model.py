@@ -673,9 +673,10 @@ def calibrated_fit(corner, vdd, temperature, params, band, code, vctrl, f_lock, 
                    cpu=None):
     """A Fit whose oscillator is a line of slope kvco through f_lock at vctrl in every band.
 
-    That is the behavioural oscillator of the loop bench's settling run. The pump's Icp*R at the code is the
-    charge-path deck's up gain (the slope from its level run to its late one) times R, which is
-    what short pulses deliver, so the pulse efficiency is 1 and the bits share it in binary weight.
+    That is the behavioural oscillator of the loop bench's settling run. The pump's Icp*R at the
+    code is the charge-path deck's up gain (the slope from its level run to its late one) times
+    R, which is what short pulses deliver, so the pulse efficiency is 1 and the bits share it in
+    binary weight.
     """
     if not (kvco > 0 and f_lock > 0 and code > 0):
         raise ValueError(f"kvco {kvco}, f_lock {f_lock} and code {code} must be positive")
