@@ -118,9 +118,12 @@ def preset(ctx, icp, vctrl):
     temperature = float(spice.corners()[ctx.corner]["temp"])
     for pump in (1, 0):
         deck = ctx.folder / "preset.sp"
-        deck.write_text(set_params(PRESET.read_text(), {"icp": icp, "vctrl0": vctrl, "pump_on": pump,
-                                                        "op_temp": max(temperature, 25.0)}))
+        text = set_params(PRESET.read_text(), {"icp": icp, "vctrl0": vctrl, "pump_on": pump,
+                                               "op_temp": max(temperature, 25.0)})
+        deck.write_text(text)
         found = spice.figures(spice.run(deck.name, ctx.folder))
+        if temperature < 25.0:
+            found = settle_cold(ctx, text, found, temperature)
         nodes = {name: value for name, value in found.items()
                  if name.startswith(("xbias.", "xpump.", "xcanceller.", "xfilter.", "xwincomp.",
                                      "xpfd."))
@@ -134,6 +137,44 @@ def preset(ctx, icp, vctrl):
         lines = [f".ic v(xpll.{name})={value:.9g}" for name, value in sorted(nodes.items())]
         (ctx.folder / f"preset_{'on' if pump else 'off'}.ic").write_text(
             f"* bias and pump operating point, pump_en {pump}\n" + "\n".join(lines) + "\n")
+
+
+# Below about -20 C the preset deck finds no operating point (see pll_preset.sp), and a pump biased
+# at its 25 C point delivers 41 % of its charge on the first cycle of a loop run at ff, 87 % on the
+# third. So a cold corner's point at 25 C settles for this long at the corner's own temperature.
+COLD_SETTLE = 400e-9
+
+
+def settle_cold(ctx, text, found, temperature):
+    """The preset deck's operating point at 25 C (found), settled in a transient at temperature.
+
+    The transient starts from every node of that point (uic) and the nodes are read at its end.
+    """
+    nodes = sorted(name for name in found if "#" not in name and not name.startswith("@")
+                   and re.fullmatch(r"[a-z_][\w.]*", name))
+    lines = [f".ic v({name})={found[name]:.9g}" for name in nodes]
+    lines += [f".meas tran node{index} find v({name}) at={COLD_SETTLE:.6g}"
+              for index, name in enumerate(nodes)]
+    # the charge tolerance of the ff loop decks, without which the first steps stall on xbias.enb
+    control = (".options chgtol=1e-17\n"
+               ".control\n"
+               f"option temp={temperature:g}\n"
+               f"tran 1n {COLD_SETTLE:.6g} uic\n"
+               "echo run_complete\n"
+               ".endc\n")
+    text, count = re.subn(r"(?s)\.control\n.*?\.endc\n", lambda _: control, text)
+    if count != 1:
+        raise ValueError(f"{PRESET.name} has no single .control block")
+    text = text.rstrip()
+    if not text.endswith("\n.end"):
+        raise ValueError(f"{PRESET.name} does not end in .end")
+    deck = ctx.folder / "preset_cold.sp"
+    deck.write_text(text[:-len(".end")] + "\n".join(lines) + "\n.end\n")
+    measured = spice.figures(spice.run(deck.name, ctx.folder))
+    missing = [name for index, name in enumerate(nodes) if f"node{index}" not in measured]
+    if missing:
+        raise RuntimeError(f"the cold settling of the preset gave no value for {missing[:5]}")
+    return {name: measured[f"node{index}"] for index, name in enumerate(nodes)}
 
 
 # At ff (-40 C) the fastest edges on nets of a fraction of a femtocoulomb step the device model
