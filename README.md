@@ -92,12 +92,13 @@ about 10 to 12 s of CPU for each nanosecond at tt and the settling run needs 245
 twenty reference cycles on the whole transistor deck from the same step, which prints the
 divider's count against N (check_count_error) and whether the loop corrects the phase error
 against the pump-off drift (check_sign_ok).
-The bench also fits the model's charge path at the corner (the oscillator is the settling run's
-own, from the bench's calibration) and runs the model on the settling run's step. The model's pump
-takes its up and dn gains and the charge it moves at zero phase error from three charge-path runs
-in bypass (fdiv late, level and early). With the pump fitted from late pulses alone, and
-symmetric, the model undershot to -12.5 ps where the transistors reached -7.1 ps, and the figure
-missed the row at ss (21.83 %).
+The bench also fits the model at the corner as the model bench does (ring, divider, pump and
+charge path), with the check's own band measured and the charge path at the check's code, and runs
+it on the check's step from the check's start, so model_agreement compares the model with the
+whole transistor deck. `--checked FOLDER` repeats that comparison against a finished check
+without running the transistors. The model's ring is a parabola through each band's frequencies
+at vl, vm and vh, because a straight line through the ends ran 3.3 MHz fast at the check's preset
+at tt, which alone cost about 25 points of the figure.
 
 Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy, guard the
 parts they test. pump_trim_swapped wires icp3 and icp5 to each other's trim source, so the model
@@ -111,8 +112,8 @@ clean-clone run at 45529bd all four were caught: the logic case printed FAIL, ba
 -469.2 % at ss, bandwidth_high rose to 23.66 MHz at tt, and the router left 805 violations.
 
 Runs that need nothing from each other go side by side, each in its own run folder with one
-solver thread: in the loop bench the probe beside the model's charge-path fit, then the settling
-run beside the transistor check; in the model bench the ring fit beside the divider, the pump
+solver thread: in the loop bench the probe beside the model fit, then the settling run beside the
+transistor check; in the model bench the ring fit beside the divider, the pump
 beside the four charge-path runs, and the model runs; in the bands bench the codes at vl beside
 those at vh. A run beside a bench's own chain waits while the machine already runs as many
 processes as it has cores, because on this machine an extra process only slows the others: eight

@@ -175,7 +175,7 @@ decks include: `corner.inc` (the corner header, or `$SIGNOFF_HEADER` under sign-
 |---|---|
 | `bench/pll.sp` | the whole transistor PLL, top level `tyrwake` |
 | `bench/loop.sp` | the settling run: every block as transistors except the oscillator and divider, which are `model/vcodiv.sp` inside `model/settle_top.sp` |
-| `bench/pll_preset.sp` | the operating point of bias, pump, canceller in bypass, filter and window comparators on the preset vctrl, with the pump enabled or disabled, written to `preset.ic` |
+| `bench/pll_preset.sp` | the operating point of bias, pump, canceller in bypass, filter and window comparators on the preset vctrl, with the pump enabled or disabled, written to `preset.ic`. Below about -20 C it finds no operating point, so at ff the point is taken at 25 C and settled for 400 ns in a transient at -40 C (`preset_cold.sp`), which moves the pump's bias nodes by up to 32 mV |
 
 | Parameter | Meaning |
 |---|---|
@@ -208,9 +208,17 @@ low, and the reference chain starts at rest, so the first edge it sees is the fi
 reference edge (4.92 ns at tt) and ref and fdiv come in pairs from there (failure note "Start-up
 state of the loop decks").
 
-The loop bench runs the specification's two-run scheme. The settling run (`bench/loop.sp`, 245 ns)
+The loop bench runs the specification's two-run scheme. The settling run (`bench/loop.sp`)
 starts with fdiv 100 ps late, requests the canceller 160 ns after the first reference edge and
-gives phase_error_ps and freq_error_ppm over its last ten cycles. The transistor check
+gives phase_error_ps and freq_error_ppm over its last ten cycles. The logic asks for the canceller
+after 32 cycles in the window, and in the clean-clone run at 45529bd in_window had held for 37, 39
+and 34 cycles (tt, ss, ff) at 160 ns. The canceller comes on within a nanosecond of the request,
+so the next reference edge brings its first pump pulse, and the run stops 11.75 reference cycles
+after the request, where the ten cycles after that one have ended. It ran 240 ns after the first
+reference edge before and now runs 207 ns. On the clean-clone run's settling data the last ten
+cycles at the new end give 3.52, 2.55 and 3.97 ps and 19.8, 25.8 and 33.2 ppm (tt, ss, ff),
+against 2.90, 1.76 and 2.78 ps and 29.6, 33.8 and 33.1 ppm at the old end (limits 20 ps and
+100 ppm), since the loop is still settling from the step's undershoot. The transistor check
 (`bench/pll.sp`) starts with fdiv 100 ps late, as the settling run does, and runs twenty reference
 cycles in bypass. Beside it a probe run with the pump off, at the check's own retuned preset, gives
 the drift d, the divider period less the reference period. It prints check_count_error from
@@ -221,10 +229,16 @@ started. check_drift_ps and check_correction_ps are printed beside it, and the c
 (7 pF times cscale) from the third cycle on as check_c1_charge_fc.
 `--scheme single` runs the whole deck for the settling run instead.
 
+The check's phase errors are also the transistor side of agreement_pct, the model fitted at the
+corner against the whole transistor deck on the same step (see the model document, "Comparison
+with the transistor loop").
+
 The loop bench's runs go side by side where none needs another's result, each in its own run
-folder with one solver thread: the probe beside the model's charge-path fit (in agree/), then the
-settling run beside the transistor check (in check/). The model's step run follows the settling
-run. Each run's CPU is its own (`os.wait4` on the ngspice process), and bench_cpu_s sums them.
+folder with one solver thread: the probe beside the model fit (in agree/), then the settling run
+beside the transistor check (in check/). The model's step run follows the check. Each run's CPU
+is its own (`os.wait4` on the ngspice process), and bench_cpu_s sums them. `--runs N` holds the
+bench to N simulator runs at once, which then take their cores without waiting for a quiet
+machine.
 
 The spur bench runs the whole deck once, started in lock in bypass. After two cycles the spur with
 the canceller off is taken over eight whole cycles, cancel_req rises at the end of them, and after

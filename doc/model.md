@@ -61,7 +61,7 @@ through a dac_bridge or through resistors. Every output swings from 0 to vddn. c
 
 | Parameter | Unit | Meaning | From |
 |---|---|---|---|
-| fl0..fl31, fh0..fh31 | Hz | ring frequency of each band at vl and at vh | ring deck |
+| fl0..fl31, fm0..fm31, fh0..fh31 | Hz | ring frequency of each band at vl, vm and vh; with fm at 0 the band is the line through its ends | ring deck |
 | vl, vh | V | control voltages of the band table (0.3 and 0.7 of the corner's vdd) | corner |
 | vddn | V | the corner's supply, against which ks acts | corner |
 | ks | Hz/V | supply gain at fixed vctrl | ring deck |
@@ -117,10 +117,16 @@ with 20 ps edges and loads the blocks with their next stage.
 | fit_charge.sp | bias, phasegen, PFD, pump, canceller, filter | fdiv about 85 ps behind ref every cycle, canceller in bypass and then on; then in bypass with the inputs level and with fdiv about 90 ps ahead |
 | fit_divider.sp | buffer, divider at N = 20 from 5 GHz, PFD load | divider delay, from the tap's edge to fdiv, modulo the input period |
 
-The ring deck first measures bands 0 and 31 at vl and vh and fills the other bands linearly in
+The ring deck first measures bands 0 and 31 at vl, vm and vh and fills the other bands linearly in
 period. For each N from 16 to 20 it picks the band whose lock point lies nearest the middle of the
-window, as the search ends, and measures those bands at vl and vh. It repeats the pick with the
-measured values, up to three rounds, and measures any new band. Ks is the change at the N = 20
+window, as the search ends, and measures those bands at the same three points, together with any
+band that the caller names (the loop bench names its own). It repeats the pick with the
+measured values, up to three rounds, and measures any new band. The oscillator runs on the
+parabola through the three points of its band. The tuning curve bends, so a line through vl and
+vh alone runs 3.3 MHz fast at tt at 0.409 V (band 11, 70 % across the window), where the parabola
+is 1.2 MHz slow (ring deck at that point, 4 ps step). The band pick, the trim code and the linear
+figures still take Kvco as the slope between vl and vh, as the logic measures it, and the lock
+voltage is where the parabola reaches N·fref. Ks is the change at the N = 20
 band and vh for 10 mV more supply. The drift is the change at the N = 18 band and vm at the other
 end (or, at tt, both ends) of the temperature range.
 
@@ -273,58 +279,38 @@ temperature drift is one point at each other end at vm.
 
 ## Comparison with the transistor loop
 
-The loop bench (`python3 -m tyrwake.loop`, signoff bench loop) compares the model with its own
-settling run, the first run of the specification's two-run scheme. In that run the oscillator
-and divider are behavioural and every other block is transistors. Right after it, the bench fits
-the model for the run's band and trim code, runs the model from the same start, and prints
-agreement_pct and agreement_cpu_s beside the lock figures, with a comment line naming the two
-runs. The twenty-cycle transistor check from the same step runs beside the settling run.
+The loop bench (`python3 -m tyrwake.loop`, signoff bench loop) compares the model with the whole
+transistor deck. Its transistor check runs twenty reference cycles of bench/pll.sp from the 100 ps
+step at the calibrated band and trim code, in bypass (see the measurement document, "Loop and spur
+benches"), and the model fitted at the same corner runs the same step from the same start. The
+fit is `model.fit`, the model bench's own (ring, divider, pump and charge path), in the bench's
+agree/ folder beside the probe run. It measures the check's band in the ring deck with the bands
+that the ratios pick, and runs the charge path at the check's trim code, so nothing of the check's
+band or code is interpolated.
 
-The fit repeats none of the ring deck, because the bench has already calibrated the transistor
-oscillator at its band, and the settling run's oscillator is exactly that calibration.
+The model then starts with vctrl and C1 at the check's preset vctrl, in the check's band and code,
+with fdiv late by the check's own first phase error and the canceller in bypass, and runs as many
+reference cycles (21 phase errors, the step's and twenty after it). agreement_pct is
+`agreement_pct(model, transistor)` over those cycles. The bench prints both sequences cycle by
+cycle, the fitted parameters, and the model's open-loop drift at the preset beside the check's
+pump-off drift. `python3 -m tyrwake.loop --corner C --checked FOLDER` fits the model and compares
+it with a finished check (check.sp, check.dat and drift/ in FOLDER) without running the
+transistors, which cost 631 s of CPU at tt and 1,565 s at ff in the clean-clone run at 45529bd.
 
-| Parameter | Taken from |
-|---|---|
-| band table | the calibration: a line of slope Kvco through N·fref at the preset vctrl, in every band |
-| Icp*R at the run's code, dn_scale, ioffset | charge-path deck, the three bypass runs, as in the model bench |
-| g_c, carry, share2, reset delay, t_pre | charge-path deck, as in the model bench |
-| tdiv | 1 ps, since the settling run's divider is behavioural and has no retiming stage |
-| ks, tc | 0, since the settling run holds supply and temperature |
+AGREEMENT_TABLE
 
-The model then starts with vctrl and C1 at the run's preset, the run's band and code, and fdiv
-late by the settling run's own first phase error. cancel_req rises 160 ns after the first
-reference edge, as in the settling run. agreement_pct is `agreement_pct(model, transistor)` over
-all 60 cycles of the settling run after the step. `python3 -m tyrwake.loop --corner C --settled
-FOLDER` repeats the comparison from a finished settling run (settle.sp and settle.dat in FOLDER)
-without running the loop.
+The figure is most sensitive to the ring's frequency at the preset. With everything else held, 1 mV
+on the model's start (1.3 MHz, about 1 ps of drift a cycle) moves agreement_pct at tt by about
+9 points. The model as the model bench fitted it at first interpolated band 11 between bands 10
+and 12, which put the model 4.4 MHz slow at the preset, and with the band measured its straight
+line ran 3.9 MHz fast. The three points of each band brought the model's drift within 0.1 ps a
+cycle of the check's at tt (failure note "Model agreement against the whole transistor deck").
 
-| Corner | agreement_pct (limit 20), pump fitted from late pulses only | with the three bypass runs |
-|---|---|---|
-| tt | 19.62 | 8.19 |
-| ss | 21.83 | 15.37 |
-| ff | 19.96 | 17.19 |
+AGREEMENT_FF
 
-With the charge path at a 4 ps step, a later clean-clone sign-off run gave 9.18, 15.45 and 17.05 %.
+![Model and whole transistor deck after the 100 ps step at tt](plots/agreement_tt.png)
 
-Both columns compare against the same settling runs, those of a clean-clone sign-off run, with
-the model against the schematic transistors. The first column is that sign-off run's own figure,
-and the second comes from `python3 -m tyrwake.loop --corner C --settled FOLDER` on copies of its
-settling data. The next clean-clone sign-off run, with the three-run fit in the loop bench, gave
-the same three figures to every printed digit. The first fit took the pump's gain from fdiv late by 96 to 129 ps alone, as the
-charge per cycle over the offset, so the charge that the reset pulses move at zero error went
-into the gain, and the model's pump was symmetric. In the settling run fdiv leads by 1 to 7 ps
-through the undershoot, and the model undershot to -12.5 ps (tt) where the transistors reached
--7.1 ps. The three-run fit puts Icp*R at tt 5 % higher (0.836 V against 0.794 V at code 27) and
-adds dn pulses 3.4 to 7.2 % stronger than up pulses and -0.02 to -0.07 fC a cycle at zero error.
-
-What is left is mostly the first cycle. The settling run's first reference period is 4.0098 ns at
-tt, 3.9830 ns at ss and 4.0123 ns at ff, every later one 4.0000 ns within 0.05 ps, because the
-halving flop starts from its uic state. The detector sees the first phase error, but the loop then
-corrects against a reference that has moved by that much (at ss the error grows from 101.3 to
-107.0 ps in the first cycle). The model's reference is regular from its start.
-
-Earlier settling runs, in which cancel_on came up high and the detector could start with up
-set, gave 142 %, 40.6 % and 26.6 % (see the failure note on the settling run's first cycle).
+PLOT_RUN
 
 ## What was not run
 
@@ -333,7 +319,8 @@ in these runs. The logic is not in the model bench's wake run, and the wake's lo
 look at out_high and out_low. The crossings (slow-cold, fast-hot) were not run through the model
 bench. The divider delay is taken modulo the input period, which is all the loop sees. The model
 bench has not yet run under signoff itself, only through Context outside it. The loop bench's
-comparison ran outside signoff (`--folder`), at tt and ss as the whole bench and at ff without
-the transistor check. It was not run at the crossings, nor at N other than 20. The model bench's
+comparison with the whole deck ran outside signoff (`--folder`), at tt as the whole bench and at
+ss and ff with `--checked` against transistor checks already run. It was not run at the
+crossings, nor at N other than 20. The model bench's
 runs with the fitted pump start were outside sign-off as well, and the pump's start was not fitted
 at the crossings.
