@@ -1,8 +1,9 @@
 tyrwake model fit: ring, band banks, buffers and tap loads through a sequence of bands and control voltages
-.param tstop=6n tmax=4p trun=25
+.param tstop=6n tmax=4p trun=25 chgtol=1e-14
 .csparam tstop={tstop}
 .csparam tmax={tmax}
 .csparam trun={trun}
+.csparam chgtol={chgtol}
 .include corner.inc
 .include cells.sp
 
@@ -57,7 +58,7 @@ xload7 tap7 vdd 0 tapload
 .options klu
 
 .control
-option temp=$&trun
+option temp=$&trun chgtol=$&chgtol
 save v(lane0)
 tran $&tmax $&tstop 0 $&tmax
 wrdata ring.txt v(lane0)

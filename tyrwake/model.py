@@ -140,7 +140,8 @@ def ring_frequencies(decks, points, temperature):
     """Ring frequency at each (band, vctrl, supply) point, Hz."""
     text, stop = ring_sources(points, decks.ctx.vdd)
     (decks.folder / "points.inc").write_text(text)
-    decks.run("fit_ring", tstop=stop, trun=temperature)
+    decks.run("fit_ring", tstop=stop, trun=temperature,
+              chgtol=CHARGE_TOLERANCE.get(decks.ctx.corner, 1e-14))
     waves = read_table(decks.folder / "ring.txt", ["lane0"])
     t, v = waves["lane0"]
     spice.reached_end(t[-1], stop, f"{decks.folder.name}/fit_ring.sp")
@@ -497,6 +498,8 @@ def pump_fit(late, zero, early):
 
 # Charge tolerance of the charge-path deck. At ff its 4 ps runs stopped on clk500 under the default
 # (the ff stop of the loop decks, whose fix this is); 1e-17 keeps the fit within 0.4 % of 2 ps runs.
+# The ring deck takes it too, as the whole deck does at ff: there the ring runs 0.11 % faster at
+# 1e-17 than at the default, about 2 ps of drift a reference cycle.
 CHARGE_TOLERANCE = {"ff": 1e-17}
 
 
