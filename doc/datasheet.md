@@ -26,7 +26,7 @@ From the clean-clone sign-off run at 45529bd (schematic, model rows model).
 | Kvco at the chosen band (GHz/V) | 1.356 | 1.230 | 1.397 | loop bench calibration |
 | Phase error, last ten reference cycles after a 100 ps step (ps) | 2.90 | 1.76 | 2.78 | loop bench, settling run with the behavioural oscillator and divider |
 | Frequency error, same cycles (ppm) | 29.6 | 33.8 | 33.1 | same |
-| Model against the settling run, normalised RMS difference (%) | 5.96 | 8.54 | 19.97 | loop bench, model fitted at the corner |
+| Model against the whole transistor deck, normalised RMS difference (%) | 10.49 | 14.18 | 5.37 | loop bench, model bench's fit at the corner against the twenty-cycle check; not from the clean-clone run (see the model document, "Comparison with the transistor loop") |
 | Divider count less N, twenty-cycle transistor check | 0 | 0 | 0 | loop bench, whole transistor deck |
 | Phase error at the check's start and end (ps) | 104.9, -9.8 | 106.8, -3.0 | 108.1, -20.5 | same, from the 100 ps step |
 | Drift with the pump off (ps a cycle), and the loop's correction net of it (ps) | 1.44, -143.4 | 4.30, -195.8 | 0.29, -134.4 | same, with its pump-off run |
@@ -140,4 +140,5 @@ bypass at tt against -1.92 fC before (pump block note).
 |---|---|
 | `doc/plots/lock_tt_n20.png` | lock transient, loop bench settling run at tt (behavioural oscillator and divider) of the first loop's blocks, drawn by `tyrwake/plots.py`; not yet redrawn for the repaired blocks |
 | `doc/plots/lock_tt_n20_transistors.png` | lock transient of the whole transistor deck of the first loop's blocks at tt, single run, drawn by `tyrwake/plots.py` |
+| `doc/plots/agreement_tt.png` | phase error after the 100 ps step, model fitted at tt against the whole transistor deck, `python3 -m tyrwake.loop --corner tt --folder build/run/loop/tt --runs 1 --agreement-plot doc/plots/agreement_tt.png`, drawn by `tyrwake/plots.py` (agreement_pct 10.49 %) |
 | `doc/plots/bands_tt.png` | band ranges from vl to vh of the repaired ring, `make bands CORNER=tt` (fmin 3.167, fmax 6.647 GHz, least overlap 60.9 %) |

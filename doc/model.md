@@ -297,20 +297,42 @@ pump-off drift. `python3 -m tyrwake.loop --corner C --checked FOLDER` fits the m
 it with a finished check (check.sp, check.dat and drift/ in FOLDER) without running the
 transistors, which cost 631 s of CPU at tt and 1,565 s at ff in the clean-clone run at 45529bd.
 
-AGREEMENT_TABLE
+| Corner | agreement_pct (limit 20) | Model's drift at the preset, ps a cycle | Check's pump-off drift | Transistor check |
+|---|---|---|---|---|
+| tt | 10.49 | 1.38 | 1.44 | `python3 -m tyrwake.loop --corner tt --folder build/run/loop/tt`, the whole bench |
+| ss | 14.18 | 3.21 | 4.30 | the clean-clone run's check at 45529bd, through `--checked` |
+| ff | 5.37 | -2.04 | 0.43 | a check with the cold preset, `python3 -m tyrwake.loop --corner ff --folder build/run/loop/ff --runs 1 --check-only`, through `--checked` |
+| ff | FF_OLD | FF_OLD_DRIFT | 0.29 | the clean-clone run's check at 45529bd, through `--checked` |
+
+Every figure is the model against schematic transistors, N = 20, with the band and code of the
+loop bench's calibration (11 and 23 at tt, 3 and 25 at ss, 20 and 22 at ff). The fit at tt gave
+Kvco 1.266 GHz/V across band 11 (1.356 GHz/V at the calibration's point), Ks 1.198 GHz/V, Icp*R
+0.693 V at code 23 with a pulse efficiency of 0.932, g_c 1.065, no carry, a share of 0.504 in S2,
+a reset of 55.1 ps, t_pre 308.3 ps, a divider delay of 42.8 ps, dn pulses 2.7 % stronger than up
+pulses and -0.019 fC a cycle at zero error. Its CPU was 224 s (ring 101, divider 18, pump 21,
+charge path 84), against 80 s for the charge-path fit that the bench ran before.
 
 The figure is most sensitive to the ring's frequency at the preset. With everything else held, 1 mV
 on the model's start (1.3 MHz, about 1 ps of drift a cycle) moves agreement_pct at tt by about
 9 points. The model as the model bench fitted it at first interpolated band 11 between bands 10
 and 12, which put the model 4.4 MHz slow at the preset, and with the band measured its straight
 line ran 3.9 MHz fast. The three points of each band brought the model's drift within 0.1 ps a
-cycle of the check's at tt (failure note "Model agreement against the whole transistor deck").
+cycle of the check's at tt (failure note "Model against the whole transistor deck: the ring's
+frequency at the preset").
 
-AGREEMENT_FF
+At ff two more causes showed. The clean-clone run's check took the pump's bias from its 25 C
+operating point, so its first three cycles moved 41 to 87 % of the fitted charge, and the loop
+decks now settle that point at -40 C first (failure note "Loop decks at ff: the pump biased at its
+25 C point"). Against the new check the model missed by more (39.33 %), because the ring deck ran
+at ngspice's default charge tolerance and the whole deck at 1e-17, which puts the ring 0.11 %
+faster. With the ring deck at the charge path's 1e-17 at ff, as the transistor check, the figure
+came to 5.37 %. The ring deck at ff then takes 239 s of CPU against 75 s.
 
 ![Model and whole transistor deck after the 100 ps step at tt](plots/agreement_tt.png)
 
-PLOT_RUN
+The plot is from the whole loop bench at tt (`python3 -m tyrwake.loop --corner tt --folder
+build/run/loop/tt --runs 1 --agreement-plot doc/plots/agreement_tt.png`), the model fitted at tt
+against the whole transistor deck, schematic, agreement_pct 10.49 %.
 
 ## What was not run
 
