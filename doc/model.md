@@ -126,7 +126,11 @@ parabola through the three points of its band. The tuning curve bends, so a line
 vh alone runs 3.3 MHz fast at tt at 0.409 V (band 11, 70 % across the window), where the parabola
 is 1.2 MHz slow (ring deck at that point, 4 ps step). The band pick, the trim code and the linear
 figures still take Kvco as the slope between vl and vh, as the logic measures it, and the lock
-voltage is where the parabola reaches N·fref. Ks is the change at the N = 20
+voltage is where the parabola reaches N·fref. With the parabola the model bench at tt
+(`python3 -m tyrwake.model --corner tt`, outside sign-off) gave wake_ns 436.5, drift_room_mv 22.67,
+drift_tolerance_pct 4.06 and step_difference_pct 10.69, against 444.5, 17.45, 3.97 and 11.06 with
+straight bands in the clean-clone run at 45529bd, and 261 s of CPU against 241 s. It was not run
+at ss or ff with the parabola. Ks is the change at the N = 20
 band and vh for 10 mV more supply. The drift is the change at the N = 18 band and vm at the other
 end (or, at tt, both ends) of the temperature range.
 
@@ -302,7 +306,7 @@ transistors, which cost 631 s of CPU at tt and 1,565 s at ff in the clean-clone 
 | tt | 10.49 | 1.38 | 1.44 | `python3 -m tyrwake.loop --corner tt --folder build/run/loop/tt`, the whole bench |
 | ss | 14.18 | 3.21 | 4.30 | the clean-clone run's check at 45529bd, through `--checked` |
 | ff | 5.37 | -2.04 | 0.43 | a check with the cold preset, `python3 -m tyrwake.loop --corner ff --folder build/run/loop/ff --runs 1 --check-only`, through `--checked` |
-| ff | FF_OLD | FF_OLD_DRIFT | 0.29 | the clean-clone run's check at 45529bd, through `--checked` |
+| ff | 17.49 | -2.09 | 0.29 | the clean-clone run's check at 45529bd, through `--checked` |
 
 Every figure is the model against schematic transistors, N = 20, with the band and code of the
 loop bench's calibration (11 and 23 at tt, 3 and 25 at ss, 20 and 22 at ff). The fit at tt gave

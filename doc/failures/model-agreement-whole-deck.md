@@ -36,7 +36,7 @@ is 1e-17 at ff alone, and costs 239 s of CPU at ff against 75 s.
 | the model bench's fit as it was (band 11 interpolated, charge path at code 24) | 43.20 | | | |
 | the check's band measured, charge path at the check's code | 24.42 | | | |
 | each band also measured at vm, parabola through the three points | 10.49 | 14.18 | 28.82 | 39.33 |
-| the ring deck at the charge path's tolerance (changes ff alone) | 10.49 | 14.18 | FF_OLD | 5.37 |
+| the ring deck at the charge path's tolerance (changes ff alone) | 10.49 | 14.18 | 17.49 | 5.37 |
 
 ## Run that showed it
 `python3 -m tyrwake.loop --corner C --checked FOLDER` on copies of the transistor checks of the
