@@ -128,3 +128,18 @@ def test_machine_full_reads_the_running_count(tmp_path, monkeypatch):
     assert spice.machine_full(8) and spice.machine_full(11) and not spice.machine_full(12)
     loadavg.write_text("garbled\n")
     assert not spice.machine_full(1)
+
+
+def test_limited_runs_go_one_at_a_time_and_do_not_wait_for_the_machine(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "CORES", tmp_path)
+    monkeypatch.setattr(spice, "machine_full", lambda count: True)
+    sleeper = [sys.executable, "-c", "import time; time.sleep(0.3)"]
+    spice.limit_runs(1)
+    try:
+        begin = time.monotonic()
+        spice.parallel(lambda: spice.call(sleeper, tmp_path), lambda: spice.call(sleeper, tmp_path))
+        # one after the other, and the run beside took no quarter-second polls on a full machine
+        assert 0.6 <= time.monotonic() - begin < 1.5
+    finally:
+        spice.limit_runs(0)
+    assert spice._runs is None

@@ -218,7 +218,12 @@ after the request, where the ten cycles after that one have ended. It ran 240 ns
 reference edge before and now runs 207 ns. On the clean-clone run's settling data the last ten
 cycles at the new end give 3.52, 2.55 and 3.97 ps and 19.8, 25.8 and 33.2 ppm (tt, ss, ff),
 against 2.90, 1.76 and 2.78 ps and 29.6, 33.8 and 33.1 ppm at the old end (limits 20 ps and
-100 ppm), since the loop is still settling from the step's undershoot. The transistor check
+100 ppm), since the loop is still settling from the step's undershoot. The whole loop bench at tt
+(`python3 -m tyrwake.loop --corner tt --folder build/run/loop/tt --runs 1`) then gave 3.52 ps,
+19.8 ppm and 37 cycles in the window, and its settling run took 54,290 time points and 354 s of
+CPU against 62,743 points and 475 s in the clean-clone run. The transistor check, the same work
+in both runs, took 529 s against 631 s there, so the machine was about 16 % quieter, and the cut
+itself is the 13.5 % of time points, about 64 s at tt and 75 s at ff. The transistor check
 (`bench/pll.sp`) starts with fdiv 100 ps late, as the settling run does, and runs twenty reference
 cycles in bypass. Beside it a probe run with the pump off, at the check's own retuned preset, gives
 the drift d, the divider period less the reference period. It prints check_count_error from
