@@ -98,7 +98,8 @@ it on the check's step from the check's start, so model_agreement compares the m
 whole transistor deck. `--checked FOLDER` repeats that comparison against a finished check
 without running the transistors. The model's ring is a parabola through each band's frequencies
 at vl, vm and vh, because a straight line through the ends ran 3.3 MHz fast at the check's preset
-at tt, which alone cost about 25 points of the figure.
+at tt (24.42 % against 10.49 % with the parabola). At ff the ring deck runs at the whole deck's
+charge tolerance of 1e-17, at which the ring is 0.11 % faster than at the default.
 
 Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy, guard the
 parts they test. pump_trim_swapped wires icp3 and icp5 to each other's trim source, so the model
