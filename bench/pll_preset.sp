@@ -57,8 +57,8 @@ xpump up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 pump_en out ibias_pump vdd 0 p
 
 .control
 * The operating point is taken at op_temp. Below about -20 C ngspice's first Newton steps on
-* this deck give NaN in the device model, so cold corners take their preset at 25 C and the loop
-* deck's own transient settles the bias nodes from there.
+* this deck give NaN in the device model, so cold corners take their point at 25 C, and the loop
+* and spur benches settle it in a transient of this deck at the corner's own temperature.
 option temp=$&op_temp
 op
 print all
