@@ -319,8 +319,8 @@ charge path 84), against 80 s for the charge-path fit that the bench ran before.
 The figure is most sensitive to the ring's frequency at the preset. With everything else held, 1 mV
 on the model's start (1.3 MHz, about 1 ps of drift a cycle) moves agreement_pct at tt by about
 9 points. The model as the model bench fitted it at first interpolated band 11 between bands 10
-and 12, which put the model 4.4 MHz slow at the preset, and with the band measured its straight
-line ran 3.9 MHz fast. The three points of each band brought the model's drift within 0.1 ps a
+and 12 and drifted 4.95 ps a cycle at the preset, against the check's 1.44 ps, and with the band
+measured its straight line drifted -2.49 ps. The three points of each band brought the model's drift within 0.1 ps a
 cycle of the check's at tt (failure note "Model against the whole transistor deck: the ring's
 frequency at the preset").
 
