@@ -126,16 +126,18 @@ parabola through the three points of its band. The tuning curve bends, so a line
 vh alone runs 3.3 MHz fast at tt at 0.409 V (band 11, 70 % across the window), where the parabola
 is 1.2 MHz slow (ring deck at that point, 4 ps step). The band pick, the trim code and the linear
 figures still take Kvco as the slope between vl and vh, as the logic measures it, and the lock
-voltage is where the parabola reaches N·fref. With the parabola the model bench at tt
-(`python3 -m tyrwake.model --corner C`, outside sign-off) gave wake_ns 436.5, drift_room_mv 22.67,
+voltage is where the parabola reaches N·fref. Ks is the change at the N = 20 band and vh for
+10 mV more supply. The drift is the change at the N = 18 band and vm at the other
+end (or, at tt, both ends) of the temperature range.
+
+With the parabola the model bench (`python3 -m tyrwake.model --corner C`, outside sign-off) gave
+at tt wake_ns 436.5, drift_room_mv 22.67,
 drift_tolerance_pct 4.06 and step_difference_pct 10.69, against 444.5, 17.45, 3.97 and 11.06 with
 straight bands in the clean-clone run at 45529bd, and 261 s of CPU against 241 s. At ss it gave
 wake_ns 512.7 and supply_pp_ps 4.63 (516.7 and 4.51 before) in 264 s against 236 s. At ff, where
 the ring deck now also runs at chgtol 1e-17, it gave wake_ns 372.4, wake_ppm 13.16 and
 supply_pp_ps 1.13 (376.4, 9.59 and 1.28 before), and took 408 s against 280 s, 191 s of it the
-ring deck. Every model row held its limit at the three corners. Ks is the change at the N = 20
-band and vh for 10 mV more supply. The drift is the change at the N = 18 band and vm at the other
-end (or, at tt, both ends) of the temperature range.
+ring deck. Every model row held its limit at the three corners.
 
 The charge-path deck gives the figures that the static pump misses. ref and fdiv each reach the
 detector through an RC and two inverters, so that either can lag, and the offset is taken at the
