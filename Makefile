@@ -4,8 +4,10 @@ N ?= 20
 JOBS ?= 1
 CANCEL ?= on
 PYTHON ?= python3
+SEEDS ?= 8
+PERIODS ?= 64
 
-.PHONY: deps test signoff check bands loop spur model wake supply logic noise spacing crossings flow ring-supply power
+.PHONY: deps test signoff check bands loop spur model wake supply logic noise noise-check spacing crossings flow ring-supply power
 
 # The pinned Python packages go into the Python that runs the benches, once per clone and again
 # when requirements.txt changes, so that a first `make loop` or `make check` runs on a new machine.
@@ -56,6 +58,10 @@ noise: $(DEPS)
 	mkdir -p doc/plots
 	$(PYTHON) -m tyrwake.noise --corner $(CORNER)
 	$(PYTHON) -m tyrwake.noise_plot build/run/noise/$(CORNER)/spectra.txt doc/plots/noise_$(CORNER).png --title "phase noise at 5.0 GHz by source, $(CORNER), schematic estimate"
+
+# the ring's kick sensitivities against a transient with seeded noise currents, outside sign-off
+noise-check: $(DEPS)
+	$(PYTHON) -m tyrwake.noise_check --corner $(CORNER) --seeds $(SEEDS) --periods $(PERIODS)
 
 # phase spacing with threshold mismatch, 20 fixed seeds
 spacing: $(DEPS)
