@@ -150,7 +150,9 @@ white level taken at 100 MHz, since the held rail's noise rolls off above 1 GHz.
   1 GHz, so at tt its floor (2.51e-22 A²/Hz, at 10 GHz) is half its level at 100 MHz. The rest
   is counted in the flicker term with the cycle mean of the sensitivity, which for the flat
   rail sensitivity gives nearly the same phase noise. The stage nodes' noise is flat to 10 GHz.
-- Nothing is checked against a transient with seeded noise sources yet.
+- The seeded transient check below injects stationary white current, so it bears out the
+  sensitivities and the diffusion rule, not the frozen noise levels, their change over the cycle
+  or the flicker term.
 
 ## Results
 
@@ -194,3 +196,80 @@ the supply-compensation copy Nq, Nqo and Nqd (33.5 %) and the rail source Nrs (5
 The plot is drawn from the spectra.txt of the sign-off run's noise bench at tt by
 `python3 -m tyrwake.noise_plot SPECTRA doc/plots/noise_tt.png` (`make noise` does the same from
 build/run/noise/tt/spectra.txt).
+
+## Seeded transient check
+
+The estimate rests on the kicks' sensitivities and on the rule that a white current of one-sided
+density S into a node of sensitivity h(x) lets the phase diffuse at <h²>·S/2 (rad²/s), which is
+the white term of the formula for S_φ above. `make noise-check CORNER=tt` (tyrwake/noise_check.py)
+checks both against transients in which the noise is really injected. It runs outside sign-off,
+one ngspice run at a time, in build/run/noise_check/CORNER, and it does not change the noise
+bench or its figures.
+
+The check first repeats the noise bench's calibration, its unkicked and kicked runs of p0 and the
+rail, and its frozen .noise runs, so that the prediction and the transients come from one run at
+one band and vctrl. The transients run bench/noise_seeded.sp, which is the kick deck with two
+trrandom current sources in place of the kicks, one into p0 and one into the rail, each holding a
+gaussian value for 10 ps. A source held for DT with one-sided density S has
+sigma = sqrt(S / (2·DT)). S is the white level that the noise bench holds against its floor (the
+mean over the frozen points of each point's lowest value above 100 MHz), which at tt gives
+3.03 µA into p0 and 6.55 µA into the rail.
+
+Each source runs alone at seeds 1 to 8 for 64 periods of lane0 after the first nanosecond. Note
+that trrandom injects nothing when it starts late, so the sources start at t = 0 and the first
+nanosecond is left out. A reference run holds both sources at zero sigma, so that it keeps the
+same breakpoints, and every noisy edge is taken against the reference's. The edge shifts are cut
+into blocks of four periods, and the mean square of the blocks' changes, divided by four, is the
+accumulated edge variance per period. For the same stationary source the sensitivities predict
+
+    σ² = h_rms² · S / (2 f0) / (2π f0)²    (s² a period)
+
+with h_rms the rms of the kicks' sensitivity over the cycle. The ratio is the seeds' mean
+against this, and its error is the standard error over the eight seeds. A floor run at seed 1
+with both sources at 1/100 of their sigma shows the simulator's own edge noise, since its
+physical share is only 1e-4 of the two sources'.
+
+The seed is the corner header's `.option seed`, set for each run. A `set rndseed` in the control
+block or in .spiceinit gave another sequence on every run of one deck. The check fails when a
+seed injects the same currents as an earlier one, when seed 1 does not repeat the floor run's
+sequence, or when a source's sample sigma is more than five standard errors from the asked one.
+
+The figures below are schematic, from `make noise-check CORNER=CORNER` (8 seeds, 64 periods, the
+same as `python3 -m tyrwake.noise_check --corner CORNER --seeds 8 --periods 64`) at tt, ss and ff
+on the circuits of the clean-clone sign-off run at 45529bd. Variances are per period of the
+5.0 GHz output.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, vctrl (V), oscillator (GHz) | 11, 0.398, 4.991 | 3, 0.257, 4.968 | 20, 0.329, 5.003 |
+| injected sigma into p0 and the rail, µA | 3.03, 6.55 | 2.83, 5.47 | 3.19, 7.16 |
+| p0: predicted and transient, fs² | 2943, 2927 | 4124, 4768 | 2285, 2447 |
+| p0: ratio and its error | 0.99 ± 0.12 | 1.16 ± 0.09 | 1.07 ± 0.13 |
+| p0: ratio by seed, 1 to 8 | 1.54, 0.81, 0.56, 0.93, 1.13, 0.63, 1.25, 1.11 | 1.23, 0.68, 1.02, 1.36, 1.29, 1.02, 1.46, 1.20 | 1.37, 0.91, 1.09, 0.63, 0.87, 0.65, 1.51, 1.53 |
+| rail: predicted and transient, fs² | 19955, 19484 | 17789, 17892 | 19816, 19408 |
+| rail: ratio and its error | 0.98 ± 0.13 | 1.01 ± 0.13 | 0.98 ± 0.12 |
+| rail: ratio by seed, 1 to 8 | 0.50, 1.09, 0.38, 0.86, 1.13, 1.39, 1.28, 1.19 | 0.57, 1.15, 0.39, 0.97, 1.06, 1.47, 1.18, 1.26 | 0.54, 1.10, 0.41, 0.87, 1.18, 1.41, 1.13, 1.22 |
+| period-to-period variance over the prediction, p0 and rail | 1.07, 0.65 | 1.28, 0.59 | 1.17, 0.73 |
+| floor run, fs² | 1.23 | 1.06 | 1.76 |
+| CPU, s | 1502 | 1342 | 1618 |
+
+Every ratio lies within its error of one except the stage node's at ss, where the transient comes
+out 16 ± 9 % above the prediction, a little under two standard errors. Taken at face value, that
+makes the stage term 8 % low in jitter at ss (1.47 ps instead of 1.37 ps) and rj_ps 2.98 ps
+instead of 2.93 ps, still under the 4 ps row and just under the 3 ps stretch row. The kicks into
+p0 carry 1 fC, a sizeable share of a stage node's swing, and they have not been tried smaller, so
+a sensitivity read slightly low at ss cannot be ruled out. The rail's ratios are 0.98, 1.01 and
+0.98. With eight seeds of sixteen blocks each ratio is known to about ±12 %, so an error in the
+sensitivities smaller than about 6 % in jitter would go unseen.
+
+Note that a seed draws the same gaussian sequence at every corner, scaled by its sigma, so the
+corners are not independent trials and the seeds' ratios repeat from corner to corner. This is
+plainest at the rail, whose sensitivity is flat over the cycle, so its edges follow the charge
+each block receives: at tt, seed 3 put 0.42 of the expected variance of charge into the rail's
+blocks and gave a ratio of 0.38.
+
+The period-to-period variance (blocks of one period, printed as a comment) is not the figure
+the estimate predicts. At the rail it is 0.59 to 0.73 of the prediction, as is to be expected of a
+node whose charge moves the phase over more than one period. At p0 it is 1.07 to 1.28, as is to
+be expected of noise near an edge that moves the edge more than the phase. Neither was traced
+further. The accumulated variance over four periods is the figure to set against the estimate.
