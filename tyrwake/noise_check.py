@@ -16,7 +16,7 @@ SOURCES = ("p0", "rail")
 WAVES = ["lane0", "p0", "i(vnz_p0)", "i(vnz_rail)"]
 
 # Each trrandom value is a breakpoint, so the hold sets the run's CPU: 10 ps is a 20th of a
-# period at 5 GHz, short enough for the sensitivity's shape and affordable.
+# period at 5 GHz, the spacing of the kicks in the cycle.
 HOLD = 10e-12
 STEP = noise.STEP
 # edges in the first nanosecond are left out while the snapshot start settles

@@ -186,6 +186,7 @@ Each takes `CORNER` (tt, ss, ff) and `N` (16 to 20).
 | `make wake`, `make supply` | the same model bench, which prints the wake and supply figures |
 | `make logic` | the logic's cases around the model through d_cosim, and its reset test in Icarus |
 | `make noise` | the random-jitter estimate at the corner, and its plot of phase noise by source |
+| `make noise-check` | the ring's kick sensitivities against transients with seeded noise currents into p0 and the rail, outside sign-off (`SEEDS=8 PERIODS=64`, 22 to 27 minutes of one core) |
 | `make spacing` | the phase spacing bench: ring, banks and buffers at 5.0 GHz with 20 seeds of threshold mismatch |
 | `make flow` | the control logic through the stock OpenROAD flow for asap7 (no CORNER), then a picture of its routed layout |
 | `make ring-supply` | the ring's supply gain split into its terms (Widlar, rail mirror, control share, the rest) |
