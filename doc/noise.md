@@ -255,8 +255,9 @@ on the circuits of the clean-clone sign-off run at 45529bd. Variances are per pe
 
 Every ratio lies within its error of one except the stage node's at ss, where the transient comes
 out 16 ± 9 % above the prediction, a little under two standard errors. Taken at face value, that
-makes the stage term 8 % low in jitter at ss (1.47 ps instead of 1.37 ps) and rj_ps 2.98 ps
-instead of 2.93 ps, still under the 4 ps row and just under the 3 ps stretch row. The kicks into
+makes the stage term 8 % low in jitter at ss. In the clean-clone sign-off run at 45529bd the
+stage term at ss was 1.363 ps and rj_ps 2.920 ps, which would become 1.47 ps and 2.97 ps, still
+under the 4 ps row and just under the 3 ps stretch row. The kicks into
 p0 carry 1 fC, a sizeable share of a stage node's swing, and they have not been tried smaller, so
 a sensitivity read slightly low at ss cannot be ruled out. The rail's ratios are 0.98, 1.01 and
 0.98. With eight seeds of sixteen blocks each ratio is known to about ±12 %, so an error in the
