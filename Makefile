@@ -5,7 +5,7 @@ JOBS ?= 1
 CANCEL ?= on
 PYTHON ?= python3
 
-.PHONY: deps test signoff check bands loop spur model wake supply logic noise spacing crossings flow ring-supply power
+.PHONY: deps test signoff check bands loop spur model wake supply logic noise spacing crossings flow ring-supply power datasheet
 
 # The pinned Python packages go into the Python that runs the benches, once per clone and again
 # when requirements.txt changes, so that a first `make loop` or `make check` runs on a new machine.
@@ -30,6 +30,12 @@ signoff: $(DEPS)
 # the README's test command: unit tests, then the whole sign-off
 check: test
 	signoff run signoff/tyrwake.toml
+
+# the datasheet's tables from a sign-off report folder and the recorded runs in doc/;
+# REPORT names another report, and COMMIT its commit when the folder is outside a checkout
+REPORT ?= build/signoff/tyrwake
+datasheet:
+	$(PYTHON) -m tyrwake.datasheet --report $(REPORT) $(if $(COMMIT),--commit $(COMMIT))
 
 # loop benches
 bands: $(DEPS)
