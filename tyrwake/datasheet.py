@@ -417,24 +417,31 @@ def cpu_block(report, logs, faults, summary):
 
 
 def wires2x_rows(path):
-    """Rows of doc/wires2x.csv, with its columns found by name."""
-    text = "\n".join(line for line in pathlib.Path(path).read_text().splitlines()
-                     if line.strip() and not line.startswith("#"))
-    reader = csv.DictReader(io.StringIO(text))
+    """The comment lines and rows of doc/wires2x.csv, with its columns found by name."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    notes = [line.lstrip("# ").strip() for line in lines if line.startswith("#")]
+    reader = csv.DictReader(io.StringIO("\n".join(line for line in lines
+                                                  if line.strip() and not line.startswith("#"))))
     head = reader.fieldnames or []
 
-    def column(*words, without=()):
+    def column(*words, without=(), needed=True):
         for name in head:
             low = name.lower()
             if all(word in low for word in words) and not any(word in low for word in without):
                 return name
-        raise DatasheetError(f"{path}: no column with {' and '.join(words)} in {head}")
+        if needed:
+            raise DatasheetError(f"{path}: no column with {' and '.join(words)} in {head}")
+        return None
 
     names = {"row": column("row"), "corner": column("corner"), "limit": column("limit"),
-             "kind": column("kind"), "x1": column("1x", without=("margin",)),
-             "x2": column("2x", without=("margin",)), "margin1": column("margin", "1x"),
-             "margin2": column("margin", "2x"), "run": column("run")}
-    return [{key: (line.get(name) or "").strip() for key, name in names.items()} for line in reader]
+             "kind": column("kind"), "x1": column("1x", without=("margin", "status")),
+             "x2": column("2x", without=("margin", "status")), "margin1": column("margin", "1x"),
+             "margin2": column("margin", "2x"), "run": column("run"),
+             "unit": column("unit", needed=False), "status": column("status", needed=False),
+             "note": column("note", needed=False)}
+    rows = [{key: (line.get(name) or "").strip() if name else "" for key, name in names.items()}
+            for line in reader]
+    return notes, rows
 
 
 def wires2x_block(path, rows):
@@ -442,25 +449,30 @@ def wires2x_block(path, rows):
         return ("The doubled wire load has not been run: there is no doc/wires2x.csv (`make wires2x`), "
                 "so no margin at 2x is given here.")
     stretch = {row["name"] for row in rows if row.get("stretch")}
+    notes, found = wires2x_rows(path)
     lines, failing, missing = [], [], []
-    for line in wires2x_rows(path):
-        change = ""
+    for line in found:
         try:
-            moved = float(line["margin2"]) - float(line["margin1"])
-            change = f"{moved:+.3g}"
+            after = float(line["margin2"])
+            moved = f"{after - float(line['margin1']):+.3g}"
         except ValueError:
-            missing.append(f"{line['row']} at {line['corner']} ({line['x2'] or 'no figure'})")
-        else:
-            if float(line["margin2"]) < 0 and line["row"] not in stretch:
-                failing.append(f"{line['row']} at {line['corner']} (margin {line['margin1']} at 1x, "
-                               f"{line['margin2']} at 2x)")
-        name = line["row"] + (" (stretch)" if line["row"] in stretch else "")
+            after, moved = None, ""
+        status = line["status"] or ("missing" if after is None else "met" if after >= 0 else "fails")
+        if after is None:
+            missing.append(f"{line['row']} at {line['corner']} ({line['note'] or status})")
+        elif after < 0 and line["row"] not in stretch:
+            failing.append(f"{line['row']} at {line['corner']} (margin {line['margin1']} at 1x, "
+                           f"{line['margin2']} at 2x)")
         bound = {"max": "at most", "min": "at least"}.get(line["kind"].lower(), line["kind"])
-        lines.append([name, line["corner"], f"{bound} {line['limit']}", line["x1"], line["x2"],
-                      line["margin1"], line["margin2"], change, line["run"]])
-    out = [f"From doc/wires2x.csv (`make wires2x`, cwire doubled to 0.3 fF on every local net).", "",
-           table(["Row", "Corner", "Limit", "1x", "2x", "Margin at 1x", "Margin at 2x", "Change", "Run at 2x"],
-                 lines)]
+        limit = f"{bound} {line['limit']}" + (f" {line['unit']}" if line["unit"] else "")
+        name = line["row"] + (" (stretch)" if line["row"] in stretch else "")
+        lines.append([name, line["corner"], limit, line["x1"], line["x2"], line["margin1"], line["margin2"],
+                      moved, status, line["run"]])
+    out = ["From doc/wires2x.csv (`make wires2x`, cwire doubled to 0.3 fF on every local net), "
+           "whose header reads:", ""]
+    out += [f"- {note}" for note in notes]
+    out += ["", table(["Row", "Corner", "Limit", "1x", "2x", "Margin at 1x", "Margin at 2x", "Change",
+                       "At 2x", "Run at 2x"], lines)]
     if failing:
         out += ["", "These binding rows are outside their limits at 2x, so they would fail after layout: "
                 + "; ".join(failing) + ". doc/wires2x.md gives the runs behind them."]
