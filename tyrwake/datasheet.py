@@ -68,12 +68,12 @@ LOOP_FIGURES = [
      "spur bench, eight cycles before the canceller is asked for"),
     ("spur", "spur2_off_dbc", "500 MHz sideband, canceller off (dBc)", "the same run"),
     ("spur", "power_mw", "Supply power at 5.0 GHz, eight lanes (mW)", "spur bench, lock run, canceller on"),
-    ("model", "margin_min_deg", "Least phase margin over N = 16 to 20 (degrees)", "model bench, model"),
-    ("model", "bypass_margin_min_deg", "Least phase margin in bypass (degrees)", "model bench, model"),
+    ("model", "margin_min_deg", "Least phase margin over N = 16 to 20 (degrees)", "model bench"),
+    ("model", "bypass_margin_min_deg", "Least phase margin in bypass (degrees)", "model bench"),
     ("model", "step_difference_pct", "Model's 100 ps step against the linear calculation, normalised RMS difference (%)",
-     "model bench, model"),
+     "model bench"),
     ("model", "supply_transient_pp_ps", "Supply ripple jitter, model transient at the worst ratio (ps)",
-     "model bench, model"),
+     "model bench"),
     ("spacing", "sigma_ps", "Spacing error sigma over the seeds (ps)", "spacing bench"),
 ]
 
@@ -344,11 +344,12 @@ def rows_block(rows, values, statuses):
 
 
 def loop_block(logs):
+    kinds = {"model": "model"}
     lines = []
     for bench, name, label, run in LOOP_FIGURES:
         cells = [logs.get((bench, corner), {}).get(name, "not printed") for corner in CORNERS]
-        lines.append([label, *cells, run])
-    return table(["Figure", "ss", "tt", "ff", "Run"], lines)
+        lines.append([label, *cells, run, kinds.get(bench, "schematic")])
+    return table(["Figure", "ss", "tt", "ff", "Run", "Kind"], lines)
 
 
 def celsius(text):
