@@ -235,7 +235,7 @@ logic bench's wake_drifted case shows that rerun.
 
 ## Power by block at tt
 
-<!-- begin power: hand-written, kept by tyrwake/datasheet.py (the sign-off report at 45529bd) -->
+<!-- begin power: hand-written, kept by tyrwake/datasheet.py until its recorded file exists -->
 This section is hand-written, because the power bench has not written doc/power.md yet. Its table was committed at 3def8eb and splits the supply power at tt, 5.0 GHz (N = 20), in lock with all eight lanes loaded and
 the canceller on. It comes from `python3 -m tyrwake.power --corner tt` (schematic, whole transistor
 deck), run before the last change to the ring, which raised the control pair's resistors from 5 to
