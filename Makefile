@@ -7,7 +7,7 @@ PYTHON ?= python3
 SEEDS ?= 8
 PERIODS ?= 64
 
-.PHONY: deps test signoff check bands loop spur model wake supply logic noise noise-check spacing crossings flow ring-supply power
+.PHONY: deps test signoff check bands loop spur model wake supply logic noise noise-check spacing crossings flow ring-supply power datasheet
 
 # The pinned Python packages go into the Python that runs the benches, once per clone and again
 # when requirements.txt changes, so that a first `make loop` or `make check` runs on a new machine.
@@ -32,6 +32,12 @@ signoff: $(DEPS)
 # the README's test command: unit tests, then the whole sign-off
 check: test
 	signoff run signoff/tyrwake.toml
+
+# the datasheet's tables from a sign-off report folder and the recorded runs in doc/;
+# REPORT names another report, and COMMIT its commit when the folder is outside a checkout
+REPORT ?= build/signoff/tyrwake
+datasheet:
+	$(PYTHON) -m tyrwake.datasheet --report $(REPORT) $(if $(COMMIT),--commit $(COMMIT))
 
 # loop benches
 bands: $(DEPS)
