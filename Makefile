@@ -5,7 +5,7 @@ JOBS ?= 1
 CANCEL ?= on
 PYTHON ?= python3
 
-.PHONY: deps test signoff check bands loop spur model wake supply logic noise spacing crossings flow ring-supply power
+.PHONY: deps test signoff check bands loop spur model wake supply logic noise spacing crossings flow ring-supply power wires2x wires2x-doc
 
 # The pinned Python packages go into the Python that runs the benches, once per clone and again
 # when requirements.txt changes, so that a first `make loop` or `make check` runs on a new machine.
@@ -69,6 +69,22 @@ ring-supply: $(DEPS)
 # figure or a run fails. JOBS runs go at once, one core each.
 crossings: $(DEPS)
 	$(PYTHON) -m tyrwake.crossings --jobs $(JOBS)
+
+# Every bench with corners at twice the wire load on each local net, then doc/wires2x.md. A
+# CORNER given on the command line runs that corner alone (ss, tt or ff, or a comma list);
+# without one all three run. WIRES_CPUS pins one run to each listed core, and WIRES_UNTIL (UTC)
+# keeps a run from starting when it cannot end by then. The 1x figures come from REPORT.
+WIRES_CORNERS = $(if $(filter command line,$(origin CORNER)),$(CORNER),ss,tt,ff)
+WIRES_CPUS ?= 6,7
+WIRES_UNTIL ?= 03:40
+REPORT ?= build/signoff/tyrwake/report.json
+
+wires2x: $(DEPS)
+	$(PYTHON) -m tyrwake.wires2x run --corner $(WIRES_CORNERS) --n $(N) --cpus $(WIRES_CPUS) --until $(WIRES_UNTIL) --report $(REPORT)
+
+# the documents again from the runs in build/wires2x, without running anything
+wires2x-doc: $(DEPS)
+	$(PYTHON) -m tyrwake.wires2x write --report $(REPORT)
 
 # control logic: cases around the model through d_cosim, and the reset test
 logic: $(DEPS)
