@@ -292,6 +292,7 @@ def outcome(record, folder):
 
 
 PLACES = {"ss": 0, "tt": 1, "ff": 2}
+SOURCE = {"model": "model", "noise": "schematic estimate", "logic": "RTL", "flow": "routed logic"}
 TRIM_CODES = (14, 63)
 
 
@@ -319,7 +320,7 @@ def compare(specs, base_values, base_folder, out, runs, root=ROOT):
                 **spec, "corner": corner, "figure_1x": base, "figure_2x": doubled,
                 "margin_1x": before, "margin_2x": after,
                 "moved": None if before is None or after is None else after - before,
-                "state": state, "reason": reason,
+                "state": state, "reason": reason, "source": SOURCE.get(bench, "schematic"),
                 "run": f"{shown(out, root)}/{bench}_{corner}" if record else ""})
     return lines
 
@@ -364,13 +365,13 @@ def csv_text(lines, runs, base_label):
                      f"{record.get('commit')}, {record.get('command')}\n")
     writer = csv.writer(buffer, lineterminator="\n")
     writer.writerow(["row", "corner", "limit", "kind", "unit", "figure_1x", "figure_2x",
-                     "margin_1x", "margin_2x", "margin_moved", "status_2x", "run", "note"])
+                     "margin_1x", "margin_2x", "margin_moved", "status_2x", "run", "note", "source"])
     for line in lines:
         writer.writerow([line["row"], line["corner"], number(line["limit"], 6), line["kind"],
                          line["unit"], number(line["figure_1x"], 6), number(line["figure_2x"], 6),
                          number(line["margin_1x"], 6), number(line["margin_2x"], 6),
                          number(line["moved"], 6), verdict(line), line["run"],
-                         line["reason"] if verdict(line) == "missing" else ""])
+                         line["reason"] if verdict(line) == "missing" else "", line["source"]])
     return buffer.getvalue()
 
 
@@ -388,11 +389,13 @@ def markdown_text(lines, runs, base_label, gains):
         "Nothing analog is drawn on ASAP7, so the layout step stands in as a doubled wire load. "
         f"Every local net of the netlists carries cwire, {float(CWIRE_NOMINAL) * 1e15:.2f} fF at "
         f"sign-off, and here every bench with corners runs again with {float(CWIRE) * 1e15:.1f} fF "
-        f"(`signoff sim {CONFIG} BENCH --corner C --at cwire={CWIRE}`) at ss, tt and ff. All "
-        "figures are schematic or model figures, as each row says, with the heavier wire load. "
+        f"(`signoff sim {CONFIG} BENCH --corner C --at cwire={CWIRE}`) at ss, tt and ff. No "
+        "layout exists, so every figure comes from the schematic netlists with the heavier load, "
+        "and the Source column says whether it is a transistor run, an estimate from schematic "
+        "sensitivities or the behavioural model fitted to the schematic blocks at that corner. "
         f"The 1x figures are from {base_label}. The logic and flow benches have no wire load "
         "parameter (the logic bench simulates RTL around the behavioural model, and the flow "
-        "extracts its own routed parasitics), so their rows are not repeated here.")
+        "extracts its own routed parasitics), so their rows carry the 1x figure alone.")
     text.append("")
 
     failing = [line for line in lines if verdict(line) == "fails" and not line["stretch"]]
@@ -432,8 +435,9 @@ def markdown_text(lines, runs, base_label, gains):
     text += ["## Rows", "",
              "Margin is the distance inside the limit in the row's unit, negative when the row "
              "fails. Stretch rows gate nothing and are marked.", "",
-             "| Row | Corner | Limit | 1x | 2x | Unit | Margin 1x | Margin 2x | Moved | At 2x |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             "| Row | Corner | Limit | 1x | 2x | Unit | Margin 1x | Margin 2x | Moved | At 2x | "
+             "Source |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for line in lines:
         limit = f"{'at most' if line['kind'] == 'max' else 'at least'} {number(line['limit'])}"
         name = line["row"] + (" (stretch)" if line["stretch"] else "")
@@ -442,7 +446,8 @@ def markdown_text(lines, runs, base_label, gains):
             state = f"missing: {line['reason'] or line['state']}"
         text.append(f"| {name} | {line['corner']} | {limit} | {number(line['figure_1x'])} | "
                     f"{number(line['figure_2x'])} | {line['unit']} | {number(line['margin_1x'])} "
-                    f"| {number(line['margin_2x'])} | {signed(line['moved'])} | {state} |")
+                    f"| {number(line['margin_2x'])} | {signed(line['moved'])} | {state} | "
+                    f"{line['source']} |")
     text.append("")
 
     text += ["## Oscillator gain and trim", "",
@@ -524,13 +529,30 @@ def gains_of(base_folder, out, runs):
     return found
 
 
-def base_label_of(report):
-    root = report.resolve().parents[3] if len(report.resolve().parents) > 3 else report.parent
-    found = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
+# files that the six benches read; the logic and flow benches and this module are left out
+DESIGN = ["ip", "tyrwake", CONFIG, LIMITS, ":!tyrwake/wires2x.py", ":!tyrwake/logic.py",
+          ":!tyrwake/logic_slips.py", ":!tyrwake/flow.py"]
+
+
+def base_label_of(report, root=ROOT):
+    folder = report.resolve().parent
+    clone = folder.parents[2] if len(folder.parents) > 2 else folder
+    found = subprocess.run(["git", "-C", str(clone), "rev-parse", "--short", "HEAD"],
                            capture_output=True, text=True)
-    where = found.stdout.strip() or "unknown commit"
-    return (f"the sign-off run `signoff run {CONFIG}` in {report.parent} (commit {where}, "
-            f"cwire {float(CWIRE_NOMINAL) * 1e15:.2f} fF, ss, tt and ff)")
+    where = found.stdout.strip() or "an unknown commit"
+    label = (f"the sign-off run `signoff run {CONFIG}` of commit {where} ({folder}), "
+             f"with cwire {float(CWIRE_NOMINAL) * 1e15:.2f} fF at ss, tt and ff")
+    if not found.stdout.strip():
+        return label
+    changed = subprocess.run(["git", "diff", "--name-only", where, "HEAD", "--", *DESIGN],
+                             cwd=root, capture_output=True, text=True)
+    if changed.returncode != 0:
+        return label + ". Whether its circuits match this commit's could not be checked"
+    files = changed.stdout.split()
+    if not files:
+        return (label + ". The circuits, the six benches' modules and the sign-off "
+                        f"configuration are the same at {where} and at {commit()}")
+    return label + f". These files differ between {where} and {commit()}: " + ", ".join(files)
 
 
 def write_documents(out, report, doc, label=None, root=ROOT):
@@ -542,7 +564,7 @@ def write_documents(out, report, doc, label=None, root=ROOT):
     specs = rows(root)
     lines = compare(specs, base_values, base_folder, out, runs, root)
     gains = gains_of(base_folder, out, runs)
-    label = label or base_label_of(report)
+    label = label or base_label_of(report, root)
     doc.mkdir(parents=True, exist_ok=True)
     (doc / "wires2x.csv").write_text(csv_text(lines, runs, label))
     (doc / "wires2x.md").write_text(markdown_text(lines, runs, label, gains))
