@@ -277,7 +277,7 @@ def load_runs(out):
 def outcome(record, folder):
     """What a run left: its figures by row and a word for its state."""
     if record is None:
-        return {}, {}, "not run", "not started by this target"
+        return {}, {}, "not run", "not started"
     state = record.get("status", "unknown")
     if state == "not run":
         return {}, {}, state, record.get("reason", "")
@@ -399,6 +399,7 @@ def markdown_text(lines, runs, base_label, gains):
     text.append("")
 
     failing = [line for line in lines if verdict(line) == "fails" and not line["stretch"]]
+    stretched = [line for line in lines if verdict(line) == "fails" and line["stretch"]]
     missing = [line for line in lines if verdict(line) == "missing"]
     text += ["## What changes after layout", ""]
     if failing:
@@ -412,6 +413,11 @@ def markdown_text(lines, runs, base_label, gains):
                    "takes it over its limit.") + f" {ROW_WHY.get(line['row'], '')}".rstrip())
     else:
         text.append("Every binding row with a 2x figure holds its limit.")
+    if stretched:
+        text.append("")
+        text.append("Stretch rows below their goal at 2x (they gate nothing): " + ", ".join(
+            f"{line['row']} at {line['corner']} ({number(line['figure_2x'])} {line['unit']}, "
+            f"{number(line['figure_1x'])} at 1x)" for line in stretched) + ".")
     if missing:
         groups = {}
         for line in missing:

@@ -2,31 +2,30 @@
 
 # Margins under doubled wire load
 
-Nothing analog is drawn on ASAP7, so the layout step stands in as a doubled wire load. Every local net of the netlists carries cwire, 0.15 fF at sign-off, and here every bench with corners runs again with 0.3 fF (`signoff sim signoff/tyrwake.toml BENCH --corner C --at cwire=0.3e-15`) at ss, tt and ff. No layout exists, so every figure comes from the schematic netlists with the heavier load, and the Source column says whether it is a transistor run, an estimate from schematic sensitivities or the behavioural model fitted to the schematic blocks at that corner. The 1x figures are from the sign-off run `signoff run signoff/tyrwake.toml` of commit 45529bd (/tmp/ci2/build/signoff/tyrwake), with cwire 0.15 fF at ss, tt and ff. The circuits, the six benches' modules and the sign-off configuration are the same at 45529bd and at 81f22b0. The logic and flow benches have no wire load parameter (the logic bench simulates RTL around the behavioural model, and the flow extracts its own routed parasitics), so their rows carry the 1x figure alone.
+Nothing analog is drawn on ASAP7, so the layout step stands in as a doubled wire load. Every local net of the netlists carries cwire, 0.15 fF at sign-off, and here every bench with corners runs again with 0.3 fF (`signoff sim signoff/tyrwake.toml BENCH --corner C --at cwire=0.3e-15`) at ss, tt and ff. No layout exists, so every figure comes from the schematic netlists with the heavier load, and the Source column says whether it is a transistor run, an estimate from schematic sensitivities or the behavioural model fitted to the schematic blocks at that corner. The 1x figures are from the sign-off run `signoff run signoff/tyrwake.toml` of commit 45529bd (/tmp/ci2/build/signoff/tyrwake), with cwire 0.15 fF at ss, tt and ff. The circuits, the six benches' modules and the sign-off configuration are the same at 45529bd and at cfc1364. The logic and flow benches have no wire load parameter (the logic bench simulates RTL around the behavioural model, and the flow extracts its own routed parasitics), so their rows carry the 1x figure alone.
 
 ## What changes after layout
 
 Every binding row with a 2x figure holds its limit.
 
+Stretch rows below their goal at 2x (they gate nothing): spur_cancel_gain at tt (1.109 dB, 7.954 at 1x), spur_cancel_gain_worst at tt (-1.321 dB, 5.599 at 1x), spur_cancel_gain_worst at ff (3.45 dB, 3.755 at 1x), spur_crosscheck at tt (3.375 dB, 0.293 at 1x), spur_crosscheck at ff (4.668 dB, 1.874 at 1x).
+
 These rows have no 2x figure, and are kept in the tables as missing:
 
-- bands at ss (not started by this target): range_low, range_high, band_overlap
-- bands at tt (not started by this target): range_low, range_high, band_overlap
-- bands at ff (not started by this target): range_low, range_high, band_overlap
-- spur at ss (not started by this target): spur, spur_locked, spur_second, spur_cancel_gain, spur_cancel_gain_worst, spur_crosscheck
-- spur at tt (still running when this file was written): spur, spur_locked, spur_second, power, spur_cancel_gain, spur_cancel_gain_worst, spur_crosscheck
-- spur at ff (still running when this file was written): spur, spur_locked, spur_second, spur_cancel_gain, spur_cancel_gain_worst, spur_crosscheck
-- noise at ss (not started by this target): random_jitter, random_jitter_stretch
-- noise at tt (not started by this target): random_jitter, random_jitter_stretch
-- noise at ff (not started by this target): random_jitter, random_jitter_stretch
-- spacing at ss (not started by this target): phase_spacing
-- spacing at tt (not started by this target): phase_spacing
-- spacing at ff (not started by this target): phase_spacing
-- model at ss (not started by this target): supply_jitter, bandwidth_low, bandwidth_high, peaking, wake_time, wake_error
-- model at tt (not started by this target): supply_jitter, bandwidth_low, bandwidth_high, peaking, wake_time, wake_error
-- model at ff (not started by this target): supply_jitter, bandwidth_low, bandwidth_high, peaking, wake_time, wake_error
+- bands at ss (not started): range_low, range_high, band_overlap
+- bands at tt (not started): range_low, range_high, band_overlap
+- bands at ff (not started): range_low, range_high, band_overlap
+- noise at ss (not started): random_jitter, random_jitter_stretch
+- noise at tt (not started): random_jitter, random_jitter_stretch
+- noise at ff (not started): random_jitter, random_jitter_stretch
+- spacing at ss (not started): phase_spacing
+- spacing at tt (still running when this file was written): phase_spacing
+- spacing at ff (still running when this file was written): phase_spacing
+- model at ss (not started): supply_jitter, bandwidth_low, bandwidth_high, peaking, wake_time, wake_error
+- model at tt (not started): supply_jitter, bandwidth_low, bandwidth_high, peaking, wake_time, wake_error
+- model at ff (not started): supply_jitter, bandwidth_low, bandwidth_high, peaking, wake_time, wake_error
 
-The margins that shrank most, as a share of the 1x margin: model_agreement at ss (-22 %), lock_typical_frequency at tt (-3 %), lock_frequency at tt (-3 %).
+The margins that shrank most, as a share of the 1x margin: spur_crosscheck at ff (-248 %), spur_cancel_gain at tt (-169 %), spur_crosscheck at tt (-114 %), spur_cancel_gain_worst at tt (-108 %), model_agreement at ss (-22 %).
 
 ## Rows
 
@@ -34,61 +33,61 @@ Margin is the distance inside the limit in the row's unit, negative when the row
 
 | Row | Corner | Limit | 1x | 2x | Unit | Margin 1x | Margin 2x | Moved | At 2x | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
-| range_low | ss | at most 4 | 2.174 |  | GHz | 1.826 |  |  | missing: not started by this target | schematic |
-| range_low | tt | at most 4 | 2.919 |  | GHz | 1.081 |  |  | missing: not started by this target | schematic |
-| range_low | ff | at most 4 | 3.879 |  | GHz | 0.1212 |  |  | missing: not started by this target | schematic |
-| range_high | ss | at least 5 | 6.041 |  | GHz | 1.041 |  |  | missing: not started by this target | schematic |
-| range_high | tt | at least 5 | 7.786 |  | GHz | 2.786 |  |  | missing: not started by this target | schematic |
-| range_high | ff | at least 5 | 9.784 |  | GHz | 4.784 |  |  | missing: not started by this target | schematic |
-| band_overlap | ss | at least 15 | 23.13 |  | % | 8.13 |  |  | missing: not started by this target | schematic |
-| band_overlap | tt | at least 15 | 54.28 |  | % | 39.28 |  |  | missing: not started by this target | schematic |
-| band_overlap | ff | at least 15 | 68.98 |  | % | 53.98 |  |  | missing: not started by this target | schematic |
-| spur | ss | at most -35 | -74.95 |  | dBc | 39.95 |  |  | missing: not started by this target | schematic |
-| spur | tt | at most -35 | -73.48 |  | dBc | 38.48 |  |  | missing: still running when this file was written | schematic |
-| spur | ff | at most -35 | -74.34 |  | dBc | 39.34 |  |  | missing: still running when this file was written | schematic |
-| spur_locked | ss | at most 20 | 7.738 |  | ps | 12.26 |  |  | missing: not started by this target | schematic |
-| spur_locked | tt | at most 20 | 1.073 |  | ps | 18.93 |  |  | missing: still running when this file was written | schematic |
-| spur_locked | ff | at most 20 | 2.477 |  | ps | 17.52 |  |  | missing: still running when this file was written | schematic |
-| spur_second | ss | at most -35 | -67.63 |  | dBc | 32.63 |  |  | missing: not started by this target | schematic |
-| spur_second | tt | at most -35 | -71.13 |  | dBc | 36.13 |  |  | missing: still running when this file was written | schematic |
-| spur_second | ff | at most -35 | -66.42 |  | dBc | 31.42 |  |  | missing: still running when this file was written | schematic |
-| power | tt | at most 20 | 3.294 |  | mW | 16.71 |  |  | missing: still running when this file was written | schematic |
-| spur_cancel_gain (stretch) | ss | at least 12 | 18.09 |  | dB | 6.085 |  |  | missing: not started by this target | schematic |
-| spur_cancel_gain (stretch) | tt | at least 12 | 7.954 |  | dB | -4.046 |  |  | missing: still running when this file was written | schematic |
-| spur_cancel_gain (stretch) | ff | at least 12 | 11.67 |  | dB | -0.333 |  |  | missing: still running when this file was written | schematic |
-| spur_cancel_gain_worst (stretch) | ss | at least 12 | 10.77 |  | dB | -1.233 |  |  | missing: not started by this target | schematic |
-| spur_cancel_gain_worst (stretch) | tt | at least 12 | 5.599 |  | dB | -6.401 |  |  | missing: still running when this file was written | schematic |
-| spur_cancel_gain_worst (stretch) | ff | at least 12 | 3.755 |  | dB | -8.245 |  |  | missing: still running when this file was written | schematic |
-| spur_crosscheck (stretch) | ss | at most 3 | 2.634 |  | dB | 0.366 |  |  | missing: not started by this target | schematic |
-| spur_crosscheck (stretch) | tt | at most 3 | 0.293 |  | dB | 2.707 |  |  | missing: still running when this file was written | schematic |
-| spur_crosscheck (stretch) | ff | at most 3 | 1.874 |  | dB | 1.126 |  |  | missing: still running when this file was written | schematic |
-| random_jitter | ss | at most 4 | 2.92 |  | ps | 1.08 |  |  | missing: not started by this target | schematic estimate |
-| random_jitter | tt | at most 4 | 2.295 |  | ps | 1.705 |  |  | missing: not started by this target | schematic estimate |
-| random_jitter | ff | at most 4 | 1.889 |  | ps | 2.111 |  |  | missing: not started by this target | schematic estimate |
-| random_jitter_stretch (stretch) | ss | at most 3 | 2.92 |  | ps | 0.0799 |  |  | missing: not started by this target | schematic estimate |
-| random_jitter_stretch (stretch) | tt | at most 3 | 2.295 |  | ps | 0.7049 |  |  | missing: not started by this target | schematic estimate |
-| random_jitter_stretch (stretch) | ff | at most 3 | 1.889 |  | ps | 1.111 |  |  | missing: not started by this target | schematic estimate |
-| phase_spacing | ss | at most 3 | 5.625 |  | ps | -2.625 |  |  | missing: not started by this target | schematic |
-| phase_spacing | tt | at most 3 | 5.967 |  | ps | -2.967 |  |  | missing: not started by this target | schematic |
-| phase_spacing | ff | at most 3 | 6.101 |  | ps | -3.101 |  |  | missing: not started by this target | schematic |
-| supply_jitter | ss | at most 20 | 4.512 |  | ps | 15.49 |  |  | missing: not started by this target | model |
-| supply_jitter | tt | at most 20 | 2.233 |  | ps | 17.77 |  |  | missing: not started by this target | model |
-| supply_jitter | ff | at most 20 | 1.279 |  | ps | 18.72 |  |  | missing: not started by this target | model |
-| bandwidth_low | ss | at least 6 | 10.54 |  | MHz | 4.54 |  |  | missing: not started by this target | model |
-| bandwidth_low | tt | at least 6 | 11.66 |  | MHz | 5.66 |  |  | missing: not started by this target | model |
-| bandwidth_low | ff | at least 6 | 12.94 |  | MHz | 6.94 |  |  | missing: not started by this target | model |
-| bandwidth_high | ss | at most 18 | 10.81 |  | MHz | 7.19 |  |  | missing: not started by this target | model |
-| bandwidth_high | tt | at most 18 | 11.89 |  | MHz | 6.11 |  |  | missing: not started by this target | model |
-| bandwidth_high | ff | at most 18 | 13.5 |  | MHz | 4.5 |  |  | missing: not started by this target | model |
-| peaking | ss | at most 2 | 1.008 |  | dB | 0.992 |  |  | missing: not started by this target | model |
-| peaking | tt | at most 2 | 1.161 |  | dB | 0.839 |  |  | missing: not started by this target | model |
-| peaking | ff | at most 2 | 1.348 |  | dB | 0.652 |  |  | missing: not started by this target | model |
-| wake_time | ss | at most 1000 | 516.7 |  | ns | 483.3 |  |  | missing: not started by this target | model |
-| wake_time | tt | at most 1000 | 444.5 |  | ns | 555.5 |  |  | missing: not started by this target | model |
-| wake_time | ff | at most 1000 | 376.4 |  | ns | 623.6 |  |  | missing: not started by this target | model |
-| wake_error | ss | at most 100 | 1.987 |  | ppm | 98.01 |  |  | missing: not started by this target | model |
-| wake_error | tt | at most 100 | 0.3837 |  | ppm | 99.62 |  |  | missing: not started by this target | model |
-| wake_error | ff | at most 100 | 9.586 |  | ppm | 90.41 |  |  | missing: not started by this target | model |
+| range_low | ss | at most 4 | 2.174 |  | GHz | 1.826 |  |  | missing: not started | schematic |
+| range_low | tt | at most 4 | 2.919 |  | GHz | 1.081 |  |  | missing: not started | schematic |
+| range_low | ff | at most 4 | 3.879 |  | GHz | 0.1212 |  |  | missing: not started | schematic |
+| range_high | ss | at least 5 | 6.041 |  | GHz | 1.041 |  |  | missing: not started | schematic |
+| range_high | tt | at least 5 | 7.786 |  | GHz | 2.786 |  |  | missing: not started | schematic |
+| range_high | ff | at least 5 | 9.784 |  | GHz | 4.784 |  |  | missing: not started | schematic |
+| band_overlap | ss | at least 15 | 23.13 |  | % | 8.13 |  |  | missing: not started | schematic |
+| band_overlap | tt | at least 15 | 54.28 |  | % | 39.28 |  |  | missing: not started | schematic |
+| band_overlap | ff | at least 15 | 68.98 |  | % | 53.98 |  |  | missing: not started | schematic |
+| spur | ss | at most -35 | -74.95 | -78.61 | dBc | 39.95 | 43.61 | +3.66 | met | schematic |
+| spur | tt | at most -35 | -73.48 | -76.35 | dBc | 38.48 | 41.35 | +2.87 | met | schematic |
+| spur | ff | at most -35 | -74.34 | -80.08 | dBc | 39.34 | 45.08 | +5.75 | met | schematic |
+| spur_locked | ss | at most 20 | 7.738 | 4.484 | ps | 12.26 | 15.52 | +3.25 | met | schematic |
+| spur_locked | tt | at most 20 | 1.073 | 1.212 | ps | 18.93 | 18.79 | -0.139 | met | schematic |
+| spur_locked | ff | at most 20 | 2.477 | 1.965 | ps | 17.52 | 18.04 | +0.512 | met | schematic |
+| spur_second | ss | at most -35 | -67.63 | -80.1 | dBc | 32.63 | 45.1 | +12.5 | met | schematic |
+| spur_second | tt | at most -35 | -71.13 | -73.92 | dBc | 36.13 | 38.92 | +2.8 | met | schematic |
+| spur_second | ff | at most -35 | -66.42 | -66.02 | dBc | 31.42 | 31.02 | -0.41 | met | schematic |
+| power | tt | at most 20 | 3.294 | 3.271 | mW | 16.71 | 16.73 | +0.0233 | met | schematic |
+| spur_cancel_gain (stretch) | ss | at least 12 | 18.09 | 17.08 | dB | 6.085 | 5.082 | -1 | met | schematic |
+| spur_cancel_gain (stretch) | tt | at least 12 | 7.954 | 1.109 | dB | -4.046 | -10.89 | -6.84 | fails | schematic |
+| spur_cancel_gain (stretch) | ff | at least 12 | 11.67 | 17.52 | dB | -0.333 | 5.519 | +5.85 | met | schematic |
+| spur_cancel_gain_worst (stretch) | ss | at least 12 | 10.77 | 17.08 | dB | -1.233 | 5.082 | +6.32 | met | schematic |
+| spur_cancel_gain_worst (stretch) | tt | at least 12 | 5.599 | -1.321 | dB | -6.401 | -13.32 | -6.92 | fails | schematic |
+| spur_cancel_gain_worst (stretch) | ff | at least 12 | 3.755 | 3.45 | dB | -8.245 | -8.55 | -0.305 | fails | schematic |
+| spur_crosscheck (stretch) | ss | at most 3 | 2.634 | 1.457 | dB | 0.366 | 1.543 | +1.18 | met | schematic |
+| spur_crosscheck (stretch) | tt | at most 3 | 0.293 | 3.375 | dB | 2.707 | -0.375 | -3.08 | fails | schematic |
+| spur_crosscheck (stretch) | ff | at most 3 | 1.874 | 4.668 | dB | 1.126 | -1.668 | -2.79 | fails | schematic |
+| random_jitter | ss | at most 4 | 2.92 |  | ps | 1.08 |  |  | missing: not started | schematic estimate |
+| random_jitter | tt | at most 4 | 2.295 |  | ps | 1.705 |  |  | missing: not started | schematic estimate |
+| random_jitter | ff | at most 4 | 1.889 |  | ps | 2.111 |  |  | missing: not started | schematic estimate |
+| random_jitter_stretch (stretch) | ss | at most 3 | 2.92 |  | ps | 0.0799 |  |  | missing: not started | schematic estimate |
+| random_jitter_stretch (stretch) | tt | at most 3 | 2.295 |  | ps | 0.7049 |  |  | missing: not started | schematic estimate |
+| random_jitter_stretch (stretch) | ff | at most 3 | 1.889 |  | ps | 1.111 |  |  | missing: not started | schematic estimate |
+| phase_spacing | ss | at most 3 | 5.625 |  | ps | -2.625 |  |  | missing: not started | schematic |
+| phase_spacing | tt | at most 3 | 5.967 |  | ps | -2.967 |  |  | missing: still running when this file was written | schematic |
+| phase_spacing | ff | at most 3 | 6.101 |  | ps | -3.101 |  |  | missing: still running when this file was written | schematic |
+| supply_jitter | ss | at most 20 | 4.512 |  | ps | 15.49 |  |  | missing: not started | model |
+| supply_jitter | tt | at most 20 | 2.233 |  | ps | 17.77 |  |  | missing: not started | model |
+| supply_jitter | ff | at most 20 | 1.279 |  | ps | 18.72 |  |  | missing: not started | model |
+| bandwidth_low | ss | at least 6 | 10.54 |  | MHz | 4.54 |  |  | missing: not started | model |
+| bandwidth_low | tt | at least 6 | 11.66 |  | MHz | 5.66 |  |  | missing: not started | model |
+| bandwidth_low | ff | at least 6 | 12.94 |  | MHz | 6.94 |  |  | missing: not started | model |
+| bandwidth_high | ss | at most 18 | 10.81 |  | MHz | 7.19 |  |  | missing: not started | model |
+| bandwidth_high | tt | at most 18 | 11.89 |  | MHz | 6.11 |  |  | missing: not started | model |
+| bandwidth_high | ff | at most 18 | 13.5 |  | MHz | 4.5 |  |  | missing: not started | model |
+| peaking | ss | at most 2 | 1.008 |  | dB | 0.992 |  |  | missing: not started | model |
+| peaking | tt | at most 2 | 1.161 |  | dB | 0.839 |  |  | missing: not started | model |
+| peaking | ff | at most 2 | 1.348 |  | dB | 0.652 |  |  | missing: not started | model |
+| wake_time | ss | at most 1000 | 516.7 |  | ns | 483.3 |  |  | missing: not started | model |
+| wake_time | tt | at most 1000 | 444.5 |  | ns | 555.5 |  |  | missing: not started | model |
+| wake_time | ff | at most 1000 | 376.4 |  | ns | 623.6 |  |  | missing: not started | model |
+| wake_error | ss | at most 100 | 1.987 |  | ppm | 98.01 |  |  | missing: not started | model |
+| wake_error | tt | at most 100 | 0.3837 |  | ppm | 99.62 |  |  | missing: not started | model |
+| wake_error | ff | at most 100 | 9.586 |  | ppm | 90.41 |  |  | missing: not started | model |
 | lock_typical_phase | tt | at most 20 | 2.895 | 1.428 | ps | 17.1 | 18.57 | +1.47 | met | schematic |
 | lock_typical_frequency | tt | at most 100 | 29.6 | 31.6 | ppm | 70.4 | 68.4 | -2 | met | schematic |
 | lock_phase | ss | at most 20 | 1.757 | 1.124 | ps | 18.24 | 18.88 | +0.633 | met | schematic |
@@ -138,14 +137,14 @@ Each 2x run is pinned to one core, so its wall time is close to its CPU time.
 | noise | tt | not run | | | | |
 | noise | ff | not run | | | | |
 | spacing | ss | not run | | | | |
-| spacing | tt | not run | | | | |
-| spacing | ff | not run | | | | |
+| spacing | tt | running |  |  | cfc1364 | `signoff sim signoff/tyrwake.toml spacing --corner tt --at cwire=0.3e-15 --out build/wires2x/spacing_tt -j 1` |
+| spacing | ff | running |  |  | cfc1364 | `signoff sim signoff/tyrwake.toml spacing --corner ff --at cwire=0.3e-15 --out build/wires2x/spacing_ff -j 1` |
 | model | ss | not run | | | | |
 | model | tt | not run | | | | |
 | model | ff | not run | | | | |
 | loop | ss | done | 1412.7 | 1276.4 | f4df0b0 | `signoff sim signoff/tyrwake.toml loop --corner ss --at cwire=0.3e-15 --out build/wires2x/loop_ss -j 1` |
 | loop | tt | done | 1331.3 | 1263 | 81f22b0 | `signoff sim signoff/tyrwake.toml loop --corner tt --at cwire=0.3e-15 --out build/wires2x/loop_tt -j 1` |
 | loop | ff | done | 2764.1 | 2684 | f4df0b0 | `signoff sim signoff/tyrwake.toml loop --corner ff --at cwire=0.3e-15 --out build/wires2x/loop_ff -j 1` |
-| spur | ss | not run | | | | |
-| spur | tt | running |  |  | 81f22b0 | `signoff sim signoff/tyrwake.toml spur --corner tt --at cwire=0.3e-15 --out build/wires2x/spur_tt -j 1` |
-| spur | ff | running |  |  | 81f22b0 | `signoff sim signoff/tyrwake.toml spur --corner ff --at cwire=0.3e-15 --out build/wires2x/spur_ff -j 1` |
+| spur | ss | done | 659.8 | 646.1 | cfc1364 | `signoff sim signoff/tyrwake.toml spur --corner ss --at cwire=0.3e-15 --out build/wires2x/spur_ss -j 1` |
+| spur | tt | done | 632.2 | 628.2 | 81f22b0 | `signoff sim signoff/tyrwake.toml spur --corner tt --at cwire=0.3e-15 --out build/wires2x/spur_tt -j 1` |
+| spur | ff | done | 1131.7 | 1117.1 | 81f22b0 | `signoff sim signoff/tyrwake.toml spur --corner ff --at cwire=0.3e-15 --out build/wires2x/spur_ff -j 1` |
