@@ -81,13 +81,15 @@ def project(tmp_path):
     entries.append(("power", "tt", 3.0, "mW", "schematic"))
     write_values(base / "spec" / "values.csv", entries)
 
-    # 2x runs: spur tt done, spur ss failed, spur ff not run, loop tt done, model never started
+    # 2x runs: spur tt done, spur ss failed, spur ff not run, loop tt done, model tt done with a
+    # missed row (signoff sim exits 1 then too), model ss and ff never started
     out = root / "build" / "wires2x"
     runs = {
         ("spur", "tt"): {"status": "done", "returncode": 0, "wall_s": 10.0, "cpu_s": 9.5},
         ("spur", "ss"): {"status": "failed", "returncode": 1, "wall_s": 5.0, "cpu_s": 4.0},
         ("spur", "ff"): {"status": "not run", "reason": "would end after 03:40 UTC"},
         ("loop", "tt"): {"status": "done", "returncode": 0, "wall_s": 20.0, "cpu_s": 19.0},
+        ("model", "tt"): {"status": "failed", "returncode": 1, "wall_s": 8.0, "cpu_s": 7.5},
     }
     for (bench, corner), record in runs.items():
         record.update(bench=bench, corner=corner, commit="abc1234",
@@ -102,6 +104,11 @@ def project(tmp_path):
     write_log(out / "loop_tt", "loop", "tt_cwire_3e-16",
               CALIBRATION.format(corner="tt", band=12, kvco=1.30, code=70)
               + "phase_error_ps = 4.5\n")
+
+    write_values(out / "model_tt" / "spec" / "values.csv",
+                 [("bandwidth_low", "tt cwire=3e-16", 5.5, "MHz", "schematic")])
+    (out / "model_tt.log").write_text(
+        "row bandwidth_low, missed on the schematic: 5.5 MHz (at least 6) at tt cwire=3e-16\n")
 
     doc = root / "doc"
     lines = wires2x.write_documents(out, base / "report.json", doc, label="the synthetic report",
@@ -142,7 +149,17 @@ def test_missing_rows_carry_their_reason(project):
     assert wires2x.verdict(found[("spur", "ss")]) == "missing"
     assert found[("spur", "ss")]["reason"] == "signoff sim exited 1"
     assert found[("spur", "ff")]["reason"] == "would end after 03:40 UTC"
-    assert found[("bandwidth_low", "tt")]["reason"] == "not started"
+    assert found[("bandwidth_low", "ss")]["reason"] == "not started"
+
+
+def test_a_missed_row_is_a_finished_run(project):
+    found = {(line["row"], line["corner"]): line for line in project["lines"]}
+    line = found[("bandwidth_low", "tt")]
+    assert line["figure_2x"] == 5.5 and line["state"] == "done"
+    assert wires2x.verdict(line) == "fails"
+    text = (project["doc"] / "wires2x.md").read_text()
+    assert "| model | tt | done, bandwidth_low missed (exit 1) |" in text
+    assert "bandwidth_low at tt would fail after layout" in text
 
 
 def test_csv(project):

@@ -99,10 +99,32 @@ def run_one(bench, corner, out, cpu, scratch):
     code = os.waitstatus_to_exitcode(status)
     record.update(wall_s=round(time.monotonic() - start, 1),
                   cpu_s=round(usage.ru_utime + usage.ru_stime, 1), returncode=code,
-                  ended=utc_now().isoformat(timespec="seconds"),
-                  status="done" if code == 0 else "failed")
+                  ended=utc_now().isoformat(timespec="seconds"))
+    record["status"] = classify(record, out)
     save(path, record)
     return record
+
+
+MISSED = re.compile(r"^row (\S+), missed", re.MULTILINE)
+
+
+def missed_rows(out, bench, corner):
+    log = out / f"{bench}_{corner}.log"
+    return MISSED.findall(log.read_text(errors="replace")) if log.exists() else []
+
+
+def classify(record, out):
+    """done, or failed. signoff sim also exits 1 when a row misses its limit, so a run whose
+    every row has a figure and whose only complaint is a missed row counts as done."""
+    if record.get("returncode") == 0:
+        return "done"
+    if record.get("returncode") is None:
+        return record.get("status", "unknown")
+    bench, corner = record["bench"], record["corner"]
+    values = read_values(out / f"{bench}_{corner}" / "spec" / "values.csv")
+    if values and missed_rows(out, bench, corner):
+        return "done"
+    return "failed"
 
 
 def schedule(benches, corners, out, cpus, deadline, after):
@@ -270,6 +292,9 @@ def load_runs(out):
         except (OSError, ValueError):
             continue
         if "bench" in record and "corner" in record:
+            if record.get("status") in ("done", "failed"):
+                record["status"] = classify(record, out)
+                record["missed"] = missed_rows(out, record["bench"], record["corner"])
             runs[(record["bench"], record["corner"])] = record
     return runs
 
@@ -404,13 +429,19 @@ def markdown_text(lines, runs, base_label, gains):
     text += ["## What changes after layout", ""]
     if failing:
         for line in failing:
-            already = line["margin_1x"] is not None and line["margin_1x"] < 0
-            text.append(
-                f"- {line['row']} at {line['corner']} would fail after layout: "
-                f"{number(line['figure_2x'])} {line['unit']} against {line['kind']} "
-                f"{number(line['limit'])} ({number(line['figure_1x'])} at 1x"
-                + (", where it already fails." if already else ", so the wire load alone "
-                   "takes it over its limit.") + f" {ROW_WHY.get(line['row'], '')}".rstrip())
+            bound = "at most" if line["kind"] == "max" else "at least"
+            sentence = (f"- {line['row']} at {line['corner']} would fail after layout, with "
+                        f"{number(line['figure_2x'])} {line['unit']} against {bound} "
+                        f"{number(line['limit'])} {line['unit']}.".replace(" .", "."))
+            if line["margin_1x"] is not None and line["margin_1x"] < 0:
+                sentence += (f" It fails at 1x already ({number(line['figure_1x'])} "
+                             f"{line['unit']}), so the wire load is not its cause.")
+            elif line["figure_1x"] is not None:
+                sentence += (f" It holds at 1x ({number(line['figure_1x'])} {line['unit']}), so "
+                             "the wire load alone takes it over the limit.")
+            if line["row"] in ROW_WHY:
+                sentence += " " + ROW_WHY[line["row"]]
+            text.append(sentence.replace("  ", " "))
     else:
         text.append("Every binding row with a 2x figure holds its limit.")
     if stretched:
@@ -428,12 +459,14 @@ def markdown_text(lines, runs, base_label, gains):
         text.append("")
         for (bench, corner, reason), names in groups.items():
             text.append(f"- {bench} at {corner} ({reason}): {', '.join(names)}")
-    moved = sorted((line for line in lines if moved_share(line) is not None),
+    moved = sorted((line for line in lines
+                    if moved_share(line) is not None and not line["stretch"]),
                    key=lambda line: moved_share(line))
     worst = [line for line in moved if moved_share(line) < 0][:5]
     if worst:
         text.append("")
-        text.append("The margins that shrank most, as a share of the 1x margin: " + ", ".join(
+        text.append("The binding rows whose margins shrank most, as a share of the 1x margin: "
+                    + ", ".join(
             f"{line['row']} at {line['corner']} ({moved_share(line):+.0f} %)" for line in worst)
             + ".")
     text.append("")
@@ -499,6 +532,10 @@ def markdown_text(lines, runs, base_label, gains):
             state = record.get("status", "")
             if state == "not run":
                 state += f" ({record.get('reason', '')})"
+            elif state == "failed":
+                state += f" (signoff sim exited {record.get('returncode')})"
+            elif record.get("missed"):
+                state += f", {', '.join(record['missed'])} missed (exit {record['returncode']})"
             text.append(f"| {bench} | {corner} | {state} | {number(record.get('wall_s'), 6)} | "
                         f"{number(record.get('cpu_s'), 6)} | {record.get('commit', '')} | "
                         f"`{record.get('command', '')}` |")
@@ -508,8 +545,8 @@ def markdown_text(lines, runs, base_label, gains):
 
 # one plain sentence for a binding row that a heavier wire load can push out
 ROW_WHY = {
-    "phase_spacing": "The spacing error comes from threshold mismatch in the ring's own "
-                     "inverters, and the added load slows every edge without balancing them.",
+    "phase_spacing": "The error is set by threshold mismatch in the ring's own inverters "
+                     "(failure note \"Phase spacing error with threshold mismatch\").",
 }
 
 

@@ -2,11 +2,12 @@
 
 # Margins under doubled wire load
 
-Nothing analog is drawn on ASAP7, so the layout step stands in as a doubled wire load. Every local net of the netlists carries cwire, 0.15 fF at sign-off, and here every bench with corners runs again with 0.3 fF (`signoff sim signoff/tyrwake.toml BENCH --corner C --at cwire=0.3e-15`) at ss, tt and ff. No layout exists, so every figure comes from the schematic netlists with the heavier load, and the Source column says whether it is a transistor run, an estimate from schematic sensitivities or the behavioural model fitted to the schematic blocks at that corner. The 1x figures are from the sign-off run `signoff run signoff/tyrwake.toml` of commit 45529bd (/tmp/ci2/build/signoff/tyrwake), with cwire 0.15 fF at ss, tt and ff. The circuits, the six benches' modules and the sign-off configuration are the same at 45529bd and at cfc1364. The logic and flow benches have no wire load parameter (the logic bench simulates RTL around the behavioural model, and the flow extracts its own routed parasitics), so their rows carry the 1x figure alone.
+Nothing analog is drawn on ASAP7, so the layout step stands in as a doubled wire load. Every local net of the netlists carries cwire, 0.15 fF at sign-off, and here every bench with corners runs again with 0.3 fF (`signoff sim signoff/tyrwake.toml BENCH --corner C --at cwire=0.3e-15`) at ss, tt and ff. No layout exists, so every figure comes from the schematic netlists with the heavier load, and the Source column says whether it is a transistor run, an estimate from schematic sensitivities or the behavioural model fitted to the schematic blocks at that corner. The 1x figures are from the sign-off run `signoff run signoff/tyrwake.toml` of commit 45529bd (/tmp/ci2/build/signoff/tyrwake), with cwire 0.15 fF at ss, tt and ff. The circuits, the six benches' modules and the sign-off configuration are the same at 45529bd and at 388c5fe. The logic and flow benches have no wire load parameter (the logic bench simulates RTL around the behavioural model, and the flow extracts its own routed parasitics), so their rows carry the 1x figure alone.
 
 ## What changes after layout
 
-Every binding row with a 2x figure holds its limit.
+- phase_spacing at tt would fail after layout, with 5.707 ps against at most 3 ps. It fails at 1x already (5.967 ps), so the wire load is not its cause. The error is set by threshold mismatch in the ring's own inverters (failure note "Phase spacing error with threshold mismatch").
+- phase_spacing at ff would fail after layout, with 6.144 ps against at most 3 ps. It fails at 1x already (6.101 ps), so the wire load is not its cause. The error is set by threshold mismatch in the ring's own inverters (failure note "Phase spacing error with threshold mismatch").
 
 Stretch rows below their goal at 2x (they gate nothing): spur_cancel_gain at tt (1.109 dB, 7.954 at 1x), spur_cancel_gain_worst at tt (-1.321 dB, 5.599 at 1x), spur_cancel_gain_worst at ff (3.45 dB, 3.755 at 1x), spur_crosscheck at tt (3.375 dB, 0.293 at 1x), spur_crosscheck at ff (4.668 dB, 1.874 at 1x).
 
@@ -17,15 +18,13 @@ These rows have no 2x figure, and are kept in the tables as missing:
 - bands at ff (not started): range_low, range_high, band_overlap
 - noise at ss (not started): random_jitter, random_jitter_stretch
 - noise at tt (not started): random_jitter, random_jitter_stretch
-- noise at ff (not started): random_jitter, random_jitter_stretch
-- spacing at ss (not started): phase_spacing
-- spacing at tt (still running when this file was written): phase_spacing
-- spacing at ff (still running when this file was written): phase_spacing
+- noise at ff (still running when this file was written): random_jitter, random_jitter_stretch
+- spacing at ss (still running when this file was written): phase_spacing
 - model at ss (not started): supply_jitter, bandwidth_low, bandwidth_high, peaking, wake_time, wake_error
 - model at tt (not started): supply_jitter, bandwidth_low, bandwidth_high, peaking, wake_time, wake_error
 - model at ff (not started): supply_jitter, bandwidth_low, bandwidth_high, peaking, wake_time, wake_error
 
-The margins that shrank most, as a share of the 1x margin: spur_crosscheck at ff (-248 %), spur_cancel_gain at tt (-169 %), spur_crosscheck at tt (-114 %), spur_cancel_gain_worst at tt (-108 %), model_agreement at ss (-22 %).
+The binding rows whose margins shrank most, as a share of the 1x margin: model_agreement at ss (-22 %), lock_typical_frequency at tt (-3 %), lock_frequency at tt (-3 %), phase_spacing at ff (-1 %), spur_second at ff (-1 %).
 
 ## Rows
 
@@ -63,13 +62,13 @@ Margin is the distance inside the limit in the row's unit, negative when the row
 | spur_crosscheck (stretch) | ff | at most 3 | 1.874 | 4.668 | dB | 1.126 | -1.668 | -2.79 | fails | schematic |
 | random_jitter | ss | at most 4 | 2.92 |  | ps | 1.08 |  |  | missing: not started | schematic estimate |
 | random_jitter | tt | at most 4 | 2.295 |  | ps | 1.705 |  |  | missing: not started | schematic estimate |
-| random_jitter | ff | at most 4 | 1.889 |  | ps | 2.111 |  |  | missing: not started | schematic estimate |
+| random_jitter | ff | at most 4 | 1.889 |  | ps | 2.111 |  |  | missing: still running when this file was written | schematic estimate |
 | random_jitter_stretch (stretch) | ss | at most 3 | 2.92 |  | ps | 0.0799 |  |  | missing: not started | schematic estimate |
 | random_jitter_stretch (stretch) | tt | at most 3 | 2.295 |  | ps | 0.7049 |  |  | missing: not started | schematic estimate |
-| random_jitter_stretch (stretch) | ff | at most 3 | 1.889 |  | ps | 1.111 |  |  | missing: not started | schematic estimate |
-| phase_spacing | ss | at most 3 | 5.625 |  | ps | -2.625 |  |  | missing: not started | schematic |
-| phase_spacing | tt | at most 3 | 5.967 |  | ps | -2.967 |  |  | missing: still running when this file was written | schematic |
-| phase_spacing | ff | at most 3 | 6.101 |  | ps | -3.101 |  |  | missing: still running when this file was written | schematic |
+| random_jitter_stretch (stretch) | ff | at most 3 | 1.889 |  | ps | 1.111 |  |  | missing: still running when this file was written | schematic estimate |
+| phase_spacing | ss | at most 3 | 5.625 |  | ps | -2.625 |  |  | missing: still running when this file was written | schematic |
+| phase_spacing | tt | at most 3 | 5.967 | 5.707 | ps | -2.967 | -2.707 | +0.26 | fails | schematic |
+| phase_spacing | ff | at most 3 | 6.101 | 6.144 | ps | -3.101 | -3.144 | -0.043 | fails | schematic |
 | supply_jitter | ss | at most 20 | 4.512 |  | ps | 15.49 |  |  | missing: not started | model |
 | supply_jitter | tt | at most 20 | 2.233 |  | ps | 17.77 |  |  | missing: not started | model |
 | supply_jitter | ff | at most 20 | 1.279 |  | ps | 18.72 |  |  | missing: not started | model |
@@ -135,10 +134,10 @@ Each 2x run is pinned to one core, so its wall time is close to its CPU time.
 | bands | ff | not run | | | | |
 | noise | ss | not run | | | | |
 | noise | tt | not run | | | | |
-| noise | ff | not run | | | | |
-| spacing | ss | not run | | | | |
-| spacing | tt | running |  |  | cfc1364 | `signoff sim signoff/tyrwake.toml spacing --corner tt --at cwire=0.3e-15 --out build/wires2x/spacing_tt -j 1` |
-| spacing | ff | running |  |  | cfc1364 | `signoff sim signoff/tyrwake.toml spacing --corner ff --at cwire=0.3e-15 --out build/wires2x/spacing_ff -j 1` |
+| noise | ff | running |  |  | 388c5fe | `signoff sim signoff/tyrwake.toml noise --corner ff --at cwire=0.3e-15 --out build/wires2x/noise_ff -j 1` |
+| spacing | ss | running |  |  | 388c5fe | `signoff sim signoff/tyrwake.toml spacing --corner ss --at cwire=0.3e-15 --out build/wires2x/spacing_ss -j 1` |
+| spacing | tt | done, phase_spacing missed (exit 1) | 608.6 | 342.4 | cfc1364 | `signoff sim signoff/tyrwake.toml spacing --corner tt --at cwire=0.3e-15 --out build/wires2x/spacing_tt -j 1` |
+| spacing | ff | done, phase_spacing missed (exit 1) | 524.5 | 366.7 | cfc1364 | `signoff sim signoff/tyrwake.toml spacing --corner ff --at cwire=0.3e-15 --out build/wires2x/spacing_ff -j 1` |
 | model | ss | not run | | | | |
 | model | tt | not run | | | | |
 | model | ff | not run | | | | |
@@ -146,5 +145,5 @@ Each 2x run is pinned to one core, so its wall time is close to its CPU time.
 | loop | tt | done | 1331.3 | 1263 | 81f22b0 | `signoff sim signoff/tyrwake.toml loop --corner tt --at cwire=0.3e-15 --out build/wires2x/loop_tt -j 1` |
 | loop | ff | done | 2764.1 | 2684 | f4df0b0 | `signoff sim signoff/tyrwake.toml loop --corner ff --at cwire=0.3e-15 --out build/wires2x/loop_ff -j 1` |
 | spur | ss | done | 659.8 | 646.1 | cfc1364 | `signoff sim signoff/tyrwake.toml spur --corner ss --at cwire=0.3e-15 --out build/wires2x/spur_ss -j 1` |
-| spur | tt | done | 632.2 | 628.2 | 81f22b0 | `signoff sim signoff/tyrwake.toml spur --corner tt --at cwire=0.3e-15 --out build/wires2x/spur_tt -j 1` |
-| spur | ff | done | 1131.7 | 1117.1 | 81f22b0 | `signoff sim signoff/tyrwake.toml spur --corner ff --at cwire=0.3e-15 --out build/wires2x/spur_ff -j 1` |
+| spur | tt | done, spur_cancel_gain, spur_cancel_gain_worst, spur_crosscheck missed (exit 0) | 632.2 | 628.2 | 81f22b0 | `signoff sim signoff/tyrwake.toml spur --corner tt --at cwire=0.3e-15 --out build/wires2x/spur_tt -j 1` |
+| spur | ff | done, spur_cancel_gain_worst, spur_crosscheck missed (exit 0) | 1131.7 | 1117.1 | 81f22b0 | `signoff sim signoff/tyrwake.toml spur --corner ff --at cwire=0.3e-15 --out build/wires2x/spur_ff -j 1` |
