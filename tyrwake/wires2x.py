@@ -520,7 +520,11 @@ def markdown_text(lines, runs, base_label, gains):
     text.append("")
 
     text += ["## Runs", "",
-             "Each 2x run is pinned to one core, so its wall time is close to its CPU time.", "",
+             "Each 2x run was pinned to one core with taskset, and a bench's side-by-side runs "
+             "shared it, so wall is close to CPU. Where wall is well above CPU, the bench's side "
+             "runs were held back while the shared machine was full (tyrwake.spice waits for a "
+             "free core), and the pinned core idled. A stretch row that misses its goal leaves "
+             "signoff sim's exit at 0, and a missed binding row makes it 1.", "",
              "| Bench | Corner | State | Wall (s) | CPU (s) | Commit | Command |",
              "|---|---|---|---|---|---|---|"]
     for bench in BENCHES:
@@ -535,7 +539,9 @@ def markdown_text(lines, runs, base_label, gains):
             elif state == "failed":
                 state += f" (signoff sim exited {record.get('returncode')})"
             elif record.get("missed"):
-                state += f", {', '.join(record['missed'])} missed (exit {record['returncode']})"
+                state += f", {', '.join(record['missed'])} missed"
+                if record.get("returncode"):
+                    state += f" (exit {record['returncode']})"
             text.append(f"| {bench} | {corner} | {state} | {number(record.get('wall_s'), 6)} | "
                         f"{number(record.get('cpu_s'), 6)} | {record.get('commit', '')} | "
                         f"`{record.get('command', '')}` |")

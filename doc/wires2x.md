@@ -2,29 +2,17 @@
 
 # Margins under doubled wire load
 
-Nothing analog is drawn on ASAP7, so the layout step stands in as a doubled wire load. Every local net of the netlists carries cwire, 0.15 fF at sign-off, and here every bench with corners runs again with 0.3 fF (`signoff sim signoff/tyrwake.toml BENCH --corner C --at cwire=0.3e-15`) at ss, tt and ff. No layout exists, so every figure comes from the schematic netlists with the heavier load, and the Source column says whether it is a transistor run, an estimate from schematic sensitivities or the behavioural model fitted to the schematic blocks at that corner. The 1x figures are from the sign-off run `signoff run signoff/tyrwake.toml` of commit 45529bd (/tmp/ci2/build/signoff/tyrwake), with cwire 0.15 fF at ss, tt and ff. The circuits, the six benches' modules and the sign-off configuration are the same at 45529bd and at 388c5fe. The logic and flow benches have no wire load parameter (the logic bench simulates RTL around the behavioural model, and the flow extracts its own routed parasitics), so their rows carry the 1x figure alone.
+Nothing analog is drawn on ASAP7, so the layout step stands in as a doubled wire load. Every local net of the netlists carries cwire, 0.15 fF at sign-off, and here every bench with corners runs again with 0.3 fF (`signoff sim signoff/tyrwake.toml BENCH --corner C --at cwire=0.3e-15`) at ss, tt and ff. No layout exists, so every figure comes from the schematic netlists with the heavier load, and the Source column says whether it is a transistor run, an estimate from schematic sensitivities or the behavioural model fitted to the schematic blocks at that corner. The 1x figures are from the sign-off run `signoff run signoff/tyrwake.toml` of commit 45529bd (/tmp/ci2/build/signoff/tyrwake), with cwire 0.15 fF at ss, tt and ff. The circuits, the six benches' modules and the sign-off configuration are the same at 45529bd and at aa2e237. The logic and flow benches have no wire load parameter (the logic bench simulates RTL around the behavioural model, and the flow extracts its own routed parasitics), so their rows carry the 1x figure alone.
 
 ## What changes after layout
 
+- phase_spacing at ss would fail after layout, with 5.612 ps against at most 3 ps. It fails at 1x already (5.625 ps), so the wire load is not its cause. The error is set by threshold mismatch in the ring's own inverters (failure note "Phase spacing error with threshold mismatch").
 - phase_spacing at tt would fail after layout, with 5.707 ps against at most 3 ps. It fails at 1x already (5.967 ps), so the wire load is not its cause. The error is set by threshold mismatch in the ring's own inverters (failure note "Phase spacing error with threshold mismatch").
 - phase_spacing at ff would fail after layout, with 6.144 ps against at most 3 ps. It fails at 1x already (6.101 ps), so the wire load is not its cause. The error is set by threshold mismatch in the ring's own inverters (failure note "Phase spacing error with threshold mismatch").
 
-Stretch rows below their goal at 2x (they gate nothing): spur_cancel_gain at tt (1.109 dB, 7.954 at 1x), spur_cancel_gain_worst at tt (-1.321 dB, 5.599 at 1x), spur_cancel_gain_worst at ff (3.45 dB, 3.755 at 1x), spur_crosscheck at tt (3.375 dB, 0.293 at 1x), spur_crosscheck at ff (4.668 dB, 1.874 at 1x).
+Stretch rows below their goal at 2x (they gate nothing): spur_cancel_gain at tt (1.109 dB, 7.954 at 1x), spur_cancel_gain_worst at tt (-1.321 dB, 5.599 at 1x), spur_cancel_gain_worst at ff (3.45 dB, 3.755 at 1x), spur_crosscheck at tt (3.375 dB, 0.293 at 1x), spur_crosscheck at ff (4.668 dB, 1.874 at 1x), random_jitter_stretch at ss (3.125 ps, 2.92 at 1x).
 
-These rows have no 2x figure, and are kept in the tables as missing:
-
-- bands at ss (not started): range_low, range_high, band_overlap
-- bands at tt (not started): range_low, range_high, band_overlap
-- bands at ff (not started): range_low, range_high, band_overlap
-- noise at ss (not started): random_jitter, random_jitter_stretch
-- noise at tt (not started): random_jitter, random_jitter_stretch
-- noise at ff (still running when this file was written): random_jitter, random_jitter_stretch
-- spacing at ss (still running when this file was written): phase_spacing
-- model at ss (not started): supply_jitter, bandwidth_low, bandwidth_high, peaking, wake_time, wake_error
-- model at tt (not started): supply_jitter, bandwidth_low, bandwidth_high, peaking, wake_time, wake_error
-- model at ff (not started): supply_jitter, bandwidth_low, bandwidth_high, peaking, wake_time, wake_error
-
-The binding rows whose margins shrank most, as a share of the 1x margin: model_agreement at ss (-22 %), lock_typical_frequency at tt (-3 %), lock_frequency at tt (-3 %), phase_spacing at ff (-1 %), spur_second at ff (-1 %).
+The binding rows whose margins shrank most, as a share of the 1x margin: band_overlap at ss (-26 %), bandwidth_high at ss (-25 %), model_agreement at ss (-22 %), random_jitter at ss (-19 %), peaking at ss (-17 %).
 
 ## Rows
 
@@ -32,15 +20,15 @@ Margin is the distance inside the limit in the row's unit, negative when the row
 
 | Row | Corner | Limit | 1x | 2x | Unit | Margin 1x | Margin 2x | Moved | At 2x | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
-| range_low | ss | at most 4 | 2.174 |  | GHz | 1.826 |  |  | missing: not started | schematic |
-| range_low | tt | at most 4 | 2.919 |  | GHz | 1.081 |  |  | missing: not started | schematic |
-| range_low | ff | at most 4 | 3.879 |  | GHz | 0.1212 |  |  | missing: not started | schematic |
-| range_high | ss | at least 5 | 6.041 |  | GHz | 1.041 |  |  | missing: not started | schematic |
-| range_high | tt | at least 5 | 7.786 |  | GHz | 2.786 |  |  | missing: not started | schematic |
-| range_high | ff | at least 5 | 9.784 |  | GHz | 4.784 |  |  | missing: not started | schematic |
-| band_overlap | ss | at least 15 | 23.13 |  | % | 8.13 |  |  | missing: not started | schematic |
-| band_overlap | tt | at least 15 | 54.28 |  | % | 39.28 |  |  | missing: not started | schematic |
-| band_overlap | ff | at least 15 | 68.98 |  | % | 53.98 |  |  | missing: not started | schematic |
+| range_low | ss | at most 4 | 2.174 | 2.171 | GHz | 1.826 | 1.829 | +0.0024 | met | schematic |
+| range_low | tt | at most 4 | 2.919 | 2.916 | GHz | 1.081 | 1.084 | +0.0035 | met | schematic |
+| range_low | ff | at most 4 | 3.879 | 3.874 | GHz | 0.1212 | 0.1259 | +0.0047 | met | schematic |
+| range_high | ss | at least 5 | 6.041 | 5.949 | GHz | 1.041 | 0.9493 | -0.0918 | met | schematic |
+| range_high | tt | at least 5 | 7.786 | 7.664 | GHz | 2.786 | 2.664 | -0.122 | met | schematic |
+| range_high | ff | at least 5 | 9.784 | 9.633 | GHz | 4.784 | 4.633 | -0.15 | met | schematic |
+| band_overlap | ss | at least 15 | 23.13 | 20.98 | % | 8.13 | 5.98 | -2.15 | met | schematic |
+| band_overlap | tt | at least 15 | 54.28 | 49.32 | % | 39.28 | 34.32 | -4.96 | met | schematic |
+| band_overlap | ff | at least 15 | 68.98 | 67.77 | % | 53.98 | 52.77 | -1.21 | met | schematic |
 | spur | ss | at most -35 | -74.95 | -78.61 | dBc | 39.95 | 43.61 | +3.66 | met | schematic |
 | spur | tt | at most -35 | -73.48 | -76.35 | dBc | 38.48 | 41.35 | +2.87 | met | schematic |
 | spur | ff | at most -35 | -74.34 | -80.08 | dBc | 39.34 | 45.08 | +5.75 | met | schematic |
@@ -60,33 +48,33 @@ Margin is the distance inside the limit in the row's unit, negative when the row
 | spur_crosscheck (stretch) | ss | at most 3 | 2.634 | 1.457 | dB | 0.366 | 1.543 | +1.18 | met | schematic |
 | spur_crosscheck (stretch) | tt | at most 3 | 0.293 | 3.375 | dB | 2.707 | -0.375 | -3.08 | fails | schematic |
 | spur_crosscheck (stretch) | ff | at most 3 | 1.874 | 4.668 | dB | 1.126 | -1.668 | -2.79 | fails | schematic |
-| random_jitter | ss | at most 4 | 2.92 |  | ps | 1.08 |  |  | missing: not started | schematic estimate |
-| random_jitter | tt | at most 4 | 2.295 |  | ps | 1.705 |  |  | missing: not started | schematic estimate |
-| random_jitter | ff | at most 4 | 1.889 |  | ps | 2.111 |  |  | missing: still running when this file was written | schematic estimate |
-| random_jitter_stretch (stretch) | ss | at most 3 | 2.92 |  | ps | 0.0799 |  |  | missing: not started | schematic estimate |
-| random_jitter_stretch (stretch) | tt | at most 3 | 2.295 |  | ps | 0.7049 |  |  | missing: not started | schematic estimate |
-| random_jitter_stretch (stretch) | ff | at most 3 | 1.889 |  | ps | 1.111 |  |  | missing: still running when this file was written | schematic estimate |
-| phase_spacing | ss | at most 3 | 5.625 |  | ps | -2.625 |  |  | missing: still running when this file was written | schematic |
+| random_jitter | ss | at most 4 | 2.92 | 3.125 | ps | 1.08 | 0.8749 | -0.205 | met | schematic estimate |
+| random_jitter | tt | at most 4 | 2.295 | 2.362 | ps | 1.705 | 1.638 | -0.0667 | met | schematic estimate |
+| random_jitter | ff | at most 4 | 1.889 | 1.906 | ps | 2.111 | 2.094 | -0.0171 | met | schematic estimate |
+| random_jitter_stretch (stretch) | ss | at most 3 | 2.92 | 3.125 | ps | 0.0799 | -0.1251 | -0.205 | fails | schematic estimate |
+| random_jitter_stretch (stretch) | tt | at most 3 | 2.295 | 2.362 | ps | 0.7049 | 0.6382 | -0.0667 | met | schematic estimate |
+| random_jitter_stretch (stretch) | ff | at most 3 | 1.889 | 1.906 | ps | 1.111 | 1.094 | -0.0171 | met | schematic estimate |
+| phase_spacing | ss | at most 3 | 5.625 | 5.612 | ps | -2.625 | -2.612 | +0.013 | fails | schematic |
 | phase_spacing | tt | at most 3 | 5.967 | 5.707 | ps | -2.967 | -2.707 | +0.26 | fails | schematic |
 | phase_spacing | ff | at most 3 | 6.101 | 6.144 | ps | -3.101 | -3.144 | -0.043 | fails | schematic |
-| supply_jitter | ss | at most 20 | 4.512 |  | ps | 15.49 |  |  | missing: not started | model |
-| supply_jitter | tt | at most 20 | 2.233 |  | ps | 17.77 |  |  | missing: not started | model |
-| supply_jitter | ff | at most 20 | 1.279 |  | ps | 18.72 |  |  | missing: not started | model |
-| bandwidth_low | ss | at least 6 | 10.54 |  | MHz | 4.54 |  |  | missing: not started | model |
-| bandwidth_low | tt | at least 6 | 11.66 |  | MHz | 5.66 |  |  | missing: not started | model |
-| bandwidth_low | ff | at least 6 | 12.94 |  | MHz | 6.94 |  |  | missing: not started | model |
-| bandwidth_high | ss | at most 18 | 10.81 |  | MHz | 7.19 |  |  | missing: not started | model |
-| bandwidth_high | tt | at most 18 | 11.89 |  | MHz | 6.11 |  |  | missing: not started | model |
-| bandwidth_high | ff | at most 18 | 13.5 |  | MHz | 4.5 |  |  | missing: not started | model |
-| peaking | ss | at most 2 | 1.008 |  | dB | 0.992 |  |  | missing: not started | model |
-| peaking | tt | at most 2 | 1.161 |  | dB | 0.839 |  |  | missing: not started | model |
-| peaking | ff | at most 2 | 1.348 |  | dB | 0.652 |  |  | missing: not started | model |
-| wake_time | ss | at most 1000 | 516.7 |  | ns | 483.3 |  |  | missing: not started | model |
-| wake_time | tt | at most 1000 | 444.5 |  | ns | 555.5 |  |  | missing: not started | model |
-| wake_time | ff | at most 1000 | 376.4 |  | ns | 623.6 |  |  | missing: not started | model |
-| wake_error | ss | at most 100 | 1.987 |  | ppm | 98.01 |  |  | missing: not started | model |
-| wake_error | tt | at most 100 | 0.3837 |  | ppm | 99.62 |  |  | missing: not started | model |
-| wake_error | ff | at most 100 | 9.586 |  | ppm | 90.41 |  |  | missing: not started | model |
+| supply_jitter | ss | at most 20 | 4.512 | 4.588 | ps | 15.49 | 15.41 | -0.076 | met | model |
+| supply_jitter | tt | at most 20 | 2.233 | 2.218 | ps | 17.77 | 17.78 | +0.015 | met | model |
+| supply_jitter | ff | at most 20 | 1.279 | 1.215 | ps | 18.72 | 18.79 | +0.064 | met | model |
+| bandwidth_low | ss | at least 6 | 10.54 | 12.18 | MHz | 4.54 | 6.18 | +1.64 | met | model |
+| bandwidth_low | tt | at least 6 | 11.66 | 11.6 | MHz | 5.66 | 5.6 | -0.06 | met | model |
+| bandwidth_low | ff | at least 6 | 12.94 | 13.03 | MHz | 6.94 | 7.03 | +0.09 | met | model |
+| bandwidth_high | ss | at most 18 | 10.81 | 12.62 | MHz | 7.19 | 5.38 | -1.81 | met | model |
+| bandwidth_high | tt | at most 18 | 11.89 | 11.81 | MHz | 6.11 | 6.19 | +0.08 | met | model |
+| bandwidth_high | ff | at most 18 | 13.5 | 13.51 | MHz | 4.5 | 4.49 | -0.01 | met | model |
+| peaking | ss | at most 2 | 1.008 | 1.176 | dB | 0.992 | 0.824 | -0.168 | met | model |
+| peaking | tt | at most 2 | 1.161 | 1.16 | dB | 0.839 | 0.84 | +0.001 | met | model |
+| peaking | ff | at most 2 | 1.348 | 1.354 | dB | 0.652 | 0.646 | -0.006 | met | model |
+| wake_time | ss | at most 1000 | 516.7 | 536.7 | ns | 483.3 | 463.3 | -20 | met | model |
+| wake_time | tt | at most 1000 | 444.5 | 448.6 | ns | 555.5 | 551.4 | -4.1 | met | model |
+| wake_time | ff | at most 1000 | 376.4 | 384.5 | ns | 623.6 | 615.5 | -8.1 | met | model |
+| wake_error | ss | at most 100 | 1.987 | 3.917 | ppm | 98.01 | 96.08 | -1.93 | met | model |
+| wake_error | tt | at most 100 | 0.3837 | 12.97 | ppm | 99.62 | 87.03 | -12.6 | met | model |
+| wake_error | ff | at most 100 | 9.586 | 6.375 | ppm | 90.41 | 93.62 | +3.21 | met | model |
 | lock_typical_phase | tt | at most 20 | 2.895 | 1.428 | ps | 17.1 | 18.57 | +1.47 | met | schematic |
 | lock_typical_frequency | tt | at most 100 | 29.6 | 31.6 | ppm | 70.4 | 68.4 | -2 | met | schematic |
 | lock_phase | ss | at most 20 | 1.757 | 1.124 | ps | 18.24 | 18.88 | +0.633 | met | schematic |
@@ -117,33 +105,33 @@ The loop is designed from the oscillator's gain at 2x. The loop bench calibrates
 
 | Corner | Band 1x | Band 2x | vctrl 1x (V) | vctrl 2x (V) | Kvco 1x (GHz/V) | Kvco 2x (GHz/V) | Pump code 1x | Pump code 2x | Range 1x (GHz) | Range 2x (GHz) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss | 3 | 3 | 0.2565 | 0.2939 | 1.23 | 1.216 | 25 | 26 | 2.174 to 6.041 | missing |
-| tt | 11 | 10 | 0.3979 | 0.312 | 1.356 | 1.355 | 23 | 23 | 2.919 to 7.786 | missing |
-| ff | 20 | 20 | 0.3294 | 0.3481 | 1.397 | 1.361 | 22 | 23 | 3.879 to 9.784 | missing |
+| ss | 3 | 3 | 0.2565 | 0.2939 | 1.23 | 1.216 | 25 | 26 | 2.174 to 6.041 | 2.171 to 5.949 |
+| tt | 11 | 10 | 0.3979 | 0.312 | 1.356 | 1.355 | 23 | 23 | 2.919 to 7.786 | 2.916 to 7.664 |
+| ff | 20 | 20 | 0.3294 | 0.3481 | 1.397 | 1.361 | 22 | 23 | 3.879 to 9.784 | 3.874 to 9.633 |
 
 Every pump code found at 2x lies inside the trim's codes.
 
 ## Runs
 
-Each 2x run is pinned to one core, so its wall time is close to its CPU time.
+Each 2x run was pinned to one core with taskset, and a bench's side-by-side runs shared it, so wall is close to CPU. Where wall is well above CPU, the bench's side runs were held back while the shared machine was full (tyrwake.spice waits for a free core), and the pinned core idled. A stretch row that misses its goal leaves signoff sim's exit at 0, and a missed binding row makes it 1.
 
 | Bench | Corner | State | Wall (s) | CPU (s) | Commit | Command |
 |---|---|---|---|---|---|---|
-| bands | ss | not run | | | | |
-| bands | tt | not run | | | | |
-| bands | ff | not run | | | | |
-| noise | ss | not run | | | | |
-| noise | tt | not run | | | | |
-| noise | ff | running |  |  | 388c5fe | `signoff sim signoff/tyrwake.toml noise --corner ff --at cwire=0.3e-15 --out build/wires2x/noise_ff -j 1` |
-| spacing | ss | running |  |  | 388c5fe | `signoff sim signoff/tyrwake.toml spacing --corner ss --at cwire=0.3e-15 --out build/wires2x/spacing_ss -j 1` |
+| bands | ss | done | 240.6 | 240.5 | aa2e237 | `signoff sim signoff/tyrwake.toml bands --corner ss --at cwire=0.3e-15 --out build/wires2x/bands_ss -j 1` |
+| bands | tt | done | 205.2 | 205.1 | aa2e237 | `signoff sim signoff/tyrwake.toml bands --corner tt --at cwire=0.3e-15 --out build/wires2x/bands_tt -j 1` |
+| bands | ff | done | 219.4 | 219.4 | aa2e237 | `signoff sim signoff/tyrwake.toml bands --corner ff --at cwire=0.3e-15 --out build/wires2x/bands_ff -j 1` |
+| noise | ss | done, random_jitter_stretch missed | 313.5 | 303.6 | aa2e237 | `signoff sim signoff/tyrwake.toml noise --corner ss --at cwire=0.3e-15 --out build/wires2x/noise_ss -j 1` |
+| noise | tt | done | 349 | 348.9 | aa2e237 | `signoff sim signoff/tyrwake.toml noise --corner tt --at cwire=0.3e-15 --out build/wires2x/noise_tt -j 1` |
+| noise | ff | done | 410.4 | 408.9 | 388c5fe | `signoff sim signoff/tyrwake.toml noise --corner ff --at cwire=0.3e-15 --out build/wires2x/noise_ff -j 1` |
+| spacing | ss | done, phase_spacing missed (exit 1) | 562.9 | 344 | 388c5fe | `signoff sim signoff/tyrwake.toml spacing --corner ss --at cwire=0.3e-15 --out build/wires2x/spacing_ss -j 1` |
 | spacing | tt | done, phase_spacing missed (exit 1) | 608.6 | 342.4 | cfc1364 | `signoff sim signoff/tyrwake.toml spacing --corner tt --at cwire=0.3e-15 --out build/wires2x/spacing_tt -j 1` |
 | spacing | ff | done, phase_spacing missed (exit 1) | 524.5 | 366.7 | cfc1364 | `signoff sim signoff/tyrwake.toml spacing --corner ff --at cwire=0.3e-15 --out build/wires2x/spacing_ff -j 1` |
-| model | ss | not run | | | | |
-| model | tt | not run | | | | |
-| model | ff | not run | | | | |
+| model | ss | done | 268.9 | 268.1 | aa2e237 | `signoff sim signoff/tyrwake.toml model --corner ss --at cwire=0.3e-15 --out build/wires2x/model_ss -j 1` |
+| model | tt | done | 262.8 | 262 | aa2e237 | `signoff sim signoff/tyrwake.toml model --corner tt --at cwire=0.3e-15 --out build/wires2x/model_tt -j 1` |
+| model | ff | done | 408.4 | 300.5 | aa2e237 | `signoff sim signoff/tyrwake.toml model --corner ff --at cwire=0.3e-15 --out build/wires2x/model_ff -j 1` |
 | loop | ss | done | 1412.7 | 1276.4 | f4df0b0 | `signoff sim signoff/tyrwake.toml loop --corner ss --at cwire=0.3e-15 --out build/wires2x/loop_ss -j 1` |
 | loop | tt | done | 1331.3 | 1263 | 81f22b0 | `signoff sim signoff/tyrwake.toml loop --corner tt --at cwire=0.3e-15 --out build/wires2x/loop_tt -j 1` |
 | loop | ff | done | 2764.1 | 2684 | f4df0b0 | `signoff sim signoff/tyrwake.toml loop --corner ff --at cwire=0.3e-15 --out build/wires2x/loop_ff -j 1` |
 | spur | ss | done | 659.8 | 646.1 | cfc1364 | `signoff sim signoff/tyrwake.toml spur --corner ss --at cwire=0.3e-15 --out build/wires2x/spur_ss -j 1` |
-| spur | tt | done, spur_cancel_gain, spur_cancel_gain_worst, spur_crosscheck missed (exit 0) | 632.2 | 628.2 | 81f22b0 | `signoff sim signoff/tyrwake.toml spur --corner tt --at cwire=0.3e-15 --out build/wires2x/spur_tt -j 1` |
-| spur | ff | done, spur_cancel_gain_worst, spur_crosscheck missed (exit 0) | 1131.7 | 1117.1 | 81f22b0 | `signoff sim signoff/tyrwake.toml spur --corner ff --at cwire=0.3e-15 --out build/wires2x/spur_ff -j 1` |
+| spur | tt | done, spur_cancel_gain, spur_cancel_gain_worst, spur_crosscheck missed | 632.2 | 628.2 | 81f22b0 | `signoff sim signoff/tyrwake.toml spur --corner tt --at cwire=0.3e-15 --out build/wires2x/spur_tt -j 1` |
+| spur | ff | done, spur_cancel_gain_worst, spur_crosscheck missed | 1131.7 | 1117.1 | 81f22b0 | `signoff sim signoff/tyrwake.toml spur --corner ff --at cwire=0.3e-15 --out build/wires2x/spur_ff -j 1` |
