@@ -72,15 +72,16 @@ crossings: $(DEPS)
 
 # Every bench with corners at twice the wire load on each local net, then doc/wires2x.md. A
 # CORNER given on the command line runs that corner alone (ss, tt or ff, or a comma list);
-# without one all three run. WIRES_CPUS pins one run to each listed core, and WIRES_UNTIL (UTC)
-# keeps a run from starting when it cannot end by then. The 1x figures come from REPORT.
+# without one all three run. WIRES_CPUS pins one run to each listed core, and WIRES_UNTIL (UTC
+# time of day, HH:MM) keeps a run from starting when it cannot end by then. The 1x figures come
+# from REPORT.
 WIRES_CORNERS = $(if $(filter command line,$(origin CORNER)),$(CORNER),ss,tt,ff)
 WIRES_CPUS ?= 6,7
-WIRES_UNTIL ?= 03:40
+WIRES_UNTIL ?=
 REPORT ?= build/signoff/tyrwake/report.json
 
 wires2x: $(DEPS)
-	$(PYTHON) -m tyrwake.wires2x run --corner $(WIRES_CORNERS) --n $(N) --cpus $(WIRES_CPUS) --until $(WIRES_UNTIL) --report $(REPORT)
+	$(PYTHON) -m tyrwake.wires2x run --corner $(WIRES_CORNERS) --n $(N) --cpus $(WIRES_CPUS) $(if $(WIRES_UNTIL),--until $(WIRES_UNTIL)) --report $(REPORT)
 
 # the documents again from the runs in build/wires2x, without running anything
 wires2x-doc: $(DEPS)

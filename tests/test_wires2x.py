@@ -191,3 +191,18 @@ def test_markdown(project):
     assert "| tt | 11 | 12 | 0.3979 | 0.3979 | 1.356 | 1.3 | 23 | 70 |" in text
     assert "code 70 at tt" in text
     assert "| spur | ff | not run (would end after 03:40 UTC) |" in text
+
+
+def test_a_run_that_cannot_end_in_time_is_not_started(tmp_path, monkeypatch):
+    def refuse(*_):
+        raise AssertionError("no run may start")
+
+    monkeypatch.setattr(wires2x, "run_one", refuse)
+    written = []
+    deadline = wires2x.utc_now()
+    wires2x.schedule(["bands", "loop"], ["tt"], tmp_path, [0], deadline,
+                     lambda: written.append(True))
+    runs = wires2x.load_runs(tmp_path)
+    assert set(runs) == {("bands", "tt"), ("loop", "tt")}
+    assert all(record["status"] == "not run" for record in runs.values())
+    assert "would end after" in runs[("loop", "tt")]["reason"]

@@ -143,7 +143,7 @@ def schedule(benches, corners, out, cpus, deadline, after):
                 bench, corner = queue.pop(0)
                 estimate = CPU_1X[(bench, corner)] * SLOWDOWN
                 end = utc_now() + datetime.timedelta(seconds=estimate)
-                if end > deadline:
+                if deadline is not None and end > deadline:
                     save(record_path(out, bench, corner), {
                         "bench": bench, "corner": corner, "commit": commit(),
                         "command": " ".join(command(bench, corner, out / f"{bench}_{corner}")),
@@ -177,7 +177,7 @@ def main(argv=None):
     run.add_argument("--n", type=int, default=RATIO)
     run.add_argument("--bench", default=",".join(BENCHES))
     run.add_argument("--cpus", default="6,7", help="cores to pin the runs to, one run on each")
-    run.add_argument("--until", default="03:40", help="UTC time of day by which runs must end")
+    run.add_argument("--until", help="UTC time of day (HH:MM) by which every run must end")
     for action in (run, sub.add_parser("write", help="write the documents from finished runs")):
         action.add_argument("--out", default="build/wires2x")
         action.add_argument("--report", default="build/signoff/tyrwake/report.json")
@@ -197,7 +197,8 @@ def main(argv=None):
             if name not in BENCHES:
                 parser.error(f"{name} has no wire load parameter or no corners")
         cpus = [int(cpu) for cpu in args.cpus.split(",")]
-        schedule(benches, corners, out, cpus, deadline_of(args.until),
+        deadline = deadline_of(args.until) if args.until else None
+        schedule(benches, corners, out, cpus, deadline,
                  lambda: write_documents(out, pathlib.Path(args.report), ROOT / args.doc))
     write_documents(out, pathlib.Path(args.report), ROOT / args.doc)
     return 0

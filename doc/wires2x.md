@@ -2,7 +2,7 @@
 
 # Margins under doubled wire load
 
-Nothing analog is drawn on ASAP7, so the layout step stands in as a doubled wire load. Every local net of the netlists carries cwire, 0.15 fF at sign-off, and here every bench with corners runs again with 0.3 fF (`signoff sim signoff/tyrwake.toml BENCH --corner C --at cwire=0.3e-15`) at ss, tt and ff. No layout exists, so every figure comes from the schematic netlists with the heavier load, and the Source column says whether it is a transistor run, an estimate from schematic sensitivities or the behavioural model fitted to the schematic blocks at that corner. The 1x figures are from the sign-off run `signoff run signoff/tyrwake.toml` of commit 45529bd (/tmp/ci2/build/signoff/tyrwake), with cwire 0.15 fF at ss, tt and ff. The circuits, the six benches' modules and the sign-off configuration are the same at 45529bd and at aa2e237. The logic and flow benches have no wire load parameter (the logic bench simulates RTL around the behavioural model, and the flow extracts its own routed parasitics), so their rows carry the 1x figure alone.
+Nothing analog is drawn on ASAP7, so the layout step stands in as a doubled wire load. Every local net of the netlists carries cwire, 0.15 fF at sign-off, and here every bench with corners runs again with 0.3 fF (`signoff sim signoff/tyrwake.toml BENCH --corner C --at cwire=0.3e-15`) at ss, tt and ff. No layout exists, so every figure comes from the schematic netlists with the heavier load, and the Source column says whether it is a transistor run, an estimate from schematic sensitivities or the behavioural model fitted to the schematic blocks at that corner. The 1x figures are from the sign-off run `signoff run signoff/tyrwake.toml` of commit 45529bd (/tmp/ci2/build/signoff/tyrwake), with cwire 0.15 fF at ss, tt and ff. The circuits, the six benches' modules and the sign-off configuration are the same at 45529bd and at fb9eec0. The logic and flow benches have no wire load parameter (the logic bench simulates RTL around the behavioural model, and the flow extracts its own routed parasitics), so their rows carry the 1x figure alone.
 
 ## What changes after layout
 
