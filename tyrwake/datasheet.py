@@ -92,6 +92,9 @@ PLOTS = [
      "oscillator and divider, `make loop CORNER={corner} N={ratio}`, schematic", ("ip", "model")),
     (r"noise_(?P<corner>\w+)\.png", "phase noise at 5.0 GHz by source, `make noise CORNER={corner}`, "
      "schematic estimate", ("ip",)),
+    (r"agreement_(?P<corner>\w+)\.png", "phase error after the 100 ps step, the model fitted at {corner} against "
+     "the whole transistor deck's twenty-cycle check, `python3 -m tyrwake.loop --corner {corner} "
+     "--agreement-plot PNG`, model and schematic", ("ip", "model", "tyrwake/model.py")),
     (r"logic_layout\.png", "routed control logic, M2 to M7, `make flow`", ("rtl", "flow")),
 ]
 
