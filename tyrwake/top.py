@@ -136,12 +136,13 @@ def preset(ctx, icp, vctrl):
             f"* bias and pump operating point, pump_en {pump}\n" + "\n".join(lines) + "\n")
 
 
-# At ff (-40 C) the fastest edges on nets of a fraction of a femtocoulomb step the device model
-# into NaN under ngspice's default charge tolerance of 10 fC, and the decks stall with trouble at
-# clk500. A tighter tolerance makes the step follow those nets. The whole deck runs through at
-# 1e-16, where its CPU grows by about 40 %, but with the rebuilt ring the loop bench's transistor
-# check stalled there at 2.9 ns, so it takes 1e-17 like the settling deck (about twice the CPU of
-# 1e-16 again). tt and ss keep the default.
+# At ff (-40 C) a stacked node of a fraction of a femtocoulomb (the divider's c2d_nm at N = 20)
+# turns over in under a picosecond. Under ngspice's default charge tolerance of 10 fC the 4 ps step
+# never shortens for it, Newton overshoots until the device model returns NaN, and every retry
+# starts from that NaN, so the deck stalls naming an unrelated node. No load is missing there
+# (failure note "Whole deck stopped at ff"), so the tolerance is brought near the nets' own charge.
+# The whole deck runs through at 1e-16, but with the rebuilt ring the loop bench's transistor check
+# stalled there at 2.9 ns, so it takes 1e-17 like the settling deck. tt and ss keep the default.
 CHARGE_TOLERANCE = {("ff", "whole"): 1e-16, ("ff", "settling"): 1e-17, ("ff", "check"): 1e-17}
 
 

@@ -1,40 +1,87 @@
 # Whole deck stopped at ff
 
-At ff (0.735 V, -40 °C) the whole transistor deck stopped at 4.6 ns with "Timestep too small"
-(ngspice names node clk500), with a 4 ps largest step. Moving the first clock edge to 0.5 ns and a
-1 kΩ clock source cleared an earlier stop at 54 ps, and neither `rshunt`, `gear` nor a larger gmin
-cleared this one. A 2 ps step ran through.
+At ff (0.735 V, -40 °C) the whole transistor deck stops with "Timestep too small" under ngspice's
+default charge tolerance (chgtol 10 fC). The node that ngspice names has no part in it: three runs of
+one deck named clk500, pump_en and ring_en. The loop decks therefore run at ff with a tighter
+tolerance (`CHARGE_TOLERANCE` in tyrwake/top.py), which costs the loop bench's check 1,565 s of CPU
+against 631 s at tt in the clean-clone run at 45529bd.
 
-First fix, since withdrawn: a stalled run was repeated once at half the step. Sign-off voids such a
-run, so the retry is gone and a stalled run fails its bench.
+## Where it stops
 
-Cause: not the clock input. Strong gates driving nets with almost no capacitance give edges of about
-1.5 ps on nodes that hold a fraction of a femtocoulomb. ngspice's default charge tolerance (10 fC)
-never shortens the step for them, and a Newton step lands in NaN in the device model, after which
-ngspice names the first node of its list (clk500). In the phase generator's own bench a 1e-18
-tolerance cleared the stall from every clock start time tried.
+We traced the stop with a copy of the kit's BSIM-CMG source compiled by OpenVAF, with one `$strobe`
+added: instance, time and terminal voltages whenever a terminal voltage leaves ±1.5 V or a current or
+charge is not finite. The copy is numerically the kit's model, since the stop fell on the same time
+point (23.70 ns) with it and with the kit's OSDI file. The deck was the loop bench's check deck from
+the clean-clone run at ff, cut to 30 ns, at the default tolerance.
 
-Fix: every output of phasegen carries its real load, and at ff the loop decks run with a tighter
-charge tolerance (`CHARGE_TOLERANCE` in tyrwake/top.py). The whole deck takes 1e-16 and the settling
-deck 1e-17. At 1e-17 the whole deck cost 3.5 times the CPU of tt, which took the sign-off over its
-budget, so the two decks were tried again at ff after the start-up repairs of the note "Start-up state
-of the loop decks", 30 ns each from the same preset:
+The first device to leave the rails was Nc2d_n1 in the divider, between c2d_x and c2d_nm of cell 2's
+first stage, in the Newton solve of a 4 ps step (23.702 to 23.706 ns). Its two nodes swung in turn
+from one iteration to the next:
 
-| Deck | chgtol, largest step | Result | CPU, s |
+| Iteration | 0 | 1 | 2 | 3 | 4 | 5 | 8 |
+|---|---|---|---|---|---|---|---|
+| c2d_nm, V | 0.45 | -0.46 | 0.41 | -0.50 | 0.50 | -3.33 | 64.9 |
+| c2d_x, V | 0.54 | 0.53 | -0.30 | 0.75 | -0.59 | 2.50 | -183.6 |
+
+By the eighth iteration the swing had spread through cells 1 to 3, and at about 100 V the model
+returned a non-finite value (first at Nc2d_zp). Every stop in the sweep below was the same: cell 2's
+first stage, at 23.71 ns from the check's preset and at 31.67 ns from the spur bench's.
+
+## Cause
+
+At N = 20 cell 2 is the only cell with its ratio bit set, so pb2 is low, Nc2d_n3 is off and c2d_nm
+is held by Nc2d_n2 alone. Between edges c2d_nm floats and charges through Nc2d_n1 to about 0.45 V.
+When mb2 and qb2 rise in the same step, Nc2d_n2 discharges c2d_nm, and c2d_x with it, in under a
+picosecond (about 150 µA into 0.2 fF). The step control never sees that edge: the charge moved is
+about 0.1 fC against the 10 fC tolerance, so the 4 ps largest step alone sets the step. Newton starts
+from the old point across a step four times longer than the edge and overshoots on both sides of
+Nc2d_n1. The kit's model limits no terminal voltage between iterations (it has no `$limit`), so the
+swing grows until the model overflows at -40 °C.
+
+ngspice then cuts the step by eight and tries again, but an OSDI device reads its voltages from the
+last iterate, which now holds NaN. Every retry fails at once down to a 5e-24 s step, and ngspice
+names the first node that fails its test, which is any node. The divider bench's stall at ss (failure
+note "Divider bench: timestep too small at ss") fits the same mechanism.
+
+No load is missing. Every net inside the blocks carries its 0.15 fF wire capacitor, c2d_nm included.
+The kit's own extracted cells put far less on a stack's inner diffusion: the NAND2xp33's has 0.0007 fF
+to ground and 0.012 fF to each of its two gates, the NAND3xp33's about 0.017 fF to each gate. They
+carry no junction areas, and the model cards have no junction section.
+
+## What was tried
+
+Each run is the whole transistor deck at ff, schematic, 40 ns from the clean-clone run's presets
+(loop bench's check and spur bench's lock deck), 4 ps largest step, with vctrl0 moved by 0 and ±1 mV
+and the clock start moved by -50 ps to vary where the edges fall. CPU is per run through, one thread.
+
+| Deck | chgtol | Runs stopped | CPU of a run through, s |
 |---|---|---|---|
-| whole | 1e-14, 4 ps | stalled at 4.85 ns in the spur bench's run | |
-| whole | 1e-16, 4 ps | ran through, and the spur bench's 94 ns run too | 360 |
-| whole | 1e-14, 3 ps | ran through | 298 |
-| whole | 1e-15, 4 ps | ended without a message at 6.83 ns (the loop bench's check) and 10.64 ns (the spur bench's 94 ns run); ran the 18 ns probe | |
-| settling | 1e-14, 4 ps | stalled at 6.82 ns | |
-| settling | 1e-16, 4 ps | ran 30 ns, then stalled at 114.8 ns in the loop bench's run | 80 |
-| settling | 1e-17, 4 ps | ran the loop bench's 243 ns through | 790 for 243 ns |
+| as drawn | 1e-14 | 3 of 8 (23.71, 31.67 and 31.67 ns) | 223 to 241 |
+| junction areas on every device | 1e-14 | 0 of 8 | 214 to 253 |
+| as drawn | 1e-16 | see below | |
 
-The 1e-15 runs printed no "Timestep too small": ngspice spent 1414 iterations on the last time
-point, ended the transient, ran the lines after it and exited 0. Every loop deck's data are now
-checked against the run's stop time (`spice.reached_end`), as are the model's fit and run decks.
+The junction areas were asej = adej = nfin × 27 nm × 33 nm and psej = pdej = 2 × (nfin × 27 nm +
+33 nm), one fin pitch by the 33 nm of diffusion between 54 nm-pitch gates. With the model's default
+coefficients they add about 0.06 fF per one-fin terminal and 0.09 fF per two-fin terminal, so
+c2d_nm more than doubles. They also slowed the ring at ff by 7 to 21 % (oscillator decks at
+368 mV: band 0 from 9.43 to 7.41 GHz, band 19 from 5.18 to 4.66 GHz, band 31 from 4.04 to
+3.78 GHz), and the loop bench's calibration moved from band 20 to band 16. That capacitance is five
+to ten times what the kit's extraction shows on a comparable diffusion, so it is an artificial load,
+and it was not kept.
 
-At the stall at 114.8 ns the fastest nodes were the pfd's dn side and lockwin's ref inverter, turning
-over at 0.08 V/ps, and the stacked nodes of phasegen's delay inverters sat 80 to 210 mV outside the
-rails. tt and ss keep the default, and a largest step over 4 ps stalled the settling deck at tt
-within 0.15 ns even at 1e-17.
+Earlier attempts, before the start-up repairs of the note "Start-up state of the loop decks":
+`rshunt`, `gear` and a larger gmin left the stop in place. A 2 ps step, a 3 ps step at the default
+tolerance, and 1e-16 at 4 ps ran 30 ns through (298 s and 360 s of CPU for the last two). 1e-15 ended
+the loop bench's check at 6.83 ns and the spur bench's run at 10.64 ns without a message: ngspice
+spent 1414 iterations on the last time point, ended the transient and exited 0. Every loop deck's
+data are now checked against the run's stop time (`spice.reached_end`), as are the model's fit and
+run decks. A stalled run was once repeated at half the step, but sign-off voids such a run, so the
+retry is gone and a stalled run fails its bench.
+
+## Fix
+
+The cure is a step that follows the sub-femtocoulomb nets, and a charge tolerance near their own
+charge is the setting that gives it. The loop decks keep `CHARGE_TOLERANCE` at ff: 1e-16 for the
+whole deck, 1e-17 for the loop bench's check and for the settling deck, and the model's charge-path
+decks 1e-17 (`CHARGE_TOLERANCE` in tyrwake/model.py). tt and ss keep the default, and a largest
+step over 4 ps stalled the settling deck at tt within 0.15 ns even at 1e-17.
