@@ -141,9 +141,9 @@ def preset(ctx, icp, vctrl):
 # never shortens for it, Newton overshoots until the device model returns NaN, and every retry
 # starts from that NaN, so the deck stalls naming an unrelated node. No load is missing there
 # (failure note "Whole deck stopped at ff"), so the tolerance is brought near the nets' own charge.
-# The whole deck runs through at 1e-16, but with the rebuilt ring the loop bench's transistor check
-# stalled there at 2.9 ns, so it takes 1e-17 like the settling deck. tt and ss keep the default.
-CHARGE_TOLERANCE = {("ff", "whole"): 1e-16, ("ff", "settling"): 1e-17, ("ff", "check"): 1e-17}
+# The whole deck, the loop bench's check among them, runs through at 1e-16 and the settling deck
+# takes 1e-17. tt and ss keep the default.
+CHARGE_TOLERANCE = {("ff", "whole"): 1e-16, ("ff", "settling"): 1e-17}
 
 
 def write_deck(ctx, name, setup):

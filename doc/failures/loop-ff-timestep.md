@@ -1,22 +1,22 @@
 # Whole deck stopped at ff
 
 At ff (0.735 V, -40 °C) the whole transistor deck stops with "Timestep too small" under ngspice's
-default charge tolerance (chgtol 10 fC). The node that ngspice names has no part in it: three runs of
-one deck named clk500, pump_en and ring_en. The loop decks therefore run at ff with a tighter
+default charge tolerance (chgtol 10 fC). The node that ngspice names has no part in it: three runs
+of one deck named clk500, pump_en and ring_en. The loop decks therefore run at ff with a tighter
 tolerance (`CHARGE_TOLERANCE` in tyrwake/top.py), which costs the loop bench's check 1,565 s of CPU
 against 631 s at tt in the clean-clone run at 45529bd.
 
 ## Where it stops
 
 We traced the stop with a copy of the kit's BSIM-CMG source compiled by OpenVAF, with one `$strobe`
-added: instance, time and terminal voltages whenever a terminal voltage leaves ±1.5 V or a current or
-charge is not finite. The copy is numerically the kit's model, since the stop fell on the same time
-point (23.70 ns) with it and with the kit's OSDI file. The deck was the loop bench's check deck from
-the clean-clone run at ff, cut to 30 ns, at the default tolerance.
+added: instance, time and terminal voltages whenever a terminal voltage leaves ±1.5 V or a current
+or charge is not finite. The copy is numerically the kit's model, since the stop fell on the same
+time point (23.70 ns) with it and with the kit's OSDI file. The deck was the loop bench's check
+deck from the clean-clone run at ff, cut to 30 ns, at the default tolerance.
 
-The first device to leave the rails was Nc2d_n1 in the divider, between c2d_x and c2d_nm of cell 2's
-first stage, in the Newton solve of a 4 ps step (23.702 to 23.706 ns). Its two nodes swung in turn
-from one iteration to the next:
+The first device to leave the rails was Nc2d_n1 in the divider, between c2d_x and c2d_nm of cell
+2's first stage, in the Newton solve of a 4 ps step (23.702 to 23.706 ns). Its two nodes swung in
+turn from one iteration to the next:
 
 | Iteration | 0 | 1 | 2 | 3 | 4 | 5 | 8 |
 |---|---|---|---|---|---|---|---|
@@ -24,8 +24,8 @@ from one iteration to the next:
 | c2d_x, V | 0.54 | 0.53 | -0.30 | 0.75 | -0.59 | 2.50 | -183.6 |
 
 By the eighth iteration the swing had spread through cells 1 to 3, and at about 100 V the model
-returned a non-finite value (first at Nc2d_zp). Every stop in the sweep below was the same: cell 2's
-first stage, at 23.71 ns from the check's preset and at 31.67 ns from the spur bench's.
+returned a non-finite value (first at Nc2d_zp). Every stop in the sweep below was the same: cell
+2's first stage, at 23.71 ns from the check's preset and at 31.67 ns from the spur bench's.
 
 ## Cause
 
@@ -33,55 +33,70 @@ At N = 20 cell 2 is the only cell with its ratio bit set, so pb2 is low, Nc2d_n3
 is held by Nc2d_n2 alone. Between edges c2d_nm floats and charges through Nc2d_n1 to about 0.45 V.
 When mb2 and qb2 rise in the same step, Nc2d_n2 discharges c2d_nm, and c2d_x with it, in under a
 picosecond (about 150 µA into 0.2 fF). The step control never sees that edge: the charge moved is
-about 0.1 fC against the 10 fC tolerance, so the 4 ps largest step alone sets the step. Newton starts
-from the old point across a step four times longer than the edge and overshoots on both sides of
-Nc2d_n1. The kit's model limits no terminal voltage between iterations (it has no `$limit`), so the
-swing grows until the model overflows at -40 °C.
+about 0.1 fC against the 10 fC tolerance, so the 4 ps largest step alone sets the step. Newton
+starts from the old point across a step four times longer than the edge and overshoots on both
+sides of Nc2d_n1. The kit's model limits no terminal voltage between iterations (it has no
+`$limit`), so the swing grows until the model overflows at -40 °C.
 
 ngspice then cuts the step by eight and tries again, but an OSDI device reads its voltages from the
 last iterate, which now holds NaN. Every retry fails at once down to a 5e-24 s step, and ngspice
-names the first node that fails its test, which is any node. The divider bench's stall at ss (failure
-note "Divider bench: timestep too small at ss") fits the same mechanism.
+names the first node that fails its test, which is any node. The divider bench's stall at ss
+(failure note "Divider bench: timestep too small at ss") fits the same mechanism.
 
-No load is missing. Every net inside the blocks carries its 0.15 fF wire capacitor, c2d_nm included.
-The kit's own extracted cells put far less on a stack's inner diffusion: the NAND2xp33's has 0.0007 fF
-to ground and 0.012 fF to each of its two gates, the NAND3xp33's about 0.017 fF to each gate. They
-carry no junction areas, and the model cards have no junction section.
+No load is missing. Every net inside the blocks carries its 0.15 fF wire capacitor, c2d_nm
+included. The kit's own extracted cells put far less on a stack's inner diffusion: the NAND2xp33's
+has 0.0007 fF to ground and 0.012 fF to each of its two gates, the NAND3xp33's about 0.017 fF to
+each gate. They carry no junction areas, and the model cards have no junction section.
 
 ## What was tried
 
 Each run is the whole transistor deck at ff, schematic, 40 ns from the clean-clone run's presets
-(loop bench's check and spur bench's lock deck), 4 ps largest step, with vctrl0 moved by 0 and ±1 mV
-and the clock start moved by -50 ps to vary where the edges fall. CPU is per run through, one thread.
+(loop bench's check and spur bench's lock deck), 4 ps largest step, with vctrl0 moved by 0 and ±1
+mV and the clock start moved by -50 ps to vary where the edges fall. CPU is per run through, one
+thread.
 
 | Deck | chgtol | Runs stopped | CPU of a run through, s |
 |---|---|---|---|
 | as drawn | 1e-14 | 3 of 8 (23.71, 31.67 and 31.67 ns) | 223 to 241 |
 | junction areas on every device | 1e-14 | 0 of 8 | 214 to 253 |
-| as drawn | 1e-16 | see below | |
+| as drawn | 1e-16 | 0 of 8 | 382 to 424 |
 
-The junction areas were asej = adej = nfin × 27 nm × 33 nm and psej = pdej = 2 × (nfin × 27 nm +
-33 nm), one fin pitch by the 33 nm of diffusion between 54 nm-pitch gates. With the model's default
+The junction areas were asej = adej = nfin × 27 nm × 33 nm and psej = pdej = 2 × (nfin × 27 nm + 33
+nm), one fin pitch by the 33 nm of diffusion between 54 nm-pitch gates. With the model's default
 coefficients they add about 0.06 fF per one-fin terminal and 0.09 fF per two-fin terminal, so
-c2d_nm more than doubles. They also slowed the ring at ff by 7 to 21 % (oscillator decks at
-368 mV: band 0 from 9.43 to 7.41 GHz, band 19 from 5.18 to 4.66 GHz, band 31 from 4.04 to
-3.78 GHz), and the loop bench's calibration moved from band 20 to band 16. That capacitance is five
-to ten times what the kit's extraction shows on a comparable diffusion, so it is an artificial load,
-and it was not kept.
+c2d_nm more than doubles. They also slowed the ring at ff by 7 to 21 % (oscillator decks at 368 mV:
+band 0 from 9.43 to 7.41 GHz, band 19 from 5.18 to 4.66 GHz, band 31 from 4.04 to 3.78 GHz), and
+the loop bench's calibration moved from band 20 to band 16. That capacitance is five to ten times
+what the kit's extraction shows on a comparable diffusion, so it is an artificial load, and it was
+not kept.
 
 Earlier attempts, before the start-up repairs of the note "Start-up state of the loop decks":
 `rshunt`, `gear` and a larger gmin left the stop in place. A 2 ps step, a 3 ps step at the default
-tolerance, and 1e-16 at 4 ps ran 30 ns through (298 s and 360 s of CPU for the last two). 1e-15 ended
-the loop bench's check at 6.83 ns and the spur bench's run at 10.64 ns without a message: ngspice
-spent 1414 iterations on the last time point, ended the transient and exited 0. Every loop deck's
-data are now checked against the run's stop time (`spice.reached_end`), as are the model's fit and
-run decks. A stalled run was once repeated at half the step, but sign-off voids such a run, so the
-retry is gone and a stalled run fails its bench.
+tolerance, and 1e-16 at 4 ps ran 30 ns through (298 s and 360 s of CPU for the last two). 1e-15
+ended the loop bench's check at 6.83 ns and the spur bench's run at 10.64 ns without a message:
+ngspice spent 1414 iterations on the last time point, ended the transient and exited 0. Every loop
+deck's data are now checked against the run's stop time (`spice.reached_end`), as are the model's
+fit and run decks. A stalled run was once repeated at half the step, but sign-off voids such a run,
+so the retry is gone and a stalled run fails its bench.
 
 ## Fix
 
 The cure is a step that follows the sub-femtocoulomb nets, and a charge tolerance near their own
-charge is the setting that gives it. The loop decks keep `CHARGE_TOLERANCE` at ff: 1e-16 for the
-whole deck, 1e-17 for the loop bench's check and for the settling deck, and the model's charge-path
-decks 1e-17 (`CHARGE_TOLERANCE` in tyrwake/model.py). tt and ss keep the default, and a largest
-step over 4 ps stalled the settling deck at tt within 0.15 ns even at 1e-17.
+charge is the setting that gives it. At ff the whole deck, the loop bench's check among them, runs
+at 1e-16 and the settling deck at 1e-17 (`CHARGE_TOLERANCE` in tyrwake/top.py), and the model's
+charge-path decks at 1e-17 (`CHARGE_TOLERANCE` in tyrwake/model.py). tt and ss keep the default,
+and a largest step over 4 ps stalled the settling deck at tt within 0.15 ns even at 1e-17.
+
+The check had been at 1e-17 since it stalled at 1e-16 at 2.9 ns with the rebuilt ring, before the
+reference delay and the pump of 45529bd. On these circuits it ran through at 1e-16 in the sweep
+above and in the full bench (`python3 -m tyrwake.loop --corner ff --check-only`, schematic):
+
+| chgtol of the check | Check and drift CPU, s | Last phase error, ps | Charge onto C1, fC | Count, sign |
+|---|---|---|---|---|
+| 1e-17 (clean-clone run at 45529bd) | 1,565 | -20.5 | 2.91 | 0, right |
+| 1e-16 | 1,045 | -14.2 | 9.86 | 0, right |
+
+The first error (108.1 and 107.3 ps) and the pump-off drift (0.29 ps a cycle) agree. The later
+cycles differ by up to 9.1 ps (tenth cycle), so the tolerance alone moves the check's trajectory by
+that much at ff. Both runs count N in every cycle and correct in the right direction, which is what
+the check is for.
