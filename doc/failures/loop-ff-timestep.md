@@ -3,16 +3,18 @@
 At ff (0.735 V, -40 °C) the whole transistor deck stops with "Timestep too small" under ngspice's
 default charge tolerance (chgtol 10 fC). The node that ngspice names has no part in it: three runs
 of one deck named clk500, pump_en and ring_en. The loop decks therefore run at ff with a tighter
-tolerance (`CHARGE_TOLERANCE` in tyrwake/top.py), which costs the loop bench's check 1,565 s of CPU
-against 631 s at tt in the clean-clone run at 45529bd.
+tolerance (`CHARGE_TOLERANCE` in tyrwake/top.py), which cost 67 to 148 % more CPU than tt in the
+clean-clone run at 45529bd (the loop bench's check 1,565 s against 631 s, the spur bench 1,133 s
+against 680 s).
 
 ## Where it stops
 
 We traced the stop with a copy of the kit's BSIM-CMG source compiled by OpenVAF, with one `$strobe`
 added: instance, time and terminal voltages whenever a terminal voltage leaves ±1.5 V or a current
 or charge is not finite. The copy is numerically the kit's model, since the stop fell on the same
-time point (23.70 ns) with it and with the kit's OSDI file. The deck was the loop bench's check
-deck from the clean-clone run at ff, cut to 30 ns, at the default tolerance.
+time point (23.70 ns) with it and with the kit's OSDI file, and the sweep below ran on it. The deck
+was the loop bench's check deck from the clean-clone run at ff, cut to 30 ns, at the default
+tolerance.
 
 The first device to leave the rails was Nc2d_n1 in the divider, between c2d_x and c2d_nm of cell
 2's first stage, in the Newton solve of a 4 ps step (23.702 to 23.706 ns). Its two nodes swung in
@@ -87,16 +89,17 @@ at 1e-16 and the settling deck at 1e-17 (`CHARGE_TOLERANCE` in tyrwake/top.py), 
 charge-path decks at 1e-17 (`CHARGE_TOLERANCE` in tyrwake/model.py). tt and ss keep the default,
 and a largest step over 4 ps stalled the settling deck at tt within 0.15 ns even at 1e-17.
 
-The check had been at 1e-17 since it stalled at 1e-16 at 2.9 ns with the rebuilt ring, before the
-reference delay and the pump of 45529bd. On these circuits it ran through at 1e-16 in the sweep
-above and in the full bench (`python3 -m tyrwake.loop --corner ff --check-only`, schematic):
+The check had been at 1e-17 since it stalled at 1e-16 at 2.9 ns in the clean-clone run at 8c1a31d,
+before the reference delay and the pump of 45529bd. On these circuits it ran through at 1e-16 in
+the sweep above and in the full bench (`python3 -m tyrwake.loop --corner ff --check-only`,
+schematic):
 
 | chgtol of the check | Check and drift CPU, s | Last phase error, ps | Charge onto C1, fC | Count, sign |
 |---|---|---|---|---|
 | 1e-17 (clean-clone run at 45529bd) | 1,565 | -20.5 | 2.91 | 0, right |
 | 1e-16 | 1,045 | -14.2 | 9.86 | 0, right |
 
-The first error (108.1 and 107.3 ps) and the pump-off drift (0.29 ps a cycle) agree. The later
-cycles differ by up to 9.1 ps (tenth cycle), so the tolerance alone moves the check's trajectory by
-that much at ff. Both runs count N in every cycle and correct in the right direction, which is what
-the check is for.
+The first errors agree (108.1 and 107.3 ps), and the pump-off drift run was at 1e-16 in both (0.29
+ps a cycle). The later cycles differ by up to 9.1 ps (tenth cycle), so the tolerance alone moves
+the check's trajectory by that much at ff. Both runs count N in every cycle and correct in the
+right direction, which is what the check is for.
