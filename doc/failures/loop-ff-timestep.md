@@ -103,3 +103,6 @@ The first errors agree (108.1 and 107.3 ps), and the pump-off drift run was at 1
 ps a cycle). The later cycles differ by up to 9.1 ps (tenth cycle), so the tolerance alone moves
 the check's trajectory by that much at ff. Both runs count N in every cycle and correct in the
 right direction, which is what the check is for.
+
+The same bench at tt, where nothing changed, gave the clean-clone run's phase errors exactly (104.9 to
+-9.8 ps, 10.29 fC onto C1) in 639 s against 631 s.
