@@ -45,7 +45,7 @@ spur: $(DEPS)
 
 # supply power by block in the spur bench's lock run, canceller on; outside sign-off
 power: $(DEPS)
-	$(PYTHON) -m tyrwake.power --corner $(CORNER)
+	$(PYTHON) -m tyrwake.power --corner $(CORNER) --table doc/power.md
 
 # the model bench prints the wake and supply figures beside the bandwidth rows
 model wake supply: $(DEPS)

@@ -126,6 +126,8 @@ let charges = 0*vector(6)
 let shifts = 0*vector(6)
 let cos_parts = 0*vector(6)
 let sin_parts = 0*vector(6)
+let cos2_parts = 0*vector(6)
+let sin2_parts = 0*vector(6)
 let ripples = 0*vector(6)
 
 let run = 0
@@ -180,14 +182,20 @@ while run < 6
   let rest = (v(vctrl) - vm - slope*(t - tm))*inside
   let cos_part = 2*mean(rest*cos(omega*t))/share
   let sin_part = 2*mean(rest*sin(omega*t))/share
+  let cos2_part = 2*mean(rest*cos(2*omega*t))/share
+  let sin2_part = 2*mean(rest*sin(2*omega*t))/share
 
   set keep_cos = "$&cos_part"
   set keep_sin = "$&sin_part"
+  set keep_cos2 = "$&cos2_part"
+  set keep_sin2 = "$&sin2_part"
   setplot const
   let charges[run] = $keep_charge
   let shifts[run] = $keep_shift
   let cos_parts[run] = $keep_cos
   let sin_parts[run] = $keep_sin
+  let cos2_parts[run] = $keep_cos2
+  let sin2_parts[run] = $keep_sin2
   let ripples[run] = $keep_ripple
   destroy all
   let run = run + 1
@@ -230,6 +238,16 @@ echo "fund_on_mv = $&fund_on_mv"
 echo "cancel_gain_db = $&cancel_gain_db"
 echo "ripple_bypass_mv = $&ripple_bypass_mv"
 echo "ripple_on_mv = $&ripple_on_mv"
+
+* the same sources at 500 MHz, where the two hand-overs and the two vctrl switches land
+let switches_on2_mv = 1e3*sqrt((cos2_parts[2] - cos2_parts[0])^2 + (sin2_parts[2] - sin2_parts[0])^2)
+let handover_on2_mv = 1e3*sqrt((cos2_parts[5] - cos2_parts[2])^2 + (sin2_parts[5] - sin2_parts[2])^2)
+let fund2_bypass_mv = 1e3*sqrt(cos2_parts[4]^2 + sin2_parts[4]^2)
+let fund2_on_mv = 1e3*sqrt(cos2_parts[5]^2 + sin2_parts[5]^2)
+echo "switches_on2_mv = $&switches_on2_mv"
+echo "handover_on2_mv = $&handover_on2_mv"
+echo "fund2_bypass_mv = $&fund2_bypass_mv"
+echo "fund2_on_mv = $&fund2_on_mv"
 echo run_complete
 .endc
 .end

@@ -141,6 +141,27 @@ def align(setup, found, lag, retuned=True):
     return replace(setup, ring_at=ring_at), aligned
 
 
+def trim_start(ctx, setup, aligned, lag, name="start"):
+    """Run the deck just past its first fdiv edge and move the ring's start by that edge's error.
+
+    The ring's first fdiv edge comes about a nanosecond after ring_en, mostly the ring's own
+    start-up, and align() predicts it from the probe run, whose pump is disabled and whose
+    vctrl is the unretuned one. The prediction missed by 4.9, 6.8 and 7.6 ps at tt, ss and ff.
+    Nothing before that edge depends on the ring's start to within a few picoseconds, so one
+    short run of the same setup gives the correction.
+    Returns the setup and the short run's first edge error (s) and CPU.
+    """
+    run = replace(setup, stop=aligned + REF_PERIOD / 4)
+    edges = simulate(ctx, name, run)
+    fdiv = edges.fdiv[edges.fdiv > setup.ring_at]
+    if fdiv.size == 0:
+        raise RuntimeError(f"{name} run: no fdiv edge by {run.stop * 1e9:.2f} ns")
+    error = fdiv[0] - (aligned + lag)
+    if abs(error) > REF_PERIOD / 8:
+        raise RuntimeError(f"{name} run: first fdiv edge {error * 1e12:.1f} ps off its aim")
+    return replace(setup, ring_at=setup.ring_at - error), error, edges.cpu_s
+
+
 def align_behavioural(setup, found, lag):
     """Align the behavioural divider by its start phase on the probe run's reference edges.
 
