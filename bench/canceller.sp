@@ -156,12 +156,13 @@ while run < 6
   tran 5p 52n 0 5p
 
   * filter charge from the end of S4 in cycle 2 to the end of S4 in cycle 12; with the
-  * canceller on, A and C hold charge that is not yet the filter's, so only B counts
+  * canceller on, A and C (25 fF each) hold charge that is not yet the filter's, so only
+  * B (100 fF) counts
   meas tran v1a find v(xfilter.c1top) at=11.9n
   meas tran v1b find v(xfilter.c1top) at=51.9n
   meas tran vca find v(vctrl) at=11.9n
   meas tran vcb find v(vctrl) at=51.9n
-  let cv = (150f - 100f*mode)*cs + 2*cw
+  let cv = (150f - 50f*mode)*cs + 2*cw
   let charge = c1*(v1b - v1a) + cv*(vcb - vca)
   let shift = vcb - vca
   meas tran ripple_high max v(vctrl) from=$&t0 to=$&t1

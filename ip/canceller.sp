@@ -2,9 +2,9 @@
 .subckt canceller pump_out vctrl s1 s1b s2 s2b s3 s3b s4 s4b cancel_on cancel_onb vdd vss
 
 * B stays on vctrl, A and C take the pump's charge together and hand it over one at a time
-Ca a vss {50f*cscale}
-Cb vctrl vss {50f*cscale}
-Cc c vss {50f*cscale}
+Ca a vss {25f*cscale} $ half the hold, small so that its hand-over gives B 80 % of its excess
+Cb vctrl vss {100f*cscale} $ two thirds of C2, so vctrl keeps 100 fF while A and C are off it
+Cc c vss {25f*cscale} $ equal to A
 
 * A and C on the pump in S1 or in bypass. One gate drive serves both, so that they open at
 * the same instant and carry the same injection into their hand-overs.
