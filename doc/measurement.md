@@ -226,11 +226,27 @@ folder with one solver thread: the probe beside the model's charge-path fit (in 
 settling run beside the transistor check (in check/). The model's step run follows the settling
 run. Each run's CPU is its own (`os.wait4` on the ngspice process), and bench_cpu_s sums them.
 
-The spur bench runs the whole deck once, started in lock in bypass. After two cycles the spur with
-the canceller off is taken over eight whole cycles, cancel_req rises at the end of them, and after
-four more cycles the spur with the canceller on is taken over the last eight cycles of the run. Both
-estimates are detrended. The 500 MHz sideband is taken from vctrl over the same cycles as the
-250 MHz one, in each mode.
+The spur bench takes each canceller mode from a loop that is already in lock, so that its windows
+show the lock and not the settling. After the calibration, the probe run and the retune, the
+presets of bias, pump, canceller, filter and comparators are laid again at the retuned vctrl, so
+that A, C and pump_out start where vctrl starts. align() then places ring_en, and a start run of the
+whole deck up to a quarter cycle past the first reference edge (about 6 ns) measures how far the
+first fdiv edge missed its aim. ring_en is moved by that error (4.6 ps at tt, 5.1 ps at ss), since
+the delay from ring_en to the first fdiv edge is mostly the ring's start-up and the probe run, with
+its pump disabled, does not predict it to better than about 8 ps.
+
+Two lock runs then go side by side from that start, one in bypass and one with cancel_req raised
+at 1 ns, so that the canceller is on from the first S2 (5.7 ns at tt). Each gives its window of
+eight whole cycles after two settling cycles, half a cycle after the reference edge, and stops a
+quarter cycle after it. Both estimates are detrended. The 500 MHz sideband is taken from vctrl over
+the same cycles as the 250 MHz one, in each mode.
+
+The charge that the loop still moves onto C1 is read in each window from C1's node at the window's
+start and at each whole cycle after it, C1 being 7 pF times cscale. The points lie at the same
+place in the cycle, so the ripple drops out. c1_charge_fc is the mean over the eight cycles, and
+the comment line of each mode also gives the largest single cycle (c1_peak_fc). The 500 MHz line
+with the canceller on carries about 1.4 mV per fC a cycle of held charge (canceller bench), so a
+loop that still moves 0.1 fC a cycle onto C1 adds up to about 0.14 mV to it.
 
 | Figure | Meaning |
 |---|---|
@@ -239,20 +255,22 @@ estimates are detrended. The 500 MHz sideband is taken from vctrl over the same 
 | crosscheck_db | spur_dbc less the crossing estimate, in size |
 | power_mw | supply power over the canceller-on cycles |
 | phase_error_ps | largest phase error over the canceller-on cycles |
+| c1_charge_fc | mean charge a cycle onto C1 over the canceller-on cycles |
 | spur_off_dbc, spur2_off_dbc | the two sidebands with the canceller off |
+| c1_charge_off_fc | mean charge a cycle onto C1 over the canceller-off cycles |
 | cancel_gain_db | spur_off_dbc less spur_dbc |
 | cancel_gain_worst_db | the larger of spur_off_dbc and spur2_off_dbc, less the larger of spur_dbc and spur2_dbc |
 
 cancel_gain_worst_db is the gain on the reference sideband that limits the output. A canceller that
 only moves ripple from 250 to 500 MHz shows a large cancel_gain_db and a small cancel_gain_worst_db.
-With `--cancel off` the first five figures are printed for the canceller-off cycles, with a comment
-line saying so, and the off and gain rows are left out.
+With `--cancel off` only the bypass run is made, the first six figures are printed for its cycles,
+with a comment line saying so, and the off and gain rows are left out.
 
 ### Runs at each corner
 
-The loop and spur benches were run once at each corner, N = 20, schematic, outside sign-off
-(`python3 -m tyrwake.loop` and `python3 -m tyrwake.spur`), after the start-up repairs. Their CPU
-was taken while other simulations shared the machine.
+The loop bench was run once at each corner, N = 20, schematic, outside sign-off
+(`python3 -m tyrwake.loop`), after the start-up repairs. Its CPU was taken while other simulations
+shared the machine. The spur bench's present figures are under Spur bench runs below.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
@@ -263,21 +281,58 @@ was taken while other simulations shared the machine.
 | check phase errors, first and last, ps | -4.4, 4.5 | -7.5, 6.8 | 32.4, 3.7 | transistor check |
 | loop.check_c1_charge_fc | -1.93 | 2.02 | 0.99 | transistor check |
 | loop.check_sign_ok | 1 | 1 | 1 | transistor check |
-| spur.spur_dbc | -75.2 | -74.5 | -77.8 | whole deck, canceller on |
-| spur.phase_error_ps | 7.2 | 6.8 | 4.7 | whole deck, canceller on |
-| spur.crosscheck_db | 2.0 | 0.2 | 11.4 | whole deck, canceller on |
-| spur.power_mw | 1.05 | 0.93 | 1.21 | whole deck, canceller on |
-| spur.spur_off_dbc | -55.1 | -69.2 | -65.7 | whole deck, canceller off |
-| spur.cancel_gain_db | 20.2 | 5.3 | 12.0 | whole deck, off less on |
-
-These runs came before the bench printed the 500 MHz sideband and before the detrend fit took the
-whole repeating waveform, so the canceller-on spur_dbc above may differ from a present run by a few
-tenths of a dB (see Fundamental and spurs). spur2_dbc, spur2_off_dbc and cancel_gain_worst_db have
-not been run yet.
 
 The transistor check now starts within 10 ps of lock at tt and ss and within 32 ps at ff, where
-20 ps late was set, and its error stays under 14 ps. The cycles with the canceller off start
-within 15 ps of lock.
+20 ps late was set, and its error stays under 14 ps.
+
+### Spur bench runs
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| spur_dbc | -77.53 | -78.89 | -81.58 | canceller on |
+| spur2_dbc | -91.39 | -71.75 | -72.51 | canceller on |
+| spur_off_dbc | -82.26 | -66.36 | -77.40 | bypass |
+| spur2_off_dbc | -90.46 | -81.01 | -94.37 | bypass |
+| cancel_gain_db | -4.73 | 12.53 | 4.19 | off less on |
+| cancel_gain_worst_db | -4.73 | 5.40 | -4.89 | off less on, larger line of each |
+| c1_charge_fc, largest cycle, fC | 0.032, 0.055 | 0.147, 0.168 | 0.065, 0.156 | canceller on |
+| c1_charge_off_fc, largest cycle, fC | 0.004, 0.021 | 0.121, 0.135 | 0.031, 0.107 | bypass |
+| phase_error_ps | 3.05 | 8.15 | 4.91 | canceller on |
+| phase error at the window's first and last edge, ps | 3.1, 1.0 | 8.0, 6.5 | 4.9, -0.1 | canceller on |
+| phase error at the window's first and last edge, ps | 3.6, 2.5 | 8.1, 7.4 | 5.1, 0.8 | bypass |
+| crosscheck_db | 1.45 | 12.46 | 15.98 | canceller on |
+| power_mw | 3.294 | 2.689 | 4.028 | canceller on |
+| first fdiv edge before the trim, ps | 4.58 | 5.10 | 7.57 | start run |
+| CPU: calibration, probe, start, s | 29, 55, 23 | 33, 51, 25 | 38, 102, 34 |  |
+| CPU: lock runs off and on, s | 288, 283 | 254, 277 | 496, 492 |  |
+| bench_cpu_s | 682 | 644 | 1167 | every run of the bench |
+
+The runs are `python3 -m tyrwake.spur --corner CORNER` outside sign-off, whole transistor deck,
+schematic, N = 20, with A and C at 25 fF and B at 100 fF in the canceller. Together they took
+2,493 s of CPU against the bench's budget of 2,200 s, while other simulations shared the machine.
+The same bench at tt with the earlier canceller (A, B and C at 50 fF) gave -74.04 dBc at 250 MHz
+and -82.70 dBc at 500 MHz with the canceller on, -83.09 and -91.37 dBc in bypass, gains of
+-9.05 dB on both rows, and 10.50 dB between the two estimates (failure note "canceller: higher
+sidebands than bypass in a settled loop").
+
+The bypass window moves well under 0.1 fC a cycle onto C1 at tt and on average at ff, and the
+canceller-on window at tt. At ss both windows, and the canceller-on window at ff in its worst
+cycle, still move more. What is left follows the ring's own frequency, which at constant vctrl
+keeps rising by a few hundred ppm for about 40 ns after ring_en (failure note "Spur windows taken
+while the loop still moved charge onto C1"), so the ss gains still carry some settling.
+
+Against the single 96 ns run of the clean-clone sign-off (2,466 s over the three corners), the
+present bench simulates the same time in its two lock runs (48 ns each) and adds the start run,
+23 to 34 s a corner (82 s over the three), and one more preset operating point a corner (about
+1 s). A longer run would have cost about 6.2 s of CPU a nanosecond at tt and 10.5 s at ff, and
+taking C1's slow pole out by waiting needs several times 112 ns. The two runs go side by side, so
+the bench's wall time is about half of one long run's where a core is free.
+
+crosscheck_db is a stretch row (at most 3 dB) and fails at ss and ff. There the output's zero
+crossings give -66.4 and -65.6 dBc at 250 MHz with the canceller on, 12 to 16 dB above vctrl's
+line, while at tt they agree within 1.5 dB. vctrl's 250 MHz line is only 0.03 to 0.05 mV in these
+windows, so whatever else moves the output phase at the reference rate, or what the crossing
+fit's quadratic term leaves of the settling, now shows. It was not separated.
 
 CPU time of each run at tt in an earlier run, before the start-up repairs (one core, `getrusage`
 of the ngspice children):
@@ -299,7 +354,7 @@ proportion, but at 8 ps and above the deck stalls (failure note on stalled loop 
 
 ## Tests
 
-`python3 -m pytest -q tests/test_measure.py tests/test_spur.py` runs 93 cases in about two seconds. They use synthetic signals with known
+`python3 -m pytest -q tests/test_measure.py tests/test_spur.py` runs 96 cases in about two seconds. They use synthetic signals with known
 answers, tight enough to catch a factor of 2 or a swapped sign:
 
 | Function | Cases |
@@ -311,7 +366,8 @@ answers, tight enough to catch a factor of 2 or a swapped sign:
 | fundamental | a sine with a third harmonic on uneven time steps, explicit windows, 100 ps pulses between 50 ps steps, a span under one period, and a 3 mV ripple on a 20 mV ramp, detrended within 0.5 % and doubled on a falling ramp, which the plain DFT misses by more than 0.5 mV |
 | spur_dbc | a 3.5 mV ripple with two harmonics and 0.32 V of offset giving -43.10 dBc at fref and -53.56 dBc at 2 fref, the ripple doubled giving 6.02 dB more, a negative Kvco, and a flat line at either harmonic |
 | fundamental at 2 fref | the 500 MHz line beside lines at 250 and 750 MHz, a line that triples halfway through an explicit window of eight reference cycles (which a window of eight 500 MHz periods would miss), 1 mV beside 10 mV at 250 MHz on a 40 mV ramp within 0.5 % detrended, and harmonics 0, -1, 1.5, True and 512 refused |
-| spur bench figures | a synthetic run with other lines before and after the canceller comes on, each mode's two sidebands within 0.02 dB, power and phase error, the printed lines with both modes and with the canceller off only, cancel_gain_worst_db where the worst line changes between modes, and a NaN sideband refused |
+| spur bench figures | a synthetic run with other lines before and after the canceller comes on, each mode's two sidebands within 0.02 dB, power and phase error, the charge a cycle onto C1 in each window (0.7 fC a cycle, then none), the printed lines with both modes and with the canceller off only, cancel_gain_worst_db where the worst line changes between modes, and a NaN sideband refused |
+| start run | ring_en moved by a first fdiv edge 4.6 ps late and the run stopped a quarter cycle after the aim, and an edge 700 ps off refused |
 | spur_from_crossings_dbc | a 5 GHz output frequency-modulated by a 5 mV ripple (-40 dBc), agreeing with spur_dbc within 0.2 dB with f_out fitted or given and with the window ending at the end of the trace, the modulation doubled giving 6.02 dB more, a missing crossing, and a drifting loop (4 mV ripple on a ramp of 40 mV in 32 ns) where both detrended estimates agree with the known sideband within 0.1 dB and both plain ones miss it by over 0.5 dB |
 | count_errors | a steady divider at the right and a wrong ratio, a missing output edge in one interval, swapped inputs, one divider edge, a NaN and a zero ratio |
 | correction_ok | a loop that takes 0.167 of the error a cycle from +100 and -100 ps under a drift of 1.59 ps a cycle, the same loop inverted, a drift that helps the correction, one that would pull an inverted loop back, no loop with the drift alone bringing the error down, an inverted loop from 20 ps whose error falls under the drift, and too few, NaN or infinite inputs |
