@@ -24,8 +24,8 @@ charge reaches the filter sooner. In the settled spur bench at tt the canceller-
 -77.5 dBc at 250 MHz and -91.4 dBc at 500 MHz, but bypass (-82.3 and -90.5 dBc in the same run)
 is still better at 250 MHz, by 4.7 dB.
 
-The cost is in the canceller bench's single 300 ps pulse: on 50 fF instead of 100 fF the held pulse
-swings pump_out twice as far (about 0.3 V at tt, 0.4 V at ff) and the pump delivers less, so g_c
+The cost shows in the canceller bench's single 300 ps pulse. On 50 fF instead of 100 fF the held
+pulse swings pump_out twice as far (about 0.3 V at tt, 0.4 V at ff) and the pump delivers less, so g_c
 over ten cycles falls from 0.975, 0.976 and 0.966 to 0.859, 0.893 and 0.782 at tt, ss and ff. The
 canceller is asked for only in lock, where a pulse carries a few femtocoulombs at most, so the
 loop's gain with the canceller on moves far less than that. The model fits its own g_c and share in
@@ -33,4 +33,4 @@ S2 from its charge-path decks, and those fits were not rerun.
 
 ## Run that showed it
 `python3 -m tyrwake.spur --corner tt` with both canceller sizes, and
-`python3 -m tyrwake.block canceller --corner tt` before and after (schematic).
+`python3 -m tyrwake.block canceller --corner CORNER` at tt, ss and ff before and after (schematic).

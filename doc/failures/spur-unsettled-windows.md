@@ -34,8 +34,8 @@ the start), runs the deck once to a quarter cycle past its first reference edge
 start it runs one lock run in each canceller mode side by side, the on run with cancel_req up
 before its first S2, so that neither window follows a change of mode. The figures of the three
 corners are in the measurement document (Spur bench runs). At tt both windows move under 0.06 fC a
-cycle. At ss they still move 0.12 to 0.15 fC a cycle, and at ff the bypass window 0.03 fC on
-average with one cycle at 0.11 fC.
+cycle. At ss they still move 0.12 to 0.15 fC a cycle, and at ff 0.03 fC (bypass) and 0.065 fC
+(canceller on) on average, with single cycles up to 0.11 and 0.16 fC.
 
 What is left comes mostly from the ring itself. The vctrl that gives zero frequency error, taken
 over each pair of cycles in the lock runs, falls by 1.2 mV at tt and 2.7 mV at ss over the first
@@ -53,7 +53,7 @@ Tried and dropped:
   the divider's mean frequency over the window, through Kvco, less the drop across R of what leaks
   off C1. The two runs then go one after the other at the same CPU. It moved the preset by -0.13 mV
   at tt, +0.52 mV at ss and -0.49 mV at ff, and the on window moved 0.054, 0.078 and 0.175 fC a
-  cycle against 0.032, 0.147 and (bypass run) 0.031 fC from the retuned preset. The window's
+  cycle against 0.032, 0.147 and 0.065 fC from the retuned preset, better at ss only. The window's
   frequency error is mostly the loop pulling its phase error in, which a type-II loop does by
   running fast or slow with C1 where it is, so it says little about C1's own offset.
 
