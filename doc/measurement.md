@@ -231,9 +231,9 @@ show the lock and not the settling. After the calibration, the probe run and the
 presets of bias, pump, canceller, filter and comparators are laid again at the retuned vctrl, so
 that A, C and pump_out start where vctrl starts. align() then places ring_en, and a start run of the
 whole deck up to a quarter cycle past the first reference edge (about 6 ns) measures how far the
-first fdiv edge missed its aim. ring_en is moved by that error (4.6 ps at tt, 5.1 ps at ss), since
-the delay from ring_en to the first fdiv edge is mostly the ring's start-up and the probe run, with
-its pump disabled, does not predict it to better than about 8 ps.
+first fdiv edge missed its aim. ring_en is moved by that error (4.6, 5.1 and 7.6 ps at tt, ss and
+ff). The delay from ring_en to the first fdiv edge is mostly the ring's start-up, and the probe run,
+with its pump disabled, does not predict it to better than about 8 ps.
 
 Two lock runs then go side by side from that start, one in bypass and one with cancel_req raised
 at 1 ns, so that the canceller is on from the first S2 (5.7 ns at tt). Each gives its window of
