@@ -81,6 +81,11 @@ in dBc with the canceller on and in bypass:
 | ss | -78.89 | -71.75 | -66.36 | -81.01 | 0.147, 0.121 |
 | ff | -81.58 | -72.51 | -77.40 | -94.37 | 0.065, 0.031 |
 
+At ss both plate sizes were also run with the variant of the bench that starts the canceller-on run
+from the C1 that the bypass window implies (failure note "Spur windows taken while the loop still
+moved charge onto C1"). Both on windows then moved 0.078 fC a cycle onto C1, and the resized plates
+gave -78.77 and -76.62 dBc at 250 and 500 MHz against -74.35 and -71.55 dBc with the earlier ones.
+
 At tt, where both windows are settled, bypass is still 4.7 dB better than the canceller at 250 MHz,
 and the canceller's 500 MHz line is at the bypass level. At ss and ff the windows still move more
 charge onto C1 (measurement document, Spur bench runs). The 500 MHz line with the canceller on is
@@ -142,8 +147,8 @@ All figures are schematic, from `python3 -m tyrwake.block canceller --corner COR
 of today (its bias loops kept while disabled), before and after the plates were resized.
 
 "Before" is A, B and C at 50 fF each, "after" is A and C at 25 fF and B at 100 fF (the block as it
-is now). Both were run in the same session on the same pump and bench, the before runs from a copy
-of the tree with the earlier capacitor values.
+is now). Both were run with the same pump and bench, after at commit 42f5b98 and before from a copy
+of the tree at 6acc57d, which has the earlier capacitor values.
 
 | Figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
