@@ -85,6 +85,8 @@ At ss both plate sizes were also run with the variant of the bench that starts t
 from the C1 that the bypass window implies (failure note "Spur windows taken while the loop still
 moved charge onto C1"). Both on windows then moved 0.078 fC a cycle onto C1, and the resized plates
 gave -78.77 and -76.62 dBc at 250 and 500 MHz against -74.35 and -71.55 dBc with the earlier ones.
+At ff the same variant left both on windows still moving 0.16 to 0.18 fC a cycle, and the resized
+plates gave -82.09 and -66.44 dBc against -74.30 and -63.50 dBc.
 
 At tt, where both windows are settled, bypass is still 4.7 dB better than the canceller at 250 MHz,
 and the canceller's 500 MHz line is at the bypass level. At ss and ff the windows still move more
