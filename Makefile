@@ -46,7 +46,7 @@ bands: $(DEPS)
 
 loop: $(DEPS)
 	mkdir -p doc/plots
-	$(PYTHON) -m tyrwake.loop --corner $(CORNER) --ratio $(N) --plot doc/plots/lock_$(CORNER)_n$(N).png
+	$(PYTHON) -m tyrwake.loop --corner $(CORNER) --ratio $(N) --plot doc/plots/lock_$(CORNER)_n$(N).png --check-plot doc/plots/lock_$(CORNER)_n$(N)_transistors.png
 
 spur: $(DEPS)
 	$(PYTHON) -m tyrwake.spur --corner $(CORNER) --ratio $(N) --cancel $(if $(filter off,$(CANCEL)),off,both)

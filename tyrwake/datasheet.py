@@ -86,8 +86,9 @@ BENCHES = ("bands", "noise", "spacing", "model", "loop", "spur", "logic", "flow"
 PLOTS = [
     (r"bands_(?P<corner>\w+)\.png", "band ranges from vl to vh of all 32 bands, `make bands CORNER={corner}`, "
      "schematic", ("ip/ring.sp", "ip/bandbank.sp", "ip/buffer.sp", "ip/bias.sp", "ip/tapload.sp")),
-    (r"lock_(?P<corner>\w+)_n(?P<ratio>\d+)_transistors\.png", "lock transient of the whole transistor deck, "
-     "single run at {corner}, N = {ratio}, drawn by tyrwake/plots.py, schematic", ("ip",)),
+    (r"lock_(?P<corner>\w+)_n(?P<ratio>\d+)_transistors\.png", "lock transient of the whole transistor deck "
+     "from the 100 ps step, the loop bench's twenty-cycle check at {corner}, N = {ratio} (`make loop`, or "
+     "`python3 -m tyrwake.loop --checked FOLDER --check-plot PNG` on a finished check), schematic", ("ip",)),
     (r"lock_(?P<corner>\w+)_n(?P<ratio>\d+)\.png", "lock transient, loop bench settling run with the behavioural "
      "oscillator and divider, `make loop CORNER={corner} N={ratio}`, schematic", ("ip", "model")),
     (r"noise_(?P<corner>\w+)\.png", "phase noise at 5.0 GHz by source, `make noise CORNER={corner}`, "

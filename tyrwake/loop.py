@@ -68,6 +68,7 @@ class Check:
     charge: float
     sign_ok: int
     cpu: float
+    edges: object = None
 
 
 def transistor_check(ctx, setup, found, c1):
@@ -98,7 +99,7 @@ def read_check(edges, setup, aligned, drift_run, c1, cpu=0.0):
     t, v_c1 = edges.waves["c1"]
     start, stop = refs[CHECK_SKIP] - REF_PERIOD / 4, refs[-1] - REF_PERIOD / 4
     charge = c1 * (np.interp(stop, t, v_c1) - np.interp(start, t, v_c1))
-    return Check(setup, aligned, counts, errors, drift, charge, sign_ok, cpu)
+    return Check(setup, aligned, counts, errors, drift, charge, sign_ok, cpu, edges)
 
 
 def check_setup(folder):
@@ -126,6 +127,13 @@ def checked(folder, ctx, c1):
     drift_edges = lockrun.load(ctx.at(folder / "drift"), "drift", lockrun.probe_setup(setup))
     drift_run = lockrun.read_probe(drift_edges, setup.ratio, ctx.vdd)
     return read_check(edges, setup, aligned, drift_run, c1)
+
+
+def plot_check(check, path, corner):
+    from . import plots
+    setup = check.setup
+    plots.lock_transient(check.edges, path, f"{corner}, N = {setup.ratio}, band {setup.band}, code "
+                         f"{setup.icp}: whole transistor deck from the 100 ps step, bypass")
 
 
 def report_check(check):
@@ -230,6 +238,8 @@ def main(argv=None):
     parser.add_argument("--plot", help="PNG of the lock transient")
     parser.add_argument("--agreement-plot", help="PNG of the model's and the transistor "
                         "check's phase errors")
+    parser.add_argument("--check-plot", help="PNG of the transistor check's lock transient "
+                        "(whole transistor deck from the 100 ps step)")
     parser.add_argument("--checked", help="folder of a finished transistor check (check.sp, "
                         "check.dat and drift/) to compare with the model fitted here, without "
                         "running the transistors")
@@ -252,6 +262,8 @@ def main(argv=None):
         print("# transistor check from " + args.checked + ", phase errors "
               + " ".join(f"{e:.1f}" for e in check.errors)
               + f" ps, drift with the pump off {check.drift:.2f} ps a cycle")
+        if args.check_plot:
+            plot_check(check, args.check_plot, ctx.corner)
         fitted = model_fit(ctx, check.setup.band, check.setup.icp)
         model.print_fit(fitted)
         report_agreement(ctx, check, fitted, args.agreement_plot)
@@ -317,6 +329,8 @@ def main(argv=None):
     # the step on transistors alone, and the model on the same step
     if split:
         report_check(check)
+        if args.check_plot:
+            plot_check(check, args.check_plot, ctx.corner)
         print(f"# model fit: CPU {sum(fitted.cpu.values()):.0f} s")
         model.print_fit(fitted)
         report_agreement(ctx, check, fitted, args.agreement_plot)
