@@ -155,11 +155,14 @@ def settle_cold(ctx, text, found, temperature):
     lines = [f".ic v({name})={found[name]:.9g}" for name in nodes]
     lines += [f".meas tran node{index} find v({name}) at={COLD_SETTLE:.6g}"
               for index, name in enumerate(nodes)]
-    # the charge tolerance of the ff loop decks, without which the first steps stall on xbias.enb
+    # the charge tolerance of the ff loop decks, without which the first steps stall on xbias.enb.
+    # A first step of 1 ns failed the initial time point on xbias.source at one of two presets
+    # 0.2 mV apart, and left the window comparator's latches on the wrong side of vctrl; a 10 ps
+    # first step with 1 ns at most settles both in about 1.4 s.
     control = (".options chgtol=1e-17\n"
                ".control\n"
                f"option temp={temperature:g}\n"
-               f"tran 1n {COLD_SETTLE:.6g} uic\n"
+               f"tran 10p {COLD_SETTLE:.6g} 0 1n uic\n"
                "echo run_complete\n"
                ".endc\n")
     text, count = re.subn(r"(?s)\.control\n.*?\.endc\n", lambda _: control, text)

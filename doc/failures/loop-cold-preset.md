@@ -26,3 +26,13 @@ The charge on C1 and C2 at each reference edge of the clean-clone run's ff check
 model's Icp*R over R. After the fix, `python3 -m tyrwake.loop --corner ff --folder
 build/run/loop/ff --runs 1 --check-only`, schematic transistors. The settling run and the spur
 bench at ff, which take the same preset, were not run again.
+
+## The spur bench at ff
+The first clean-clone sign-off run with this settling (at 47bc748, spur bench at
+ff) stopped in the preset: the spur bench lays the presets again at the retuned vctrl, 0.2 mV above
+the calibration's, and that second settling transient failed its initial time point ("trouble with
+node xbias.source"). The first, at 0.3294 V, had run. A 1 ns first step was the cause. The
+transient now starts with a 10 ps step and takes at most 1 ns, and the failed deck and the loop
+bench's ff deck both run through in about 1.4 s. With the 1 ns step the loop deck's settling had
+also left the window comparator's two latches set for vctrl above its upper tap (above and
+out_high at vdd); with the 10 ps step they settle clear, as vctrl at the preset requires.
