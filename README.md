@@ -66,9 +66,9 @@ figures above. The phase spacing row is still missed after three recorded attemp
 own inverters the largest part (failure note "Phase spacing error with threshold mismatch"), and it
 stands in `signoff/pending` as out of reach in this architecture. Every seed of the spacing bench
 now tunes to 5.0 GHz at every corner. The supply power at tt is 3.29 mW in the clean-clone run. The
-split by block, of which the ring took 2.35 mW and the eight buffers 0.76 mW, comes from `make power`
-before the reference delay and the pump were changed (datasheet, "Power by block at tt"), and was
-not run again.
+split by block, of which the ring takes 2.38 mW, the eight buffers 0.77 mW and the pump 0.07 mW,
+comes from `make power CORNER=tt` on the present circuits (doc/power.md, schematic, 3.294 mW in
+all).
 
 The loop decks start at rest: the detector is cleared, the reference chain sits outside S1 and the
 canceller is in bypass while cancel_req is low, so the first edge the detector sees is the first
@@ -79,13 +79,19 @@ that drift opposes the starting error by at least a quarter of it and the error 
 (design review finding 22). In the clean-clone run the check went from 104.9 to -9.8 ps at tt
 against a drift of 1.44 ps a cycle, from 106.8 to -3.0 ps at ss against 4.30 ps, and from 108.1 to
 -20.5 ps at ff against 0.29 ps, with the divider counting N in every cycle. `python3 -m tyrwake.loop
---check-only` runs the calibration, the probe and the check alone. The spur bench runs eight cycles
-in bypass, asks for the canceller, lets four cycles pass and takes eight more. The canceller lowers
-the 250 MHz line by 7.95 dB at tt, 18.09 dB at ss and 11.67 dB at ff, but the worst sideband by only
-5.60, 10.77 and 3.76 dB, because the 500 MHz line rises when it hands over in two halves, and it has
-not yet been aimed at the worst sideband (finding 25). All are stretch rows. The canceller's block
-bench, with balanced pulses and a known net charge, puts the 250 MHz line on vctrl 54 to 58 dB
-below bypass at the three corners (`make bench-canceller`).
+--check-only` runs the calibration, the probe and the check alone. The spur bench lays the presets again at the
+retuned vctrl, trims the ring's start to the first fdiv edge, and runs the loop in bypass and with
+the canceller on side by side from that start, each for two cycles and then eight measured ones,
+with the charge each moves onto C1 printed beside its sidebands (design review finding 25). At tt
+both windows move under 0.04 fC a cycle, and there bypass gives lower sidebands than the canceller
+by 4.73 dB, while at ss and ff the canceller gains 12.53 and 14.27 dB on the 250 MHz line and 5.40
+and 14.27 dB on the worst sideband. The ss windows still move 0.12 to 0.15 fC a cycle, because the
+ring's frequency keeps creeping for about 40 ns after ring_en (spur_settled in the pending list).
+The canceller's A and C are now 25 fF and B 100 fF, so vctrl keeps 100 fF with the canceller on
+(canceller block note). All the gains are stretch rows. The canceller's block
+bench, with balanced pulses and a known net charge, puts the 250 MHz line on vctrl 52.8 to 54.9 dB
+below bypass at the three corners (`make bench-canceller`), and its g_c for a single 300 ps pulse
+fell from 0.975 to 0.859 at tt with the smaller hold plates (0.782 at ff).
 
 The loop bench uses the specification's two-run scheme, because the whole transistor deck costs
 about 10 to 12 s of CPU for each nanosecond at tt and the settling run needs 212 ns. Its second run is
@@ -162,7 +168,7 @@ run at 8c1a31d on a more heavily loaded machine.
 ## Two commands
 
 ```
-make loop      # the main job: tt, N = 20, a 100 ps phase step; writes doc/plots/lock_tt_n20.png
+make loop      # the main job: tt, N = 20, a 100 ps phase step; writes doc/plots/lock_tt_n20.png and lock_tt_n20_transistors.png
 make check     # the tests: pytest, then signoff run signoff/tyrwake.toml
 ```
 
