@@ -281,8 +281,8 @@ loads and the full list of figures.
 |---|---|---|---|---|
 | pump | Icp·R at code 14, 28 and 63 (V) | 0.460, 0.900, 1.951 | 0.437, 0.848, 1.817 | 0.487, 0.954, 2.072 |
 | pump | worst up/down mismatch over 0.3 to 0.7 vdd (%) | 0.28 | 1.40 | 0.19 |
-| canceller | g_c, share of the net pump charge reaching the filter | 0.975 | 0.976 | 0.958 |
-| canceller | 250 MHz line on vctrl, on against bypass (dB) | -55.4 | -58.2 | -54.0 |
+| canceller | g_c, share of the net pump charge of a single 300 ps pulse reaching the filter | 0.859 | 0.893 | 0.782 |
+| canceller | 250 MHz line on vctrl, on against bypass (dB) | -52.8 | -52.8 | -54.9 |
 | filter | preset settling to 2 mV (ns) | 11.4 | 16.1 | 8.1 |
 | phasegen | t_pre - t_win (ps), required at least 50 | 159.0 | 223.1 | 113.3 |
 | phasegen | t_pre + t_win + reset, the end of the pump's activity after S1 opens (ps), required within S1 | 509.9 of 910.6 | 716.1 of 873.3 | 364.8 of 933.5 |
@@ -312,9 +312,9 @@ four crossings, and the pump's activity ends at most 696.1 ps after S1 opens (sl
 bench passes at the four crossings. The pump bench's code 23 run at slow and cold lost its operating
 point once the pump kept its bias in standby, and the bench now starts each operating point from a
 nodeset on its bias stand-in (failure note "pump bench: no operating point at code 23 at
-slow-cold"). The canceller's figures above come from its bench before the
-pump's pass gates were added; with them the canceller bench's balanced pulses leave -3.02 fC in
-bypass at tt against -1.92 fC before (pump block note).
+slow-cold"). The canceller's figures above come from its bench with the present pump and
+plates (A and C 25 fF, B 100 fF; canceller block note); the crossings document's canceller run
+predates those plates.
 
 ## CPU of each bench
 
