@@ -252,6 +252,21 @@ stands in ``signoff/pending``.
        to -9.8 ps at tt against a drift of 1.44 ps a cycle (correction -143.4 ps), from 106.8 to
        -3.0 ps at ss against 4.30 ps (-195.8 ps) and from 108.1 to -20.5 ps at ff against 0.29 ps
        (-134.4 ps), count 0 in every cycle; ``test_correction_ok`` in tests/test_measure.py.
+   * - 23
+     - model_agreement compared only the model's charge path with the settling run, whose
+       oscillator and divider are behavioural too, so it could not show that the model follows the
+       transistor loop.
+     - serious
+     - The loop bench fits the model as the model bench does (ring, divider, pump and charge
+       path) with the check's own band measured, and runs it on the transistor check's step from
+       the check's band, code, preset vctrl and first phase error. The model's ring is a parabola
+       through each band's frequencies at vl, vm and vh, because the straight line through the ends
+       ran 3.3 MHz fast at the check's preset at tt (failure note "Model against the whole
+       transistor deck"), and at ff the ring deck runs at the whole deck's charge tolerance.
+     - Loop bench in the clean-clone sign-off run at 47073cf (model against the schematic
+       whole deck, twenty cycles from the 100 ps step, both sequences printed cycle by cycle):
+       agreement_pct 11.70, 16.75 and 5.69 % at tt, ss and ff;
+       plot of the two at tt in the model document.
    * - 24
      - calibrated survived a rerun search, so a standby during the rerun's first trial woke into
        a trial band with the old trim and no count check. The acquisition timeout, the four-retry
@@ -271,6 +286,21 @@ stands in ``signoff/pending``.
        reading) are listed in the logic note and stand in ``signoff/pending``. The planted fault
        logic_search_direction runs cold_n20 through d_cosim. Flow: 3,340 cells after synthesis
        (5,469 before), 477.2 µm², slack 50.57 and 22.71 ps (``python3 -m tyrwake.flow``).
+   * - 25
+     - The canceller moved the ripple to 500 MHz, and its gain was counted on the 250 MHz line over
+       windows in which the loop still moved 0.29 fC a cycle onto C1.
+     - serious
+     - The spur bench starts each canceller mode from presets laid at the retuned vctrl and a ring
+       start trimmed to the first fdiv edge, runs them side by side, and prints the charge a cycle
+       onto C1 in each window beside both sidebands (spur2_dbc, cancel_gain_worst_db). A and C are
+       25 fF and B 100 fF, so vctrl keeps 100 fF with the canceller on (failure note "canceller:
+       higher sidebands than bypass in a settled loop"). S3 is not used (finding 33).
+     - Spur bench in the clean-clone sign-off run at 47073cf (schematic, whole deck):
+       canceller on -77.53, -78.89 and -80.12 dBc at 250 MHz and
+       -91.39, -71.75 and -90.43 dBc at 500 MHz at tt, ss and ff; charge
+       onto C1 0.032, 0.147 and -0.047 fC a cycle with it on. The loop is settled
+       well under 0.1 fC a cycle at tt only, and in a settled loop at tt bypass is better by
+       4.73 dB, so spur_settled and canceller_spur_gain stay pending.
    * - 26
      - The register mode that forces the canceller on asked for it in acquisition, straight after
        a wake too, before the lock window.
@@ -332,6 +362,25 @@ stands in ``signoff/pending``.
        capacitors.
      - Bands bench at ss, tt and ff (clean-clone sign-off run, schematic): 2.17 to 6.04, 2.92 to
        7.79 and 3.88 to 9.78 GHz, least overlap 23.1, 54.3 and 69.0 %; spacing bench spread line.
+   * - 32
+     - The longer transistor check and the model's fits inside the loop bench took the sign-off past
+       what a 2-core machine can land.
+     - serious
+     - Cuts taken: the settling run stops 11.75 reference cycles after the canceller's request
+       (212 against 245 ns), the ff stall was traced to the divider's cell 2 first stage (failure
+       note "Whole deck stopped at ff"). No missing load was found there, so the ff tolerance stays,
+       and the check keeps 1e-17 because its phase errors move by up to 9.1 ps at 1e-16.
+     - Clean-clone sign-off run at 47073cf: 15,840 s of bench CPU with the faults
+       against the plan's 11,900 s (loop bench 5,925 s, of which the ff check 1,901 s), 50.5 minutes for spec on 8 cores (README CPU
+       table). Not met; cpu_budget and ff_charge_tolerance stay pending.
+   * - 33
+     - Using S3 to smooth the hand-over brings the 250 MHz line back, and nulling both lines needs a
+       step in S1 and 0.5 to 1 ns more loop delay.
+     - moderate
+     - No S3 sequence was taken. The spur bench prints the worst sideband (cancel_gain_worst_db)
+       from a settled loop, and the block document says that S3 and s3b drive nothing.
+     - Spur bench, spur_second and spur_cancel_gain_worst (row 25); review_canceller_s3 stays
+       pending.
 
 One fault was found while mending the plan. Presetting vctrl alone would leave C1 charging through
 R (112 ns) on every wake, so the preset drives both vctrl and the C1 node.

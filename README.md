@@ -23,7 +23,7 @@ port) is synthesisable SystemVerilog. The IP is a pre-layout design, hand-writte
 
 ## Results
 
-Figures from the sign-off configuration's benches in a clean-clone run of `.ci/run` at 45529bd
+Figures from the sign-off configuration's benches in a clean-clone run of `.ci/run` at 47073cf
 (`signoff run signoff/tyrwake.toml`, the same commands as `make bands`, `make noise`,
 `make spacing`, `make model`, `make loop`, `make spur`, `make logic` and `make flow`), on the
 schematic with every block as transistors unless the run column says otherwise. That run ended
@@ -35,26 +35,26 @@ reason, and the four planted faults were caught. A stretch row that misses is ma
 | range_low, lowest frequency | at most 4.0 GHz | 2.919 | 2.174 | 3.879 | bands bench, schematic |
 | range_high, highest frequency | at least 5.0 GHz | 7.786 | 6.041 | 9.784 | bands bench, schematic |
 | band_overlap | at least 15 % | 54.3 | 23.1 | 69.0 | bands bench, schematic |
-| lock_typical_phase, lock_phase | at most 20 ps | 2.90 | 1.76 | 2.78 | loop bench, settling run: transistor phasegen, PFD, lock window, pump, canceller, filter, bias and window comparator, with the behavioural oscillator and divider fitted at the corner |
-| lock_typical_frequency, lock_frequency | at most 100 ppm | 29.6 | 33.8 | 33.1 | same settling run |
+| lock_typical_phase, lock_phase | at most 20 ps | 3.58 | 2.57 | 3.66 | loop bench, settling run: transistor phasegen, PFD, lock window, pump, canceller, filter, bias and window comparator, with the behavioural oscillator and divider fitted at the corner |
+| lock_typical_frequency, lock_frequency | at most 100 ppm | 20.9 | 27.1 | 36.4 | same settling run |
 | lock_check_count | 0 | 0 | 0 | 0 | loop bench, twenty cycles of the whole transistor deck from the 100 ps step |
-| lock_check_sign | 1 | 1 | 1 | 1 | same transistor run, against the drift of a pump-off run (corrections -143.4, -195.8 and -134.4 ps) |
-| model_agreement | at most 20 % | 10.49 | 14.18 | 5.37 | loop bench, the model bench's fit at the corner against the whole transistor deck (the twenty-cycle check) on the same 100 ps step; not from the clean-clone run: tt from the whole bench, ss against that run's check, ff against a check with the cold preset (`--checked`) |
-| spur, canceller on | at most -35 dBc | -73.48 | -74.95 | -74.34 | spur bench, whole transistor deck, eight cycles detrended |
-| spur_second, 500 MHz sideband, canceller on | at most -35 dBc | -71.13 | -67.63 | -66.43 | same run |
-| spur_locked | at most 20 ps | 1.07 | 7.74 | 2.48 | same run, largest phase error over the measured cycles |
+| lock_check_sign | 1 | 1 | 1 | 1 | same transistor run, against the drift of a pump-off run (corrections -136.5, -170.0 and -136.6 ps) |
+| model_agreement | at most 20 % | 11.70 | 16.75 | 5.69 | loop bench, the model bench's fit at the corner against the whole transistor deck (the twenty-cycle check) on the same 100 ps step, from the same start |
+| spur, canceller on | at most -35 dBc | -77.53 | -78.89 | -80.12 | spur bench, whole transistor deck, a lock run with the canceller on from the first S2, eight cycles detrended after two |
+| spur_second, 500 MHz sideband, canceller on | at most -35 dBc | -91.39 | -71.75 | -90.43 | same run |
+| spur_locked | at most 20 ps | 3.05 | 8.16 | 1.87 | same run, largest phase error over the measured cycles |
 | power, eight lanes loaded | at most 20 mW at tt | 3.29 | 2.69 | 4.03 | same run |
-| spur_cancel_gain (stretch) | at least 12 dB | 7.95 (missed) | 18.09 | 11.67 (missed) | same run, canceller off for eight cycles before it comes on |
-| spur_cancel_gain_worst (stretch) | at least 12 dB | 5.60 (missed) | 10.77 (missed) | 3.76 (missed) | same run, largest of the 250 and 500 MHz sidebands |
-| spur_crosscheck (stretch) | at most 3 dB | 0.29 | 2.63 | 1.87 | same run |
-| bandwidth_low | at least 6 MHz | 11.66 | 10.54 | 12.94 | model bench, model fitted to the blocks at the corner, N = 16 to 20 at the logic's codes |
-| bandwidth_high | at most 18 MHz | 11.89 | 10.81 | 13.50 | same |
-| peaking | at most 2 dB | 1.16 | 1.01 | 1.35 | same |
-| wake_time | at most 1000 ns | 444.5 | 516.7 | 376.4 | model bench, wake with the kept codes and the pump's start fitted from its wake deck |
-| wake_error | at most 100 ppm | 0.38 | 1.99 | 9.59 | same |
-| supply_jitter | at most 20 ps | 2.23 | 4.51 | 1.28 | model bench, fitted Ks, linear calculation |
-| random_jitter | at most 4 ps | 2.30 | 2.92 | 1.89 | noise bench, schematic estimate from charge-kick sensitivities and .noise |
-| random_jitter_stretch (stretch) | at most 3 ps | 2.30 | 2.92 | 1.89 | same |
+| spur_cancel_gain (stretch) | at least 12 dB | -4.73 (missed) | 12.53 | 14.27 | against a lock run in bypass beside it, from the same preset |
+| spur_cancel_gain_worst (stretch) | at least 12 dB | -4.73 (missed) | 5.40 (missed) | 14.27 | same two runs, largest of the 250 and 500 MHz sidebands |
+| spur_crosscheck (stretch) | at most 3 dB | 1.45 | 12.46 (missed) | 3.89 (missed) | canceller-on run |
+| bandwidth_low | at least 6 MHz | 11.99 | 10.73 | 13.36 | model bench, model fitted to the blocks at the corner, N = 16 to 20 at the logic's codes |
+| bandwidth_high | at most 18 MHz | 12.26 | 10.99 | 13.88 | same |
+| peaking | at most 2 dB | 1.14 | 1.00 | 1.32 | same |
+| wake_time | at most 1000 ns | 436.5 | 512.7 | 372.4 | model bench, wake with the kept codes and the pump's start fitted from its wake deck |
+| wake_error | at most 100 ppm | 0.44 | 0.74 | 11.29 | same |
+| supply_jitter | at most 20 ps | 2.09 | 4.57 | 1.10 | model bench, fitted Ks, linear calculation |
+| random_jitter | at most 4 ps | 2.28 | 2.91 | 1.88 | noise bench, schematic estimate from charge-kick sensitivities and .noise |
+| random_jitter_stretch (stretch) | at most 3 ps | 2.28 | 2.91 | 1.88 | same |
 | phase_spacing | at most 3 ps | 5.97 (missed) | 5.63 (missed) | 6.10 (missed) | spacing bench, schematic, 20 seeds of threshold mismatch, every seed tuned to 5.0 GHz (sigma 1.98, 1.99 and 2.14 ps) |
 | logic_failures, logic_cases, logic_reset | 0, at least 5, 0 | 0, 16, 0 | | | logic bench: RTL around the model through d_cosim, and the reset test in Icarus (tt only) |
 | slack_slow, slack_fast | at least 0 ps | 50.57, 22.71 | | | flow bench: the logic through the stock OpenROAD flow for asap7, routed, with a 5 % derate (no corners) |
@@ -76,9 +76,9 @@ regular reference edge. The transistor check starts from the settling run's 100 
 twenty reference cycles of the whole transistor deck in bypass. A short pump-off run at the check's
 own preset gives the open-loop drift, and check_sign_ok reads 1 only when the error's change less
 that drift opposes the starting error by at least a quarter of it and the error ends smaller
-(design review finding 22). In the clean-clone run the check went from 104.9 to -9.8 ps at tt
-against a drift of 1.44 ps a cycle, from 106.8 to -3.0 ps at ss against 4.30 ps, and from 108.1 to
--20.5 ps at ff against 0.29 ps, with the divider counting N in every cycle. `python3 -m tyrwake.loop
+(design review finding 22). In the clean-clone run the check went from 104.7 to -10.1 ps at tt
+against a drift of 1.09 ps a cycle, from 105.9 to -3.6 ps at ss against 3.02 ps, and from 108.2 to
+-20.6 ps at ff against 0.39 ps, with the divider counting N in every cycle. `python3 -m tyrwake.loop
 --check-only` runs the calibration, the probe and the check alone. The spur bench lays the presets again at the
 retuned vctrl, trims the ring's start to the first fdiv edge, and runs the loop in bypass and with
 the canceller on side by side from that start, each for two cycles and then eight measured ones,
@@ -94,7 +94,7 @@ below bypass at the three corners (`make bench-canceller`), and its g_c for a si
 fell from 0.975 to 0.859 at tt with the smaller hold plates (0.782 at ff).
 
 The loop bench uses the specification's two-run scheme, because the whole transistor deck costs
-about 10 to 12 s of CPU for each nanosecond at tt and the settling run needs 212 ns. Its second run is
+about 10 to 12 s of CPU for each nanosecond at tt and the settling run needs 207 ns after the step. Its second run is
 twenty reference cycles on the whole transistor deck from the same step, which prints the
 divider's count against N (check_count_error) and whether the loop corrects the phase error
 against the pump-off drift (check_sign_ok).
@@ -127,30 +127,33 @@ processes as it has cores, because on this machine an extra process only slows t
 copies of one oscillator deck took 12.3 s of CPU each and twelve took 14.0 s, for the same work done
 per second (one alone took 9.9 s).
 
-CPU of each bench at each corner in the clean-clone run at 45529bd (one core each, seconds,
-every run of the bench included, `os.wait4` on each ngspice process), on a machine that ran every
-bench at once:
+CPU of each bench at each corner in the clean-clone run at 47073cf (one core each, seconds, every
+run of the bench included, `os.wait4` on each ngspice process, from each bench's own CPU line), on a
+machine that ran every bench at once, set against the plan's budget by bench. The table is printed
+by `python3 -m tyrwake.datasheet --cpu --report build/signoff/tyrwake`.
 
-| Bench | tt | ss | ff | What takes it |
-|---|---|---|---|---|
-| bands, 64 oscillator runs | 171 | 185 | 157 | two chains of 32 runs |
-| noise | 290 | 266 | 382 | calibration, three kick transients, two rail-gain runs, .noise of the ring at 16 points, of the pump and the filter, the charge-path fit |
-| spacing | 386 | 312 | 389 | calibration and 20 seeds, each retuned to 5.0 GHz |
-| model | 241 | 236 | 280 | ring fit about 60, divider 16, pump 15, charge path 86 to 120, model runs about 60 |
-| loop | 1267 | 1280 | 2392 | calibration, probe, settling run 475 to 558, model comparison 80 to 128, transistor check with its drift run 631 to 1565 |
-| spur | 680 | 653 | 1133 | calibration, probe, one lock run of the whole deck 567 to 1004 |
-| logic | 907 | | | sixteen d_cosim cases (no corner) |
-| flow | 755 | | | the stock OpenROAD flow on the logic, 447 s of wall (no corner) |
+| Bench | ss | tt | ff | Total (s) | Budget (s) |
+|---|---|---|---|---|---|
+| bands | 214 | 187 | 170 | 572 | 600 |
+| noise | 288 | 328 | 345 | 961 | 900 |
+| spacing | 318 | 374 | 383 | 1,074 | 1,100 |
+| model | 258 | 259 | 430 | 946 | 900 |
+| loop | 1,441 | 1,457 | 3,027 | 5,925 | 4,200 |
+| spur | 714 | 749 | 1,214 | 2,677 | 2,200 |
+| logic | | 980 | | 980 | 800 |
+| flow | | 758 | | 758 | none |
+| faults (4) | | | | 1,946 | 1,200 |
+| Total | | | | 15,840 | 11,900 |
 
-The benches' own figures sum to 12,362 s (3.43 hours), and the four planted faults took 305 s of
-wall. The sign-off took 51.9 minutes for spec and 5.1 for faults on 8 cores, so it is still over
-the 30 minutes and 3 hours that it must fit, and cpu_budget stays in `signoff/pending`. Against
-the clean-clone run at 8c1a31d (6.65 hours of CPU in all, on a machine that also ran other work),
-the logic's flow fell from 1,854 to 755 s with the serial band comparison, and the spacing bench
-now ends at ff. The transistor check from the 100 ps step is the largest new cost, 1,565 s at ff
-under the tighter charge tolerance. The whole transistor deck's CPU for each simulated nanosecond,
-from the spur bench's lock run at tt, is 6.2 s in this run (592 s for 96 ns), against 12.1 s in the
-run at 8c1a31d on a more heavily loaded machine.
+The sign-off took 50.5 minutes for spec and 7.1 for faults on 8 cores, and 4.4 hours of CPU with the faults,
+so it is over the 30 minutes and 3 hours that it must fit, and cpu_budget stays in
+`signoff/pending`; a 2-core machine would need about 2.2 hours for the benches alone. The loop bench
+at ff sets the wall time: its transistor check runs at a charge tolerance of 1e-17 (1,901 s with its
+drift run, against 725 s at tt), because the divider's cell 2 steps the device model into NaN at the
+default (failure note "Whole deck stopped at ff"), and the model's fit inside the bench now measures
+the check's band at three points (about 210 s at tt and 390 s at ff). The settling run was cut to
+207 ns after the step. Against the run at 45529bd the loop bench grew by 985 s and the spur bench by
+211 s, the latter because each canceller mode has its own lock run from a trimmed start.
 
 ## What it needs
 

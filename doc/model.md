@@ -308,12 +308,19 @@ transistors, which cost 631 s of CPU at tt and 1,565 s at ff in the clean-clone 
 
 | Corner | agreement_pct (limit 20) | Model's drift at the preset, ps a cycle | Check's pump-off drift | Transistor check |
 |---|---|---|---|---|
+| tt | 11.70 | | 1.09 | the clean-clone sign-off run at 47073cf, loop bench |
+| ss | 16.75 | | 3.02 | the same run |
+| ff | 5.69 | | 0.39 | the same run |
 | tt | 10.49 | 1.38 | 1.44 | `python3 -m tyrwake.loop --corner tt --folder build/run/loop/tt`, the whole bench |
 | ss | 14.18 | 3.21 | 4.30 | the clean-clone run's check at 45529bd, through `--checked` |
 | ff | 5.37 | -2.04 | 0.43 | a check with the cold preset, `python3 -m tyrwake.loop --corner ff --folder build/run/loop/ff --runs 1 --check-only`, through `--checked` |
 | ff | 17.49 | -2.09 | 0.29 | the clean-clone run's check at 45529bd, through `--checked` |
 
-Every figure is the model against schematic transistors, N = 20, with the band and code of the
+The first three rows are the sign-off's figures; the rest are the development runs that led to them.
+Between those runs and the sign-off run the canceller's plates changed (A and C 25 fF, B 100 fF)
+and the cold preset's transient took a 10 ps first step. The check's pump-off drift at tt moved
+from 1.44 to 1.09 ps a cycle with them, and its cause was not traced. Every figure is the model
+against schematic transistors, N = 20, with the band and code of the
 loop bench's calibration (11 and 23 at tt, 3 and 25 at ss, 20 and 22 at ff). The fit at tt gave
 Kvco 1.266 GHz/V across band 11 (1.356 GHz/V at the calibration's point), Ks 1.198 GHz/V, Icp*R
 0.693 V at code 23 with a pulse efficiency of 0.932, g_c 1.065, no carry, a share of 0.504 in S2,
@@ -339,9 +346,10 @@ came to 5.37 %. The ring deck at ff then takes 239 s of CPU against 75 s.
 
 ![Model and whole transistor deck after the 100 ps step at tt](plots/agreement_tt.png)
 
-The plot is from the whole loop bench at tt (`python3 -m tyrwake.loop --corner tt --folder
-build/run/loop/tt --runs 1 --agreement-plot doc/plots/agreement_tt.png`), the model fitted at tt
-against the whole transistor deck, schematic, agreement_pct 10.49 %.
+The plot is the model fitted at tt against the transistor check of the clean-clone sign-off run at
+47073cf (`python3 -m tyrwake.loop --corner tt --checked FOLDER --agreement-plot
+doc/plots/agreement_tt.png`, FOLDER that run's loop/tt/check), model against schematic,
+agreement_pct 11.70 % as in the sign-off.
 
 ## What was not run
 
