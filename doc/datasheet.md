@@ -121,11 +121,11 @@ netlist the benches read, for the rows the model judges too. Stretch rows gate n
 | range_low | at most 4.0 GHz | 2.1739 | 2.9192 | 3.8788 | 0.121 GHz | met on the schematic | bands bench, all 32 bands at 0.3 and 0.7 vdd | schematic |
 | range_high | at least 5.0 GHz | 6.0411 | 7.7861 | 9.7839 | 1.041 GHz | met on the schematic | bands bench, all 32 bands at 0.3 and 0.7 vdd | schematic |
 | band_overlap | at least 15 % | 23.13 | 54.28 | 68.98 | 8.13 % | met on the schematic | bands bench, all 32 bands at 0.3 and 0.7 vdd | schematic |
-| spur | at most -35 dBc | -78.886 | -77.53 | -80.118 | 42.53 dBc | met on the schematic | spur bench, whole transistor deck started in lock, canceller on, eight cycles detrended | schematic |
+| spur | at most -35 dBc | -78.886 | -77.53 | -80.118 | 42.53 dBc | met on the schematic | spur bench, whole transistor deck started in lock, canceller on from the first S2, eight cycles detrended after two | schematic |
 | spur_locked | at most 20 ps | 8.155 | 3.053 | 1.87 | 11.845 ps | met on the schematic | spur bench, the same run's largest phase error over its measured cycles | schematic |
 | spur_second | at most -35 dBc | -71.754 | -91.391 | -90.427 | 36.754 dBc | met on the schematic | spur bench, the same run | schematic |
 | power | at most 20 mW |  | 3.2943 |  | 16.706 mW | met on the schematic | spur bench, the same run, eight lanes loaded | schematic |
-| spur_cancel_gain (stretch) | at least 12 dB | 12.531 | -4.731 (missed) | 14.268 | -16.731 dB | missed on the schematic (stretch) | spur bench, eight cycles with the canceller off before it comes on | schematic |
+| spur_cancel_gain (stretch) | at least 12 dB | 12.531 | -4.731 (missed) | 14.268 | -16.731 dB | missed on the schematic (stretch) | spur bench, against a lock run in bypass beside it from the same start | schematic |
 | spur_cancel_gain_worst (stretch) | at least 12 dB | 5.398 (missed) | -4.731 (missed) | 14.268 | -16.731 dB | missed on the schematic (stretch) | spur bench, the same runs, largest of the 250 and 500 MHz sidebands | schematic |
 | spur_crosscheck (stretch) | at most 3 dB | 12.456 (missed) | 1.446 | 3.889 (missed) | -9.456 dB | missed on the schematic (stretch) | spur bench, control-line estimate against the output zero crossings | schematic |
 | random_jitter | at most 4 ps | 2.9091 | 2.2799 | 1.8751 | 1.091 ps | met on the schematic | noise bench, estimate from charge-kick sensitivities and .noise | schematic estimate |
@@ -143,7 +143,7 @@ netlist the benches read, for the rows the model judges too. Stretch rows gate n
 | lock_frequency | at most 100 ppm | 27.0902 | 20.9388 | 36.4276 | 63.572 ppm | met on the schematic | loop bench, settling run with the behavioural oscillator and divider | schematic |
 | lock_check_count | at most 0 | 0 | 0 | 0 | 0 | met on the schematic | loop bench, twenty cycles of the whole transistor deck from the 100 ps step | schematic |
 | lock_check_sign | at least 1 | 1 | 1 | 1 | 0 | met on the schematic | loop bench, the same transistor run against the drift of a pump-off run | schematic |
-| model_agreement | at most 20 % | 16.7541 | 11.7012 | 5.69327 | 3.246 % | met on the schematic | loop bench, model fitted at the corner against the settling run on the same step | model against schematic |
+| model_agreement | at most 20 % | 16.7541 | 11.7012 | 5.69327 | 3.246 % | met on the schematic | loop bench, the model bench's fit at the corner against the twenty-cycle whole transistor check, same step and start | model against schematic |
 | logic_failures | at most 0 |  | 0 |  | 0 | met | logic bench, RTL around the model through d_cosim | RTL |
 | logic_cases | at least 5 |  | 16 |  | 11 | met | logic bench, RTL around the model through d_cosim | RTL |
 | logic_reset | at most 0 |  | 0 |  | 0 | met | logic bench, reset test in Icarus | RTL |
