@@ -41,7 +41,7 @@ def test_parallel_keeps_the_order_and_runs_side_by_side(tmp_path):
 
 
 def test_parallel_adds_the_tasks_cpu_to_the_caller(tmp_path, monkeypatch):
-    monkeypatch.setattr(spice, "machine_full", lambda count: False)
+    monkeypatch.setattr(spice, "machine_full", lambda count, cores=None: False)
     before = spice.cpu_seconds()
     results = spice.parallel(lambda: spice.call(BUSY, tmp_path)[2],
                              lambda: spice.call(BUSY, tmp_path)[2])
@@ -72,8 +72,8 @@ def test_a_transient_that_ends_early_is_an_error():
 
 def test_a_run_beside_waits_for_a_free_core_and_a_chain_run_does_not(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "CORES", tmp_path)
-    monkeypatch.setattr(spice, "core_count", lambda: 1)
-    monkeypatch.setattr(spice, "machine_full", lambda count: False)
+    monkeypatch.setattr(spice, "cpu_set", lambda: [0])
+    monkeypatch.setattr(spice, "machine_full", lambda count, cores=None: False)
     order = []
 
     def beside():
@@ -99,7 +99,7 @@ def test_a_run_beside_waits_while_the_machine_is_full_and_then_runs(tmp_path, mo
     monkeypatch.setattr(spice.time, "sleep", lambda seconds: None)
     polls = []
 
-    def full(count):
+    def full(count, cores=None):
         polls.append(count)
         return len(polls) < 3
 
@@ -111,7 +111,7 @@ def test_a_run_beside_waits_while_the_machine_is_full_and_then_runs(tmp_path, mo
         assert len(polls) == 3
         # a machine that stays full holds the run up for CORE_WAITS polls only
         polls.clear()
-        monkeypatch.setattr(spice, "machine_full", lambda count: polls.append(count) or True)
+        monkeypatch.setattr(spice, "machine_full", lambda count, cores=None: polls.append(count) or True)
         with spice.core():
             pass
         assert len(polls) == 3
@@ -119,20 +119,36 @@ def test_a_run_beside_waits_while_the_machine_is_full_and_then_runs(tmp_path, mo
         spice._usage.beside = False
 
 
-def test_machine_full_reads_the_running_count(tmp_path, monkeypatch):
-    loadavg = tmp_path / "loadavg"
-    real_path = spice.pathlib.Path
-    monkeypatch.setattr(spice.pathlib, "Path",
-                        lambda name: loadavg if name == "/proc/loadavg" else real_path(name))
-    loadavg.write_text("11.12 7.80 6.50 12/231 28664\n")
-    assert spice.machine_full(8) and spice.machine_full(11) and not spice.machine_full(12)
-    loadavg.write_text("garbled\n")
-    assert not spice.machine_full(1)
+def stat_line(pid, state, processor, name="ngspice"):
+    # pid (comm) state, then fields 4 to 38, then the processor it last ran on
+    return f"{pid} ({name}) {state} " + " ".join(["0"] * 35) + f" {processor} 0 0\n"
+
+
+def test_machine_full_counts_running_processes_on_its_own_cores(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "PROC", tmp_path)
+    rows = [(101, "R", 2), (102, "R", 3), (103, "S", 2), (104, "R", 5), (105, "R", 2, "a b) R")]
+    for row in rows:
+        (tmp_path / str(row[0])).mkdir()
+        (tmp_path / str(row[0]) / "stat").write_text(stat_line(*row))
+    (tmp_path / "loadavg").write_text("1.0 1.0 1.0 9/200 1\n")
+    (tmp_path / "106").mkdir()
+    (tmp_path / "106" / "stat").write_text("garbled\n")
+    # 101, 102 and 105 run on cores 2 and 3; 103 sleeps and 104 runs elsewhere
+    assert spice.machine_full(3, [2, 3]) and not spice.machine_full(4, [2, 3])
+    assert spice.machine_full(1, [5]) and not spice.machine_full(2, [5])
+    assert not spice.machine_full(1, [0, 1])
+
+
+def test_core_locks_are_named_by_the_cores_of_the_cpu_set(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "CORES", tmp_path)
+    monkeypatch.setattr(spice, "cpu_set", lambda: [6])
+    with spice.core():
+        assert (tmp_path / "cpu6").exists()
 
 
 def test_limited_runs_go_one_at_a_time_and_do_not_wait_for_the_machine(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "CORES", tmp_path)
-    monkeypatch.setattr(spice, "machine_full", lambda count: True)
+    monkeypatch.setattr(spice, "machine_full", lambda count, cores=None: True)
     sleeper = [sys.executable, "-c", "import time; time.sleep(0.3)"]
     spice.limit_runs(1)
     try:

@@ -86,22 +86,52 @@ def cpu_seconds():
 
 
 # One lock file for each core, shared by every bench on the machine (signoff runs several at once,
-# and the faults run copies of the project). A run of a bench's own chain takes a free core if
-# there is one and runs anyway if there is none. A run beside it (see parallel) waits until it
-# holds a core and the machine runs fewer processes than it has cores. So the runs beside a chain
-# fill cores that would idle, and do not add to a full machine, where an extra process only
+# and the faults run copies of the project), named by the core's number so that processes held to
+# different cores (taskset) never contend. A run of a bench's own chain takes a free core of its CPU
+# set if there is one and runs anyway if there is none. A run beside it (see parallel) waits until
+# it holds a core and its CPU set runs fewer processes than it has cores. So the runs beside a
+# chain fill cores that would idle, and do not add to a full machine, where an extra process only
 # slows the others: eight copies of one deck on this 8-core machine took 12.3 s of CPU each and
 # twelve took 14.0 s, for the same work per second.
 CORES = pathlib.Path(tempfile.gettempdir()) / f"tyrwake-cores-{os.getuid()}"
+PROC = pathlib.Path("/proc")
 
 
-def machine_full(count):
-    """True when at least count processes other than this one are running now."""
+def cpu_set():
+    """The cores this process may run on, which a CPU set or taskset can narrow."""
     try:
-        running = int(pathlib.Path("/proc/loadavg").read_text().split()[3].split("/")[0])
-    except (OSError, ValueError, IndexError):
+        return sorted(os.sched_getaffinity(0))
+    except AttributeError:
+        return list(range(os.cpu_count() or 1))
+
+
+def core_count():
+    return len(cpu_set())
+
+
+def machine_full(count, cores=None):
+    """True when at least count other processes are running on this process's cores now.
+
+    A process counts when its state is R and the core it last ran on is one of ours, so work held
+    to other cores does not hold up a bench.
+    """
+    cores = set(cpu_set() if cores is None else cores)
+    running = 0
+    try:
+        entries = list(PROC.iterdir())
+    except OSError:
         return False
-    return running - 1 >= count
+    for entry in entries:
+        if not entry.name.isdigit() or int(entry.name) == os.getpid():
+            continue
+        try:
+            text = (entry / "stat").read_text()
+            fields = text[text.rindex(")") + 2:].split()
+            if fields[0] == "R" and int(fields[36]) in cores:
+                running += 1
+        except (OSError, ValueError, IndexError):
+            continue
+    return running >= count
 
 
 # A run beside a chain waits for a core at most this many times a quarter second (30 minutes)
@@ -111,29 +141,22 @@ def machine_full(count):
 CORE_WAITS = 7200
 
 
-def core_count():
-    """Cores this process may run on, which a CPU set or taskset can make fewer than the machine's."""
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1
-
-
 @contextlib.contextmanager
 def core():
-    """Hold one of the machine's cores for a run; see CORES."""
+    """Hold one of this process's cores for a run; see CORES."""
     CORES.mkdir(exist_ok=True)
-    count = core_count()
+    cores = cpu_set()
+    count = len(cores)
     first = os.getpid() % count
     for _ in range(CORE_WAITS):
         for index in range(count):
-            handle = open(CORES / f"core{(first + index) % count}", "a")
+            handle = open(CORES / f"cpu{cores[(first + index) % count]}", "a")
             try:
                 fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
             except BlockingIOError:
                 handle.close()
                 continue
-            if getattr(_usage, "beside", False) and _runs is None and machine_full(count):
+            if getattr(_usage, "beside", False) and _runs is None and machine_full(count, cores):
                 handle.close()
                 break
             try:
