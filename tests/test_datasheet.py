@@ -133,10 +133,40 @@ def test_cpu_table_sums_corners_and_faults_against_the_budget():
     logs = datasheet.read_logs(CASE / "report")
     faults = datasheet.fault_cpu(CASE / "report")
     text = datasheet.cpu_table(logs, faults)
-    assert line_of(text, "bands") == "| bands | 100 | 90 | 80 | 270 | 600 |"
-    assert line_of(text, "logic") == "| logic |  | 12 |  | 12 | 800 |"
-    assert line_of(text, "faults (1)") == "| faults (1) |  |  |  | 30 | 1,200 |"
-    assert line_of(text, "Total") == "| Total |  |  |  | 312 | 11,900 |"
+    assert line_of(text, "bands") == "| bands | 100 | 90 | 80 | 270 | 300 |"
+    assert line_of(text, "logic") == "| logic |  | 12 |  | 12 | 900 |"
+    assert line_of(text, "faults (1)") == "| faults (1) |  |  |  | 30 | 1,150 |"
+    assert line_of(text, "Total") == "| Total |  |  |  | 312 | 11,250 |"
+
+
+def test_cpu_table_puts_each_bench_s_device_lines_beside_it():
+    logs = datasheet.read_logs(CASE / "report")
+    text = datasheet.cpu_table(logs, datasheet.fault_cpu(CASE / "report"), {"bands": 1234})
+    assert line_of(text, "bands") == "| bands | 1,234 | 100 | 90 | 80 | 270 | 300 |"
+    assert line_of(text, "logic") == "| logic |  |  | 12 |  | 12 | 900 |"
+    assert line_of(text, "Total") == "| Total |  |  |  |  | 312 | 11,250 |"
+
+
+def test_device_lines_expand_each_instance_and_count_an_m_line_once():
+    deck = """title
+.subckt inv a y vdd vss
+Np y a vdd vdd pmos_lvt nfin=2 m=4 $ one line
+Nn y a vss vss
++ nmos_lvt nfin=2
+.ends inv
+.subckt pair a y vdd vss
+xi1 a b vdd vss inv
+xi2 b y vdd vss inv
+Cw b vss 1f
+.ends pair
+* Nfake in a comment
+xtop in out vdd 0 pair
+Nalone out in 0 0 nmos_lvt
+.end
+"""
+    assert datasheet.device_lines(deck) == 5
+    # a cell named by no instance counts nothing
+    assert datasheet.device_lines(deck.replace("xtop in out vdd 0 pair", "")) == 1
 
 
 # pins and registers

@@ -79,9 +79,10 @@ LOOP_FIGURES = [
     ("spacing", "sigma_ps", "Spacing error sigma over the seeds (ps)", "spacing bench"),
 ]
 
-# the plan's CPU budget by bench, "After the logic and corners" (s)
-BUDGET = {"bands": 600, "noise": 900, "spacing": 1100, "model": 900, "loop": 4200, "spur": 2200,
-          "logic": 800, "faults": 1200}
+# the plan's CPU budget by bench on two cores, "After the ring, evidence and logic" (s); the
+# spacing bench's is for four times the ring's inverters, and the loop bench's for its single run
+BUDGET = {"bands": 300, "noise": 650, "spacing": 1900, "model": 600, "loop": 3400, "spur": 1600,
+          "logic": 900, "flow": 750, "faults": 1150}
 BENCHES = ("bands", "noise", "spacing", "model", "loop", "spur", "logic", "flow")
 
 # plot name pattern, the run that draws it, and the sources it shows
@@ -384,9 +385,59 @@ def drift_block(logs):
     return first + "\n\nEach condition the model bench held a kept band at:\n\n" + second
 
 
-def cpu_table(logs, faults=None):
-    """CPU of each bench and corner against the plan's budget, for the datasheet and the README."""
-    lines, total = [], 0.0
+def device_lines(text):
+    """Device lines a deck simulates: its top level's N lines, with each instance's cell expanded.
+
+    A line with m=k counts once, as ngspice evaluates it once.
+    """
+    joined = re.sub(r"\n\+", " ", text)
+    cells, top, current = {}, [], None
+    for line in joined.splitlines():
+        tokens = line.split("$")[0].split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        word = tokens[0].lower()
+        if word == ".subckt":
+            current = cells.setdefault(tokens[1].lower(), [])
+        elif word == ".ends":
+            current = None
+        else:
+            (top if current is None else current).append(tokens)
+
+    def count(lines, seen=()):
+        total = 0
+        for tokens in lines:
+            first = tokens[0][0].lower()
+            if first == "n":
+                total += 1
+            elif first == "x":
+                name = [token for token in tokens[1:] if "=" not in token][-1].lower()
+                if name in cells and name not in seen:
+                    total += count(cells[name], seen + (name,))
+        return total
+
+    return count(top)
+
+
+def bench_lines(report):
+    """Device lines of each bench's largest deck in a report folder, by bench."""
+    found = {}
+    for deck in (report / "spec").glob("*/*/**/*.sp"):
+        bench = deck.relative_to(report / "spec").parts[0]
+        try:
+            lines = device_lines(deck.read_text(errors="replace"))
+        except (OSError, IndexError):
+            continue
+        found[bench] = max(found.get(bench, 0), lines)
+    return found
+
+
+def cpu_table(logs, faults=None, lines=None):
+    """CPU of each bench and corner against the plan's budget, for the datasheet and the README.
+
+    lines, when given, holds each bench's device lines (bench_lines), printed beside its CPU.
+    """
+    rows, total = [], 0.0
     for bench in BENCHES:
         cells, sum_bench = [], 0.0
         for corner in CORNERS:
@@ -398,17 +449,25 @@ def cpu_table(logs, faults=None):
             sum_bench += seconds
         total += sum_bench
         budget = thousands(BUDGET[bench]) if bench in BUDGET else "none"
-        lines.append([bench, *cells, thousands(sum_bench), budget])
+        row = [bench, *cells, thousands(sum_bench), budget]
+        if lines is not None:
+            row.insert(1, thousands(lines[bench]) if bench in lines else "")
+        rows.append(row)
+    blank = [""] if lines is not None else []
     if faults is not None:
         known = [seconds for seconds in faults.values() if seconds is not None]
         total += sum(known)
-        lines.append([f"faults ({len(faults)})", "", "", "", thousands(sum(known)), thousands(BUDGET["faults"])])
-    lines.append(["Total", "", "", "", thousands(total), thousands(sum(BUDGET.values()))])
-    return table(["Bench", "ss", "tt", "ff", "Total (s)", "Budget (s)"], lines)
+        rows.append([f"faults ({len(faults)})", *blank, "", "", "", thousands(sum(known)),
+                     thousands(BUDGET["faults"])])
+    rows.append(["Total", *blank, "", "", "", thousands(total), thousands(sum(BUDGET.values()))])
+    head = ["Bench", "ss", "tt", "ff", "Total (s)", "Budget (s)"]
+    if lines is not None:
+        head.insert(1, "Device lines")
+    return table(head, rows)
 
 
 def cpu_block(report, logs, faults, summary):
-    lines = [cpu_table(logs, faults), ""]
+    lines = [cpu_table(logs, faults, bench_lines(report)), ""]
     missing = [f"{bench} at {corner}" for bench in BENCHES for corner in CORNERS
                if (bench, corner) in logs and logs[bench, corner].get("cpu") is None]
     if missing:
@@ -735,7 +794,7 @@ def main(argv=None):
         return 1
     try:
         if args.cpu:
-            print(cpu_table(read_logs(report), fault_cpu(report)))
+            print(cpu_table(read_logs(report), fault_cpu(report), bench_lines(report)))
             return 0
         output = pathlib.Path(args.output)
         text = build(report, output.read_text(), commit=args.commit)
