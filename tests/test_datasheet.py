@@ -169,6 +169,15 @@ Nalone out in 0 0 nmos_lvt
     assert datasheet.device_lines(deck.replace("xtop in out vdd 0 pair", "")) == 1
 
 
+def test_device_lines_read_the_cells_a_deck_includes(tmp_path):
+    (tmp_path / "ip").mkdir()
+    (tmp_path / "ip" / "inv.sp").write_text(".subckt inv a y vdd vss\nNp y a vdd vdd pmos_lvt m=2\n"
+                                            "Nn y a vss vss nmos_lvt\n.ends inv\n")
+    deck = "title\n.include ip/inv.sp\n.include corner.inc\nx1 a b vdd 0 inv\nx2 b c vdd 0 inv\n.end\n"
+    assert datasheet.device_lines(deck, tmp_path) == 4
+    assert datasheet.device_lines(deck) == 0
+
+
 # pins and registers
 
 def test_pins_group_buses_and_flag_undescribed_ones(root):

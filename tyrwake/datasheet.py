@@ -385,12 +385,18 @@ def drift_block(logs):
     return first + "\n\nEach condition the model bench held a kept band at:\n\n" + second
 
 
-def device_lines(text):
+def device_lines(text, folder=None):
     """Device lines a deck simulates: its top level's N lines, with each instance's cell expanded.
 
-    A line with m=k counts once, as ngspice evaluates it once.
+    A line with m=k counts once, as ngspice evaluates it once. Files that the deck includes are
+    read from folder, where one is given and the file is there.
     """
     joined = re.sub(r"\n\+", " ", text)
+    if folder is not None:
+        def included(match):
+            path = pathlib.Path(folder) / match[1].strip("'\"")
+            return path.read_text(errors="replace") if path.suffix == ".sp" and path.is_file() else ""
+        joined = re.sub(r"(?im)^\.inc(?:lude)?\s+(\S+)[^\n]*$", included, joined)
     cells, top, current = {}, [], None
     for line in joined.splitlines():
         tokens = line.split("$")[0].split()
@@ -425,7 +431,7 @@ def bench_lines(report):
     for deck in (report / "spec").glob("*/*/**/*.sp"):
         bench = deck.relative_to(report / "spec").parts[0]
         try:
-            lines = device_lines(deck.read_text(errors="replace"))
+            lines = device_lines(deck.read_text(errors="replace"), deck.parent)
         except (OSError, IndexError):
             continue
         found[bench] = max(found.get(bench, 0), lines)
