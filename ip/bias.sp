@@ -9,10 +9,7 @@ Nenn enb en vss vss nmos_rvt nfin=1 $ static control
 Ncp1 ngate pgate vdd vdd pmos_lvt nfin=1 $ half the output mirror
 Ncn1 ngate ngate vss vss nmos_lvt nfin=1 $ unit device of the 4:1 ratio
 Ncp2 pgate pgate vdd vdd pmos_lvt nfin=1 $ half the output mirror
-Ncn2a pgate ngate source vss nmos_lvt nfin=1 $ four repeated units for the ratio
-Ncn2b pgate ngate source vss nmos_lvt nfin=1 $ four repeated units for the ratio
-Ncn2c pgate ngate source vss nmos_lvt nfin=1 $ four repeated units for the ratio
-Ncn2d pgate ngate source vss nmos_lvt nfin=1 $ four repeated units for the ratio
+Ncn2 pgate ngate source vss nmos_lvt nfin=1 m=4 $ four repeated units for the ratio
 R1 source vss {14k*rscale}
 
 * outputs, twice the core current

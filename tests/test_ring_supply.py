@@ -128,9 +128,9 @@ def test_meters_go_into_the_feeds_and_under_rw():
     assert lines[0][:2] == [".subckt", "ring_terms"]
     assert lines[-1] == [".ends", "ring_terms"]
     assert sorted(tokens[0] for tokens in lines if tokens[1] == "rail_fixed") == \
-        ["Nrc1", "Nrc2", "Nrc3", "Nrc4", "vfixed"]
+        ["Nrc", "vfixed"]
     assert sorted(tokens[0] for tokens in lines if tokens[1] == "rail_control") == \
-        ["Nco1", "Nco2", "Nco3", "Nco4", "vcontrol"]
+        ["Nco", "vcontrol"]
     assert ["Rw", "ws_meter", "vss"] == [tokens for tokens in lines if tokens[0] == "Rw"][0][:3]
     assert ["vwidlar", "ws", "ws_meter", "0"] in lines
 
