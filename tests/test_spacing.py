@@ -235,6 +235,107 @@ def test_a_nested_instance_or_a_set_offset_fails():
         spacing.with_offsets(DECK, preset, np.random.default_rng(1), ("load",))
 
 
+# merged lines, unrolled for their offsets
+
+STACKED = (".subckt stage a y vdd vss\n"
+           "Np y a vdd vdd pmos_rvt nfin=2 m=2 $ pull-up\n"
+           "Nna y a mid vss nmos_rvt nfin=2 m=2 $ series pair\n"
+           "Nnb mid a vss vss nmos_rvt nfin=2 m=2\n"
+           "Nk y vss vss vss nmos_rvt nfin=1\n"
+           ".ends stage\n")
+
+
+def devices(text):
+    return [line.split("$")[0].split() for line in text.splitlines() if spacing.DEVICE.match(line)]
+
+
+def test_a_stack_unrolls_a_pair_at_a_time_and_a_plain_line_in_place():
+    lines = devices(spacing.unrolled(STACKED))
+    assert [tokens[0] for tokens in lines] == ["Np_1", "Np_2", "Nna_1", "Nnb_1", "Nna_2", "Nnb_2",
+                                              "Nk"]
+    assert lines[2][1:5] == ["y", "a", "mid", "vss"] and lines[3][1:5] == ["mid", "a", "vss", "vss"]
+    assert lines[4][1:5] == ["y", "a", "mid_2", "vss"] and lines[5][1:5] == ["mid_2", "a", "vss", "vss"]
+    assert not any(token.lower().startswith("m=") for tokens in lines for token in tokens)
+    assert "$ pull-up" in spacing.unrolled(STACKED)
+
+
+def test_lines_joined_only_at_a_port_are_no_stack():
+    cell = (".subckt drive a y vdd vss\nNn y a vss vss nmos_rvt nfin=1 m=2\n"
+            "Np y a vdd vdd pmos_rvt nfin=1 m=2\n.ends drive\n")
+    assert [tokens[0] for tokens in devices(spacing.unrolled(cell))] == ["Nn_1", "Nn_2", "Np_1", "Np_2"]
+
+
+def test_every_device_of_an_m_line_gets_its_own_draw():
+    cells = {"stage": STACKED}
+    deck = "title\nx1 a b vdd 0 stage\nx2 b c vdd 0 stage\n"
+    _, copies = spacing.with_offsets(deck, cells, np.random.default_rng(5), ("stage",))
+    draws = offsets(copies)
+    assert len(draws) == 2 * (2 + 2 + 2 + 1)
+    assert len(set(draws)) == len(draws)
+    assert draws == pytest.approx(np.random.default_rng(5).standard_normal(len(draws)), abs=1e-6)
+
+    pair = ".subckt pair a b vss\nNa a b vss vss nmos_rvt nfin=1 m=2\nNb b a vss vss nmos_rvt nfin=1 m=2\n.ends pair\n"
+    _, copies = spacing.with_offsets("title\nxp a b 0 pair\n", {"pair": pair},
+                                     np.random.default_rng(1), ("pair",))
+    assert len(set(offsets(copies))) == 4
+
+
+@pytest.mark.parametrize("cell", ["ring", "buffer", "bias"])
+def test_the_offsets_of_a_block_count_its_devices(cell):
+    text = (spice.ROOT / "ip" / f"{cell}.sp").read_text()
+    merged = sum(spacing.device_parts(line)[1] for line in text.splitlines()
+                 if spacing.DEVICE.match(line))
+    copy = spacing.offset_copy(text, cell, f"{cell}_x1", np.random.default_rng(2))
+    assert copy.count("delvtrand=") == merged
+    assert len(devices(copy)) == merged
+
+
+def test_a_multiplier_that_is_no_count_fails():
+    with pytest.raises(ValueError, match="whole number"):
+        spacing.unrolled(".subckt c a vss\nNa a a vss vss nmos_rvt nfin=1 m={k}\n.ends c\n")
+
+
+RING_DECK = """unrolled ring against its m lines
+.include {models}
+.include cells.inc
+.param vt_sigma=0
+.temp 25
+.options method=trap
+vdd vdd 0 0.7
+x1 p0 p1 vdd 0 {cell}_x1
+x2 p1 p2 vdd 0 {cell}_x2
+x3 p2 p3 vdd 0 {cell}_x3
+x4 p3 p4 vdd 0 {cell}_x4
+x5 p4 p0 vdd 0 {cell}_x5
+.ic v(p0)=0 v(p1)=0.7 v(p2)=0 v(p3)=0.7 v(p4)=0
+.control
+tran 0.5p 500p uic
+meas tran period trig v(p0) val=0.35 rise=3 targ v(p0) val=0.35 rise=5
+echo "period = $&period"
+echo run_complete
+.endc
+.end
+"""
+
+
+def test_an_unrolled_ring_without_offsets_runs_as_its_m_lines(tmp_path):
+    periods = {}
+    for kind in ("merged", "unrolled"):
+        folder = spice.prepare(tmp_path / kind)
+        if kind == "merged":
+            cells = "".join(STACKED.replace("stage", f"stage_x{k}") for k in range(1, 6))
+        else:
+            cells = "".join(spacing.offset_copy(STACKED, "stage", f"stage_x{k}",
+                                                np.random.default_rng(k)) for k in range(1, 6))
+            assert cells.count("delvtrand=") == 5 * 7
+        (folder / "cells.inc").write_text(cells)
+        (folder / "ring.sp").write_text(RING_DECK.format(models=spice.MODELS / "7nm_TT.pm",
+                                                         cell="stage"))
+        periods[kind] = spice.figures(spice.run("ring.sp", folder))["period"]
+    assert 20e-12 < periods["merged"] < 200e-12
+    assert periods["unrolled"] == periods["merged"]
+
+
 def test_the_header_must_give_vt_sigma(monkeypatch):
     monkeypatch.delenv("SIGNOFF_VT_SIGMA", raising=False)
     assert spacing.sigma_in(".param vt_sigma=0.015\n") == ".param vt_sigma=0.015\n"

@@ -229,6 +229,83 @@ def group_table(results):
 
 # deck
 
+MULTIPLIER = re.compile(r"(?i)^m=(\S+)$")
+
+
+def device_parts(line):
+    """A transistor line's tokens without its m, its m, and its comment."""
+    device, _, comment = line.partition("$")
+    tokens, count = [], 1
+    for token in device.split():
+        found = MULTIPLIER.match(token)
+        if not found:
+            tokens.append(token)
+            continue
+        if not found.group(1).isdigit() or int(found.group(1)) < 1:
+            raise ValueError(f"{tokens[0]}: m must be a whole number of devices, got {token}")
+        count = int(found.group(1))
+    return tokens, count, comment
+
+
+def unrolled(text):
+    """A cell with each m=k transistor line written out as k lines, one for each device.
+
+    Each device needs its own offset. The copies keep the cell's old order of device lines, so
+    a seed's draws fall on the same devices as before the lines were merged. Consecutive m=k
+    lines joined by an inner node that no other transistor touches form a series stack, which
+    unrolls a stack at a time (a1, b1, a2, b2), each copy on its own inner node (xe, xe_2).
+    Other lines unroll in place.
+    """
+    lines = text.splitlines()
+    parts = {index: device_parts(line) for index, line in enumerate(lines) if DEVICE.match(line)}
+    users = {}
+    for tokens, _, _ in parts.values():
+        for node in set(tokens[1:5]):
+            users[node] = users.get(node, 0) + 1
+    names = {token for line in lines for token in line.split("$")[0].split()[1:]}
+    ports = set()
+    for line in lines:
+        if re.match(r"(?i)^\.subckt\s", line):
+            ports.update(line.split()[2:])
+
+    def inner(first, second):
+        shared = {first[1], first[3]} & {second[1], second[3]}
+        return sorted(node for node in shared if users.get(node) == 2 and node not in ports)
+
+    out, index = [], 0
+    while index < len(lines):
+        if index not in parts or parts[index][1] == 1:
+            line = lines[index]
+            if index in parts and any(MULTIPLIER.match(token) for token in line.split("$")[0].split()):
+                tokens, _, comment = parts[index]
+                line = " ".join(tokens) + (f" ${comment}" if comment else "")
+            out.append(line)
+            index += 1
+            continue
+
+        stack, nodes = [index], set()
+        count = parts[index][1]
+        while stack[-1] + 1 in parts and parts[stack[-1] + 1][1] == count:
+            joined = inner(parts[stack[-1]][0], parts[stack[-1] + 1][0])
+            if not joined:
+                break
+            nodes.update(joined)
+            stack.append(stack[-1] + 1)
+
+        for copy in range(1, count + 1):
+            rename = {node: node if copy == 1 else f"{node}_{copy}" for node in nodes}
+            for member in stack:
+                tokens, _, comment = parts[member]
+                if copy > 1 and any(rename[node] in names for node in nodes):
+                    raise ValueError(f"{tokens[0]}: node {nodes} copies clash with the cell's own")
+                tokens = [f"{tokens[0]}_{copy}"] + [rename.get(node, node) for node in tokens[1:5]] \
+                    + tokens[5:]
+                line = " ".join(tokens)
+                out.append(line + (f" ${comment}" if comment and copy == 1 else ""))
+        index = stack[-1] + 1
+    return "\n".join(out) + "\n"
+
+
 def with_offsets(deck, cells, rng, blocks=BLOCKS, select=None):
     """The deck and its cells with every cell instance on a copy of its own.
 
@@ -260,10 +337,11 @@ def with_offsets(deck, cells, rng, blocks=BLOCKS, select=None):
 def offset_copy(text, cell, name, rng, keep=True):
     """A cell renamed, with a threshold offset on each transistor line that keep allows.
 
-    keep is a truth value for the whole cell or a test of a transistor line's tokens.
+    keep is a truth value for the whole cell or a test of a transistor line's tokens. Each
+    m=k line is unrolled first, so every device takes a draw of its own.
     """
     out = []
-    for line in text.splitlines():
+    for line in unrolled(text).splitlines():
         if re.match(rf"(?i)^\.subckt\s+{cell}\b", line):
             line = re.sub(rf"(?i)^(\.subckt\s+){cell}\b", rf"\g<1>{name}", line)
         elif re.match(rf"(?i)^\.ends\b", line):
