@@ -466,7 +466,7 @@ def main(argv=None):
           f"{phases[PARTS_POINT]:.3f}), share of its white {s_parts:.3g} A^2/Hz at "
           f"{f_parts / 1e6:.0f} MHz:")
     for family, count, source, share in rows[:PARTS_SHOWN]:
-        print(f"#   {family:16s} {count:3d} device{'s' if count > 1 else ' '}  "
+        print(f"#   {family:16s} {count:3d} line{'s' if count > 1 else ' '}  "
               f"{source:8s} {100 * share:5.1f} %")
     free = (found["ring_stages"] + found["ring_rail"]) / budget.error_transfer(loop, f)
     at_1mhz = np.interp(np.log(1e6), np.log(f), free)

@@ -402,9 +402,9 @@ def noise_components(path, above=WHITE_ABOVE):
     count, which holds a density vector for every device (onoise_DEVICE) and for each of its
     noise sources (onoise_DEVICE_SOURCE), as root densities. The shares are taken at the
     sweep's first point at or above the frequency above, the bottom of the white region. A
-    family is the devices whose names differ only in a
-    trailing number (Nd1 to Nd4). Returns the floor's frequency, the total power there and
-    rows of (family, devices, largest source, share).
+    family is the device lines whose names differ only in a trailing number (Nq1 and Nq2), and
+    an m=k line counts once. Returns the floor's frequency, the total power there and rows of
+    (family, lines, largest source, share).
     """
     names, table = read_raw(path)
     if "frequency" not in names or "onoise_spectrum" not in names:

@@ -128,12 +128,12 @@ ngspice's integrated `onoise_total_<device>` entries are not the noise of an OSD
 frozen point their squares summed to about a thousand times the total), so the bench does not
 rank devices with them. It runs one more .noise analysis of the rail at frozen point 0, from
 100 MHz to 10 GHz, with a summary count of 1, and writes its spectrum plot as an ASCII raw file.
-That plot holds a density vector for every device (`onoise_n.xring.nd1`) and for every noise
-source of it (`onoise_n.xring.nd1_id`, `_1overf`, `_rg` and so on for BSIM-CMG, `_thermal` and
-`_1overf` for a resistor). The bench sums the devices' power at 100 MHz by family (Nd1 to Nd4
-are one family), checks that they add up to the total and to the frozen point's own white
-level within 1 %, and prints the six largest families with their largest source as comment
-lines. It also prints how much of each ring term's variance over the band is white, with the
+That plot holds a density vector for every device (`onoise_n.xring.nda`) and for every noise
+source of it (`onoise_n.xring.nda_id`, `_1overf`, `_rg` and so on for BSIM-CMG, `_thermal` and
+`_1overf` for a resistor). An m=4 line is one device there. The bench sums the devices' power
+at 100 MHz by family (names that differ only in a trailing number), checks that they add up to the
+total and to the frozen point's own white level within 1 %, and prints the six largest families
+with their largest source as comment lines. It also prints how much of each ring term's variance over the band is white, with the
 white level taken at 100 MHz, since the held rail's noise rolls off above 1 GHz.
 
 ## What the estimate leaves out

@@ -16,7 +16,11 @@ cells and corner header from SIGNOFF_NETLIST and SIGNOFF_HEADER.
    transistor line of each copy gets `delvtrand={z*vt_sigma}`, with z drawn from
    `numpy.random.default_rng(seed)` in deck order, so the eight buffers and the eight band banks
    each get their own draws and vt_sigma (15 mV) comes from the corner header. The bench's own two
-   diode loads on the unused bias outputs carry no offset.
+   diode loads on the unused bias outputs carry no offset. A cell line with m=k stands for k
+   devices, so it is first written out as k lines, each with its own draw, in the order the
+   devices had as separate lines. A series pair of m=k lines, such as the ring's Nfa and Nfb on
+   their middle node xf, is written out a pair at a time, each copy on a middle node of its own
+   (xf, xf_2 and so on). Only the first copy's middle node carries the pair's wire load.
 3. Each seed is tuned to 5.0 GHz within 0.1 %, as the band search and the loop would do, with short
    4 ps runs: secant steps on vctrl, and a move to the band that the nominal bands, scaled by the
    seed's own frequency, put nearest the target when vctrl would leave the loss-of-lock taps

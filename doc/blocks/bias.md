@@ -1,7 +1,7 @@
 # bias
 
 The bias block is a constant-gm (beta multiplier) reference. A diode-connected nMOS unit (Ncn1)
-and four repeated units in parallel (Ncn2a to Ncn2d) with R1 = 14 kOhm in their source share one
+and four repeated units in parallel (Ncn2, one line with m=4) with R1 = 14 kOhm in their source share one
 gate line, and a pMOS mirror on top forces equal currents in the two branches. The loop settles
 where the 4:1 density difference is dropped across R1, about 5 uA a branch, and the three output
 pMOS devices have twice the fins of the core pMOS, so each sources about 10 uA into the diode-

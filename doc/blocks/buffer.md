@@ -27,8 +27,8 @@ The phase spacing row counts only rising lane edges. A lane rises when the ring 
 input nMOS pulls mid down and the lane driver's pMOS pulls the lane up, so those two groups set the
 buffer's share of the spacing error. Each device carries a 15 mV threshold offset whatever its
 fins, and with four instances a group moves by 7.5 mV rms. We measured how far one group moves the
-lane by giving all four of its instances +15 mV, one group in each odd buffer (Ni*n in buffer 1,
-Ni*p in 3, No*n in 5, No*p in 7), in the running oscillator at tt, band 10 at 0.331 V (4.93 to
+lane by giving all four of its instances +15 mV, one group in each odd buffer (Nin in buffer 1,
+Nip in 3, Non in 5, Nop in 7), in the running oscillator at tt, band 10 at 0.331 V (4.93 to
 5.00 GHz, depending on the input load), with a 1 ps step. The shift is the lane's edge against the
 mean of its two neighbours, averaged over the periods from 1.0 to 2.2 ns, and half of it is the
 group's rms share of one edge.
@@ -42,7 +42,7 @@ crossing to 0.265 V and the cost to 1.43 ps. Even a stage switching at the steep
 pay 1.25 ps, so there is little left to win in the input stage (failure note on the buffer input
 stage and the ring's steepest edge).
 
-| Sizing | Ni n | Ni p | No n | No p | Ni*n (ps) | Ni*p (ps) | No*n (ps) | No*p (ps) | rms of an edge (ps) | node at mid = vdd/2 (V) | lane rise / fall (ps) | duty (%) |
+| Sizing | Ni n | Ni p | No n | No p | Nin (ps) | Nip (ps) | Non (ps) | Nop (ps) | rms of an edge (ps) | node at mid = vdd/2 (V) | lane rise / fall (ps) | duty (%) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | b0, previous | slvt 6 | lvt 1 | slvt 4 | slvt 6 | -1.58 | +0.19 | +0.05 | -0.39 | 0.82 | 0.290 | 17.8 / 22.2 | 51.7 |
 | c1, kept | slvt 10 | lvt 1 | slvt 4 | slvt 6 | -1.43 | +0.11 | +0.04 | -0.37 | 0.74 | 0.265 | 17.6 / 22.3 | 53.5 |

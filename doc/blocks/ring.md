@@ -6,6 +6,8 @@ of T/8 and an inversion, so the eight nodes are the eight phases in order (p(k+1
 every stage differential and make the four pseudo-differential stages. The inverters are slvt,
 pMOS 32 fins and nMOS 23 fins, cross-coupling 9 and 9, and every main and cross-coupling device is
 four repeated instances, because threshold mismatch is per device and only repetition averages it.
+The netlist writes each such group as one device line with m=4, which ngspice evaluates as one
+device, and the spacing bench writes it out again as four devices, each with its own offset.
 
 All pMOS sources of the ring share one node, the rail, held by 800 fF. The frequency follows the
 rail current, about 1.3 mA at tt and 5 GHz, and the rail settles where the inverters draw that
