@@ -1,10 +1,10 @@
 # bias
 
 The bias block is a constant-gm (beta multiplier) reference. A diode-connected nMOS unit (Ncn1)
-and four repeated units in parallel (Ncn2, one line with m=4) with R1 = 14 kOhm in their source share one
-gate line, and a pMOS mirror on top forces equal currents in the two branches. The loop settles
-where the 4:1 density difference is dropped across R1, about 5 uA a branch, and the three output
-pMOS devices have twice the fins of the core pMOS, so each sources about 10 uA into the diode-
+and four repeated units in parallel (Ncn2, one line with m=4) with R1 = 14 kOhm in their source
+share one gate line, and a pMOS mirror on top forces equal currents in the two branches. The loop
+settles where the 4:1 density difference is dropped across R1, about 5 uA a branch, and the three
+output pMOS devices have twice the fins of the core pMOS, so each sources about 10 uA into the diode-
 connected nMOS of its consumer (pump, ring and window comparator). The devices are lvt, so the
 branch stacks fit in 0.665 V at the slow corner.
 
