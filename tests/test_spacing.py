@@ -254,7 +254,8 @@ def test_a_stack_unrolls_a_pair_at_a_time_and_a_plain_line_in_place():
     assert [tokens[0] for tokens in lines] == ["Np_1", "Np_2", "Nna_1", "Nnb_1", "Nna_2", "Nnb_2",
                                               "Nk"]
     assert lines[2][1:5] == ["y", "a", "mid", "vss"] and lines[3][1:5] == ["mid", "a", "vss", "vss"]
-    assert lines[4][1:5] == ["y", "a", "mid_2", "vss"] and lines[5][1:5] == ["mid_2", "a", "vss", "vss"]
+    assert lines[4][1:5] == ["y", "a", "mid_2", "vss"]
+    assert lines[5][1:5] == ["mid_2", "a", "vss", "vss"]
     assert not any(token.lower().startswith("m=") for tokens in lines for token in tokens)
     assert "$ pull-up" in spacing.unrolled(STACKED)
 
@@ -262,7 +263,8 @@ def test_a_stack_unrolls_a_pair_at_a_time_and_a_plain_line_in_place():
 def test_lines_joined_only_at_a_port_are_no_stack():
     cell = (".subckt drive a y vdd vss\nNn y a vss vss nmos_rvt nfin=1 m=2\n"
             "Np y a vdd vdd pmos_rvt nfin=1 m=2\n.ends drive\n")
-    assert [tokens[0] for tokens in devices(spacing.unrolled(cell))] == ["Nn_1", "Nn_2", "Np_1", "Np_2"]
+    names = [tokens[0] for tokens in devices(spacing.unrolled(cell))]
+    assert names == ["Nn_1", "Nn_2", "Np_1", "Np_2"]
 
 
 def test_every_device_of_an_m_line_gets_its_own_draw():
@@ -274,7 +276,8 @@ def test_every_device_of_an_m_line_gets_its_own_draw():
     assert len(set(draws)) == len(draws)
     assert draws == pytest.approx(np.random.default_rng(5).standard_normal(len(draws)), abs=1e-6)
 
-    pair = ".subckt pair a b vss\nNa a b vss vss nmos_rvt nfin=1 m=2\nNb b a vss vss nmos_rvt nfin=1 m=2\n.ends pair\n"
+    pair = (".subckt pair a b vss\nNa a b vss vss nmos_rvt nfin=1 m=2\n"
+            "Nb b a vss vss nmos_rvt nfin=1 m=2\n.ends pair\n")
     _, copies = spacing.with_offsets("title\nxp a b 0 pair\n", {"pair": pair},
                                      np.random.default_rng(1), ("pair",))
     assert len(set(offsets(copies))) == 4

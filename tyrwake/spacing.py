@@ -263,44 +263,40 @@ def unrolled(text):
         for node in set(tokens[1:5]):
             users[node] = users.get(node, 0) + 1
     names = {token for line in lines for token in line.split("$")[0].split()[1:]}
-    ports = set()
-    for line in lines:
-        if re.match(r"(?i)^\.subckt\s", line):
-            ports.update(line.split()[2:])
+    ports = {token for line in lines if re.match(r"(?i)^\.subckt\s", line)
+             for token in line.split()[2:]}
 
     def inner(first, second):
         shared = {first[1], first[3]} & {second[1], second[3]}
-        return sorted(node for node in shared if users.get(node) == 2 and node not in ports)
+        return {node for node in shared if users[node] == 2 and node not in ports}
 
     out, index = [], 0
     while index < len(lines):
-        if index not in parts or parts[index][1] == 1:
-            line = lines[index]
-            if index in parts and any(MULTIPLIER.match(token) for token in line.split("$")[0].split()):
-                tokens, _, comment = parts[index]
-                line = " ".join(tokens) + (f" ${comment}" if comment else "")
-            out.append(line)
+        plain = not any(MULTIPLIER.match(token) for token in lines[index].split("$")[0].split())
+        if index not in parts or plain:
+            out.append(lines[index])
             index += 1
             continue
 
         stack, nodes = [index], set()
         count = parts[index][1]
-        while stack[-1] + 1 in parts and parts[stack[-1] + 1][1] == count:
+        while count > 1 and parts.get(stack[-1] + 1, (None, 1))[1] == count:
             joined = inner(parts[stack[-1]][0], parts[stack[-1] + 1][0])
             if not joined:
                 break
-            nodes.update(joined)
+            nodes |= joined
             stack.append(stack[-1] + 1)
+        clash = {f"{node}_{copy}" for node in nodes for copy in range(2, count + 1)} & names
+        if clash:
+            raise ValueError(f"inner node copies {sorted(clash)} clash with nodes of the cell")
 
         for copy in range(1, count + 1):
             rename = {node: node if copy == 1 else f"{node}_{copy}" for node in nodes}
             for member in stack:
                 tokens, _, comment = parts[member]
-                if copy > 1 and any(rename[node] in names for node in nodes):
-                    raise ValueError(f"{tokens[0]}: node {nodes} copies clash with the cell's own")
-                tokens = [f"{tokens[0]}_{copy}"] + [rename.get(node, node) for node in tokens[1:5]] \
-                    + tokens[5:]
-                line = " ".join(tokens)
+                name = f"{tokens[0]}_{copy}" if count > 1 else tokens[0]
+                nodes_of = [rename.get(node, node) for node in tokens[1:5]]
+                line = " ".join([name] + nodes_of + tokens[5:])
                 out.append(line + (f" ${comment}" if comment and copy == 1 else ""))
         index = stack[-1] + 1
     return "\n".join(out) + "\n"
