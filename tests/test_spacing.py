@@ -293,6 +293,15 @@ def test_the_offsets_of_a_block_count_its_devices(cell):
     assert len(devices(copy)) == merged
 
 
+def test_the_ring_widlar_pairs_unroll_a_pair_at_a_time():
+    lines = devices(spacing.unrolled((spice.ROOT / "ip" / "ring.sp").read_text()))
+    widlar = [tokens[:5] for tokens in lines if tokens[0].startswith(("Nfa", "Nfb"))]
+    assert widlar == [[f"Nf{side}_{copy}"] + (["vbd", "nb", middle, "vss"] if side == "a"
+                                               else [middle, "nb", "ws", "vss"])
+                      for copy, middle in zip(range(1, 5), ["xf", "xf_2", "xf_3", "xf_4"])
+                      for side in "ab"]
+
+
 def test_a_multiplier_that_is_no_count_fails():
     with pytest.raises(ValueError, match="whole number"):
         spacing.unrolled(".subckt c a vss\nNa a a vss vss nmos_rvt nfin=1 m={k}\n.ends c\n")
