@@ -49,7 +49,7 @@ Rmd vdd smd {1.3k*rscale} $ 50 mV of degeneration on the return, against its off
 Nmd md md smd vdd pmos_slvt nfin=4 m=4 $ returns the reference current, four devices against mismatch
 Rmo vdd smo {870*rscale}
 Nmo vcd md smo vdd pmos_slvt nfin=6 m=4 $ one and a half times the reference, so vdd/2 weighs against the supply gain
-N0 vcd nb s0 vss nmos_slvt nfin=16 m=4 $ standing current, a degenerated copy of the second diode (four devices) that keeps the return diode on at the low tap
+Nst vcd nb s0 vss nmos_slvt nfin=16 m=4 $ standing current, a degenerated copy of the second diode (four devices) that keeps the return diode on at the low tap
 R0 s0 vss {2.1k*rscale}
 Ncd vcd vcd vdd vdd pmos_slvt nfin=10 m=4 $ control diode, four devices against mismatch
 Nco rail vcd vdd vdd pmos_slvt nfin=40 m=4 $ 1:4 straight into the rail, where it has 0.3 V across it
