@@ -39,3 +39,9 @@ def test_creep_of_a_known_frequency_ramp():
     crossing = tau * np.log(400 / creep.SETTLED_PPM)
     group = creep.GROUP / f_end
     assert crossing <= creep.settled_at(times, ppm) <= crossing + 1.5 * group
+
+
+def test_a_run_that_never_settles_has_no_settling_time():
+    times = np.linspace(1e-9, 80e-9, 40)
+    assert np.isnan(creep.settled_at(times, np.full(40, -50.0)))
+    assert creep.settled_at(times, np.zeros(40)) == times[0]

@@ -32,8 +32,11 @@ def scaled_bleeders(cell, scale):
 
 
 def run(ctx, name, band, vctrl, scale):
-    """Frequency of each lane0 period (time of its end, Hz) and the open plates of bank 0."""
+    """Rising lane0 edges, the waveforms (lane0, p0 and bank 0's plates b0 to b4) and the CPU."""
     cells = split_cells(ctx.netlist)
+    missing = [cell for cell in CELLS if cell not in cells]
+    if missing:
+        raise spice.SimulationError(f"cells missing from the netlist: {', '.join(missing)}")
     (ctx.folder / "ip").mkdir(exist_ok=True)
     for cell in CELLS:
         text = cells[cell]
@@ -66,8 +69,13 @@ def creep(edges):
 
 
 def settled_at(times, ppm):
+    """Time of the first group after which every group is within SETTLED_PPM; NaN if none."""
     outside = np.nonzero(np.abs(ppm) > SETTLED_PPM)[0]
-    return times[outside[-1] + 1] if outside.size and outside[-1] + 1 < times.size else times[0]
+    if outside.size == 0:
+        return times[0]
+    if outside[-1] + 1 == times.size:
+        return float("nan")
+    return times[outside[-1] + 1]
 
 
 def main(argv=None):
