@@ -77,8 +77,7 @@ its snapshot start, before the open plates have settled.
 
 The spacing bench at tt (`python3 -m tyrwake.spacing --corner tt`, 20 seeds) gave 5.723 ps worst
 and sigma 2.004 ps at d75e0b2 against 5.959 and 1.981 ps at 87c3bac (220 and 223 s of CPU). Its
-calibration now picks band 10 instead of band 11, so every seed is tuned in another band and the
-change is within the spread of the seeds.
+calibration now picks band 10 instead of band 11, so every seed is tuned in another band.
 
 The ring start run (`python3 -m tyrwake.creep --corner ss`, bench/creep.sp) starts the ring from its
 operating point with ring_en low, at the calibration's band 3 and vctrl 0.2565 V for 5.0 GHz, and
