@@ -114,6 +114,12 @@ xpll clk500 cancel_req bias_en ring_en pump_en preset0 preset1
 + f0={f0} vc0={vctrl0} kvco={kvco} ndiv={ratio} phase0={phase0}
 + start={div_start}
 
+* the logic's input on in_window, as in the lock window's own bench, written as gate load. With its
+* wire alone, a run at ff stopped on its edge (failure note "Settling deck at ff at the default
+* charge tolerance").
+Nlogic_p vdd in_window vdd vdd pmos_rvt nfin=1 $ one logic input
+Nlogic_n 0 in_window 0 0 nmos_rvt nfin=1 $ one logic input
+
 * Initial voltages. The deck has no operating point that ngspice finds, so it starts with uic.
 * The filter and the canceller's pair start at the preset vctrl, and the bias and pump nodes
 * from their own operating point in preset.ic, taken with the pump enabled or disabled as here.
