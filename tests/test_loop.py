@@ -1,11 +1,12 @@
 """The loop bench's comparison inputs: the check's sequence, its deck's setup, the model's drift."""
 
+import re
 import types
 
 import numpy as np
 import pytest
 
-from tyrwake import loop
+from tyrwake import loop, top
 
 PERIOD = 4e-9
 
@@ -89,3 +90,16 @@ def test_model_drift_at_the_preset():
     # 10 MHz fast: the divider is 20/5.01e9 - 4 ns early each cycle
     setup = loop.LoopSetup(band=0, icp=23, ratio=20, vctrl=0.32)
     assert loop.model_drift_ps(fit, setup) == pytest.approx((20 / 5.01e9 - 4e-9) * 1e12)
+
+
+@pytest.mark.parametrize("corner, name, behavioural, tolerance", [
+    ("ff", "settle", True, "1e-17"), ("ff", "check", False, "1e-17"),
+    ("ff", "settle", False, "1e-16"), ("tt", "check", False, "1e-14"),
+    ("tt", "settle", True, "1e-14")])
+def test_loop_decks_take_their_corner_charge_tolerance(tmp_path, corner, name, behavioural,
+                                                        tolerance):
+    (tmp_path / "preset_on.ic").write_text("* preset\n")
+    ctx = types.SimpleNamespace(corner=corner, folder=tmp_path)
+    setup = top.LoopSetup(band=20, icp=22, behavioural=behavioural)
+    deck = top.write_deck(ctx, name, setup).read_text()
+    assert re.findall(r"(?m)^\.options chgtol=(\S+)$", deck) == [tolerance]

@@ -530,6 +530,9 @@ def pump_fit(late, zero, early):
 
 # Charge tolerance of the charge-path deck. At ff its 4 ps runs stopped on clk500 under the default
 # (the ff stop of the loop decks, whose fix this is); 1e-17 keeps the fit within 0.4 % of 2 ps runs.
+# The runs now go through at the default, but the charge at zero error then comes out three times
+# larger (-0.066 against -0.022 fC), which 24 s of CPU does not pay for (failure note "Settling
+# deck at ff at the default charge tolerance").
 # The ring deck takes it too, as the whole deck does at ff: there the ring runs 0.11 % faster at
 # 1e-17 than at the default, about 2 ps of drift a reference cycle.
 CHARGE_TOLERANCE = {"ff": 1e-17}

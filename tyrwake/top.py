@@ -186,8 +186,10 @@ def settle_cold(ctx, text, found, temperature):
 # starts from that NaN, so the deck stalls naming an unrelated node. No load is missing there
 # (failure note "Whole deck stopped at ff"), so the tolerance is brought near the nets' own charge.
 # The whole deck runs through at 1e-16, but the loop bench's check moved by up to 9.1 ps between
-# 1e-16 and 1e-17, and the model is compared with that check, so it keeps 1e-17 like the settling
-# deck. tt and ss keep the default.
+# 1e-16 and 1e-17, and the model is compared with that check, so it keeps 1e-17. The settling deck
+# has no divider, but at the default it stopped on the same kind of node in the lock window's dn
+# flop (fdz), so it keeps 1e-17 too (failure note "Settling deck at ff at the default charge
+# tolerance"). tt and ss keep the default.
 CHARGE_TOLERANCE = {("ff", "whole"): 1e-16, ("ff", "settling"): 1e-17, ("ff", "check"): 1e-17}
 
 

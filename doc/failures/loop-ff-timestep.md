@@ -88,6 +88,9 @@ charge is the setting that gives it. At ff the whole deck runs at 1e-16, and the
 and the settling deck at 1e-17 (`CHARGE_TOLERANCE` in tyrwake/top.py), and the model's
 charge-path decks at 1e-17 (`CHARGE_TOLERANCE` in tyrwake/model.py). tt and ss keep the default,
 and a largest step over 4 ps stalled the settling deck at tt within 0.15 ns even at 1e-17.
+The settling deck has no divider, but its own stop at ff under the default came from the same
+kind of node in the lock window's sampling flops (failure note "Settling deck at ff at the
+default charge tolerance").
 
 The check had been at 1e-17 since it stalled at 1e-16 at 2.9 ns in the clean-clone run at 8c1a31d,
 before the reference delay and the pump of 45529bd. On these circuits it ran through at 1e-16 in
