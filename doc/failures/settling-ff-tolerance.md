@@ -24,11 +24,11 @@ every printed digit, so the deck is the sign-off's.
 | clock 50 ps earlier | 1e-14 | stopped at 72.86 ns | 130 | | | |
 | clock 50 ps earlier | 1e-16 | stopped at 5.74 ns | 10 | | | |
 
-The three runs with a moved start used a copy of the kit's BSIM-CMG source compiled by OpenVAF,
-with one `$strobe` that prints the instance, time and terminal voltages whenever a terminal
-leaves ±1.5 V, as in the note "Whole deck stopped at ff". With the kit's own OSDI file the run
-with the clock 50 ps earlier stopped at 72.86 ns with "Timestep too small ... trouble with node
-clk500". The copy came through that point and stopped at 88.87 ns. The +1 mV and -1 mV runs
+The stopped run at the default is the kit's own OSDI file. The other runs with a moved start used
+a copy of the kit's BSIM-CMG source compiled by OpenVAF, with one `$strobe` that prints the instance, time and terminal voltages whenever a terminal
+leaves ±1.5 V, as in the note "Whole deck stopped at ff". The kit's file stopped at 72.86 ns
+with "Timestep too small ... trouble with node clk500". The copy came through that point and
+stopped at 88.87 ns (152 s). The +1 mV and -1 mV runs
 printed nothing, so no terminal left ±1.5 V in any Newton iteration.
 
 ## Where it stops
@@ -52,8 +52,7 @@ Nfd5. When ckd rises with fdx high, which is every cycle in lock, Nfd6 discharge
 under a picosecond. That is the divider's mechanism of the note "Whole deck stopped at ff": a
 charge of well under 1 fC against the 10 fC tolerance, so the 4 ps step never shortens, and
 Newton overshoots on both sides of the stack. The up flop (Nfu5, Nfu6) is built the same way
-and showed the same kind of swing, though smaller, at 1e-16 (fuy at 1.59 V at 12.89 and 20.89
-ns, recovered).
+and showed the same kind of swing, smaller and recovered, at 1e-16 (below).
 
 The 1e-16 stop is the hazard of the note "Decks stop at ff with trouble with node clk500": a
 2-fin inverter driving in_window, a net that the deck left without its logic input.
@@ -131,9 +130,19 @@ included, was 82.4 s of CPU against 106.4 s at 1e-17:
 | drift_room_mv | -24.49 | -24.49 |
 | cpu_s (bench's own count) | 261.5 | 247.4 |
 
-The 1e-17 column is the sign-off's at ea20226 to every printed digit. The gains and delays move
-by under 1 %, but the charge at zero error, a small difference like Ks (note "Ks from the ring
-deck at the default charge tolerance"), triples, and it moves the model's step by 2.2 points. At
+The 1e-17 column agrees with the datasheet's figures at ea20226 wherever it prints one. The
+gains and delays move by under 1 %, but the charge at zero error, a small difference like Ks
+(note "Ks from the ring deck at the default charge tolerance"), triples, and step_difference_pct
+moves by 2.2 points. At
 1e-17 it agreed between 2 and 4 ps steps (note "Charge-path fit deck stopped on clk500"). For 24
-s of CPU that was not kept, and the charge path stays at 1e-17 at ff. Only one set
-of four runs was made at the default, with no moved start.
+s of CPU that was not kept, and the charge path stays at 1e-17 at ff. Only one set of four
+runs was made at the default, with no moved start. The whole bench took 275 s of CPU before and
+262 s after by `/usr/bin/time`.
+
+## Runs
+
+The decks came from the loop bench's functions in a run folder outside sign-off and were run
+with `ngspice -b` alone. The model bench ran as `python3 -m tyrwake.model --corner ff`, once as
+it stands and once with the charge path at the default. The lock window's droop runs were 13 ns
+decks of the lock window bench's circuit at 2 ps and chgtol 1e-18. tt was not run, nor the
+whole loop bench, nor the lock window bench with the swap.
