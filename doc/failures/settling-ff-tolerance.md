@@ -91,6 +91,8 @@ copy with `$strobe`:
 | clock 50 ps earlier | 1e-16 | 211.8 ns | 341 | fuy at 1.55 and 1.59 V, 12.89 and 20.89 ns |
 
 The run as drawn gave 3.538 ps and 35.77 ppm against 3.538 ps and 35.80 ppm without the load.
+At 1e-17, on the kit's own file, the deck with the load gave 3.663 ps and 36.19 ppm in 472 s
+against 3.662 ps and 37.07 ppm in 481 s without it, and ran to its end.
 Every print was the up flop's evaluation, recovered at once, so at 1e-16 the sampling flops still
 overshoot, only less. The deck therefore keeps 1e-17 at ff until the sampling flops are mended,
 and the 150 s a run that 1e-16 would save waits for that.
