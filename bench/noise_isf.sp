@@ -75,7 +75,10 @@ xload7 tap7 vdd 0 tapload
 * run has the same pulses at zero height, so both runs keep the same breakpoints
 .include kick.inc
 
-.options klu reltol=1e-4
+* KLU at this reltol fails the initial time point once the ring's parallel devices are m lines
+* (trouble with node bias_en), while the default solver runs the same deck in half the CPU that
+* the unmerged ring took on KLU, so the default solver is kept here
+.options reltol=1e-4
 .control
 set wr_singlescale
 save v(lane0) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(rail)

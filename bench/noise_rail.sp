@@ -73,7 +73,10 @@ xload5 tap5 vdd 0 tapload
 xload6 tap6 vdd 0 tapload
 xload7 tap7 vdd 0 tapload
 
-.options klu reltol=1e-4
+* KLU at this reltol fails the initial time point once the ring's parallel devices are m lines
+* (trouble with node bias_en), while the default solver runs the same deck in half the CPU that
+* the unmerged ring took on KLU, so the default solver is kept here
+.options reltol=1e-4
 .control
 set wr_singlescale
 save v(lane0) v(p0) i(vfeed)

@@ -80,7 +80,10 @@ vnz_p0 nz_p0 p0 0
 inoise_rail 0 nz_rail dc 0 trrandom(2 {hold} 0 {sigma_rail} 0)
 vnz_rail nz_rail rail 0
 
-.options klu reltol=1e-4
+* KLU at this reltol fails the initial time point once the ring's parallel devices are m lines
+* (trouble with node bias_en), while the default solver runs the same deck in half the CPU that
+* the unmerged ring took on KLU, so the default solver is kept here
+.options reltol=1e-4
 .control
 set wr_singlescale
 save v(lane0) v(p0) i(vnz_p0) i(vnz_rail)
