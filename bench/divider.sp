@@ -14,12 +14,9 @@ tyrwake divider bench: count at N = 16 to 20 from the slowest to the fastest ban
 
 vdd vdd 0 {vdd}
 
-* node charges here are far below the default chgtol of 10 fC, which leaves the step to tmax alone;
-* gear because trapezoidal steps stalled the start at ss (see the failure note on the divider bench)
-.option chgtol=1e-16 method=gear
-
-* clock through an inverter into phase buffer 0, whose tap drives the divider
-vsrc src 0 pulse(0 {vdd} 0 20p 20p {0.5/fin-20p} {1/fin})
+* clock through an inverter into phase buffer 0, whose tap drives the divider; the source starts
+* high, so the divider's input starts low
+vsrc src 0 pulse({vdd} 0 0 20p 20p {0.5/fin-20p} {1/fin})
 Ndrvp phase src vdd vdd pmos_lvt nfin=2
 Ndrvn phase src 0 0 nmos_lvt nfin=2
 Cw_phase phase 0 {cwire}
@@ -40,6 +37,11 @@ Cw_p2 p2 0 {cwire}
 Cw_p3 p3 0 {cwire}
 
 xdiv in p0 p1 p2 p3 fdiv vdd 0 divider
+
+* Flop state for the operating point. With every clock low each flop holds its state on its output
+* node alone, so these nodes are set (q and m low, fdiv low) and every other node is solved for.
+.ic v(xdiv.qb0)={vdd} v(xdiv.qb1)={vdd} v(xdiv.qb2)={vdd} v(xdiv.qb3)={vdd}
++ v(xdiv.m0)=0 v(xdiv.m1)=0 v(xdiv.m2)=0 v(xdiv.m3)=0 v(xdiv.fdivb)={vdd}
 
 * fdiv load: the pfd's set NAND and arm latch gates, and the lock window's input inverter
 Npfdp lp fdiv vdd vdd pmos_slvt nfin=2
@@ -75,10 +77,10 @@ foreach run 0 1
   reset
   let period = 1/fin
   let tstop = 221*period
-  let tmax = period/20
+  * the whole deck's largest step; at period/20 (25 ps at 2 GHz) the first edge stalled at ff
+  let tmax = 4e-12
 
-  * the flops' dynamic nodes have no DC operating point, so the run starts from rest
-  tran $&tmax $&tstop 0 $&tmax uic
+  tran $&tmax $&tstop 0 $&tmax
 
   * rising edges of fdiv and of the divider input
   let half = v(vdd)[0]/2
