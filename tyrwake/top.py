@@ -180,15 +180,11 @@ def settle_cold(ctx, text, found, temperature):
     return {name: measured[f"node{index}"] for index, name in enumerate(nodes)}
 
 
-# At ff (-40 C) a stacked node of a fraction of a femtocoulomb (the divider's c2d_nm at N = 20)
-# turns over in under a picosecond. Under ngspice's default charge tolerance of 10 fC the 4 ps step
-# never shortens for it, Newton overshoots until the device model returns NaN, and every retry
-# starts from that NaN, so the deck stalls naming an unrelated node. No load is missing there
-# (failure note "Whole deck stopped at ff"), so the tolerance is brought near the nets' own charge.
-# The whole deck runs through at 1e-16, but the loop bench's check moved by up to 9.1 ps between
-# 1e-16 and 1e-17, and the model is compared with that check, so it keeps 1e-17 like the settling
-# deck. tt and ss keep the default.
-CHARGE_TOLERANCE = {("ff", "whole"): 1e-16, ("ff", "settling"): 1e-17, ("ff", "check"): 1e-17}
+# The whole deck runs at ngspice's default charge tolerance at every corner. At ff it once
+# stalled on a stacked node of the divider that floated between edges (failure note "Whole deck
+# stopped at ff"), which the divider no longer has. The settling deck keeps 1e-17 at ff: it has a
+# behavioural divider and stalled there at 1e-16.
+CHARGE_TOLERANCE = {("ff", "settling"): 1e-17}
 
 
 def write_deck(ctx, name, setup):
