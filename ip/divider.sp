@@ -4,12 +4,13 @@
 * cell 0
 Npb0p pb0 p0 vdd vdd pmos_lvt nfin=1 $ static ratio bit
 Npb0n pb0 p0 vss vss nmos_lvt nfin=1 $ static ratio bit
-Nc0d_gp1 c0d_j q0 vdd vdd pmos_lvt nfin=2 $ d = not (q or (m and p))
+* divide flop
+Nc0d_gp1 c0d_j q0 vdd vdd pmos_lvt nfin=2 $ q at the rail: q and m are never high together, so j always reaches vdd or d
 Nc0d_gp2 c0d_d m0 c0d_j vdd pmos_lvt nfin=2 $ d = not (q or (m and p))
 Nc0d_gp3 c0d_d p0 c0d_j vdd pmos_lvt nfin=2 $ d = not (q or (m and p))
 Nc0d_gn1 c0d_d q0 vss vss nmos_lvt nfin=2 $ d = not (q or (m and p))
-Nc0d_gn2 c0d_d p0 c0d_k vss nmos_lvt nfin=2 $ static bit next to d
-Nc0d_gn3 c0d_k m0 vss vss nmos_lvt nfin=2 $ mod at the rail
+Nc0d_gn2 c0d_d p0 c0d_k vss nmos_lvt nfin=2 $ ratio bit next to d, so a low p cuts k off from d
+Nc0d_gn3 c0d_k m0 vss vss nmos_lvt nfin=2 $ m at the rail
 Nc0d_gk c0d_k pb0 vss vss nmos_lvt nfin=1 $ grounds k while p is low
 Nc0d_p1 c0d_pu c0d_d vdd vdd pmos_lvt nfin=2 $ stage 1 data, full input rate
 Nc0d_pc c0d_x in c0d_pu vdd pmos_lvt nfin=2 $ stage 1 clock, open while the clock is low
@@ -24,9 +25,10 @@ Nc0d_zn1 qb0 in c0d_zm vss nmos_lvt nfin=1 $ weak pull-down, limits the dip whil
 Nc0d_zn2 c0d_zm c0d_y vss vss nmos_lvt nfin=1 $ weak pull-down, limits the dip while y is still high
 Nq0p q0 qb0 vdd vdd pmos_lvt nfin=2 $ clocks the next cell
 Nq0n q0 qb0 vss vss nmos_lvt nfin=2 $ clocks the next cell
+* mod flop
 Nc0m_gp1 c0m_d q0 vdd vdd pmos_lvt nfin=2 $ d = not (q and m ahead)
 Nc0m_gp2 c0m_d m1 vdd vdd pmos_lvt nfin=2 $ d = not (q and m ahead)
-Nc0m_gn1 c0m_d q0 c0m_k vss nmos_lvt nfin=2 $ q next to d
+Nc0m_gn1 c0m_d q0 c0m_k vss nmos_lvt nfin=2 $ q next to d, so a low q cuts k off from d
 Nc0m_gn2 c0m_k m1 vss vss nmos_lvt nfin=2 $ m ahead at the rail
 Nc0m_gk c0m_k qb0 vss vss nmos_lvt nfin=1 $ grounds k while q is low
 Nc0m_p1 c0m_pu c0m_d vdd vdd pmos_lvt nfin=2 $ stage 1 data, full input rate
@@ -44,12 +46,13 @@ Nc0m_zn2 c0m_zm c0m_y vss vss nmos_lvt nfin=1 $ weak pull-down, limits the dip w
 * cell 1
 Npb1p pb1 p1 vdd vdd pmos_lvt nfin=1 $ static ratio bit
 Npb1n pb1 p1 vss vss nmos_lvt nfin=1 $ static ratio bit
-Nc1d_gp1 c1d_j q1 vdd vdd pmos_lvt nfin=2 $ d = not (q or (m and p))
+* divide flop
+Nc1d_gp1 c1d_j q1 vdd vdd pmos_lvt nfin=2 $ q at the rail: q and m are never high together, so j always reaches vdd or d
 Nc1d_gp2 c1d_d m1 c1d_j vdd pmos_lvt nfin=2 $ d = not (q or (m and p))
 Nc1d_gp3 c1d_d p1 c1d_j vdd pmos_lvt nfin=2 $ d = not (q or (m and p))
 Nc1d_gn1 c1d_d q1 vss vss nmos_lvt nfin=2 $ d = not (q or (m and p))
-Nc1d_gn2 c1d_d p1 c1d_k vss nmos_lvt nfin=2 $ static bit next to d
-Nc1d_gn3 c1d_k m1 vss vss nmos_lvt nfin=2 $ mod at the rail
+Nc1d_gn2 c1d_d p1 c1d_k vss nmos_lvt nfin=2 $ ratio bit next to d, so a low p cuts k off from d
+Nc1d_gn3 c1d_k m1 vss vss nmos_lvt nfin=2 $ m at the rail
 Nc1d_gk c1d_k pb1 vss vss nmos_lvt nfin=1 $ grounds k while p is low
 Nc1d_p1 c1d_pu c1d_d vdd vdd pmos_lvt nfin=2 $ stage 1 data, half input rate
 Nc1d_pc c1d_x q0 c1d_pu vdd pmos_lvt nfin=2 $ stage 1 clock, open while the clock is low
@@ -64,9 +67,10 @@ Nc1d_zn1 qb1 q0 c1d_zm vss nmos_lvt nfin=1 $ weak pull-down, limits the dip whil
 Nc1d_zn2 c1d_zm c1d_y vss vss nmos_lvt nfin=1 $ weak pull-down, limits the dip while y is still high
 Nq1p q1 qb1 vdd vdd pmos_lvt nfin=2 $ clocks the next cell
 Nq1n q1 qb1 vss vss nmos_lvt nfin=2 $ clocks the next cell
+* mod flop
 Nc1m_gp1 c1m_d q1 vdd vdd pmos_lvt nfin=2 $ d = not (q and m ahead)
 Nc1m_gp2 c1m_d m2 vdd vdd pmos_lvt nfin=2 $ d = not (q and m ahead)
-Nc1m_gn1 c1m_d q1 c1m_k vss nmos_lvt nfin=2 $ q next to d
+Nc1m_gn1 c1m_d q1 c1m_k vss nmos_lvt nfin=2 $ q next to d, so a low q cuts k off from d
 Nc1m_gn2 c1m_k m2 vss vss nmos_lvt nfin=2 $ m ahead at the rail
 Nc1m_gk c1m_k qb1 vss vss nmos_lvt nfin=1 $ grounds k while q is low
 Nc1m_p1 c1m_pu c1m_d vdd vdd pmos_lvt nfin=2 $ stage 1 data, half input rate
@@ -84,12 +88,13 @@ Nc1m_zn2 c1m_zm c1m_y vss vss nmos_lvt nfin=1 $ weak pull-down, limits the dip w
 * cell 2
 Npb2p pb2 p2 vdd vdd pmos_rvt nfin=1 $ static ratio bit
 Npb2n pb2 p2 vss vss nmos_rvt nfin=1 $ static ratio bit
-Nc2d_gp1 c2d_j q2 vdd vdd pmos_rvt nfin=2 $ d = not (q or (m and p))
+* divide flop
+Nc2d_gp1 c2d_j q2 vdd vdd pmos_rvt nfin=2 $ q at the rail: q and m are never high together, so j always reaches vdd or d
 Nc2d_gp2 c2d_d m2 c2d_j vdd pmos_rvt nfin=2 $ d = not (q or (m and p))
 Nc2d_gp3 c2d_d p2 c2d_j vdd pmos_rvt nfin=2 $ d = not (q or (m and p))
 Nc2d_gn1 c2d_d q2 vss vss nmos_rvt nfin=2 $ d = not (q or (m and p))
-Nc2d_gn2 c2d_d p2 c2d_k vss nmos_rvt nfin=2 $ static bit next to d
-Nc2d_gn3 c2d_k m2 vss vss nmos_rvt nfin=2 $ mod at the rail
+Nc2d_gn2 c2d_d p2 c2d_k vss nmos_rvt nfin=2 $ ratio bit next to d, so a low p cuts k off from d
+Nc2d_gn3 c2d_k m2 vss vss nmos_rvt nfin=2 $ m at the rail
 Nc2d_gk c2d_k pb2 vss vss nmos_rvt nfin=1 $ grounds k while p is low
 Nc2d_p1 c2d_pu c2d_d vdd vdd pmos_rvt nfin=2 $ stage 1 data, quarter rate, low leakage
 Nc2d_pc c2d_x q1 c2d_pu vdd pmos_rvt nfin=2 $ stage 1 clock, open while the clock is low
@@ -104,9 +109,10 @@ Nc2d_zn1 qb2 q1 c2d_zm vss nmos_rvt nfin=1 $ weak pull-down, limits the dip whil
 Nc2d_zn2 c2d_zm c2d_y vss vss nmos_rvt nfin=1 $ weak pull-down, limits the dip while y is still high
 Nq2p q2 qb2 vdd vdd pmos_rvt nfin=2 $ clocks the next cell
 Nq2n q2 qb2 vss vss nmos_rvt nfin=2 $ clocks the next cell
+* mod flop
 Nc2m_gp1 c2m_d q2 vdd vdd pmos_rvt nfin=2 $ d = not (q and m ahead)
 Nc2m_gp2 c2m_d m3 vdd vdd pmos_rvt nfin=2 $ d = not (q and m ahead)
-Nc2m_gn1 c2m_d q2 c2m_k vss nmos_rvt nfin=2 $ q next to d
+Nc2m_gn1 c2m_d q2 c2m_k vss nmos_rvt nfin=2 $ q next to d, so a low q cuts k off from d
 Nc2m_gn2 c2m_k m3 vss vss nmos_rvt nfin=2 $ m ahead at the rail
 Nc2m_gk c2m_k qb2 vss vss nmos_rvt nfin=1 $ grounds k while q is low
 Nc2m_p1 c2m_pu c2m_d vdd vdd pmos_rvt nfin=2 $ stage 1 data, quarter rate, low leakage
@@ -124,12 +130,13 @@ Nc2m_zn2 c2m_zm c2m_y vss vss nmos_rvt nfin=1 $ weak pull-down, limits the dip w
 * cell 3
 Npb3p pb3 p3 vdd vdd pmos_rvt nfin=1 $ static ratio bit
 Npb3n pb3 p3 vss vss nmos_rvt nfin=1 $ static ratio bit
-Nc3d_gp1 c3d_j q3 vdd vdd pmos_rvt nfin=2 $ d = not (q or (m and p))
+* divide flop
+Nc3d_gp1 c3d_j q3 vdd vdd pmos_rvt nfin=2 $ q at the rail: q and m are never high together, so j always reaches vdd or d
 Nc3d_gp2 c3d_d m3 c3d_j vdd pmos_rvt nfin=2 $ d = not (q or (m and p))
 Nc3d_gp3 c3d_d p3 c3d_j vdd pmos_rvt nfin=2 $ d = not (q or (m and p))
 Nc3d_gn1 c3d_d q3 vss vss nmos_rvt nfin=2 $ d = not (q or (m and p))
-Nc3d_gn2 c3d_d p3 c3d_k vss nmos_rvt nfin=2 $ static bit next to d
-Nc3d_gn3 c3d_k m3 vss vss nmos_rvt nfin=2 $ mod at the rail
+Nc3d_gn2 c3d_d p3 c3d_k vss nmos_rvt nfin=2 $ ratio bit next to d, so a low p cuts k off from d
+Nc3d_gn3 c3d_k m3 vss vss nmos_rvt nfin=2 $ m at the rail
 Nc3d_gk c3d_k pb3 vss vss nmos_rvt nfin=1 $ grounds k while p is low
 Nc3d_p1 c3d_pu c3d_d vdd vdd pmos_rvt nfin=2 $ stage 1 data, eighth rate, low leakage
 Nc3d_pc c3d_x q2 c3d_pu vdd pmos_rvt nfin=2 $ stage 1 clock, open while the clock is low
@@ -144,10 +151,11 @@ Nc3d_zn1 qb3 q2 c3d_zm vss nmos_rvt nfin=1 $ weak pull-down, limits the dip whil
 Nc3d_zn2 c3d_zm c3d_y vss vss nmos_rvt nfin=1 $ weak pull-down, limits the dip while y is still high
 Nq3p q3 qb3 vdd vdd pmos_rvt nfin=2 $ clocks the next cell
 Nq3n q3 qb3 vss vss nmos_rvt nfin=2 $ clocks the next cell
-Nc3m_p1 c3m_pu qb3 vdd vdd pmos_rvt nfin=2 $ stage 1 data, eighth rate, low leakage
+* mod flop
+Nc3m_p1 c3m_pu qb3 vdd vdd pmos_rvt nfin=2 $ data qb3, so the output node holds m3 = q3
 Nc3m_pc c3m_x q2 c3m_pu vdd pmos_rvt nfin=2 $ stage 1 clock, open while the clock is low
 Nc3m_n1 c3m_x qb3 vss vss nmos_rvt nfin=2 $ stage 1 data, eighth rate, low leakage
-Nc3m_pk c3m_pu qb3 vss vss nmos_rvt nfin=1 $ grounds pu while d is high, when x is pulled low anyway
+Nc3m_pk c3m_pu qb3 vss vss nmos_rvt nfin=1 $ grounds pu while qb3 is high, when x is pulled low anyway
 Nc3m_yp c3m_y q2 vdd vdd pmos_rvt nfin=1 $ precharge, small so y stays light
 Nc3m_yn1 c3m_y c3m_x c3m_ym vss nmos_rvt nfin=3 $ strong evaluate, y falls before stage 3 can glitch
 Nc3m_yn2 c3m_ym q2 vss vss nmos_rvt nfin=3 $ strong evaluate, y falls before stage 3 can glitch
@@ -160,7 +168,7 @@ Nc3m_zn2 c3m_zm c3m_y vss vss nmos_rvt nfin=1 $ weak pull-down, limits the dip w
 Nrt_p1 rt_pu q3 vdd vdd pmos_lvt nfin=2 $ stage 1 data, two flop delays from in
 Nrt_pc rt_x q0 rt_pu vdd pmos_lvt nfin=2 $ stage 1 clock, open while the clock is low
 Nrt_n1 rt_x q3 vss vss nmos_lvt nfin=2 $ stage 1 data, two flop delays from in
-Nrt_pk rt_pu q3 vss vss nmos_lvt nfin=1 $ grounds pu while d is high, when x is pulled low anyway
+Nrt_pk rt_pu q3 vss vss nmos_lvt nfin=1 $ grounds pu while q3 is high, when x is pulled low anyway
 Nrt_yp rt_y q0 vdd vdd pmos_lvt nfin=1 $ precharge, small so y stays light
 Nrt_yn1 rt_y rt_x rt_ym vss nmos_lvt nfin=3 $ strong evaluate, y falls before stage 3 can glitch
 Nrt_yn2 rt_ym q0 vss vss nmos_lvt nfin=3 $ strong evaluate, y falls before stage 3 can glitch
