@@ -2,8 +2,8 @@
 .subckt divider in p0 p1 p2 p3 fdiv vdd vss
 
 * cell 0
-Npb0p pb0 p0 vdd vdd pmos_lvt nfin=1 $ static ratio bit
-Npb0n pb0 p0 vss vss nmos_lvt nfin=1 $ static ratio bit
+Npb0p pb0 p0 vdd vdd pmos_lvt nfin=1 $ pb only gates the k keeper
+Npb0n pb0 p0 vss vss nmos_lvt nfin=1 $ pb only gates the k keeper
 * divide flop
 Nc0d_gp1 c0d_j q0 vdd vdd pmos_lvt nfin=2 $ q at the rail: q and m are never high together, so j always reaches vdd or d
 Nc0d_gp2 c0d_d m0 c0d_j vdd pmos_lvt nfin=2 $ d = not (q or (m and p))
@@ -44,8 +44,8 @@ Nc0m_zn1 m0 in c0m_zm vss nmos_lvt nfin=1 $ weak pull-down, limits the dip while
 Nc0m_zn2 c0m_zm c0m_y vss vss nmos_lvt nfin=1 $ weak pull-down, limits the dip while y is still high
 
 * cell 1
-Npb1p pb1 p1 vdd vdd pmos_lvt nfin=1 $ static ratio bit
-Npb1n pb1 p1 vss vss nmos_lvt nfin=1 $ static ratio bit
+Npb1p pb1 p1 vdd vdd pmos_lvt nfin=1 $ pb only gates the k keeper
+Npb1n pb1 p1 vss vss nmos_lvt nfin=1 $ pb only gates the k keeper
 * divide flop
 Nc1d_gp1 c1d_j q1 vdd vdd pmos_lvt nfin=2 $ q at the rail: q and m are never high together, so j always reaches vdd or d
 Nc1d_gp2 c1d_d m1 c1d_j vdd pmos_lvt nfin=2 $ d = not (q or (m and p))
@@ -86,8 +86,8 @@ Nc1m_zn1 m1 q0 c1m_zm vss nmos_lvt nfin=1 $ weak pull-down, limits the dip while
 Nc1m_zn2 c1m_zm c1m_y vss vss nmos_lvt nfin=1 $ weak pull-down, limits the dip while y is still high
 
 * cell 2
-Npb2p pb2 p2 vdd vdd pmos_rvt nfin=1 $ static ratio bit
-Npb2n pb2 p2 vss vss nmos_rvt nfin=1 $ static ratio bit
+Npb2p pb2 p2 vdd vdd pmos_rvt nfin=1 $ pb only gates the k keeper
+Npb2n pb2 p2 vss vss nmos_rvt nfin=1 $ pb only gates the k keeper
 * divide flop
 Nc2d_gp1 c2d_j q2 vdd vdd pmos_rvt nfin=2 $ q at the rail: q and m are never high together, so j always reaches vdd or d
 Nc2d_gp2 c2d_d m2 c2d_j vdd pmos_rvt nfin=2 $ d = not (q or (m and p))
@@ -128,8 +128,8 @@ Nc2m_zn1 m2 q1 c2m_zm vss nmos_rvt nfin=1 $ weak pull-down, limits the dip while
 Nc2m_zn2 c2m_zm c2m_y vss vss nmos_rvt nfin=1 $ weak pull-down, limits the dip while y is still high
 
 * cell 3
-Npb3p pb3 p3 vdd vdd pmos_rvt nfin=1 $ static ratio bit
-Npb3n pb3 p3 vss vss nmos_rvt nfin=1 $ static ratio bit
+Npb3p pb3 p3 vdd vdd pmos_rvt nfin=1 $ pb only gates the k keeper
+Npb3n pb3 p3 vss vss nmos_rvt nfin=1 $ pb only gates the k keeper
 * divide flop
 Nc3d_gp1 c3d_j q3 vdd vdd pmos_rvt nfin=2 $ q at the rail: q and m are never high together, so j always reaches vdd or d
 Nc3d_gp2 c3d_d m3 c3d_j vdd pmos_rvt nfin=2 $ d = not (q or (m and p))
