@@ -182,9 +182,11 @@ def settle_cold(ctx, text, found, temperature):
 
 # The whole deck runs at ngspice's default charge tolerance at every corner. At ff it once
 # stalled on a stacked node of the divider that floated between edges (failure note "Whole deck
-# stopped at ff"), which the divider no longer has. The settling deck keeps 1e-17 at ff: it has a
-# behavioural divider and stalled there at 1e-16.
-CHARGE_TOLERANCE = {("ff", "settling"): 1e-17}
+# stopped at ff"), which the divider no longer has. At ff the loop bench's check still stalls at
+# the default: the lock window's flops leave the rails first, and that block keeps its dynamic
+# stacks. So the check keeps 1e-17, and the model's agreement is measured against it as before.
+# The settling deck keeps 1e-17 at ff too: it has a behavioural divider and stalled there at 1e-16.
+CHARGE_TOLERANCE = {("ff", "settling"): 1e-17, ("ff", "check"): 1e-17}
 
 
 def write_deck(ctx, name, setup):

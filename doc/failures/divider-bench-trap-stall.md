@@ -23,3 +23,14 @@ crossings.
 ## Run that showed it
 The divider bench at ss in its first form (five segments of 3N + 6 cycles), and short cuts of its
 2.4 GHz run with gear and with chgtol of 1e-15, 1e-16 and 1e-17 C.
+
+## Later: start from an operating point
+With the held stack nodes of the divider (divider block note, "Stack nodes") the bench starts from an
+operating point with the flops' state set by `.ic`, and runs trapezoidal at the default charge
+tolerance. Its largest step of a twentieth of the input period (25 ps at 2.0 GHz) then stopped the
+2.0 GHz run near the first input edge at ff and ss ("Timestep too small" at 40 and 80 ps, node
+phase). The ff deck cut at 39.6 ps ran there with a 0.1 ps largest step, and no divider node went
+more than 50 mV outside the rails. The bench now takes the whole deck's largest step of 4 ps in both runs and runs
+through at every corner and crossing (`python3 -m tyrwake.block divider --corner CORNER`, schematic,
+runs listed in the block note). Neither gear nor the tighter tolerance is used any more.
+
