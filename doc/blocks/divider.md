@@ -121,9 +121,11 @@ in the buffer, its driver and the fdiv load.
 
 ## Results
 
-Schematic figures. The tt, ss and ff columns come from `python3 -m tyrwake.block divider --corner
-CORNER`, and the four crossings from `python3 -m tyrwake.crossings` (doc/crossings.md), the same deck
-with its corner header changed.
+Schematic figures from `python3 -m tyrwake.block divider --corner CORNER` with the netlist of
+c6064a5 and the bench of 175e8d6 (later commits changed only the netlist's comments), one core, for
+the three corners and the four crossings
+(for a crossing the same deck with its corner header changed, as `python3 -m tyrwake.crossings`
+builds it; doc/crossings.md still holds the figures of the merged design).
 
 | Figure | tt | ss | ff | slow-cold | fast-hot | ss devices, ff passives | ff devices, ss passives |
 |---|---|---|---|---|---|---|---|
@@ -131,13 +133,14 @@ with its corner header changed.
 | counts_made | 14 | 14 | 14 | 14 | 14 | 14 | 14 |
 | range_low_ghz | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
 | range_high_ghz | 10 | 10 | 10 | 10 | 10 | 10 | 10 |
-| delay_n16_ps | 43.3 | 56.2 | 34.3 | 49.5 | 42.8 | 56.2 | 34.3 |
-| delay_n20_ps | 43.3 | 56.2 | 34.2 | 49.5 | 42.7 | 56.2 | 34.2 |
-| CPU, s | 91 | 74 | 94 | 79 | 79 | 68 | 97 |
+| delay_n16_ps | 40.3 | 52.3 | 31.6 | 46.4 | 39.3 | 52.3 | 31.6 |
+| delay_n20_ps | 40.2 | 52.3 | 31.6 | 46.5 | 39.2 | 52.3 | 31.6 |
+| CPU, s | 90 | 90 | 91 | 89 | 92 | 89 | 94 |
 
-The delay does not depend on N, as the retiming intends. The CPU column is for the whole bench on one
-core of a shared machine.
+The delay does not depend on N, as the retiming intends. The data gates ahead of the flops did not
+slow the divider: the merged design gave 43.3, 56.2, 34.3, 49.5 and 42.8 ps at tt, ss, ff, slow-cold
+and fast-hot, with the bench then at gear and 1e-16 from rest. The CPU row is user and system time
+of the whole bench. The merged design took 68 to 97 s under the old settings.
 
-Not run: the doubled wire load (cwire = 0.3 fF), ratios
-above 20, and input frequencies between and beyond the two runs, so the range printed is the
-tested one, not the divider's limit.
+Not run: the doubled wire load (cwire = 0.3 fF), ratios above 20, and input frequencies between and
+beyond the two runs, so the range printed is the tested one, not the divider's limit.

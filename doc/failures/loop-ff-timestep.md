@@ -1,11 +1,16 @@
 # Whole deck stopped at ff
 
-At ff (0.735 V, -40 °C) the whole transistor deck stops with "Timestep too small" under ngspice's
+At ff (0.735 V, -40 °C) the whole transistor deck stopped with "Timestep too small" under ngspice's
 default charge tolerance (chgtol 10 fC). The node that ngspice names has no part in it: three runs
-of one deck named clk500, pump_en and ring_en. The loop decks therefore run at ff with a tighter
-tolerance (`CHARGE_TOLERANCE` in tyrwake/top.py), which cost 67 to 148 % more CPU than tt in the
-clean-clone run at 45529bd (the loop bench's check 1,565 s against 631 s, the spur bench 1,133 s
-against 680 s).
+of one deck named clk500, pump_en and ring_en. The stop came from a stacked node of the divider, and
+the divider was rebuilt so that no inner node of a stack floats between edges (section "Cure in the
+divider"). The spur bench's decks and the loop bench's probe, start and drift decks now run at the
+default tolerance. The loop bench's check still stopped there, this time in the lock window, so it
+keeps 1e-17 (section "The check after the cure").
+
+Before the cure the loop decks ran at ff with a tighter tolerance (`CHARGE_TOLERANCE` in
+tyrwake/top.py), which cost 67 to 148 % more CPU than tt in the clean-clone run at 45529bd (the loop
+bench's check 1,565 s against 631 s, the spur bench 1,133 s against 680 s).
 
 ## Where it stops
 
@@ -81,10 +86,10 @@ deck's data are now checked against the run's stop time (`spice.reached_end`), a
 fit and run decks. A stalled run was once repeated at half the step, but sign-off voids such a run,
 so the retry is gone and a stalled run fails its bench.
 
-## Fix
+## First fix: a tighter tolerance
 
-The cure is a step that follows the sub-femtocoulomb nets, and a charge tolerance near their own
-charge is the setting that gives it. At ff the whole deck runs at 1e-16, and the loop bench's check
+The cure was a step that follows the sub-femtocoulomb nets, and a charge tolerance near their own
+charge is the setting that gives it. At ff the whole deck ran at 1e-16, and the loop bench's check
 and the settling deck at 1e-17 (`CHARGE_TOLERANCE` in tyrwake/top.py), and the model's
 charge-path decks at 1e-17 (`CHARGE_TOLERANCE` in tyrwake/model.py). tt and ss keep the default,
 and a largest step over 4 ps stalled the settling deck at tt within 0.15 ns even at 1e-17.
