@@ -41,9 +41,10 @@ ff that stopped the whole deck (failure note "Whole deck stopped at ff"). We now
 node of a stack, in every ratio and in both clock phases, at a rail or through an on device to a
 node that a gate drives at that moment. The flops' own dynamic nodes (x while the clock is high, y
 while the clock is high and x low, the output node while the clock is low) are the storage of a
-TSPC flop and are not stack nodes. Four keepers per cell and two in the retiming flop do the
-holding. Each pulls to ground only while the device between its node and the output is off, so it
-never fights a gate.
+TSPC flop and are not stack nodes. Every flop has a one-fin keeper on pu and one on ym, and every
+data gate one on k, 25 in all. Each pulls its node to ground only while the node's way to the
+stage output is off or leads to a node that is being pulled low anyway, so it does not fight a gate
+(with one short exception at ym, below).
 
 | Node | Stack | Held by |
 |---|---|---|

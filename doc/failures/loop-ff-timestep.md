@@ -113,3 +113,66 @@ stays on the pending list. A run at 1e-18 to show that 1e-17 has converged was n
 
 The same bench at tt, where nothing changed, gave the clean-clone run's phase errors exactly (104.9 to
 -9.8 ps, 10.29 fC onto C1) in 639 s against 631 s.
+
+## Cure in the divider
+
+The divider's flops no longer merge the cell logic into their first stage. A static gate ahead of
+each flop computes its next state, so the first stage has one data input, and 25 one-fin keepers
+hold the stack nodes that were left alone (divider block note, "Stack nodes"). c2d_nm is gone: the
+node that took its place, c2d_k in cell 2's data gate, sits on a static output when it is not at
+ground. The divider went from 129 to 160 devices, with the same load on its input tap and a delay
+2.7 to 3.9 ps shorter at every corner. The divider bench counts right at every corner and crossing
+from 2.0 to 10 GHz at the default tolerance and starts from an operating point with the flops' state
+set.
+
+## Runs at the default tolerance
+
+Each run below is the bench named, schematic, on the circuits of 1d08391 (the new divider, the whole
+deck at ff at the default tolerance, the check included), held to two cores beside one other bench.
+CPU is the bench's own figure (bench_cpu_s). The first column is the clean-clone run at ea20226 on two
+cores (doc/datasheet.md), with the old divider and the whole deck at 1e-16. The third column
+isolates the tolerance: the new divider with the whole deck set back to 1e-16 for that run alone.
+
+| Spur bench at ff | ea20226, 1e-16 | 1d08391, default | 1d08391, 1e-16 |
+|---|---|---|---|
+| spur (250 MHz, canceller on), dBc | -79.591 | -78.402 | -79.968 |
+| spur_second (500 MHz), dBc | -90.074 | -83.349 | -89.750 |
+| spur_locked, ps | 1.714 | 1.847 | 2.033 |
+| spur_cancel_gain, dB | 14.702 | 10.528 | 9.893 |
+| spur_crosscheck, dB | 6.458 | 1.976 | 7.443 |
+| 250 MHz, canceller off, dBc | -64.889 | -67.874 | -70.075 |
+| 500 MHz, canceller off, dBc | -75.173 | -77.897 | -79.202 |
+| bench CPU, s | 1,238 | 696 | 1,145 |
+
+Every deck of the spur bench ran through at the default tolerance, in 44 % less CPU than the
+ea20226 run. The tolerance moves the small lines, though. Between 1e-16 and the default, on the same
+circuits, the 500 MHz line moved by 6.4 dB and the control-line estimate against the zero crossings
+by 5.5 dB, while the 250 MHz line moved by 1.6 dB. The kit notes give the whole deck's numerical
+floor at tt as about 0.4 dB on lines that far down, so at ff the small lines are not settled in the
+tolerance, and the stretch rows spur_crosscheck and spur_cancel_gain are decided by it. No run
+tighter than 1e-16 was made to find which value is converged. At 1e-16 the new divider alone moved
+the canceller-off lines by 4 to 5 dB (third column against the first), and with them the
+canceller's gain; that was not traced further. Every locked spur row stays far inside its limit in
+all three runs.
+
+## The check after the cure
+
+The loop bench at ff (`python3 -m tyrwake.loop --corner ff`, 1d08391) ran its calibration, probe and
+start decks at the default tolerance, and its check stopped at 68.91 ns with "Timestep too small"
+(node clk500, 1,321 s of the bench's CPU by then). We traced it as above, with the kit's BSIM-CMG
+source compiled by OpenVAF and a `$strobe` whenever a terminal of a device passes ±1.5 V or is not
+finite, on the check deck cut at 70 ns. The copy stopped at the same time point, 68.914 ns. The
+first Newton iterate with any terminal past 1.5 V came in the step to 68.918 ns, and by then it had
+34 devices past it: 22 in the lock window, 8 in the pump, 4 in the pfd and none in the divider. The
+largest swings were in the lock window's dn sampling flop, whose first-stage node fdx was at 69 V,
+evaluate stack node fdz at 104 V, precharged node fdy at -54 V and output dq at 26 V, with its
+clock ckd (the delay cell behind fdiv) at 14.7 V. The strobe does not show the iterates below 1.5 V,
+so which lock window node moved first is not known. The lock window's
+flops are TSPC flops with the same single-device stacks that the divider had, and its own bench has
+needed a charge tolerance of 1e-18 at ff since its first run (failure note "lockwin: transient
+stops at ff"). Earlier in the same run two Newton iterates took cell 1's new pu node to 1.5 V (at
+27.67 and 51.64 ns) and came back within the step, which the kit's model survives.
+
+The lock window was not changed here, so the check keeps 1e-17 at ff, as before, and its reason is
+given above `CHARGE_TOLERANCE` in tyrwake/top.py. The same cure as the divider's (a data gate or
+keeper on every flop stack node) would apply to the lock window and is the next step.
