@@ -176,3 +176,27 @@ stops at ff"). Earlier in the same run two Newton iterates took cell 1's new pu 
 The lock window was not changed here, so the check keeps 1e-17 at ff, as before, and its reason is
 given above `CHARGE_TOLERANCE` in tyrwake/top.py. The same cure as the divider's (a data gate or
 keeper on every flop stack node) would apply to the lock window and is the next step.
+
+With the check back at 1e-17 and every other whole deck at the default, the loop bench at ff ran
+through (`python3 -m tyrwake.loop --corner ff` at 09cae93, schematic, held to two cores, beside the
+spur bench's 1e-16 run for its first 20 minutes):
+
+| Loop bench at ff | ea20226 (whole deck 1e-16, check 1e-17) | 09cae93 (default, check 1e-17) |
+|---|---|---|
+| check_count_error | 0 | 0 |
+| check_sign_ok | 1 | 1 |
+| phase error at the check's start, ps | 108.161 | 107.787 |
+| phase error at the check's end, ps | -20.603 | -28.208 |
+| drift with the pump off, ps a cycle | 0.184 | 0.418 |
+| correction net of the drift, ps | -132.45 | -144.35 |
+| charge onto C1 over the check, fC | -1.396 | -9.822 |
+| agreement_pct | 5.630 | 4.406 |
+| settling run phase_error_ps (lock_phase) | 3.662 | 3.727 |
+| settling run freq_error_ppm (lock_frequency) | 37.071 | 38.289 |
+| check and drift CPU, s | not in the datasheet | 1,675 |
+| bench CPU, s | 3,070 | 2,620 |
+
+The drift run now runs at the default tolerance, and the check's start moved with the new divider,
+whose delay the model fits at 31.5 ps. The check's later cycles moved by up to 7.6 ps (last cycle),
+about as far as the tolerance alone moved them in the sweep above. The bench took 450 s less CPU, all
+of it outside the check, whose 1e-17 still costs about two thirds of the bench.
