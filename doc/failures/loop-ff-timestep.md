@@ -196,7 +196,9 @@ spur bench's 1e-16 run for its first 20 minutes):
 | check and drift CPU, s | not in the datasheet | 1,675 |
 | bench CPU, s | 3,070 | 2,620 |
 
-The drift run now runs at the default tolerance, and the check's start moved with the new divider,
-whose delay the model fits at 31.5 ps. The check's later cycles moved by up to 7.6 ps (last cycle),
-about as far as the tolerance alone moved them in the sweep above. The bench took 450 s less CPU, all
-of it outside the check, whose 1e-17 still costs about two thirds of the bench.
+The drift run now runs at the default tolerance. The model fits the new divider's delay at 31.5 ps.
+The check's first error moved by 0.4 ps and its later cycles by up to 7.6 ps (last cycle), about as
+far as the tolerance alone moved them in the sweep above; which part comes from the divider was not
+separated. The bench took 450 s less CPU. The check and its drift run took 1,675 s, against 1,565 s
+at 45529bd (the only earlier figure for them), so the check at 1e-17 is still about two thirds of
+the bench.
