@@ -94,7 +94,7 @@ def test_model_drift_at_the_preset():
 
 @pytest.mark.parametrize("corner, name, behavioural, tolerance", [
     ("ff", "settle", True, "1e-17"), ("ff", "check", False, "1e-17"),
-    ("ff", "settle", False, "1e-16"), ("tt", "check", False, "1e-14"),
+    ("ff", "settle", False, "1e-14"), ("tt", "check", False, "1e-14"),
     ("tt", "settle", True, "1e-14")])
 def test_loop_decks_take_their_corner_charge_tolerance(tmp_path, corner, name, behavioural,
                                                         tolerance):

@@ -1,11 +1,16 @@
 # Whole deck stopped at ff
 
-At ff (0.735 V, -40 °C) the whole transistor deck stops with "Timestep too small" under ngspice's
+At ff (0.735 V, -40 °C) the whole transistor deck stopped with "Timestep too small" under ngspice's
 default charge tolerance (chgtol 10 fC). The node that ngspice names has no part in it: three runs
-of one deck named clk500, pump_en and ring_en. The loop decks therefore run at ff with a tighter
-tolerance (`CHARGE_TOLERANCE` in tyrwake/top.py), which cost 67 to 148 % more CPU than tt in the
-clean-clone run at 45529bd (the loop bench's check 1,565 s against 631 s, the spur bench 1,133 s
-against 680 s).
+of one deck named clk500, pump_en and ring_en. The stop came from a stacked node of the divider, and
+the divider was rebuilt so that no inner node of a stack floats between edges (section "Cure in the
+divider"). The spur bench's decks and the loop bench's probe, start and drift decks now run at the
+default tolerance. The loop bench's check still stopped there, this time in the lock window, so it
+keeps 1e-17 (section "The check after the cure").
+
+Before the cure the loop decks ran at ff with a tighter tolerance (`CHARGE_TOLERANCE` in
+tyrwake/top.py), which cost 67 to 148 % more CPU than tt in the clean-clone run at 45529bd (the loop
+bench's check 1,565 s against 631 s, the spur bench 1,133 s against 680 s).
 
 ## Where it stops
 
@@ -81,10 +86,10 @@ deck's data are now checked against the run's stop time (`spice.reached_end`), a
 fit and run decks. A stalled run was once repeated at half the step, but sign-off voids such a run,
 so the retry is gone and a stalled run fails its bench.
 
-## Fix
+## First fix: a tighter tolerance
 
-The cure is a step that follows the sub-femtocoulomb nets, and a charge tolerance near their own
-charge is the setting that gives it. At ff the whole deck runs at 1e-16, and the loop bench's check
+The cure was a step that follows the sub-femtocoulomb nets, and a charge tolerance near their own
+charge is the setting that gives it. At ff the whole deck ran at 1e-16, and the loop bench's check
 and the settling deck at 1e-17 (`CHARGE_TOLERANCE` in tyrwake/top.py), and the model's
 charge-path decks at 1e-17 (`CHARGE_TOLERANCE` in tyrwake/model.py). tt and ss keep the default,
 and a largest step over 4 ps stalled the settling deck at tt within 0.15 ns even at 1e-17.
@@ -111,3 +116,92 @@ stays on the pending list. A run at 1e-18 to show that 1e-17 has converged was n
 
 The same bench at tt, where nothing changed, gave the clean-clone run's phase errors exactly (104.9 to
 -9.8 ps, 10.29 fC onto C1) in 639 s against 631 s.
+
+## Cure in the divider
+
+The divider's flops no longer merge the cell logic into their first stage. A static gate ahead of
+each flop computes its next state, so the first stage has one data input, and 25 one-fin keepers
+hold the stack nodes that were left alone (divider block note, "Stack nodes"). c2d_nm is gone: the
+node that took its place, c2d_k in cell 2's data gate, sits on a static output when it is not at
+ground. The divider went from 129 to 160 devices, with the same load on its input tap and a delay
+2.7 to 3.9 ps shorter at every corner. The divider bench counts right at every corner and crossing
+from 2.0 to 10 GHz at the default tolerance and starts from an operating point with the flops' state
+set.
+
+## Runs at the default tolerance
+
+Each run below is the bench named, schematic, on the circuits of 1d08391 (the new divider, the whole
+deck at ff at the default tolerance, the check included), held to two cores beside one other bench.
+CPU is the bench's own figure (bench_cpu_s). The first column is the clean-clone run at ea20226 on two
+cores (doc/datasheet.md), with the old divider and the whole deck at 1e-16. The third column
+isolates the tolerance: the new divider with the whole deck set back to 1e-16 for that run alone.
+
+| Spur bench at ff | ea20226, 1e-16 | 1d08391, default | 1d08391, 1e-16 |
+|---|---|---|---|
+| spur (250 MHz, canceller on), dBc | -79.591 | -78.402 | -79.968 |
+| spur_second (500 MHz), dBc | -90.074 | -83.349 | -89.750 |
+| spur_locked, ps | 1.714 | 1.847 | 2.033 |
+| spur_cancel_gain, dB | 14.702 | 10.528 | 9.893 |
+| spur_crosscheck, dB | 6.458 | 1.976 | 7.443 |
+| 250 MHz, canceller off, dBc | -64.889 | -67.874 | -70.075 |
+| 500 MHz, canceller off, dBc | -75.173 | -77.897 | -79.202 |
+| bench CPU, s | 1,238 | 696 | 1,145 |
+
+Every deck of the spur bench ran through at the default tolerance, in 44 % less CPU than the
+ea20226 run. The tolerance moves the small lines, though. Between 1e-16 and the default, on the same
+circuits, the 500 MHz line moved by 6.4 dB and the control-line estimate against the zero crossings
+by 5.5 dB, while the 250 MHz line moved by 1.6 dB. The kit notes give the whole deck's numerical
+floor at tt as about 0.4 dB on lines that far down, so at ff the small lines are not settled in the
+tolerance, and the stretch rows spur_crosscheck and spur_cancel_gain are decided by it. No run
+tighter than 1e-16 was made to find which value is converged. At 1e-16 the new divider alone moved
+the canceller-off lines by 4 to 5 dB (third column against the first), and with them the
+canceller's gain; that was not traced further. Every locked spur row stays far inside its limit in
+all three runs.
+
+## The check after the cure
+
+The loop bench at ff (`python3 -m tyrwake.loop --corner ff`, 1d08391) ran its calibration, probe and
+start decks at the default tolerance, and its check stopped at 68.91 ns with "Timestep too small"
+(node clk500, 1,321 s of the bench's CPU by then). We traced it as above, with the kit's BSIM-CMG
+source compiled by OpenVAF and a `$strobe` whenever a terminal of a device passes ±1.5 V or is not
+finite, on the check deck cut at 70 ns. The copy stopped at the same time point, 68.914 ns. The
+first Newton iterate with any terminal past 1.5 V came in the step to 68.918 ns, and by then it had
+34 devices past it: 22 in the lock window, 8 in the pump, 4 in the pfd and none in the divider. The
+largest swings were in the lock window's dn sampling flop, whose first-stage node fdx was at 69 V,
+evaluate stack node fdz at 104 V, precharged node fdy at -54 V and output dq at 26 V, with its
+clock ckd (the delay cell behind fdiv) at 14.7 V. The strobe does not show the iterates below 1.5 V,
+so which lock window node moved first is not known. The lock window's
+flops are TSPC flops with the same single-device stacks that the divider had, and its own bench has
+needed a charge tolerance of 1e-18 at ff since its first run (failure note "lockwin: transient
+stops at ff"). Earlier in the same run two Newton iterates took cell 1's new pu node to 1.5 V (at
+27.67 and 51.64 ns) and came back within the step, which the kit's model survives.
+
+The lock window was not changed here, so the check keeps 1e-17 at ff, as before, and its reason is
+given above `CHARGE_TOLERANCE` in tyrwake/top.py. The same cure as the divider's (a data gate or
+keeper on every flop stack node) would apply to the lock window and is the next step.
+
+With the check back at 1e-17 and every other whole deck at the default, the loop bench at ff ran
+through (`python3 -m tyrwake.loop --corner ff` at 09cae93, schematic, held to two cores, beside the
+spur bench's 1e-16 run for its first 20 minutes):
+
+| Loop bench at ff | ea20226 (whole deck 1e-16, check 1e-17) | 09cae93 (default, check 1e-17) |
+|---|---|---|
+| check_count_error | 0 | 0 |
+| check_sign_ok | 1 | 1 |
+| phase error at the check's start, ps | 108.161 | 107.787 |
+| phase error at the check's end, ps | -20.603 | -28.208 |
+| drift with the pump off, ps a cycle | 0.184 | 0.418 |
+| correction net of the drift, ps | -132.45 | -144.35 |
+| charge onto C1 over the check, fC | -1.396 | -9.822 |
+| agreement_pct | 5.630 | 4.406 |
+| settling run phase_error_ps (lock_phase) | 3.662 | 3.727 |
+| settling run freq_error_ppm (lock_frequency) | 37.071 | 38.289 |
+| check and drift CPU, s | not in the datasheet | 1,675 |
+| bench CPU, s | 3,070 | 2,620 |
+
+The drift run now runs at the default tolerance. The model fits the new divider's delay at 31.5 ps.
+The check's first error moved by 0.4 ps and its later cycles by up to 7.6 ps (last cycle), about as
+far as the tolerance alone moved them in the sweep above; which part comes from the divider was not
+separated. The bench took 450 s less CPU. The check and its drift run took 1,675 s, against 1,565 s
+at 45529bd (the only earlier figure for them), so the check at 1e-17 is still about two thirds of
+the bench.
