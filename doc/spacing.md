@@ -170,6 +170,8 @@ without mismatch, rms 5.2 %, where the ring before its rebuild gave 0.510 (s19) 
 rms 18.8 %. At ss in the clean-clone run the spread was 0.928 (s11) to 1.059 (s07), rms 3.9 %.
 
 The row misses by about a factor of two, and the failure note on the phase spacing error has the
-three attempts and why the rest is out of reach in this architecture. Before the rebuild the bench
+three attempts. Its first verdict, out of reach in this architecture, was withdrawn (design review,
+finding 34): four times the ring's inverters and the buffers' input stages fit the specification's
+power, and with m lines they cost CPU only in this bench. Before the rebuild the bench
 gave 9.08, 8.95 and 9.50 ps at tt, ss and ff over the seeds that could be tuned, with one to three
 seeds per corner reaching 5.0 GHz in no band.

@@ -76,8 +76,14 @@ Halving the ring's part needs one of two things. The first is gm/I near 4 /V, a 
 which leaves the rail source and its cascode 60 mV each at 0.665 V where finding 13 asks 100 mV.
 The second is four times the instances (sixteen of each edge-setting device at today's fins, four
 times the area), which adds 192 devices to the ring, about a quarter to the CPU of every whole
-transistor deck, on a sign-off that is already over its CPU budget. Neither fits this architecture's
-limits, so the row stays on the pending list with its best figure, 5.67 ps (attempt 3, tt). The buffer's
+transistor deck, on a sign-off that is already over its CPU budget. Both were turned down on the
+project's own budgets, not the specification's (design review, finding 34): the specification allows
+20 mW against the 3.29 mW drawn, and identical parallel devices now cost one evaluation as an m line,
+so the larger ring costs CPU only in the spacing bench, which unrolls them. With every device's
+offset halved, which is what four devices for each give to first order, the bench read 2.763, 2.869
+and 3.172 ps at tt, ss and ff. So the row is not out of reach. It stays on the pending list with its
+best figure, 5.67 ps (attempt 3, tt), until the larger ring and a buffer input at the ring's steepest
+edge are tried. The buffer's
 own floor is in the failure note "Buffer input stage cannot reach the rebuilt ring's steepest edge": the ring node rises at
 12 mV/ps at best, so 15 mV on the input pull-down moves a lane by at least 1.25 ps.
 
