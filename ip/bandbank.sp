@@ -16,12 +16,12 @@ Ns2 b2 band2 vss vss nmos_lvt nfin=32
 Ns3 b3 band3 vss vss nmos_lvt nfin=64
 Ns4 b4 band4 vss vss nmos_lvt nfin=128
 
-* bleeders define the open bottom plates, 2 ns with every capacitor so each plate settles alike after ring_en
-Rk0 b0 vss {800k*rscale} $ 64 times Cb0's 12.5 kOhm at 5 GHz, so the open bit keeps its weight
-Rk1 b1 vss {400k*rscale} $ half of Rk0 for twice the capacitor
-Rk2 b2 vss {200k*rscale}
-Rk3 b3 vss {100k*rscale}
-Rk4 b4 vss {50k*rscale} $ 64 times Cb4's 780 Ohm; a switch to a rail here would ground the bit
+* bleeders define the open bottom plates at DC, far above every switch's resistance
+Rk0 b0 vss {1meg*rscale}
+Rk1 b1 vss {1meg*rscale}
+Rk2 b2 vss {1meg*rscale}
+Rk3 b3 vss {1meg*rscale}
+Rk4 b4 vss {1meg*rscale}
 
 * wire load
 Cw_b0 b0 vss {cwire}

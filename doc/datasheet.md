@@ -153,8 +153,9 @@ netlist the benches read, for the rows the model judges too. Stretch rows gate n
 <!-- end rows -->
 
 The phase spacing row is missed after three recorded attempts, with the ring's own inverters the
-largest part (failure note "Phase spacing error with threshold mismatch"), and it stands in
-`signoff/pending` as out of reach in this architecture. The canceller's stretch rows miss because
+largest part (failure note "Phase spacing error with threshold mismatch"). It stands in
+`signoff/pending`, but not as out of reach: four times the ring's inverters and the buffers' input
+stages fit the specification's power and have not been tried yet (design review, finding 34). The canceller's stretch rows miss because
 the 500 MHz line rises when the canceller hands the charge over in two halves, and the canceller
 has not yet been aimed at the worst sideband (design review, finding 25).
 

@@ -22,21 +22,24 @@ ring_en.
 With every bleeder ten times smaller (100 kOhm, 4.1 ns for bit 4) the same run was 15 ppm slow at 10
 ns and within 2 ppm from 15 ns on.
 
-## Fix
-Each bleeder is sized in inverse proportion to its capacitor, 800 kOhm for bit 0 down to 50 kOhm for
-bit 4, so every open plate has the same 2 ns. Each is 64 times its capacitor's impedance at 5 GHz,
-so the open bit keeps its series weight. Every open plate of bank 0 now sits within 4 mV of its
-running level from the second nanosecond on, and the ring is within 20 ppm of its final frequency
-about 8 ns after ring_en and within 5 ppm from 10 ns on (block note, Measured figures). A switch
-from the plate to a rail would define the plate at once but ground the bit. The drift is now over
-within the first reference cycle of a loop run, where the ring still falls 8.4 ps behind its settled
-periods at ss, about half of it from the plates (failure note "Spur windows taken while the loop still moved charge onto C1").
+## Tried, and not kept
+Each bleeder was sized in inverse proportion to its capacitor, 800 kOhm for bit 0 down to 50 kOhm
+for bit 4, so every open plate had the same 2 ns, each 64 times its capacitor's impedance at 5 GHz
+so the open bit keeps its series weight (d75e0b2). A switch from the plate to a rail would define
+the plate at once but ground the bit. The ring then came within 20 ppm of its final frequency about
+8 ns after ring_en and within 5 ppm from 10 ns on. The plate sat lower (57 against 108 mV for bit
+4), so the ring at band 3 ran 0.51 % slower at the same vctrl, and in the bands bench the largest
+move of one band was 0.77, 0.82 and 0.94 % at ss, tt and ff.
 
-The cost is a small slowing of the bands with open bits. The plate now sits lower (57 against 108 mV
-for bit 4 in the run above) and the switch conducts a little more at the bottom of the swing, so the
-ring at band 3 runs 0.51 % slower at the same vctrl (4.94199 against 4.96721 GHz over the last 10
-ns). In the bands bench the largest move of one band is 0.77, 0.82 and 0.94 % at ss, tt and ff, and
-band 31, with every bit set, does not move (block note, Measured figures).
+It did not serve, for two reasons. The drift moved into the loop's first reference cycle, where the
+ring still fell 8.4 ps behind its settled periods at ss, about half of it from the plates, and the
+spur windows at tt moved more charge onto C1 than before (failure note "Spur windows taken while
+the loop still moved charge onto C1"). And the model bench's ring fit, which steps through its
+bands every 1.5 ns, read each band with its plates still moving: the loop bench at tt gave
+agreement_pct 46.5 % (limit 20), the model drifting 5.96 ps a cycle at the check's preset against
+the transistors' 0.33. The bleeders are back at 1 MOhm. A bleeder that settles the plates faster
+needs a ring fit that waits for them and a loop start in which the ring runs a few nanoseconds
+before the divider's first counted edge; neither is built (pending, spur_settled).
 
 ## Run that showed it
 `python3 -m tyrwake.creep --corner ss --scales 1,0.1` at 87c3bac and

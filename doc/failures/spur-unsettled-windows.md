@@ -46,9 +46,10 @@ did not give C1's locked voltage either: three cycles of the bypass run put it 0
 
 The slow node was the band bank's open bottom plates, which found their level after ring_en only
 through 1 MOhm bleeders and the switches' reverse conduction (failure note "Band bank: open plates
-that drifted for 20 ns after ring_en"). The bleeders now give every open plate 2 ns, and the open
-ring is within 20 ppm of its final frequency about 8 ns after ring_en. That moves the drift into the
-loop's first reference cycle rather than removing it. Counted from the ring start runs at ss (band 3,
+that drifted for 20 ns after ring_en"). Bleeders that give every open plate 2 ns were tried (d75e0b2):
+the open ring came within 20 ppm of its final frequency about 8 ns after ring_en, but that moved the
+drift into the loop's first reference cycle rather than removing it, and the change was not kept
+(below). Counted from the ring start runs at ss (band 3,
 vctrl fixed), over 1.1 to 5.1 ns after ring_en, which is where the spur bench's first reference
 cycle falls, the open ring lags its settled period by 8.4 ps, against 3.3 ps with the 1 MOhm
 bleeders, which then lagged a further 0.86, 0.37 and 0.18 ps over the next three cycles. With
@@ -76,9 +77,14 @@ reference edges (2.5 cycles after the first: 15.14, 14.96 and 14.83 ns at ss, tt
 band bank does not move, and ring_en comes about 1.1 ns before the first reference edge (4.02, 3.87
 and 3.83 ns).
 
-At ff both windows now move under 0.02 fC a cycle on average (under 0.1 fC in every cycle), at ss
-the bypass window moves 0.034 fC but the canceller-on window 0.070 fC, and at tt both windows move
-more than before (0.093 and 0.126 fC), so the aim of 0.05 fC a cycle is met at ff only. After reset
+With the 2 ns bleeders both windows at ff moved under 0.02 fC a cycle on average (under 0.1 fC in
+every cycle), at ss the bypass window moved 0.034 fC but the canceller-on window 0.070 fC, and at tt
+both windows moved more than before (0.093 and 0.126 fC), so the aim of 0.05 fC a cycle was met at
+ff only. The same bleeders also broke the model's agreement at tt: the model bench's ring fit steps
+through its bands every 1.5 ns, so with 2 ns plates it read each band with its plates still moving,
+and the loop bench at tt (merged ring and new divider, `python3 -m tyrwake.loop --corner tt`,
+schematic) gave agreement_pct 46.5 % against the 20 % limit, with the model drifting 5.96 ps a cycle
+at the check's preset against the transistors' 0.33. The bleeders went back to 1 MOhm. After reset
 the ring runs through the whole band search before the loop closes, so there the plates have long
 settled. After a wake the ring starts with the loop closing at once, as in the bench, and its first
 cycle's lag is a phase step of under 10 ps that the loop pulls in well inside the 1 µs wake. For the
