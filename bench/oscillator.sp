@@ -76,7 +76,9 @@ xload5 tap5 vdd 0 tapload
 xload6 tap6 vdd 0 tapload
 xload7 tap7 vdd 0 tapload
 
-.options klu reltol=2e-3
+* KLU failed the operating point of band 0 at vh at ff once the ring's parallel devices were m lines
+* (trouble with node bias_en), as it did in the noise decks, so the default solver serves here
+.options reltol=2e-3
 .control
 save v(lane0)
 tran $&step $&stop
