@@ -23,57 +23,70 @@ port) is synthesisable SystemVerilog. The IP is a pre-layout design, hand-writte
 
 ## Results
 
-Figures from the sign-off configuration's benches in a clean-clone run of `.ci/run` at 47073cf
-(`signoff run signoff/tyrwake.toml`, the same commands as `make bands`, `make noise`,
-`make spacing`, `make model`, `make loop`, `make spur`, `make logic` and `make flow`), on the
-schematic with every block as transistors unless the run column says otherwise. That run ended
-SIGNOFF OPEN: every row was met except phase_spacing, which stands in `signoff/pending` with its
-reason, and the four planted faults were caught. A stretch row that misses is marked so. The
-clean-clone run of ea20226 on two cores (CPU section below) ended the same way, with every figure at
-tt and ss equal to the table's but phase_spacing (5.959 and 5.666 ps) and random_jitter (2.276 and
-2.922 ps), whose benches were shortened, and small moves at ff (spur -79.59 dBc, spur_cancel_gain
-14.70 dB, spur_crosscheck 6.46 dB, phase_spacing 6.089 ps, model_agreement 5.63 %, bandwidth_high
-13.84 MHz, wake_error 13.02 ppm); doc/datasheet.md holds that run's figures in full.
+Figures from the sign-off configuration's benches in a clean-clone run of `.ci/run` at 0d4257b
+held to two cores (`taskset -c 0,1`, empty HOME; `signoff run signoff/tyrwake.toml`, the same
+commands as `make bands`, `make noise`, `make spacing`, `make model`, `make loop`, `make spur`,
+`make logic` and `make flow`), on the schematic with every block as transistors unless the run
+column says otherwise. That run found every row as before, 27 of 28 met, with phase_spacing open in `signoff/pending`, but
+ended SIGNOFF FAIL: one planted fault (bandbank_wrong_node) was not judged, because its faulted bands
+run at ff stopped on KLU's operating point. The oscillator deck runs on the default solver since that
+run; the faulted bench at ff then caught the fault (band_overlap -109.23 %) and the unfaulted one
+printed the same figures at every corner. The whole sign-off was not run again. A stretch row that misses is
+marked so. doc/datasheet.md holds the same run's figures in full (`make datasheet`).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| range_low, lowest frequency | at most 4.0 GHz | 2.919 | 2.174 | 3.879 | bands bench, schematic |
-| range_high, highest frequency | at least 5.0 GHz | 7.786 | 6.041 | 9.784 | bands bench, schematic |
-| band_overlap | at least 15 % | 54.3 | 23.1 | 69.0 | bands bench, schematic |
-| lock_typical_phase, lock_phase | at most 20 ps | 3.58 | 2.57 | 3.66 | loop bench, settling run: transistor phasegen, PFD, lock window, pump, canceller, filter, bias and window comparator, with the behavioural oscillator and divider fitted at the corner |
-| lock_typical_frequency, lock_frequency | at most 100 ppm | 20.9 | 27.1 | 36.4 | same settling run |
+| range_low, lowest frequency | at most 4.0 GHz | 2.9192 | 2.1739 | 3.8788 | bands bench, schematic |
+| range_high, highest frequency | at least 5.0 GHz | 7.7861 | 6.0411 | 9.7839 | bands bench, schematic |
+| band_overlap | at least 15 % | 54.28 | 23.13 | 68.98 | bands bench, schematic |
+| lock_typical_phase, lock_phase | at most 20 ps | 3.58287 | 2.57328 | 3.71659 | loop bench, settling run: transistor phasegen, PFD, lock window, pump, canceller, filter, bias and window comparator, with the behavioural oscillator and divider fitted at the corner |
+| lock_typical_frequency, lock_frequency | at most 100 ppm | 20.9394 | 27.0902 | 37.0677 | same settling run |
 | lock_check_count | 0 | 0 | 0 | 0 | loop bench, twenty cycles of the whole transistor deck from the 100 ps step |
-| lock_check_sign | 1 | 1 | 1 | 1 | same transistor run, against the drift of a pump-off run (corrections -136.5, -170.0 and -136.6 ps) |
-| model_agreement | at most 20 % | 11.70 | 16.75 | 5.69 | loop bench, the model bench's fit at the corner against the whole transistor deck (the twenty-cycle check) on the same 100 ps step, from the same start |
-| spur, canceller on | at most -35 dBc | -77.53 | -78.89 | -80.12 | spur bench, whole transistor deck, a lock run with the canceller on from the first S2, eight cycles detrended after two |
-| spur_second, 500 MHz sideband, canceller on | at most -35 dBc | -91.39 | -71.75 | -90.43 | same run |
-| spur_locked | at most 20 ps | 3.05 | 8.16 | 1.87 | same run, largest phase error over the measured cycles |
-| power, eight lanes loaded | at most 20 mW at tt | 3.29 | 2.69 | 4.03 | same run |
-| spur_cancel_gain (stretch) | at least 12 dB | -4.73 (missed) | 12.53 | 14.27 | against a lock run in bypass beside it, from the same preset |
-| spur_cancel_gain_worst (stretch) | at least 12 dB | -4.73 (missed) | 5.40 (missed) | 14.27 | same two runs, largest of the 250 and 500 MHz sidebands |
-| spur_crosscheck (stretch) | at most 3 dB | 1.45 | 12.46 (missed) | 3.89 (missed) | canceller-on run |
-| bandwidth_low | at least 6 MHz | 11.99 | 10.73 | 13.36 | model bench, model fitted to the blocks at the corner, N = 16 to 20 at the logic's codes |
-| bandwidth_high | at most 18 MHz | 12.26 | 10.99 | 13.88 | same |
-| peaking | at most 2 dB | 1.14 | 1.00 | 1.32 | same |
+| lock_check_sign | 1 | 1 | 1 | 1 | same transistor run, against the drift of a pump-off run |
+| model_agreement | at most 20 % | 11.4835 | 16.5234 | 2.82902 | loop bench, the model bench's fit at the corner against the whole transistor deck (the twenty-cycle check) on the same 100 ps step, from the same start |
+| spur, canceller on | at most -35 dBc | -77.824 | -77.86 | -78.341 | spur bench, whole transistor deck, a lock run with the canceller on from the first S2, eight cycles detrended after two |
+| spur_second, 500 MHz sideband, canceller on | at most -35 dBc | -88.808 | -74.16 | -82.763 | same run |
+| spur_locked | at most 20 ps | 2.694 | 6.753 | 1.932 | same run, largest phase error over the measured cycles |
+| power, eight lanes loaded | at most 20 mW at tt | 3.2943 |  |  | same run |
+| spur_cancel_gain (stretch) | at least 12 dB | -6.163 (missed) | 8.282 (missed) | 9.891 (missed) | against a lock run in bypass beside it, from the same preset |
+| spur_cancel_gain_worst (stretch) | at least 12 dB | -6.163 (missed) | 4.582 (missed) | 9.891 (missed) | same two runs, largest of the 250 and 500 MHz sidebands |
+| spur_crosscheck (stretch) | at most 3 dB | 6.248 (missed) | 9.837 (missed) | 1.575 | canceller-on run |
+| bandwidth_low | at least 6 MHz | 11.99 | 10.73 | 13.35 | model bench, model fitted to the blocks at the corner, N = 16 to 20 at the logic's codes |
+| bandwidth_high | at most 18 MHz | 12.27 | 10.99 | 13.86 | same |
+| peaking | at most 2 dB | 1.141 | 0.9975 | 1.322 | same |
 | wake_time | at most 1000 ns | 436.5 | 512.7 | 372.4 | model bench, wake with the kept codes and the pump's start fitted from its wake deck |
-| wake_error | at most 100 ppm | 0.44 | 0.74 | 11.29 | same |
-| supply_jitter | at most 20 ps | 2.09 | 4.57 | 1.10 | model bench, fitted Ks, linear calculation |
-| random_jitter | at most 4 ps | 2.28 | 2.91 | 1.88 | noise bench, schematic estimate from charge-kick sensitivities and .noise |
-| random_jitter_stretch (stretch) | at most 3 ps | 2.28 | 2.91 | 1.88 | same |
-| phase_spacing | at most 3 ps | 5.97 (missed) | 5.63 (missed) | 6.10 (missed) | spacing bench, schematic, 20 seeds of threshold mismatch, every seed tuned to 5.0 GHz (sigma 1.98, 1.99 and 2.14 ps) |
+| wake_error | at most 100 ppm | 7.559 | 2.303 | 11.87 | same |
+| supply_jitter | at most 20 ps | 2.094 | 4.562 | 1.164 | model bench, fitted Ks, linear calculation |
+| random_jitter | at most 4 ps | 2.2754 | 2.9223 | 1.8736 | noise bench, schematic estimate from charge-kick sensitivities and .noise |
+| random_jitter_stretch (stretch) | at most 3 ps | 2.2754 | 2.9223 | 1.8736 | same |
+| phase_spacing | at most 3 ps | 5.959 (missed) | 5.666 (missed) | 6.089 (missed) | spacing bench, schematic, 20 seeds of threshold mismatch, every seed tuned to 5.0 GHz |
 | logic_failures, logic_cases, logic_reset | 0, at least 5, 0 | 0, 16, 0 | | | logic bench: RTL around the model through d_cosim, and the reset test in Icarus (tt only) |
 | slack_slow, slack_fast | at least 0 ps | 50.57, 22.71 | | | flow bench: the logic through the stock OpenROAD flow for asap7, routed, with a 5 % derate (no corners) |
 | route_violations | 0 | 0 | | | same run, the detailed router's DRC count |
 
-The ring was rebuilt in this revision (ring block note). It runs on about 1.3 mA of rail current
-against 0.18 mA before, and the random jitter estimate fell from 7.91, 7.44 and 7.65 ps to the
-figures above. The phase spacing row is still missed after three recorded attempts, with the ring's
-own inverters the largest part (failure note "Phase spacing error with threshold mismatch"), and it
-stands in `signoff/pending` as out of reach in this architecture. Every seed of the spacing bench
-now tunes to 5.0 GHz at every corner. The supply power at tt is 3.29 mW in the clean-clone run. The
-split by block, of which the ring takes 2.38 mW, the eight buffers 0.77 mW and the pump 0.07 mW,
-comes from `make power CORNER=tt` on the present circuits (doc/power.md, schematic, 3.294 mW in
-all).
+The ring was rebuilt in an earlier revision (ring block note). It runs on about 1.3 mA of rail
+current, and the phase spacing row is still missed, with the ring's own inverters the largest part
+(failure note "Phase spacing error with threshold mismatch"). It stands in `signoff/pending`, but
+not as out of reach: four times the ring's inverters and the buffers' input stages, and a buffer
+input at the ring's steepest edge, fit the specification's 20 mW and have not been tried yet (design
+review, finding 34). Every seed of the spacing bench tunes to 5.0 GHz at every corner. The split of
+the supply power by block at tt, of which the ring takes 2.38 mW, the eight buffers 0.77 mW and the
+pump 0.07 mW, comes from `make power CORNER=tt` on the circuits before the merge of parallel devices
+(document "Power by block", schematic, 3.294 mW in all).
+
+Identical parallel devices are written once, as one device line with m=k, which on an ASAP7 device
+line is exact and costs one evaluation. The ring's four-device groups, its series pairs (now one pair
+of m lines on one middle node) and the buffers' instances shrank the whole transistor deck from
+1,055 to 829 device lines, the divider's new devices included. The spacing bench unrolls each m line
+into k device lines, each with its own offset, in the order the devices had before, so each seed's
+draws fall on the same devices (the spacing bench's unit tests).
+
+The divider's 2/3 cell has a static gate ahead of each flop and a one-fin keeper on every stack
+node, so no inner node floats between edges in any ratio (divider block note). The whole transistor
+deck therefore runs at ngspice's default charge tolerance at ff in the spur bench. The loop bench's
+check and the settling deck still keep 1e-17 at ff, because they stop at the default on the same kind
+of node in the lock window's dn sampling flop (failure notes "Whole deck stopped at ff" and "Settling
+deck at ff at the default charge tolerance"; ff_charge_tolerance in the pending list).
 
 The loop decks start at rest: the detector is cleared, the reference chain sits outside S1 and the
 canceller is in bypass while cancel_req is low, so the first edge the detector sees is the first
@@ -81,36 +94,39 @@ regular reference edge. The transistor check starts from the settling run's 100 
 twenty reference cycles of the whole transistor deck in bypass. A short pump-off run at the check's
 own preset gives the open-loop drift, and check_sign_ok reads 1 only when the error's change less
 that drift opposes the starting error by at least a quarter of it and the error ends smaller
-(design review finding 22). In the clean-clone run the check went from 104.7 to -10.1 ps at tt
-against a drift of 1.09 ps a cycle, from 105.9 to -3.6 ps at ss against 3.02 ps, and from 108.2 to
--20.6 ps at ff against 0.39 ps, with the divider counting N in every cycle. `python3 -m tyrwake.loop
---check-only` runs the calibration, the probe and the check alone. The spur bench lays the presets again at the
-retuned vctrl, trims the ring's start to the first fdiv edge, and runs the loop in bypass and with
-the canceller on side by side from that start, each for two cycles and then eight measured ones,
-with the charge each moves onto C1 printed beside its sidebands (design review finding 25). At tt
-both windows move under 0.04 fC a cycle, and there bypass gives lower sidebands than the canceller
-by 4.73 dB, while at ss and ff the canceller gains 12.53 and 14.27 dB on the 250 MHz line and 5.40
-and 14.27 dB on the worst sideband. The ss windows still move 0.12 to 0.15 fC a cycle, because the
-ring's frequency keeps creeping for about 40 ns after ring_en (spur_settled in the pending list).
-The canceller's A and C are now 25 fF and B 100 fF, so vctrl keeps 100 fF with the canceller on
-(canceller block note). All the gains are stretch rows. The canceller's block
-bench, with balanced pulses and a known net charge, puts the 250 MHz line on vctrl 52.8 to 54.9 dB
-below bypass at the three corners (`make bench-canceller`), and its g_c for a single 300 ps pulse
-fell from 0.975 to 0.859 at tt with the smaller hold plates (0.782 at ff).
+(design review finding 22). In the sign-off run the check went from 106.6 to -10.5 ps at tt against a drift of 1.10 ps a cycle,
+from 109.1 to -3.9 ps at ss against 3.03 ps, and from 107.5 to -29.8 ps at ff against 0.44 ps, with
+the divider counting N in every cycle. `python3 -m tyrwake.loop --check-only` runs the
+calibration, the probe and the check alone. The spur bench lays the presets again at the retuned
+vctrl, trims the ring's start to the first fdiv edge, and runs the loop in bypass and with the
+canceller on side by side from that start, each for two cycles and then eight measured ones, with
+the charge each moves onto C1 printed beside its sidebands (design review finding 25). In the sign-off run the windows moved 0.000 and 0.027 fC a cycle onto C1 at tt,
+0.085 and 0.105 at ss, and -0.053 and -0.004 at ff (bypass and canceller on). At tt bypass gave the
+lower sidebands, by 6.16 dB, while at ss and ff the canceller gained 8.28 and 9.89 dB on the 250 MHz
+line and 4.58 and 9.89 dB on the worst sideband.
+The windows still move charge because the ring creeps for about 20 ns after ring_en while the band
+bank's open plates find their level through their 1 MΩ bleeders (spur_settled in the pending list,
+failure note "Band bank: open plates that drifted for 20 ns after ring_en"). The canceller's A and
+C are 25 fF and B 100 fF, so vctrl keeps 100 fF with the canceller on (canceller block note). All
+the gains are stretch rows. The canceller's block bench, with balanced pulses and a known net
+charge, puts the 250 MHz line on vctrl 52.8 to 54.9 dB below bypass at the three corners (`make
+bench-canceller`), and its g_c for a single 300 ps pulse is 0.859 at tt (0.782 at ff).
 
-The loop bench uses the specification's two-run scheme, because the whole transistor deck costs
-about 10 to 12 s of CPU for each nanosecond at tt and the settling run needs 207 ns after the step. Its second run is
-twenty reference cycles on the whole transistor deck from the same step, which prints the
-divider's count against N (check_count_error) and whether the loop corrects the phase error
-against the pump-off drift (check_sign_ok).
-The bench also fits the model at the corner as the model bench does (ring, divider, pump and
-charge path), with the check's own band measured and the charge path at the check's code, and runs
-it on the check's step from the check's start, so model_agreement compares the model with the
-whole transistor deck. `--checked FOLDER` repeats that comparison against a finished check
-without running the transistors. The model's ring is a parabola through each band's frequencies
-at vl, vm and vh, because a straight line through the ends ran 3.3 MHz fast at the check's preset
-at tt (24.42 % against 10.49 % with the parabola). At ff the ring deck runs at the whole deck's
-charge tolerance of 1e-17, at which the ring is 0.11 % faster than at the default.
+The loop bench uses the specification's two-run scheme: the settling run, with the behavioural
+oscillator and divider, and twenty reference cycles on the whole transistor deck from the same
+step, which print the divider's count against N (check_count_error) and whether the loop corrects
+the phase error against the pump-off drift (check_sign_ok). With KLU and the m lines the whole deck
+costs about 4.3 s of CPU a simulated nanosecond at tt (spur bench's lock runs, schematic; 5.8 s
+before the merge), so the single whole-transistor run now fits the specification's 30 minutes a
+corner at tt; it is not built yet (lock_single_run in the pending list, design review finding 43).
+The bench also fits the model at the corner as the model bench does (ring, divider, pump and charge
+path), with the check's own band measured and the charge path at the check's code, and runs it on
+the check's step from the check's start, so model_agreement compares the model with the whole
+transistor deck. `--checked FOLDER` repeats that comparison against a finished check without running
+the transistors. The model's ring is a parabola through each band's frequencies at vl, vm and vh,
+because a straight line through the ends ran 3.3 MHz fast at the check's preset at tt (24.42 %
+against 10.49 % with the parabola). At ff the model's ring deck runs at the check's charge tolerance
+of 1e-17, at which the ring is 0.11 % faster than at the default.
 
 Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy, guard the
 parts they test. pump_trim_swapped wires icp3 and icp5 to each other's trim source, so the model
@@ -119,47 +135,49 @@ capacitor on vss instead of the ring node, so every band with bit 3 set runs as 
 without it and band_overlap must fail. logic_search_direction makes the band search step the wrong
 way, and the logic's cases fail. logic_route_first_pass leaves DETAILED_ROUTE_END_ITERATION = 0 in
 the flow's design config, so the detailed router stops after its first pass and route_violations
-fails. logic_search_direction runs one search case, cold_n20, through the d_cosim bench. In the
-clean-clone run at 45529bd all four were caught: the logic case printed FAIL, band_overlap fell to
--469.2 % at ss, bandwidth_high rose to 23.66 MHz at tt, and the router left 805 violations.
+fails. logic_search_direction runs one search case, cold_n20, through the d_cosim bench. In the clean-clone run at 0d4257b three were caught (the logic case printed FAIL, bandwidth_high
+rose to 22.76 MHz at tt, the router left 805 violations) and bandbank_wrong_node gave band_overlap -469.18 % at ss
+and -352.81 % at tt but no value at ff (above).
 
 Runs that need nothing from each other go side by side, each in its own run folder with one
 solver thread: in the loop bench the probe beside the model fit, then the transistor check with
 the settling run beside it; in the model bench the ring fit beside the divider, the pump
 beside the four charge-path runs, and the model runs; in the bands bench the codes at vl beside
-those at vh. A run beside a bench's own chain waits, for up to 30 minutes, while the machine
-already runs as many processes as the bench's CPU set has cores, because on this machine an extra process only slows the others: eight
-copies of one oscillator deck took 12.3 s of CPU each and twelve took 14.0 s, for the same work done
-per second (one alone took 9.9 s).
+those at vh. A run beside a bench's own chain waits, for up to 30 minutes, while the cores of the
+bench's CPU set already run as many processes as there are cores, because on this machine an extra
+process only slows the others: eight copies of one oscillator deck took 12.3 s of CPU each and
+twelve took 14.0 s, for the same work done per second (one alone took 9.9 s). The core locks are
+named by core number and only processes on the bench's own cores count, so work held to other cores
+(`taskset`) does not hold a bench up.
 
-CPU of each bench at each corner in a clean-clone `.ci/run` of ea20226 held to two cores of this
+CPU of each bench at each corner in the clean-clone `.ci/run` of 0d4257b held to two cores of this
 machine (`taskset -c 0,1`, empty HOME, no other job; one core each, seconds, every run of the bench
-included, `os.wait4` on each ngspice process, from each bench's own CPU line), set against the
-plan's budget by bench. The table is printed by
-`python3 -m tyrwake.datasheet --cpu --report build/signoff/tyrwake`.
+included, `os.wait4` on each ngspice process, from each bench's own CPU line), beside the device
+lines of the bench's largest deck (an m=k line counts once) and the plan's budget on two cores. The
+table is printed by `python3 -m tyrwake.datasheet --cpu --report build/signoff/tyrwake`.
 
-| Bench | ss | tt | ff | Total (s) | Budget (s) |
-|---|---|---|---|---|---|
-| bands | 176 | 166 | 154 | 496 | 600 |
-| noise | 297 | 319 | 379 | 995 | 900 |
-| spacing | 237 | 302 | 287 | 827 | 1,100 |
-| model | 233 | 258 | 277 | 767 | 900 |
-| loop | 1,266 | 1,043 | 3,070 | 5,378 | 4,200 |
-| spur | 691 | 658 | 1,238 | 2,586 | 2,200 |
-| logic |  | 894 |  | 894 | 800 |
-| flow |  | 748 |  | 748 | none |
-| faults (4) |  |  |  | 1,746 | 1,200 |
-| Total |  |  |  | 14,437 | 11,900 |
+| Bench | Device lines | ss | tt | ff | Total (s) | Budget (s) |
+|---|---|---|---|---|---|---|
+| bands | 187 | 77 | 71 | 74 | 222 | 300 |
+| noise | 380 | 171 | 186 | 249 | 606 | 650 |
+| spacing | 187 | 274 | 320 | 290 | 883 | 1,900 |
+| model | 380 | 230 | 220 | 276 | 726 | 600 |
+| loop | 829 | 1,078 | 1,162 | 2,328 | 4,568 | 3,400 |
+| spur | 829 | 522 | 522 | 561 | 1,605 | 1,600 |
+| logic | 4 |  | 886 |  | 886 | 900 |
+| flow |  |  | 671 |  | 671 | 750 |
+| faults (4) |  |  |  |  | 1,271 | 1,150 |
+| Total |  |  |  |  | 11,439 | 11,250 |
 
-That run ended SIGNOFF OPEN (exit 0) after 2:10:19, with spec in 6,717 s and the faults in
-1,091 s, and 14,620 s of CPU in all (`/usr/bin/time -v`). It is over the 120 minutes that CI has
-on a 2-core machine, and over the 30 minutes and 3 hours that the sign-off must fit, so cpu_budget
-stays in `signoff/pending`. The loop bench at ff sets the longest chain: its transistor check runs
-at a charge tolerance of 1e-17 (failure note "Whole deck stopped at ff"), and the bench took 52
-minutes of its 60 there. The cuts made for two cores, and those tried and not kept, are in the
-failure note "Sign-off over its time and CPU budget". The release check at 6834e9f on 8 cores,
-with the machine fully loaded, took 23,707 s of CPU by the same count, about 1.6 times a run with
-a core each.
+The spacing bench's count is its calibration deck; each seed's deck unrolls the m lines to 442
+device lines. That run took 1:40:05 and 11,703 s of CPU in all (`/usr/bin/time -v`), spec 5,202 s
+and the faults 791 s, against 2:10:19 and 14,620 s for ea20226. That is at the 100 minutes the
+sign-off must fit on two cores, with no margin, so cpu_budget stays in `signoff/pending`. The loop
+bench at ff sets the longest chain, because its check and settling deck keep a charge tolerance of
+1e-17 for the lock window's dn flop (ff_charge_tolerance). With identical parallel devices as m lines
+the whole transistor deck costs about 4.25 s of CPU a simulated nanosecond at tt against 5.8 s
+before (spur bench's lock runs, schematic). The cuts, and those tried and not kept, are in the
+failure note "Sign-off over its time and CPU budget". No run on 8 cores was made of this tree.
 
 ## Release check
 
@@ -178,7 +196,7 @@ met, the four planted faults caught, and one row missed, so the IP is not releas
   them, but they stand open: the sign-off's CPU and wall time are over budget (cpu_budget), design
   review findings left as project rows (review_model_agreement, review_logic_paths,
   review_canceller_s3, review_supply_drift, review_canceller_row), the simulator settings the ff and
-  cold decks need (ff_charge_tolerance, preset_op_cold, divider_op), and the measurements not yet
+  cold decks need (ff_charge_tolerance, preset_op_cold), and the measurements not yet
   made in full (spur_settled, canceller_spur_gain, spur_crosscheck_high, pump_standby_reruns,
   noise_stage_kicks, wires2x_stretch, pump_disabled_nodes), each with its reason there.
 

@@ -80,11 +80,91 @@ at ff took 3,070 s of CPU and 52 of its 60 minutes. So a 2-core CI still cannot 
 minutes; about 1,500 s of CPU more must go, and most of what is left is in the whole-deck and
 settling runs of the loop and spur benches.
 
+## Attempt 5: m lines, the divider's floating node and the ff tolerance
+
+Three cuts changed the circuits rather than the settings (design review, findings 36 and 39):
+
+- Identical parallel devices written once with m=k (ring, bias, buffers). The whole transistor deck
+  fell from 1,055 to 806 device lines, and with the divider below to 829. At tt the spur bench's
+  lock runs took 4.25 s of CPU a simulated nanosecond against 5.8 s (two 48 ns runs, 204 against
+  279 s each; `python3 -m tyrwake.spur --corner tt`, schematic), the bands bench 60.7 against
+  155.4 s, and the bands and spacing benches printed every figure the same. The spur bench's small
+  lines moved by up to 0.4 dB, which a control run with the merged middle nodes given their old
+  wire loads moved as much, so it is the whole deck's numerical floor and not the dropped loads.
+- The divider's 2/3 cell with a static gate ahead of each flop and keepers on its stack nodes
+  (divider block note). The whole deck then runs at the default charge tolerance at ff: the spur
+  bench at ff took 607 s against 1,238 s. The loop bench's check and the settling deck still stop
+  at the default at ff, on the lock window's dn sampling flop, and keep 1e-17 (failure notes "Whole
+  deck stopped at ff" and "Settling deck at ff at the default charge tolerance"), so the loop bench
+  at ff fell only from 3,070 to 2,637 s.
+- The noise bench's kick and rail decks on the default solver, where KLU failed their first time
+  point with m lines (failure note "Noise decks: KLU failed the initial time point with the ring's m
+  lines"): 224 against 319 s at tt.
+
+A clean-clone `.ci/run` of 0d4257b held to two cores of this machine (`taskset -c 0,1`, empty
+HOME, no other job) took 1:40:05 and 11,703 s of CPU (`/usr/bin/time -v`; spec 5,202 s, faults
+791 s), against 2:10:19 and 14,620 s for ea20226. The benches' own CPU summed to 11,439 s. Every
+specification row read as before (27 of 28, phase_spacing open), but the run ended SIGNOFF FAIL:
+the planted band bank fault's bands run at ff stopped on KLU's operating point for band 0 at vh,
+the same failure as the noise decks', so the fault had no value there. After the run the
+oscillator deck went to the default solver; the faulted bands bench at ff then ran through
+(overlap_pct -109.23, 81.8 s) and the unfaulted one printed the same figures at ss, tt and ff (77
+to 82 s of CPU a corner). The whole sign-off was not run again. At about 100 minutes on two cores
+the budget has no margin left: the loop bench at ff (2,328 s) is still the longest chain, because
+its check and settling deck keep 1e-17.
+
+Figures of the sign-off run at ea20226 (before, from its datasheet) and of the run above (after),
+schematic unless the row is a model row:
+
+| Row | ss before | ss after | tt before | tt after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| range_low | 2.1739 | 2.1739 | 2.9192 | 2.9192 | 3.8788 | 3.8788 |
+| range_high | 6.0411 | 6.0411 | 7.7861 | 7.7861 | 9.7839 | 9.7839 |
+| band_overlap | 23.13 | 23.13 | 54.28 | 54.28 | 68.98 | 68.98 |
+| spur | -78.886 | -77.86 | -77.53 | -77.824 | -79.591 | -78.341 |
+| spur_locked | 8.155 | 6.753 | 3.052 | 2.694 | 1.714 | 1.932 |
+| spur_second | -71.754 | -74.16 | -91.389 | -88.808 | -90.074 | -82.763 |
+| power |  |  | 3.2943 | 3.2943 |  |  |
+| spur_cancel_gain | 12.53 | 8.282 | -4.732 | -6.163 | 14.702 | 9.891 |
+| spur_cancel_gain_worst | 5.398 | 4.582 | -4.732 | -6.163 | 14.702 | 9.891 |
+| spur_crosscheck | 12.455 | 9.837 | 1.447 | 6.248 | 6.458 | 1.575 |
+| random_jitter | 2.9223 | 2.9223 | 2.2759 | 2.2754 | 1.8734 | 1.8736 |
+| random_jitter_stretch | 2.9223 | 2.9223 | 2.2759 | 2.2754 | 1.8734 | 1.8736 |
+| phase_spacing | 5.666 | 5.666 | 5.959 | 5.959 | 6.089 | 6.089 |
+| supply_jitter | 4.567 | 4.562 | 2.092 | 2.094 | 1.106 | 1.164 |
+| bandwidth_low | 10.73 | 10.73 | 11.99 | 11.99 | 13.34 | 13.35 |
+| bandwidth_high | 10.99 | 10.99 | 12.26 | 12.27 | 13.84 | 13.86 |
+| peaking | 0.9975 | 0.9975 | 1.141 | 1.141 | 1.323 | 1.322 |
+| wake_time | 512.7 | 512.7 | 436.5 | 436.5 | 372.4 | 372.4 |
+| wake_error | 0.7417 | 2.303 | 0.4383 | 7.559 | 13.02 | 11.87 |
+| lock_typical_phase |  |  | 3.58298 | 3.58287 |  |  |
+| lock_typical_frequency |  |  | 20.9388 | 20.9394 |  |  |
+| lock_phase | 2.57324 | 2.57328 | 3.58298 | 3.58287 | 3.66182 | 3.71659 |
+| lock_frequency | 27.0902 | 27.0902 | 20.9388 | 20.9394 | 37.0709 | 37.0677 |
+| lock_check_count | 0 | 0 | 0 | 0 | 0 | 0 |
+| lock_check_sign | 1 | 1 | 1 | 1 | 1 | 1 |
+| model_agreement | 16.7541 | 16.5234 | 11.7011 | 11.4835 | 5.63037 | 2.82902 |
+| logic_failures |  |  | 0 | 0 |  |  |
+| logic_cases |  |  | 16 | 16 |  |  |
+| logic_reset |  |  | 0 | 0 |  |  |
+| slack_slow |  |  | 50.57 | 50.57 |  |  |
+| slack_fast |  |  | 22.71 | 22.71 |  |  |
+| route_violations |  |  | 0 | 0 |  |  |
+
+Every figure that moved by more than its printed precision is in the spur rows, the model rows at
+ff and a few last digits. The spur rows' small lines and stretch gains (spur_second, the cancel
+gains and the crosscheck) move with the whole deck's numerical floor, which the m lines alone moved
+by up to 0.4 dB at tt in a control run, and at ff with the charge tolerance: there the divider's
+runs put the 500 MHz line at -83.3 dBc at the default against -89.8 dBc at 1e-16 on the same
+circuit (failure note "Whole deck stopped at ff"). The binding spur rows hold by more than 42 dB.
+model_agreement and the lock rows at ff moved with the new divider, whose delay is 2.7 to 3.9 ps
+shorter. wake_error moved from 0.44 to 7.56 ppm at tt and from 0.74 to 2.30 ppm at ss (limit 100);
+its cause was not traced. The rest moved in their last printed digit.
+
 ## Fix, and what is left
 
-Attempt 3 stands. The spur bench's run was split into two runs side by side once, which moved its
-figures (failure note "Spur bench split into two runs"), and was put back. The budget stays in
-`signoff/pending` (cpu_budget) until the whole specification is built, with these figures.
-Cutting it further needs less work in the whole-deck and settling runs: a cure for the device
-model's NaN at ff and for the settling deck's stop at steps over 4 ps, or fewer whole-deck
-nanoseconds in the spur and loop benches.
+Attempt 5 stands. The budget stays in `signoff/pending` (cpu_budget) with these figures until a
+run held to two cores ends inside 100 minutes with room. What is left is the loop bench at ff: a
+data gate or keeper on every stack node of the lock window's flops, as in the divider, would let
+its check and settling deck run at the default tolerance (about 40 % of their CPU), and the single
+whole-transistor run (design review, finding 43) would replace the two-run scheme.
