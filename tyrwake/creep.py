@@ -7,8 +7,7 @@ import sys
 import numpy as np
 
 from . import measure, spice
-from .block import split_cells
-from .calibrate import CELLS, find, set_params
+from .calibrate import CELLS, find, lay_cells, set_params
 
 DECK = spice.ROOT / "bench" / "creep.sp"
 STOP = 80e-9
@@ -33,17 +32,10 @@ def scaled_bleeders(cell, scale):
 
 def run(ctx, name, band, vctrl, scale):
     """Rising lane0 edges, the waveforms (lane0, p0 and bank 0's plates b0 to b4) and the CPU."""
-    cells = split_cells(ctx.netlist)
-    missing = [cell for cell in CELLS if cell not in cells]
-    if missing:
-        raise spice.SimulationError(f"cells missing from the netlist: {', '.join(missing)}")
-    (ctx.folder / "ip").mkdir(exist_ok=True)
-    for cell in CELLS:
-        text = cells[cell]
-        if cell == "bandbank" and scale != 1:
-            text = scaled_bleeders(text, scale)
-        (ctx.folder / "ip" / f"{cell}.sp").write_text(text)
-    (ctx.folder / "corner.inc").write_text(ctx.header)
+    lay_cells(ctx)
+    if scale != 1:
+        bank = ctx.folder / "ip" / "bandbank.sp"
+        bank.write_text(scaled_bleeders(bank.read_text(), scale))
     path = ctx.folder / f"{name}.sp"
     path.write_text(set_params(DECK.read_text(), {"band": band, "vctrl": vctrl, "stop": STOP,
                                                   "step": STEP}))
