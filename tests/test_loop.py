@@ -93,7 +93,7 @@ def test_model_drift_at_the_preset():
 
 
 @pytest.mark.parametrize("corner, name, behavioural, tolerance", [
-    ("ff", "settle", True, "1e-17"), ("ff", "check", False, "1e-17"),
+    ("ff", "settle", True, "1e-14"), ("ff", "check", False, "1e-14"),
     ("ff", "settle", False, "1e-14"), ("tt", "check", False, "1e-14"),
     ("tt", "settle", True, "1e-14")])
 def test_loop_decks_take_their_corner_charge_tolerance(tmp_path, corner, name, behavioural,
@@ -103,3 +103,17 @@ def test_loop_decks_take_their_corner_charge_tolerance(tmp_path, corner, name, b
     setup = top.LoopSetup(band=20, icp=22, behavioural=behavioural)
     deck = top.write_deck(ctx, name, setup).read_text()
     assert re.findall(r"(?m)^\.options chgtol=(\S+)$", deck) == [tolerance]
+
+
+def test_loop_deck_takes_a_tolerance_of_its_own(tmp_path, monkeypatch):
+    (tmp_path / "preset_on.ic").write_text("* preset\n")
+    monkeypatch.setattr(top, "CHARGE_TOLERANCE",
+                        {("ff", "check"): 1e-17, ("ss", "settling"): 1e-16})
+    ctx = types.SimpleNamespace(corner="ff", folder=tmp_path)
+    deck = top.write_deck(ctx, "check", top.LoopSetup(band=20, icp=22)).read_text()
+    assert re.findall(r"(?m)^\.options chgtol=(\S+)$", deck) == ["1e-17"]
+    deck = top.write_deck(ctx, "drift", top.LoopSetup(band=20, icp=22)).read_text()
+    assert re.findall(r"(?m)^\.options chgtol=(\S+)$", deck) == ["1e-14"]
+    assert top.charge_tolerance("ss", "settle", "settling") == 1e-16
+    assert top.charge_tolerance("ss", "check") == 1e-14
+

@@ -164,8 +164,13 @@ def step_errors(ref, fdiv, aligned):
 
 def model_fit(ctx, band, code):
     """The model bench's fit at the corner in the run folder's agree/, with the run's band in
-    its ring table and its charge path at the run's trim code; it needs nothing from the runs."""
-    return model.fit(ctx.beside("agree"), bands=[band], code=code)
+    its ring table and its charge path at the run's trim code; it needs nothing from the runs.
+
+    The ring's band table runs at the check's charge tolerance: at ff the ring runs about 0.11 %
+    faster at 1e-17 than at the default, about 2 ps of drift a reference cycle, which the
+    comparison would otherwise read as a model error."""
+    return model.fit(ctx.beside("agree"), bands=[band], code=code,
+                     band_tolerance=top.charge_tolerance(ctx.corner, "check"))
 
 
 def model_drift_ps(fitted, setup):

@@ -533,15 +533,15 @@ def pump_fit(late, zero, early):
 # The runs now go through at the default, but the charge at zero error then comes out three times
 # larger (-0.066 against -0.022 fC), which 24 s of CPU does not pay for (failure note "Settling
 # deck at ff at the default charge tolerance").
-# The ring deck takes it too, as the whole deck does at ff: there the ring runs 0.11 % faster at
-# 1e-17 than at the default, about 2 ps of drift a reference cycle.
+# The ring deck's Ks and drift points take it too: the ring runs 0.11 % faster at 1e-17 than at
+# the default at ff, and Ks, a 0.2 % change of frequency, came out a fifth low at the default.
 CHARGE_TOLERANCE = {"ff": 1e-17}
 DEFAULT_TOLERANCE = 1e-14
 
 # The model bench's own band table runs at the default tolerance at ff, where 1e-17 triples the
-# ring deck's CPU. The 0.11 % matters as drift in the agreement comparison, which keeps 1e-17;
-# Kvco, which sets the bandwidth rows, moves by 0.5 % at most. Ks is a 0.2 % change of frequency
-# and came out a fifth low at the default, so its points keep the tight tolerance.
+# ring deck's CPU; Kvco, which sets the bandwidth rows, moves by 0.5 % at most. The loop bench's
+# agreement fit gives its band table the transistor check's tolerance (the default at every
+# corner), so that the 0.11 % does not show as drift between the model and the check.
 BAND_TOLERANCE = {"ff": DEFAULT_TOLERANCE}
 
 

@@ -180,14 +180,22 @@ def settle_cold(ctx, text, found, temperature):
     return {name: measured[f"node{index}"] for index, name in enumerate(nodes)}
 
 
-# The whole deck runs at ngspice's default charge tolerance at every corner. At ff it once
-# stalled on a stacked node of the divider that floated between edges (failure note "Whole deck
-# stopped at ff"), which the divider no longer has. The loop bench's check and the settling deck
-# still stall at ff at the default, on the same kind of node in the lock window's dn sampling flop
-# (fdz), which turns over in under a picosecond with a fraction of a femtocoulomb (failure notes
-# "Whole deck stopped at ff" and "Settling deck at ff at the default charge tolerance"). So both
-# keep 1e-17 there, and the model's agreement is measured against the check as before.
-CHARGE_TOLERANCE = {("ff", "settling"): 1e-17, ("ff", "check"): 1e-17}
+# Every loop deck runs at ngspice's default charge tolerance at every corner. At ff the whole
+# deck once stalled on a stacked node of the divider that floated between edges, and the check
+# and the settling deck on the lock window's sampling flops, whose inner stack node (fdz, fuz)
+# rode up behind the sampled node and fell in under a picosecond with a fraction of a
+# femtocoulomb (failure notes "Whole deck stopped at ff" and "Settling deck at ff at the default
+# charge tolerance"). The divider has static gates and keepers now, and the sampling flops have
+# their clocked device next to the sampled node and a keeper on it, so no deck keeps 1e-17.
+# The table holds a tolerance for a (corner, deck name or kind) that needs its own.
+CHARGE_TOLERANCE = {}
+DEFAULT_TOLERANCE = 1e-14
+
+
+def charge_tolerance(corner, name, kind="whole"):
+    """The charge tolerance of the loop deck NAME of this kind (whole or settling) at corner."""
+    return CHARGE_TOLERANCE.get((corner, name),
+                                CHARGE_TOLERANCE.get((corner, kind), DEFAULT_TOLERANCE))
 
 
 def write_deck(ctx, name, setup):
@@ -196,8 +204,7 @@ def write_deck(ctx, name, setup):
     path = ctx.folder / f"{name}.sp"
     text = set_params(template.read_text(), setup.params())
     kind = "settling" if setup.behavioural else "whole"
-    tolerance = CHARGE_TOLERANCE.get((ctx.corner, name),
-                                     CHARGE_TOLERANCE.get((ctx.corner, kind), 1e-14))
+    tolerance = charge_tolerance(ctx.corner, name, kind)
     text, count = re.subn(r"(?m)^\.options chgtol=\S+$", f".options chgtol={tolerance:g}", text)
     if count != 1:
         raise ValueError(f"{template.name} has no single '.options chgtol=' line")

@@ -83,10 +83,11 @@ draws fall on the same devices (the spacing bench's unit tests).
 
 The divider's 2/3 cell has a static gate ahead of each flop and a one-fin keeper on every stack
 node, so no inner node floats between edges in any ratio (divider block note). The whole transistor
-deck therefore runs at ngspice's default charge tolerance at ff in the spur bench. The loop bench's
-check and the settling deck still keep 1e-17 at ff, because they stop at the default on the same kind
-of node in the lock window's dn sampling flop (failure notes "Whole deck stopped at ff" and "Settling
-deck at ff at the default charge tolerance"; ff_charge_tolerance in the pending list).
+deck therefore runs at ngspice's default charge tolerance at ff. The loop bench's check and the
+settling deck stopped at the default at ff on the same kind of node in the lock window's sampling
+flops; those flops now have their clocked device next to the sampled node and a keeper on it (lock
+window block note), and every loop deck runs at the default at every corner (failure notes "Whole
+deck stopped at ff" and "Settling deck at ff at the default charge tolerance").
 
 The loop decks start at rest: the detector is cleared, the reference chain sits outside S1 and the
 canceller is in bypass while cancel_req is low, so the first edge the detector sees is the first
@@ -125,8 +126,8 @@ the check's step from the check's start, so model_agreement compares the model w
 transistor deck. `--checked FOLDER` repeats that comparison against a finished check without running
 the transistors. The model's ring is a parabola through each band's frequencies at vl, vm and vh,
 because a straight line through the ends ran 3.3 MHz fast at the check's preset at tt (24.42 %
-against 10.49 % with the parabola). At ff the model's ring deck runs at the check's charge tolerance
-of 1e-17, at which the ring is 0.11 % faster than at the default.
+against 10.49 % with the parabola). The model's band table runs at the check's charge tolerance,
+since at ff the ring is 0.11 % faster at 1e-17 than at the default.
 
 Four planted faults, each a patch in `tests/faults/` that signoff applies to a copy, guard the
 parts they test. pump_trim_swapped wires icp3 and icp5 to each other's trim source, so the model

@@ -349,7 +349,10 @@ The model bench's own fit does not need that for its bandwidth rows, because Kvc
 difference across the window and moves by 0.5 % at most at the default tolerance. So its band table
 runs at the default at ff, and only its Ks and drift points run at 1e-17, in a deck of their own.
 Ks is a 0.17 % change and came out a fifth low at the default (failure note "Ks from the ring deck
-at the default charge tolerance"). The loop bench's fit keeps 1e-17 for every ring deck at ff.
+at the default charge tolerance"). The loop bench's fit gives its band table the transistor
+check's tolerance. That was 1e-17 at ff while the check ran there; since the lock window's sampling
+flops were mended the check runs at the default at every corner, and so does that band table
+(failure note "Settling deck at ff at the default charge tolerance").
 In lone runs of the model bench at ff (`python3 -m tyrwake.model --corner ff`, transistor decks,
 model figures) the ring decks took 88 s of CPU against 179 s, and the rows moved as follows.
 

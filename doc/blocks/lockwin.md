@@ -9,8 +9,18 @@ so in_window changes once each reference cycle, 2 ns away from the rising edge o
 samples it. Each t_win delay is a windelay cell (ip/windelay.sp), an inverter, an RC of 10 kOhm and
 6 fF, and three inverters, the last of two fins for the flop's three clock gates. phasegen takes ref
 through two more copies of the same cell, so that its t_pre follows t_win at every corner (phasegen
-block note). The block has 53 devices (16 of them in its two cells), two resistors and two
+block note). The block has 55 devices (16 of them in its two cells), two resistors and two
 capacitors.
+
+In the two sampling flops the evaluate stack has its clocked device next to the sampled node (fuy,
+fdy) and the data device at vss, so the stack's inner node (fuz, fdz) sits at vss whenever the
+stage before is high, and a keeper (one high-Vt fin, gated by the flop's output uq or dq) holds the
+sampled node while it should stay high. With the data device on top, as first drawn, the inner node
+rode up a threshold under the sampled node between edges and fell with it in under a picosecond at
+every sampling edge in lock, and at ff the loop decks stopped there at ngspice's default charge
+tolerance (failure note "Settling deck at ff at the default charge tolerance"). The output flop
+keeps the first order: its input nw is static and settled 2 ns before its edge, and no trace
+stopped in it.
 
 ## Ports
 
@@ -32,19 +42,44 @@ fdiv offset and reads in_window after the third cycle. A coarse pass at -1000, -
 is the delay from ref to the clock of the up flop. The window is narrower than t_win - reset because
 up and dn start a pfd delay after their input edges and the sampling flop needs setup time.
 
-The tt, ss and ff columns come from `python3 -m tyrwake.block lockwin --corner CORNER`, with the static-latch pfd and the delay cells as a subcircuit, which gave the same figures as the inline cells before. The four crossings are in doc/crossings.md (`python3 -m tyrwake.crossings`): t_win 189.7, 111.5, 157.0 and 125.8 ps at slow-cold, fast-hot, ss devices with fast passives and ff devices with slow passives, with in_window right at all five offsets in each.
+The tt, ss and ff columns come from `python3 -m tyrwake.block lockwin --corner CORNER` with the
+sampling flops as drawn now (clocked device next to the sampled node, keeper), the static-latch pfd
+and the delay cells as a subcircuit; CPU by `/usr/bin/time`, one run alone on a core. The columns
+before the flops' change (same bench, first stack order) are beside them. The four crossings are in
+doc/crossings.md (`python3 -m tyrwake.crossings`).
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| t_win_ps | 135.7 | 188.7 | 96.9 |
-| window_early_ps | -42.2 | -67.2 | -23.4 |
-| window_late_ps | 48.4 | 70.3 | 26.6 |
-| in_window at -1000 ps | 0 | 0 | 0 |
-| in_window at -300 ps | 0 | 0 | 0 |
-| in_window at 0 | 1 | 1 | 1 |
-| in_window at +300 ps | 0 | 0 | 0 |
-| in_window at +1000 ps | 0 | 0 | 0 |
-| CPU of the run (s) | 170 | 160 | 166 |
+| Figure | tt | ss | ff | tt, first order | ss, first order | ff, first order |
+|---|---|---|---|---|---|---|
+| t_win_ps | 135.7 | 188.6 | 96.9 | 135.7 | 188.7 | 96.9 |
+| window_early_ps | -42.2 | -60.9 | -23.4 | -42.2 | -67.2 | -23.4 |
+| window_late_ps | 45.3 | 67.2 | 26.6 | 48.4 | 70.3 | 26.6 |
+| in_window at -1000 ps | 0 | 0 | 0 | 0 | 0 | 0 |
+| in_window at -300 ps | 0 | 0 | 0 | 0 | 0 | 0 |
+| in_window at 0 | 1 | 1 | 1 | 1 | 1 | 1 |
+| in_window at +300 ps | 0 | 0 | 0 | 0 | 0 | 0 |
+| in_window at +1000 ps | 0 | 0 | 0 | 0 | 0 | 0 |
+| CPU of the run (s) | 190 | 186 | 214 | 170 | 160 | 166 |
+
+Each edge is known to about 3 ps, so the windows moved by one or two bisection steps at ss and one
+at tt, narrower: the sampled node now shares its charge with the inner node when the clock rises.
+
+How far the sampled node falls when it should stay high was read in 13 ns runs of this bench's
+circuit outside the bench (2 ps step, chgtol 1e-18, ss and ff), with fdiv at zero offset for two
+cycles and 300 ps early in the third (and 300 ps late for the up flop), the worst case, since the
+inner node then starts the sampling edge at vss:
+
+| | ss, now | ss, first order | ff, now | ff, first order |
+|---|---|---|---|---|
+| lowest fdy after the edge (V) | 0.457 | 0.547 | 0.477 | 0.570 |
+| fdy at 10.8 ns, 1.4 to 1.5 ns after the edge (V) | 0.665 | 0.549 | 0.735 | 0.571 |
+| dq at 10.8 ns (mV) | 0.01 | 0.26 | 0.00 | 0.00 |
+| lowest fuy after the edge, up flop (V) | 0.457 | 0.547 | 0.478 | 0.570 |
+| in_window after the cycle | 0 | 0 | 0 | 0 |
+
+The new order falls further at the edge (the inner node's share) and the keeper brings the node
+back to the rail within the clock's high time; the first order stayed 116 to 164 mV down for
+the whole high time, held by nothing. With the same offset in all three cycles the node fell to
+0.611 V at ss and 0.690 V at ff, against 0.651 and 0.721 V.
 
 The bench sets a charge tolerance of 1e-18, as the pfd bench does, because every node charge here is
 far below ngspice's default of 10 fC, which leaves the step to its largest value. Without it the ff

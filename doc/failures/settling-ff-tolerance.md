@@ -148,3 +148,34 @@ with `ngspice -b` alone. The model bench ran as `python3 -m tyrwake.model --corn
 it stands and once with the charge path at the default. The lock window's droop runs were 13 ns
 decks of the lock window bench's circuit at 2 ps and chgtol 1e-18. tt was not run, nor the
 whole loop bench, nor the lock window bench with the swap.
+
+## Second fix: the sampling flops
+
+The keeper that the swap wanted was then built. Each sampling flop's evaluate stack has its clocked
+device next to the sampled node (Nfu5, Nfd5) and the data device at vss (Nfu6, Nfd6), and one
+high-Vt pMOS fin from vdd holds the sampled node while the flop's output (uq, dq) is low (Nfuk,
+Nfdk). The inner node then sits at vss whenever the stage before is high, and nothing on it turns
+over at a sampling edge in lock. The lock window block note gives its bench at tt, ss and ff and
+how far the sampled node falls now.
+
+Every run below is the loop bench's check deck at ff from the sign-off run of 0d4257b held to two
+cores (band 20, code 22, 87.8 ns), run with `ngspice -b` alone on one core at ngspice's default
+charge tolerance, with the lock window as named and everything else unchanged; CPU by
+`/usr/bin/time` (user). The sign-off's check at 1e-17 took 1,479 s with its drift run.
+
+| Lock window | tmax | End | CPU, s |
+|---|---|---|---|
+| as drawn | 4 ps | stopped at 80.914 ns, "trouble with node clk500" | 432 |
+| as drawn | 2 ps | 87.8 ns | 756 |
+| a pMOS on fux and fdx, gated by fuy and fdy, holding them high while the clock is high | 4 ps | stopped at 80.914 ns | 442 |
+| a pMOS precharging fuz and fdz while the clock is low | 4 ps | stopped at 80.914 ns | 449 |
+| both of the two above | 4 ps | stopped at 80.914 ns | 424 |
+| clocked device next to the sampled node, keeper of one rvt fin | 4 ps | 87.8 ns | 448 |
+| clocked device next to the sampled node, keeper of one high-Vt fin (kept) | 4 ps | 87.8 ns | 412 |
+
+The settling deck at ff of the same run at the default tolerance ran to its end as drawn (382 s)
+and with the kept flops (379 s), against 516 s at 1e-17 in the sign-off run. So the check and the
+settling deck at ff now run at the default, as the whole deck in the spur bench does, and the loop
+bench's agreement fit gives the ring's band table the check's tolerance, so that the ring's
+0.11 % between 1e-17 and the default does not show as a model error. The model's charge-path decks
+keep 1e-17 at ff for the charge at zero error above; they never stopped at the default.
