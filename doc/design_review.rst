@@ -375,7 +375,9 @@ stands in ``signoff/pending``.
        and the check keeps 1e-17 because its phase errors move by up to 9.1 ps at 1e-16.
      - Clean-clone sign-off run at 47073cf: 15,840 s of bench CPU with the faults
        against the plan's 11,900 s (loop bench 5,925 s, of which the ff check 1,901 s), 50.5 minutes for spec on 8 cores (README CPU
-       table). Not met; cpu_budget and ff_charge_tolerance stay pending.
+       table). Not met then; the budget is met since finding 36's cuts (clean-clone runs of
+       5c9274b: 1:29:30 on two cores, 28:27 on eight), and ff_charge_tolerance stays pending for
+       the model's charge-path decks alone.
    * - 33
      - Using S3 to smooth the hand-over brings the 250 MHz line back, and nulling both lines needs a
        step in S1 and 0.5 to 1 ns more loop delay.
@@ -418,16 +420,18 @@ stands in ``signoff/pending``.
        simulated nanosecond, schematic, its figures within the deck's numerical floor). The
        divider's 2/3 cell has a static gate ahead of each flop and one-fin keepers on every stack
        node, so no inner node floats in any ratio (divider block note), and the whole deck runs at
-       ngspice's default charge tolerance at ff. The lock window's dn sampling flop has the same kind
-       of node (fdz), on which the loop bench's check and the settling deck still stop at ff at the
-       default, so those two keep 1e-17 (failure notes "Whole deck stopped at ff" and "Settling deck
-       at ff at the default charge tolerance").
-     - Clean-clone ``.ci/run`` of 0d4257b held to two cores: 1:40:05 and 11,703 s of CPU (spec
-       5,202 s, faults 791 s), 27 of 28 rows as before, but SIGNOFF FAIL on one planted fault
-       whose faulted bands run stopped on KLU at ff; mended after the run (oscillator deck on the
-       default solver, the faulted run then caught the fault at ff). The loop bench at ff 2,328 s
-       of CPU against 3,070 s, the spur bench at ff 561 s against 1,238 s (schematic). Not met:
-       cpu_budget and ff_charge_tolerance stay pending.
+       ngspice's default charge tolerance at ff. The lock window's sampling flops had the same
+       kind of node (fdz, fuz), on which the loop bench's check and the settling deck stopped at ff
+       at the default; they now have the clocked device next to the sampled node and a high-Vt
+       keeper on it (lock window block note), and every loop deck runs at the default at every
+       corner (failure notes "Whole deck stopped at ff" and "Settling deck at ff at the default
+       charge tolerance").
+     - Clean-clone ``.ci/run`` of 5c9274b held to two cores: 1:29:30 and 9,805 s of CPU (spec
+       4,533 s, faults 825 s), SIGNOFF OPEN with 27 of 28 rows met and the four planted faults
+       caught. The loop bench at ff 1,045 s of CPU against 2,328 s at 0d4257b and 3,070 s before
+       (schematic). Figures before and after in the failure note "Sign-off over its time and CPU
+       budget" (attempts 5 and 6). The model's charge-path decks keep 1e-17 at ff for their fitted
+       charge at zero error (ff_charge_tolerance in the pending list).
    * - 37
      - An open band capacitor's bottom plate was held only by its 1 MΩ bleeder (about 41 ns for
        bit 4), which fits the creep of the ring's frequency for about 40 ns after ring_en and the
@@ -442,7 +446,7 @@ stands in ``signoff/pending``.
        46.5 % at tt). The bleeders stay at 1 MΩ (failure note "Band bank: open plates that drifted
        for 20 ns after ring_en").
      - Spur bench's charge a cycle onto C1 in each window at every corner in the sign-off run
-       (0.000 and 0.027 fC at tt, 0.085 and 0.105 at ss, -0.053 and -0.004 at ff, bypass and canceller on, clean-clone run of 0d4257b); spur_settled stays pending.
+       (0.000 and 0.027 fC at tt, 0.085 and 0.105 at ss, -0.053 and -0.004 at ff, bypass and canceller on, clean-clone runs of 0d4257b and 5c9274b); spur_settled stays pending.
    * - 38
      - Under mismatch the spur bench's windows are not settled: the presets come from the matched
        pump's equilibrium, and the loop still moved 0.18 to 0.85 fC a cycle onto C1 in the windows,
@@ -459,8 +463,9 @@ stands in ``signoff/pending``.
      - The plan budgets each bench from its device lines after m (11,250 s with the faults on two
        cores); the README's CPU table and the datasheet print each bench's device lines beside its
        CPU (``python3 -m tyrwake.datasheet --cpu``).
-     - Clean-clone run of 0d4257b held to two cores: benches' CPU 11,439 s against 11,250 s,
-       each bench's device lines beside it in the README's CPU table.
+     - Clean-clone run of 5c9274b held to two cores: benches' CPU 9,588 s against 11,250 s
+       (model, spur and faults over their shares by 160, 11 and 76 s), each bench's device lines
+       beside it in the README's CPU table.
    * - 40
      - Relaxing the rail cap was gated on rows that cannot see the harm: a 35 mV supply move with
        Ks near 6.7 GHz/V would shift a kept band past what it tolerates at ss, and a 0.54 V rail

@@ -23,34 +23,30 @@ port) is synthesisable SystemVerilog. The IP is a pre-layout design, hand-writte
 
 ## Results
 
-Figures from the sign-off configuration's benches in a clean-clone run of `.ci/run` at 0d4257b
+Figures from the sign-off configuration's benches in a clean-clone run of `.ci/run` at 5c9274b
 held to two cores (`taskset -c 0,1`, empty HOME; `signoff run signoff/tyrwake.toml`, the same
 commands as `make bands`, `make noise`, `make spacing`, `make model`, `make loop`, `make spur`,
 `make logic` and `make flow`), on the schematic with every block as transistors unless the run
-column says otherwise. That run found every row as before, 27 of 28 met, with phase_spacing open in `signoff/pending`, but
-ended SIGNOFF FAIL: one planted fault (bandbank_wrong_node) was not judged, because its faulted bands
-run at ff stopped on KLU's operating point. The oscillator deck runs on the default solver since that
-run; the faulted bench at ff then caught the fault (band_overlap -109.23 %) and the unfaulted one
-printed the same figures at every corner. The whole sign-off was not run again. A stretch row that misses is
-marked so. doc/datasheet.md holds the same run's figures in full (`make datasheet`).
+column says otherwise. That run ended SIGNOFF OPEN: 27 of 28 rows met, phase_spacing open in
+`signoff/pending`, and the four planted faults caught. A stretch row that misses is marked so. doc/datasheet.md holds the same run's figures in full (`make datasheet`).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | range_low, lowest frequency | at most 4.0 GHz | 2.9192 | 2.1739 | 3.8788 | bands bench, schematic |
 | range_high, highest frequency | at least 5.0 GHz | 7.7861 | 6.0411 | 9.7839 | bands bench, schematic |
 | band_overlap | at least 15 % | 54.28 | 23.13 | 68.98 | bands bench, schematic |
-| lock_typical_phase, lock_phase | at most 20 ps | 3.58287 | 2.57328 | 3.71659 | loop bench, settling run: transistor phasegen, PFD, lock window, pump, canceller, filter, bias and window comparator, with the behavioural oscillator and divider fitted at the corner |
-| lock_typical_frequency, lock_frequency | at most 100 ppm | 20.9394 | 27.0902 | 37.0677 | same settling run |
+| lock_typical_phase, lock_phase | at most 20 ps | 3.58312 | 2.57307 | 3.08298 | loop bench, settling run: transistor phasegen, PFD, lock window, pump, canceller, filter, bias and window comparator, with the behavioural oscillator and divider fitted at the corner |
+| lock_typical_frequency, lock_frequency | at most 100 ppm | 20.9389 | 27.0886 | 39.8437 | same settling run |
 | lock_check_count | 0 | 0 | 0 | 0 | loop bench, twenty cycles of the whole transistor deck from the 100 ps step |
 | lock_check_sign | 1 | 1 | 1 | 1 | same transistor run, against the drift of a pump-off run |
-| model_agreement | at most 20 % | 11.4835 | 16.5234 | 2.82902 | loop bench, the model bench's fit at the corner against the whole transistor deck (the twenty-cycle check) on the same 100 ps step, from the same start |
-| spur, canceller on | at most -35 dBc | -77.824 | -77.86 | -78.341 | spur bench, whole transistor deck, a lock run with the canceller on from the first S2, eight cycles detrended after two |
-| spur_second, 500 MHz sideband, canceller on | at most -35 dBc | -88.808 | -74.16 | -82.763 | same run |
+| model_agreement | at most 20 % | 11.4836 | 16.5234 | 2.97365 | loop bench, the model bench's fit at the corner against the whole transistor deck (the twenty-cycle check) on the same 100 ps step, from the same start |
+| spur, canceller on | at most -35 dBc | -77.824 | -77.86 | -78.339 | spur bench, whole transistor deck, a lock run with the canceller on from the first S2, eight cycles detrended after two |
+| spur_second, 500 MHz sideband, canceller on | at most -35 dBc | -88.808 | -74.16 | -82.773 | same run |
 | spur_locked | at most 20 ps | 2.694 | 6.753 | 1.932 | same run, largest phase error over the measured cycles |
 | power, eight lanes loaded | at most 20 mW at tt | 3.2943 |  |  | same run |
-| spur_cancel_gain (stretch) | at least 12 dB | -6.163 (missed) | 8.282 (missed) | 9.891 (missed) | against a lock run in bypass beside it, from the same preset |
-| spur_cancel_gain_worst (stretch) | at least 12 dB | -6.163 (missed) | 4.582 (missed) | 9.891 (missed) | same two runs, largest of the 250 and 500 MHz sidebands |
-| spur_crosscheck (stretch) | at most 3 dB | 6.248 (missed) | 9.837 (missed) | 1.575 | canceller-on run |
+| spur_cancel_gain (stretch) | at least 12 dB | -6.163 (missed) | 8.282 (missed) | 9.892 (missed) | against a lock run in bypass beside it, from the same preset |
+| spur_cancel_gain_worst (stretch) | at least 12 dB | -6.163 (missed) | 4.582 (missed) | 9.892 (missed) | same two runs, largest of the 250 and 500 MHz sidebands |
+| spur_crosscheck (stretch) | at most 3 dB | 6.267 (missed) | 9.837 (missed) | 1.568 | canceller-on run |
 | bandwidth_low | at least 6 MHz | 11.99 | 10.73 | 13.35 | model bench, model fitted to the blocks at the corner, N = 16 to 20 at the logic's codes |
 | bandwidth_high | at most 18 MHz | 12.27 | 10.99 | 13.86 | same |
 | peaking | at most 2 dB | 1.141 | 0.9975 | 1.322 | same |
@@ -96,7 +92,7 @@ twenty reference cycles of the whole transistor deck in bypass. A short pump-off
 own preset gives the open-loop drift, and check_sign_ok reads 1 only when the error's change less
 that drift opposes the starting error by at least a quarter of it and the error ends smaller
 (design review finding 22). In the sign-off run the check went from 106.6 to -10.5 ps at tt against a drift of 1.10 ps a cycle,
-from 109.1 to -3.9 ps at ss against 3.03 ps, and from 107.5 to -29.8 ps at ff against 0.44 ps, with
+from 109.1 to -3.9 ps at ss against 3.03 ps, and from 107.6 to -14.0 ps at ff against 0.44 ps, with
 the divider counting N in every cycle. `python3 -m tyrwake.loop --check-only` runs the
 calibration, the probe and the check alone. The spur bench lays the presets again at the retuned
 vctrl, trims the ring's start to the first fdiv edge, and runs the loop in bypass and with the
@@ -136,9 +132,10 @@ capacitor on vss instead of the ring node, so every band with bit 3 set runs as 
 without it and band_overlap must fail. logic_search_direction makes the band search step the wrong
 way, and the logic's cases fail. logic_route_first_pass leaves DETAILED_ROUTE_END_ITERATION = 0 in
 the flow's design config, so the detailed router stops after its first pass and route_violations
-fails. logic_search_direction runs one search case, cold_n20, through the d_cosim bench. In the clean-clone run at 0d4257b three were caught (the logic case printed FAIL, bandwidth_high
-rose to 22.76 MHz at tt, the router left 805 violations) and bandbank_wrong_node gave band_overlap -469.18 % at ss
-and -352.81 % at tt but no value at ff (above).
+fails. logic_search_direction runs one search case, cold_n20, through the d_cosim bench. In the
+clean-clone run at 5c9274b all four were caught: the logic case printed FAIL, bandwidth_high rose to
+22.76 MHz at tt, the router left 805 violations, and bandbank_wrong_node gave band_overlap -469.18 %
+at ss, -352.81 % at tt and -109.23 % at ff.
 
 Runs that need nothing from each other go side by side, each in its own run folder with one
 solver thread: in the loop bench the probe beside the model fit, then the transistor check with
@@ -151,7 +148,7 @@ twelve took 14.0 s, for the same work done per second (one alone took 9.9 s). Th
 named by core number and only processes on the bench's own cores count, so work held to other cores
 (`taskset`) does not hold a bench up.
 
-CPU of each bench at each corner in the clean-clone `.ci/run` of 0d4257b held to two cores of this
+CPU of each bench at each corner in the clean-clone `.ci/run` of 5c9274b held to two cores of this
 machine (`taskset -c 0,1`, empty HOME, no other job; one core each, seconds, every run of the bench
 included, `os.wait4` on each ngspice process, from each bench's own CPU line), beside the device
 lines of the bench's largest deck (an m=k line counts once) and the plan's budget on two cores. The
@@ -159,26 +156,31 @@ table is printed by `python3 -m tyrwake.datasheet --cpu --report build/signoff/t
 
 | Bench | Device lines | ss | tt | ff | Total (s) | Budget (s) |
 |---|---|---|---|---|---|---|
-| bands | 187 | 77 | 71 | 74 | 222 | 300 |
-| noise | 380 | 171 | 186 | 249 | 606 | 650 |
-| spacing | 187 | 274 | 320 | 290 | 883 | 1,900 |
-| model | 380 | 230 | 220 | 276 | 726 | 600 |
-| loop | 829 | 1,078 | 1,162 | 2,328 | 4,568 | 3,400 |
-| spur | 829 | 522 | 522 | 561 | 1,605 | 1,600 |
-| logic | 4 |  | 886 |  | 886 | 900 |
-| flow |  |  | 671 |  | 671 | 750 |
-| faults (4) |  |  |  |  | 1,271 | 1,150 |
-| Total |  |  |  |  | 11,439 | 11,250 |
+| bands | 187 | 80 | 79 | 72 | 231 | 300 |
+| noise | 380 | 156 | 174 | 200 | 529 | 650 |
+| spacing | 187 | 206 | 240 | 271 | 717 | 1,900 |
+| model | 380 | 242 | 230 | 288 | 760 | 600 |
+| loop | 831 | 976 | 1,059 | 1,045 | 3,080 | 3,400 |
+| spur | 831 | 541 | 536 | 534 | 1,611 | 1,600 |
+| logic | 4 |  | 805 |  | 805 | 900 |
+| flow |  |  | 629 |  | 629 | 750 |
+| faults (4) |  |  |  |  | 1,226 | 1,150 |
+| Total |  |  |  |  | 9,588 | 11,250 |
 
 The spacing bench's count is its calibration deck; each seed's deck unrolls the m lines to 442
-device lines. That run took 1:40:05 and 11,703 s of CPU in all (`/usr/bin/time -v`), spec 5,202 s
-and the faults 791 s, against 2:10:19 and 14,620 s for ea20226. That is at the 100 minutes the
-sign-off must fit on two cores, with no margin, so cpu_budget stays in `signoff/pending`. The loop
-bench at ff sets the longest chain, because its check and settling deck keep a charge tolerance of
-1e-17 for the lock window's dn flop (ff_charge_tolerance). With identical parallel devices as m lines
-the whole transistor deck costs about 4.25 s of CPU a simulated nanosecond at tt against 5.8 s
-before (spur bench's lock runs, schematic). The cuts, and those tried and not kept, are in the
-failure note "Sign-off over its time and CPU budget". No run on 8 cores was made of this tree.
+device lines. That run took 1:29:30 and 9,805 s of CPU in all (`/usr/bin/time -v`), spec 4,533 s
+and the faults 825 s (signoff's own times), against 1:40:05 and 11,703 s for 0d4257b and 2:10:19
+and 14,620 s for ea20226, so the sign-off fits the 100 minutes on two cores with 10.5 minutes to
+spare. Three benches run over their share of the plan's table, the model bench by 160 s, the spur
+bench by 11 s and the faults by 76 s, inside the total. The loop bench at ff fell from 2,328 to
+1,045 s when its check and settling deck went to the default charge tolerance with the lock
+window's mended sampling flops. With identical parallel devices as m lines the whole transistor
+deck costs about 4.25 s of CPU a simulated nanosecond at tt against 5.8 s before (spur bench's lock
+runs, schematic). The cuts, and those tried and not kept, are in the failure note "Sign-off over
+its time and CPU budget".
+A clean-clone `.ci/run` of the same commit on all eight cores of this machine (empty HOME, no other
+job) took 28:27 and 8,922 s of CPU (spec 1,284 s and faults 413 s, signoff's own times), under the
+30 minutes, and printed every figure the same as the run held to two cores.
 
 ## Release check
 
@@ -194,8 +196,7 @@ met, the four planted faults caught, and one row missed, so the IP is not releas
   those records at the next review, so until then the release verdict stays FAIL on this row alone.
 - The stretch rows, printed by the release run as goals: spur_cancel_gain missed (-4.73 dB at tt, goal 12; 12.53 and 14.27 dB at ss and ff), spur_cancel_gain_worst missed (-4.73 dB at tt, 5.40 at ss), spur_crosscheck missed (12.46 dB at ss and 3.89 at ff, goal 3; 1.45 at tt), random_jitter_stretch met (2.91 ps at ss, goal 3). The release took 4,250 s of wall time for the specification rows and 578 s for the faults on 8 cores (CPU table below). Every other figure equals the table above.
 - The other lines of `signoff/pending` are not specification rows and the release does not judge
-  them, but they stand open: the sign-off's CPU and wall time are over budget (cpu_budget), design
-  review findings left as project rows (review_model_agreement, review_logic_paths,
+  them, but they stand open: design review findings left as project rows (review_model_agreement, review_logic_paths,
   review_canceller_s3, review_supply_drift, review_canceller_row), the simulator settings the ff and
   cold decks need (ff_charge_tolerance, preset_op_cold), and the measurements not yet
   made in full (spur_settled, canceller_spur_gain, spur_crosscheck_high, pump_standby_reruns,

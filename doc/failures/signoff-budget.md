@@ -161,10 +161,76 @@ model_agreement and the lock rows at ff moved with the new divider, whose delay 
 shorter. wake_error moved from 0.44 to 7.56 ppm at tt and from 0.74 to 2.30 ppm at ss (limit 100);
 its cause was not traced. The rest moved in their last printed digit.
 
+## Attempt 6: the lock window's sampling flops
+
+The loop bench at ff was the longest chain, because its check and settling deck kept 1e-17 for the
+lock window's sampling flops. Those flops now have their clocked device next to the sampled node,
+the data device at vss and a high-Vt keeper on the sampled node (lock window block note), and
+every loop deck runs at the default charge tolerance at every corner (failure note "Settling deck
+at ff at the default charge tolerance", second fix). The loop bench's agreement fit gives its band
+table the check's tolerance, so at ff that is now the default too.
+
+A clean-clone `.ci/run` of 5c9274b held to two cores of this machine (`taskset -c 0,1`, empty
+HOME, no other job) took 1:29:30 and 9,805 s of CPU (`/usr/bin/time -v`; spec 4,533 s, faults
+825 s) and ended SIGNOFF OPEN: 27 of 28 rows met, phase_spacing open, the four planted faults
+caught. The benches' own CPU summed to 9,588 s against the plan's 11,250 s (README CPU table); the
+loop bench at ff took 1,045 s against 2,328 s (check 438 s with its drift run against 1,479 s,
+settling run 351 s against 516 s, model fit 186 s against 263 s). A clean-clone `.ci/run` of the
+same commit on all eight cores (empty HOME, no other job) took 28:27 and 8,922 s of CPU (spec
+1,284 s, faults 413 s), under the 30 minutes, with every figure the same as the 2-core run's.
+
+Figures of the run of 0d4257b (before) and of 5c9274b (after), both clean clones held to two cores,
+schematic unless the row is a model row:
+
+| Row | ss before | ss after | tt before | tt after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| range_low | 2.1739 | 2.1739 | 2.9192 | 2.9192 | 3.8788 | 3.8788 |
+| range_high | 6.0411 | 6.0411 | 7.7861 | 7.7861 | 9.7839 | 9.7839 |
+| band_overlap | 23.13 | 23.13 | 54.28 | 54.28 | 68.98 | 68.98 |
+| spur | -77.86 | -77.86 | -77.824 | -77.824 | -78.341 | -78.339 |
+| spur_locked | 6.753 | 6.753 | 2.694 | 2.694 | 1.932 | 1.932 |
+| spur_second | -74.16 | -74.16 | -88.808 | -88.808 | -82.763 | -82.773 |
+| power |  |  | 3.2943 | 3.2943 |  |  |
+| spur_cancel_gain | 8.282 | 8.282 | -6.163 | -6.163 | 9.891 | 9.892 |
+| spur_cancel_gain_worst | 4.582 | 4.582 | -6.163 | -6.163 | 9.891 | 9.892 |
+| spur_crosscheck | 9.837 | 9.837 | 6.248 | 6.267 | 1.575 | 1.568 |
+| random_jitter | 2.9223 | 2.9223 | 2.2754 | 2.2754 | 1.8736 | 1.8736 |
+| random_jitter_stretch | 2.9223 | 2.9223 | 2.2754 | 2.2754 | 1.8736 | 1.8736 |
+| phase_spacing | 5.666 | 5.666 | 5.959 | 5.959 | 6.089 | 6.089 |
+| supply_jitter | 4.562 | 4.562 | 2.094 | 2.094 | 1.164 | 1.164 |
+| bandwidth_low | 10.73 | 10.73 | 11.99 | 11.99 | 13.35 | 13.35 |
+| bandwidth_high | 10.99 | 10.99 | 12.27 | 12.27 | 13.86 | 13.86 |
+| peaking | 0.9975 | 0.9975 | 1.141 | 1.141 | 1.322 | 1.322 |
+| wake_time | 512.7 | 512.7 | 436.5 | 436.5 | 372.4 | 372.4 |
+| wake_error | 2.303 | 2.303 | 7.559 | 7.559 | 11.87 | 11.87 |
+| lock_typical_phase |  |  | 3.58287 | 3.58312 |  |  |
+| lock_typical_frequency |  |  | 20.9394 | 20.9389 |  |  |
+| lock_phase | 2.57328 | 2.57307 | 3.58287 | 3.58312 | 3.71659 | 3.08298 |
+| lock_frequency | 27.0902 | 27.0886 | 20.9394 | 20.9389 | 37.0677 | 39.8437 |
+| lock_check_count | 0 | 0 | 0 | 0 | 0 | 0 |
+| lock_check_sign | 1 | 1 | 1 | 1 | 1 | 1 |
+| model_agreement | 16.5234 | 16.5234 | 11.4835 | 11.4836 | 2.82902 | 2.97365 |
+| logic_failures |  |  | 0 | 0 |  |  |
+| logic_cases |  |  | 16 | 16 |  |  |
+| logic_reset |  |  | 0 | 0 |  |  |
+| slack_slow |  |  | 50.57 | 50.57 |  |  |
+| slack_fast |  |  | 22.71 | 22.71 |  |  |
+| route_violations |  |  | 0 | 0 |  |  |
+
+Moved by more than their printed precision: lock_phase at ff from 3.717 to 3.083 ps,
+lock_frequency at ff from 37.07 to 39.84 ppm and model_agreement at ff from 2.83 to 2.97 %, because
+the settling run, the check and the model's band table at ff run at the default charge tolerance
+instead of 1e-17 (the check's last error went from -29.8 to -14.0 ps). Moved in their last digits
+only: the other lock rows and model_agreement at tt and ss, spur, spur_second, the cancel gains
+and spur_crosscheck at ff and spur_crosscheck at tt (6.248 to 6.267 dB), from the new sampling
+flops in every loop deck. Every other figure printed the same.
+
 ## Fix, and what is left
 
-Attempt 5 stands. The budget stays in `signoff/pending` (cpu_budget) with these figures until a
-run held to two cores ends inside 100 minutes with room. What is left is the loop bench at ff: a
-data gate or keeper on every stack node of the lock window's flops, as in the divider, would let
-its check and settling deck run at the default tolerance (about 40 % of their CPU), and the single
-whole-transistor run (design review, finding 43) would replace the two-run scheme.
+Attempt 6 stands: the sign-off fits two cores with 10.5 minutes to spare and eight cores with 1.5
+minutes to spare. The model bench (760 s against 600), the spur bench (1,611 against 1,600) and the
+faults (1,226 against 1,150) still run over their shares of the plan's table, inside its total. On
+eight cores the run is paced by its longest chains, so new work there needs cuts of its own. The larger ring and buffers of the next
+change and a spur run under mismatch will spend part of the 1,662 s left under the total; the
+single whole-transistor lock run (design review, finding 43) is budgeted in the plan's 3,400 s for
+the loop bench.
