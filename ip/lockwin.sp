@@ -10,9 +10,9 @@ Nfu1 fum up vdd vdd pmos_rvt nfin=1 $ first stage, light load
 Nfu2 fux cku fum vdd pmos_rvt nfin=1 $ first stage, light load
 Nfu3 fux up vss vss nmos_rvt nfin=1 $ first stage, light load
 Nfu4 fuy cku vdd vdd pmos_rvt nfin=1 $ precharge of one gate pair
-Nfu5 fuy cku fuz vss nmos_rvt nfin=2 $ clocked evaluate next to fuy, so fuz sits at vss whenever fux is high
-Nfu6 fuz fux vss vss nmos_rvt nfin=2 $ data at the rail: fuz never rides up behind fuy and falls in one step
-Nfuk fuy uq vdd vdd pmos_sram nfin=1 $ keeper while uq is low: holds fuy against its share with fuz; one high-Vt fin, far weaker than the stack
+Nfu5 fuy cku fuz vss nmos_rvt nfin=2 $ clocked evaluate next to fuy, two fins to match the precharge
+Nfu6 fuz fux vss vss nmos_rvt nfin=2 $ data at the rail holds fuz at vss whenever fux is high, so the clock edge finds it there
+Nfuk fuy uq vdd vdd pmos_sram nfin=1 $ keeper while uq is low: restores fuy after its share with fuz; one high-Vt fin, the least the kit has, 53 to 63 % of the stack's current
 Nfu7 uq fuy vdd vdd pmos_rvt nfin=1 $ one NAND input
 Nfu8 uq fuy fuw vss nmos_rvt nfin=2 $ stacked, two fins to match the pull-up
 Nfu9 fuw cku vss vss nmos_rvt nfin=2 $ stacked, two fins to match the pull-up
@@ -21,9 +21,9 @@ Nfd1 fdm dn vdd vdd pmos_rvt nfin=1 $ first stage, light load
 Nfd2 fdx ckd fdm vdd pmos_rvt nfin=1 $ first stage, light load
 Nfd3 fdx dn vss vss nmos_rvt nfin=1 $ first stage, light load
 Nfd4 fdy ckd vdd vdd pmos_rvt nfin=1 $ precharge of one gate pair
-Nfd5 fdy ckd fdz vss nmos_rvt nfin=2 $ clocked evaluate next to fdy, so fdz sits at vss whenever fdx is high
-Nfd6 fdz fdx vss vss nmos_rvt nfin=2 $ data at the rail: fdz never rides up behind fdy and falls in one step
-Nfdk fdy dq vdd vdd pmos_sram nfin=1 $ keeper while dq is low: holds fdy against its share with fdz; one high-Vt fin, far weaker than the stack
+Nfd5 fdy ckd fdz vss nmos_rvt nfin=2 $ clocked evaluate next to fdy, two fins to match the precharge
+Nfd6 fdz fdx vss vss nmos_rvt nfin=2 $ data at the rail holds fdz at vss whenever fdx is high, so the clock edge finds it there
+Nfdk fdy dq vdd vdd pmos_sram nfin=1 $ keeper while dq is low: restores fdy after its share with fdz; one high-Vt fin, the least the kit has, 53 to 63 % of the stack's current
 Nfd7 dq fdy vdd vdd pmos_rvt nfin=1 $ one NAND input
 Nfd8 dq fdy fdw vss nmos_rvt nfin=2 $ stacked, two fins to match the pull-up
 Nfd9 fdw ckd vss vss nmos_rvt nfin=2 $ stacked, two fins to match the pull-up

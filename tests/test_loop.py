@@ -116,4 +116,3 @@ def test_loop_deck_takes_a_tolerance_of_its_own(tmp_path, monkeypatch):
     assert re.findall(r"(?m)^\.options chgtol=(\S+)$", deck) == ["1e-14"]
     assert top.charge_tolerance("ss", "settle", "settling") == 1e-16
     assert top.charge_tolerance("ss", "check") == 1e-14
-

@@ -536,7 +536,7 @@ def pump_fit(late, zero, early):
 # The ring deck's Ks and drift points take it too: the ring runs 0.11 % faster at 1e-17 than at
 # the default at ff, and Ks, a 0.2 % change of frequency, came out a fifth low at the default.
 CHARGE_TOLERANCE = {"ff": 1e-17}
-DEFAULT_TOLERANCE = 1e-14
+DEFAULT_TOLERANCE = spice.DEFAULT_CHARGE_TOLERANCE
 
 # The model bench's own band table runs at the default tolerance at ff, where 1e-17 triples the
 # ring deck's CPU; Kvco, which sets the bandwidth rows, moves by 0.5 % at most. The loop bench's

@@ -19,6 +19,9 @@ PDK_ROOT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 MODELS = PDK_ROOT / "asap7" / "models" / "ngspice"
 
+# ngspice's own charge tolerance (chgtol) when a deck sets none
+DEFAULT_CHARGE_TOLERANCE = 1e-14
+
 # leaf blocks in the order the top level needs them
 BLOCKS = ["bias", "wincomp", "windelay", "phasegen", "pfd", "lockwin", "pump", "canceller",
           "filter", "bandbank", "ring", "buffer", "tapload", "divider"]

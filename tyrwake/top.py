@@ -189,13 +189,12 @@ def settle_cold(ctx, text, found, temperature):
 # their clocked device next to the sampled node and a keeper on it, so no deck keeps 1e-17.
 # The table holds a tolerance for a (corner, deck name or kind) that needs its own.
 CHARGE_TOLERANCE = {}
-DEFAULT_TOLERANCE = 1e-14
 
 
 def charge_tolerance(corner, name, kind="whole"):
     """The charge tolerance of the loop deck NAME of this kind (whole or settling) at corner."""
-    return CHARGE_TOLERANCE.get((corner, name),
-                                CHARGE_TOLERANCE.get((corner, kind), DEFAULT_TOLERANCE))
+    default = CHARGE_TOLERANCE.get((corner, kind), spice.DEFAULT_CHARGE_TOLERANCE)
+    return CHARGE_TOLERANCE.get((corner, name), default)
 
 
 def write_deck(ctx, name, setup):

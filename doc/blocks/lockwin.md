@@ -14,8 +14,14 @@ capacitors.
 
 In the two sampling flops the evaluate stack has its clocked device next to the sampled node (fuy,
 fdy) and the data device at vss, so the stack's inner node (fuz, fdz) sits at vss whenever the
-stage before is high, and a keeper (one high-Vt fin, gated by the flop's output uq or dq) holds the
-sampled node while it should stay high. With the data device on top, as first drawn, the inner node
+stage before is high, and a keeper (one high-Vt fin, gated by the flop's output uq or dq) restores
+the sampled node while it should stay high. The keeper is strong for a keeper: with both ends at
+mid-rail it passes 12.4 µA at ss and 34.4 µA at ff against 23.3 and 54.7 µA through the two-device
+evaluate stack (53 and 63 %; one operating point each, the lock window bench's corner headers), and
+one high-Vt fin is the least the kit has. A flop that enters the window therefore discharges its
+sampled node against it; the window edges below moved by one or two 3 ps steps with it. A weaker
+keeper (a second fin in series would leave a node that floats while the output is high) or a wider
+stack was not tried. With the data device on top, as first drawn, the inner node
 rode up a threshold under the sampled node between edges and fell with it in under a picosecond at
 every sampling edge in lock, and at ff the loop decks stopped there at ngspice's default charge
 tolerance (failure note "Settling deck at ff at the default charge tolerance"). The output flop

@@ -153,7 +153,7 @@ whole loop bench, nor the lock window bench with the swap.
 
 The keeper that the swap wanted was then built. Each sampling flop's evaluate stack has its clocked
 device next to the sampled node (Nfu5, Nfd5) and the data device at vss (Nfu6, Nfd6), and one
-high-Vt pMOS fin from vdd holds the sampled node while the flop's output (uq, dq) is low (Nfuk,
+high-Vt pMOS fin from vdd restores the sampled node while the flop's output (uq, dq) is low (Nfuk,
 Nfdk). The inner node then sits at vss whenever the stage before is high, and nothing on it turns
 over at a sampling edge in lock. The lock window block note gives its bench at tt, ss and ff and
 how far the sampled node falls now.
