@@ -68,26 +68,27 @@ Nfud up_dum enb vss vss nmos_rvt nfin=1
 Nfdo dn_out enb vss vss nmos_rvt nfin=1
 Nfdd dn_dum pump_en vdd vdd pmos_rvt nfin=1
 
-* replica at one eighth, its up source set so that it matches down with rep at out
-Nupr sr pg vdd vdd pmos_slvt nfin=6 $ one eighth of Nup
-Nswpr sr vss rep vdd pmos_slvt nfin=2 $ one eighth of Nsuo, always on
-Nswnr rep vdd dr vss nmos_slvt nfin=2 $ one eighth of Nsdo, always on
-Ndnr1 dr ns drm vss nmos_lvt nfin=4 $ one eighth of Ndn1
-Ndnr2 drm ns vss vss nmos_lvt nfin=4 $ one eighth of Ndn2
-Ntb tail_b ibias vss vss nmos_rvt nfin=2 $ 5 uA tail
-Nib1 lb rep tail_b vss nmos_slvt nfin=8 $ wide slvt pair works down to 0.3 vdd
-Nib2 pg out tail_b vss nmos_slvt nfin=8 $ wide slvt pair works down to 0.3 vdd
-Nlb1 lb lb vdd vdd pmos_lvt nfin=2 $ mirror load
-Nlb2 pg lb vdd vdd pmos_lvt nfin=2 $ mirror load
-Cpg pg vdd {2p*cscale}
-
-* dummy node follower
-Ntc tail_c ibias vss vss nmos_rvt nfin=4 $ 10 uA tail, recovers dum within a ns
-Nic1 lc out tail_c vss nmos_slvt nfin=8 $ same pair as the replica amplifier
-Nic2 dum dum tail_c vss nmos_slvt nfin=8 $ same pair as the replica amplifier
-Nlc1 lc lc vdd vdd pmos_lvt nfin=2 $ mirror load
-Nlc2 dum lc vdd vdd pmos_lvt nfin=2 $ mirror load
-Cdum dum vss {100f*cscale}
+* balance loop on the main sources
+* Whenever up and dn are not steered to out, both currents flow through dum, so an amplifier that
+* holds dum at out through the up sources' gate sets the main up source equal to the main down
+* source, whatever their offsets. dum has no other path at DC: a follower there would supply the
+* difference between its offset and the amplifier's, up to its whole tail current.
+* The amplifier reads dum through a switch that is closed only while both currents flow into dum
+* (the switch gates after the pass gates, so also while disabled). dum runs away while one side is
+* held, because the other current still flows there, and without the switch the loop would wind
+* the up current away during every long one-sided pulse.
+Ntr1 dum up_out trn vss nmos_slvt nfin=2 $ up turned to dum
+Ntr2 trn dn_dum dsamp vss nmos_slvt nfin=2 $ dn turned to dum
+Ntr3 dum up_dum trp vdd pmos_slvt nfin=2 $ pMOS half, for dum near the upper tap
+Ntr4 trp dn_out dsamp vdd pmos_slvt nfin=2 $ pMOS half, for dum near the upper tap
+Cs dsamp vss {50f*cscale}
+Ntb tail_b ibias vss vss nmos_rvt nfin=1 $ 2.5 uA tail
+Nib1 lb dsamp tail_b vss nmos_slvt nfin=8 m=4 $ four devices a side halve the offset, which moves dum off out
+Nib2 pg out tail_b vss nmos_slvt nfin=8 m=4 $ four devices a side halve the offset, which moves dum off out
+Nlb1 lb lb vdd vdd pmos_lvt nfin=2 m=4 $ mirror load, four devices as the pair
+Nlb2 pg lb vdd vdd pmos_lvt nfin=2 m=4 $ mirror load, four devices as the pair
+Cpg pg vdd {32p*cscale} $ slow loop: 0.08 mV/ns on pg, tens of ns to settle
+Cdum dum vss {50f*cscale}
 
 * wire load
 Cw_enb enb vss {cwire}
@@ -113,17 +114,14 @@ Cw_ns ns vss {cwire}
 Cw_pg pg vss {cwire}
 Cw_nsm nsm vss {cwire}
 Cw_sdm sdm vss {cwire}
-Cw_drm drm vss {cwire}
 Cw_su su vss {cwire}
 Cw_sd sd vss {cwire}
 Cw_dum dum vss {cwire}
-Cw_sr sr vss {cwire}
-Cw_rep rep vss {cwire}
-Cw_dr dr vss {cwire}
+Cw_trn trn vss {cwire}
+Cw_trp trp vss {cwire}
+Cw_dsamp dsamp vss {cwire}
 Cw_tail_b tail_b vss {cwire}
 Cw_lb lb vss {cwire}
-Cw_tail_c tail_c vss {cwire}
-Cw_lc lc vss {cwire}
 Cw_out out vss {cwire}
 Cw_up_out up_out vss {cwire}
 Cw_up_dum up_dum vss {cwire}
