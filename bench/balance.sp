@@ -14,9 +14,10 @@ vdd vdd 0 {vdd}
 * The detector's input nodes stop the step at the first edge with "trouble with node ref" at
 * the default charge tolerance and any largest step above 5 ps, and with trap at 1e-18 runs still
 * stopped on the lock window's dn flop as ckd fell (4 of 84 at tt, ss, ff and fast and hot). With
-* gear at 1e-18 every run went through; a 50 ps largest step and a reltol of 2e-3 move a cycle's
-* charge by under 0.01 fC against 5 ps and 1e-3.
-.option chgtol=1e-18 method=gear reltol=2e-3
+* gear at 1e-18 every run went through, and a 50 ps largest step moves a cycle's charge by under
+* 0.01 fC against 5 ps. A reltol of 2e-3 saved a third of the CPU and stopped one run of 84 at
+* slow and cold the same way.
+.option chgtol=1e-18 method=gear
 
 * ref and fdiv at 250 MHz from 20 ps source edges through 2 kOhm, ref with 5 fF more
 vrefsrc refsrc 0 pulse(0 {vdd} 1.5n 20p 20p 1.98n 4n)

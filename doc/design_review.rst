@@ -498,6 +498,11 @@ stands in ``signoff/pending``.
      - Not built yet. The loop bench runs the single whole-transistor scheme at every corner where
        it takes at most 30 minutes of one core.
      - Pending (``lock_single_run``).
+   * - 44
+     - With 15 mV offsets the loop balanced outside the lock window on 2 to 10 of 20 seeds.
+     - serious
+     - The pump matches its main sources in a slow loop at dum.
+     - ``lock_balance_outside`` and ``lock_balance_margin`` at every corner.
 
 One fault was found while mending the plan. Presetting vctrl alone would leave C1 charging through
 R (112 ns) on every wake, so the preset drives both vctrl and the C1 node.

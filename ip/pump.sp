@@ -87,7 +87,7 @@ Nib1 lb dsamp tail_b vss nmos_slvt nfin=8 m=4 $ four devices a side halve the of
 Nib2 pg out tail_b vss nmos_slvt nfin=8 m=4 $ four devices a side halve the offset, which moves dum off out
 Nlb1 lb lb vdd vdd pmos_lvt nfin=2 m=4 $ mirror load, four devices as the pair
 Nlb2 pg lb vdd vdd pmos_lvt nfin=2 m=4 $ mirror load, four devices as the pair
-Cpg pg vdd {32p*cscale} $ slow loop: 0.08 mV/ns on pg, tens of ns to settle
+Cpg pg vdd {32p*cscale} $ slow loop, at most 0.08 mV/ns on pg
 Cdum dum vss {50f*cscale}
 
 * wire load

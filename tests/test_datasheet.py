@@ -222,3 +222,14 @@ def test_a_plot_drawn_before_its_sources_changed_says_so(root):
     assert "`make bands CORNER=ss`" in plots
     assert "drawn at aaa1111, not redrawn since its sources changed (bbb2222)" in plots
     assert "| `doc/plots/other.png` | run not recorded |" in plots
+
+
+def test_rows_of_the_configuration_follow_the_locked_rows(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\n\n[[spec]]\nname = "a"\nfigure = "x.a"\nmax = 1\n')
+    config = tmp_path / "config.toml"
+    config.write_text('include = "limits.toml"\n\n[[spec]]\nname = "b"\nfigure = "x.b"\nmax = 0\n')
+    corners, rows = datasheet.read_rows(limits, config)
+    assert [corner["name"] for corner in corners] == ["tt"]
+    assert [row["name"] for row in rows] == ["a", "b"]
+    assert [row["name"] for row in datasheet.read_rows(limits, tmp_path / "none.toml")[1]] == ["a"]

@@ -31,6 +31,10 @@ RUNS = {
     "spur.crosscheck_db": ("spur bench, control-line estimate against the output zero crossings", "schematic"),
     "noise.rj_ps": ("noise bench, estimate from charge-kick sensitivities and .noise", "schematic estimate"),
     "spacing.error_ps": ("spacing bench, 20 seeds of threshold mismatch, each tuned to 5.0 GHz", "schematic"),
+    "balance.outside_count": ("balance bench, 20 seeds of threshold mismatch on bias, detector, pump and lock "
+                              "window: seeds whose static phase offset lies outside the window", "schematic"),
+    "balance.short_count": ("balance bench, the same seeds: those with less than 10 ps to a window edge",
+                            "schematic"),
     "model.supply_pp_ps": ("model bench, fitted Ks, linear calculation", "model"),
     "model.bw_min_mhz": ("model bench, model fitted to the blocks at the corner, N = 16 to 20", "model"),
     "model.bw_max_mhz": ("model bench, model fitted to the blocks at the corner, N = 16 to 20", "model"),
@@ -182,6 +186,14 @@ class DatasheetError(Exception):
 def read_limits(path):
     data = tomllib.loads(pathlib.Path(path).read_text())
     return data.get("corner", []), data.get("spec", [])
+
+
+def read_rows(limits, config=None):
+    """The corners and rows of the locked limits, then the rows the configuration adds itself."""
+    corners, rows = read_limits(limits)
+    if config is not None and pathlib.Path(config).exists():
+        rows = rows + tomllib.loads(pathlib.Path(config).read_text()).get("spec", [])
+    return corners, rows
 
 
 def read_values(report):
@@ -756,7 +768,8 @@ def fill(template, blocks, source):
 
 def build(report, template, root=ROOT, limits=None, commit=None, history=git_last):
     report = pathlib.Path(report)
-    corners, rows = read_limits(limits or root / "signoff" / "tyrwake.limits.toml")
+    corners, rows = read_rows(limits or root / "signoff" / "tyrwake.limits.toml",
+                              root / "signoff" / "tyrwake.toml")
     summary = json.loads((report / "report.json").read_text())
     values = read_values(report)
     statuses = read_statuses(report, rows)

@@ -67,7 +67,12 @@ the ring's noise by |1/(1+G)|².
 ## Pump and filter
 
 bench/noise_pump.sp holds the pump's output at the lock voltage with up and dn both on at the trim
-code, and reads its output current noise the same way. In lock both sources drive the output only
+code, and reads its output current noise the same way. The pump's balance loop is open while the
+pump is on, so the deck first finds the loop's nodes (pg, dum and the amplifier's input) with both
+currents in dum, holds them there, and then turns the steering on. With pg held, the down source's
+low-frequency noise reaches the output from the down side alone, where in lock the loop makes the
+up source follow it below the loop's own bandwidth, so the pump term is an upper bound there.
+In lock both sources drive the output only
 for about the reset delay of each reference cycle, so the on-state noise is scaled by
 t_reset·f_ref, with t_reset from the charge-path fit. The noise reaches the filter as the pump's
 charge does, scaled by g_c and the canceller's carry. A second deck holds vctrl with the presets
