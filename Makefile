@@ -7,7 +7,7 @@ PYTHON ?= python3
 SEEDS ?= 8
 PERIODS ?= 64
 
-.PHONY: deps test signoff check bands loop spur model wake supply logic noise noise-check spacing crossings flow ring-supply power datasheet wires2x wires2x-doc
+.PHONY: deps test signoff check bands loop spur model wake supply logic noise noise-check spacing balance crossings flow ring-supply power datasheet wires2x wires2x-doc
 
 # The pinned Python packages go into the Python that runs the benches, once per clone and again
 # when requirements.txt changes, so that a first `make loop` or `make check` runs on a new machine.
@@ -72,6 +72,10 @@ noise-check: $(DEPS)
 # phase spacing with threshold mismatch, 20 fixed seeds
 spacing: $(DEPS)
 	$(PYTHON) -m tyrwake.spacing --corner $(CORNER)
+
+# static phase offset of the detector and pump with threshold mismatch, 20 fixed seeds
+balance: $(DEPS)
+	$(PYTHON) -m tyrwake.balance --corner $(CORNER)
 
 # the ring's supply gain split by the parts of the rail current, outside sign-off
 ring-supply: $(DEPS)

@@ -69,14 +69,11 @@ Nfdo dn_out enb vss vss nmos_rvt nfin=1
 Nfdd dn_dum pump_en vdd vdd pmos_rvt nfin=1
 
 * balance loop on the main sources
-* Whenever up and dn are not steered to out, both currents flow through dum, so an amplifier that
-* holds dum at out through the up sources' gate sets the main up source equal to the main down
-* source, whatever their offsets. dum has no other path at DC: a follower there would supply the
-* difference between its offset and the amplifier's, up to its whole tail current.
-* The amplifier reads dum through a switch that is closed only while both currents flow into dum
-* (the switch gates after the pass gates, so also while disabled). dum runs away while one side is
-* held, because the other current still flows there, and without the switch the loop would wind
-* the up current away during every long one-sided pulse.
+* Both currents flow through dum whenever neither is steered to out, so an amplifier that holds dum
+* at out through pg sets the main up source equal to the main down source, whatever their offsets.
+* dum has no other path at DC: a follower there would feed in the difference between its offset and
+* the amplifier's. The amplifier reads dum only while both currents flow there (also while
+* disabled), because a long one-sided pulse drives dum away and would wind the up current with it.
 Ntr1 dum up_out trn vss nmos_slvt nfin=2 $ up turned to dum
 Ntr2 trn dn_dum dsamp vss nmos_slvt nfin=2 $ dn turned to dum
 Ntr3 dum up_dum trp vdd pmos_slvt nfin=2 $ pMOS half, for dum near the upper tap

@@ -233,3 +233,9 @@ def test_rows_of_the_configuration_follow_the_locked_rows(tmp_path):
     assert [corner["name"] for corner in corners] == ["tt"]
     assert [row["name"] for row in rows] == ["a", "b"]
     assert [row["name"] for row in datasheet.read_rows(limits, tmp_path / "none.toml")[1]] == ["a"]
+
+
+def test_counts_print_as_integers_and_measures_as_recorded():
+    assert datasheet.shown("0.0") == "0"
+    assert datasheet.shown("0.0", "seeds") == "0"
+    assert datasheet.shown("3.0", "ps") == "3.0"

@@ -87,7 +87,7 @@ LOOP_FIGURES = [
 # spacing bench's is for four times the ring's inverters, and the loop bench's for its single run
 BUDGET = {"bands": 300, "noise": 650, "spacing": 1900, "model": 600, "loop": 3400, "spur": 1600,
           "logic": 900, "flow": 750, "faults": 1150}
-BENCHES = ("bands", "noise", "spacing", "model", "loop", "spur", "logic", "flow")
+BENCHES = ("bands", "noise", "spacing", "balance", "model", "loop", "spur", "logic", "flow")
 
 # plot name pattern, the run that draws it, and the sources it shows
 PLOTS = [
@@ -288,8 +288,8 @@ def decimals(text):
 
 
 def shown(text, unit=""):
-    """A recorded figure as printed, with unitless counts as integers."""
-    if not unit and re.fullmatch(r"-?\d+\.0*", text):
+    """A recorded figure as printed, with counts (no unit, or seeds) as integers."""
+    if unit in ("", "seeds") and re.fullmatch(r"-?\d+\.0*", text):
         return text.split(".")[0]
     return text
 

@@ -23,42 +23,59 @@ port) is synthesisable SystemVerilog. The IP is a pre-layout design, hand-writte
 
 ## Results
 
-Figures from the sign-off configuration's benches in a clean-clone run of `.ci/run` at 5c9274b
+Figures from the sign-off configuration's benches in a clean-clone run of `.ci/run` at f2f6a71
 held to two cores (`taskset -c 0,1`, empty HOME; `signoff run signoff/tyrwake.toml`, the same
 commands as `make bands`, `make noise`, `make spacing`, `make model`, `make loop`, `make spur`,
-`make logic` and `make flow`), on the schematic with every block as transistors unless the run
-column says otherwise. That run ended SIGNOFF OPEN: 27 of 28 rows met, phase_spacing open in
-`signoff/pending`, and the four planted faults caught. A stretch row that misses is marked so. doc/datasheet.md holds the same run's figures in full (`make datasheet`).
+`make logic`, `make flow` and `make balance`), on the schematic with every block as transistors unless the run
+column says otherwise. That run ended SIGNOFF OPEN: 29 of 30 rows met (the 28 locked rows
+and the configuration's two balance rows), phase_spacing open in `signoff/pending`, and the four
+planted faults caught. A stretch row that misses is marked so. doc/datasheet.md holds the same run's figures in full (`make datasheet`).
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | range_low, lowest frequency | at most 4.0 GHz | 2.9192 | 2.1739 | 3.8788 | bands bench, schematic |
 | range_high, highest frequency | at least 5.0 GHz | 7.7861 | 6.0411 | 9.7839 | bands bench, schematic |
 | band_overlap | at least 15 % | 54.28 | 23.13 | 68.98 | bands bench, schematic |
-| lock_typical_phase, lock_phase | at most 20 ps | 3.58312 | 2.57307 | 3.08298 | loop bench, settling run: transistor phasegen, PFD, lock window, pump, canceller, filter, bias and window comparator, with the behavioural oscillator and divider fitted at the corner |
-| lock_typical_frequency, lock_frequency | at most 100 ppm | 20.9389 | 27.0886 | 39.8437 | same settling run |
+| lock_typical_phase, lock_phase | at most 20 ps | 3.06767 | 1.93948 | 2.53088 | loop bench, settling run: transistor phasegen, PFD, lock window, pump, canceller, filter, bias and window comparator, with the behavioural oscillator and divider fitted at the corner |
+| lock_typical_frequency, lock_frequency | at most 100 ppm | 32.0304 | 44.8522 | 31.129 | same settling run |
 | lock_check_count | 0 | 0 | 0 | 0 | loop bench, twenty cycles of the whole transistor deck from the 100 ps step |
 | lock_check_sign | 1 | 1 | 1 | 1 | same transistor run, against the drift of a pump-off run |
-| model_agreement | at most 20 % | 11.4836 | 16.5234 | 2.97365 | loop bench, the model bench's fit at the corner against the whole transistor deck (the twenty-cycle check) on the same 100 ps step, from the same start |
-| spur, canceller on | at most -35 dBc | -77.824 | -77.86 | -78.339 | spur bench, whole transistor deck, a lock run with the canceller on from the first S2, eight cycles detrended after two |
-| spur_second, 500 MHz sideband, canceller on | at most -35 dBc | -88.808 | -74.16 | -82.773 | same run |
-| spur_locked | at most 20 ps | 2.694 | 6.753 | 1.932 | same run, largest phase error over the measured cycles |
-| power, eight lanes loaded | at most 20 mW at tt | 3.2943 |  |  | same run |
-| spur_cancel_gain (stretch) | at least 12 dB | -6.163 (missed) | 8.282 (missed) | 9.892 (missed) | against a lock run in bypass beside it, from the same preset |
-| spur_cancel_gain_worst (stretch) | at least 12 dB | -6.163 (missed) | 4.582 (missed) | 9.892 (missed) | same two runs, largest of the 250 and 500 MHz sidebands |
-| spur_crosscheck (stretch) | at most 3 dB | 6.267 (missed) | 9.837 (missed) | 1.568 | canceller-on run |
-| bandwidth_low | at least 6 MHz | 11.99 | 10.73 | 13.35 | model bench, model fitted to the blocks at the corner, N = 16 to 20 at the logic's codes |
-| bandwidth_high | at most 18 MHz | 12.27 | 10.99 | 13.86 | same |
-| peaking | at most 2 dB | 1.141 | 0.9975 | 1.322 | same |
-| wake_time | at most 1000 ns | 436.5 | 512.7 | 372.4 | model bench, wake with the kept codes and the pump's start fitted from its wake deck |
-| wake_error | at most 100 ppm | 7.559 | 2.303 | 11.87 | same |
-| supply_jitter | at most 20 ps | 2.094 | 4.562 | 1.164 | model bench, fitted Ks, linear calculation |
-| random_jitter | at most 4 ps | 2.2754 | 2.9223 | 1.8736 | noise bench, schematic estimate from charge-kick sensitivities and .noise |
-| random_jitter_stretch (stretch) | at most 3 ps | 2.2754 | 2.9223 | 1.8736 | same |
+| model_agreement | at most 20 % | 10.4474 | 13.9446 | 7.79224 | loop bench, the model bench's fit at the corner against the whole transistor deck (the twenty-cycle check) on the same 100 ps step, from the same start |
+| spur, canceller on | at most -35 dBc | -78.917 | -77.266 | -77.47 | spur bench, whole transistor deck, a lock run with the canceller on from the first S2, eight cycles detrended after two |
+| spur_second, 500 MHz sideband, canceller on | at most -35 dBc | -81.274 | -77.418 | -93.324 | same run |
+| spur_locked | at most 20 ps | 3.067 | 6.981 | 3.76 | same run, largest phase error over the measured cycles |
+| power, eight lanes loaded | at most 20 mW at tt | 3.2817 |  |  | same run |
+| spur_cancel_gain (stretch) | at least 12 dB | -6.347 (missed) | 3.518 (missed) | 6.28 (missed) | against a lock run in bypass beside it, from the same preset |
+| spur_cancel_gain_worst (stretch) | at least 12 dB | -6.347 (missed) | 3.518 (missed) | 6.28 (missed) | same two runs, largest of the 250 and 500 MHz sidebands |
+| spur_crosscheck (stretch) | at most 3 dB | 1.782 | 8.296 (missed) | 11.821 (missed) | canceller-on run |
+| bandwidth_low | at least 6 MHz | 10.24 | 9.209 | 10.87 | model bench, model fitted to the blocks at the corner, N = 16 to 20 at the logic's codes |
+| bandwidth_high | at most 18 MHz | 10.46 | 9.427 | 11.25 | same |
+| peaking | at most 2 dB | 1.259 | 1.099 | 1.505 | same |
+| wake_time | at most 1000 ns | 440.5 | 516.7 | 372.4 | model bench, wake with the kept codes and the pump's start fitted from its wake deck |
+| wake_error | at most 100 ppm | 5.947 | 9.262 | 12.31 | same |
+| supply_jitter | at most 20 ps | 2.41 | 5.223 | 1.406 | model bench, fitted Ks, linear calculation |
+| random_jitter | at most 4 ps | 2.4203 | 3.1099 | 2.0162 | noise bench, schematic estimate from charge-kick sensitivities and .noise |
+| random_jitter_stretch (stretch) | at most 3 ps | 2.4203 | 3.1099 (missed) | 2.0162 | same |
 | phase_spacing | at most 3 ps | 5.959 (missed) | 5.666 (missed) | 6.089 (missed) | spacing bench, schematic, 20 seeds of threshold mismatch, every seed tuned to 5.0 GHz |
 | logic_failures, logic_cases, logic_reset | 0, at least 5, 0 | 0, 16, 0 | | | logic bench: RTL around the model through d_cosim, and the reset test in Icarus (tt only) |
 | slack_slow, slack_fast | at least 0 ps | 50.57, 22.71 | | | flow bench: the logic through the stock OpenROAD flow for asap7, routed, with a 5 % derate (no corners) |
 | route_violations | 0 | 0 | | | same run, the detailed router's DRC count |
+| lock_balance_outside (the project's own) | 0 seeds | 0 | 0 | 0 | balance bench, schematic, 20 seeds of threshold mismatch on bias, detector, pump and lock window: seeds whose static phase offset lies outside the lock window |
+| lock_balance_margin (the project's own) | 0 seeds | 0 | 0 | 0 | same seeds: those with less than 10 ps to a window edge (worst balance point 5.43, 7.38 and 4.40 ps) |
+
+The pump matches its up source to its down source on the main devices. Whenever neither current is
+steered to out both flow through a dummy node, and a slow amplifier holds that node at out through
+the up sources' gate, so the sources' own offsets no longer reach the loop's balance point (pump
+block note). The balance bench gives every device of the bias, detector, pump and lock window its
+own 15 mV threshold offset over 20 fixed seeds, finds the skew at which a cycle's pump charge is
+zero, and reads in_window there and 10 ps either side. In the sign-off run no seed fell outside the
+window or short of the 10 ps at any corner (worst balance point 7.38 ps, at ss), nor at the four
+crossings (7.71 ps at worst, pump block note); with the replica-matched pump before it 2 to 10
+seeds of 20 fell outside and would never have declared lock (failure note "pump: up and down
+unequal under mismatch"). The two rows that count those seeds, lock_balance_outside and
+lock_balance_margin, are the project's own, in `signoff/tyrwake.toml`. The pump's loop is slow on
+purpose, and a step of the trim code leaves the pump out of balance until it has caught up, which
+no bench measures yet (`pump_code_step` in the pending list).
 
 The ring was rebuilt in an earlier revision (ring block note). It runs on about 1.3 mA of rail
 current, and the phase spacing row is still missed, with the ring's own inverters the largest part
@@ -91,23 +108,23 @@ regular reference edge. The transistor check starts from the settling run's 100 
 twenty reference cycles of the whole transistor deck in bypass. A short pump-off run at the check's
 own preset gives the open-loop drift, and check_sign_ok reads 1 only when the error's change less
 that drift opposes the starting error by at least a quarter of it and the error ends smaller
-(design review finding 22). In the sign-off run the check went from 106.6 to -10.5 ps at tt against a drift of 1.10 ps a cycle,
-from 109.1 to -3.9 ps at ss against 3.03 ps, and from 107.6 to -14.0 ps at ff against 0.44 ps, with
+(design review finding 22). In the sign-off run the check went from 106.9 to -10.7 ps at tt against a drift of 0.87 ps a cycle,
+from 109.1 to -3.6 ps at ss against 2.90 ps, and from 108.0 to -13.8 ps at ff against 0.34 ps, with
 the divider counting N in every cycle. `python3 -m tyrwake.loop --check-only` runs the
 calibration, the probe and the check alone. The spur bench lays the presets again at the retuned
 vctrl, trims the ring's start to the first fdiv edge, and runs the loop in bypass and with the
 canceller on side by side from that start, each for two cycles and then eight measured ones, with
-the charge each moves onto C1 printed beside its sidebands (design review finding 25). In the sign-off run the windows moved 0.000 and 0.027 fC a cycle onto C1 at tt,
-0.085 and 0.105 at ss, and -0.053 and -0.004 at ff (bypass and canceller on). At tt bypass gave the
-lower sidebands, by 6.16 dB, while at ss and ff the canceller gained 8.28 and 9.89 dB on the 250 MHz
-line and 4.58 and 9.89 dB on the worst sideband.
+the charge each moves onto C1 printed beside its sidebands (design review finding 25). In the sign-off run the windows moved -0.015 and -0.001 fC a cycle onto C1 at tt,
+0.058 and 0.065 at ss, and -0.041 and -0.035 at ff (bypass and canceller on). At tt bypass gave the
+lower sidebands, by 6.35 dB, while at ss and ff the canceller gained 3.52 and 6.28 dB on the 250 MHz
+line, which is also the worst sideband there.
 The windows still move charge because the ring creeps for about 20 ns after ring_en while the band
 bank's open plates find their level through their 1 MΩ bleeders (spur_settled in the pending list,
 failure note "Band bank: open plates that drifted for 20 ns after ring_en"). The canceller's A and
 C are 25 fF and B 100 fF, so vctrl keeps 100 fF with the canceller on (canceller block note). All
 the gains are stretch rows. The canceller's block bench, with balanced pulses and a known net
-charge, puts the 250 MHz line on vctrl 52.8 to 54.9 dB below bypass at the three corners (`make
-bench-canceller`), and its g_c for a single 300 ps pulse is 0.859 at tt (0.782 at ff).
+charge, puts the 250 MHz line on vctrl 52.5 to 58.3 dB below bypass at the three corners (`make
+bench-canceller`), and its g_c for a single 300 ps pulse is 0.857 at tt (0.787 at ff).
 
 The loop bench uses the specification's two-run scheme: the settling run, with the behavioural
 oscillator and divider, and twenty reference cycles on the whole transistor deck from the same
@@ -133,8 +150,8 @@ without it and band_overlap must fail. logic_search_direction makes the band sea
 way, and the logic's cases fail. logic_route_first_pass leaves DETAILED_ROUTE_END_ITERATION = 0 in
 the flow's design config, so the detailed router stops after its first pass and route_violations
 fails. logic_search_direction runs one search case, cold_n20, through the d_cosim bench. In the
-clean-clone run at 5c9274b all four were caught: the logic case printed FAIL, bandwidth_high rose to
-22.76 MHz at tt, the router left 805 violations, and bandbank_wrong_node gave band_overlap -469.18 %
+clean-clone run at f2f6a71 all four were caught: the logic case printed FAIL, bandwidth_high rose to
+18.36 MHz at tt, the router left 805 violations, and bandbank_wrong_node gave band_overlap -469.18 %
 at ss, -352.81 % at tt and -109.23 % at ff.
 
 Runs that need nothing from each other go side by side, each in its own run folder with one
@@ -148,39 +165,39 @@ twelve took 14.0 s, for the same work done per second (one alone took 9.9 s). Th
 named by core number and only processes on the bench's own cores count, so work held to other cores
 (`taskset`) does not hold a bench up.
 
-CPU of each bench at each corner in the clean-clone `.ci/run` of 5c9274b held to two cores of this
-machine (`taskset -c 0,1`, empty HOME, no other job; one core each, seconds, every run of the bench
-included, `os.wait4` on each ngspice process, from each bench's own CPU line), beside the device
-lines of the bench's largest deck (an m=k line counts once) and the plan's budget on two cores. The
-table is printed by `python3 -m tyrwake.datasheet --cpu --report build/signoff/tyrwake`.
+CPU of each bench at each corner in the clean-clone `.ci/run` of f2f6a71 held to two cores of this
+machine (`taskset -c 0,1`, empty HOME; for its first 40 minutes other work ran held to the other six
+cores; one core each, seconds, every run of the bench included, `os.wait4` on each ngspice
+process, from each bench's own CPU line), beside the device lines of the bench's largest deck (an
+m=k line counts once) and the plan's budget on two cores. The table is printed by `python3 -m
+tyrwake.datasheet --cpu --report build/signoff/tyrwake`.
 
 | Bench | Device lines | ss | tt | ff | Total (s) | Budget (s) |
 |---|---|---|---|---|---|---|
-| bands | 187 | 80 | 79 | 72 | 231 | 300 |
-| noise | 380 | 156 | 174 | 200 | 529 | 650 |
-| spacing | 187 | 206 | 240 | 271 | 717 | 1,900 |
-| model | 380 | 242 | 230 | 288 | 760 | 600 |
-| loop | 831 | 976 | 1,059 | 1,045 | 3,080 | 3,400 |
-| spur | 831 | 541 | 536 | 534 | 1,611 | 1,600 |
-| logic | 4 |  | 805 |  | 805 | 900 |
-| flow |  |  | 629 |  | 629 | 750 |
-| faults (4) |  |  |  |  | 1,226 | 1,150 |
-| Total |  |  |  |  | 9,588 | 11,250 |
+| bands | 187 | 74 | 76 | 76 | 226 | 300 |
+| noise | 374 | 153 | 182 | 209 | 543 | 650 |
+| spacing | 187 | 189 | 232 | 237 | 658 | 1,900 |
+| balance | 12 | 177 | 220 | 240 | 637 | none |
+| model | 374 | 223 | 188 | 240 | 652 | 600 |
+| loop | 825 | 1,054 | 971 | 1,282 | 3,306 | 3,400 |
+| spur | 825 | 552 | 546 | 566 | 1,665 | 1,600 |
+| logic | 4 |  | 936 |  | 936 | 900 |
+| flow |  |  | 673 |  | 673 | 750 |
+| faults (4) |  |  |  |  | 1,494 | 1,150 |
+| Total |  |  |  |  | 10,790 | 11,250 |
 
 The spacing bench's count is its calibration deck; each seed's deck unrolls the m lines to 442
-device lines. That run took 1:29:30 and 9,805 s of CPU in all (`/usr/bin/time -v`), spec 4,533 s
-and the faults 825 s (signoff's own times), against 1:40:05 and 11,703 s for 0d4257b and 2:10:19
-and 14,620 s for ea20226, so the sign-off fits the 100 minutes on two cores with 10.5 minutes to
-spare. Three benches run over their share of the plan's table, the model bench by 160 s, the spur
-bench by 11 s and the faults by 76 s, inside the total. The loop bench at ff fell from 2,328 to
-1,045 s when its check and settling deck went to the default charge tolerance with the lock
-window's mended sampling flops. With identical parallel devices as m lines the whole transistor
-deck costs about 4.25 s of CPU a simulated nanosecond at tt against 5.8 s before (spur bench's lock
-runs, schematic). The cuts, and those tried and not kept, are in the failure note "Sign-off over
-its time and CPU budget".
-A clean-clone `.ci/run` of the same commit on all eight cores of this machine (empty HOME, no other
-job) took 28:27 and 8,922 s of CPU (spec 1,284 s and faults 413 s, signoff's own times), under the
-30 minutes, and printed every figure the same as the run held to two cores.
+device lines. The balance bench's count is its own deck, and each seed's cells unroll to 216 device
+lines; the plan's table predates it and gives it no share. That run took 1:35:56 and 11,012 s of
+CPU in all (`/usr/bin/time -v`), spec 4,718 s and the faults 1,025 s (signoff's own times), against
+1:29:30 and 9,805 s for 5c9274b before the balance bench, so the sign-off fits the 100 minutes on
+two cores with 4 minutes to spare. The benches' own CPU sums to 10,790 s against the plan's 11,250
+s. Four run over their shares of the plan's table, the model bench by 52 s, the spur bench by 65 s,
+the logic bench by 36 s and the faults by 344 s, inside the total. With identical parallel devices as m lines the
+whole transistor deck costs about 4.25 s of CPU a simulated nanosecond at tt (spur bench's lock
+runs, schematic, at 5c9274b). The cuts, and those tried and not kept, are in the failure note
+"Sign-off over its time and CPU budget".
+EIGHT_CORE
 
 ## Release check
 
@@ -252,9 +269,10 @@ Each takes `CORNER` (tt, ss, ff) and `N` (16 to 20).
 | `make noise-check` | the ring's kick sensitivities against transients with seeded noise currents into p0 and the rail, outside sign-off (`SEEDS=8 PERIODS=64`, 22 to 27 minutes of one core) |
 | `make spacing` | the phase spacing bench: ring, banks and buffers at 5.0 GHz with 20 seeds of threshold mismatch |
 | `make flow` | the control logic through the stock OpenROAD flow for asap7 (no CORNER), then a picture of its routed layout |
+| `make balance` | the balance bench: bias, detector, pump and lock window with 20 seeds of threshold mismatch, each seed's static phase offset and in_window there (also a crossing name as CORNER) |
 | `make ring-supply` | the ring's supply gain split into its terms (Widlar, rail mirror, control share, the rest) |
 | `make power` | supply power by block at the corner, from the spur bench's lock run with each block on its own supply branch |
-| `make crossings` | all eleven block benches and the pump's wake bench at the four crossings (no CORNER), judged against each block note, into `doc/crossings.md`; `JOBS=N` runs N at once (about 1.6 hours of one core). In the last sweep every bench ran and passed |
+| `make crossings` | all eleven block benches and the pump's wake bench at the four crossings (no CORNER), judged against each block note, into `doc/crossings.md`; `JOBS=N` runs N at once (about 1.6 hours of one core). In the last sweep (f2f6a71) every bench ran and every target passed but the pump's up/down mismatch with ss devices and ff passives |
 | `make bench-NAME` | a block bench from `bench/` (pump, pump_wake, canceller, filter, ring, divider, ...) |
 
 ## Layout

@@ -164,28 +164,33 @@ white level taken at 100 MHz, since the held rail's noise rolls off above 1 GHz.
 
 ## Results
 
-Schematic estimates from the noise bench in the clean-clone sign-off run at 47073cf
+Schematic estimates from the noise bench in the clean-clone sign-off run at f2f6a71
 (`signoff run signoff/tyrwake.toml`, the same as `python3 -m tyrwake.noise --corner CORNER`).
 Jitter is rms over 10 kHz to 100 MHz at 5.0 GHz, N = 20. The buffer and reference rows are the
 noise budget's figures, not simulations.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| rj_ps, total (limit 4, stretch 3) | 2.280 | 2.909 | 1.875 |
-| ring rail, the rail's feed currents | 1.722 | 2.354 | 1.328 |
-| ring stage nodes (eight) | 1.120 | 1.356 | 0.959 |
-| pump, on for the reset delay | 0.607 | 0.661 | 0.513 |
-| filter resistor | 0.328 | 0.383 | 0.266 |
+| rj_ps, total (limit 4, stretch 3) | 2.420 | 3.110 | 2.016 |
+| ring rail, the rail's feed currents | 1.824 | 2.502 | 1.435 |
+| ring stage nodes (eight) | 1.181 | 1.453 | 1.037 |
+| pump, on for the reset delay | 0.716 | 0.796 | 0.588 |
+| filter resistor | 0.349 | 0.407 | 0.289 |
 | reference and divider, buffers (budget) | 0.500 each | 0.500 each | 0.500 each |
 | free-running ring at 1 MHz, dBc/Hz | -80.2 | -78.2 | -81.9 |
 | band, vctrl (V), Kvco (GHz/V), pump code | 11, 0.398, 1.356, 23 | 3, 0.257, 1.230, 25 | 20, 0.329, 1.397, 22 |
 | rail current and its gain per volt | 1282 µA, 524 µA/V | 986 µA, 377 µA/V | 1524 µA, 625 µA/V |
 | rail sensitivity implied, and from the kicks, rad/fC | 0.0158, 0.0151 | 0.0192, 0.0170 | 0.0141, 0.0138 |
-| white noise over its floor: stage, rail, pump, filter | 97.6, 56.9, 38.6, 2 | 78.8, 36.7, 23.9, 2 | 122, 76.9, 54.2, 2 |
-| bench CPU, s | 328 | 288 | 345 |
+| white noise over its floor: stage, rail, pump, filter | 97.6, 56.9, 39.6, 2 | 78.8, 36.6, 25.1, 2 | 122, 76.9, 55.7, 2 |
+| bench CPU, s | 182 | 153 | 209 |
 
-The row and its 3 ps stretch are met at every corner. The ring's rail current is now
-about 1.3 mA at tt, against 0.18 mA before, and the rail term fell from 7.04 to 1.72 ps at tt. At tt
+The row is met at every corner, and its 3 ps stretch at tt and ff but not at ss. Against the run at
+47073cf every term grew. The bench's own loop comes from the model fit at the corner, and with the
+pump's balance loop that fit gives a narrower loop (10.43 MHz at tt; the model bench's
+bandwidth_low went from 11.99 to 10.24 MHz), which lets more of the ring's noise through, and the
+pump term rose from 0.607 to 0.716 ps at tt because the deck holds the balance loop (see above).
+The ring's rail current is about 1.3 mA at tt, against 0.18 mA in the first ring, and the rail term
+is 1.82 ps at tt where it was 7.04 ps then. At tt
 the rail's white noise at 100 MHz comes most from the cascode's replica bias (Rsk 15.7 %, Rk
 13.0 %, Nk 7.1 %), which reaches the rail current through the rail source's drain voltage, then the
 control diode Ncd (9.1 %). The bias block is no longer among its sources (failure note "The bias

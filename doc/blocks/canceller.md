@@ -177,6 +177,11 @@ of the tree at 6acc57d, which has the earlier capacitor values.
 
 A run of the bench took 89 s of CPU at tt.
 
+The table's pump set its up source from a replica. With the pump's balance loop (pump block note)
+the same bench at bfa89a1 gave g_c 0.857, 0.888 and 0.787 at tt, ss and ff, zero_charge_bypass_fc
+-3.20, -2.14 and -3.92, zero_charge_on_fc -2.61, -1.77 and -3.09, and cancel_gain_db 58.3, 54.7
+and 52.5 (schematic).
+
 The on figures at 250 MHz are a few microvolts, near what a 10 GOhm shunt and the transient's own
 error can move, so the gains above 40 dB say little more than that the 250 MHz line is gone in this
 bench. The 500 MHz line with the canceller on is the pump's own net charge for equal pulses (about

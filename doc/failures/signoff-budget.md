@@ -234,3 +234,7 @@ eight cores the run is paced by its longest chains, so new work there needs cuts
 change and a spur run under mismatch will spend part of the 1,662 s left under the total; the
 single whole-transistor lock run (design review, finding 43) is budgeted in the plan's 3,400 s for
 the loop bench.
+
+The balance bench (design review, finding 44) added 637 s over its three corners. A clean-clone
+`.ci/run` of f2f6a71 held to two cores took 1:35:56 and 11,012 s of CPU (spec 4,718 s, faults
+1,025 s), so two cores keep 4 minutes of the 100.
