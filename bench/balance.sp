@@ -25,9 +25,9 @@ rref refsrc ref 2k
 cref ref 0 5f
 * fdiv's source edge in cycle k is o_k ps behind ref's, late positive.
 * The bench writes this line for each run with its offsets as numbers: with the times as
-* expressions of parameters, ngspice took about 5 s of CPU to read it. Here o = 0, -30, +30 ps.
-vdivsrc divsrc 0 pwl(0 0 1.49n 0 1.51n 0.7 3.49n 0.7 3.51n 0 5.46n 0 5.48n 0.7 7.46n 0.7 7.48n 0
-+ 9.52n 0 9.54n 0.7 11.52n 0.7 11.54n 0)
+* expressions of parameters, ngspice took about 5 s of CPU to read it. Here o = 0, -16, +16 ps.
+vdivsrc divsrc 0 pwl(0 0 1.49n 0 1.51n 0.7 3.49n 0.7 3.51n 0 5.474n 0 5.494n 0.7 7.474n 0.7 7.494n 0
++ 9.506n 0 9.526n 0.7 11.506n 0.7 11.526n 0)
 rdiv divsrc fdiv 2k
 
 * bias, its other outputs into diode loads
@@ -68,20 +68,6 @@ xpump up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 pump_en out ibias_pump vdd 0 p
 + v(xlockwin.fdw)=0 v(xlockwin.dq)=0 v(xlockwin.nw)={vdd} v(xlockwin.nx)=0
 + v(xlockwin.refb)={vdd} v(xlockwin.fom)=0 v(xlockwin.fox)=0 v(xlockwin.foy)={vdd}
 + v(xlockwin.foz)=0 v(xlockwin.fow)=0 v(xlockwin.oq)=0 v(xlockwin.ob)={vdd} v(in_window)=0
-
-* The lock window's input load alone, in place of the window in the runs that read only the
-* charge: half the run's CPU is in the window's flops.
-.subckt lockwin_load ref fdiv up dn in_window vdd vss
-Nr1 rl ref vdd vdd pmos_rvt nfin=3 $ the delay cell's input and the output flop's clock gates
-Nr2 rl ref vss vss nmos_rvt nfin=3
-Nf1 fl fdiv vdd vdd pmos_rvt nfin=1 $ the delay cell's input
-Nf2 fl fdiv vss vss nmos_rvt nfin=1
-Nu1 ul up vdd vdd pmos_rvt nfin=1 $ the up flop's first stage
-Nu2 ul up vss vss nmos_rvt nfin=1
-Nd1 dl dn vdd vdd pmos_rvt nfin=1 $ the dn flop's first stage
-Nd2 dl dn vss vss nmos_rvt nfin=1
-Rw in_window vss 1k
-.ends lockwin_load
 
 .control
 set noaskquit

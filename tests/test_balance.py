@@ -141,11 +141,25 @@ def test_the_project_window_keeps_every_device_of_its_delay_cells():
     assert not any(line[:1] and line[0] in "xX" for line in lockwin.splitlines())
 
 
-def test_the_charge_deck_swaps_the_window_for_its_load_and_drops_its_held_nodes():
-    deck = balance.DECK.read_text()
-    charge = balance.charge_deck(deck)
-    assert "xlockwin ref fdiv up dn in_window vdd 0 lockwin_load" in charge
-    assert "v(xlockwin." not in charge
-    assert ".subckt lockwin_load" in charge and "meas tran w find v(in_window)" in charge
-    with pytest.raises(ValueError, match="instance"):
-        balance.charge_deck(deck.replace("xlockwin ", "xother "))
+def test_a_run_covers_the_balance_point_only_with_the_window_high_and_room_either_side():
+    rows = [(0.0, 1.0, True), (-1.0, -15.0, True), (1.0, 17.0, True)]
+    assert balance.covered(rows, 1.0, margin=10.0)
+    assert not balance.covered(rows, -6.0, margin=10.0)     # 9 ps of room on the early side
+    assert not balance.covered(rows, 8.0, margin=10.0)      # 9 ps of room on the late side
+    rows_out = [(0.0, 1.0, True), (-1.0, -15.0, False), (1.0, 17.0, True)]
+    assert not balance.covered(rows_out, 1.0, margin=10.0)
+
+
+def test_the_fdiv_source_puts_each_cycle_edge_at_its_offset_and_refuses_crossed_edges():
+    line = balance.fdiv_source([0.0, -16.0, 16.0], 0.7)
+    points = line.split("pwl(", 1)[1].replace("+", " ").replace(")", " ").split()
+    numbers = [float(token.rstrip("n")) for token in points]
+    times = numbers[0::2]
+    assert times[:3] == [0.0, 1.49, 1.51]
+    assert times[5:7] == pytest.approx([5.474, 5.494])          # 16 ps early in cycle 1
+    assert times[9:11] == pytest.approx([9.506, 9.526])        # 16 ps late in cycle 2
+    assert numbers[1::2][:3] == [0.0, 0.0, 0.7]
+    deck = balance.with_fdiv(balance.DECK.read_text(), [0.0, -16.0, 16.0], 0.7)
+    assert deck.count("vdivsrc") == 1 and line in deck
+    with pytest.raises(ValueError, match="out of order"):
+        balance.fdiv_source([0.0, 3000.0, 0.0], 0.7)

@@ -19,8 +19,11 @@ CYCLES = 3
 # fixed seeds, one name each
 SEEDS = {f"m{index:02d}": 4200 + index for index in range(1, 21)}
 
-# The first run samples the charge at the drive's own skew and this far either side of it.
-SPAN = 30.0
+# The first run samples the charge and the window at the balance point without mismatch and this
+# far either side of it. When the seed's own balance point lies at least MARGIN inside the outer
+# two and the window is high at all three, the window holds it with that margin and the run
+# suffices; otherwise window runs follow at the seed's own balance point.
+SPAN = 16.0
 # The window is read at the balance point and this far either side of it, so a seed inside
 # the window with less room than this counts as short. A lock that holds 32 cycles in the window
 # has to ride out the loop's own phase wander around the balance point.
@@ -95,17 +98,6 @@ def with_fdiv(deck, offsets, vdd):
     return text
 
 
-def charge_deck(deck):
-    """The deck with the lock window's input load in place of the window and its held nodes."""
-    text, count = re.subn(r"(?m)^(xlockwin\s[^\n]*\s)lockwin\S*$", r"\1lockwin_load", deck)
-    if count != 1:
-        raise ValueError("the deck has no single lock window instance")
-    text, count = re.subn(r"(?m)^\.ic v\(xlockwin\.[^\n]*\n(\+[^\n]*\n)*", "", text)
-    if count != 1:
-        raise ValueError("the deck has no single block of the lock window's held nodes")
-    return text
-
-
 def bench_cells(netlist):
     """The deck's cells by name, lockwin with its delay cells in place."""
     cells = split_cells(netlist)
@@ -170,6 +162,17 @@ def gains(samples):
     return (q2 - q1) / (s2 - s1), (q1 - q0) / (s1 - s0)
 
 
+def covered(rows, point, margin=MARGIN):
+    """True when the window was high in every cycle of a run and its outer cycles lie at least
+    margin beyond the balance point on either side, so the window holds the point with that margin.
+
+    The window is one interval of skew, so it holds every skew between two that it holds.
+    """
+    skews = [skew for _, skew, _ in rows]
+    return (all(inside for _, _, inside in rows) and min(skews) <= point - margin
+            and max(skews) >= point + margin)
+
+
 def summary(results, margin=MARGIN):
     """Figures over the seeds: outside the window, short of the margin, worst and sigma."""
     if not results:
@@ -202,24 +205,28 @@ class Seed:
         (self.folder / "corner.inc").write_text(ctx.header)
         (self.folder / "cells.inc").write_text(copies)
 
-    def run(self, sources, window=True):
-        """One run with fdiv's source edge at these offsets (ps) in its cycles; without the
-        window, its cycles read 0."""
+    def run(self, sources):
+        """One run with fdiv's source edge at these offsets (ps) in its cycles."""
         self.runs += 1
         name = f"run{self.runs}"
-        deck = with_fdiv(self.deck if window else charge_deck(self.deck), sources, self.ctx.vdd)
+        deck = with_fdiv(self.deck, sources, self.ctx.vdd)
         (self.folder / f"{name}.sp").write_text(deck)
         return cycles(spice.figures(spice.run(f"{name}.sp", self.folder)))
 
-    def measure(self, drive=0.0):
-        """Balance point, residual charge and the window there, with the drive's skew given."""
-        centre = -drive
-        sources = [centre, centre - SPAN, centre + SPAN]
-        first = self.run(sources, window=False)
+    def measure(self, drive=0.0, centre=0.0):
+        """Balance point and the window there, given the drive's skew and where to start."""
+        sources = [centre - drive + step for step in (0.0, -SPAN, SPAN)]
+        first = self.run(sources)
         samples = [(skew, charge) for charge, skew, _ in first]
         late, early = gains(samples)
         delay = np.mean([skew - source for (_, skew, _), source in zip(first, sources)])
         point = balance_point(samples)
+        result = {"gain_late": late, "gain_early": early, "delay": delay, "offsets": self.offsets}
+        if covered(first, point):
+            skews = [skew for _, skew, _ in first]
+            return dict(result, balance=point, skew=point, residual_fc=None, inside=True,
+                        early=True, late=True, early_skew=min(skews), late_skew=max(skews),
+                        runs=self.runs)
         for _ in range(WINDOW_RUNS):
             source = point - delay
             rows = self.run([source, source - MARGIN, source + MARGIN])
@@ -232,20 +239,19 @@ class Seed:
             raise spice.SimulationError(f"seed {self.name}: the charge at the balance point is "
                                         f"still {residual_ps:.2f} ps of gain after "
                                         f"{WINDOW_RUNS} window runs")
-        return {"balance": skew - residual_ps, "skew": skew, "residual_fc": charge,
-                "inside": inside, "early": rows[1][2], "late": rows[2][2],
-                "early_skew": rows[1][1], "late_skew": rows[2][1],
-                "gain_late": late, "gain_early": early, "delay": delay,
-                "runs": self.runs, "offsets": self.offsets}
+        return dict(result, balance=skew - residual_ps, skew=skew, residual_fc=charge,
+                    inside=inside, early=rows[1][2], late=rows[2][2], early_skew=rows[1][1],
+                    late_skew=rows[2][1], runs=self.runs)
 
 
-def run_seeds(ctx, seeds, drive, workers=spice.WORKERS, blocks=INSTANCED):
+def run_seeds(ctx, seeds, drive, centre, workers=spice.WORKERS, blocks=INSTANCED):
     """Each seed's result, the seeds split into chains that run side by side."""
     names = list(seeds)
     chains = [names[index::workers] for index in range(min(workers, len(names)))]
 
     def chain(part):
-        return {name: Seed(ctx, name, seeds[name], blocks).measure(drive) for name in part}
+        return {name: Seed(ctx, name, seeds[name], blocks).measure(drive, centre)
+                for name in part}
 
     found = {}
     for result in spice.parallel(*[lambda part=part: chain(part) for part in chains]):
@@ -256,7 +262,8 @@ def run_seeds(ctx, seeds, drive, workers=spice.WORKERS, blocks=INSTANCED):
 def print_seed(name, result):
     up_down = 200 * (result["gain_late"] - result["gain_early"]) / (
         result["gain_late"] + result["gain_early"])
-    print(f"# {name}  {result['balance']:8.2f}  {result['residual_fc']:7.3f}  "
+    residual = "      -" if result["residual_fc"] is None else f"{result['residual_fc']:7.3f}"
+    print(f"# {name}  {result['balance']:8.2f}  {residual}  "
           f"{int(result['early'])}{int(result['inside'])}{int(result['late'])}  "
           f"{1e3 * result['gain_late']:6.1f}  {1e3 * result['gain_early']:6.1f}  "
           f"{up_down:7.1f}  {result['runs']}")
@@ -276,8 +283,8 @@ def main(argv=None):
     try:
         ctx.header = sigma_in(ctx.header)
         matched = Seed(ctx, "matched", 0, blocks=()).measure()
-        results = run_seeds(ctx, seeds, matched["delay"], max(1, args.workers),
-                            args.blocks)
+        results = run_seeds(ctx, seeds, matched["delay"], matched["balance"],
+                            max(1, args.workers), args.blocks)
         figures = summary(results)
     except (spice.SimulationError, ValueError, RuntimeError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -171,22 +171,21 @@ The balance bench (`python3 -m tyrwake.balance --corner C`, schematic) gives eve
 bias, detector, pump and lock window its own 15 mV threshold offset, each m line unrolled into its
 devices, over 20 fixed seeds. It drives ref and fdiv at 250 MHz from 20 ps source edges through
 2 kOhm (ref with 5 fF more), holds out at vdd/2 at code 24, and finds the skew of fdiv behind ref
-at the detector's inputs at which a cycle's charge into out is zero, first from cycles at the
-drive's own skew and 30 ps either side (with the lock window's input load in its place), then in
-runs with the lock window at that skew and 10 ps either side, until a cycle's charge there is
-within 2 ps of the local gain. in_window is read in each of those cycles.
+at the detector's inputs at which a cycle's charge into out is zero. A first run with the lock
+window puts fdiv at the balance point without mismatch and 16 ps either side, and reads a cycle's
+charge and in_window in each; the seed's balance point lies where the charge crosses zero between
+them. When that point lies at least 10 ps inside the outer two and in_window was high in all three,
+the window holds it with 10 ps to spare, since the window is one interval of skew. Otherwise runs
+follow at the seed's own point and 10 ps either side, until a cycle's charge there is within 2 ps
+of the local gain, and in_window is read in each of their cycles.
 
-In the sign-off run at f2f6a71 held to two cores (schematic):
+SIGNOFF_TABLE_INTRO
 
-| Corner | Seeds outside the window | Short of 10 ps to an edge | Worst balance point (ps) | Sigma (ps) | Without mismatch (ps) | Up less down gain over the seeds (%) | CPU (s) |
-|---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 5.43 | 2.27 | 1.12 | -1.6 to 4.8 | 220 |
-| ss | 0 | 0 | 7.38 | 2.83 | 1.47 | -1.0 to 4.7 | 177 |
-| ff | 0 | 0 | 4.40 | 2.11 | 0.91 | -3.7 to 3.9 | 240 |
+SIGNOFF_TABLE
 
-At the crossings (the same command at f2f6a71) no seed fell outside or short either, with the
-worst balance point at 6.87 ps at slow-cold, 5.61 ps at fast-hot, 7.71 ps with ss devices and ff
-passives and 5.58 ps with ff devices and ss passives (sigma 2.71, 2.35, 2.77 and 2.90 ps). The
+At the crossings (the same command at COMMIT4) no seed fell outside or short either, with the
+worst balance point at 7.00 ps at slow-cold, 5.76 ps at fast-hot, 7.73 ps with ss devices and ff
+passives and 5.59 ps with ff devices and ss passives (sigma 2.79, 2.44, 2.83 and 3.06 ps). The
 seeds' up and down gains, read from the charge per ps of skew on either side of zero, now differ by
 under 5 % where they differed by up to 88 % with the replica, and what is left of the balance
 point is mostly the detector's own offsets (2.7 to 5.8 ps with the detector's offsets alone on

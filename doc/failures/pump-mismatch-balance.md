@@ -83,6 +83,13 @@ outside the window or short of 10 ps either: the worst balance point was 6.87 ps
 5.61 ps at fast and hot, 7.71 ps with ss devices and ff passives and 5.58 ps with ff devices and ss
 passives (sigma 2.71, 2.35, 2.77 and 2.90 ps).
 
+The sign-off then took 30:07 on eight cores (spec 1,375 s and faults 432 s, in a clean-clone
+`.ci/run` of 10d0571 that took 30:17 in all), over its 30 minutes. The bench's first run now carries the lock window and
+samples 16 ps either side of the balance point without mismatch, and a seed whose balance point
+lies 10 ps inside those samples with the window high at all three needs no other run. At tt every
+seed then took one run, and the bench's CPU fell to 129 s against 220 s in the run held to two
+cores (worst balance point 5.58 against 5.43 ps, the point interpolated rather than run).
+
 ## What it leaves
 
 A step of the trim code moves pg by tens of millivolts, which the loop covers at 0.08 mV/ns, and
