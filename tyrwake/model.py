@@ -11,7 +11,7 @@ import threading
 
 import numpy as np
 
-from . import linear, measure, spice
+from . import coldstart, linear, measure, spice
 
 MODEL = spice.ROOT / "model"
 VERILOG_A = ("tyrwake_osc", "tyrwake_filter", "tyrwake_wincomp", "tyrwake_edge")
@@ -251,6 +251,8 @@ class Fit:
     dn_scale: float = 1.0
     ioffset: float = 0.0
     pump_start: float = 0.0
+    # the pump from power-up (coldstart.fit_powerup); None where the fit did not run it
+    powerup: dict | None = None
     # f at vm for each band; without it each band is the line through its two ends
     f_mid: list | None = None
 
@@ -677,9 +679,9 @@ def fit(ctx, bands=(), code=None, band_tolerance=None):
     # the pump's start after a standby follows its static codes in the same folder
     def pump_decks(side):
         wanted = set(codes.values()) | bypass_codes | {charge_code}
-        return fit_pump(side, wanted), fit_wake(side, codes[20])
+        return fit_pump(side, wanted), fit_wake(side, codes[20]), coldstart.fit_powerup(side)
 
-    (((bits, code_values), pump_start), cpu["pump"]), (charge, cpu["charge"]) = spice.parallel(
+    (((bits, code_values), pump_start, powerup), cpu["pump"]), (charge, cpu["charge"]) = spice.parallel(
         lambda: timed(pump_decks, decks.beside("pump")),
         lambda: timed(fit_charge, decks, charge_code))
 
@@ -692,7 +694,8 @@ def fit(ctx, bands=(), code=None, band_tolerance=None):
                gc=charge["gc"], carry=charge["carry"], share2=charge["share2"],
                treset=charge["treset"], tpre=charge["tpre"], tdiv=tdiv,
                offset=charge["offset"], cpu=cpu, dn_scale=charge["dn_scale"],
-               ioffset=charge["q0"] * FREF, pump_start=pump_start, f_mid=f_mid)
+               ioffset=charge["q0"] * FREF, pump_start=pump_start, f_mid=f_mid,
+               powerup=powerup)
 
 
 # The calibrated oscillator stands for ring and divider together, so its divider takes the least
@@ -1023,17 +1026,19 @@ def main(argv=None):
         # The model runs below are independent of each other and go side by side, each in a
         # folder of its own: the step confirmation of the linear figures; wake with the kept
         # codes in bypass at two ratios and two starting phases; supply ripple at the ratio
-        # with the largest linear figure; and finding 9, the worst drift case, woken there.
+        # with the largest linear figure; finding 9, the worst drift case, woken there; and the
+        # logic's cold starts from power-up around the Verilog loop (tyrwake/coldstart.py).
         n = args.n
         worst_supply_n = max(rows, key=lambda ratio: rows[ratio]["supply"])
         cases = drift_cases(fitted)
         (drift_supply, drift_temperature), (margin, drift_n, _) = min(
             cases.items(), key=lambda item: item[1][0])
         starts = [(ratio, phase) for ratio in (16, 20) for phase in (0.0, 0.5)]
-        sequence, supply_transient, drift_run, *wake_runs = spice.parallel(
+        sequence, supply_transient, drift_run, cold, *wake_runs = spice.parallel(
             lambda: step_sequence(fitted, runs / "step", n),
             lambda: supply_transient_pp_ps(fitted, runs / "supply", worst_supply_n),
             lambda: wake(fitted, runs / "drift", drift_n, 0.5, drift_supply, drift_temperature),
+            lambda: coldstart.run(fitted, runs / "cold"),
             *(lambda ratio=ratio, phase=phase: wake(fitted, runs / f"wake_{ratio}_{phase}",
                                                     ratio, phase)
               for ratio, phase in starts))
@@ -1075,6 +1080,9 @@ def main(argv=None):
           f"in_window lock at {drift_lock * 1e9:.1f} ns, vctrl {drift_vctrl:.3f} V at 1 us "
           f"against monitor taps {MONITOR_LOW * drift_supply:.3f} and "
           f"{MONITOR_HIGH * drift_supply:.3f} V")
+
+    for line in coldstart.report(cold, fitted.powerup):
+        print(line)
 
     locks = [locked for _, _, locked, _ in wakes]
     print(f"bw_min_mhz = {min(row['bw'] for row in rows.values()) / 1e6:.4g}")

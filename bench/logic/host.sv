@@ -42,9 +42,12 @@ module logic_host (
     real         ref_first, ref_last, div_first, div_last;
     integer      ref_edges, div_edges;
     logic        measuring;
+    integer      release_cycle;   // rst_n rises at this ref edge, the first being edge 0
 
     initial begin
         rst_n = 1'b0;
+        if (!$value$plusargs("rst_cycle=%d", release_cycle))
+            release_cycle = 4;
         reg_we = 1'b0;
         reg_addr = 4'd0;
         reg_wdata = 8'd0;
@@ -86,7 +89,7 @@ module logic_host (
 
     always @(posedge clk) begin
         cycle <= cycle + 1;
-        if (cycle == 4)
+        if (cycle == release_cycle)
             rst_n <= 1'b1;
 
         // Window and monitor inputs as the sequencer reads them at this edge, after the

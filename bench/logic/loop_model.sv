@@ -4,7 +4,10 @@
 // oscillator is a band table of frequencies at vl and vh, linear in vctrl between
 // them and moved by the supply through ks; it is integrated as the divided phase,
 // so fdiv comes out directly. The PFD and pump act as one charge per reference
-// cycle, placed at the exact edge times, into R, C1 and C2.
+// cycle, placed at the exact edge times, into R, C1 and C2. A cold start can give the pump
+// its trim bits' Icp*R, the filter's R, C1 and C2, and a table of the up current against time
+// from power-up (up_file, the up source over the down source): each edge pair then delivers up
+// for the reset overlap treset_ns plus any lead, and down for treset_ns plus any lag.
 `timescale 1ns/1ps
 module loop_model (
     output logic       ref_clk,
@@ -36,6 +39,13 @@ module loop_model (
     real vdd_cal, ks, gc, offset_above, offset_below;
     real supply_step, ripple, ripple_hz, ease_ns, eased;
     real jump_ns;
+    real res, cap1, cap2, treset_ns;
+    real icpr_bit [0:5];
+    logic bits_given;
+    string up_file;
+    real up_t [0:4095];
+    real up_r [0:4095];
+    integer up_points;
 
     real vctrl, v1, vdd, phase, freq, now;
     real t_ref, t_div, error_ns;
@@ -57,6 +67,45 @@ module loop_model (
         if (!$value$plusargs("ripple_hz=%f", ripple_hz)) ripple_hz = 1e6;
         if (!$value$plusargs("jump_ns=%f", jump_ns)) jump_ns = 0.0;
         if (!$value$plusargs("ease_ns=%f", ease_ns)) ease_ns = 10.0;
+
+        if (!$value$plusargs("res=%f", res)) res = RES;
+        if (!$value$plusargs("cap1=%f", cap1)) cap1 = C1;
+        if (!$value$plusargs("cap2=%f", cap2)) cap2 = C2;
+        if (!$value$plusargs("treset_ns=%f", treset_ns)) treset_ns = 0.0;
+        bits_given = 1'b1;
+        for (index = 0; index < 6; index = index + 1) begin
+            if ($value$plusargs($sformatf("icpr%0d=%%f", index), low_value))
+                icpr_bit[index] = low_value;
+            else
+                bits_given = 1'b0;
+        end
+        up_points = 0;
+        if ($value$plusargs("up_file=%s", up_file)) begin
+            table_file = $fopen(up_file, "r");
+            if (table_file == 0) begin
+                $display("loop_model: no %0s", up_file);
+                $finish;
+            end
+            while (!$feof(table_file) && up_points < 4096) begin
+                status = $fscanf(table_file, "%f %f\n", low_value, high_value);
+                if (status == 2) begin
+                    up_t[up_points] = low_value;
+                    up_r[up_points] = high_value;
+                    up_points = up_points + 1;
+                end else if (!$feof(table_file)) begin
+                    $display("loop_model: %0s unreadable after %0d points", up_file, up_points);
+                    $finish;
+                end
+            end
+            $fclose(table_file);
+            if (up_points < 2) begin
+                $display("loop_model: %0s holds %0d points", up_file, up_points);
+                $finish;
+            end
+        end
+
+        $display("loop_model: pump Icp*R from %0s, %0d points of up current",
+                 bits_given ? "the given bits" : "the nominal unit", up_points);
 
         table_file = $fopen("bands.txt", "r");
         if (table_file == 0) begin
@@ -104,11 +153,39 @@ module loop_model (
     end
 
     // PFD: the later edge ends the pulse and delivers its charge
+    function automatic real pump_icpr();
+        integer bit_index;
+        real sum;
+        if (!bits_given)
+            return icp * UNIT * vdd;
+        sum = 0.0;
+        for (bit_index = 0; bit_index < 6; bit_index = bit_index + 1)
+            if (icp[bit_index])
+                sum = sum + icpr_bit[bit_index];
+        return sum;
+    endfunction
+
+    // the up source over the down source at a time from power-up, linear between table points
+    function automatic real up_scale(input real t_ns);
+        integer k;
+        if (t_ns <= up_t[0])
+            return up_r[0];
+        for (k = 1; k < up_points; k = k + 1)
+            if (t_ns <= up_t[k])
+                return up_r[k - 1] + (up_r[k] - up_r[k - 1]) * (t_ns - up_t[k - 1]) / (up_t[k] - up_t[k - 1]);
+        return up_r[up_points - 1];
+    endfunction
+
     task automatic deliver(input real width_ns);
-        real charge;
+        real charge, current;
         if (pump_en) begin
-            charge = gc * icp * UNIT * vdd / RES * width_ns * 1e-9;
-            vctrl = vctrl + charge / C2;
+            current = gc * pump_icpr() / res;
+            if (up_points > 0)
+                charge = current * 1e-9 * (up_scale($realtime) * (treset_ns + (width_ns > 0.0 ? width_ns : 0.0))
+                                            - (treset_ns + (width_ns < 0.0 ? -width_ns : 0.0)));
+            else
+                charge = current * width_ns * 1e-9;
+            vctrl = vctrl + charge / cap2;
         end
         error_ns = width_ns;
         window_ok = (width_ns < WINDOW) && (width_ns > -WINDOW);
@@ -152,9 +229,9 @@ module loop_model (
             v1 = tap + (v1 - tap) * $exp(-STEP / TAU_PRESET);
         end else begin
             real current;
-            current = (vctrl - v1) / RES;
-            vctrl = vctrl - current * STEP * 1e-9 / C2;
-            v1 = v1 + current * STEP * 1e-9 / C1;
+            current = (vctrl - v1) / res;
+            vctrl = vctrl - current * STEP * 1e-9 / cap2;
+            v1 = v1 + current * STEP * 1e-9 / cap1;
         end
 
         // the pump cannot drive vctrl past the rails
