@@ -7,7 +7,7 @@ PYTHON ?= python3
 SEEDS ?= 8
 PERIODS ?= 64
 
-.PHONY: deps test signoff check bands loop spur model wake supply logic noise noise-check spacing balance crossings flow ring-supply power datasheet wires2x wires2x-doc
+.PHONY: deps test signoff check bands loop spur model wake supply coldstart logic noise noise-check spacing balance crossings flow ring-supply power datasheet wires2x wires2x-doc
 
 # The pinned Python packages go into the Python that runs the benches, once per clone and again
 # when requirements.txt changes, so that a first `make loop` or `make check` runs on a new machine.
@@ -58,6 +58,10 @@ power: $(DEPS)
 # the model bench prints the wake and supply figures beside the bandwidth rows
 model wake supply: $(DEPS)
 	$(PYTHON) -m tyrwake.model --corner $(CORNER) --n $(N)
+
+# the model bench's fit at a corner and its cold starts from power-up alone, outside sign-off
+coldstart: $(DEPS)
+	$(PYTHON) -m tyrwake.coldstart --corner $(CORNER)
 
 # random jitter estimate and its plot of phase noise by source
 noise: $(DEPS)

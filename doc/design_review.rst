@@ -503,6 +503,11 @@ stands in ``signoff/pending``.
      - serious
      - The pump matches its main sources in a slow loop at dum.
      - ``lock_balance_outside`` and ``lock_balance_margin`` at every corner.
+   * - 45
+     - Cold starts soon after power-up ended in cal_fail; pg took 2.9 to 5.8 µs to leave the supply.
+     - serious
+     - A 20 µA tail joins the balance amplifier while the pump is disabled.
+     - ``cold_start_failures`` at every corner.
 
 One fault was found while mending the plan. Presetting vctrl alone would leave C1 charging through
 R (112 ns) on every wake, so the preset drives both vctrl and the C1 node.

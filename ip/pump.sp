@@ -3,8 +3,8 @@
 
 * bias input and enable
 Nbias ibias ibias vss vss nmos_rvt nfin=4 $ takes the 10 uA from the bias block
-Nenp enb pump_en vdd vdd pmos_rvt nfin=2 $ drives 16 pass-gate fins and two holds
-Nenn enb pump_en vss vss nmos_rvt nfin=2 $ drives 16 pass-gate fins and two holds
+Nenp enb pump_en vdd vdd pmos_rvt nfin=2 $ drives 16 pass-gate fins, two holds and a tail switch
+Nenn enb pump_en vss vss nmos_rvt nfin=2 $ drives 16 pass-gate fins, two holds and a tail switch
 
 * unit reference, vdd/2 across Rref
 Rset1 vdd vset {200k*rscale}
@@ -74,17 +74,22 @@ Nfdd dn_dum pump_en vdd vdd pmos_rvt nfin=1
 * dum has no other path at DC: a follower there would feed in the difference between its offset and
 * the amplifier's. The amplifier reads dum only while both currents flow there (also while
 * disabled), because a long one-sided pulse drives dum away and would wind the up current with it.
+* While disabled (reset, the band search's set-ups, standby) there are no pulses, and a second tail
+* joins the first: at power-up pg starts at the supply on Cpg, and with the enabled tail alone it
+* took 2.9 us at tt and 5.8 us slow and cold to bring the up source to the down source's current.
 Ntr1 dum up_out trn vss nmos_slvt nfin=2 $ up turned to dum
 Ntr2 trn dn_dum dsamp vss nmos_slvt nfin=2 $ dn turned to dum
 Ntr3 dum up_dum trp vdd pmos_slvt nfin=2 $ pMOS half, for dum near the upper tap
 Ntr4 trp dn_out dsamp vdd pmos_slvt nfin=2 $ pMOS half, for dum near the upper tap
 Cs dsamp vss {50f*cscale}
 Ntb tail_b ibias vss vss nmos_rvt nfin=1 $ 2.5 uA tail
+Ntc tail_c ibias vss vss nmos_rvt nfin=1 m=8 $ 20 uA more while disabled: pg from the supply in under 1 us
+Nsc tail_b enb tail_c vss nmos_rvt nfin=2 $ joins it while disabled; rvt leaks little into the enabled tail
 Nib1 lb dsamp tail_b vss nmos_slvt nfin=8 m=4 $ four devices a side halve the offset, which moves dum off out
 Nib2 pg out tail_b vss nmos_slvt nfin=8 m=4 $ four devices a side halve the offset, which moves dum off out
 Nlb1 lb lb vdd vdd pmos_lvt nfin=2 m=4 $ mirror load, four devices as the pair
 Nlb2 pg lb vdd vdd pmos_lvt nfin=2 m=4 $ mirror load, four devices as the pair
-Cpg pg vdd {32p*cscale} $ slow loop, at most 0.08 mV/ns on pg
+Cpg pg vdd {32p*cscale} $ slow loop while enabled, at most 0.08 mV/ns on pg
 Cdum dum vss {50f*cscale}
 
 * wire load
@@ -118,6 +123,7 @@ Cw_trn trn vss {cwire}
 Cw_trp trp vss {cwire}
 Cw_dsamp dsamp vss {cwire}
 Cw_tail_b tail_b vss {cwire}
+Cw_tail_c tail_c vss {cwire}
 Cw_lb lb vss {cwire}
 Cw_out out vss {cwire}
 Cw_up_out up_out vss {cwire}

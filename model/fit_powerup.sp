@@ -46,15 +46,6 @@ let vdd_v = vsup
 let tstop = t_stop
 let step = tstop/2000
 tran $&step $&tstop 0 $&step
-* the last time that dum is more than 5 mV off out; tstop when it never comes within 5 mV
-let off = abs(v(xpump.dum) - v(out)) gt 5m
-let last_off = vecmax(time*off)
-let settled = last_off lt tstop - 2*step
-if settled
-  echo "balance_s = $&last_off"
-else
-  echo "balance_s = $&tstop"
-end
 let pg_end = v(xpump.pg)[length(time) - 1]
 echo "pg_end_v = $&pg_end"
 * pg against time on an even grid, for the model's up current

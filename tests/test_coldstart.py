@@ -81,7 +81,7 @@ o 17800.000 0 1 0 1 0 2 15 28 4 1
 def test_a_lock_passes():
     found = coldstart.outcome(logic.parse_trace(LOCKED), 10.0)
     assert found["lock_us"] == pytest.approx(12.0)
-    assert (found["band"], found["icp"], found["ppm"]) == (10, 24, 0.0)
+    assert (found["band"], found["icp"]) == (10, 24)
     assert coldstart.passed(found)
 
 
@@ -95,7 +95,7 @@ def test_cal_fail_or_a_run_that_never_ends_fails():
 
 def test_report_counts_the_failed_runs():
     share = np.array([[0.0, 0.0], [1e-6, 0.5], [2e-6, 1.0]])
-    powerup = {"balance_s": 2e-6, "pg_end_v": 0.49, "share": share}
+    powerup = {"settle_s": 2e-6, "pg_end_v": 0.49, "share": share}
     results = {(20, "10 ns"): coldstart.outcome(logic.parse_trace(FAILED), 10.0),
                (20, "1 us"): coldstart.outcome(logic.parse_trace(LOCKED), 1002.0)}
     lines = coldstart.report(results, powerup)
@@ -103,3 +103,15 @@ def test_report_counts_the_failed_runs():
     assert "cold_start_runs = 2" in lines
     assert any("cal_fail at 17.80 us" in line for line in lines)
     assert "# up source at 50% of the down source after 1.00 us" in lines
+
+
+def test_settle_time_is_the_last_time_outside_the_band():
+    t = np.linspace(0, 10e-6, 11)
+    share = np.column_stack([t, [0, 0.2, 0.9, 0.97, 1.03, 1.01, 1.0, 1.0, 1.0, 1.0, 1.0]])
+    assert coldstart.settle_time(share) == pytest.approx(4e-6)
+
+
+def test_settle_time_is_nan_when_the_run_ends_unsettled():
+    t = np.linspace(0, 19e-6, 20)
+    assert math.isnan(coldstart.settle_time(np.column_stack([t, [0] * 19 + [1.1]])))
+    assert math.isnan(coldstart.settle_time(np.column_stack([t, [0] * 19 + [1.0]])))

@@ -15,9 +15,10 @@ amplifier reads dum whenever both currents run there, and with a weak up source 
 holds dum low through every pulse.
 """
 
+import argparse
 import math
 import pathlib
-import re
+import sys
 
 import numpy as np
 
@@ -29,6 +30,7 @@ RELEASES = {"10 ns": 2, "1 us": 250}
 RESET_CODE = 28                   # tyrwake_seq's icp_trim in reset
 STOP_CYCLES = 15000               # 60 us: a run that has not locked by then has failed
 TABLE_POINTS = 200
+SETTLED = 0.02                    # the up source within 2 % of its settled current
 
 
 def up_share(pg_table, up_table):
@@ -62,16 +64,30 @@ def read_pairs(path):
     return np.array(rows)
 
 
+def settle_time(share, within=SETTLED):
+    """The time from which the share stays within a fraction of 1; nan if the last point is
+    outside, or if the transient ends less than a tenth of its length after settling."""
+    outside = np.abs(share[:, 1] - 1.0) > within
+    if outside[-1]:
+        return math.nan
+    last = share[np.nonzero(outside)[0][-1], 0] if outside.any() else share[0, 0]
+    if last > 0.9 * share[-1, 0]:
+        return math.nan
+    return last
+
+
 def fit_powerup(decks, code=RESET_CODE):
-    """The up source's share against time from power-up, the time at which dum comes within
-    5 mV of out, and the settled pg."""
+    """The up source's share against time from power-up, the time from which it stays within
+    2 % of the down source, and the settled pg."""
     found = spice.figures(decks.run("fit_powerup", code=code))
-    missing = [name for name in ("balance_s", "pg_end_v") if name not in found]
-    if missing:
-        raise ValueError(f"the power-up deck gave no {', '.join(missing)}")
+    if "pg_end_v" not in found:
+        raise ValueError("the power-up deck gave no pg_end_v")
     share = up_share(read_pairs(decks.folder / "powerup_pg.txt"),
                      read_pairs(decks.folder / "powerup_up.txt"))
-    return {"balance_s": found["balance_s"], "pg_end_v": found["pg_end_v"], "share": share}
+    settled = settle_time(share)
+    if not math.isfinite(settled):
+        raise ValueError("the pump's up source had not settled by the end of its power-up deck")
+    return {"settle_s": settled, "pg_end_v": found["pg_end_v"], "share": share}
 
 
 def share_rows(share, points=TABLE_POINTS):
@@ -84,7 +100,9 @@ def share_rows(share, points=TABLE_POINTS):
 
 
 def script(ratio, release):
-    """The host's steps: N written once the reset is over, then lock, a measurement and the end."""
+    """The host's steps: N written once the reset is over, then lock, 250 cycles held and the end.
+    The host's frequency measurement only times the hold; the loop model's 50 ps steps leave its
+    edges too coarse for a figure."""
     steps = [] if ratio == 20 else [(release + 4, "w", logic.ADDR_RATIO, ratio - 16)]
     return steps + [(release + 8, "k", 0, 0), (64, "m", logic.MEASURE, 0),
                     (64 + logic.MEASURE + 16, "e", 0, 0)]
@@ -95,10 +113,8 @@ def outcome(trace, release_ns):
     lock = next((t for t, out in trace.outputs if out["lock"]), math.nan)
     failed = next((t for t, out in trace.outputs if out["cal_fail"]), math.nan)
     state = next((out for t, out in trace.outputs if out["lock"]), trace.outputs[-1][1])
-    ppm = logic.frequency_error_ppm(trace.measures[0]) if trace.measures else math.nan
     return {"lock_us": lock * 1e-3, "cal_fail_us": failed * 1e-3, "band": state["band"],
-            "icp": state["icp"], "ppm": ppm, "release_ns": release_ns,
-            "ended": bool(trace.ends)}
+            "icp": state["icp"], "release_ns": release_ns, "ended": bool(trace.ends)}
 
 
 def passed(found):
@@ -152,8 +168,9 @@ def run(fit, folder, rtl=logic.RTL):
 
 def report(results, powerup):
     """Comment lines and the figure lines of the cold starts."""
-    lines = [f"# pump from power-up at code {RESET_CODE}: dum within 5 mV of out after "
-             f"{powerup['balance_s'] * 1e6:.2f} us, pg settles at {powerup['pg_end_v']:.4f} V"]
+    lines = [f"# pump from power-up at code {RESET_CODE}: up source within {SETTLED:.0%} of the "
+             f"down source from {powerup['settle_s'] * 1e6:.2f} us on, pg settles at "
+             f"{powerup['pg_end_v']:.4f} V"]
     share = powerup["share"]
     for level in (0.1, 0.5, 0.9):
         reached = share[share[:, 1] >= level]
@@ -161,8 +178,7 @@ def report(results, powerup):
         lines.append(f"# up source at {level:.0%} of the down source after {when}")
     for (ratio, name), found in results.items():
         if passed(found):
-            what = (f"lock at {found['lock_us']:.2f} us, band {found['band']}, icp {found['icp']}, "
-                    f"{found['ppm']:.1f} ppm")
+            what = f"lock at {found['lock_us']:.2f} us, band {found['band']}, icp {found['icp']}"
         elif math.isfinite(found["cal_fail_us"]):
             what = f"cal_fail at {found['cal_fail_us']:.2f} us, band {found['band']}"
         else:
@@ -171,5 +187,29 @@ def report(results, powerup):
     failures = sum(not passed(found) for found in results.values())
     lines.append(f"cold_start_failures = {failures}")
     lines.append(f"cold_start_runs = {len(results)}")
-    lines.append(f"pump_balance_us = {powerup['balance_s'] * 1e6:.4g}")
+    lines.append(f"pump_settle_us = {powerup['settle_s'] * 1e6:.4g}")
     return lines
+
+
+def main(argv=None):
+    """The model bench's fit at a corner, then its cold starts alone."""
+    from . import model
+
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args(argv)
+    ctx = spice.Context("coldstart", args.corner, blocks=model.CELLS)
+    try:
+        model.compile_models(ctx.folder)
+        fitted = model.fit(ctx, band_tolerance=model.BAND_TOLERANCE.get(ctx.corner))
+        results = run(fitted, ctx.folder / "cold")
+    except (spice.SimulationError, ValueError, RuntimeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for line in report(results, fitted.powerup):
+        print(line)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -41,6 +41,10 @@ RUNS = {
     "model.peaking_db": ("model bench, model fitted to the blocks at the corner, N = 16 to 20", "model"),
     "model.wake_ns": ("model bench, wake with the kept codes, the pump's start fitted from its wake deck", "model"),
     "model.wake_ppm": ("model bench, wake with the kept codes, the pump's start fitted from its wake deck", "model"),
+    "model.cold_start_failures": ("model bench, the logic's RTL in Icarus around the loop fitted at the corner, "
+                                  "the pump's up source from its power-up deck, rst_n 10 ns and 1 us after "
+                                  "power-up, N = 16 to 20: runs without lock or with cal_fail",
+                                  "model, the pump's power-up on schematic"),
     "loop.phase_error_ps": ("loop bench, settling run with the behavioural oscillator and divider", "schematic"),
     "loop.freq_error_ppm": ("loop bench, settling run with the behavioural oscillator and divider", "schematic"),
     "loop.check_count_error": ("loop bench, twenty cycles of the whole transistor deck from the 100 ps step",

@@ -105,7 +105,7 @@ aims each step 0.2 ps past the edge and places it within about 1 ps with a third
 
 ## Fitting
 
-The bench runs six plain decks under model/, each with its parameters at the top, through the
+The bench runs seven plain decks under model/, each with its parameters at the top, through the
 cells that signoff hands over. Each feeds clocks and controls through 1 kOhm or a kit inverter
 with 20 ps edges and loads the blocks with their next stage.
 
@@ -114,6 +114,7 @@ with 20 ps edges and loads the blocks with their next stage.
 | fit_ring.sp | bias, ring, eight band banks, buffers and tap loads | lane0's frequency at a sequence of (band, vctrl, supply) points in one transient |
 | fit_pump.sp | bias, pump | static Icp*R (R = 16 kOhm·rscale) of each trim bit and of each code the trim picks |
 | fit_wake.sp | bias, pump | up and dn current into a held output after pump_en rises from the disabled operating point, at the N = 20 code |
+| fit_powerup.sp | bias, pump | pg from the supply with pump_en low at code 28, as in reset, and the up source's current into a held output against a held pg |
 | fit_start.sp | bias, PFD, pump, canceller, filter | operating point with the clocks idle, the starting state of the next deck |
 | fit_charge.sp | bias, phasegen, PFD, pump, canceller, filter | fdiv about 85 ps behind ref every cycle, canceller in bypass and then on; then in bypass with the inputs level and with fdiv about 90 ps ahead |
 | fit_divider.sp | buffer, divider at N = 20 from 5 GHz, PFD load | divider delay, from the tap's edge to fdiv, modulo the input period |

@@ -27,10 +27,21 @@ The amplifier reads dum through a switch (Ntr1 to Ntr4) that is closed only whil
 flow into dum, and open while either is steered to out. While one side is held on, the other
 current still flows through dum and moves it far from out, and without the switch the loop would
 wind the up current up or down through every long one-sided pulse. pg carries 32 pF to vdd behind
-a 2.5 uA amplifier, so it moves at most 0.08 mV/ns. The loop is slow on purpose: it balances the
-sources over many reference cycles and barely answers a single cycle's phase error, so the loop
-filter sees the pump it was designed with. The price is its recovery from a large step of the
-trim code, which moves pg by tens of millivolts and which no bench measures yet.
+a 2.5 uA amplifier, so while the pump is enabled it moves at most 0.08 mV/ns. The loop is slow on
+purpose: it balances the sources over many reference cycles and barely answers a single cycle's
+phase error, so the loop filter sees the pump it was designed with. The price is its recovery from
+a large step of the trim code, which moves pg by tens of millivolts and which no bench measures
+yet.
+
+While the pump is disabled (in reset, in the band search's set-ups and in standby) a second tail
+of 20 uA (Ntc, eight one-fin devices, switched in by enb through an rvt device that leaks little
+while the pump is enabled) joins the first. There are no pulses then, since both currents run
+into dum, so the faster loop winds nothing. Its purpose is power-up: pg starts at the supply on
+Cpg, with the up source off, and the enabled tail alone took 2.9 us at tt and 5.8 us slow and cold
+to bring the up current to the down current, so a search that started soon after reset ran its
+first trials with almost no up current and could end in cal_fail (failure note "pump: pg from the
+supply at power-up"). With both tails it takes 0.16 to 0.72 us (Power-up, below). In the disabled
+loop dum settles a few millivolts off out, and the enabled loop takes that up after pump_en rises.
 
 The bias loops run whether or not the pump is enabled, and pump_en only steers. Each of the four
 steering inputs reaches its switch through a pass gate (4 + 4 slvt fins, as wide as the detector's
@@ -52,8 +63,8 @@ because the pump draws its operating current in standby too (see the wake figure
 | ibias | in | about 10 uA sourced by the bias block into the pump's diode |
 | vdd, vss | supply | |
 
-The block has 58 transistor lines (70 devices, the balance amplifier's pair and loads being four
-devices each), three resistors and four capacitors (2 pF on pr, 32 pF on pg, 50 fF on dum and on
+The block has 60 transistor lines (79 devices, the balance amplifier's pair and loads being four
+devices each and its disabled tail eight), three resistors and four capacitors (2 pF on pr, 32 pF on pg, 50 fF on dum and on
 the amplifier's input), not counting the wire loads.
 
 ## Bench
@@ -132,28 +143,30 @@ still deliver at least 66 % of their mid-rail current (ss devices with ff passiv
 ### Wake
 
 Schematic figures from `make bench-pump_wake CORNER=C` (`python3 -m tyrwake.block pump_wake
---corner C`) at bfa89a1.
+--corner C`) on the pump with its disabled tail, run on the working tree of the commit that added
+it.
 
 | Figure | tt | ss | ff | slow-cold |
 |---|---|---|---|---|
-| wake_up_ns, code 28 | 0.014 | 0.023 | 0.009 | 0.014 |
-| wake_dn_ns, code 28 | 0.015 | 0.022 | 0.010 | 0.019 |
-| code63_wake_up_ns | 0.015 | 0.027 | 0.010 | 0.017 |
-| code63_wake_dn_ns | 0.018 | 0.028 | 0.013 | 0.021 |
-| wake_up_ua, code 28 | 56.28 | 46.29 | 70.11 | 45.53 |
+| wake_up_ns, code 28 | 0.013 | 0.023 | 0.009 | 0.014 |
+| wake_dn_ns, code 28 | 0.016 | 0.022 | 0.011 | 0.019 |
+| code63_wake_up_ns | 0.016 | 0.025 | 0.010 | 0.016 |
+| code63_wake_dn_ns | 0.019 | 0.026 | 0.012 | 0.021 |
+| wake_up_ua, code 28 | 56.15 | 46.28 | 69.84 | 45.47 |
 | wake_dn_ua, code 28 | 56.26 | 45.91 | 70.12 | 45.54 |
-| disable_up_fc, code 28 | 1.13 | 1.30 | 1.10 | 0.91 |
-| disable_dn_fc, code 28 | -1.26 | -1.28 | -1.27 | -1.17 |
-| code63_disable_up_fc | 2.23 | 2.48 | 2.21 | 1.83 |
-| code63_disable_dn_fc | -2.70 | -2.79 | -2.71 | -2.50 |
-| standby_uw, code 28 | 66.5 | 53.3 | 85.5 | 50.5 |
-| code63_standby_uw | 136.3 | 106.9 | 176.9 | 104.2 |
+| disable_up_fc, code 28 | 1.11 | 1.28 | 1.08 | 0.89 |
+| disable_dn_fc, code 28 | -1.28 | -1.32 | -1.28 | -1.21 |
+| code63_disable_up_fc | 2.21 | 2.47 | 2.18 | 1.81 |
+| code63_disable_dn_fc | -2.75 | -2.86 | -2.75 | -2.56 |
+| standby_uw, code 28 | 78.4 | 64.5 | 98.1 | 57.5 |
+| code63_standby_uw | 148.3 | 118.0 | 189.5 | 111.3 |
 
-The pump reaches 99 % of its current within 28 ps of pump_en at every corner, which is the pass
-gates' and switches' own delay. With up or dn held for the whole 40 ns the current stays flat,
-since the balance loop is open while one side is on. A disable lets at most 2.8 fC reach out, the
-current that flows while the switch gate turns, and after that under 1 nA. Standby costs the pump's
-operating power, at most 0.18 mW (code 63 at ff).
+The pump reaches 99 % of its current within 26 ps of pump_en at every corner, which is the pass
+gates' and switches' own delay, and the tail that leaves the amplifier at the same edge does not
+show in it. With up or dn held for the whole 40 ns the current stays flat, since the balance loop
+is open while one side is on. A disable lets at most 2.9 fC reach out, the current that flows while
+the switch gate turns. Standby costs the pump's operating power and the disabled tail's 20 uA, at
+most 0.19 mW (code 63 at ff).
 
 ### With the rest of the charge path
 
