@@ -262,7 +262,8 @@ Each takes `CORNER` (tt, ss, ff) and `N` (16 to 20).
 |---|---|
 | `make bands` | ring, banks, buffers and bias: all 32 bands at vl and vh |
 | `make spur` | the transistor loop started in lock, canceller on and off (`CANCEL=off` for off only) |
-| `make model` | the model bench: blocks measured at the corner, the fitted model, bandwidth, peaking, wake and supply figures |
+| `make model` | the model bench: blocks measured at the corner, the fitted model, bandwidth, peaking, wake and supply figures, and the cold starts from power-up |
+| `make coldstart` | the model bench's fit at the corner and its cold starts from power-up alone (also a crossing name as CORNER) |
 | `make wake`, `make supply` | the same model bench, which prints the wake and supply figures |
 | `make logic` | the logic's cases around the model through d_cosim, and its reset test in Icarus |
 | `make noise` | the random-jitter estimate at the corner, and its plot of phase noise by source |

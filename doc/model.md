@@ -288,6 +288,27 @@ ss, which is calibrated hot, keeps its bands over the whole range. A kept band h
 4.8 % of drift. Ks is taken from a 10 mV step and extrapolated over the supply range, and the
 temperature drift is one point at each other end at vm.
 
+## Cold start from power-up
+
+A cold start must calibrate and lock however soon rst_n rises after power-up, and the pump's up
+source comes up only as its balance loop brings pg down from the supply. The model bench runs the
+pump's power-up deck beside its pump fit (pump block note, Power-up), which gives the up source's
+share of the down current against time from power-up. It then runs the logic's RTL in Icarus
+around bench/logic/loop_model.sv, with the fitted band table (linear between vl and vh in each
+band), the trim bits' Icp*R times the pulse efficiency, the filter's R, C1 and C2 at the corner,
+and the fitted reset overlap: each reference cycle the up source delivers its share of the current
+for the overlap plus any lead, and the down source its full current for the overlap plus any lag,
+so that with a weak up source the reset pulses alone pull vctrl down. The share follows the
+disabled pump's transient whether or not the logic enables the pump, since with a weak up source
+the down current holds dum low through every pulse and the amplifier goes on pulling pg down. The
+logic is released 10 ns or 1 us after power-up, N is written four cycles later (20 stays the
+reset value), and each of the ten runs (N = 16 to 20) must lock without raising cal_fail within
+60 us. cold_start_failures counts those that do not (row cold_start_failures, the project's own).
+The window comparator's offsets are zero and the lock window is the loop model's ±70 ps.
+
+The figures at the corners and crossings are in the pump block note. With the pump of 8564b19
+(enabled tail alone) 2 of 10 runs ended in cal_fail at tt and 10 of 10 slow and cold.
+
 ## Comparison with the transistor loop
 
 The loop bench (`python3 -m tyrwake.loop`, signoff bench loop) compares the model with the whole

@@ -168,6 +168,40 @@ is open while one side is on. A disable lets at most 2.9 fC reach out, the curre
 the switch gate turns. Standby costs the pump's operating power and the disabled tail's 20 uA, at
 most 0.19 mW (code 63 at ff).
 
+### Power-up
+
+The model's power-up deck (model/fit_powerup.sp) runs the bias block and the pump at the corner
+with pump_en low at code 28, as the logic holds them in reset, out held at vdd/2, and pg starting
+at the supply, where Cpg leaves it at power-up. The transient starts from the operating point at
+the full supply with pg held there, so the bias and the sources start settled; the bias block's
+own start from a supply ramp takes tens of nanoseconds (bias bench). A second analysis holds pg
+through 1 Ohm and sweeps it with the up source steered into out, which gives the up current
+against pg. Their product is the up source's current against time from power-up, and over its
+value at the settled pg, where the loop holds it equal to the down current, the up source's share.
+The model bench (and `python3 -m tyrwake.coldstart --corner C`, `make coldstart`) then runs the
+logic's RTL in Icarus around the loop fitted at the corner with that share (model document, "Cold
+start from power-up").
+
+Model with the pump's power-up on schematic, `python3 -m tyrwake.coldstart --corner C` at
+bd3288c, ten cold starts at each corner (rst_n 10 ns and 1 us after power-up, N = 16 to 20):
+
+| Corner | Up source at 50 % of the down source (us) | Within 2 % from (us) | Cold starts that lock | Band at N = 16, 17, 18, 19, 20 | Lock after power-up (us) |
+|---|---|---|---|---|---|
+| tt | 0.31 | 0.35 | 10 of 10 | 18, 16, 14, 12, 10 | 9.9 to 14.0 |
+| ss | 0.24 | 0.31 | 10 of 10 | 9, 7, 6, 4, 3 | 12.8 to 21.3 |
+| ff | 0.33 | 0.36 | 10 of 10 | 31, 28, 25, 23, 20 | 11.9 to 22.3 |
+| slow and cold | 0.65 | 0.72 | 10 of 10 | 11, 9, 8, 6, 5 | 11.0 to 22.4 |
+| fast and hot | 0.12 | 0.16 | 10 of 10 | 28, 25, 23, 20, 18 | 11.9 to 20.3 |
+| ss devices, ff passives | 0.19 | 0.24 | 10 of 10 | 18, 15, 13, 11, 10 | 12.9 to 22.2 |
+| ff devices, ss passives | 0.55 | 0.61 | 10 of 10 | 16, 14, 12, 10, 9 | 9.8 to 20.4 |
+
+Each ratio picks the same band and code with rst_n at 10 ns as at 1 us. With the enabled tail
+alone (the pump of 8564b19) the up source reached the down current only 2.9 us after power-up at
+tt and 5.8 us slow and cold, and 2 and 10 of the ten cold starts ended in cal_fail (failure note
+"pump: pg from the supply at power-up"). With rst_n at 10 ns the first trial still starts 94 ns
+after power-up, before the up source has settled at any corner; the trials read right in these
+runs, and the logic has no wait that would make sure of it.
+
 ### With the rest of the charge path
 
 The detector's bench (`python3 -m tyrwake.block pfd --corner C`), which drives this pump, gave a
@@ -206,6 +240,8 @@ four seeds, failure note "pump: up and down unequal under mismatch").
 
 ### Not run
 
-The doubled wire load (cwire = 0.3 fF); the pump wake bench with mismatch; the recovery of the
+The doubled wire load (cwire = 0.3 fF); the pump wake bench with mismatch; the pump's power-up
+from a supply ramp rather than from the operating point with pg held at the supply, and with
+mismatch; the recovery of the
 balance loop after a step of the trim code or a long one-sided pulse in a project bench; the spur
 bench with mismatch.
