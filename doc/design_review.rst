@@ -504,9 +504,9 @@ stands in ``signoff/pending``.
      - The pump matches its main sources in a slow loop at dum.
      - ``lock_balance_outside`` and ``lock_balance_margin`` at every corner.
    * - 45
-     - Cold starts soon after power-up ended in cal_fail; pg took 2.9 to 5.8 µs to leave the supply.
+     - Cold starts soon after power-up ended in cal_fail: pg left the supply too slowly.
      - serious
-     - A 20 µA tail joins the balance amplifier while the pump is disabled.
+     - A 20 µA tail joins the balance amplifier while the pump is disabled; the search waits 1.5 µs after reset.
      - ``cold_start_failures`` at every corner.
 
 One fault was found while mending the plan. Presetting vctrl alone would leave C1 charging through

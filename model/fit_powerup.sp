@@ -13,6 +13,8 @@ tyrwake model fit: the pump's balance loop from power-up, and the up source agai
 * supply with pg held there, so the bias, the sources and dum start settled (the bias block's own
 * start from a supply ramp takes tens of nanoseconds, bias bench) and pg starts at the supply.
 * pump_en is low, as in reset, so both currents run into dum and the amplifier reads dum throughout.
+* A second transient does the same with pump_en high and the detector at rest: both currents still
+* run into dum, and the amplifier has only the tail that it keeps while the pump is enabled.
 vdd vdd 0 {vdd}
 rbias vdd bias_en 1k
 vc0 icp0 0 {c0*vdd}
@@ -21,7 +23,7 @@ vc2 icp2 0 {c2*vdd}
 vc3 icp3 0 {c3*vdd}
 vc4 icp4 0 {c4*vdd}
 vc5 icp5 0 {c5*vdd}
-* the detector at rest (up and dn low) in the transient; up held high in the second analysis
+* the detector at rest (up and dn low) in the transients; up held high in the third analysis
 ven pump_en 0 0
 vup up 0 0
 vupb upb 0 {vdd}
@@ -37,7 +39,7 @@ Nlc ibias_comp ibias_comp 0 0 nmos_rvt nfin=2 $ comparator input stand-in
 
 xpump up upb dn dnb icp0 icp1 icp2 icp3 icp4 icp5 pump_en out ibias_pump vdd 0 pump
 
-* pg held through 1 Ohm in the second analysis only
+* pg held through 1 Ohm in the third analysis only
 vpg pg_hold 0 0
 rpg xpump.pg pg_hold 1e15
 
@@ -53,9 +55,16 @@ linearize v(xpump.pg)
 wrdata powerup_pg.txt v(xpump.pg)
 destroy all
 
+alter ven dc = vdd_v
+tran $&step $&tstop 0 $&step
+let pg_end = v(xpump.pg)[length(time) - 1]
+echo "pg_enabled_end_v = $&pg_end"
+linearize v(xpump.pg)
+wrdata powerup_pg_enabled.txt v(xpump.pg)
+destroy all
+
 * the up source into out at the code, with pg held at each level
 alter rpg = 1
-alter ven dc = vdd_v
 alter vup dc = vdd_v
 alter vupb dc = 0
 let top = vdd_v

@@ -1,6 +1,8 @@
 // Sequencer: band search, gain trim, lock, standby and wake
 //
-// After reset the sequencer searches the 32 bands by successive approximation
+// After reset the sequencer waits 1.5 us with the pump disabled, while the pump's
+// balance loop brings its up source from the supply to the down source's current,
+// then searches the 32 bands by successive approximation
 // against the window comparator, with the loop closed in bypass for 1 us per
 // band, then counts fdiv over 1024 ref cycles with vctrl preset to vl and to vh.
 // The counts pick the band whose lock point lies nearest the middle of the window
@@ -11,6 +13,7 @@
 module tyrwake_seq #(
     parameter int TRIM_K      = 1812,   // icp * (count at vh - count at vl), see the logic notes
     parameter int T_START     = 16,
+    parameter int T_POWERUP   = 375,    // 1.5 us from rst_n before the first search, see the logic notes
     parameter int T_RESTART   = 4,
     parameter int T_PRESET    = 5,      // 20 ns at 250 MHz
     parameter int T_TRY       = 250,    // 1 us per band
@@ -69,6 +72,7 @@ module tyrwake_seq #(
 
     state_t       state;
     logic [10:0]  timer;
+    logic [10:0]  warmup;        // cycles left of the wait after reset
 
     // search
     logic [4:0]   band_reg;
@@ -184,6 +188,7 @@ module tyrwake_seq #(
         if (!rst_n) begin
             state       <= START;
             timer       <= 11'(T_START - 1);
+            warmup      <= 11'(T_POWERUP - 1);
             band_reg    <= 5'd16;
             sar_code    <= '0;
             trial       <= 5'd16;
@@ -216,6 +221,8 @@ module tyrwake_seq #(
         end else begin
             if (timer != 0)
                 timer <= timer - 1'b1;
+            if (warmup != 0)
+                warmup <= warmup - 1'b1;
 
             if (n_written || band_written) begin
                 calibrated <= 1'b0;
@@ -235,8 +242,11 @@ module tyrwake_seq #(
 
             end else begin
                 case (state)
-                    // with band and icp both forced there is nothing to measure
-                    START: if (timer == 0) begin
+                    // The first search after reset also waits for warmup: with the pump disabled
+                    // its balance loop brings the up source from the supply to the down source's
+                    // current in at most 0.72 us at the corners and crossings (pump block note).
+                    // With band and icp both forced there is nothing to measure.
+                    START: if (timer == 0 && warmup == 0) begin
                         if (band_override && icp_override) begin
                             band_reg   <= band_forced;
                             calibrated <= 1'b1;

@@ -8,41 +8,51 @@ import pytest
 from tyrwake import coldstart, logic
 
 
-def test_share_is_one_at_the_settled_gate_and_follows_the_curve():
-    pg = np.array([[0.0, 0.70], [1e-6, 0.60], [2e-6, 0.50]])
+def test_share_is_one_at_the_settled_gate():
     up = np.array([[0.40, 200e-6], [0.50, 50e-6], [0.60, 5e-6], [0.70, 0.05e-6]])
-    share = coldstart.up_share(pg, up)
-    assert share[-1, 1] == pytest.approx(1.0)
-    assert share[1, 1] == pytest.approx(0.1)
-    assert share[0, 1] == pytest.approx(0.001)
-    assert list(share[:, 0]) == [0.0, 1e-6, 2e-6]
+    share = coldstart.share_rows(up, 0.50)
+    assert list(share[:, 0]) == [0.40, 0.50, 0.60, 0.70]
+    assert list(share[:, 1]) == pytest.approx([4.0, 1.0, 0.1, 0.001])
 
 
 def test_share_between_sweep_points_is_geometric():
-    pg = np.array([[0.0, 0.55], [1e-6, 0.50]])
     up = np.array([[0.50, 50e-6], [0.60, 5e-6]])
-    assert coldstart.up_share(pg, up)[0, 1] == pytest.approx(math.sqrt(0.1))
+    share = coldstart.share_rows(up, 0.50)
+    assert coldstart.share_at(share, 0.55) == pytest.approx(math.sqrt(0.1))
+    assert coldstart.share_rows(up, 0.55)[0, 1] == pytest.approx(math.sqrt(10))
 
 
 def test_share_takes_the_sweep_in_either_order_and_sign():
-    pg = np.array([[0.0, 0.60], [1e-6, 0.50]])
     up = np.array([[0.60, -5e-6], [0.50, -50e-6], [0.40, -200e-6]])
-    assert coldstart.up_share(pg, up)[0, 1] == pytest.approx(0.1)
+    assert list(coldstart.share_rows(up, 0.50)[:, 1]) == pytest.approx([4.0, 1.0, 0.1])
 
 
 def test_a_sweep_with_no_current_fails():
-    pg = np.array([[0.0, 0.60], [1e-6, 0.50]])
     up = np.array([[0.50, 50e-6], [0.60, 0.0]])
     with pytest.raises(ValueError):
-        coldstart.up_share(pg, up)
+        coldstart.share_rows(up, 0.50)
 
 
-def test_table_is_thinned_and_keeps_its_last_row():
-    share = np.column_stack([np.linspace(0, 10e-6, 2001), np.linspace(0, 1, 2001)])
-    rows = coldstart.share_rows(share, points=200).splitlines()
-    assert 200 <= len(rows) <= 202
-    assert rows[0].split() == ["0.0000", "0.000000e+00"]
-    assert rows[-1].split() == ["10000.0000", "1.000000e+00"]
+def test_rate_is_the_slope_where_pg_passed_each_level():
+    t = np.linspace(0, 4e-6, 401)
+    pg = np.maximum(0.70 - 0.1e6 * t, 0.50)       # 0.1 V/us down to 0.50 V at 2 us
+    rows = coldstart.rate_rows(np.column_stack([t, pg]), points=21)
+    assert rows[0, 0] == pytest.approx(0.50) and rows[0, 1] == 0.0
+    assert rows[-1, 0] == pytest.approx(0.70)
+    assert list(rows[2:-1, 1]) == pytest.approx([-0.1e6] * 18)
+    assert np.all(np.diff(rows[:, 0]) > 0)
+
+
+def test_rate_never_rises_on_an_overshoot():
+    t = np.linspace(0, 3e-6, 4)
+    rows = coldstart.rate_rows(np.column_stack([t, [0.7, 0.5, 0.48, 0.49]]), points=5)
+    assert np.all(rows[:, 1] <= 0.0)
+    assert rows[0, 0] == pytest.approx(0.48)
+
+
+def test_tables_as_loop_model_reads_them():
+    text = coldstart.table(np.array([[0.5, -2e5], [0.6, -1e5]]), 1e-9)
+    assert text == "0.500000 -2.000000e-04\n0.600000 -1.000000e-04\n"
 
 
 def test_unreadable_pairs_fail(tmp_path):
@@ -94,15 +104,18 @@ def test_cal_fail_or_a_run_that_never_ends_fails():
 
 
 def test_report_counts_the_failed_runs():
-    share = np.array([[0.0, 0.0], [1e-6, 0.5], [2e-6, 1.0]])
-    powerup = {"settle_s": 2e-6, "pg_end_v": 0.49, "share": share}
+    trace = np.array([[0.0, 0.0], [1e-6, 0.5], [2e-6, 1.0]])
+    powerup = {"trace_off": trace, "trace_on": trace, "settle_off_s": 2e-6, "settle_on_s": 3e-6,
+               "pg_end_v": 0.49}
     results = {(20, "10 ns"): coldstart.outcome(logic.parse_trace(FAILED), 10.0),
                (20, "1 us"): coldstart.outcome(logic.parse_trace(LOCKED), 1002.0)}
     lines = coldstart.report(results, powerup)
     assert "cold_start_failures = 1" in lines
     assert "cold_start_runs = 2" in lines
+    assert "pump_settle_us = 2" in lines and "pump_settle_enabled_us = 3" in lines
     assert any("cal_fail at 17.80 us" in line for line in lines)
-    assert "# up source at 50% of the down source after 1.00 us" in lines
+    assert any("pump_en low: up source at half the down current after 1.00 us" in line
+               for line in lines)
 
 
 def test_settle_time_is_the_last_time_outside_the_band():

@@ -266,6 +266,13 @@ def test_rtl_trim_constant():
     assert int(logic.TRIM_K) == logic.TRIM_K_RTL
 
 
+def test_rtl_wait_after_reset():
+    text = (logic.RTL / "tyrwake_seq.sv").read_text()
+    assert f"parameter int T_POWERUP   = {logic.T_POWERUP}," in text
+    host = (logic.BENCH / "host.sv").read_text()
+    assert f"release_cycle = {logic.RESET_CYCLES};" in host
+
+
 def test_rounding_case_needs_rounding():
     # every span the logic can read in cold_n20 gives a quotient from 14.5 to 15
     case = logic.CASES[0]()

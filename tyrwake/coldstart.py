@@ -1,18 +1,20 @@
 """Cold start from power-up: the logic's RTL around the behavioural loop, with the pump's up source
 coming up as its balance loop brings pg down from the supply.
 
-The pump's power-up deck (model/fit_powerup.sp) gives pg against time with the pump disabled at
-the code that the logic holds in reset, and the up source's current against a held pg. The up
-source's current at each time over its current at the settled pg is its share of the down
-source's current, since the settled loop holds the two equal. The loop of
-bench/logic/loop_model.sv takes that share as a table against time from power-up, with the band
-table, the trim bits' Icp*R, the filter and the reset overlap of the model bench's fit at the
-corner, and the logic runs around it in Icarus from power-up, rst_n released 10 ns or 1 us later,
-for N = 16 to 20. A cold start must lock, and never raise cal_fail.
+The pump's power-up deck (model/fit_powerup.sp) gives pg against time from the supply, once with
+pump_en low at the code that the logic holds in reset and once with it high and the detector at
+rest, and the up source's current against a held pg. Each transient gives pg's rate of change at
+each pg, since pg's 32 pF sets the pace and dum follows it, and the sweep gives the up source's
+share of the down current at each pg, over its current at the pg where the enabled loop settles,
+which is where it holds the two equal. The loop of bench/logic/loop_model.sv carries pg as a state
+that starts at the supply and moves at the rate of the pump's state (pump_en low or high), with
+the band table, the trim bits' Icp*R, the filter and the reset overlap of the model bench's fit at
+the corner, and the logic runs around it in Icarus from power-up, rst_n released 10 ns or 1 us
+later, for N = 16 to 20. A cold start must lock, and never raise cal_fail.
 
-The share follows the disabled pump's transient whether or not the logic enables the pump: the
-amplifier reads dum whenever both currents run there, and with a weak up source the down current
-holds dum low through every pulse.
+With pump_en high the transient has no pulses. In a cold start the up source is weak while pg is
+far from its point, so the down current holds dum low through every pulse and the amplifier goes on
+pulling pg down as in the transient.
 """
 
 import argparse
@@ -33,10 +35,9 @@ TABLE_POINTS = 200
 SETTLED = 0.02                    # the up source within 2 % of its settled current
 
 
-def up_share(pg_table, up_table):
-    """(t, share) of the up source against time, from pg against time and the up current
-    against pg; the share is 1 at the last pg of the transient."""
-    times, pg = pg_table[:, 0], pg_table[:, 1]
+def share_rows(up_table, pg_settled):
+    """(pg, share) of the up source, its current at each pg of the sweep over its current at
+    pg_settled, in rising pg."""
     levels, current = up_table[:, 0], np.abs(up_table[:, 1])
     order = np.argsort(levels)
     levels, current = levels[order], current[order]
@@ -44,9 +45,24 @@ def up_share(pg_table, up_table):
         raise ValueError("the up source's sweep holds a current of zero")
     if np.any(np.diff(levels) <= 0):
         raise ValueError("the up source's sweep repeats a level")
-    log_current = np.interp(pg, levels, np.log(current))
-    share = np.exp(log_current - log_current[-1])
-    return np.column_stack([times, share])
+    settled = np.exp(np.interp(pg_settled, levels, np.log(current)))
+    return np.column_stack([levels, current / settled])
+
+
+def rate_rows(pg_table, points=TABLE_POINTS):
+    """(pg, rate in V/s) of a transient from the supply, in rising pg: the rate at which pg
+    passed each level on its way down, and 0 at the lowest level it reached."""
+    times, pg = pg_table[:, 0], np.minimum.accumulate(pg_table[:, 1])
+    rate = np.minimum(np.gradient(pg, times), 0.0)
+    levels = np.linspace(pg[-1], pg[0], points)
+    rows = [(levels[0], 0.0)]
+    for level in levels[1:]:
+        rows.append((level, rate[np.argmax(pg <= level)]))
+    return np.array(rows)
+
+
+def share_at(share, pg):
+    return np.exp(np.interp(pg, share[:, 0], np.log(share[:, 1])))
 
 
 def read_pairs(path):
@@ -77,26 +93,32 @@ def settle_time(share, within=SETTLED):
 
 
 def fit_powerup(decks, code=RESET_CODE):
-    """The up source's share against time from power-up, the time from which it stays within
-    2 % of the down source, and the settled pg."""
+    """The up source's share against pg, pg's rate against pg with pump_en low and high, and for
+    each transient the time from which the up source stays within 2 % of its settled current."""
     found = spice.figures(decks.run("fit_powerup", code=code))
-    if "pg_end_v" not in found:
-        raise ValueError("the power-up deck gave no pg_end_v")
-    share = up_share(read_pairs(decks.folder / "powerup_pg.txt"),
-                     read_pairs(decks.folder / "powerup_up.txt"))
-    settled = settle_time(share)
-    if not math.isfinite(settled):
-        raise ValueError("the pump's up source had not settled by the end of its power-up deck")
-    return {"settle_s": settled, "pg_end_v": found["pg_end_v"], "share": share}
+    missing = [name for name in ("pg_end_v", "pg_enabled_end_v") if name not in found]
+    if missing:
+        raise ValueError(f"the power-up deck gave no {', '.join(missing)}")
+    share = share_rows(read_pairs(decks.folder / "powerup_up.txt"), found["pg_enabled_end_v"])
+    fitted = {"share": share, "pg_start_v": None}
+    for mode, name in (("off", "powerup_pg.txt"), ("on", "powerup_pg_enabled.txt")):
+        pg = read_pairs(decks.folder / name)
+        trace = np.column_stack([pg[:, 0], share_at(share, pg[:, 1])])
+        settled = settle_time(trace)
+        if not math.isfinite(settled):
+            raise ValueError(f"the pump's up source had not settled by the end of its power-up "
+                             f"deck with pump_en {'high' if mode == 'on' else 'low'}")
+        fitted[f"rate_{mode}"] = rate_rows(pg)
+        fitted[f"trace_{mode}"] = trace
+        fitted[f"settle_{mode}_s"] = settled
+        fitted["pg_start_v"] = pg[0, 1]
+    fitted["pg_end_v"] = found["pg_enabled_end_v"]
+    return fitted
 
 
-def share_rows(share, points=TABLE_POINTS):
-    """The table that loop_model reads: ns and share, thinned to about points rows."""
-    stride = max(1, len(share) // points)
-    kept = list(share[::stride])
-    if kept[-1][0] != share[-1][0]:
-        kept.append(share[-1])
-    return "".join(f"{t * 1e9:.4f} {value:.6e}\n" for t, value in kept)
+def table(rows, scale=1.0):
+    """x y rows as loop_model reads them; scale turns a rate in V/s into V/ns."""
+    return "".join(f"{x:.6f} {y * scale:.6e}\n" for x, y in rows)
 
 
 def script(ratio, release):
@@ -132,20 +154,24 @@ def run(fit, folder, rtl=logic.RTL):
         folder / "logic_tb.vvp",
         [logic.BENCH / "logic_tb.sv", logic.BENCH / "loop_model.sv", logic.BENCH / "host.sv"]
         + logic.rtl_sources(rtl), folder)
-    table = share_rows(fit.powerup["share"])
+    tables = {"share.txt": table(fit.powerup["share"]),
+              "rate_off.txt": table(fit.powerup["rate_off"], 1e-9),
+              "rate_on.txt": table(fit.powerup["rate_on"], 1e-9)}
     bands = "".join(f"{low:.6e} {high:.6e}\n" for low, high in zip(fit.f_low, fit.f_high))
     bits = [value * fit.efficiency for value in fit.icpr_bits[1:]]
     options = {"stop_ns": STOP_CYCLES * logic.NS, "vdd": fit.vdd, "ks": 0.0, "gc": fit.gc,
                "res": 16e3 * fit.rscale, "cap1": 7e-12 * fit.cscale,
                "cap2": 0.15e-12 * fit.cscale, "treset_ns": fit.treset * 1e9,
-               "up_file": "up.txt"}
+               "pg_start": fit.powerup["pg_start_v"], "share_file": "share.txt",
+               "rate_off_file": "rate_off.txt", "rate_on_file": "rate_on.txt"}
     options.update({f"icpr{bit}": value for bit, value in enumerate(bits)})
     results = {}
     for ratio in RATIOS:
         for name, release in RELEASES.items():
             case = folder / f"n{ratio}_{name.replace(' ', '')}"
             case.mkdir(exist_ok=True)
-            (case / "up.txt").write_text(table)
+            for name_of, text in tables.items():
+                (case / name_of).write_text(text)
             (case / "bands.txt").write_text(bands)
             (case / "trace.txt").unlink(missing_ok=True)
             (case / "script.txt").write_text(
@@ -157,7 +183,8 @@ def run(fit, folder, rtl=logic.RTL):
             if code != 0 or "run_complete" not in output:
                 raise RuntimeError(f"cold start N = {ratio}, rst_n {name}: the Icarus run did "
                                    "not complete")
-            want = f"pump Icp*R from the given bits, {len(table.splitlines())} points"
+            rows = [len(text.splitlines()) for text in tables.values()]
+            want = f"pump Icp*R from the given bits, pg tables of {rows[0]}, {rows[1]} and {rows[2]}"
             if want not in output:
                 raise RuntimeError(f"cold start N = {ratio}, rst_n {name}: the loop model did "
                                    "not take the fit's pump and up table")
@@ -168,14 +195,15 @@ def run(fit, folder, rtl=logic.RTL):
 
 def report(results, powerup):
     """Comment lines and the figure lines of the cold starts."""
-    lines = [f"# pump from power-up at code {RESET_CODE}: up source within {SETTLED:.0%} of the "
-             f"down source from {powerup['settle_s'] * 1e6:.2f} us on, pg settles at "
-             f"{powerup['pg_end_v']:.4f} V"]
-    share = powerup["share"]
-    for level in (0.1, 0.5, 0.9):
-        reached = share[share[:, 1] >= level]
-        when = f"{reached[0, 0] * 1e6:.2f} us" if len(reached) else "never"
-        lines.append(f"# up source at {level:.0%} of the down source after {when}")
+    lines = []
+    for mode, state in (("off", "low"), ("on", "high")):
+        trace = powerup[f"trace_{mode}"]
+        half = trace[trace[:, 1] >= 0.5]
+        when = f"{half[0, 0] * 1e6:.2f} us" if len(half) else "never"
+        lines.append(f"# pump from the supply at code {RESET_CODE}, pump_en {state}: up source at "
+                     f"half the down current after {when}, within {SETTLED:.0%} from "
+                     f"{powerup[f'settle_{mode}_s'] * 1e6:.2f} us on")
+    lines.append(f"# pg settles at {powerup['pg_end_v']:.4f} V with pump_en high")
     for (ratio, name), found in results.items():
         if passed(found):
             what = f"lock at {found['lock_us']:.2f} us, band {found['band']}, icp {found['icp']}"
@@ -187,7 +215,8 @@ def report(results, powerup):
     failures = sum(not passed(found) for found in results.values())
     lines.append(f"cold_start_failures = {failures}")
     lines.append(f"cold_start_runs = {len(results)}")
-    lines.append(f"pump_settle_us = {powerup['settle_s'] * 1e6:.4g}")
+    lines.append(f"pump_settle_us = {powerup['settle_off_s'] * 1e6:.4g}")
+    lines.append(f"pump_settle_enabled_us = {powerup['settle_on_s'] * 1e6:.4g}")
     return lines
 
 

@@ -250,6 +250,8 @@ ACQ_TIMEOUT = 1024       # cycles of closing without lock that rerun the search
 RETRIES = 4              # failed closings in a row that end in cal_fail
 T_TRY = 250              # cycles a band trial is closed
 T_LEVEL = 16 + COUNT_CYCLES      # cycles at vl or at vh in a band measurement
+T_POWERUP = 375          # cycles after reset before the first search, for the pump to balance
+RESET_CYCLES = 4         # the host releases rst_n at this ref edge, the first being edge 0
 SETTLED = 0.005          # V; a trial's vctrl must settle this far from a comparator's threshold
 CANCEL_AUTO, CANCEL_OFF, CANCEL_ON = 0, 1, 2
 
@@ -609,7 +611,7 @@ class Case:
     name: str
     bands: Bands
     ratio: int
-    stop: int                                   # ref cycles
+    stop: int                                   # ref cycles after the wait that follows reset
     script: list = dataclasses.field(default_factory=list)
     model: dict = dataclasses.field(default_factory=dict)
     check: object = None
@@ -751,6 +753,9 @@ def cold_start(ratio, fastest, span=0.045):
     def check(trace):
         audit, failures = audited(trace)
         calibrated_lock(trace, audit, bands, ratio, 0, failures, reads_after=0.0)
+        first_on = next((when for when, out in trace.outputs if out["pump_en"]), None)
+        if first_on is not None and first_on < (RESET_CYCLES + T_POWERUP) * NS:
+            failures.append(f"pump enabled at {first_on:.0f} ns, inside the wait after reset")
         return failures
 
     return Case(f"cold_n{ratio}", bands, ratio, run_limit(bands, ratio), script, {}, check)
@@ -1241,7 +1246,7 @@ class Icarus:
         write_script(folder, case)
         rows = [f"{low:.6e} {high:.6e}" for low, high in zip(case.bands.low, case.bands.high)]
         (folder / "bands.txt").write_text("\n".join(rows) + "\n")
-        options = {"stop_ns": case.stop * NS, "vdd": case.bands.vdd, "ks": case.bands.ks,
+        options = {"stop_ns": (T_POWERUP + case.stop) * NS, "vdd": case.bands.vdd, "ks": case.bands.ks,
                    "gc": GC, **case.model}
         command = ["vvp", "-n", str(self.program)] + [f"+{k}={v}" for k, v in options.items()]
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
@@ -1294,7 +1299,7 @@ class Cosim:
         bands += [f".param fh{b}={f:.6e}" for b, f in enumerate(case.bands.high)]
         (folder / "bands.inc").write_text("\n".join(bands) + "\n")
         values = {"vddn": case.bands.vdd, "ks": case.bands.ks, "gc": GC,
-                  "tstop": case.stop * NS * 1e-9}
+                  "tstop": (T_POWERUP + case.stop) * NS * 1e-9}
         values.update(case.model)
         deck = set_params((BENCH / "cosim.sp").read_text(), values)
         (folder / "cosim.sp").write_text(deck)

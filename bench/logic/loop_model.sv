@@ -5,9 +5,11 @@
 // them and moved by the supply through ks; it is integrated as the divided phase,
 // so fdiv comes out directly. The PFD and pump act as one charge per reference
 // cycle, placed at the exact edge times, into R, C1 and C2. A cold start can give the pump
-// its trim bits' Icp*R, the filter's R, C1 and C2, and a table of the up current against time
-// from power-up (up_file, the up source over the down source): each edge pair then delivers up
-// for the reset overlap treset_ns plus any lead, and down for treset_ns plus any lag.
+// its trim bits' Icp*R, the filter's R, C1 and C2, and the up source's gate pg as a state that
+// starts at pg_start and moves at the rate that a table gives at each pg, one table with
+// pump_en low (rate_off_file) and one with it high (rate_on_file); a third table gives the up
+// source's share of the down current at each pg (share_file). Each edge pair then delivers up for
+// the reset overlap treset_ns plus any lead, and down for treset_ns plus any lag.
 `timescale 1ns/1ps
 module loop_model (
     output logic       ref_clk,
@@ -42,10 +44,14 @@ module loop_model (
     real res, cap1, cap2, treset_ns;
     real icpr_bit [0:5];
     logic bits_given;
-    string up_file;
-    real up_t [0:4095];
-    real up_r [0:4095];
-    integer up_points;
+    // tables against pg: 0 the share, 1 the rate with pump_en low, 2 with it high (V/ns)
+    string table_name [0:2];
+    real table_x [0:2][0:1023];
+    real table_y [0:2][0:1023];
+    integer table_points [0:2];
+    logic pg_given;
+    real pg;
+    string table_path;
 
     real vctrl, v1, vdd, phase, freq, now;
     real t_ref, t_div, error_ns;
@@ -79,33 +85,24 @@ module loop_model (
             else
                 bits_given = 1'b0;
         end
-        up_points = 0;
-        if ($value$plusargs("up_file=%s", up_file)) begin
-            table_file = $fopen(up_file, "r");
-            if (table_file == 0) begin
-                $display("loop_model: no %0s", up_file);
-                $finish;
-            end
-            while (!$feof(table_file) && up_points < 4096) begin
-                status = $fscanf(table_file, "%f %f\n", low_value, high_value);
-                if (status == 2) begin
-                    up_t[up_points] = low_value;
-                    up_r[up_points] = high_value;
-                    up_points = up_points + 1;
-                end else if (!$feof(table_file)) begin
-                    $display("loop_model: %0s unreadable after %0d points", up_file, up_points);
+        pg_given = $value$plusargs("pg_start=%f", pg);
+        table_name[0] = "share_file";
+        table_name[1] = "rate_off_file";
+        table_name[2] = "rate_on_file";
+        for (index = 0; index < 3; index = index + 1) begin
+            table_points[index] = 0;
+            if (pg_given) begin
+                if (!$value$plusargs($sformatf("%0s=%%s", table_name[index]), table_path)) begin
+                    $display("loop_model: pg_start given without %0s", table_name[index]);
                     $finish;
                 end
-            end
-            $fclose(table_file);
-            if (up_points < 2) begin
-                $display("loop_model: %0s holds %0d points", up_file, up_points);
-                $finish;
+                read_table(index, table_path);
             end
         end
 
-        $display("loop_model: pump Icp*R from %0s, %0d points of up current",
-                 bits_given ? "the given bits" : "the nominal unit", up_points);
+        $display("loop_model: pump Icp*R from %0s, pg tables of %0d, %0d and %0d points",
+                 bits_given ? "the given bits" : "the nominal unit", table_points[0],
+                 table_points[1], table_points[2]);
 
         table_file = $fopen("bands.txt", "r");
         if (table_file == 0) begin
@@ -165,23 +162,51 @@ module loop_model (
         return sum;
     endfunction
 
-    // the up source over the down source at a time from power-up, linear between table points
-    function automatic real up_scale(input real t_ns);
+    // one table of x, y rows in rising x
+    task automatic read_table(input integer which, input string name);
+        integer file, got;
+        real x, y;
+        file = $fopen(name, "r");
+        if (file == 0) begin
+            $display("loop_model: no %0s", name);
+            $finish;
+        end
+        while (!$feof(file) && table_points[which] < 1024) begin
+            got = $fscanf(file, "%f %f\n", x, y);
+            if (got == 2 && (table_points[which] == 0 || x > table_x[which][table_points[which] - 1])) begin
+                table_x[which][table_points[which]] = x;
+                table_y[which][table_points[which]] = y;
+                table_points[which] = table_points[which] + 1;
+            end else if (!$feof(file) || got == 2) begin
+                $display("loop_model: %0s unreadable after %0d rows", name, table_points[which]);
+                $finish;
+            end
+        end
+        $fclose(file);
+        if (table_points[which] < 2) begin
+            $display("loop_model: %0s holds %0d rows", name, table_points[which]);
+            $finish;
+        end
+    endtask
+
+    // a table at x, linear between rows and held at its ends
+    function automatic real lookup(input integer which, input real x);
         integer k;
-        if (t_ns <= up_t[0])
-            return up_r[0];
-        for (k = 1; k < up_points; k = k + 1)
-            if (t_ns <= up_t[k])
-                return up_r[k - 1] + (up_r[k] - up_r[k - 1]) * (t_ns - up_t[k - 1]) / (up_t[k] - up_t[k - 1]);
-        return up_r[up_points - 1];
+        if (x <= table_x[which][0])
+            return table_y[which][0];
+        for (k = 1; k < table_points[which]; k = k + 1)
+            if (x <= table_x[which][k])
+                return table_y[which][k - 1] + (table_y[which][k] - table_y[which][k - 1])
+                       * (x - table_x[which][k - 1]) / (table_x[which][k] - table_x[which][k - 1]);
+        return table_y[which][table_points[which] - 1];
     endfunction
 
     task automatic deliver(input real width_ns);
         real charge, current;
         if (pump_en) begin
             current = gc * pump_icpr() / res;
-            if (up_points > 0)
-                charge = current * 1e-9 * (up_scale($realtime) * (treset_ns + (width_ns > 0.0 ? width_ns : 0.0))
+            if (pg_given)
+                charge = current * 1e-9 * (lookup(0, pg) * (treset_ns + (width_ns > 0.0 ? width_ns : 0.0))
                                             - (treset_ns + (width_ns < 0.0 ? -width_ns : 0.0)));
             else
                 charge = current * width_ns * 1e-9;
@@ -233,6 +258,10 @@ module loop_model (
             vctrl = vctrl - current * STEP * 1e-9 / cap2;
             v1 = v1 + current * STEP * 1e-9 / cap1;
         end
+
+        // the up source's gate, at the rate of the pump's state
+        if (pg_given)
+            pg = pg + lookup(pump_en ? 2 : 1, pg) * STEP;
 
         // the pump cannot drive vctrl past the rails
         if (vctrl > vdd) vctrl = vdd;

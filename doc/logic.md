@@ -39,7 +39,14 @@ sequencer sees them.
 ## Sequence
 
 After reset the bias and ring are on, the pump is off, the canceller is in bypass and vctrl is
-preset to vm. After 16 cycles the band search starts.
+preset to vm. The band search starts 375 cycles (1.5 µs) after reset, and no earlier however
+often N or the band is written in the meantime. The pump's up source takes its gate from a slow
+balance loop that starts at the supply at power-up, and with the pump disabled that loop brings
+the up current to the down current in at most 0.72 µs at the corners and crossings (pump block
+note, Power-up); a search that started before then ran its first trials with almost no up current
+and could end in cal_fail (failure note "pump: pg from the supply at power-up"). A restart after
+a register write, a loss of lock or a standby waits only its own 4 cycles once those 375 have
+passed.
 
 The search is a successive approximation over the five band bits, most significant first. Each
 trial presets vm for 20 ns and then closes the loop in bypass for 1 µs (250 cycles), after which
@@ -78,15 +85,15 @@ would otherwise land on pump_out while that node has no capacitor.
 
 | Step | Length |
 |---|---|
-| Start after reset | 16 cycles at vm |
+| Start after reset | 375 cycles at vm, the pump disabled |
 | One band trial | 5 cycles at vm, then 250 cycles closed in bypass |
 | One band measurement | 16 + 1024 cycles at vl, then the same at vh |
 | Band comparison | 16 cycles, after a second band's measurement |
 | Trim division | up to 64 cycles |
 | Close | 5 cycles at vm, then closed in bypass until lock |
 
-A cold start takes at most about 3700 cycles (15 µs) with one band measured and 5800 cycles
-(23 µs) with two, plus the acquisition.
+A cold start takes at most about 4100 cycles (16 µs) with one band measured and 6200 cycles
+(25 µs) with two, plus the acquisition.
 
 ### Loss of lock and timeouts
 
@@ -227,8 +234,8 @@ inputs the logic read:
 
 | Case | Set-up | What it checks besides the above |
 |---|---|---|
-| cold_n20 | bands from 5.3 GHz, 2.5 % apart, 12.53 % span | trials 16, 8, 4, band 4; register reads of counts, band, icp and status; c_h - c_l is 122.9 counts, so every difference the logic can read gives TRIM_K / (c_h - c_l) between 14.5 and 15, and only rounding gives 15 |
-| cold_n16 | bands from 4.4 GHz with a 16 % span (about 2 GHz/V), N = 16 | trials 16, 8, band 8; TRIM_K / (c_h - c_l) is about 12.3, so icp is the floor, 14 |
+| cold_n20 | bands from 5.3 GHz, 2.5 % apart, 12.53 % span | trials 16, 8, 4, band 4; register reads of counts, band, icp and status; c_h - c_l is 122.9 counts, so every difference the logic can read gives TRIM_K / (c_h - c_l) between 14.5 and 15, and only rounding gives 15; the pump first enabled no earlier than 375 cycles after reset |
+| cold_n16 | bands from 4.4 GHz with a 16 % span (about 2 GHz/V), N = 16 | trials 16, 8, band 8; TRIM_K / (c_h - c_l) is about 12.3, so icp is the floor, 14; the pump first enabled no earlier than 375 cycles after reset |
 | standby_wake | band 16 holds the target at x = 0.5 | standby keeps band and icp and stops ring and pump, not bias; the wake closes with no calibration and locks within 250 cycles (1 µs) |
 | phase_step | band 16 and its code forced; 1.5 ns step of ref | loss of lock within 40 cycles, relock in the same band; canceller forced off and on while locked |
 | out_of_range | bands from 4.7 GHz: none reaches 5.0 GHz | trials 16, 8, 4, 2, 1, 0, band 0 measured, cal_fail, never closed, open at vm |

@@ -292,22 +292,25 @@ temperature drift is one point at each other end at vm.
 
 A cold start must calibrate and lock however soon rst_n rises after power-up, and the pump's up
 source comes up only as its balance loop brings pg down from the supply. The model bench runs the
-pump's power-up deck beside its pump fit (pump block note, Power-up), which gives the up source's
-share of the down current against time from power-up. It then runs the logic's RTL in Icarus
-around bench/logic/loop_model.sv, with the fitted band table (linear between vl and vh in each
-band), the trim bits' Icp*R times the pulse efficiency, the filter's R, C1 and C2 at the corner,
-and the fitted reset overlap: each reference cycle the up source delivers its share of the current
-for the overlap plus any lead, and the down source its full current for the overlap plus any lag,
-so that with a weak up source the reset pulses alone pull vctrl down. The share follows the
-disabled pump's transient whether or not the logic enables the pump, since with a weak up source
-the down current holds dum low through every pulse and the amplifier goes on pulling pg down. The
-logic is released 10 ns or 1 us after power-up, N is written four cycles later (20 stays the
-reset value), and each of the ten runs (N = 16 to 20) must lock without raising cal_fail within
-60 us. cold_start_failures counts those that do not (row cold_start_failures, the project's own).
-The window comparator's offsets are zero and the lock window is the loop model's ±70 ps.
+pump's power-up deck beside its pump fit (pump block note, Power-up), which gives pg's rate at each
+pg with pump_en low and with it high, and the up source's share of the down current at each pg. It
+then runs the logic's RTL in Icarus around bench/logic/loop_model.sv, with the fitted band table
+(linear between vl and vh in each band), the trim bits' Icp*R times the pulse efficiency, the
+filter's R, C1 and C2 at the corner, and the fitted reset overlap. pg is a state of the loop model
+that starts at the supply and moves at the rate of the pump's state, since the pump's second tail
+acts only while pump_en is low. Each reference cycle the up source delivers its share of the
+current for the overlap plus any lead, and the down source its full current for the overlap plus
+any lag, so that with a weak up source the reset pulses alone pull vctrl down. With pump_en high
+the deck's transient has no pulses; in a cold start the up source is weak while pg is far from its
+point, so the down current holds dum low through every pulse and the amplifier goes on pulling pg
+down as in the transient. The logic is released 10 ns or 1 us after power-up, N is written four
+cycles later (20 stays the reset value), and each of the ten runs (N = 16 to 20) must lock without
+raising cal_fail within 60 us. cold_start_failures counts those that do not (row
+cold_start_failures, the project's own). The window comparator's offsets are zero and the lock
+window is the loop model's ±70 ps.
 
-The figures at the corners and crossings are in the pump block note. With the pump of 8564b19
-(enabled tail alone) 2 of 10 runs ended in cal_fail at tt and 10 of 10 slow and cold.
+The figures at the corners and crossings are in the pump block note, and the runs before the fix
+in the failure note "pump: pg from the supply at power-up".
 
 ## Comparison with the transistor loop
 

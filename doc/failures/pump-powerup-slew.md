@@ -32,32 +32,54 @@ supply.
 
 ## Fix
 
-While the pump is disabled a second tail of 20 uA (eight one-fin rvt devices from the pump's bias
-diode, switched in by enb through a two-fin rvt device) joins the amplifier's 2.5 uA. A disabled
-pump has no pulses, since both currents run into dum, so the faster loop winds nothing, and while
-the pump is enabled the amplifier has its 2.5 uA alone. The pump is disabled in reset and in the
-search's set-ups, so pg comes down from the supply at the disabled tail's rate from the moment the
-bias is up, whenever rst_n rises. The switch was first drawn slvt and changed to rvt before any
-run of the fix, so that it leaks little into the enabled tail.
+Two parts, since the pump spends its first microsecond after reset partly disabled and partly
+enabled.
 
-With the fix the up source stays within 2 % of the down source from 0.16 to 0.72 us after
-power-up at every corner and crossing, and every cold start locks (pump block note, Power-up).
-With rst_n at 10 ns the first trial still starts 94 ns after power-up, before the up source has
-settled slow and cold, and the runs lock in the same bands as with rst_n at 1 us.
+While the pump is disabled a second tail of 20 uA (eight one-fin rvt devices from the pump's bias
+diode, switched in by enb through a two-fin rvt device that leaks little while the pump is
+enabled) joins the amplifier's 2.5 uA. A disabled pump has no pulses, since both currents run into
+dum, so the faster loop winds nothing, and while the pump is enabled the amplifier has its 2.5 uA
+alone, as before. With it the up source stays within 2 % of the down source from 0.16 to 0.72 us
+after power-up at every corner and crossing when the pump stays disabled.
+
+That alone was not enough (first attempt, bd3288c). The logic enabled the pump for its first trial
+16 + 5 cycles after rst_n, and from then on pg moved at the enabled tail's rate again. The first
+version of the cold start bench took pg's whole course from the disabled transient and showed
+every cold start locking; once the loop model carried pg as a state that moves at the rate of the
+pump's own state (the power-up deck's second transient gives the enabled rate), 2 of 10 runs ended
+in cal_fail at tt and 5 of 10 slow and cold, all with rst_n at 10 ns.
+
+So the sequencer now waits 375 cycles (1.5 us) after reset before its first search, with the pump
+disabled, whatever is written to the registers meanwhile: twice the slowest settling of the
+disabled loop. The wait alone, with the enabled tail only, would have to be about 8 us to cover
+slow and cold, which every case of the logic bench's d_cosim runs would pay for in CPU and which
+would leave the slow loop in place; the tail alone leaves a prompt release of rst_n to chance.
 
 The disabled loop was checked for ringing on copies of the power-up deck outside the project's
 benches: 2 uA for 20 ns into dum, after the loop had settled, moved dum by 22 to 40 mV and the loop
 brought it back within 50 ns at tt, ff, fast and hot and slow and cold, with one overshoot of
 about a quarter of the step at slow and cold.
 
-Tried and not built: a longer wait in the logic's start, about 8 us so as to cover slow and cold
-with the enabled tail alone, which every case of the logic bench's d_cosim runs would pay for in
-CPU, and which would leave the slow loop in place; and a replica clamp that pulls pg
-down towards an eighth-size copy of the up source, whose pull weakens exponentially just where
-the up current grows.
+Tried and not built: a replica clamp that pulls pg down towards an eighth-size copy of the up
+source, whose pull weakens exponentially just where the up current grows.
+
+Cold starts that ended in cal_fail, of ten at each corner (the model bench's fit at the corner,
+the power-up deck on the pump named, and the loop model with pg as a state at the rate of the
+pump's state; the enabled tail alone is the pump of 8564b19):
+
+| Balance amplifier | Logic | tt | slow and cold |
+|---|---|---|---|
+| enabled tail alone | search 16 cycles after reset | 2 | 10 |
+| second tail while disabled | search 16 cycles after reset | 2 | 5 |
+| enabled tail alone | search 375 cycles after reset | 0 | 10 |
+| second tail while disabled | search 375 cycles after reset | 0 | 0 |
+
+With both parts none of the 70 cold starts at the three corners and four crossings ended in
+cal_fail (pump block note, Power-up).
 
 ## Runs that showed it
 
 `python3 -m tyrwake.coldstart --corner C` and the model bench's own cold starts. The figures of
-the failing pump above come from the same steps (model.fit, then coldstart.run) called from a
-script at 8564b19, before the command existed.
+the failing pump and of the first attempt come from the same steps (the model bench's fit, then
+the power-up deck and coldstart.run) called from a script on the commits named, the first before
+the command existed.
