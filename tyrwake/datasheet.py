@@ -137,7 +137,8 @@ TOP_PINS = {
 
 LOGIC_PINS = {
     "clk": "ref, 250 MHz",
-    "rst_n": "asynchronous reset, active low, released on ref",
+    "rst_n": ("asynchronous reset, active low, released on ref at any time after power-up; the band "
+              "search starts 1.5 µs later"),
     "fdiv": "divider output, counted in its own domain",
     "above": "window comparator, band too slow",
     "below": "window comparator, band too fast",

@@ -18,7 +18,7 @@ register port. Only fdiv is counted in a domain of its own.
 | Port | Dir | Width | Meaning |
 |---|---|---|---|
 | clk | in | 1 | ref, 250 MHz |
-| rst_n | in | 1 | asynchronous reset, active low, released on ref |
+| rst_n | in | 1 | asynchronous reset, active low, released on ref at any time after power-up; the band search starts 1.5 µs later |
 | fdiv | in | 1 | divider output |
 | above, below | in | 1 | window comparator: vctrl over vh (band too slow), under vl (band too fast) |
 | out_high, out_low | in | 1 | monitor comparators at 0.8 and 0.2 vdd |
