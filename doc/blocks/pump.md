@@ -40,8 +40,10 @@ into dum, so the faster loop winds nothing. Its purpose is power-up: pg starts a
 Cpg, with the up source off, and the enabled tail alone took 2.9 us at tt and 5.8 us slow and cold
 to bring the up current to the down current, so a search that started soon after reset ran its
 first trials with almost no up current and could end in cal_fail (failure note "pump: pg from the
-supply at power-up"). With both tails it takes 0.16 to 0.72 us (Power-up, below). In the disabled
-loop dum settles a few millivolts off out, and the enabled loop takes that up after pump_en rises.
+supply at power-up"). With both tails it takes 0.16 to 0.72 us (Power-up, below), and the logic
+keeps the pump disabled for 1.5 us after reset before its first trial, since the second tail
+leaves as soon as the pump is enabled. In the disabled loop dum settles a few millivolts off out,
+and the enabled loop takes that up after pump_en rises.
 
 The bias loops run whether or not the pump is enabled, and pump_en only steers. Each of the four
 steering inputs reaches its switch through a pass gate (4 + 4 slvt fins, as wide as the detector's
@@ -170,37 +172,37 @@ most 0.19 mW (code 63 at ff).
 
 ### Power-up
 
-The model's power-up deck (model/fit_powerup.sp) runs the bias block and the pump at the corner
-with pump_en low at code 28, as the logic holds them in reset, out held at vdd/2, and pg starting
-at the supply, where Cpg leaves it at power-up. The transient starts from the operating point at
-the full supply with pg held there, so the bias and the sources start settled; the bias block's
-own start from a supply ramp takes tens of nanoseconds (bias bench). A second analysis holds pg
-through 1 Ohm and sweeps it with the up source steered into out, which gives the up current
-against pg. Their product is the up source's current against time from power-up, and over its
-value at the settled pg, where the loop holds it equal to the down current, the up source's share.
-The model bench (and `python3 -m tyrwake.coldstart --corner C`, `make coldstart`) then runs the
-logic's RTL in Icarus around the loop fitted at the corner with that share (model document, "Cold
-start from power-up").
+The model's power-up deck (model/fit_powerup.sp) runs the bias block and the pump at the corner at
+code 28, the code the logic holds in reset, with out held at vdd/2 and pg starting at the supply,
+where Cpg leaves it at power-up. The transient starts from the operating point at the full supply
+with pg held there, so the bias and the sources start settled; the bias block's own start from a
+supply ramp takes tens of nanoseconds (bias bench). It runs once with pump_en low and once with it
+high and the detector at rest, where both currents still run into dum but the amplifier has only
+the tail it keeps while enabled. A third analysis holds pg through 1 Ohm and sweeps it with the up
+source steered into out, which gives the up current against pg. Each transient gives pg's rate at
+each pg, and the sweep the up source's share of the down current at each pg (its current over its
+current where the enabled loop settles). The model bench (and `python3 -m tyrwake.coldstart
+--corner C`, `make coldstart`) then runs the logic's RTL in Icarus around the loop fitted at the
+corner, with pg as a state that moves at the rate of the pump's state (model document, "Cold start
+from power-up").
 
 Model with the pump's power-up on schematic, `python3 -m tyrwake.coldstart --corner C` at
-bd3288c, ten cold starts at each corner (rst_n 10 ns and 1 us after power-up, N = 16 to 20):
+d027a6c, ten cold starts at each corner (rst_n 10 ns and 1 us after power-up, N = 16 to 20):
 
-| Corner | Up source at 50 % of the down source (us) | Within 2 % from (us) | Cold starts that lock | Band at N = 16, 17, 18, 19, 20 | Lock after power-up (us) |
-|---|---|---|---|---|---|
-| tt | 0.31 | 0.35 | 10 of 10 | 18, 16, 14, 12, 10 | 9.9 to 14.0 |
-| ss | 0.24 | 0.31 | 10 of 10 | 9, 7, 6, 4, 3 | 12.8 to 21.3 |
-| ff | 0.33 | 0.36 | 10 of 10 | 31, 28, 25, 23, 20 | 11.9 to 22.3 |
-| slow and cold | 0.65 | 0.72 | 10 of 10 | 11, 9, 8, 6, 5 | 11.0 to 22.4 |
-| fast and hot | 0.12 | 0.16 | 10 of 10 | 28, 25, 23, 20, 18 | 11.9 to 20.3 |
-| ss devices, ff passives | 0.19 | 0.24 | 10 of 10 | 18, 15, 13, 11, 10 | 12.9 to 22.2 |
-| ff devices, ss passives | 0.55 | 0.61 | 10 of 10 | 16, 14, 12, 10, 9 | 9.8 to 20.4 |
+| Corner | Up source at half the down current, pump_en low (us) | Within 2 % from, pump_en low (us) | Within 2 % from, pump_en high (us) | Cold starts that lock | Band at N = 16, 17, 18, 19, 20 | Lock after power-up (us) |
+|---|---|---|---|---|---|---|
+| tt | 0.31 | 0.35 | 2.87 | 10 of 10 | 18, 16, 14, 12, 10 | 11.4 to 15.5 |
+| ss | 0.24 | 0.31 | 2.25 | 10 of 10 | 9, 7, 6, 4, 3 | 14.3 to 22.7 |
+| ff | 0.33 | 0.36 | 3.06 | 10 of 10 | 31, 28, 25, 23, 20 | 13.4 to 23.8 |
+| slow and cold | 0.65 | 0.72 | 5.79 | 10 of 10 | 11, 9, 8, 6, 5 | 12.5 to 23.8 |
+| fast and hot | 0.12 | 0.16 | 1.24 | 10 of 10 | 28, 25, 23, 20, 18 | 13.4 to 21.8 |
+| ss devices, ff passives | 0.19 | 0.24 | 1.56 | 10 of 10 | 18, 15, 13, 11, 10 | 14.4 to 23.6 |
+| ff devices, ss passives | 0.55 | 0.61 | 5.25 | 10 of 10 | 16, 14, 12, 10, 9 | 11.2 to 21.8 |
 
-Each ratio picks the same band and code with rst_n at 10 ns as at 1 us. With the enabled tail
-alone (the pump of 8564b19) the up source reached the down current only 2.9 us after power-up at
-tt and 5.8 us slow and cold, and 2 and 10 of the ten cold starts ended in cal_fail (failure note
-"pump: pg from the supply at power-up"). With rst_n at 10 ns the first trial still starts 94 ns
-after power-up, before the up source has settled at any corner; the trials read right in these
-runs, and the logic has no wait that would make sure of it.
+Each ratio picks the same band and code with rst_n at 10 ns as at 1 us. The logic's 1.5 us wait
+after reset is twice the slowest of the disabled loop's settling (slow and cold); with pump_en
+high the loop would take up to 5.79 us. The runs before the fix, with the enabled tail alone and
+with the second tail but no wait, are in the failure note "pump: pg from the supply at power-up".
 
 ### With the rest of the charge path
 
