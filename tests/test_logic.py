@@ -186,8 +186,9 @@ def test_run_cases_keeps_each_cases_cpu():
     engine = FixedTrace(TRACE)
     cpu = {}
     results = logic.run_cases(engine, ["phase_step", "edge_ripple"], cpu)
-    assert engine.runs == ["phase_step", "edge_ripple"]
-    assert set(results) == set(cpu) == {"phase_step", "edge_ripple"}
+    assert sorted(engine.runs) == ["edge_ripple", "phase_step"]
+    assert list(results) == ["phase_step", "edge_ripple"]
+    assert set(cpu) == {"phase_step", "edge_ripple"}
     assert all(seconds >= 0 for seconds in cpu.values())
     # the fixed trace holds no phase step, so that case must fail
     assert results["phase_step"]

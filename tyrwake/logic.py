@@ -1249,10 +1249,9 @@ class Icarus:
         options = {"stop_ns": (T_POWERUP + case.stop) * NS, "vdd": case.bands.vdd, "ks": case.bands.ks,
                    "gc": GC, **case.model}
         command = ["vvp", "-n", str(self.program)] + [f"+{k}={v}" for k, v in options.items()]
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-        output = result.stdout + result.stderr
+        returncode, output, _ = spice.call(command, folder)
         (folder / "run.log").write_text(output)
-        if result.returncode != 0 or "run_complete" not in output:
+        if returncode != 0 or "run_complete" not in output:
             raise RuntimeError(f"{case.name}: the Icarus run did not complete")
         return parse_trace((folder / "trace.txt").read_text())
 
@@ -1321,26 +1320,39 @@ def reset_test(folder, rtl=RTL):
 
 
 def run_cases(engine, names=None, cpu=None):
-    """Run each case and return its failures, by name; cpu, if given, gets each run's CPU seconds."""
+    """Run each case and return its failures, by name in the cases' order; cpu, if given, gets
+    each run's CPU seconds.
+
+    The cases run side by side, each in its own folder (see spice.parallel: the runs beside the
+    first wait for a free core), the longest limits first, so that on a machine with idle cores
+    the bench does not end long after the others.
+    """
     known = [make().name for make in CASES]
     unknown = set(names or []) - set(known)
     if unknown:
         raise ValueError(f"no case named {', '.join(sorted(unknown))}; the cases are {', '.join(known)}")
-    results = {}
-    for make in CASES:
-        case = make()
-        if names and case.name not in names:
-            continue
-        before = child_cpu()
+    cases = [case for case in (make() for make in CASES) if not names or case.name in names]
+
+    def one(case):
+        before = spice.cpu_seconds()
         trace = engine.run(case)
-        if cpu is not None:
-            cpu[case.name] = child_cpu() - before
+        seconds = spice.cpu_seconds() - before
         try:
-            results[case.name] = case.check(trace)
+            found = case.check(trace)
         except ValueError as error:
-            results[case.name] = [f"trace unreadable: {error}"]
+            found = [f"trace unreadable: {error}"]
         if not trace.ends:
-            results[case.name].append("the run stopped before the script's end")
+            found.append("the run stopped before the script's end")
+        return found, seconds
+
+    longest = sorted(cases, key=lambda case: -case.stop)
+    outcomes = dict(zip((case.name for case in longest),
+                        spice.parallel(*(lambda case=case: one(case) for case in longest))))
+    results = {}
+    for case in cases:
+        results[case.name], seconds = outcomes[case.name]
+        if cpu is not None:
+            cpu[case.name] = seconds
     return results
 
 
