@@ -35,12 +35,15 @@ RUNS = {
                               "window: seeds whose static phase offset lies outside the window", "schematic"),
     "balance.short_count": ("balance bench, the same seeds: those with less than 10 ps to a window edge",
                             "schematic"),
-    "model.supply_pp_ps": ("model bench, fitted Ks, linear calculation", "model"),
+    "model.supply_pp_ps": ("model bench, fitted Ks, linear calculation: the ring's supply gain through the loop, "
+                           "as the specification's row asks; the change of the reference path's own delay "
+                           "with the supply, which the output follows at 100 kHz, is not included", "model"),
     "model.bw_min_mhz": ("model bench, model fitted to the blocks at the corner, N = 16 to 20", "model"),
     "model.bw_max_mhz": ("model bench, model fitted to the blocks at the corner, N = 16 to 20", "model"),
     "model.peaking_db": ("model bench, model fitted to the blocks at the corner, N = 16 to 20", "model"),
     "model.wake_ns": ("model bench, wake with the kept codes, the pump's start fitted from its wake deck", "model"),
-    "model.wake_ppm": ("model bench, wake with the kept codes, the pump's start fitted from its wake deck", "model"),
+    "model.wake_ppm": ("model bench, wake with the kept codes, the pump's start fitted from its wake deck: "
+                       "frequency error over the ten reference cycles before 1 µs after the wake write", "model"),
     "model.cold_start_failures": ("model bench, the logic's RTL in Icarus around the loop fitted at the corner, "
                                   "the pump's up source from its power-up deck, rst_n 10 ns and 1 us after "
                                   "power-up, N = 16 to 20: runs without lock or with cal_fail",
@@ -157,7 +160,9 @@ LOGIC_PINS = {
     "band": "band code",
     "icp": "pump trim code",
     "nsel": "divider select, N = 16 + nsel (the top's n)",
-    "lock": "lock",
+    "lock": ("lock. Lock is declared on phase alone, so when it rises after a close or a wake the "
+             "frequency can still be more than 100 ppm off; it settles within 100 ppm inside the wake "
+             "row's 1 µs."),
     "cal_fail": "calibration failure",
 }
 
@@ -626,6 +631,11 @@ def sv_ports(text, module):
     return ports
 
 
+CLOCK_NOTE = ("The figures hold for clk500 at 50 % duty with 20 ps edges behind 1 kΩ, as the benches drive "
+              "it. By calculation a duty under about 46 % lets the pump's pulses at ss run past S1, and no "
+              "other duty has been run.")
+
+
 def pins_block(netlist, rtl_top):
     lines = []
     for stem, indices in top_ports(netlist).items():
@@ -636,7 +646,7 @@ def pins_block(netlist, rtl_top):
     lines = [[name, "in" if direction == "input" else "out", width, LOGIC_PINS.get(name, "not described")]
              for name, direction, width in sv_ports(rtl_top, "tyrwake_ctrl")]
     logic = table(["Port", "Direction", "Width", "Meaning"], lines)
-    return (f"The top level, from ip/tyrwake.sp:\n\n{analog}\n\n"
+    return (f"The top level, from ip/tyrwake.sp:\n\n{analog}\n\n{CLOCK_NOTE}\n\n"
             f"The control logic, from rtl/tyrwake_ctrl.sv:\n\n{logic}")
 
 

@@ -78,6 +78,7 @@ after a second band's measurement.
 The trim code is then `icp = round(TRIM_K / (c_h - c_l))`, clipped to 14 to 63 (derivation below),
 and the loop is closed from vm in bypass. Lock is asserted after 32 consecutive cycles with
 in_window high and both monitor comparators low, and cancel_req follows lock in the auto mode.
+Lock is declared on phase alone, so when it rises after a close or a wake the frequency can still be more than 100 ppm off; it settles within 100 ppm inside the wake row's 1 µs.
 The forced mode (control mode 2) also waits for the lock window (design review, finding 26): in
 acquisition it asks for the canceller only in the cycles in which the sequencer reads in_window
 high with both monitor comparators low, and in lock always. A pump pulse that ends outside S1

@@ -179,7 +179,8 @@ For the plan's loop (R = 16 kOhm, C1 = 7 pF, C2 = 0.15 pF, g_c·Icp·R = 0.9 V a
 of margin at an 8 MHz crossover, because the held share waits one more cycle on average.
 
 The supply row takes 5 mV peak-to-peak at 100 kHz through Ks: the free-running phase of Ks·A/fm
-radians, divided by |1 + G| at 100 kHz, as time at the output. The figure is the worst over N.
+radians, divided by |1 + G| at 100 kHz, as time at the output. The figure is the worst over N. It
+is the ring's supply gain through the loop, as the specification's row asks; the change of the reference path's own delay with the supply, which the output follows at 100 kHz, is not included.
 
 ## Results
 
