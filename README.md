@@ -61,6 +61,7 @@ planted faults caught. A stretch row that misses is marked so. doc/datasheet.md 
 | slack_slow, slack_fast | at least 0 ps | 50.57, 22.71 | | | flow bench: the logic through the stock OpenROAD flow for asap7, routed, with a 5 % derate (no corners) |
 | route_violations | 0 | 0 | | | same run, the detailed router's DRC count |
 | lock_balance_outside (the project's own) | 0 seeds | 0 | 0 | 0 | balance bench, schematic, 20 seeds of threshold mismatch on bias, detector, pump and lock window: seeds whose static phase offset lies outside the lock window |
+| cold_start_failures (the project's own) | 0 runs | 0 | 0 | 0 | model bench at d020ad4 (clean clone, eight cores): the logic's RTL around the loop fitted at the corner, the pump's power-up on schematic, rst_n 10 ns and 1 µs after power-up, N = 16 to 20 |
 | lock_balance_margin (the project's own) | 0 seeds | 0 | 0 | 0 | same seeds: those with less than 10 ps to a window edge (worst balance point 5.43, 7.38 and 4.40 ps) |
 
 The pump matches its up source to its down source on the main devices. Whenever neither current is
@@ -197,7 +198,12 @@ the logic bench by 36 s and the faults by 344 s, inside the total. With identica
 whole transistor deck costs about 4.25 s of CPU a simulated nanosecond at tt (spur bench's lock
 runs, schematic, at 5c9274b). The cuts, and those tried and not kept, are in the failure note
 "Sign-off over its time and CPU budget".
-EIGHT_CORE
+The clean-clone `.ci/run` of d020ad4 on all eight cores (empty HOME, no other job) passed with
+SIGNOFF OPEN in 34:22 wall and 11,297 s of CPU, spec 1,620 s and faults 428 s: over the 30 minutes,
+because the logic bench, whose every case now runs 1.5 µs longer for the wait after reset, started
+508 s in and ran 1,112 s alone. a29050b runs the logic's cases side by side (5:51 alone on the idle
+machine, 1,323 s of CPU against 962 s in that run); no whole sign-off of it has been run, on eight
+cores or held to two, so the budget on both is unverified for the present tree.
 
 ## Release check
 

@@ -228,11 +228,18 @@ the window holds it with 10 ps to spare, since the window is one interval of ske
 follow at the seed's own point and 10 ps either side, until a cycle's charge there is within 2 ps
 of the local gain, and in_window is read in each of their cycles.
 
-SIGNOFF_TABLE_INTRO
+In the clean-clone sign-off run of d020ad4 on eight cores (schematic, with the pump's second tail,
+whose nine devices take their own draws and so move every later device's offset against the
+earlier runs):
 
-SIGNOFF_TABLE
+| Corner | Seeds outside the window | Short of 10 ps to an edge | Worst balance point (ps) | Sigma (ps) | Without mismatch (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 7.18 | 1.88 | 1.10 | 172.7 |
+| ss | 0 | 0 | 9.50 | 2.45 | 1.47 | 134.7 |
+| ff | 0 | 0 | 6.11 | 1.62 | 0.87 | 185.3 |
 
-At the crossings (the same command at COMMIT4) no seed fell outside or short either, with the
+At the crossings (the same command at a60c6d7, on the pump before its second tail, so with other
+draws; not rerun since) no seed fell outside or short either, with the
 worst balance point at 7.00 ps at slow-cold, 5.76 ps at fast-hot, 7.73 ps with ss devices and ff
 passives and 5.59 ps with ff devices and ss passives (sigma 2.79, 2.44, 2.83 and 3.06 ps). The
 seeds' up and down gains, read from the charge per ps of skew on either side of zero, now differ by
