@@ -21,6 +21,7 @@ import argparse
 import math
 import pathlib
 import sys
+import types
 
 import numpy as np
 
@@ -159,9 +160,11 @@ def run(fit, folder, rtl=logic.RTL):
               "rate_on.txt": table(fit.powerup["rate_on"], 1e-9)}
     bands = "".join(f"{low:.6e} {high:.6e}\n" for low, high in zip(fit.f_low, fit.f_high))
     bits = [value * fit.efficiency for value in fit.icpr_bits[1:]]
+    from .model import C1_FILTER, C2_FILTER, R_FILTER     # model imports this module
+
     options = {"stop_ns": STOP_CYCLES * logic.NS, "vdd": fit.vdd, "ks": 0.0, "gc": fit.gc,
-               "res": 16e3 * fit.rscale, "cap1": 7e-12 * fit.cscale,
-               "cap2": 0.15e-12 * fit.cscale, "treset_ns": fit.treset * 1e9,
+               "res": R_FILTER * fit.rscale, "cap1": C1_FILTER * fit.cscale,
+               "cap2": C2_FILTER * fit.cscale, "treset_ns": fit.treset * 1e9,
                "pg_start": fit.powerup["pg_start_v"], "share_file": "share.txt",
                "rate_off_file": "rate_off.txt", "rate_on_file": "rate_on.txt"}
     options.update({f"icpr{bit}": value for bit, value in enumerate(bits)})
@@ -173,9 +176,7 @@ def run(fit, folder, rtl=logic.RTL):
             for name_of, text in tables.items():
                 (case / name_of).write_text(text)
             (case / "bands.txt").write_text(bands)
-            (case / "trace.txt").unlink(missing_ok=True)
-            (case / "script.txt").write_text(
-                "".join(f"{c} {op} {a} {b}\n" for c, op, a, b in script(ratio, release)))
+            logic.write_script(case, types.SimpleNamespace(script=script(ratio, release)))
             arguments = [f"+{key}={value}" for key, value in options.items()]
             command = ["vvp", "-n", str(program), f"+rst_cycle={release}"] + arguments
             code, output, _ = spice.call(command, case)
@@ -187,7 +188,7 @@ def run(fit, folder, rtl=logic.RTL):
             want = f"pump Icp*R from the given bits, pg tables of {rows[0]}, {rows[1]} and {rows[2]}"
             if want not in output:
                 raise RuntimeError(f"cold start N = {ratio}, rst_n {name}: the loop model did "
-                                   "not take the fit's pump and up table")
+                                   "not take the fit's pump and pg tables")
             trace = logic.parse_trace((case / "trace.txt").read_text())
             results[(ratio, name)] = outcome(trace, 2 + 4 * release)
     return results
